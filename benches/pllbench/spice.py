@@ -1,0 +1,98 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"interrupted due to error|Unable to open input file|no such command|"
+                   r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.M | re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands to a command bench through its environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.name = environment["SIGNOFF_CORNER"]
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.vdd33 = float(environment["SIGNOFF_VDD33"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+        self.process = environment.get("SIGNOFF_PROCESS", "tt")
+
+    def deck(self, title, body):
+        """A whole deck: the corner's models and the cells, then the body."""
+        return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"', body.strip(), ".end", ""])
+
+
+def say(bench, text):
+    """Report progress without a name = value pair, which signoff would read as a figure."""
+    print(f"{bench}: {text.replace('=', ' is ')}", flush=True)
+
+
+def run(corner, name, title, body, measures=()):
+    """Run one deck in the corner's folder and return its log. Any error, or a failed measure, raises."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(corner.deck(title, body))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or (match := ERROR.search(text)):
+        line = match.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({line.strip()}); see {log}")
+    failed = [a or b for a, b in FAILED_MEASURE.findall(text)]
+    if missing := [name for name in measures if name.lower() in (word.lower() for word in failed)]:
+        raise SimulationError(f"{name}: the measures {', '.join(missing)} found nothing; see {log}")
+    return text
+
+
+def cpu_seconds():
+    """CPU time of this process and every ngspice run it waited for."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def measures(text, names):
+    """The values of named .meas results in a log, each exactly once."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(values) != 1:
+            raise SimulationError(f"measure {name} appears {len(values)} times in the log")
+        found[name] = float(values[0])
+    return found
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file. wrdata writes a time column before every vector."""
+    import numpy
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} holds {data.shape[1]} columns, not {2 * len(names)} for {', '.join(names)}")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def fail(bench, text):
+    print(f"{bench}: {text}", file=sys.stderr, flush=True)
+    sys.exit(1)
