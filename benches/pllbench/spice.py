@@ -12,6 +12,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Tim
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.M | re.I)
 
 
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -34,8 +37,11 @@ class Corner:
         self.process = environment.get("SIGNOFF_PROCESS", "tt")
 
     def deck(self, title, body):
-        """A whole deck: the corner's models and the cells, then the body."""
-        return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"', body.strip(), ".end", ""])
+        """A whole deck: the corner's models, the cells and the kit's standard cells, then the body.
+
+        The standard cells come after the netlist, so that ngspice keeps the netlist's copies."""
+        return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{STANDARD_CELLS}"',
+                           body.strip(), ".end", ""])
 
 
 def say(bench, text):

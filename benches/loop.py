@@ -1,0 +1,223 @@
+"""Closed-loop transistor bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy  # noqa: E402
+
+from pllbench import closedloop, measure, spice  # noqa: E402
+from pllbench.closedloop import V_HI, V_LO, V_MID  # noqa: E402
+
+BENCH = "loop"
+RATIO = 32
+STEP_NS = 1.0
+SETTLE_NS = 2000.0
+TABLE_LEVELS = [V_LO, 0.4625, V_MID, 0.6875, V_HI]
+RAIL_LOAD_OHM = 280.0
+SETTLING_GATE = "xreg.hold"
+TRANSISTOR_START_NS = 60.0
+TRANSISTOR_CYCLES = 10
+
+
+def oscillator_deck(band, steps):
+    """Bias, regulator, V-to-I and ring with their loads, vctrl stepped through steps of (ns, volts)."""
+    levels = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
+    driver_lines, nets = closedloop.drivers(levels)
+    points = []
+    for index, (time_ns, volts) in enumerate(steps):
+        if index:
+            points.append(f"{time_ns:.3f}n {steps[index - 1][1]}")
+        points.append(f"{time_ns + (0.2 if index else 0):.3f}n {volts}")
+    bands = " ".join(nets[f"band{bit}"] for bit in range(5))
+    return "\n".join([
+        closedloop.supplies(),
+        driver_lines,
+        f"Vctrl_source vctrl_source 0 PWL({' '.join(points)})",
+        "* control voltage through the filter resistor's value",
+        "Xsource_resistor vctrl_source vctrl 0 rppd w=1u l=14u",
+        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
+        f"Xring vrail 0 tail_a tail_b {bands} o1p o1n o3p o3n pll_ring",
+        "Xdiv4 vrail 0 iref_div o1p o1n q4p q4n pll_div4",
+        "Xconv vrail vdd 0 iref_conv q4p q4n cnt_clk pll_cml2cmos",
+        "Xoutconv vrail vdd 0 iref_outconv o3p o3n clk_int pll_cml2cmos",
+        "* pump input and the converters' next stages as loads",
+        "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+        "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
+        ".option method=trap",
+    ])
+
+
+def frequencies(corner, name, band, levels, window_ns=20.0, settle_ns=8.0):
+    """Ring frequency in each window of a stepped control voltage."""
+    steps = [(index * window_ns, volts) for index, volts in enumerate(levels)]
+    stop = window_ns * len(levels)
+    body = "\n".join([oscillator_deck(band, steps), f".tran 13p {stop}n 0 13p", ".control", "run",
+                      "wrdata oscillator_$name.txt v(o1p)-v(o1n)".replace("$name", name), ".endc"])
+    spice.run(corner, f"oscillator_{name}", "* ring characterisation", body)
+    table = spice.read_table(corner.folder / f"oscillator_{name}.txt", ["difference"])
+    found = []
+    for index in range(len(levels)):
+        start, end = index * window_ns + settle_ns, (index + 1) * window_ns
+        inside = (table["time"] >= start * 1e-9) & (table["time"] <= end * 1e-9)
+        found.append(measure.frequency(table["time"][inside], table["difference"][inside], 0.0))
+    return found
+
+
+def choose_band(corner, target):
+    """Band whose V_mid frequency is nearest the target: both ends, an estimate from them, then neighbours."""
+    seen = {}
+
+    def at(band):
+        if band not in seen:
+            seen[band] = frequencies(corner, f"band{band}", band, [V_MID])[0]
+            spice.say(BENCH, f"band {band} at {seen[band] / 1e6:.0f} MHz")
+        return seen[band]
+
+    low, high = at(0), at(31)
+    if not min(low, high) <= target <= max(low, high):
+        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz at V_mid")
+    band = round(31 * numpy.log(target / low) / numpy.log(high / low))
+    for _ in range(32):
+        nearest = min((candidate for candidate in (band - 1, band, band + 1) if 0 <= candidate <= 31),
+                      key=lambda candidate: abs(at(candidate) - target))
+        if nearest == band:
+            return band
+        band = nearest
+    raise measure.MeasureError("the band search did not settle")
+
+
+def lock_voltage(levels, found, target):
+    """Control voltage for the target by piecewise-linear interpolation of the measured points."""
+    order = numpy.argsort(found)
+    return float(numpy.interp(target, numpy.array(found)[order], numpy.array(levels)[order]))
+
+
+def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13):
+    return "\n".join([
+        netlist,
+        f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}".replace("v(vc1)", "v(xcore.vc1)" if "Xcore" in netlist else "v(vc1)"),
+        ".option method=trap",
+        f".tran {step_ps}p {stop_ns:.1f}n 0 {step_ps}p",
+        ".control",
+        "run",
+        f"wrdata {output} {' '.join(probes)}",
+        ".endc",
+    ])
+
+
+def aligned_delay(corner, name, netlist, vctrl, start_ns):
+    """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start."""
+    spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt"))
+    table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
+    edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
+    later = edges[edges > start_ns * 1e-9]
+    if not later.size:
+        raise measure.MeasureError(f"{name}: no divider edge after {start_ns} ns")
+    period = 1e9 / closedloop.REFERENCE_HZ
+    return (later[0] * 1e9 - STEP_NS) % period
+
+
+def edges_after(corner, table, start):
+    ref = measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
+    div = measure.crossings(table["time"], table["div_clk"], corner.vdd / 2, "rise")
+    return ref[ref > start - 1e-9], div[div > start - 1e-9]
+
+
+def main():
+    corner = spice.Corner()
+    target = closedloop.REFERENCE_HZ * RATIO
+    spice.say(BENCH, f"corner {corner.name}, target {target / 1e6:.1f} MHz")
+
+    # Choose band, trim and preset
+    band = choose_band(corner, target)
+    found = frequencies(corner, "chosen", band, TABLE_LEVELS)
+    spice.say(BENCH, "band {} runs at {} MHz".format(band, ", ".join(f"{f / 1e6:.1f}" for f in found)))
+    chord = [found[TABLE_LEVELS.index(V_LO)], found[TABLE_LEVELS.index(V_HI)]]
+    if not min(chord) <= target <= max(chord):
+        spice.fail(BENCH, f"band {band} does not reach {target / 1e6:.0f} MHz within the control window")
+    trim = closedloop.trim_code(RATIO, closedloop.gain_count(chord[0]), closedloop.gain_count(chord[1]))
+    vctrl = lock_voltage(TABLE_LEVELS, found, target)
+    spice.say(BENCH, f"trim code {trim}, preset control voltage {vctrl:.4f} V")
+
+    # Settling run: oscillator and dividers behavioural
+    setting = closedloop.Setting(RATIO, band, trim, vctrl)
+    quiet = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
+    table = list(zip(TABLE_LEVELS, found))
+    table = [(0.0, found[0] + (found[1] - found[0]) / (TABLE_LEVELS[1] - TABLE_LEVELS[0]) * -TABLE_LEVELS[0])] + table
+    table.append((1.2, found[-1] + (found[-1] - found[-2]) / (TABLE_LEVELS[-1] - TABLE_LEVELS[-2]) * (1.2 - TABLE_LEVELS[-1])))
+    start_ns = setting.pump_on_ns
+    delay = aligned_delay(corner, "settling_align", closedloop.settling(quiet.levels(), 0.0, table, RATIO, RAIL_LOAD_OHM), vctrl, start_ns)
+    spice.say(BENCH, f"settling run: reference delay {delay:.3f} ns")
+    netlist = closedloop.settling(setting.levels(), delay, table, RATIO, RAIL_LOAD_OHM)
+    probes = ["v(ref)", "v(div_clk)", "v(vctrl)", f"v({SETTLING_GATE})"]
+    spice.run(corner, "settling", "* settling run from a phase step", transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 25))
+    waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl", "gate"])
+    start = start_ns * 1e-9
+    ref, div = edges_after(corner, waves, start)
+    times, errors = measure.phase_errors(ref, div)
+    numpy.savetxt(corner.folder / "phase_errors.csv", numpy.column_stack([times - start, errors, numpy.interp(times, waves["time"], waves["vctrl"])]),
+                  delimiter=",", header="time_s,error_s,vctrl_v", comments="")
+    numpy.savetxt(corner.folder / "gate.csv", numpy.column_stack([waves["time"], waves["gate"]])[waves["time"] < start + 200e-9],
+                  delimiter=",", header="time_s,gate_v", comments="")
+    lock = measure.lock_time(ref, div, start)
+    spice.say(BENCH, f"settling run locked {lock.time * 1e9:.1f} ns after the step")
+
+    # Transistor run: ten reference cycles from the same step
+    cycles_ns = TRANSISTOR_CYCLES / closedloop.REFERENCE_HZ * 1e9
+    short = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=TRANSISTOR_START_NS)
+    silent = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
+    delay = aligned_delay(corner, "transistor_align", closedloop.core(silent.levels(), 0.0), vctrl, TRANSISTOR_START_NS)
+    spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")
+    before = spice.cpu_seconds()
+    probes = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
+    stop_ns = TRANSISTOR_START_NS + cycles_ns + 2
+    spice.run(corner, "transistor", "* whole transistor loop, ten cycles", transient(closedloop.core(short.levels(), delay), vctrl, stop_ns, probes, "transistor.txt"))
+    transistor_cpu = spice.cpu_seconds() - before
+    waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "vctrl", "i_vdd33", "i_vdd"])
+    start = TRANSISTOR_START_NS * 1e-9
+    ref, div = edges_after(corner, waves, start)
+    if ref.size < TRANSISTOR_CYCLES:
+        raise measure.MeasureError(f"transistor run: {ref.size} reference edges, not {TRANSISTOR_CYCLES}")
+    ref = ref[:TRANSISTOR_CYCLES]
+    half = 0.5 / closedloop.REFERENCE_HZ
+    div = div[(div > ref[0] - half) & (div < ref[-1] + half)]
+    first_errors = measure.phase_errors(ref, div)[1]
+    control = numpy.interp([ref[0], ref[-1]], waves["time"], waves["vctrl"])
+    gain_sign = numpy.sign(chord[1] - chord[0])
+    wrong_sign = int(numpy.sign(control[1] - control[0]) * gain_sign != numpy.sign(first_errors[0]))
+    window = waves["time"] >= start
+    power = measure.average_power(waves["time"][window], [
+        (numpy.full(window.sum(), corner.vdd33), -waves["i_vdd33"][window]),
+        (numpy.full(window.sum(), corner.vdd), -waves["i_vdd"][window])])
+
+    # Report figures
+    print(f"band = {band}")
+    print(f"trim_code = {trim}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print("* settling run: transistor bias, regulator, detector, pump and filter; ring and dividers behavioural")
+    print(f"settling_initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"static_error_ps = {lock.static_error * 1e12:.1f}")
+    print(f"lock_time_ns = {lock.time * 1e9:.1f}")
+    print("* transistor run: every block on transistors, ten reference cycles")
+    print(f"transistor_reference_edges = {ref.size}")
+    print(f"transistor_divider_edges = {div.size}")
+    print(f"transistor_initial_error_ps = {first_errors[0] * 1e12:.1f}")
+    print(f"transistor_correction_mv = {(control[1] - control[0]) * 1e3:.3f}")
+    print(f"transistor_count_error = {abs(ref.size - div.size)}")
+    print(f"transistor_wrong_sign = {wrong_sign}")
+    print(f"transistor_cpu_s = {transistor_cpu:.0f}")
+    print(f"transistor_cpu_min_for_2us = {transistor_cpu / (stop_ns * 1e-3) * 2 / 60:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        spice.fail(BENCH, str(error))

@@ -1,0 +1,156 @@
+"""Closed-loop decks around pll_core"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REFERENCE_HZ = 48e6
+V_LO, V_MID, V_HI = 0.35, 0.575, 0.80
+TRIM_CONSTANT = 185
+GAIN_COUNT_CYCLES = 64
+CORE = Path(__file__).resolve().parents[2] / "spice" / "pll_core.spice"
+
+PINS = ["bias_en", "reg_en", "reg_fast", "pump_en", "rst", "force0", "force1",
+        "trim0", "trim1", "trim2", "trim3", "trim4", "band0", "band1", "band2", "band3", "band4",
+        "sel0", "sel1", "sync", "out_en"]
+OUTPUTS = ["clk_out", "cnt_clk", "div_clk", "early", "late", "ref_lost", "rail_ok", "vctrl"]
+
+
+@dataclass
+class Setting:
+    """Codes and control voltage that the controller would leave after calibration."""
+
+    ratio: int
+    band: int
+    trim: int
+    vctrl: float
+    pump_on_ns: float = 150.0
+    fast_off_ns: float = 20.0
+    reference_delay_ns: float = 0.0
+    extra: dict = field(default_factory=dict)
+
+    def levels(self):
+        """Static level of each control pin, or a list of (ns, level) steps."""
+        divide = self.ratio // 4 - 6
+        levels = {pin: 0 for pin in PINS}
+        levels.update(bias_en=1, reg_en=1, out_en=1, sel0=divide & 1, sel1=divide >> 1 & 1)
+        levels.update({f"trim{bit}": self.trim >> bit & 1 for bit in range(5)})
+        levels.update({f"band{bit}": self.band >> bit & 1 for bit in range(5)})
+        levels["reg_fast"] = [(0.0, 1), (self.fast_off_ns, 0)]
+        levels["pump_en"] = [(0.0, 0), (self.pump_on_ns, 1)] if self.pump_on_ns is not None else 0
+        levels.update(self.extra)
+        return levels
+
+
+def trim_code(ratio, count_lo, count_hi):
+    """Pump code from the gain count, code = K*M/dC, rounded and held within 1 to 31."""
+    delta = count_hi - count_lo
+    if delta <= 0:
+        raise ValueError(f"gain count difference {delta} is not positive")
+    return min(31, max(1, round(TRIM_CONSTANT * (ratio // 4) / delta)))
+
+
+def gain_count(frequency_hz):
+    """cnt_clk cycles over the gain window, as the counter would read them."""
+    return frequency_hz / 4 * GAIN_COUNT_CYCLES / REFERENCE_HZ
+
+
+def drivers(levels):
+    """Static pins share one high and one low kit buffer; stepped pins get a buffer each.
+
+    Returns the driver lines and the net that reaches each pin."""
+    lines = [
+        "Vset_high set_high 0 {vdd}",
+        "Xdrive_high level_high set_high vbench 0 sg13g2_buf_4",
+        "Vset_low set_low 0 0",
+        "Xdrive_low level_low set_low vbench 0 sg13g2_buf_4",
+    ]
+    nets = {}
+    for pin, level in levels.items():
+        if not isinstance(level, list):
+            nets[pin] = "level_high" if level else "level_low"
+            continue
+        points = [f"0 {{{level[0][1]}*vdd}}"]
+        for (_, before), (time_ns, value) in zip(level, level[1:]):
+            points += [f"{time_ns:.4f}n {{{before}*vdd}}", f"{time_ns + 0.05:.4f}n {{{value}*vdd}}"]
+        lines.append(f"Vset_{pin} set_{pin} 0 PWL({' '.join(points)})")
+        lines.append(f"Xdrive_{pin} {pin} set_{pin} vbench 0 sg13g2_buf_1")
+        nets[pin] = pin
+    return "\n".join(lines), nets
+
+
+def reference(delay_ns):
+    """48 MHz reference with real edges through a kit buffer."""
+    period = 1e9 / REFERENCE_HZ
+    half = period / 2 - 0.1
+    return "\n".join([
+        f"Vref_source ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 100p 100p {half:.4f}n {period:.4f}n)",
+        "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2",
+    ])
+
+
+def supplies():
+    return "\n".join(["Vdd33 vdd33 0 {vdd33}", "Vdd vdd 0 {vdd}", "* bench drivers on their own supply", "Vbench vbench 0 {vdd}"])
+
+
+def loads():
+    """Next-stage loads of the outputs: controller flops and gates, first cut, and the clock tree."""
+    return "\n".join([
+        "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+        "Xload_div div_q div_qn div_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+        "Xload_early early_n early vbench 0 sg13g2_inv_1",
+        "Xload_late late_n late vbench 0 sg13g2_inv_1",
+        "Xload_lost lost_n ref_lost vbench 0 sg13g2_inv_1",
+        "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
+        "Cload_tree clk_out 0 200f",
+    ])
+
+
+def core(levels, delay_ns):
+    """Supplies, drivers, the whole transistor core and its loads."""
+    driver_lines, nets = drivers(levels)
+    return "\n".join([
+        f'.include "{CORE}"',
+        supplies(),
+        driver_lines,
+        reference(delay_ns),
+        f"Xcore vdd33 vdd 0 ref {' '.join(nets[pin] for pin in PINS)} {' '.join(OUTPUTS)} pll_core",
+        loads(),
+    ])
+
+
+def settling(levels, delay_ns, table, ratio, rail_load_ohm):
+    """Bias, regulator, detector, pump and filter on transistors, with the ring and dividers as one
+    oscillator at the divided frequency, fitted to the measured f(vctrl) of the chosen band."""
+    driver_lines, nets = drivers(levels)
+    controls = " ".join(f"{volts:.4f}" for volts, _ in table)
+    divided = " ".join(f"{hertz / ratio:.6e}" for _, hertz in table)
+    pin = {name: nets[name] for name in PINS}
+    return "\n".join([
+        supplies(),
+        driver_lines,
+        reference(delay_ns),
+        f"Xbias vdd33 0 {pin['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        f"Xreg vdd33 vdd 0 ref {pin['reg_en']} {pin['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        f"Xpfd vdd 0 ref div_clk {pin['rst']} up upb dn dnb early late ref_lost pll_pfd",
+        f"Xpump vdd 0 up upb dn dnb {pin['pump_en']} ref_lost {' '.join(pin[f'trim{bit}'] for bit in range(5))} "
+        f"{pin['force0']} {pin['force1']} iref_pump vctrl vc1 pll_pump",
+        "Xfilter vctrl vc1 0 pll_filter",
+        "* ring and dividers as one oscillator at the divided frequency",
+        f"Aoscillator vctrl divided_digital divided_oscillator",
+        f".model divided_oscillator d_osc(cntl_array=[{controls}] freq_array=[{divided}] duty_cycle=0.5 "
+        "init_phase=0 rise_delay=1p fall_delay=1p)",
+        "Adivided [divided_digital] [divided_level] divided_bridge",
+        ".model divided_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)",
+        "Xdrive_divided div_clk divided_level vbench 0 sg13g2_buf_2",
+        "* ring, divider and V-to-I current on the rail, and the bias currents they take",
+        f"Xrail_load vrail 0 0 rppd w=20u l={rail_load_ohm / 260 * 20:.2f}u b=0",
+        "Xring_bias iref_ring iref_ring 0 0 sg13_lv_nmos w=4u l=1u",
+        "Xdiv_bias iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xconv_bias iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xoutconv_bias iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xload_div div_q div_qn div_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+        "Xload_early early_n early vbench 0 sg13g2_inv_1",
+        "Xload_late late_n late vbench 0 sg13g2_inv_1",
+        "Xload_lost lost_n ref_lost vbench 0 sg13g2_inv_1",
+        "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
+    ])

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. "Pending" means the covering test comes with a part that is not built yet, and the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The lock detector sampled up or dn alone shortly after the reference edge. Both stay high for the reset overlap in lock (0.55 to 1.2 ns), so the flag read late on every cycle and lock was never declared.
+     - high
+     - Sample up and not dn on the reference edge, and dn and not up on the divider edge, each delayed by a replica of the reset path plus about 0.3 ns.
+     - ``detector`` bench rows ``detector_lock_flags`` and ``detector_offset_flags`` at every corner
+   * - DR-2
+     - With the follower's body on vss its threshold rose by about 0.4 V at 1.8 V of source, so the gate needed more than the 3.135 V supply at the slow corner.
+     - high
+     - Follower and replica in an isolbox with body tied to source, gate reference about 2.75 V.
+     - ``regulator`` bench rows ``regulator_gate_headroom`` and ``regulator_rail_error`` at every corner
+   * - DR-3
+     - A fixed start-up wait could not see a late 3.3 V supply. The band search counted a dead ring, ended at the top band with code 31 and never recalibrated, and the output was not gated.
+     - high
+     - rail_ok from the regulator with a time-out, retry on a zero count, restart when rail_ok falls, out_en low until lock.
+     - pending: logic bench case with 3.3 V late (the controller is not built yet)
+   * - DR-4
+     - Binary search left the lock point up to a band step from the band centre, so drift after calibration or a ratio write pushed the control voltage out of the window with nothing to recalibrate.
+     - high
+     - Nearest-band selection, recalibration on a ratio write and after 1024 cycles out of lock, and the row lock_over_temperature.
+     - ``ring`` bench row ``lock_over_temperature``; logic bench cases pending
+   * - DR-5
+     - The first band set missed 1.152 GHz at the fast corner and left 3 % at the slow top.
+     - high
+     - 32 bands over about 0.88 to 2.05 GHz at the typical corner.
+     - ``ring`` bench rows ``output_coverage_low`` and ``output_coverage_high`` at every corner
+   * - DR-6
+     - At a dropout the dn pulse pulled the control voltage down by up to 0.77 V, the V-to-I moved all current to the cross-coupled pairs and the ring latched, so the divider-clocked detector never turned the pump off.
+     - high
+     - V-to-I clamp (signal pairs keep at least 30 % of the current) and a reference time-out in the detector.
+     - ``ring`` bench row ``ring_latch_free`` (every band at 0 V and 1.2 V); ``detector`` rows ``detector_timeout_high`` and ``detector_timeout_low``; model dropout near V_lo with code 31 pending
+   * - DR-7
+     - Loss of reference seen through the divider clock took about 42 ns, and relock took up to 2.02 us at the low end of the loop-gain window.
+     - high
+     - The reference time-out in the detector, so the frequency error at return stays under 0.5 %.
+     - ``detector`` time-out rows; model relock at both ends of the gain window pending
+   * - DR-8
+     - The closed-loop bandwidth was 2.74 MHz, not 2.3 MHz, and trim error with the chord gain of an S-shaped V-to-I pushed it to 3.5 to 4.1 MHz.
+     - high
+     - C1 40 pF, Icp·R1 0.53 V, 64-cycle gain counts, V-to-I linear within 10 % near V_mid, bandwidth from the local gain.
+     - ``ring`` bench rows ``ring_gain_linearity_low`` and ``ring_gain_linearity_high``; model bandwidth rows pending
+   * - DR-9
+     - The CPU budget counted each bench once. With three corners, eight spur samples and faults at every corner it exceeded the time that CI has.
+     - high
+     - A budget of 170 CPU minutes with real run counts, a 2.0 us loop run, faults on short benches, and the two-run form if the transistor loop passes 20 CPU minutes.
+     - ``loop`` bench prints its CPU seconds; CI wall time in the design log
+   * - DR-10
+     - The static phase offset is the up and down mismatch times the reset overlap. At 10 % and 1.1 ns it exceeds the lock definition's 100 ps.
+     - medium
+     - Up and down currents match within 4 % over the control window at every corner.
+     - ``pump`` bench row ``pump_match`` at every corner
+   * - DR-11
+     - The ring's 1.6 V common mode straight onto thin-oxide clock switches of the divider puts 1.8 V across gate and body, and leaves an off switch above threshold at -40 C.
+     - medium
+     - Level-shift or AC-couple the divider's clock input.
+     - ``divider`` bench row ``divider_lv_stress`` at every corner
+   * - R2-1
+     - A reference dropout inside the 64-cycle gain window freezes the sequencer while the counter on cnt_clk keeps counting. The count difference grows tenfold, the code drops from 18 to 2, passes both validity checks, and the loop locks at a tenth of its gain, which nothing recalibrates.
+     - high
+     - The controller latches ref_lost during calibration and restarts calibration when the reference returns, discarding the count.
+     - pending: logic bench case with a dropout during the gain count
+   * - R2-2
+     - The divider restart had no reference input, and its sync came from logic clocked by its own output, so a restart aligned nothing. After a 2 us dropout the phase can be 10 ns off, which takes longer than 2 us to settle at the low end of the gain window.
+     - high
+     - pll_divm gets a ref input. While sync is high the count is held at a preset, and the first reference edge after sync falls, synchronised to cnt_clk, releases it with the preset cancelling the synchroniser latency.
+     - pll_divm development run (release-to-edge delay for M = 6, 7, 8); model of the residual error of one cnt_clk period pending
+   * - R2-3
+     - After a dropout the first returning reference edge arrives while the detector is still held in reset, so the next divider edge sets dn. With the divider restarted just after a reference edge, dn then stays high for nearly a whole period and the loop pumps down although the edges are aligned.
+     - high
+     - The controller drives the detector's rst, keeps the detector in reset and the pump off until the divider has restarted, and releases them in the middle of a reference period so that a reference edge comes first.
+     - ``detector`` bench figures ``return_first_up_without_rst`` and ``return_first_up_with_rst``; controller sequence pending
+   * - R2-4
+     - With the reference away for a long time (100 ms at 85 C), no refresh pulse arrives and the follower's hold gate drifts by leakage, so the rail can sag until the ring stops or rise until the thin-oxide devices on it are overstressed.
+     - medium
+     - After about 10 us without reference, the controller's divider-clocked detector closes the refresh switch through fast, so the bias cell drives the gate until the reference returns.
+     - ``regulator`` bench prints the hold droop; controller case pending

@@ -1,0 +1,81 @@
+"""Datasheet plots from bench runs"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+
+
+def newest(pattern):
+    """The most recent run file that matches, from signoff sim or signoff run."""
+    found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+    if not found:
+        raise SystemExit(f"plots: no run file matches build/signoff/{pattern}; run the bench first")
+    return found[-1]
+
+
+def read(path):
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows:
+        raise SystemExit(f"plots: {path} holds no rows")
+    return rows
+
+
+def tuning_curves(source, target):
+    rows = read(source)
+    bands = sorted({int(row["band"]) for row in rows})
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=110)
+    for band in bands:
+        points = sorted((float(row["vctrl_v"]), float(row["frequency_mhz"])) for row in rows if int(row["band"]) == band)
+        axes.plot([volts for volts, _ in points], [mhz / 1e3 for _, mhz in points], color="tab:blue", linewidth=0.8)
+    for output in (1.152, 1.344, 1.536):
+        axes.axhline(output, color="tab:red", linewidth=0.6, linestyle="--")
+    axes.axvspan(0.35, 0.80, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Ring tuning, every band, tt, schematic with estimated wires", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"plots: wrote {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
+
+
+def lock_transient(source, gate_source, target):
+    rows = read(source)
+    time = [float(row["time_s"]) * 1e9 for row in rows]
+    figure, (phase, control, gate) = pyplot.subplots(3, 1, figsize=(6.4, 6.4), dpi=110)
+    phase.plot(time, [float(row["error_s"]) * 1e12 for row in rows], marker=".", linewidth=0.8)
+    phase.axhspan(-25, 25, color="0.9", zorder=0)
+    phase.set_ylabel("phase error (ps)")
+    phase.set_title("Lock after a 1 ns reference step, tt (loop bench, settling run)", fontsize=9)
+    control.plot(time, [float(row["vctrl_v"]) * 1e3 for row in rows], linewidth=0.8)
+    control.set_ylabel("vctrl (mV)")
+    control.set_xlabel("time after the step (ns)")
+    samples = read(gate_source)
+    gate.plot([float(row["time_s"]) * 1e9 for row in samples], [float(row["gate_v"]) for row in samples], linewidth=0.8)
+    gate.set_ylabel("follower gate (V)")
+    gate.set_xlabel("time (ns), refresh on each reference falling edge")
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"plots: wrote {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.parse_args()
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    tuning_curves(newest("*/spec/ring/tt/ring_table.csv"), PLOTS / "ring_tuning.png")
+    lock_transient(newest("*/spec/loop/tt/phase_errors.csv"), newest("*/spec/loop/tt/gate.csv"), PLOTS / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
