@@ -1,4 +1,4 @@
-"""Closed loop with behavioural and transistor blocks mixed"""
+"""Settling loop with behavioural and transistor blocks mixed"""
 
 import argparse
 import os
@@ -9,22 +9,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy  # noqa: E402
+
 from pllbench import closedloop, measure, spice  # noqa: E402
 
-CELLS = ["pll_bias", "pll_reg", "pll_pfd", "pll_pump", "pll_filter", "pll_vtoi",
-         "pll_ring", "pll_div4", "pll_cml2cmos", "pll_divm", "pll_outbuf"]
+LOOP_CELLS = ["pll_bias", "pll_reg", "pll_pfd", "pll_pump", "pll_filter"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STEP_NS = 1.0
+START_NS = 150.0
 
 
 def behavioural(excluded):
-    """The stand-in subcircuits, less those replaced by transistors."""
+    """The stand-in subcircuits of the loop cells, less those taken as transistors."""
     text = (ROOT / "benches/dev/behavioural.spice").read_text()
-    blocks = re.findall(r"(?ms)^\.subckt (\w+).*?^\.ends \1\n", text)
-    kept = [match.group(0) for match in re.finditer(r"(?ms)^\.subckt (\w+).*?^\.ends \1\n", text) if match.group(1) not in excluded]
-    if len(blocks) != len(CELLS):
-        raise SystemExit(f"behavioural.spice holds {len(blocks)} cells, not {len(CELLS)}")
-    return "\n".join(kept)
+    found = {match.group(1): match.group(0) for match in re.finditer(r"(?ms)^\.subckt (\w+).*?^\.ends \1\n", text)}
+    missing = [cell for cell in LOOP_CELLS if cell not in found]
+    if missing:
+        raise SystemExit(f"behavioural.spice lacks {', '.join(missing)}")
+    return "\n".join(found[cell] for cell in LOOP_CELLS if cell not in excluded)
 
 
 def prepare(folder, transistors):
@@ -33,8 +35,8 @@ def prepare(folder, transistors):
     init = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     header = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in
-              (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("HBT", "hbt_typ"), ("RES", "res_typ"), ("CAP", "cap_typ"))]
-    header += [f".include {STANDARD_CELLS}", ".temp 27", ".param vdd=1.2", ".param vdd33=3.3"]
+              (("MOSlv", "mos_tt"), ("MOShv", "mos_tt"), ("HBT", "hbt_typ"), ("RES", "res_typ"), ("CAP", "cap_typ"), ("DIO", "dio_tt"))]
+    header += [".temp 27", ".param vdd=1.2", ".param vdd33=3.3"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     cells = [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in transistors]
     (folder / "cells.spice").write_text("\n".join(cells + [behavioural(transistors)]) + "\n")
@@ -44,45 +46,61 @@ def prepare(folder, transistors):
     return spice.Corner(environment)
 
 
+def read_curve(path):
+    """(vctrl, Hz) pairs from a loop bench's oscillator table, or a linear stand-in."""
+    if path is None:
+        return [(0.0, 1.536e9 * (1 - 0.3125 * 0.611)), (1.2, 1.536e9 * (1 + 0.3125 * (1.2 - 0.611)))]
+    rows = numpy.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    return [(float(volts), float(hertz)) for volts, hertz in rows]
+
+
+def transient(netlist, vctrl, stop_ns, probes, output):
+    return "\n".join([netlist, f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}", ".option method=trap",
+                      f".tran 25p {stop_ns:.1f}n 0 25p", ".control", "run", f"wrdata {output} {' '.join(probes)}", ".endc"])
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--transistors", default="", help="cells simulated as transistors, with commas")
-    parser.add_argument("--band", type=int, default=11)
+    parser.add_argument("--transistors", default="", help="loop cells simulated as transistors, with commas")
+    parser.add_argument("--curve", default=None, help="oscillator table (vctrl_v,frequency_hz) of the chosen band")
     parser.add_argument("--trim", type=int, default=18)
-    parser.add_argument("--vctrl", type=float, default=0.61)
+    parser.add_argument("--vctrl", type=float, default=0.611)
     parser.add_argument("--ratio", type=int, default=32)
-    parser.add_argument("--delay", type=float, default=1.0, help="reference delay in ns")
-    parser.add_argument("--stop", type=float, default=2150.0, help="run length in ns")
+    parser.add_argument("--stop", type=float, default=2000.0, help="run length after the step, ns")
     parser.add_argument("--name", default="behavioural")
     arguments = parser.parse_args()
 
     transistors = [cell for cell in arguments.transistors.split(",") if cell]
-    corner = prepare(ROOT / "build/dev/loop" / arguments.name, transistors)
-    setting = closedloop.Setting(arguments.ratio, arguments.band, arguments.trim, arguments.vctrl)
-    body = "\n".join([
-        closedloop.core(setting.levels(), arguments.delay),
-        f".ic v(xcore.vctrl)={arguments.vctrl} v(xcore.vc1)={arguments.vctrl}",
-        ".option method=trap",
-        f".tran 5p {arguments.stop}n 0 10p",
-        ".control",
-        "run",
-        "wrdata waves.txt v(ref) v(div_clk) v(vctrl)",
-        ".endc",
-    ])
-    spice.say("loop", f"running {arguments.name} with transistors in {', '.join(transistors) or 'no cell'}")
-    spice.run(corner, "loop", "* closed loop development run", body)
-    table = spice.read_table(corner.folder / "waves.txt", ["ref", "div", "vctrl"])
+    corner = prepare(ROOT / "build/dev/swap" / arguments.name, transistors)
+    curve = read_curve(arguments.curve)
+    spice.say("swap", f"{arguments.name}: transistors in {', '.join(transistors) or 'no cell'}")
+
+    # Align the reference one step ahead
+    quiet = closedloop.Setting(arguments.ratio, 0, arguments.trim, arguments.vctrl, pump_on_ns=None)
+    netlist = closedloop.settling(quiet.levels(), 0.0, curve, arguments.ratio, 280.0)
+    spice.run(corner, "align", "* alignment", transient(netlist, arguments.vctrl, START_NS + 30, ["v(div_clk)"], "align.txt"))
+    table = spice.read_table(corner.folder / "align.txt", ["div"])
+    edges = measure.crossings(table["time"], table["div"], 0.6, "rise")
+    delay = (edges[edges > START_NS * 1e-9][0] * 1e9 - STEP_NS) % (1e9 / closedloop.REFERENCE_HZ)
+
+    # Run from the step
+    setting = closedloop.Setting(arguments.ratio, 0, arguments.trim, arguments.vctrl, pump_on_ns=START_NS)
+    netlist = closedloop.settling(setting.levels(), delay, curve, arguments.ratio, 280.0)
+    spice.run(corner, "loop", "* settling", transient(netlist, arguments.vctrl, START_NS + arguments.stop,
+                                                     ["v(ref)", "v(div_clk)", "v(vctrl)"], "loop.txt"))
+    table = spice.read_table(corner.folder / "loop.txt", ["ref", "div", "vctrl"])
     ref = measure.crossings(table["time"], table["ref"], 0.6, "rise")
     div = measure.crossings(table["time"], table["div"], 0.6, "rise")
-    start = setting.pump_on_ns * 1e-9
-    times, errors = measure.phase_errors(ref[ref > start], div[div > start - 10e-9])
-    for time, error in zip(times[::8], errors[::8]):
-        spice.say("loop", f"{time * 1e9:8.1f} ns  error {error * 1e12:9.1f} ps")
+    start = START_NS * 1e-9
+    ref, div = ref[ref > start - 1e-9], div[div > start - 1e-9]
+    times, errors = measure.phase_errors(ref, div)
+    for time, error in list(zip(times, errors))[::8]:
+        spice.say("swap", f"{(time - start) * 1e9:8.1f} ns  error {error * 1e12:9.1f} ps")
     try:
-        locked = measure.lock_time(ref[ref > start], div[div > start - 10e-9], start)
-        spice.say("loop", f"locked after {locked * 1e9:.1f} ns")
+        lock = measure.lock_time(ref, div, start)
+        spice.say("swap", f"{arguments.name}: locked {lock.time * 1e9:.1f} ns after the step, static error {lock.static_error * 1e12:.1f} ps")
     except measure.NotLocked as error:
-        spice.say("loop", f"not locked: {error}")
+        spice.say("swap", f"{arguments.name}: not locked ({error})")
 
 
 if __name__ == "__main__":

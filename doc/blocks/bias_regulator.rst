@@ -1,0 +1,244 @@
+Bias cell and ring-rail regulator
+=================================
+
+``pll_bias`` makes every bias current of the PLL and the gate setpoint of the rail regulator from one ΔVbe core on the 3.3 V supply. ``pll_reg`` turns that setpoint into the 1.8 V ring rail with an sg13_hv nMOS source follower. The follower's gate is held on a cap_cmim and refreshed from the bias cell for about 3 ns once per reference cycle, on the reference's falling edge, so between pulses the gate is isolated from the bias cell and its supply.
+
+Bias cell
+---------
+
+The core is a pair of npn13G2 at 1:8 emitter area with a 5.6 kOhm rppd under the large device and an hv pMOS mirror above, 10 µA per branch at 27 °C. An hv nMOS diode sits between the mirror and the diode-connected unit transistor. A matching hv nMOS cascodes the large transistor from the same gate, so both collectors sit at one Vbe. The collector-emitter voltage of both npn13G2 is about 0.73 V at 27 °C, well under the 1.6 V model limit.
+
+A third hv nMOS of the same size takes its gate from the cascode line and runs at the same current density as the diode. Its source therefore sits at the Vbe of the unit transistor, and a 72 kOhm rppd there draws a CTAT current of about 10 µA into a second pMOS mirror. Every output is a sum of the two mirrors.
+
+.. list-table:: Output currents, sized at 27 °C
+   :header-rows: 1
+
+   * - Output
+     - PTAT share
+     - CTAT share
+     - Use
+   * - iref_pump
+     - 1.7 µA
+     - 8.3 µA
+     - Icp·R1 flat over temperature
+   * - iref_ring
+     - 50 µA
+     -
+     - ring tails through the V-to-I
+   * - iref_div, iref_conv, iref_outconv
+     - 25 µA each
+     -
+     - CML divider and the two converters
+   * - setpoint
+     - 29 µA
+     - 133 µA
+     - vgate_ref
+
+In this model the Vbe of the core changes by only about −0.55 mV/K, because the core current is PTAT. The CTAT current then falls by about 750 ppm/K while the PTAT current rises by 3300 ppm/K, so a flat sum needs a CTAT share of about 82 %, not the 58 % that the textbook slope of −1.8 mV/K would suggest. Both currents are set by rppd, as is R1 of the loop filter, so Icp·R1 follows the sum of a ΔVbe and a Vbe and is free of the sheet resistance.
+
+The rail setpoint is made by the same zero-TC sum. It flows through a replica follower into an 11 kOhm rppd. The replica is an sg13_hv nMOS of two 10 µm fingers in its own isolbox with its body on its source, at the follower's 8.1 µA/µm. Its source sits at about 1.78 V and its gate, which is ``vgate_ref``, at the setpoint plus the follower's Vgs. The replica lives in ``pll_bias`` because the setpoint current is there. A 2 pF cap_cmim on ``vgate_ref`` supplies the charge of each refresh pulse. The setpoint current is 162 µA so that the output resistance of ``vgate_ref`` is about 11 kOhm. The first cut ran at 50 µA, and ``vgate_ref`` then took over 1 µs to recharge the hold capacitor at start-up.
+
+``en`` is level-shifted inside the cell by an hv nMOS against a 1.5 µA hv pMOS pull-up, because the cell has no 1.2 V supply. With ``en`` low both mirrors are switched off and ``vgate_ref`` is pulled to vss. A start-up device pulls the mirror gate down while a 5 µA copy of the core current is weaker than a 1.5 µA pull-up, so the core cannot stay at zero current. It releases once the core has reached about a third of its current.
+
+Regulator
+---------
+
+The follower is an sg13_hv nMOS, 800 µm wide in 80 fingers at 0.45 µm, in an isolbox whose p-well is tied to ``vrail``. With its body on its source the threshold does not rise with the 1.8 V source voltage (design review DR-2). It carries 6.5 mA at about 0.84 V of Vgs at 27 °C. The gate is held on a 4 pF cap_cmim and the rail is decoupled by 20 pF of cap_cmim.
+
+The refresh path is an hv pMOS switch from ``vgate_ref`` and a 20 kOhm rppd in series to the hold node. A pMOS is used because an nMOS switch could not pass 2.65 V from a 3.3 V gate. The switch gate is driven from a cross-coupled hv level shifter and two hv inverters. The one-shot is a 50 kOhm rppd and a 74 fF cap_cmim delay with a NOR of the reference. It gives a pulse of 3.07 ns at 27 °C, starting on the falling edge of ``ref``. A gate-delay chain of kit cells gave the same pulse but doubled the simulation time of every bench that holds the regulator.
+
+The switch puts about 0.3 mV of charge injection on the hold node at every turn-off, and the refresh corrects only about 3 % of an error per cycle. Without correction the hold settled about 10 mV above ``vgate_ref``. A 0.36 µm hv pMOS dummy with source and drain on the switch side of the resistor is driven by an inverter from the switch gate, so it closes just after the switch opens and takes back the injected charge. With it the residual error is under 1 mV and still falling at the end of the bench.
+
+While ``fast`` is high the switch stays closed and a 4 µm hv pMOS bypasses the 20 kOhm resistor, because the refresh time constant through the resistor is about 1 µs. The bypass has its own level shifter. With ``en`` low the switch opens and an hv nMOS discharges the hold node.
+
+``rail_ok`` compares ``vrail`` with 0.9 of the output of a small replica follower (2 µm, 16 µA into a 111 kOhm rppd divider) whose gate is on ``vgate_ref``. It does not load ``vgate_ref``. The comparator is an hv nMOS pair with an hv pMOS mirror, followed by an hv inverter on 3.3 V and an hv inverter on the 1.2 V supply, which shifts the level down. A kit NOR gate forces ``rail_ok`` low while ``en`` is low.
+
+.. list-table:: pll_reg ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd33, vdd, vss
+     - supply
+     - 3.3 V, 1.2 V, ground
+   * - ref
+     - input
+     - 48 MHz reference, 1.2 V CMOS, one refresh pulse on each falling edge
+   * - en
+     - input
+     - high enables the regulator, low opens the switch and discharges the gate
+   * - fast
+     - input
+     - high keeps the switch and its bypass closed through start-up
+   * - vgate_ref
+     - input
+     - gate setpoint from ``pll_bias``
+   * - vrail
+     - output
+     - 1.8 V ring rail, about 19 Ohm open-loop output resistance at 6.5 mA
+   * - rail_ok
+     - output
+     - 1.2 V CMOS, high when ``vrail`` is above 0.9 of the setpoint and ``en`` is high
+
+.. list-table:: pll_bias ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd33, vss
+     - supply
+     - 3.3 V, ground
+   * - en
+     - input
+     - 1.2 V CMOS, high enables the cell
+   * - iref_pump, iref_ring, iref_div, iref_conv, iref_outconv
+     - output
+     - currents sourced from hv pMOS mirrors into diode-connected lv nMOS loads (table above)
+   * - vgate_ref
+     - output
+     - gate setpoint, 2.64 V at 27 °C, about 11 kOhm with 2 pF
+
+Using the blocks
+----------------
+
+You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``rail_ok`` rises about 230 ns after ``en``, and ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``. You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
+
+The rail moves by about 19 mV for each milliampere of load change, because the replica sets the gate for 6.5 mA. Over 4 to 9 mA the rail runs from 1.86 to 1.76 V (follower alone with its gate held at 2.642 V, tt, 27 °C).
+
+When the reference stays away, no pulses come and the hold gate drifts by leakage alone. The regulator bench measures that drift over about 300 ns after the last pulse. At tt it is −2.2·10⁻⁶ mV/µs and at the slow corner (85 °C) 3.7·10⁻⁵ mV/µs, both at the resolution of the run. The models show almost no junction leakage at 27 °C, so this figure is not a limit on real silicon. The controller must close the switch through ``fast`` after about 10 µs without a reference edge. That timeout is set by the controller's own reference detection, not by this drift.
+
+Results
+-------
+
+Figures from the regulator bench, schematic with estimated wires. The bench feeds ``ref``, ``en`` and ``fast`` through sg13g2_buf_2, ramps both supplies in 5 ns, raises ``en`` at 20 ns, and takes ``fast`` low at 900 ns. The rail is loaded by a 277 Ohm rppd that stands for the ring and divider (6.5 mA), and ``rail_ok`` drives an sg13g2_inv_1. The bias currents flow into diode-connected lv nMOS loads of the consumers' sizes. Rail, gate and currents are averaged over ten reference cycles from 1.0 µs.
+
+.. list-table:: Regulator bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow at −40 °C
+     - fast at 85 °C, 3.135 V
+   * - gate_headroom_v (at least 0.3)
+     - 0.658
+     - 0.450
+     - 0.865
+     - 0.417
+     - 0.573
+   * - rail_error_pct (at most 5)
+     - 0.15
+     - 0.31
+     - 0.83
+     - 0.10
+     - 0.30
+   * - rail_v
+     - 1.803
+     - 1.794
+     - 1.815
+     - 1.798
+     - 1.795
+   * - vgate_v
+     - 2.642
+     - 2.685
+     - 2.600
+     - 2.718
+     - 2.562
+   * - refresh_pulses over 10 cycles
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - refresh_width_ns
+     - 3.07
+     - 3.80
+     - 2.51
+     - 3.98
+     - 2.56
+   * - refresh_droop_mv
+     - −0.0008
+     - 0.0002
+     - −0.00002
+     - −0.0006
+     - 0.0004
+   * - rail_ref_tone_mv (48 MHz amplitude)
+     - 0.013
+     - 0.011
+     - 0.020
+     - 0.023
+     - 0.022
+   * - rail_ok_ns
+     - 234
+     - 284
+     - 190
+     - 261
+     - 206
+   * - i_load_ma
+     - 6.46
+     - 5.79
+     - 7.28
+     - 5.92
+     - 7.07
+   * - i_vdd33_ma, with the load
+     - 6.85
+     - 6.16
+     - 7.68
+     - 6.24
+     - 7.52
+   * - iref_pump_ua
+     - 9.88
+     - 8.92
+     - 11.09
+     - 9.10
+     - 10.84
+   * - iref_ring_ua
+     - 50.1
+     - 54.1
+     - 43.2
+     - 35.3
+     - 66.2
+   * - iref_div_ua, iref_conv_ua, iref_outconv_ua
+     - 25.0
+     - 27.0
+     - 21.6
+     - 17.7
+     - 33.1
+
+The last two columns are single runs outside the signoff corners (``--at temp=-40`` and ``--at temp=85 --at vdd33=3.135``). The load is a resistor, so its current follows the rppd corner. Each run takes about 40 s of CPU time.
+
+The pump current moves with the rppd sheet resistance at slow and fast, while iref_pump times the rppd sheet resistance stays within 2 %. A DC sweep of ``pll_bias`` alone at tt gave iref_pump times an rppd resistor constant within ±0.1 % from −40 to 85 °C, and the setpoint source between 1.784 and 1.789 V.
+
+A hand-run copy of the regulator bench deck at tt, with 30 mV amplitude of 10 MHz added to vdd33 from 1.0 µs, gave 1.9 mV amplitude on ``vrail``, 1.4 mV on the hold node and 4.0 mV on ``vgate_ref`` (schematic with estimated wires). The ripple reaches the hold both through the follower's Cgd and through the refresh pulses from ``vgate_ref``. This is not yet a bench of the project.
+
+The bias cell and the regulator draw about 0.38 mA from the 3.3 V supply besides the rail load, including the five bias currents (tt). That is 1.3 mW, against the 0.8 mW of the power budget, mostly because of the 162 µA setpoint current.
+
+Limitations
+-----------
+
+- The setpoint current could be cut by a buffer on ``vgate_ref``, which would save about 0.4 mW.
+- The rail's dependence on the ring's load current (about 19 mV/mA) is not regulated out. The ring bench must use the real rail.
+- The hold drift without a reference is at the resolution of the run and does not show the real leakage.
+- Only one run per corner and two crossings have been made. No mismatch run has been made.
+- The rail tone at 48 MHz has been measured only with a resistor load, not under the ring.
+
+Design log
+----------
+
+Slow rail start.
+  At 50 µA of setpoint current the replica's 37 kOhm and the resistor's 20 kOhm made the hold charge for over 1 µs. The setpoint current was raised to 162 µA and a bypass across the resistor was added while ``fast`` is high.
+
+Hold settled 10 mV high.
+  Charge injection of the refresh switch, about 0.3 mV a pulse, balanced against a correction of 3 % per cycle. A dummy pMOS on the switch side of the resistor, driven just after the switch opens, takes the charge back.
+
+Bias core stuck at zero current.
+  The first start-up sensed the cascode line, which the supply ramp leaves at about 0.75 V with no core current, so the kick never came and the core stayed off for over 1.5 µs. The start-up now senses a mirrored copy of the core current against a 1.5 µA pull-up.
+
+False operating point of the isolbox.
+  With its p-well weakly driven, the kit's isolbox model let the operating point settle several volts below ground, and at the fast corner the first time step failed. Each cell now carries a ``.nodeset`` of 0 V on its isolated wells. It only guides the operating point.
+
+Simulation time.
+  Eight kit delay cells in the one-shot doubled the regulator bench's CPU time. They were replaced by an rppd and cap_cmim delay, and the bench now runs in about 40 s.
