@@ -1,6 +1,7 @@
 """Closed-loop transistor bench"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,6 +20,7 @@ RAIL_LOAD_OHM = 280.0
 SETTLING_GATE = "xreg.hold"
 TRANSISTOR_START_NS = 60.0
 TRANSISTOR_CYCLES = 10
+FIRST_EDGE_NS = 2.0
 
 
 def oscillator_deck(band, steps):
@@ -91,17 +93,12 @@ def choose_band(corner, target):
     raise measure.MeasureError("the band search did not settle")
 
 
-def lock_voltage(levels, found, target):
-    """Control voltage for the target by piecewise-linear interpolation of the measured points."""
-    order = numpy.argsort(found)
-    return float(numpy.interp(target, numpy.array(found)[order], numpy.array(levels)[order]))
-
-
 def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13):
     return "\n".join([
         netlist,
         f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}".replace("v(vc1)", "v(xcore.vc1)" if "Xcore" in netlist else "v(vc1)"),
-        ".option method=trap",
+        "* The operating point with the bias enabled from the start needs a larger gmin to converge.",
+        ".option method=trap gmin=1e-10",
         f".tran {step_ps}p {stop_ns:.1f}n 0 {step_ps}p",
         ".control",
         "run",
@@ -110,8 +107,10 @@ def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13):
     ])
 
 
-def aligned_delay(corner, name, netlist, vctrl, start_ns):
-    """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start."""
+def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0):
+    """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start.
+
+    anchor_ns is where the regular reference edges start when the delay is zero."""
     spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt"))
     table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
     edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
@@ -119,7 +118,7 @@ def aligned_delay(corner, name, netlist, vctrl, start_ns):
     if not later.size:
         raise measure.MeasureError(f"{name}: no divider edge after {start_ns} ns")
     period = 1e9 / closedloop.REFERENCE_HZ
-    return (later[0] * 1e9 - STEP_NS) % period
+    return (later[0] * 1e9 - STEP_NS - anchor_ns) % period
 
 
 def edges_after(corner, table, start):
@@ -128,96 +127,121 @@ def edges_after(corner, table, start):
     return ref[ref > start - 1e-9], div[div > start - 1e-9]
 
 
-def main():
-    corner = spice.Corner()
-    target = closedloop.REFERENCE_HZ * RATIO
-    spice.say(BENCH, f"corner {corner.name}, target {target / 1e6:.1f} MHz")
-
-    # Choose band, trim and preset
+def preset(corner, target):
+    """Band by nearest-band search, pump code from the gain count, and the control voltage of the target."""
     band = choose_band(corner, target)
     found = frequencies(corner, "chosen", band, TABLE_LEVELS)
     spice.say(BENCH, "band {} runs at {} MHz".format(band, ", ".join(f"{f / 1e6:.1f}" for f in found)))
     chord = [found[TABLE_LEVELS.index(V_LO)], found[TABLE_LEVELS.index(V_HI)]]
     if not min(chord) <= target <= max(chord):
-        spice.fail(BENCH, f"band {band} does not reach {target / 1e6:.0f} MHz within the control window")
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e6:.0f} MHz within the control window")
     trim = closedloop.trim_code(RATIO, closedloop.gain_count(chord[0]), closedloop.gain_count(chord[1]))
-    vctrl = lock_voltage(TABLE_LEVELS, found, target)
+    vctrl = closedloop.lock_voltage(TABLE_LEVELS, found, target)
     spice.say(BENCH, f"trim code {trim}, preset control voltage {vctrl:.4f} V")
+    table = list(zip(TABLE_LEVELS, found))
+    low_slope = (found[1] - found[0]) / (TABLE_LEVELS[1] - TABLE_LEVELS[0])
+    high_slope = (found[-1] - found[-2]) / (TABLE_LEVELS[-1] - TABLE_LEVELS[-2])
+    table = [(0.0, found[0] - low_slope * TABLE_LEVELS[0])] + table + [(1.2, found[-1] + high_slope * (1.2 - TABLE_LEVELS[-1]))]
+    return band, trim, vctrl, table, numpy.sign(chord[1] - chord[0])
 
-    # Settling run: oscillator and dividers behavioural
+
+def settling_run(corner, band, trim, vctrl, table):
+    """Transistor bias, regulator, detector, pump and filter; ring and dividers as one fitted oscillator."""
     setting = closedloop.Setting(RATIO, band, trim, vctrl)
     quiet = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
-    table = list(zip(TABLE_LEVELS, found))
-    table = [(0.0, found[0] + (found[1] - found[0]) / (TABLE_LEVELS[1] - TABLE_LEVELS[0]) * -TABLE_LEVELS[0])] + table
-    table.append((1.2, found[-1] + (found[-1] - found[-2]) / (TABLE_LEVELS[-1] - TABLE_LEVELS[-2]) * (1.2 - TABLE_LEVELS[-1])))
     start_ns = setting.pump_on_ns
-    delay = aligned_delay(corner, "settling_align", closedloop.settling(quiet.levels(), 0.0, table, RATIO, RAIL_LOAD_OHM), vctrl, start_ns)
+    netlist = closedloop.settling(quiet.levels(), 0.0, table, RATIO, RAIL_LOAD_OHM)
+    delay = aligned_delay(corner, "settling_align", netlist, vctrl, start_ns)
     spice.say(BENCH, f"settling run: reference delay {delay:.3f} ns")
     netlist = closedloop.settling(setting.levels(), delay, table, RATIO, RAIL_LOAD_OHM)
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)", f"v({SETTLING_GATE})"]
-    spice.run(corner, "settling", "* settling run from a phase step", transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 25))
+    spice.run(corner, "settling", "* settling run from a phase step",
+              transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100))
     waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl", "gate"])
     start = start_ns * 1e-9
     ref, div = edges_after(corner, waves, start)
     times, errors = measure.phase_errors(ref, div)
-    numpy.savetxt(corner.folder / "phase_errors.csv", numpy.column_stack([times - start, errors, numpy.interp(times, waves["time"], waves["vctrl"])]),
+    numpy.savetxt(corner.folder / "phase_errors.csv",
+                  numpy.column_stack([times - start, errors, numpy.interp(times, waves["time"], waves["vctrl"])]),
                   delimiter=",", header="time_s,error_s,vctrl_v", comments="")
-    numpy.savetxt(corner.folder / "gate.csv", numpy.column_stack([waves["time"], waves["gate"]])[waves["time"] < start + 200e-9],
+    early = waves["time"] < start + 200e-9
+    numpy.savetxt(corner.folder / "gate.csv", numpy.column_stack([waves["time"][early], waves["gate"][early]]),
                   delimiter=",", header="time_s,gate_v", comments="")
     lock = measure.lock_time(ref, div, start)
     spice.say(BENCH, f"settling run locked {lock.time * 1e9:.1f} ns after the step")
+    return errors[0], lock
 
-    # Transistor run: ten reference cycles from the same step
+
+def transistor_run(corner, band, trim, vctrl, gain_sign):
+    """Every block on transistors for ten reference cycles from the same step."""
     cycles_ns = TRANSISTOR_CYCLES / closedloop.REFERENCE_HZ * 1e9
     short = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=TRANSISTOR_START_NS)
     silent = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
-    delay = aligned_delay(corner, "transistor_align", closedloop.core(silent.levels(), 0.0), vctrl, TRANSISTOR_START_NS)
-    spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")
-    before = spice.cpu_seconds()
-    probes = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
     stop_ns = TRANSISTOR_START_NS + cycles_ns + 2
-    spice.run(corner, "transistor", "* whole transistor loop, ten cycles", transient(closedloop.core(short.levels(), delay), vctrl, stop_ns, probes, "transistor.txt"))
-    transistor_cpu = spice.cpu_seconds() - before
+    anchor = FIRST_EDGE_NS + 1e9 / closedloop.REFERENCE_HZ
+    align = closedloop.core(silent.levels(), 0.0, FIRST_EDGE_NS, TRANSISTOR_START_NS + 30)
+    delay = aligned_delay(corner, "transistor_align", align, vctrl, TRANSISTOR_START_NS, anchor)
+    spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")
+    probes = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
+    netlist = closedloop.core(short.levels(), delay, FIRST_EDGE_NS, stop_ns)
+    spice.run(corner, "transistor", "* whole transistor loop, ten cycles", transient(netlist, vctrl, stop_ns, probes, "transistor.txt"))
     waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "vctrl", "i_vdd33", "i_vdd"])
     start = TRANSISTOR_START_NS * 1e-9
     ref, div = edges_after(corner, waves, start)
     if ref.size < TRANSISTOR_CYCLES:
         raise measure.MeasureError(f"transistor run: {ref.size} reference edges, not {TRANSISTOR_CYCLES}")
     ref = ref[:TRANSISTOR_CYCLES]
-    half = 0.5 / closedloop.REFERENCE_HZ
-    div = div[(div > ref[0] - half) & (div < ref[-1] + half)]
-    first_errors = measure.phase_errors(ref, div)[1]
+    missing = closedloop.count_error(ref, div)
+    errors = measure.phase_errors(ref, div)[1]
     control = numpy.interp([ref[0], ref[-1]], waves["time"], waves["vctrl"])
-    gain_sign = numpy.sign(chord[1] - chord[0])
-    wrong_sign = int(numpy.sign(control[1] - control[0]) * gain_sign != numpy.sign(first_errors[0]))
+    wrong_sign = closedloop.wrong_correction(errors[0], control[1] - control[0], gain_sign)
     window = waves["time"] >= start
     power = measure.average_power(waves["time"][window], [
         (numpy.full(window.sum(), corner.vdd33), -waves["i_vdd33"][window]),
         (numpy.full(window.sum(), corner.vdd), -waves["i_vdd"][window])])
+    return {"reference_edges": ref.size, "count_error": missing, "initial_error": errors[0],
+            "correction": control[1] - control[0], "wrong_sign": wrong_sign, "power": power, "stop_ns": stop_ns}
+
+
+def main():
+    corner = spice.Corner()
+    target = closedloop.REFERENCE_HZ * RATIO
+    spice.say(BENCH, f"corner {corner.name}, target {target / 1e6:.1f} MHz")
+
+    # Preset codes and control voltage
+    band, trim, vctrl, table, gain_sign = preset(corner, target)
+
+    # Run both forms side by side
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, corner, band, trim, vctrl, table)
+        transistor = pool.submit(transistor_run, corner, band, trim, vctrl, gain_sign)
+        initial_error, lock = settling.result()
+        whole = transistor.result()
+    transistor_cpu = spice.CPU_SECONDS["transistor"]
 
     # Report figures
     print(f"band = {band}")
     print(f"trim_code = {trim}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
-    print("* settling run: transistor bias, regulator, detector, pump and filter; ring and dividers behavioural")
-    print(f"settling_initial_error_ps = {errors[0] * 1e12:.1f}")
+    print("* settling run: transistor bias, regulator, detector, pump and filter, ring and dividers behavioural")
+    print(f"settling_initial_error_ps = {initial_error * 1e12:.1f}")
     print(f"static_error_ps = {lock.static_error * 1e12:.1f}")
     print(f"lock_time_ns = {lock.time * 1e9:.1f}")
+    print(f"settling_cpu_s = {spice.CPU_SECONDS['settling']:.0f}")
     print("* transistor run: every block on transistors, ten reference cycles")
-    print(f"transistor_reference_edges = {ref.size}")
-    print(f"transistor_divider_edges = {div.size}")
-    print(f"transistor_initial_error_ps = {first_errors[0] * 1e12:.1f}")
-    print(f"transistor_correction_mv = {(control[1] - control[0]) * 1e3:.3f}")
-    print(f"transistor_count_error = {abs(ref.size - div.size)}")
-    print(f"transistor_wrong_sign = {wrong_sign}")
+    print(f"transistor_reference_edges = {whole['reference_edges']}")
+    print(f"transistor_initial_error_ps = {whole['initial_error'] * 1e12:.1f}")
+    print(f"transistor_correction_mv = {whole['correction'] * 1e3:.3f}")
+    print(f"transistor_count_error = {abs(whole['count_error'])}")
+    print(f"transistor_wrong_sign = {whole['wrong_sign']}")
     print(f"transistor_cpu_s = {transistor_cpu:.0f}")
-    print(f"transistor_cpu_min_for_2us = {transistor_cpu / (stop_ns * 1e-3) * 2 / 60:.1f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+    print(f"transistor_cpu_min_for_2us = {transistor_cpu / whole['stop_ns'] * SETTLE_NS / 60:.1f}")
+    print(f"power_mw = {whole['power'] * 1e3:.3f}")
+    print(f"cpu_s = {sum(spice.CPU_SECONDS.values()):.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, ValueError) as error:
         spice.fail(BENCH, str(error))

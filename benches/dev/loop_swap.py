@@ -55,8 +55,8 @@ def read_curve(path):
 
 
 def transient(netlist, vctrl, stop_ns, probes, output):
-    return "\n".join([netlist, f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}", ".option method=trap",
-                      f".tran 25p {stop_ns:.1f}n 0 25p", ".control", "run", f"wrdata {output} {' '.join(probes)}", ".endc"])
+    return "\n".join([netlist, f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}", ".option method=trap gmin=1e-10 klu",
+                      f".tran 100p {stop_ns:.1f}n 0 100p", ".control", "run", f"wrdata {output} {' '.join(probes)}", ".endc"])
 
 
 def main():

@@ -3,6 +3,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 REFERENCE_HZ = 48e6
 V_LO, V_MID, V_HI = 0.35, 0.575, 0.80
 TRIM_CONSTANT = 185
@@ -49,6 +51,44 @@ def trim_code(ratio, count_lo, count_hi):
     return min(31, max(1, round(TRIM_CONSTANT * (ratio // 4) / delta)))
 
 
+def lock_voltage(levels, frequencies, target):
+    """Control voltage of the target frequency, piecewise-linear between measured points.
+
+    The curve must be monotonic and must reach the target: nothing is extrapolated."""
+    levels, frequencies = numpy.asarray(levels, float), numpy.asarray(frequencies, float)
+    if levels.size < 2 or levels.shape != frequencies.shape or not numpy.all(numpy.isfinite(levels + frequencies)):
+        raise ValueError("lock_voltage needs two or more finite (level, frequency) pairs")
+    if numpy.any(numpy.diff(levels) <= 0):
+        raise ValueError("control levels must rise")
+    steps = numpy.diff(frequencies)
+    if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
+        raise ValueError("the tuning curve is not monotonic")
+    if not frequencies.min() <= target <= frequencies.max():
+        raise ValueError(f"{target / 1e6:.1f} MHz is outside {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz")
+    order = numpy.argsort(frequencies)
+    return float(numpy.interp(target, frequencies[order], levels[order]))
+
+
+def count_error(ref_edges, div_edges):
+    """Reference edges less divider edges, counting divider edges within half a period of the reference span."""
+    ref_edges, div_edges = numpy.asarray(ref_edges, float), numpy.asarray(div_edges, float)
+    if ref_edges.size < 2 or numpy.any(numpy.diff(ref_edges) <= 0) or numpy.any(numpy.diff(div_edges) <= 0):
+        raise ValueError("count_error needs two or more rising reference edges and rising divider edges")
+    half = numpy.median(numpy.diff(ref_edges)) / 2
+    inside = (div_edges > ref_edges[0] - half) & (div_edges < ref_edges[-1] + half)
+    return int(ref_edges.size - inside.sum())
+
+
+def wrong_correction(initial_error, control_change, gain_sign):
+    """1 if the control voltage moved against the phase error, 0 if it moved to correct it.
+
+    A divider that lags (positive error) needs a higher frequency: the control voltage must move
+    in the direction of rising frequency, which is the sign of the oscillator gain."""
+    if not all(numpy.isfinite([initial_error, control_change, gain_sign])) or 0 in (initial_error, control_change, gain_sign):
+        raise ValueError("the error, the control change and the gain sign must be finite and non-zero")
+    return int(numpy.sign(control_change) * numpy.sign(gain_sign) != numpy.sign(initial_error))
+
+
 def gain_count(frequency_hz):
     """cnt_clk cycles over the gain window, as the counter would read them."""
     return frequency_hz / 4 * GAIN_COUNT_CYCLES / REFERENCE_HZ
@@ -78,14 +118,23 @@ def drivers(levels):
     return "\n".join(lines), nets
 
 
-def reference(delay_ns):
-    """48 MHz reference with real edges through a kit buffer."""
+def reference(delay_ns, first_ns=None, stop_ns=None):
+    """48 MHz reference with real edges through a kit buffer.
+
+    With first_ns, one early edge at first_ns releases pll_divm, and the regular edges start one period
+    later at delay_ns after it, so that delay_ns sets the divider's phase against the reference."""
     period = 1e9 / REFERENCE_HZ
     half = period / 2 - 0.1
-    return "\n".join([
-        f"Vref_source ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 100p 100p {half:.4f}n {period:.4f}n)",
-        "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2",
-    ])
+    if first_ns is None:
+        source = f"Vref_source ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 100p 100p {half:.4f}n {period:.4f}n)"
+    else:
+        points = [(0.0, 0), (first_ns, 0), (first_ns + 0.1, 1), (first_ns + 0.1 + half, 1), (first_ns + 0.2 + half, 0)]
+        edge = first_ns + period + delay_ns
+        while edge < stop_ns:
+            points += [(edge, 0), (edge + 0.1, 1), (edge + 0.1 + half, 1), (edge + 0.2 + half, 0)]
+            edge += period
+        source = "Vref_source ref_source 0 PWL(" + " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points) + ")"
+    return "\n".join([source, "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2"])
 
 
 def supplies():
@@ -105,14 +154,14 @@ def loads():
     ])
 
 
-def core(levels, delay_ns):
+def core(levels, delay_ns, first_ns=None, stop_ns=None):
     """Supplies, drivers, the whole transistor core and its loads."""
     driver_lines, nets = drivers(levels)
     return "\n".join([
         f'.include "{CORE}"',
         supplies(),
         driver_lines,
-        reference(delay_ns),
+        reference(delay_ns, first_ns, stop_ns),
         f"Xcore vdd33 vdd 0 ref {' '.join(nets[pin] for pin in PINS)} {' '.join(OUTPUTS)} pll_core",
         loads(),
     ])

@@ -15,6 +15,9 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+CPU_SECONDS = {}
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -54,11 +57,14 @@ def run(corner, name, title, body, measures=()):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(corner.deck(title, body))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or (match := ERROR.search(text)):
-        line = match.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    code = process.returncode = os.waitstatus_to_exitcode(status)
+    if code != 0 or (match := ERROR.search(text)):
+        line = match.group(0) if code == 0 else f"exit code {code}"
         raise SimulationError(f"{name}: ngspice failed ({line.strip()}); see {log}")
     failed = [a or b for a, b in FAILED_MEASURE.findall(text)]
     if missing := [name for name in measures if name.lower() in (word.lower() for word in failed)]:

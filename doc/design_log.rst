@@ -1,0 +1,48 @@
+Design log
+==========
+
+Each entry is a design failure met on the way to the first closed loop: what failed, its cause, and the fix. Failures inside one block are kept in that block's note under ``doc/blocks`` (section "Design log"). This page holds the loop-level ones. Every figure names its run and comes from schematics with estimated wire loads.
+
+Behavioural loop and the swap to transistors
+--------------------------------------------
+
+The loop was first closed on behavioural blocks (``benches/dev/behavioural.spice``) and then one block after another was replaced by its transistor cell, keeping the loop locked, with ``benches/dev/loop_swap.py``. Each run starts from the preset control voltage of band 11 with the reference stepped 1 ns ahead of the divider, and the lock time uses the lock definition of the loop bench.
+
+SWAP_TABLE
+
+The ring and the dividers were not swapped one at a time in a 2 us run, because a run with the transistor ring costs about 20 s of CPU per nanosecond (see the next entry). They are swapped together in the ten-cycle transistor run of the loop bench.
+
+Whole transistor loop is too slow for one run
+---------------------------------------------
+
+*Failure.* A 5 ns piece of the ring characterisation deck (bias, regulator, V-to-I, ring, divider and converters) took 10 to 13 s of CPU. ngspice spends about 6 ms on every Newton iteration of a deck with about 600 PSP devices, at about four iterations a time step, and the ring needs steps of 13 ps or less. The whole loop for 2.0 us is then far above the 20 CPU minutes that the plan allows (the loop bench prints its own estimate from the ten-cycle run as ``transistor_cpu_min_for_2us``).
+
+*Fix.* The loop bench uses the specification's two-run form. The settling run keeps the bias cell, the regulator, the detector, the pump and the filter on transistors and replaces the ring and all dividers by one oscillator at the divided frequency, fitted to the ring's measured f(vctrl) in the chosen band at the bench's corner. The transistor run holds every block on transistors for ten reference cycles from the same 1 ns step and shows the divider count and the sign of the correction. Both runs go side by side.
+
+Kit buffers for static codes cost as much as a block
+----------------------------------------------------
+
+*Failure.* The first behavioural loop took 53 s of CPU for 100 ns. Most of it went to 21 kit buffers, one for each static control pin.
+
+*Fix.* Static pins now share one high and one low kit buffer, and only the pins that step in time (``reg_fast``, ``pump_en``) have a buffer of their own.
+
+Operating point with the bias enabled from the start
+----------------------------------------------------
+
+*Failure.* With ``bias_en`` high at time zero, the operating point of the settling netlist failed in the diode of the replica's isolbox (``xbias.xirep``), through gmin and source stepping. The regulator bench, which raises ``en`` after the start, was not affected.
+
+*Fix.* The loop decks use ``gmin=1e-10``. The added conductance leaks about 0.3 nA from the 4 pF hold node, 0.07 mV/us, far below anything the loop sees. The cause inside the bias cell is still open.
+
+Divider restart ties its phase to the first reference edge
+----------------------------------------------------------
+
+*Failure.* ``pll_divm`` comes out of the operating point with its arm flop clear, so the first reference edge releases the counter. Moving the reference by a delay then moved the divider with it, and no phase step could be set from the reference source.
+
+*Fix.* The transistor run gives one early reference edge that releases the divider, and starts the regular edges one period later at a delay measured in an alignment run with the pump off. The controller will pulse ``sync`` once at start-up, since on silicon the arm flop's power-up state is random.
+
+KLU breaks the HBT transient
+----------------------------
+
+*Failure.* With ``.option klu`` the ring characterisation stopped at 1 ns with "timestep too small" in an npn13G2 of the ring (band 13, tt). The same deck ran with the default sparse solver.
+
+*Fix.* No bench deck uses KLU.
