@@ -18,7 +18,7 @@ SETTLE_NS = 2000.0
 TABLE_LEVELS = [V_LO, 0.4625, V_MID, 0.6875, V_HI]
 RAIL_LOAD_OHM = 280.0
 SETTLING_GATE = "xreg.hold"
-TRANSISTOR_START_NS = 60.0
+TRANSISTOR_START_NS = 45.0
 TRANSISTOR_CYCLES = 10
 FIRST_EDGE_NS = 2.0
 
@@ -93,12 +93,12 @@ def choose_band(corner, target):
     raise measure.MeasureError("the band search did not settle")
 
 
-def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13):
+def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, solver=""):
     return "\n".join([
         netlist,
         f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}".replace("v(vc1)", "v(xcore.vc1)" if "Xcore" in netlist else "v(vc1)"),
         "* The operating point with the bias enabled from the start needs a larger gmin to converge.",
-        ".option method=trap gmin=1e-10",
+        f".option method=trap gmin=1e-10 {solver}",
         f".tran {step_ps}p {stop_ns:.1f}n 0 {step_ps}p",
         ".control",
         "run",
@@ -107,11 +107,11 @@ def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13):
     ])
 
 
-def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0):
+def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0, step_ps=13):
     """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start.
 
     anchor_ns is where the regular reference edges start when the delay is zero."""
-    spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt"))
+    spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps))
     table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
     edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
     later = edges[edges > start_ns * 1e-9]
@@ -151,12 +151,18 @@ def settling_run(corner, band, trim, vctrl, table):
     quiet = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
     start_ns = setting.pump_on_ns
     netlist = closedloop.settling(quiet.levels(), 0.0, table, RATIO, RAIL_LOAD_OHM)
-    delay = aligned_delay(corner, "settling_align", netlist, vctrl, start_ns)
+    delay = aligned_delay(corner, "settling_align", netlist, vctrl, start_ns, step_ps=100)
     spice.say(BENCH, f"settling run: reference delay {delay:.3f} ns")
     netlist = closedloop.settling(setting.levels(), delay, table, RATIO, RAIL_LOAD_OHM)
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)", f"v({SETTLING_GATE})"]
-    spice.run(corner, "settling", "* settling run from a phase step",
-              transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100))
+    # Try KLU first, which halves this run, and fall back to the default solver where it fails
+    try:
+        spice.run(corner, "settling", "* settling run from a phase step",
+                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, "klu"))
+    except spice.SimulationError as error:
+        spice.say(BENCH, f"settling run with KLU failed ({error}), running it again with the default solver")
+        spice.run(corner, "settling", "* settling run from a phase step",
+                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100))
     waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl", "gate"])
     start = start_ns * 1e-9
     ref, div = edges_after(corner, waves, start)

@@ -6,7 +6,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pllbench.measure import MeasureError, crossings  # noqa: E402
+from pllbench.measure import MeasureError, crossings, edge_list, finite_number  # noqa: E402
 from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
 
 BENCH = "regulator"
@@ -109,28 +109,6 @@ def _waveform(time, value):
     return time, value
 
 
-def _edges(name, edges):
-    try:
-        edges = numpy.asarray(edges, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} are not numeric: {error}") from None
-    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)):
-        raise MeasureError(f"{name} must be a list of finite times")
-    if numpy.any(numpy.diff(edges) <= 0):
-        raise MeasureError(f"{name} are not strictly increasing")
-    return edges
-
-
-def _number(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not numpy.isfinite(number):
-        raise MeasureError(f"{name} is not finite")
-    return number
-
-
 def _level_at(time, value, when):
     when = numpy.asarray(when, dtype=float)
 
@@ -144,7 +122,7 @@ def _level_at(time, value, when):
 def counting_window(edges, after, cycles):
     """First and last of cycles + 1 consecutive reference edges, starting with the first edge
     after the given time."""
-    edges = _edges("reference edges", edges)
+    edges = edge_list("reference edges", edges)
     if int(cycles) != cycles or cycles < 1:
         raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
     edges = edges[edges > after]
@@ -168,8 +146,8 @@ def refresh_pulses(time, gate, level, start, stop):
 
 def pulse_widths(closes, opens):
     """Time from each closing to the next opening. A closing with no opening after it is skipped."""
-    closes = _edges("closings", closes)
-    opens = _edges("openings", opens)
+    closes = edge_list("closings", closes)
+    opens = edge_list("openings", opens)
     widths = [opens[opens > close][0] - close for close in closes if numpy.any(opens > close)]
     if not widths:
         raise MeasureError("no refresh pulse ends in the counted window")
@@ -181,9 +159,9 @@ def refresh_droop(time, hold, counted, closes, opens, settle=2.0, lead=0.2):
     interval runs from settle after a counted pulse opens the switch to lead before the next
     closing among all closings."""
     time, hold = _waveform(time, hold)
-    counted = _edges("counted closings", counted)
-    closes = _edges("closings", closes)
-    opens = _edges("openings", opens)
+    counted = edge_list("counted closings", counted)
+    closes = edge_list("closings", closes)
+    opens = edge_list("openings", opens)
     droops = []
     for close in counted:
         after = opens[opens > close]
@@ -204,8 +182,8 @@ def hold_drift(time, hold, closes, opens, last_edge, stop, delay=50.0, shortest=
     """Slope of the hold node from delay after the last refresh ahead of last_edge to stop, with
     no refresh in between. The interval must be at least shortest long."""
     time, hold = _waveform(time, hold)
-    closes = _edges("closings", closes)
-    opens = _edges("openings", opens)
+    closes = edge_list("closings", closes)
+    opens = edge_list("openings", opens)
     last_close = closes[closes < last_edge]
     if last_close.size == 0 or not numpy.any(opens > last_close[-1]):
         raise MeasureError("no complete refresh pulse before the reference stops")
@@ -257,12 +235,12 @@ def tone_amplitude(time, value, start, stop, cycles):
 
 def gate_headroom(supply, gate):
     """Supply less the follower gate. A negative result is returned, not raised."""
-    return _number("supply", supply) - _number("gate", gate)
+    return finite_number("supply", supply) - finite_number("gate", gate)
 
 
 def rail_error_pct(rail, setpoint):
     """Magnitude of the rail error against the setpoint, in percent."""
-    rail, setpoint = _number("rail", rail), _number("setpoint", setpoint)
+    rail, setpoint = finite_number("rail", rail), finite_number("setpoint", setpoint)
     if setpoint <= 0:
         raise MeasureError(f"setpoint {setpoint:g} is not positive")
     return abs(rail - setpoint) / setpoint * 100

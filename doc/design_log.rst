@@ -6,9 +6,34 @@ Each entry is a design failure met on the way to the first closed loop: what fai
 Behavioural loop and the swap to transistors
 --------------------------------------------
 
-The loop was first closed on behavioural blocks (``benches/dev/behavioural.spice``) and then one block after another was replaced by its transistor cell, keeping the loop locked, with ``benches/dev/loop_swap.py``. Each run starts from the preset control voltage of band 11 with the reference stepped 1 ns ahead of the divider, and the lock time uses the lock definition of the loop bench.
+The loop was first closed on behavioural blocks (``benches/dev/behavioural.spice``) and then one block after another was replaced by its transistor cell, keeping the loop locked, with ``benches/dev/loop_swap.py``. Each run holds the ring and the dividers as one behavioural oscillator at the divided frequency (480 MHz/V around 1.536 GHz at 0.611 V, code 18, N = 32), starts at that control voltage with the reference stepped 1 ns ahead of the divider, and judges lock by the definition of the loop bench.
 
-SWAP_TABLE
+.. list-table:: Swap runs at tt (``benches/dev/loop_swap.py``, 2 us after the step, oscillator and dividers behavioural)
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Lock after the step
+     - Static phase error
+   * - none
+     - 963.8 ns
+     - -6.6 ps
+   * - filter
+     - 1088.8 ns
+     - -6.7 ps
+   * - filter, first pump
+     - 1088.8 ns
+     - -27.1 ps
+   * - filter, first pump, detector
+     - 1151.3 ns
+     - 86.6 ps
+   * - filter, pump, detector
+     - 1130.5 ns
+     - 38.8 ps
+   * - filter, pump, detector, bias cell, regulator
+     - 1151.3 ns
+     - 53.0 ps
+
+The swap that nearly broke the loop was the detector with the first pump. The loop locked, but with 86.6 ps of static phase error against the 100 ps of the lock definition. The cause was in the pump: both nMOS steering gates of the down branch were low together for a moment as dn began, so the pump put about 5 fC of net down charge into vctrl every cycle, worth about 110 ps at code 18 in a bench with aligned clocks. A buffer on the gate of the down dummy switch closes the gap, and the net charge fell to -0.6 fC at tt. With that pump the static error is 38.8 ps.
 
 The ring and the dividers were not swapped one at a time in a 2 us run, because a run with the transistor ring costs about 20 s of CPU per nanosecond (see the next entry). They are swapped together in the ten-cycle transistor run of the loop bench.
 

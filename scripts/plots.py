@@ -1,6 +1,7 @@
 """Datasheet plots from bench runs"""
 
 import argparse
+import os
 import csv
 import sys
 from pathlib import Path
@@ -46,7 +47,7 @@ def tuning_curves(source, target):
     axes.set_title("Ring tuning, every band, tt, schematic with estimated wires", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
-    print(f"plots: wrote {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
+    print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")
 
 
 def lock_transient(source, gate_source, target):
@@ -66,7 +67,7 @@ def lock_transient(source, gate_source, target):
     gate.set_xlabel("time (ns), refresh on each reference falling edge")
     figure.tight_layout()
     figure.savefig(target)
-    print(f"plots: wrote {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
+    print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")
 
 
 def main():

@@ -185,7 +185,7 @@ def settling(levels, delay_ns, table, ratio, rail_load_ohm):
         f"{pin['force0']} {pin['force1']} iref_pump vctrl vc1 pll_pump",
         "Xfilter vctrl vc1 0 pll_filter",
         "* ring and dividers as one oscillator at the divided frequency",
-        f"Aoscillator vctrl divided_digital divided_oscillator",
+        "Aoscillator vctrl divided_digital divided_oscillator",
         f".model divided_oscillator d_osc(cntl_array=[{controls}] freq_array=[{divided}] duty_cycle=0.5 "
         "init_phase=0 rise_delay=1p fall_delay=1p)",
         "Adivided [divided_digital] [divided_level] divided_bridge",

@@ -47,14 +47,16 @@ def _time(time):
     return time
 
 
-def _edges(name, edges):
+def edge_list(name, edges):
+    """Strictly rising finite times, or MeasureError."""
     edges = _series(name, edges)
     if numpy.any(numpy.diff(edges) <= 0):
         raise MeasureError(f"{name} are not strictly increasing")
     return edges
 
 
-def _number(name, value):
+def finite_number(name, value):
+    """One finite number, or MeasureError."""
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -70,7 +72,7 @@ def crossings(time, value, level, edge):
     empty array."""
     time = _time(time)
     value = _series("value", value, time.size)
-    level = _number("level", level)
+    level = finite_number("level", level)
     if edge == "rise":
         before, after = value[:-1] < level, value[1:] >= level
     elif edge == "fall":
@@ -84,7 +86,7 @@ def crossings(time, value, level, edge):
 
 def frequency(time, value, level, settle=0.0):
     """Mean frequency from the rising crossings at or after settle."""
-    settle = _number("settle", settle)
+    settle = finite_number("settle", settle)
     edges = crossings(time, value, level, "rise")
     edges = edges[edges >= settle]
     if edges.size < 3:
@@ -100,8 +102,8 @@ def phase_errors(ref_edges, div_edges):
     The loop must be near lock: every reference edge in the second half of the run (at or after the
     midpoint of the first and last reference edges) needs a divider edge within half the median
     reference period, or MeasureError is raised."""
-    ref_edges = _edges("reference edges", ref_edges)
-    div_edges = _edges("divider edges", div_edges)
+    ref_edges = edge_list("reference edges", ref_edges)
+    div_edges = edge_list("divider edges", div_edges)
     if ref_edges.size < 2:
         raise MeasureError("a single reference edge gives no reference period")
 
@@ -143,11 +145,11 @@ def lock_time(ref_edges, div_edges, start, tolerance=25e-12, offset_limit=100e-1
     own window (between the midpoints to its neighbours), each error is within tolerance of the
     final mean (the mean error of the last hold_cycles reference edges), the final mean is within
     offset_limit, and at least hold_cycles reference edges follow. Raises NotLocked otherwise."""
-    ref_edges = _edges("reference edges", ref_edges)
-    div_edges = _edges("divider edges", div_edges)
-    start = _number("start", start)
-    tolerance = _number("tolerance", tolerance)
-    offset_limit = _number("offset_limit", offset_limit)
+    ref_edges = edge_list("reference edges", ref_edges)
+    div_edges = edge_list("divider edges", div_edges)
+    start = finite_number("start", start)
+    tolerance = finite_number("tolerance", tolerance)
+    offset_limit = finite_number("offset_limit", offset_limit)
     if tolerance <= 0 or offset_limit <= 0:
         raise MeasureError("tolerance and offset_limit must be positive")
     if int(hold_cycles) != hold_cycles or hold_cycles < 1:

@@ -1,10 +1,8 @@
 """Ring oscillator measurements"""
 
-import math
-
 import numpy
 
-from .measure import MeasureError, crossings
+from .measure import MeasureError, crossings, finite_number
 
 V_LO = 0.35
 V_MID = 0.575
@@ -13,21 +11,11 @@ F_REF = 48e6
 COUNT_CYCLES = 16  # reference cycles of one band-search count
 
 
-def _finite(name, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{name} is not finite")
-    return number
-
-
 def window_frequency(time, value, start, stop, minimum_crossings=3):
     """Mean frequency from the zero crossings, both ways, of a differential waveform between start
     and stop. Fewer than minimum_crossings crossings in the window raise MeasureError, so a stopped
     ring never yields a number."""
-    start, stop = _finite("start", start), _finite("stop", stop)
+    start, stop = finite_number("start", start), finite_number("stop", stop)
     if stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s is empty")
     time = numpy.asarray(time, dtype=float)
@@ -46,7 +34,7 @@ def _curve(band, curve):
     if curve is None:
         raise MeasureError(f"band {band} has no curve")
     try:
-        low, high = _finite(f"band {band} f_lo", curve[V_LO]), _finite(f"band {band} f_hi", curve[V_HI])
+        low, high = finite_number(f"band {band} f_lo", curve[V_LO]), finite_number(f"band {band} f_hi", curve[V_HI])
     except KeyError as missing:
         raise MeasureError(f"band {band} lacks vctrl {missing.args[0]} V") from None
     if low <= 0 or high <= low:
@@ -76,14 +64,14 @@ def overlap_min_pct(curves):
 
 def nearest_band(curves, target):
     """Band whose V_mid frequency is nearest target among the bands whose window covers target."""
-    target = _finite("target", target)
+    target = finite_number("target", target)
     if not curves:
         raise MeasureError("no bands given")
     best = None
     for band, curve in curves.items():
         low, high = _curve(band, curve)
         try:
-            middle = _finite(f"band {band} f_mid", curve[V_MID])
+            middle = finite_number(f"band {band} f_mid", curve[V_MID])
         except KeyError:
             raise MeasureError(f"band {band} lacks vctrl {V_MID} V") from None
         if low <= target <= high and (best is None or abs(middle - target) < best[0]):
@@ -95,7 +83,7 @@ def nearest_band(curves, target):
 
 def count_resolution(target):
     """One count of the band search as a share of frequency: cnt_clk = f/4 over 16 reference cycles."""
-    target = _finite("target", target)
+    target = finite_number("target", target)
     if target <= 0:
         raise MeasureError("target must be positive")
     ratio = target / F_REF
@@ -105,7 +93,7 @@ def count_resolution(target):
 def headroom_pct(target, curve):
     """Distance from target to the nearer end of a band's fine range, as a share of target, less one
     count of resolution, in percent. Negative when the band no longer reaches target."""
-    target = _finite("target", target)
+    target = finite_number("target", target)
     low, high = _curve("picked", curve)
     distance = min(target - low, high - target) / target
     return 100.0 * (distance - count_resolution(target))
@@ -138,7 +126,7 @@ def chord_gain(curve):
 def local_chord_ratios(curve, points, step):
     """Local gain over chord gain at each point, the local gain from frequencies at point +- step.
     curve maps vctrl to frequency and must hold V_LO, V_HI and every point +- step."""
-    step = _finite("step", step)
+    step = finite_number("step", step)
     if step <= 0:
         raise MeasureError("step must be positive")
     if not points:
@@ -146,10 +134,10 @@ def local_chord_ratios(curve, points, step):
     chord = chord_gain(curve)
     ratios = []
     for point in points:
-        point = _finite("point", point)
+        point = finite_number("point", point)
         try:
             below, above = curve[round(point - step, 4)], curve[round(point + step, 4)]
         except KeyError:
             raise MeasureError(f"no frequencies at {point:g} V +- {step:g} V") from None
-        ratios.append((_finite("f above", above) - _finite("f below", below)) / (2 * step) / chord)
+        ratios.append((finite_number("f above", above) - finite_number("f below", below)) / (2 * step) / chord)
     return ratios
