@@ -19,6 +19,7 @@ TABLE_LEVELS = [V_LO, 0.4625, V_MID, 0.6875, V_HI]
 RAIL_LOAD_OHM = 280.0
 SETTLING_GATE = "xreg.hold"
 TRANSISTOR_START_NS = 45.0
+PRESET_LEAD_NS = 2.0
 TRANSISTOR_CYCLES = 10
 FIRST_EDGE_NS = 2.0
 
@@ -93,10 +94,11 @@ def choose_band(corner, target):
     raise measure.MeasureError("the band search did not settle")
 
 
-def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, solver=""):
+def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, solver="", release_ns=0.0):
+    """The netlist with vctrl preset until release_ns, run to stop_ns."""
     return "\n".join([
         netlist,
-        f".ic v(vctrl)={vctrl:.5f} v(vc1)={vctrl:.5f}".replace("v(vc1)", "v(xcore.vc1)" if "Xcore" in netlist else "v(vc1)"),
+        closedloop.preset(vctrl, release_ns),
         "* The operating point with the bias enabled from the start needs a larger gmin to converge.",
         f".option method=trap gmin=1e-10 {solver}",
         f".tran {step_ps}p {stop_ns:.1f}n 0 {step_ps}p",
@@ -111,7 +113,8 @@ def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0, step_ps
     """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start.
 
     anchor_ns is where the regular reference edges start when the delay is zero."""
-    spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps))
+    spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps,
+                                                                                release_ns=start_ns - PRESET_LEAD_NS))
     table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
     edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
     later = edges[edges > start_ns * 1e-9]
@@ -158,11 +161,11 @@ def settling_run(corner, band, trim, vctrl, table):
     # Try KLU first, which halves this run, and fall back to the default solver where it fails
     try:
         spice.run(corner, "settling", "* settling run from a phase step",
-                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, "klu"))
+                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, "klu", start_ns - PRESET_LEAD_NS))
     except spice.SimulationError as error:
         spice.say(BENCH, f"settling run with KLU failed ({error}), running it again with the default solver")
         spice.run(corner, "settling", "* settling run from a phase step",
-                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100))
+                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, "", start_ns - PRESET_LEAD_NS))
     waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl", "gate"])
     start = start_ns * 1e-9
     ref, div = edges_after(corner, waves, start)
@@ -190,7 +193,8 @@ def transistor_run(corner, band, trim, vctrl, gain_sign):
     spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
     netlist = closedloop.core(short.levels(), delay, FIRST_EDGE_NS, stop_ns)
-    spice.run(corner, "transistor", "* whole transistor loop, ten cycles", transient(netlist, vctrl, stop_ns, probes, "transistor.txt"))
+    spice.run(corner, "transistor", "* whole transistor loop, ten cycles", transient(netlist, vctrl, stop_ns, probes, "transistor.txt",
+                                                                                    release_ns=TRANSISTOR_START_NS - PRESET_LEAD_NS))
     waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "vctrl", "i_vdd33", "i_vdd"])
     start = TRANSISTOR_START_NS * 1e-9
     ref, div = edges_after(corner, waves, start)

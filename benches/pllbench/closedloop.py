@@ -137,6 +137,21 @@ def reference(delay_ns, first_ns=None, stop_ns=None):
     return "\n".join([source, "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2"])
 
 
+def preset(vctrl, release_ns):
+    """Hold vctrl at the preset through a kit-device transmission gate until release_ns.
+
+    A source and a switch serve where .ic would, because the operating point of the whole loop often
+    needs ngspice's transient fallback, which ignores .ic."""
+    return "\n".join([
+        f"Vpreset preset 0 {vctrl:.5f}",
+        f"Vset_preset_hold set_preset_hold 0 PWL(0 {{vdd}} {release_ns:.4f}n {{vdd}} {release_ns + 0.05:.4f}n 0)",
+        "Xdrive_preset_hold preset_hold set_preset_hold vbench 0 sg13g2_buf_1",
+        "Xinvert_preset_hold preset_release preset_hold vbench 0 sg13g2_inv_1",
+        "Xpreset_n preset preset_hold vctrl 0 sg13_lv_nmos w=2u l=0.13u",
+        "Xpreset_p preset preset_release vctrl vbench sg13_lv_pmos w=4u l=0.13u",
+    ])
+
+
 def supplies():
     return "\n".join(["Vdd33 vdd33 0 {vdd33}", "Vdd vdd 0 {vdd}", "* bench drivers on their own supply", "Vbench vbench 0 {vdd}"])
 
