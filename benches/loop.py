@@ -24,7 +24,7 @@ TRANSISTOR_CYCLES = 10
 FIRST_EDGE_NS = 2.0
 
 
-def oscillator_deck(band, steps):
+def oscillator_deck(band, steps, options=""):
     """Bias, regulator, V-to-I and ring with their loads, vctrl stepped through steps of (ns, volts)."""
     levels = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
     driver_lines, nets = closedloop.drivers(levels)
@@ -51,7 +51,7 @@ def oscillator_deck(band, steps):
         "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
         "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
         "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
-        ".option method=trap",
+        f".option method=trap {options}",
     ])
 
 
@@ -59,9 +59,12 @@ def frequencies(corner, name, band, levels, window_ns=20.0, settle_ns=8.0):
     """Ring frequency in each window of a stepped control voltage."""
     steps = [(index * window_ns, volts) for index, volts in enumerate(levels)]
     stop = window_ns * len(levels)
-    body = "\n".join([oscillator_deck(band, steps), f".tran 13p {stop}n 0 13p", ".control", "run",
-                      "wrdata oscillator_$name.txt v(o1p)-v(o1n)".replace("$name", name), ".endc"])
-    spice.run(corner, f"oscillator_{name}", "* ring characterisation", body)
+    def body(options, scale):
+        step = 13 * scale
+        return "\n".join([oscillator_deck(band, steps, options), f".tran {step:.2f}p {stop}n 0 {step:.2f}p", ".control", "run",
+                          f"wrdata oscillator_{name}.txt v(o1p)-v(o1n)", ".endc"])
+
+    spice.run_retried(corner, f"oscillator_{name}", "* ring characterisation", body)
     table = spice.read_table(corner.folder / f"oscillator_{name}.txt", ["difference"])
     found = []
     for index in range(len(levels)):
@@ -94,14 +97,14 @@ def choose_band(corner, target):
     raise measure.MeasureError("the band search did not settle")
 
 
-def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, solver="", release_ns=0.0):
-    """The netlist with vctrl preset until release_ns, run to stop_ns."""
-    return "\n".join([
+def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, release_ns=0.0):
+    """A deck body maker for run_retried: the netlist with vctrl preset until release_ns, run to stop_ns."""
+    return lambda options, scale: "\n".join([
         netlist,
         closedloop.preset(vctrl, release_ns),
         "* The operating point with the bias enabled from the start needs a larger gmin to converge.",
-        f".option method=trap gmin=1e-10 {solver}",
-        f".tran {step_ps}p {stop_ns:.1f}n 0 {step_ps}p",
+        f".option method=trap gmin=1e-10 {options}",
+        f".tran {step_ps * scale:.2f}p {stop_ns:.1f}n 0 {step_ps * scale:.2f}p",
         ".control",
         "run",
         f"wrdata {output} {' '.join(probes)}",
@@ -113,7 +116,7 @@ def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0, step_ps
     """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start.
 
     anchor_ns is where the regular reference edges start when the delay is zero."""
-    spice.run(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps,
+    spice.run_retried(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps,
                                                                                 release_ns=start_ns - PRESET_LEAD_NS))
     table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
     edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
@@ -158,14 +161,10 @@ def settling_run(corner, band, trim, vctrl, table):
     spice.say(BENCH, f"settling run: reference delay {delay:.3f} ns")
     netlist = closedloop.settling(setting.levels(), delay, table, RATIO, RAIL_LOAD_OHM)
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)", f"v({SETTLING_GATE})"]
-    # Try KLU first, which halves this run, and fall back to the default solver where it fails
-    try:
-        spice.run(corner, "settling", "* settling run from a phase step",
-                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, "klu", start_ns - PRESET_LEAD_NS))
-    except spice.SimulationError as error:
-        spice.say(BENCH, f"settling run with KLU failed ({error}), running it again with the default solver")
-        spice.run(corner, "settling", "* settling run from a phase step",
-                  transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, "", start_ns - PRESET_LEAD_NS))
+    # Try KLU first, which halves this run, then the default solver
+    spice.run_retried(corner, "settling", "* settling run from a phase step",
+                      transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, start_ns - PRESET_LEAD_NS),
+                      ("klu",) + spice.RETRY_OPTIONS)
     waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl", "gate"])
     start = start_ns * 1e-9
     ref, div = edges_after(corner, waves, start)
@@ -193,7 +192,7 @@ def transistor_run(corner, band, trim, vctrl, gain_sign):
     spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
     netlist = closedloop.core(short.levels(), delay, FIRST_EDGE_NS, stop_ns)
-    spice.run(corner, "transistor", "* whole transistor loop, ten cycles", transient(netlist, vctrl, stop_ns, probes, "transistor.txt",
+    spice.run_retried(corner, "transistor", "* whole transistor loop, ten cycles", transient(netlist, vctrl, stop_ns, probes, "transistor.txt",
                                                                                     release_ns=TRANSISTOR_START_NS - PRESET_LEAD_NS))
     waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "vctrl", "i_vdd33", "i_vdd"])
     start = TRANSISTOR_START_NS * 1e-9

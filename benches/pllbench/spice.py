@@ -72,6 +72,25 @@ def run(corner, name, title, body, measures=()):
     return text
 
 
+RETRY_OPTIONS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-11 itl1=500 itl6=200", "rshunt=1e11")
+
+
+def run_retried(corner, name, title, body, options=RETRY_OPTIONS):
+    """Run the deck that body(options, step_scale) gives. A run that stops on a time step too small,
+    in the operating point or later, is tried again with the next options and a 15 % shorter step.
+
+    The kit's npn13G2 self-heating and isolbox models stop some runs at a corner in this way, and
+    a changed shunt or step gets through. Every other failure raises at once."""
+    for attempt, extra in enumerate(options):
+        try:
+            return run(corner, name, title, body(extra, 0.85 ** attempt))
+        except SimulationError:
+            text = (corner.folder / f"{name}.log").read_text(errors="replace")
+            if not re.search(r"(?i)timestep too small", text) or attempt == len(options) - 1:
+                raise
+            say(name, f"time step too small with options '{extra}', trying again with the next options")
+
+
 def cpu_seconds():
     """CPU time of this process and every ngspice run it waited for."""
     usage = os.times()
