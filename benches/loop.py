@@ -20,6 +20,8 @@ RAIL_LOAD_OHM = 280.0
 SETTLING_GATE = "xreg.hold"
 TRANSISTOR_START_NS = 45.0
 PRESET_LEAD_NS = 2.0
+LATER_NS = 1e6
+EDGE_MARGIN_NS = 2.0
 TRANSISTOR_CYCLES = 10
 FIRST_EDGE_NS = 2.0
 
@@ -115,12 +117,15 @@ def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, release_ns=0.
 def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0, step_ps=13):
     """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start.
 
+    The alignment deck must equal the run's deck up to start: the same drivers (the pump starts long after
+    the end), so that the operating point, and with it the state of every flip-flop, is the same.
+
     anchor_ns is where the regular reference edges start when the delay is zero."""
     spice.run_retried(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps,
                                                                                 release_ns=start_ns - PRESET_LEAD_NS))
     table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
     edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
-    later = edges[edges > start_ns * 1e-9]
+    later = edges[edges > (start_ns + EDGE_MARGIN_NS) * 1e-9]
     if not later.size:
         raise measure.MeasureError(f"{name}: no divider edge after {start_ns} ns")
     period = 1e9 / closedloop.REFERENCE_HZ
@@ -154,7 +159,7 @@ def preset(corner, target):
 def settling_run(corner, band, trim, vctrl, table):
     """Transistor bias, regulator, detector, pump and filter; ring and dividers as one fitted oscillator."""
     setting = closedloop.Setting(RATIO, band, trim, vctrl)
-    quiet = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
+    quiet = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=LATER_NS)
     start_ns = setting.pump_on_ns
     netlist = closedloop.settling(quiet.levels(), 0.0, table, RATIO, RAIL_LOAD_OHM)
     delay = aligned_delay(corner, "settling_align", netlist, vctrl, start_ns, step_ps=100)
@@ -184,9 +189,9 @@ def transistor_run(corner, band, trim, vctrl, gain_sign):
     """Every block on transistors for ten reference cycles from the same step."""
     cycles_ns = TRANSISTOR_CYCLES / closedloop.REFERENCE_HZ * 1e9
     short = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=TRANSISTOR_START_NS)
-    silent = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=None)
+    silent = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=LATER_NS)
     stop_ns = TRANSISTOR_START_NS + cycles_ns + 2
-    anchor = FIRST_EDGE_NS + 1e9 / closedloop.REFERENCE_HZ
+    anchor = FIRST_EDGE_NS + 0.5e9 / closedloop.REFERENCE_HZ
     align = closedloop.core(silent.levels(), 0.0, FIRST_EDGE_NS, TRANSISTOR_START_NS + 30)
     delay = aligned_delay(corner, "transistor_align", align, vctrl, TRANSISTOR_START_NS, anchor)
     spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")

@@ -134,12 +134,22 @@ def edge_times(text):
 
 
 def test_reference_with_an_early_edge_starts_regular_edges_after_the_delay():
-    text = closedloop.reference(3.0, 2.0, 80.0)
+    text = closedloop.reference(3.0, 2.0, 120.0)
     edges = edge_times(text)
     period = PERIOD * 1e9
     assert edges[0] == pytest.approx(2.1, abs=1e-3)
-    assert edges[1] == pytest.approx(2.0 + period + 3.0 + 0.1, abs=1e-3)
+    assert edges[1] == pytest.approx(2.0 + period / 2 + 3.0 + 0.1, abs=1e-3)
     assert numpy.diff(edges[1:]) == pytest.approx(period, abs=1e-3)
+
+
+def test_reference_fills_a_long_gap_before_the_regular_edges():
+    text = closedloop.reference(15.0, 2.0, 120.0)
+    edges = edge_times(text)
+    period = PERIOD * 1e9
+    regular = 2.0 + period / 2 + 15.0 + 0.1
+    assert edges[1] == pytest.approx((2.0 + regular - 0.1) / 2 + 0.1, abs=1e-3)
+    assert edges[2] == pytest.approx(regular, abs=1e-3)
+    assert max(numpy.diff(edges[:3])) <= 0.75 * period + 1e-3
 
 
 def test_plain_reference_is_a_pulse_with_the_delay():

@@ -121,18 +121,24 @@ def drivers(levels):
 def reference(delay_ns, first_ns=None, stop_ns=None):
     """48 MHz reference with real edges through a kit buffer.
 
-    With first_ns, one early edge at first_ns releases pll_divm, and the regular edges start one period
-    later at delay_ns after it, so that delay_ns sets the divider's phase against the reference."""
+    With first_ns, one early edge at first_ns releases pll_divm, and the regular edges start half a
+    period plus delay_ns after it, so that delay_ns sets the divider's phase against the reference.
+    A short extra pulse fills a gap longer than 0.75 of a period, because the detector's reference
+    time-out would otherwise fire and leave it waiting on the wrong edge."""
     period = 1e9 / REFERENCE_HZ
     half = period / 2 - 0.1
     if first_ns is None:
         source = f"Vref_source ref_source 0 PULSE(0 {{vdd}} {delay_ns:.4f}n 100p 100p {half:.4f}n {period:.4f}n)"
     else:
-        points = [(0.0, 0), (first_ns, 0), (first_ns + 0.1, 1), (first_ns + 0.1 + half, 1), (first_ns + 0.2 + half, 0)]
-        edge = first_ns + period + delay_ns
+        regular = first_ns + period / 2 + delay_ns
+        edges = [(first_ns, 5.0)] + ([((first_ns + regular) / 2, 5.0)] if regular - first_ns > 0.75 * period else [])
+        edge = regular
         while edge < stop_ns:
-            points += [(edge, 0), (edge + 0.1, 1), (edge + 0.1 + half, 1), (edge + 0.2 + half, 0)]
+            edges.append((edge, half))
             edge += period
+        points = [(0.0, 0)]
+        for start, width in edges:
+            points += [(start, 0), (start + 0.1, 1), (start + 0.1 + width, 1), (start + 0.2 + width, 0)]
         source = "Vref_source ref_source 0 PWL(" + " ".join(f"{time:.4f}n {{{level}*vdd}}" for time, level in points) + ")"
     return "\n".join([source, "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2"])
 

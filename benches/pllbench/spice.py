@@ -72,7 +72,8 @@ def run(corner, name, title, body, measures=()):
     return text
 
 
-RETRY_OPTIONS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-11 itl1=500 itl6=200", "rshunt=1e11")
+RETRY_OPTIONS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-11 itl1=500 itl6=200", "rshunt=1e11",
+                 "rshunt=1e11 gmin=1e-9 itl1=1000 itl6=500", "rshunt=1e10 itl4=50")
 
 
 def run_retried(corner, name, title, body, options=RETRY_OPTIONS):
