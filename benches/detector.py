@@ -1,4 +1,4 @@
-"""Detector bench: lock window, reference timeout and dropout return of pll_pfd"""
+"""Detector bench"""
 
 import os
 import sys

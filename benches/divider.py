@@ -1,4 +1,4 @@
-"""Divider bench: CML divide-by-4, converters and divide-by-M from a ring-like clock"""
+"""Divider bench"""
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Closed-loop transistor bench"""
+"""Loop bench"""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -1,4 +1,4 @@
-"""Pump bench: up and down match, current trim, forced steps and leakage of pll_pump"""
+"""Pump bench"""
 
 import os
 import sys

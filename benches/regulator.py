@@ -1,4 +1,4 @@
-"""Regulator bench: bias cell and pulse-refreshed follower under the ring and divider load"""
+"""Regulator bench"""
 
 import os
 import sys

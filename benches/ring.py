@@ -1,4 +1,4 @@
-"""Ring bench: bands, fine tuning, latch-up and drift over temperature"""
+"""Ring bench"""
 
 import csv
 import os

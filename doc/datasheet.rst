@@ -74,7 +74,36 @@ Keep the reference running while the rail is in use. Without refresh pulses the 
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table:: Main figures (CI's ``signoff run``; schematics with estimated wire loads)
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - Ring range over all bands, 0.35 to 0.80 V
+     - 0.87 to 2.41 GHz
+     - 0.73 to 1.99 GHz
+     - 1.03 to 2.98 GHz
+     - ring
+   * - Lock after a 1 ns reference step, N = 32
+     - 1047 ns
+     - 1109.7 ns
+     - LOOP_FAST_LOCK ns
+     - loop, settling run
+   * - Power from both supplies, locked, N = 32
+     - 24.1 mW
+     -
+     -
+     - loop, transistor run
+   * - Rail voltage
+     - 1.803 V
+     - 1.794 V
+     - 1.815 V
+     - regulator
+
+The README's table of results lists every row that sign-off judges.
 
 The figures come from schematics with estimated wire loads. No block is drawn yet, and a drawn ring is expected to run at 0.45 to 0.8 of its schematic frequency, so the band set will be revisited after extraction. Random jitter, spurs and supply-ripple jitter have not been estimated yet, and the rows that need them are listed in ``signoff/pending``.
 

@@ -40,7 +40,7 @@ The ring and the dividers were not swapped one at a time in a 2 us run, because 
 Whole transistor loop is too slow for one run
 ---------------------------------------------
 
-*Failure.* A 5 ns piece of the ring characterisation deck (bias, regulator, V-to-I, ring, divider and converters) took 10 to 13 s of CPU. ngspice spends about 6 ms on every Newton iteration of a deck with about 600 PSP devices, at about four iterations a time step, and the ring needs steps of 13 ps or less. The whole loop for 2.0 us is then far above the 20 CPU minutes that the plan allows (the loop bench prints its own estimate from the ten-cycle run as ``transistor_cpu_min_for_2us``).
+*Failure.* A 5 ns piece of the ring characterisation deck (bias, regulator, V-to-I, ring, divider and converters) took 10 to 13 s of CPU. ngspice spends about 6 ms on every Newton iteration of a deck with about 600 PSP devices, at about four iterations a time step, and the ring needs steps of 13 ps or less. The whole loop for 2.0 us is then far above the 20 CPU minutes that the plan allows. The loop bench prints its own estimate from the ten-cycle run as ``transistor_cpu_min_for_2us``: 161 minutes at tt and 155 at slow in the CI run at the end of this work.
 
 *Fix.* The loop bench uses the specification's two-run form. The settling run keeps the bias cell, the regulator, the detector, the pump and the filter on transistors and replaces the ring and all dividers by one oscillator at the divided frequency, fitted to the ring's measured f(vctrl) in the chosen band at the bench's corner. The transistor run holds every block on transistors for ten reference cycles from the same 1 ns step and shows the divider count and the sign of the correction. Both runs go side by side.
 
@@ -71,3 +71,10 @@ KLU breaks the HBT transient
 *Failure.* With ``.option klu`` the ring characterisation stopped at 1 ns with "timestep too small" in an npn13G2 of the ring (band 13, tt). The same deck ran with the default sparse solver.
 
 *Fix.* No bench deck uses KLU.
+
+Bench CPU time over its target
+------------------------------
+
+*Failure.* Every bench that holds the ring, the bias cell and the regulator is far over the CPU time the plan gave it. In the CI run at the end of this work the ring bench took 1225 s (tt), 1365 s (slow) and 2637 s (fast) against 3 minutes, and the loop bench about 3000 s a corner against 20 minutes. The detector (125 to 142 s) and divider (100 to 137 s) benches are about twice their targets. The cause is the device count (about 10 us of CPU for each PSP evaluation, 600 to 1100 devices a deck) and, at the fast corner, runs that stop on a time step too small in the kit's npn13G2 and isolbox models and are tried again with a shunt and a shorter step.
+
+*Fix.* Not yet. The loop bench runs its settling and transistor runs side by side, and its settling run tries KLU first, which halves it. Lighter decks for the ring sweep are the next step.

@@ -1,8 +1,8 @@
 """Datasheet plots from bench runs"""
 
 import argparse
-import os
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -16,11 +16,11 @@ RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
 
 
-def newest(pattern):
+def newest(runs, pattern):
     """The most recent run file that matches, from signoff sim or signoff run."""
-    found = sorted(RUNS.glob(pattern), key=lambda path: path.stat().st_mtime)
+    found = sorted(runs.glob(pattern), key=lambda path: path.stat().st_mtime)
     if not found:
-        raise SystemExit(f"plots: no run file matches build/signoff/{pattern}; run the bench first")
+        raise SystemExit(f"plots: no run file matches {runs}/{pattern}; run the bench first")
     return found[-1]
 
 
@@ -54,9 +54,12 @@ def lock_transient(source, gate_source, target):
     rows = read(source)
     time = [float(row["time_s"]) * 1e9 for row in rows]
     figure, (phase, control, gate) = pyplot.subplots(3, 1, figsize=(6.4, 6.4), dpi=110)
-    phase.plot(time, [float(row["error_s"]) * 1e12 for row in rows], marker=".", linewidth=0.8)
-    phase.axhspan(-25, 25, color="0.9", zorder=0)
+    errors = [float(row["error_s"]) * 1e12 for row in rows]
+    final = sum(errors[-20:]) / len(errors[-20:])
+    phase.plot(time, errors, marker=".", linewidth=0.8)
+    phase.axhspan(final - 25, final + 25, color="0.9", zorder=0)
     phase.set_ylabel("phase error (ps)")
+    phase.set_xlabel("time after the step (ns), band: final mean within 25 ps")
     phase.set_title("Lock after a 1 ns reference step, tt (loop bench, settling run)", fontsize=9)
     control.plot(time, [float(row["vctrl_v"]) * 1e3 for row in rows], linewidth=0.8)
     control.set_ylabel("vctrl (mV)")
@@ -72,10 +75,11 @@ def lock_transient(source, gate_source, target):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.parse_args()
+    parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's output folder (default build/signoff)")
+    runs = parser.parse_args().runs
     PLOTS.mkdir(parents=True, exist_ok=True)
-    tuning_curves(newest("*/spec/ring/tt/ring_table.csv"), PLOTS / "ring_tuning.png")
-    lock_transient(newest("*/spec/loop/tt/phase_errors.csv"), newest("*/spec/loop/tt/gate.csv"), PLOTS / "lock_transient.png")
+    tuning_curves(newest(runs, "*/spec/ring/tt/ring_table.csv"), PLOTS / "ring_tuning.png")
+    lock_transient(newest(runs, "*/spec/loop/tt/phase_errors.csv"), newest(runs, "*/spec/loop/tt/gate.csv"), PLOTS / "lock_transient.png")
 
 
 if __name__ == "__main__":
