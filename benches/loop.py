@@ -240,7 +240,13 @@ def main():
     print("* settling run: transistor bias, regulator, detector, pump and filter, ring and dividers behavioural")
     print(f"settling_initial_error_ps = {initial_error * 1e12:.1f}")
     print(f"static_error_ps = {lock.static_error * 1e12:.1f}")
-    print(f"lock_time_ns = {lock.time * 1e9:.1f}")
+    print(f"settling_lock_ns = {lock.time * 1e9:.1f}")
+    # The settling run's lock stands for the corner only where the transistor run agrees with it
+    if whole["count_error"] == 0 and not whole["wrong_sign"]:
+        print(f"lock_time_ns = {lock.time * 1e9:.1f}")
+    else:
+        spice.say(BENCH, f"no lock time: the transistor run miscounts by {whole['count_error']} edges "
+                         "or corrects with the wrong sign, whatever the settling run shows")
     print(f"settling_cpu_s = {spice.CPU_SECONDS['settling']:.0f}")
     print("* transistor run: every block on transistors, ten reference cycles")
     print(f"transistor_reference_edges = {whole['reference_edges']}")

@@ -90,7 +90,7 @@ Performance
    * - Lock after a 1 ns reference step, N = 32
      - 1047 ns
      - 1109.7 ns
-     - LOOP_FAST_LOCK ns
+     - not met (see below)
      - loop, settling run
    * - Power from both supplies, locked, N = 32
      - 24.1 mW
@@ -103,7 +103,7 @@ Performance
      - 1.815 V
      - regulator
 
-The README's table of results lists every row that sign-off judges.
+The README's table of results lists every row that sign-off judges. At the fast corner the whole-transistor divider chain miscounts, so the loop is not yet shown to lock there on transistors.
 
 The figures come from schematics with estimated wire loads. No block is drawn yet, and a drawn ring is expected to run at 0.45 to 0.8 of its schematic frequency, so the band set will be revisited after extraction. Random jitter, spurs and supply-ripple jitter have not been estimated yet, and the rows that need them are listed in ``signoff/pending``.
 

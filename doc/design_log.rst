@@ -78,3 +78,15 @@ Bench CPU time over its target
 *Failure.* Every bench that holds the ring, the bias cell and the regulator is far over the CPU time the plan gave it. In the CI run at the end of this work the ring bench took 1225 s (tt), 1365 s (slow) and 2637 s (fast) against 3 minutes, and the loop bench about 3000 s a corner against 20 minutes. The detector (125 to 142 s) and divider (100 to 137 s) benches are about twice their targets. The cause is the device count (about 10 us of CPU for each PSP evaluation, 600 to 1100 devices a deck) and, at the fast corner, runs that stop on a time step too small in the kit's npn13G2 and isolbox models and are tried again with a shunt and a shorter step.
 
 *Fix.* Not yet. The loop bench runs its settling and transistor runs side by side, and its settling run tries KLU first, which halves it. Lighter decks for the ring sweep are the next step.
+
+Whole-transistor divider chain miscounts at the fast corner
+-----------------------------------------------------------
+
+*Failure.* In the CI run at the end of this work, the ten-cycle transistor run at the fast corner counted 16 divider edges too many and moved the control voltage by -281 mV against a divider that lagged by 0.93 ns. Its div_clk ran at about 144 MHz (a 7 ns period) in the alignment run too, before the pump started, so the fault is in the divider chain and not in the loop. The divider bench, with a stand-in ring, divides correctly at the fast corner, and the settling run, with behavioural dividers, locks in 984.6 ns there.
+
+*Fix.* Not found yet. The loop bench now prints no lock time for a corner whose transistor run miscounts or corrects with the wrong sign, so the settling run alone can't claim lock there. The next step is a divider bench driven by the real ring at the fast corner.
+
+CI wall time
+------------
+
+The CI run at the end of this work took 4822 s on 8 cores, against the 30 minutes that CI aims at. The fast corner's ring and loop benches set it, with about 44 and 76 CPU minutes, most of it in retried runs.
