@@ -138,7 +138,7 @@ def edges_after(corner, table, start):
     return ref[ref > start - 1e-9], div[div > start - 1e-9]
 
 
-def preset(corner, target):
+def calibrate(corner, target):
     """Band by nearest-band search, pump code from the gain count, and the control voltage of the target."""
     band = choose_band(corner, target)
     found = frequencies(corner, "chosen", band, TABLE_LEVELS)
@@ -223,7 +223,7 @@ def main():
     spice.say(BENCH, f"corner {corner.name}, target {target / 1e6:.1f} MHz")
 
     # Preset codes and control voltage
-    band, trim, vctrl, table, gain_sign = preset(corner, target)
+    band, trim, vctrl, table, gain_sign = calibrate(corner, target)
 
     # Run both forms side by side
     with ThreadPoolExecutor(2) as pool:

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench.measure import MeasureError  # noqa: E402
 from pllbench.ring import (V_HI, V_LO, V_MID, chord_gain, drift_headroom_pct, local_chord_ratios,  # noqa: E402
                            nearest_band, overlap_min_pct, window_frequency)
-from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
+from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run_retried, say  # noqa: E402
 
 BENCH = "ring"
 BANDS = 32
@@ -144,16 +144,7 @@ wrdata {name}.dat {saved}
 
 def simulate(corner, schedule, name, title, temperature=None, max_step=MAX_STEP):
     """Run one schedule and return {band: {vctrl: frequency}} with the oscillation failures apart."""
-    for attempt, options in enumerate(OPTIONS):
-        step = max_step * 0.85 ** attempt
-        try:
-            run(corner, name, title, deck_body(schedule, name, options, step, temperature))
-            break
-        except SimulationError:
-            log = (corner.folder / f"{name}.log").read_text()
-            if "Timestep too small" not in log or attempt == len(OPTIONS) - 1:
-                raise
-            say(BENCH, f"{name}: time step too small with {options} and {step * 1e12:.1f} ps, trying again")
+    run_retried(corner, name, title, lambda options, scale: deck_body(schedule, name, options, max_step * scale, temperature), OPTIONS)
     table = read_table(corner.folder / f"{name}.dat", SIGNALS)
     difference = table["o3p"] - table["o3n"]
     curves, stopped = {}, []
