@@ -1,105 +1,521 @@
-"""Loop bench"""
+"""Model and loop benches"""
 
+import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy  # noqa: E402
 
+import detector  # noqa: E402
 from pllbench import closedloop, measure, spice  # noqa: E402
-from pllbench.closedloop import V_HI, V_LO, V_MID  # noqa: E402
+from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
+from pllbench.ring import window_frequency  # noqa: E402
 
-BENCH = "loop"
-RATIO = 32
-STEP_NS = 1.0
-SETTLE_NS = 2000.0
-TABLE_LEVELS = [V_LO, 0.4625, V_MID, 0.6875, V_HI]
+MODEL = Path(os.environ.get("PLL_MODEL", ROOT / "build" / "model" / "pll_model"))
+SLOTS = 2
+PERIOD_NS = 1e9 / REFERENCE_HZ
+STEPS_PER_CYCLE = 50
+
+# Ring characterisation
+FIT_BANDS = (0, 31)
+CHECK_BANDS = (8, 16)
+OUTER_BAND = 31
+WINDOW_LEVELS = (V_LO, 0.4625, V_MID, 0.6875, V_HI)
+TABLE_LEVELS = (0.0,) + WINDOW_LEVELS + (1.2,)
+FIRST_SETTLE_NS = 4.0
+LEVEL_SETTLE_NS = 4.5
+WIDE_SETTLE_NS = 6.0
+TOP_SETTLE_NS = 10.0
+WINDOW_NS = 3.0
+FASTEST_HZ = 3.1e9
+PRIOR_SLOPE = 0.04
+RING_STEP_LIMIT_PS = 10.0
+
+# Pump, detector and start
+PUMP_CODES = (1, 2, 4, 8, 16, 18, 31)
+PUMP_LEVELS = (V_LO, V_MID, V_HI)
+TRIM_UNIT_A = 2.5e-6
+WINDOW_OFFSETS_NS = tuple(round(0.2 + 0.1 * step, 2) for step in range(9))
+ALIGNED_CYCLES = 6
+STOP_WAIT_NS = 40.0
+FILTER_FREQUENCIES = "ac dec 2 100k 1meg"
 RAIL_LOAD_OHM = 280.0
-SETTLING_GATE = "xreg.hold"
-TRANSISTOR_START_NS = 45.0
+START_EDGE_NS = 10.0
+START_STOP_NS = 1500.0
+SETTLED_SHARE = 0.01
+
+# Loop runs
+RATIO = 32
+PRESET_OFFSET = -0.01
+RELEASE_NS = 8.0
+FAST_OFF_NS = 5.0
+PUMP_LEAD_NS = 5.0
 PRESET_LEAD_NS = 2.0
-LATER_NS = 1e6
-EDGE_MARGIN_NS = 2.0
 TRANSISTOR_CYCLES = 10
-FIRST_EDGE_NS = 2.0
+SETTLING_PUMP_ON_NS = 45.0
+SETTLING_STEP_PS = 200.0
+SETTLING_ERROR_NS = 1.0
+SETTLE_NS = 2000.0
 
 
-def oscillator_deck(band, steps, options=""):
-    """Bias, regulator, V-to-I and ring with their loads, vctrl stepped through steps of (ns, volts)."""
-    levels = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
-    driver_lines, nets = closedloop.drivers(levels)
-    points = []
-    for index, (time_ns, volts) in enumerate(steps):
+def time_step_ps(highest_hz):
+    return 1e12 / (STEPS_PER_CYCLE * highest_hz)
+
+
+def check(condition, message):
+    if not condition:
+        raise LoopError(message)
+
+
+# Ring
+
+def ring_schedule(levels):
+    """(level, window start, window stop) in ns for vctrl stepped through levels, and the run's end."""
+    windows, time, previous = [], 0.0, None
+    for level in levels:
+        if previous is None:
+            settle = FIRST_SETTLE_NS
+        elif level > V_HI:
+            settle = TOP_SETTLE_NS
+        elif abs(level - previous) > 0.2:
+            settle = WIDE_SETTLE_NS
+        else:
+            settle = LEVEL_SETTLE_NS
+        windows.append((level, time + settle, time + settle + WINDOW_NS))
+        time += settle + WINDOW_NS
+        previous = level
+    return windows, time
+
+
+def ring_deck(band, levels, step_ps):
+    """Bias, regulator, V-to-I and ring with their next stages, one band, vctrl stepped."""
+    windows, stop = ring_schedule(levels)
+    pins = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
+    driver_lines, nets = closedloop.drivers(pins)
+    points = [f"0 {levels[0]}"]
+    time = 0.0
+    for index, (level, start, end) in enumerate(windows):
         if index:
-            points.append(f"{time_ns:.3f}n {steps[index - 1][1]}")
-        points.append(f"{time_ns + (0.2 if index else 0):.3f}n {volts}")
-    bands = " ".join(nets[f"band{bit}"] for bit in range(5))
-    return "\n".join([
+            points += [f"{time:.3f}n {levels[index - 1]}", f"{time + 0.05:.3f}n {level}"]
+        time = end
+    bits = " ".join(nets[f"band{bit}"] for bit in range(5))
+
+    def body(options, scale):
+        step = step_ps * scale
+        return "\n".join([
+            closedloop.supplies(),
+            driver_lines,
+            "* control voltage through a 180 Ohm source and the filter's C2",
+            f"Vset vset 0 PWL({' '.join(points)})",
+            "XRset vset vctrl 0 rppd w=4u l=2.6u b=0",
+            "XCset vctrl 0 cap_cmim w=40.5u l=40.5u",
+            f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+            f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+            "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
+            f"Xring vrail 0 tail_a tail_b {bits} o1p o1n o3p o3n pll_ring",
+            "Xdiv4 vrail 0 iref_div o1p o1n q4p q4n pll_div4",
+            "Xconv vrail vdd 0 iref_conv q4p q4n cnt_clk pll_cml2cmos",
+            "Xoutconv vrail vdd 0 iref_outconv o3p o3n clk_int pll_cml2cmos",
+            "* pump input, divide-by-M flop and output buffer as loads",
+            "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
+            "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+            "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
+            f".option method=trap {options}",
+            f".tran {step:.2f}p {stop:.3f}n 0 {step:.2f}p",
+            ".control",
+            "run",
+            f"wrdata ring_band{band}.txt v(o1p)-v(o1n)",
+            ".endc",
+        ])
+    return body, windows
+
+
+def ring_band(corner, band, levels, highest_hz):
+    """Frequency of one band at each level, {level: hertz}."""
+    # Longer steps stop these decks now and then on xbias.xq1, at every corner
+    body, windows = ring_deck(band, levels, min(time_step_ps(highest_hz), RING_STEP_LIMIT_PS))
+    spice.run_retried(corner, f"ring_band{band}", f"* ring band {band}, vctrl stepped", body)
+    table = spice.read_table(corner.folder / f"ring_band{band}.txt", ["difference"])
+    curve = {level: window_frequency(table["time"], table["difference"], start * 1e-9, stop * 1e-9)
+             for level, start, stop in windows}
+    spice.say(BENCH, f"band {band}: " + ", ".join(f"{hertz / 1e6:.1f}" for hertz in curve.values()) + " MHz")
+    return curve
+
+
+def prior_highest(band, levels):
+    """Highest frequency expected in a band before any is measured, with margin for every corner."""
+    return FASTEST_HZ / (1 + PRIOR_SLOPE * band) * (1.2 if max(levels) > V_HI else 1.0)
+
+
+def band_levels(band):
+    return TABLE_LEVELS if band == OUTER_BAND else WINDOW_LEVELS
+
+
+# Pump
+
+PUMP_INPUTS = ["up", "upb", "dn", "dnb", "en", "lost", "trim0", "trim1", "trim2", "trim3", "trim4", "force0", "force1"]
+
+
+def pump_levels(up=0, dn=0, en=1, code=18, force=0):
+    levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "en": en, "lost": 0, "force0": force & 1, "force1": force >> 1}
+    levels.update({f"trim{bit}": code >> bit & 1 for bit in range(5)})
+    return levels
+
+
+def pump_common(levels):
+    """Bias cell with its other outputs loaded, and the pump's inputs through kit buffers."""
+    lines = [
+        closedloop.supplies(),
+        "Xbias vdd33 0 bias_en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
+        "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
+        "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
+        "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
+        "Vset_bias_en set_bias_en 0 {vdd}",
+        "Xdrive_bias_en bias_en set_bias_en vbench 0 sg13g2_buf_1",
+    ]
+    for name in PUMP_INPUTS:
+        lines += [f"Vset_{name} set_{name} 0 {{{levels[name]}*vdd}}", f"Xdrive_{name} {name} set_{name} vbench 0 sg13g2_buf_1"]
+    lines += ["Xpump vdd 0 up upb dn dnb en lost trim0 trim1 trim2 trim3 trim4 force0 force1 iref_pump vctrl vc1 pll_pump",
+              "Xfilter vctrl vc1 0 pll_filter"]
+    return "\n".join(lines)
+
+
+def alter(corner, old, new):
+    return [f"alter Vset_{name} dc={new[name] * corner.vdd:.4f}" for name in PUMP_INPUTS if old[name] != new[name]]
+
+
+def pump_currents(corner):
+    """Up and down currents into vctrl at each code and level, and the disabled pump's leakage."""
+    cases = []
+    for code in PUMP_CODES:
+        cases += [(f"up{code}", pump_levels(up=1, code=code)), (f"down{code}", pump_levels(dn=1, code=code))]
+    cases += [("disabled", pump_levels(en=0)), ("idle", pump_levels())]
+    control, previous = [], cases[0][1]
+    sweep = f"dc Vctrl {PUMP_LEVELS[0]} {PUMP_LEVELS[-1]} {PUMP_LEVELS[1] - PUMP_LEVELS[0]:.4f}"
+    for name, levels in cases:
+        control += alter(corner, previous, levels) + [sweep, f"wrdata pump_{name}.txt i(Vctrl)"]
+        previous = levels
+    body = "\n".join([pump_common(cases[0][1]), f"Vctrl vctrl 0 {V_MID}", ".option method=trap", ".control", *control, ".endc"])
+    spice.run(corner, "pump", "* pump currents against code and vctrl", body)
+    currents = {}
+    for name, _ in cases:
+        table = spice.read_table(corner.folder / f"pump_{name}.txt", ["current"])
+        check(numpy.allclose(table["time"], PUMP_LEVELS, atol=1e-6), f"the pump sweep {name} misses its levels")
+        # The current into the source's positive node is the current that the pump drives into vctrl
+        currents[name] = table["current"] if not name.startswith("down") else -table["current"]
+    up = [list(map(float, currents[f"up{code}"])) for code in PUMP_CODES]
+    down = [list(map(float, currents[f"down{code}"])) for code in PUMP_CODES]
+    check(min(min(row) for row in up + down) > 0, "a pump current is zero or flows the wrong way")
+    middle = PUMP_LEVELS.index(V_MID)
+    spice.say(BENCH, f"pump at code 18: up {up[PUMP_CODES.index(18)][middle] * 1e6:.2f} uA, "
+                     f"down {down[PUMP_CODES.index(18)][middle] * 1e6:.2f} uA at V_mid")
+    return {"unit_a": TRIM_UNIT_A, "vctrl_v": list(PUMP_LEVELS), "codes": list(PUMP_CODES), "up_a": up, "down_a": down,
+            "leakage_a": float(currents["disabled"][middle])}, float(currents["idle"][middle])
+
+
+def force_levels(corner):
+    """vctrl with each force level applied and the pump disabled."""
+    cases = [("lo", pump_levels(en=0, force=1)), ("mid", pump_levels(en=0, force=2)), ("hi", pump_levels(en=0, force=3))]
+    control, previous = [], cases[0][1]
+    for name, levels in cases:
+        control += alter(corner, previous, levels) + ["op", f"let force_{name} = v(vctrl)", f"print force_{name}"]
+        previous = levels
+    body = "\n".join([pump_common(cases[0][1]), ".control", *control, ".endc"])
+    text = spice.run(corner, "force", "* pump force levels", body)
+    found = spice.measures(text, [f"force_{name}" for name, _ in cases])
+    return {name: found[f"force_{name}"] for name, _ in cases}
+
+
+# Detector
+
+def detector_timing(corner):
+    """Reset overlap and up-against-down skew in lock, the lock window on either side, and the
+    reference time-out with the reference stopped high and then low."""
+    start = 2.0
+    lags = list(WINDOW_OFFSETS_NS) + [-offset for offset in WINDOW_OFFSETS_NS]
+    shifts = [0.0] * ALIGNED_CYCLES + lags
+    ref_rises = [start + index * PERIOD_NS for index in range(len(shifts))]
+    div_rises = [rise + shift for rise, shift in zip(ref_rises, shifts)]
+    stopped = ref_rises[-1]
+    falls = stopped + STOP_WAIT_NS
+    stop = falls + STOP_WAIT_NS
+    reference = detector.cycles(ref_rises, stop_high=True) + [(falls, False)]
+    data = detector.simulate(corner, "detector", detector.clock_pwl(reference, stop),
+                             detector.clock_pwl(detector.cycles(div_rises), stop), "0", stop)
+    time, level = data["time"], corner.vdd / 2
+
+    measured = detector.crossings(time, data["ref"], level, "rise")
+    check(measured.size == len(ref_rises), f"{measured.size} reference edges reached the detector, not {len(ref_rises)}")
+    lock_start, lock_stop = measured[2] - PERIOD_NS / 4, measured[ALIGNED_CYCLES - 1] + PERIOD_NS / 4
+    overlap = detector.overlap_widths(time, data["up"], data["dn"], level, lock_start, lock_stop)
+    up = closedloop.pulse_widths(time, data["up"], level, lock_start, lock_stop)
+    down = closedloop.pulse_widths(time, data["dn"], level, lock_start, lock_stop)
+    cycles = ALIGNED_CYCLES - 2
+    check(overlap.size == up.size == down.size == cycles, "the aligned cycles do not give one up and one down pulse each")
+
+    samples = measured + PERIOD_NS / 2
+    count = len(WINDOW_OFFSETS_NS)
+    lag = slice(ALIGNED_CYCLES, ALIGNED_CYCLES + count)
+    lead = slice(ALIGNED_CYCLES + count, ALIGNED_CYCLES + 2 * count)
+    early = (detector.level_at(time, data["early"], samples[lag]) > level).astype(int)
+    late = (detector.level_at(time, data["late"], samples[lead]) > level).astype(int)
+    early_threshold = closedloop.flag_threshold(WINDOW_OFFSETS_NS, early)
+    late_threshold = closedloop.flag_threshold(WINDOW_OFFSETS_NS, late)
+
+    high = detector.timeout_delay(time, data["ref"], data["ref_lost"], level, falls)
+    low = detector.timeout_delay(time, data["ref"], data["ref_lost"], level, time[-1])
+    spice.say(BENCH, f"detector: overlap {overlap.mean():.3f} ns, window {early_threshold:.2f} ns lagging and "
+                     f"{late_threshold:.2f} ns leading, time-out {high:.1f} ns high and {low:.1f} ns low")
+    return {"reset_overlap_s": float(overlap.mean()) * 1e-9, "window_s": min(early_threshold, late_threshold) * 1e-9,
+            "timeout_s": max(high, low) * 1e-9, "static_offset_s": float(up.mean() - down.mean()) * 1e-9}
+
+
+# Filter
+
+def filter_values(corner):
+    """R1, C1 and C2 at the corner from the impedance of pll_filter, averaged over three frequencies."""
+    body = "\n".join([f"Vdrive vctrl 0 DC {V_MID} AC 1", "Xfilter vctrl vc1 0 pll_filter", ".control", FILTER_FREQUENCIES,
+                      "wrdata filter.txt real(i(Vdrive)) imag(i(Vdrive)) real(v(vc1)) imag(v(vc1))", ".endc"])
+    spice.run(corner, "filter", "* loop filter impedance", body)
+    table = spice.read_table(corner.folder / "filter.txt", ["current_re", "current_im", "vc1_re", "vc1_im"])
+    values = numpy.array([closedloop.filter_values(frequency, complex(-re, -im), complex(vre, vim))
+                          for frequency, re, im, vre, vim in zip(table["time"], table["current_re"], table["current_im"],
+                                                                 table["vc1_re"], table["vc1_im"])])
+    check(values.shape[0] == 3, "the filter sweep does not hold three frequencies")
+    spread = numpy.ptp(values, axis=0) / values.mean(axis=0)
+    check(numpy.all(spread < 0.02), "R1, C1 and C2 differ by over 2 % between frequencies")
+    r1, c1, c2 = values.mean(axis=0)
+    spice.say(BENCH, f"filter: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF from an AC run")
+    return {"r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+# Bias and rail start
+
+def start_timing(corner):
+    """bias_en and reg_en raised together with the refresh switch closed, the rail loaded like the ring."""
+    levels = {"enable": [(0.0, 0), (START_EDGE_NS, 1)], "reg_fast": 1, "ref_idle": 0}
+    driver_lines, nets = closedloop.drivers(levels)
+    body = "\n".join([
         closedloop.supplies(),
         driver_lines,
-        f"Vctrl_source vctrl_source 0 PWL({' '.join(points)})",
-        "* control voltage through the filter resistor's value",
-        "Xsource_resistor vctrl_source vctrl 0 rppd w=1u l=14u",
-        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
-        "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
-        f"Xring vrail 0 tail_a tail_b {bands} o1p o1n o3p o3n pll_ring",
-        "Xdiv4 vrail 0 iref_div o1p o1n q4p q4n pll_div4",
-        "Xconv vrail vdd 0 iref_conv q4p q4n cnt_clk pll_cml2cmos",
-        "Xoutconv vrail vdd 0 iref_outconv o3p o3n clk_int pll_cml2cmos",
-        "* pump input and the converters' next stages as loads",
-        "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
-        "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
-        "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
-        f".option method=trap {options}",
+        f"Xbias vdd33 0 {nets['enable']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['enable']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        "* ring, divider and V-to-I current on the rail",
+        f"Xrail_load vrail 0 0 rppd w=20u l={RAIL_LOAD_OHM / 260 * 20:.2f}u b=0",
+        "* bias currents into their consumers' input devices, the pump's through an ammeter",
+        "Vsense iref_pump pump_in 0",
+        "Xpump_in pump_in pump_in 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xring_in iref_ring iref_ring 0 0 sg13_lv_nmos w=4u l=1u",
+        "Xdiv_in iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xconv_in iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xoutconv_in iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
+        "* Gear, because trap rings on the ammeter at this step and nothing here oscillates",
+        ".option method=gear",
+        f".tran 0.5n {START_STOP_NS}n 0 1n",
+        ".control",
+        "run",
+        "wrdata start.txt i(Vsense) v(vrail) v(rail_ok)",
+        ".endc",
     ])
+    spice.run(corner, "start", "* bias and rail start", body)
+    table = spice.read_table(corner.folder / "start.txt", ["current", "rail", "ok"])
+    edge = (START_EDGE_NS + 0.05) * 1e-9
+    bias = closedloop.settle_delay(table["time"], table["current"], edge, SETTLED_SHARE)
+    tau, rail = closedloop.rise_constant(table["time"], table["rail"], edge)
+    rises = measure.crossings(table["time"], table["ok"], corner.vdd / 2, "rise")
+    rises = rises[rises > edge]
+    check(rises.size > 0, "rail_ok never rises")
+    spice.say(BENCH, f"start: bias settled {bias * 1e9:.0f} ns, rail to {rail:.3f} V with {tau * 1e9:.0f} ns, "
+                     f"rail_ok {(rises[0] - edge) * 1e9:.0f} ns after the enables")
+    return {"bias_delay_s": bias, "rail_tau_s": tau, "rail_ok_delay_s": float(rises[0] - edge)}
 
 
-def frequencies(corner, name, band, levels, window_ns=20.0, settle_ns=8.0):
-    """Ring frequency in each window of a stepped control voltage."""
-    steps = [(index * window_ns, volts) for index, volts in enumerate(levels)]
-    stop = window_ns * len(levels)
-    def body(options, scale):
-        step = 13 * scale
-        return "\n".join([oscillator_deck(band, steps, options), f".tran {step:.2f}p {stop}n 0 {step:.2f}p", ".control", "run",
-                          f"wrdata oscillator_{name}.txt v(o1p)-v(o1n)", ".endc"])
+# Characterisation
 
-    spice.run_retried(corner, f"oscillator_{name}", "* ring characterisation", body)
-    table = spice.read_table(corner.folder / f"oscillator_{name}.txt", ["difference"])
-    found = []
-    for index in range(len(levels)):
-        start, end = index * window_ns + settle_ns, (index + 1) * window_ns
-        inside = (table["time"] >= start * 1e-9) & (table["time"] <= end * 1e-9)
-        found.append(measure.frequency(table["time"][inside], table["difference"][inside], 0.0))
+class Characterisation:
+    """The block measurements at the bench's corner that the model and the loop runs need."""
+
+    def __init__(self, corner, pool):
+        self.corner = corner
+        self.pool = pool
+        self.curves = {}
+
+    def fit_ring(self):
+        """Run the fitted bands and fit the band law to them."""
+        jobs = {band: self.pool.submit(ring_band, self.corner, band, band_levels(band), prior_highest(band, band_levels(band)))
+                for band in FIT_BANDS}
+        for band, job in jobs.items():
+            self.curves[band] = job.result()
+        fitted = {band: self.curves[band] for band in FIT_BANDS}
+        self.fit = closedloop.BandFit(fitted)
+        # The check bands only show the law's error, so the preset and the model share one table
+        self.table = closedloop.ring_table(self.fit, fitted, TABLE_LEVELS)
+
+    def submit_rest(self):
+        """Queue the check bands and the other blocks' decks."""
+        self.jobs = {band: self.pool.submit(ring_band, self.corner, band, band_levels(band),
+                                            1.1 * max(self.fit.frequency(band, level) for level in WINDOW_LEVELS))
+                     for band in CHECK_BANDS}
+        self.jobs.update(pump=self.pool.submit(pump_currents, self.corner), force=self.pool.submit(force_levels, self.corner),
+                         detector=self.pool.submit(detector_timing, self.corner),
+                         filter=self.pool.submit(filter_values, self.corner), start=self.pool.submit(start_timing, self.corner))
+
+    def parameters(self):
+        """Wait for every deck, show the band law against the bands it did not fit, and write the file."""
+        for band in CHECK_BANDS:
+            self.curves[band] = self.jobs[band].result()
+        error, band, level = self.fit.worst_error({band: self.curves[band] for band in CHECK_BANDS})
+        spice.say(BENCH, f"band law from bands {', '.join(map(str, FIT_BANDS))}: worst error {error * 100:.2f} % "
+                         f"against the simulated band {band} at {level} V")
+        self.fit_error = error
+        pump, self.idle_leakage = self.jobs["pump"].result()
+        self.parameters_path = self.corner.folder / "params.json"
+        self.values = {
+            "source": "schematic",
+            "corner": self.corner.name,
+            "reference_hz": REFERENCE_HZ,
+            "ring": {"bands": list(range(closedloop.BANDS)), "vctrl_v": list(TABLE_LEVELS),
+                     "frequency_hz": [[float(value) for value in row] for row in self.table]},
+            "pump": pump,
+            "detector": self.jobs["detector"].result(),
+            "filter": self.jobs["filter"].result(),
+            "force_v": self.jobs["force"].result(),
+            # One cnt_clk period at the lowest ratio, the bound of the restart in the divider's design
+            "divider": {"restart_residual_s": 4 / (min(closedloop.RATIOS) * REFERENCE_HZ)},
+            "start": self.jobs["start"].result(),
+        }
+        closedloop.write_parameters(self.parameters_path, self.values)
+        spice.say(BENCH, f"parameters from the schematic at corner {self.corner.name} in {self.parameters_path}")
+        return self.values
+
+    def report(self):
+        print(f"ring_fit_error_pct = {self.fit_error * 100:.3f}")
+        print(f"pump_leakage_na = {self.values['pump']['leakage_a'] * 1e9:.3f}")
+        print(f"pump_idle_leakage_na = {self.idle_leakage * 1e9:.3f}")
+        detector_values = self.values["detector"]
+        print(f"detector_overlap_ns = {detector_values['reset_overlap_s'] * 1e9:.3f}")
+        print(f"detector_offset_ps = {detector_values['static_offset_s'] * 1e12:.1f}")
+        print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
+
+
+# Model runs
+
+def lock_voltage(parameters, band, ratio):
+    levels, frequencies = closedloop.band_frequencies(parameters, band)
+    window = [index for index, level in enumerate(levels) if V_LO <= level <= V_HI]
+    return closedloop.lock_voltage([levels[index] for index in window], [frequencies[index] for index in window],
+                                   ratio * REFERENCE_HZ)
+
+
+def model_suite(corner, parameters, path):
+    """Cold start, dropouts and loop gain for every ratio: the worst of each and its ratio."""
+    spice.say(BENCH, f"loop model {MODEL}")
+    found = {}
+    for ratio in closedloop.RATIOS:
+        cold = closedloop.run_model(MODEL, path, ["cold", ratio], corner.folder, f"model_cold_{ratio}",
+                                    ["cold_lock_us", "band", "trim", "cal_fail", "locked"])
+        band, trim = int(cold["band"]), int(cold["trim"])
+        vlock = lock_voltage(parameters, band, ratio)
+        dropout = closedloop.run_model(MODEL, path, ["dropout", ratio], corner.folder, f"model_dropout_{ratio}",
+                                       ["relock_us", "relock_code_changes"])
+        low = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}",
+                                   ["relock_us", "relock_code_changes"])
+        gain = closedloop.run_model(MODEL, path, ["loopgain", ratio, band, trim, f"{vlock:.4f}"], corner.folder,
+                                    f"model_loopgain_{ratio}", ["bandwidth_mhz", "phase_margin_deg"])
+        spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, cold lock {cold['cold_lock_us']:.2f} us, "
+                         f"relock {dropout['relock_us']:.2f} us and {low['relock_us']:.2f} us near V_lo")
+        found[ratio] = {"cold": cold, "dropout": dropout, "low": low, "gain": gain, "vlock": vlock}
     return found
 
 
-def choose_band(corner, target):
-    """Band whose V_mid frequency is nearest the target: both ends, an estimate from them, then neighbours."""
-    seen = {}
+def report_model(found):
+    """Worst figures over the ratios, each with the ratio that set it."""
+    failed = [ratio for ratio, runs in found.items() if runs["cold"]["locked"] != 1 or runs["cold"]["cal_fail"] != 0]
+    print(f"cold_unlocked = {len(failed)}")
+    for ratio in closedloop.RATIOS:
+        runs = found[ratio]
+        print(f"cold_lock_n{ratio}_us = {runs['cold']['cold_lock_us']:.3f}")
+        print(f"band_n{ratio} = {int(runs['cold']['band'])}")
+        print(f"trim_n{ratio} = {int(runs['cold']['trim'])}")
+        print(f"vctrl_lock_n{ratio}_v = {runs['vlock']:.4f}")
+        print(f"bandwidth_n{ratio}_mhz = {runs['gain']['bandwidth_mhz']:.3f}")
+        print(f"phase_margin_n{ratio}_deg = {runs['gain']['phase_margin_deg']:.2f}")
+    picks = [
+        ("cold_lock_us", {ratio: runs["cold"]["cold_lock_us"] for ratio, runs in found.items()}, True, "cold_lock_worst_n"),
+        ("relock_us", {ratio: max(runs["dropout"]["relock_us"], runs["low"]["relock_us"]) for ratio, runs in found.items()},
+         True, "relock_worst_n"),
+        ("relock_low_us", {ratio: runs["low"]["relock_us"] for ratio, runs in found.items()}, True, "relock_low_worst_n"),
+        ("relock_code_changes", {ratio: max(runs["dropout"]["relock_code_changes"], runs["low"]["relock_code_changes"])
+                                 for ratio, runs in found.items()}, True, "relock_code_changes_worst_n"),
+        ("bandwidth_min_mhz", {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}, False, "bandwidth_min_n"),
+        ("bandwidth_max_mhz", {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}, True, "bandwidth_max_n"),
+        ("phase_margin_min_deg", {ratio: runs["gain"]["phase_margin_deg"] for ratio, runs in found.items()}, False,
+         "phase_margin_min_n"),
+    ]
+    for name, values, larger, worst_name in picks:
+        value, ratio = closedloop.worst(values, larger)
+        # A cold start that ends unlocked has no lock time to judge
+        if name == "cold_lock_us" and failed:
+            spice.say(BENCH, f"no cold lock time: the model does not lock or calibrate at N {', '.join(map(str, failed))}")
+        else:
+            print(f"{name} = {value:.4g}")
+        print(f"{worst_name} = {ratio}")
 
-    def at(band):
-        if band not in seen:
-            seen[band] = frequencies(corner, f"band{band}", band, [V_MID])[0]
-            spice.say(BENCH, f"band {band} at {seen[band] / 1e6:.0f} MHz")
-        return seen[band]
 
-    low, high = at(0), at(31)
-    if not min(low, high) <= target <= max(low, high):
-        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz at V_mid")
-    band = round(31 * numpy.log(target / low) / numpy.log(high / low))
-    for _ in range(32):
-        nearest = min((candidate for candidate in (band - 1, band, band + 1) if 0 <= candidate <= 31),
-                      key=lambda candidate: abs(at(candidate) - target))
-        if nearest == band:
-            return band
-        band = nearest
-    raise measure.MeasureError("the band search did not settle")
+# Loop runs
+
+def transistor_run(corner, band, trim, vctrl):
+    """Every block on transistors for ten reference cycles from the preset, the pump released on a
+    reference edge that leads the restarted divider."""
+    tclk_ns = 4e9 / (RATIO * REFERENCE_HZ)
+    # The restart leaves the divider anywhere within one cnt_clk period of the reference, so the
+    # reference leads by one period more than the least error to keep the error's sign known.
+    lead = tclk_ns + closedloop.LEAST_PHASE_ERROR_S * 1e9
+    first = RELEASE_NS + PERIOD_NS - lead
+    pump_on = first - PUMP_LEAD_NS
+    stop = first + (TRANSISTOR_CYCLES - 1) * PERIOD_NS + PERIOD_NS / 2 + 1.0
+    setting = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=pump_on, fast_off_ns=FAST_OFF_NS,
+                                 extra={"rst": [(0.0, 1), (pump_on, 0)]})
+    netlist = closedloop.core(setting.levels(), PERIOD_NS / 2 - lead, RELEASE_NS, stop)
+    probes = ["v(ref)", "v(div_clk)", "v(xcore.o1p)-v(xcore.o1n)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
+    step = time_step_ps(RATIO * REFERENCE_HZ * 1.05)
+    spice.say(BENCH, f"transistor run: {stop:.0f} ns at {step:.1f} ps, pump on at {pump_on:.1f} ns")
+    spice.run_retried(corner, "transistor", "* whole transistor loop, ten cycles",
+                      transient_body(netlist, vctrl, stop, probes, "transistor.txt", step, pump_on - PRESET_LEAD_NS))
+    waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "ring", "vctrl", "i_vdd33", "i_vdd"])
+    time, level = waves["time"], corner.vdd / 2
+
+    # initial frequency of the ring with vctrl still held
+    ring = window_frequency(time, waves["ring"], (FAST_OFF_NS + 2) * 1e-9, (pump_on - PRESET_LEAD_NS - 0.5) * 1e-9)
+    frequency_error = ring / (RATIO * REFERENCE_HZ) - 1
+
+    # ten reference cycles from the first edge after the pump starts
+    ref = measure.crossings(time, waves["ref"], level, "rise")
+    div = measure.crossings(time, waves["div_clk"], level, "rise")
+    ref = ref[ref > pump_on * 1e-9]
+    check(ref.size >= TRANSISTOR_CYCLES, f"transistor run: {ref.size} reference edges, not {TRANSISTOR_CYCLES}")
+    ref = ref[:TRANSISTOR_CYCLES]
+    missing = closedloop.count_error(ref, div)
+    errors = measure.phase_errors(ref, div)[1]
+    before, after = numpy.interp([(pump_on - 1) * 1e-9, ref[-1] + PERIOD_NS / 2 * 1e-9], time, waves["vctrl"])
+    window = time >= pump_on * 1e-9
+    power = measure.average_power(time[window], [
+        (numpy.full(window.sum(), corner.vdd33), -waves["i_vdd33"][window]),
+        (numpy.full(window.sum(), corner.vdd), -waves["i_vdd"][window])])
+    spice.say(BENCH, f"transistor run: ring {ring / 1e6:.1f} MHz at the preset, first error {errors[0] * 1e12:.0f} ps, "
+                     f"vctrl {before:.4f} V to {after:.4f} V")
+    return {"count_error": missing, "errors": errors, "frequency_error": frequency_error, "ring_hz": ring,
+            "initial_error": float(errors[0]), "vctrl_before": before, "change": after - before, "power": power}
 
 
-def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, release_ns=0.0):
+def transient_body(netlist, vctrl, stop_ns, probes, output, step_ps, release_ns):
     """A deck body maker for run_retried: the netlist with vctrl preset until release_ns, run to stop_ns."""
     return lambda options, scale: "\n".join([
         netlist,
@@ -114,151 +530,176 @@ def transient(netlist, vctrl, stop_ns, probes, output, step_ps=13, release_ns=0.
     ])
 
 
-def aligned_delay(corner, name, netlist, vctrl, start_ns, anchor_ns=0.0, step_ps=13):
-    """Reference delay that puts a reference edge STEP_NS ahead of the first divider edge after start.
-
-    The alignment deck must equal the run's deck up to start: the same drivers (the pump starts long after
-    the end), so that the operating point, and with it the state of every flip-flop, is the same.
-
-    anchor_ns is where the regular reference edges start when the delay is zero."""
-    spice.run_retried(corner, name, "* divider phase with the pump off", transient(netlist, vctrl, start_ns + 30, ["v(div_clk)"], f"{name}.txt", step_ps,
-                                                                                release_ns=start_ns - PRESET_LEAD_NS))
-    table = spice.read_table(corner.folder / f"{name}.txt", ["div"])
-    edges = measure.crossings(table["time"], table["div"], corner.vdd / 2, "rise")
-    later = edges[edges > (start_ns + EDGE_MARGIN_NS) * 1e-9]
-    if not later.size:
-        raise measure.MeasureError(f"{name}: no divider edge after {start_ns} ns")
-    period = 1e9 / closedloop.REFERENCE_HZ
-    return (later[0] * 1e9 - STEP_NS - anchor_ns) % period
-
-
-def edges_after(corner, table, start):
-    ref = measure.crossings(table["time"], table["ref"], corner.vdd / 2, "rise")
-    div = measure.crossings(table["time"], table["div_clk"], corner.vdd / 2, "rise")
-    return ref[ref > start - 1e-9], div[div > start - 1e-9]
-
-
-def calibrate(corner, target):
-    """Band by nearest-band search, pump code from the gain count, and the control voltage of the target."""
-    band = choose_band(corner, target)
-    found = frequencies(corner, "chosen", band, TABLE_LEVELS)
-    spice.say(BENCH, "band {} runs at {} MHz".format(band, ", ".join(f"{f / 1e6:.1f}" for f in found)))
-    chord = [found[TABLE_LEVELS.index(V_LO)], found[TABLE_LEVELS.index(V_HI)]]
-    if not min(chord) <= target <= max(chord):
-        raise measure.MeasureError(f"band {band} does not reach {target / 1e6:.0f} MHz within the control window")
-    trim = closedloop.trim_code(RATIO, closedloop.gain_count(chord[0]), closedloop.gain_count(chord[1]))
-    vctrl = closedloop.lock_voltage(TABLE_LEVELS, found, target)
-    spice.say(BENCH, f"trim code {trim}, preset control voltage {vctrl:.4f} V")
-    table = list(zip(TABLE_LEVELS, found))
-    low_slope = (found[1] - found[0]) / (TABLE_LEVELS[1] - TABLE_LEVELS[0])
-    high_slope = (found[-1] - found[-2]) / (TABLE_LEVELS[-1] - TABLE_LEVELS[-2])
-    table = [(0.0, found[0] - low_slope * TABLE_LEVELS[0])] + table + [(1.2, found[-1] + high_slope * (1.2 - TABLE_LEVELS[-1]))]
-    return band, trim, vctrl, table, numpy.sign(chord[1] - chord[0])
-
-
-def settling_run(corner, band, trim, vctrl, table):
-    """Transistor bias, regulator, detector, pump and filter; ring and dividers as one fitted oscillator."""
-    setting = closedloop.Setting(RATIO, band, trim, vctrl)
-    quiet = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=LATER_NS)
-    start_ns = setting.pump_on_ns
-    netlist = closedloop.settling(quiet.levels(), 0.0, table, RATIO, RAIL_LOAD_OHM)
-    delay = aligned_delay(corner, "settling_align", netlist, vctrl, start_ns, step_ps=100)
-    spice.say(BENCH, f"settling run: reference delay {delay:.3f} ns")
-    netlist = closedloop.settling(setting.levels(), delay, table, RATIO, RAIL_LOAD_OHM)
-    probes = ["v(ref)", "v(div_clk)", "v(vctrl)", f"v({SETTLING_GATE})"]
-    # Try KLU first, which halves this run, then the default solver
-    spice.run_retried(corner, "settling", "* settling run from a phase step",
-                      transient(netlist, vctrl, start_ns + SETTLE_NS, probes, "settling.txt", 100, start_ns - PRESET_LEAD_NS),
+def settling_run(corner, band, trim, vctrl, curve):
+    """Transistor bias, regulator, detector, pump and filter, and the ring and dividers as one oscillator
+    on the chosen band's f(vctrl), from the same preset."""
+    divided = float(numpy.interp(vctrl, [level for level, _ in curve], [hertz for _, hertz in curve])) / RATIO
+    period_ns = 1e9 / divided
+    pump_on = SETTLING_PUMP_ON_NS
+    # The oscillator starts low, so its rising edges fall at odd half periods
+    index = math.ceil((pump_on + PUMP_LEAD_NS) / period_ns - 0.5)
+    edge = (index + 0.5) * period_ns
+    delay = (edge - SETTLING_ERROR_NS - 0.05) % PERIOD_NS
+    setting = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=pump_on)
+    netlist = closedloop.settling(setting.levels(), delay, curve, RATIO, RAIL_LOAD_OHM)
+    stop = pump_on + SETTLE_NS
+    probes = ["v(ref)", "v(div_clk)", "v(vctrl)"]
+    spice.say(BENCH, f"settling run: {stop:.0f} ns, reference delay {delay:.3f} ns")
+    # KLU halves this run, so try it first
+    spice.run_retried(corner, "settling", "* settling run from the preset",
+                      transient_body(netlist, vctrl, stop, probes, "settling.txt", SETTLING_STEP_PS, pump_on - PRESET_LEAD_NS),
                       ("klu",) + spice.RETRY_OPTIONS)
-    waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl", "gate"])
-    start = start_ns * 1e-9
-    ref, div = edges_after(corner, waves, start)
+    waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl"])
+    start, level = pump_on * 1e-9, corner.vdd / 2
+    ref = measure.crossings(waves["time"], waves["ref"], level, "rise")
+    div = measure.crossings(waves["time"], waves["div_clk"], level, "rise")
+    ref, div = ref[ref > start], div[div > start - PERIOD_NS * 1e-9]
     times, errors = measure.phase_errors(ref, div)
     numpy.savetxt(corner.folder / "phase_errors.csv",
                   numpy.column_stack([times - start, errors, numpy.interp(times, waves["time"], waves["vctrl"])]),
                   delimiter=",", header="time_s,error_s,vctrl_v", comments="")
-    early = waves["time"] < start + 200e-9
-    numpy.savetxt(corner.folder / "gate.csv", numpy.column_stack([waves["time"][early], waves["gate"][early]]),
-                  delimiter=",", header="time_s,gate_v", comments="")
     lock = measure.lock_time(ref, div, start)
-    spice.say(BENCH, f"settling run locked {lock.time * 1e9:.1f} ns after the step")
-    return errors[0], lock
+    spice.say(BENCH, f"settling run: first error {errors[0] * 1e12:.0f} ps, locked {lock.time * 1e9:.1f} ns after the pump starts")
+    return {"errors": errors, "lock": lock, "stop_ns": SETTLE_NS}
 
 
-def transistor_run(corner, band, trim, vctrl, gain_sign):
-    """Every block on transistors for ten reference cycles from the same step."""
-    cycles_ns = TRANSISTOR_CYCLES / closedloop.REFERENCE_HZ * 1e9
-    short = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=TRANSISTOR_START_NS)
-    silent = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=LATER_NS)
-    stop_ns = TRANSISTOR_START_NS + cycles_ns + 2
-    anchor = FIRST_EDGE_NS + 0.5e9 / closedloop.REFERENCE_HZ
-    align = closedloop.core(silent.levels(), 0.0, FIRST_EDGE_NS, TRANSISTOR_START_NS + 30)
-    delay = aligned_delay(corner, "transistor_align", align, vctrl, TRANSISTOR_START_NS, anchor)
-    spice.say(BENCH, f"transistor run: reference delay {delay:.3f} ns")
-    probes = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
-    netlist = closedloop.core(short.levels(), delay, FIRST_EDGE_NS, stop_ns)
-    spice.run_retried(corner, "transistor", "* whole transistor loop, ten cycles", transient(netlist, vctrl, stop_ns, probes, "transistor.txt",
-                                                                                    release_ns=TRANSISTOR_START_NS - PRESET_LEAD_NS))
-    waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "vctrl", "i_vdd33", "i_vdd"])
-    start = TRANSISTOR_START_NS * 1e-9
-    ref, div = edges_after(corner, waves, start)
-    if ref.size < TRANSISTOR_CYCLES:
-        raise measure.MeasureError(f"transistor run: {ref.size} reference edges, not {TRANSISTOR_CYCLES}")
-    ref = ref[:TRANSISTOR_CYCLES]
-    missing = closedloop.count_error(ref, div)
-    errors = measure.phase_errors(ref, div)[1]
-    control = numpy.interp([ref[0], ref[-1]], waves["time"], waves["vctrl"])
-    wrong_sign = closedloop.wrong_correction(errors[0], control[1] - control[0], gain_sign)
-    window = waves["time"] >= start
-    power = measure.average_power(waves["time"][window], [
-        (numpy.full(window.sum(), corner.vdd33), -waves["i_vdd33"][window]),
-        (numpy.full(window.sum(), corner.vdd), -waves["i_vdd"][window])])
-    return {"reference_edges": ref.size, "count_error": missing, "initial_error": errors[0],
-            "correction": control[1] - control[0], "wrong_sign": wrong_sign, "power": power, "stop_ns": stop_ns}
+def model_step(corner, path, band, trim, vctrl, error, stop_ns, name):
+    output = corner.folder / f"{name}.csv"
+    closedloop.run_model(MODEL, path, ["step", RATIO, band, trim, f"{vctrl:.5f}", f"{error:.6e}", f"{stop_ns * 1e-9:.6e}",
+                                       output.name], corner.folder, name)
+    _, errors, _ = closedloop.read_step(output)
+    # The model's first row is its first reference edge, which must carry the error it was given
+    check(abs(errors[0] - error) <= 1e-12 + 0.01 * abs(error),
+          f"{name}: the model's first error {errors[0] * 1e12:.1f} ps is not the {error * 1e12:.1f} ps it was given")
+    return errors
+
+
+def preset(table):
+    """Band, trim code and lock voltage for N = 32 as the controller would pick them, and the preset
+    that starts the loop runs off lock."""
+    target = RATIO * REFERENCE_HZ
+    band = closedloop.nearest_band(table, TABLE_LEVELS, target)
+    frequencies = [float(table[band][TABLE_LEVELS.index(level)]) for level in WINDOW_LEVELS]
+    trim = closedloop.trim_code(RATIO, closedloop.gain_count(frequencies[0]), closedloop.gain_count(frequencies[-1]))
+    vlock = closedloop.lock_voltage(WINDOW_LEVELS, frequencies, target)
+    vctrl = closedloop.lock_voltage(WINDOW_LEVELS, frequencies, target * (1 + PRESET_OFFSET))
+    gain_sign = int(numpy.sign(frequencies[-1] - frequencies[0]))
+    return band, trim, vlock, vctrl, gain_sign
+
+
+def without_model(step, *arguments):
+    """Run a step that needs the loop model. A model that is missing or fails leaves that step's
+    figures out, so that their rows fail, while the transistor figures are still reported."""
+    try:
+        return step(*arguments)
+    except LoopError as error:
+        spice.say(BENCH, f"no model figure from this step: {error}")
+        return None
+
+
+def run_loop(corner, pool):
+    characterisation = Characterisation(corner, pool)
+    characterisation.fit_ring()
+    table = characterisation.table
+    band, trim, vlock, vctrl, gain_sign = preset(table)
+    spice.say(BENCH, f"N {RATIO}: band {band}, trim code {trim}, lock at {vlock:.4f} V, preset {vctrl:.4f} V")
+
+    # Start the transistor run first, since it is the longest
+    transistor_job = pool.submit(transistor_run, corner, band, trim, vctrl)
+    characterisation.submit_rest()
+    curve = [(level, float(table[band][index])) for index, level in enumerate(TABLE_LEVELS)]
+    settling_job = pool.submit(settling_run, corner, band, trim, vctrl, curve)
+
+    # Model figures
+    parameters = characterisation.parameters()
+    path = characterisation.parameters_path
+    characterisation.report()
+    found = without_model(model_suite, corner, parameters, path)
+    if found:
+        spice.say(BENCH, f"model figures from the loop model with parameters from the schematic at corner {corner.name}")
+        report_model(found)
+    print(f"band = {band}")
+    print(f"trim_code = {trim}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+
+    # Settling run and the model from the same preset and error
+    settling = settling_job.result()
+    errors = settling["errors"]
+    spice.say(BENCH, "settling run: transistor bias, regulator, detector, pump and filter, ring and dividers as one "
+                     "oscillator fitted to this corner's ring")
+    print(f"settling_initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"settling_lock_ns = {settling['lock'].time * 1e9:.1f}")
+    print(f"static_error_ps = {abs(settling['lock'].static_error) * 1e12:.1f}")
+    print(f"static_error_signed_ps = {settling['lock'].static_error * 1e12:.1f}")
+    print(f"settling_cpu_s = {spice.CPU_SECONDS['settling']:.0f}")
+    stepped = without_model(model_step, corner, path, band, trim, vctrl, float(errors[0]), SETTLE_NS, "model_step_settling")
+    settling_pct = None if stepped is None else closedloop.response_error_pct(errors, stepped)
+    if settling_pct is not None:
+        print(f"model_error_settling_pct = {settling_pct:.2f}")
+
+    # Transistor run and the model from its measured frequency and error
+    whole = transistor_job.result()
+    spice.say(BENCH, "transistor run: every block on transistors, ten reference cycles")
+    print(f"transistor_initial_error_ps = {whole['initial_error'] * 1e12:.1f}")
+    print(f"transistor_frequency_error_pct = {whole['frequency_error'] * 100:.3f}")
+    print(f"transistor_correction_mv = {whole['change'] * 1e3:.3f}")
+    print(f"transistor_count_error = {abs(whole['count_error'])}")
+    print(f"transistor_cpu_s = {spice.CPU_SECONDS['transistor']:.0f}")
+    print(f"power_mw = {whole['power'] * 1e3:.3f}")
+    if whole["count_error"]:
+        spice.say(BENCH, f"the transistor run miscounts by {whole['count_error']} edges, so neither the direction of its "
+                         "correction nor the model's agreement with it can be judged")
+        return
+    required = closedloop.required_direction(whole["frequency_error"], whole["initial_error"], gain_sign)
+    wrong = closedloop.wrong_direction(required, whole["change"])
+    print(f"transistor_wrong_sign = {wrong}")
+    levels, row = closedloop.band_frequencies(parameters, band)
+    start_model = closedloop.lock_voltage(levels, row, whole["ring_hz"])
+    print(f"model_vctrl_transistor_v = {start_model:.4f}")
+    stop = PUMP_LEAD_NS + (TRANSISTOR_CYCLES + 1) * PERIOD_NS
+    stepped = without_model(model_step, corner, path, band, trim, start_model, whole["initial_error"], stop,
+                            "model_step_transistor")
+    if stepped is not None:
+        transistor_pct = closedloop.response_error_pct(whole["errors"], stepped)
+        print(f"model_error_transistor_pct = {transistor_pct:.2f}")
+        if settling_pct is not None:
+            print(f"model_error_pct = {max(settling_pct, transistor_pct):.2f}")
+
+    # The settling run's lock stands for the corner only where the transistor run agrees with it
+    if wrong:
+        spice.say(BENCH, "no lock time: the transistor run corrects with the wrong sign, whatever the settling run shows")
+    else:
+        print(f"lock_time_ns = {settling['lock'].time * 1e9:.1f}")
 
 
 def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        spice.fail("loop.py", "usage: python3 benches/loop.py model|loop")
+    global BENCH
+    BENCH = sys.argv[1]
     corner = spice.Corner()
-    target = closedloop.REFERENCE_HZ * RATIO
-    spice.say(BENCH, f"corner {corner.name}, target {target / 1e6:.1f} MHz")
+    spice.say(BENCH, f"corner {corner.name}, schematic with estimated wires")
+    with ThreadPoolExecutor(SLOTS) as pool:
+        if BENCH == "model":
+            characterisation = Characterisation(corner, pool)
+            characterisation.fit_ring()
+            characterisation.submit_rest()
+            parameters = characterisation.parameters()
+            found = model_suite(corner, parameters, characterisation.parameters_path)
+            spice.say(BENCH, f"figures from the loop model with parameters from the schematic at corner {corner.name}")
+            characterisation.report()
+            report_model(found)
+        else:
+            run_loop(corner, pool)
+    spice.say(BENCH, "CPU by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in spice.CPU_SECONDS.items()))
+    retries = getattr(spice, "RETRIES", None)
+    if retries is not None:
+        print(f"retries = {sum(retries.values()) if isinstance(retries, dict) else retries}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
-    # Preset codes and control voltage
-    band, trim, vctrl, table, gain_sign = calibrate(corner, target)
 
-    # Run both forms side by side
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, corner, band, trim, vctrl, table)
-        transistor = pool.submit(transistor_run, corner, band, trim, vctrl, gain_sign)
-        initial_error, lock = settling.result()
-        whole = transistor.result()
-    transistor_cpu = spice.CPU_SECONDS["transistor"]
-
-    # Report figures
-    print(f"band = {band}")
-    print(f"trim_code = {trim}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print("* settling run: transistor bias, regulator, detector, pump and filter, ring and dividers behavioural")
-    print(f"settling_initial_error_ps = {initial_error * 1e12:.1f}")
-    print(f"static_error_ps = {lock.static_error * 1e12:.1f}")
-    print(f"settling_lock_ns = {lock.time * 1e9:.1f}")
-    # The settling run's lock stands for the corner only where the transistor run agrees with it
-    if whole["count_error"] == 0 and not whole["wrong_sign"]:
-        print(f"lock_time_ns = {lock.time * 1e9:.1f}")
-    else:
-        spice.say(BENCH, f"no lock time: the transistor run miscounts by {whole['count_error']} edges "
-                         "or corrects with the wrong sign, whatever the settling run shows")
-    print(f"settling_cpu_s = {spice.CPU_SECONDS['settling']:.0f}")
-    print("* transistor run: every block on transistors, ten reference cycles")
-    print(f"transistor_reference_edges = {whole['reference_edges']}")
-    print(f"transistor_initial_error_ps = {whole['initial_error'] * 1e12:.1f}")
-    print(f"transistor_correction_mv = {whole['correction'] * 1e3:.3f}")
-    print(f"transistor_count_error = {abs(whole['count_error'])}")
-    print(f"transistor_wrong_sign = {whole['wrong_sign']}")
-    print(f"transistor_cpu_s = {transistor_cpu:.0f}")
-    print(f"transistor_cpu_min_for_2us = {transistor_cpu / whole['stop_ns'] * SETTLE_NS / 60:.1f}")
-    print(f"power_mw = {whole['power'] * 1e3:.3f}")
-    print(f"cpu_s = {sum(spice.CPU_SECONDS.values()):.0f}")
-
+BENCH = "loop"
 
 if __name__ == "__main__":
     try:

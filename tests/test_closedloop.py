@@ -2,6 +2,7 @@
 
 import math
 import re
+from types import SimpleNamespace
 import sys
 from pathlib import Path
 
@@ -101,27 +102,56 @@ def test_count_error_refuses_garbled_edges(ref, div):
         closedloop.count_error(ref, div)
 
 
-# sign of the correction
+# direction of the correction
 
-def test_lagging_divider_with_rising_gain_must_raise_vctrl():
-    assert closedloop.wrong_correction(1e-9, 2e-3, 1) == 0
-    assert closedloop.wrong_correction(1e-9, -2e-3, 1) == 1
-
-
-def test_leading_divider_with_rising_gain_must_lower_vctrl():
-    assert closedloop.wrong_correction(-1e-9, -2e-3, 1) == 0
-    assert closedloop.wrong_correction(-1e-9, 2e-3, 1) == 1
+def test_slow_ring_with_a_lagging_divider_must_raise_vctrl():
+    assert closedloop.required_direction(-0.01, 1e-9, 1) == 1
+    assert closedloop.wrong_direction(1, 2e-3) == 0
+    assert closedloop.wrong_direction(1, -2e-3) == 1
 
 
-def test_falling_gain_reverses_the_sign():
-    assert closedloop.wrong_correction(1e-9, -2e-3, -1) == 0
-    assert closedloop.wrong_correction(1e-9, 2e-3, -1) == 1
+def test_fast_ring_with_a_leading_divider_must_lower_vctrl():
+    assert closedloop.required_direction(0.01, -1e-9, 1) == -1
+    assert closedloop.wrong_direction(-1, -2e-3) == 0
+    assert closedloop.wrong_direction(-1, 2e-3) == 1
 
 
-@pytest.mark.parametrize("error, change, gain", [(0.0, 1e-3, 1), (1e-9, 0.0, 1), (1e-9, 1e-3, 0), (math.nan, 1e-3, 1)])
-def test_wrong_correction_refuses_undecided_inputs(error, change, gain):
+def test_falling_gain_reverses_the_direction():
+    assert closedloop.required_direction(-0.01, 1e-9, -1) == -1
+    assert closedloop.required_direction(0.01, -1e-9, -1) == 1
+
+
+def test_either_error_alone_sets_the_direction():
+    assert closedloop.required_direction(-0.006, 0.0, 1) == 1
+    assert closedloop.required_direction(0.0, -0.6e-9, 1) == -1
+
+
+def test_errors_below_the_noise_floor_do_not_vote():
+    assert closedloop.required_direction(-0.008, -10e-12, 1) == 1
+    assert closedloop.required_direction(0.0003, 0.7e-9, 1) == 1
+
+
+@pytest.mark.parametrize("frequency, phase", [(-0.01, -1e-9), (0.01, 1e-9)])
+def test_errors_that_ask_for_opposite_corrections_are_refused(frequency, phase):
     with pytest.raises(ValueError):
-        closedloop.wrong_correction(error, change, gain)
+        closedloop.required_direction(frequency, phase, 1)
+
+
+def test_an_error_too_small_to_judge_is_refused():
+    with pytest.raises(ValueError):
+        closedloop.required_direction(-0.004, 0.4e-9, 1)
+
+
+@pytest.mark.parametrize("frequency, phase, gain", [(math.nan, 1e-9, 1), (-0.01, 1e-9, 0), ("-0.01", 1e-9, 1)])
+def test_required_direction_refuses_garbled_inputs(frequency, phase, gain):
+    with pytest.raises(ValueError):
+        closedloop.required_direction(frequency, phase, gain)
+
+
+@pytest.mark.parametrize("required, change", [(0, 1e-3), (1, 0.0), (1, math.nan), (2, 1e-3)])
+def test_wrong_direction_refuses_undecided_inputs(required, change):
+    with pytest.raises(ValueError):
+        closedloop.wrong_direction(required, change)
 
 
 # reference source
@@ -170,3 +200,395 @@ def test_setting_codes_reach_their_pins():
     assert [levels[f"band{bit}"] for bit in range(5)] == [1, 1, 0, 1, 0]
     assert [levels[f"trim{bit}"] for bit in range(5)] == [0, 1, 0, 0, 1]
     assert (levels["sel1"], levels["sel0"]) == (0, 1)
+
+
+# band law
+
+LEVELS = [0.35, 0.4625, 0.575, 0.6875, 0.8]
+
+
+def law(band, level, slope=0.045):
+    """A ring that obeys the band law exactly."""
+    return (1.8e9 + 0.8e9 * level) / (1 + slope * band)
+
+
+def curves(bands, slope=0.045):
+    return {band: {level: law(band, level, slope) for level in LEVELS} for band in bands}
+
+
+def test_band_fit_from_the_end_bands_gives_the_middle_band():
+    fit = closedloop.BandFit(curves([0, 31]))
+    assert fit.frequency(16, 0.575) == pytest.approx(law(16, 0.575), rel=1e-9)
+    assert fit.frequency(5, 0.8) == pytest.approx(law(5, 0.8), rel=1e-9)
+
+
+def test_band_fit_error_is_the_worst_band_and_level():
+    fit = closedloop.BandFit(curves([0, 31]))
+    measured = curves([8, 16])
+    measured[16][0.4625] *= 1.02
+    measured[8][0.8] /= 1.01
+    error, band, level = fit.worst_error(measured)
+    assert error == pytest.approx(1 - 1 / 1.02, rel=1e-6)
+    assert (band, level) == (16, 0.4625)
+    measured[8][0.8] /= 1.03
+    error, band, level = fit.worst_error(measured)
+    assert (band, level) == (8, 0.8)
+    assert error == pytest.approx(1.01 * 1.03 - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("given", [
+    {0: {0.35: 1e9}},
+    {0: {0.35: 1e9}, 31: {0.35: math.nan}},
+    {0: {0.35: 1e9}, 31: {0.35: -1e9}},
+    {0: {0.35: 1e9}, 40: {0.35: 1e9}},
+    {0: {0.35: 1e9}, 31: {0.8: 1e9}},
+    {0: {0.35: 1e9}, 31: {}},
+    {0: {0.35: 1e9}, 31: {0.35: "1e9"}},
+])
+def test_band_fit_refuses_garbled_curves(given):
+    with pytest.raises(ValueError):
+        closedloop.BandFit(given)
+
+
+def test_ring_table_scales_an_outer_level_by_the_measured_ratio():
+    measured = curves([0, 31])
+    measured[31][1.2] = measured[31][0.8] * 1.2
+    fit = closedloop.BandFit(curves([0, 31]))
+    table = closedloop.ring_table(fit, measured, LEVELS + [1.2])
+    assert table.shape == (32, 6)
+    assert table[31, 5] == pytest.approx(law(31, 0.8) * 1.2)
+    assert table[10, 5] == pytest.approx(law(10, 0.8) * 1.2)
+    assert table[10, 2] == pytest.approx(law(10, 0.575))
+
+
+def test_ring_table_refuses_a_level_that_no_band_holds():
+    fit = closedloop.BandFit(curves([0, 31]))
+    with pytest.raises(ValueError):
+        closedloop.ring_table(fit, curves([0, 31]), LEVELS + [1.2])
+
+
+def test_ring_table_refuses_a_band_that_is_not_monotonic():
+    measured = curves([0, 31])
+    measured[31][1.2] = measured[31][0.8] * 0.9
+    with pytest.raises(ValueError):
+        closedloop.ring_table(closedloop.BandFit(curves([0, 31])), measured, LEVELS + [1.2])
+
+
+def test_nearest_band_at_v_mid():
+    table = numpy.array([[law(band, level) for level in LEVELS] for band in range(32)])
+    target = law(12, 0.575) * 1.004
+    assert closedloop.nearest_band(table, LEVELS, target) == 12
+    assert closedloop.nearest_band(table, LEVELS, law(13, 0.575)) == 13
+
+
+def test_nearest_band_refuses_a_target_outside_every_band():
+    table = numpy.array([[law(band, level) for level in LEVELS] for band in range(32)])
+    with pytest.raises(ValueError):
+        closedloop.nearest_band(table, LEVELS, 5e9)
+    with pytest.raises(ValueError):
+        closedloop.nearest_band(table[:, :4], LEVELS[:4], 1.5e9)
+
+
+# worst of N
+
+def test_worst_picks_the_largest_in_either_order():
+    assert closedloop.worst({24: 9.0, 28: 9.5, 32: 10.0}) == (10.0, 32)
+    assert closedloop.worst({24: 10.0, 28: 9.5, 32: 9.0}) == (10.0, 24)
+
+
+def test_worst_picks_the_smallest_in_either_order():
+    assert closedloop.worst({24: 1.6, 28: 2.0, 32: 2.4}, larger=False) == (1.6, 24)
+    assert closedloop.worst({24: 2.4, 28: 2.0, 32: 1.6}, larger=False) == (1.6, 32)
+
+
+@pytest.mark.parametrize("values", [{}, {24: math.nan, 28: 1.0}, {24: "1.0"}, None])
+def test_worst_refuses_garbled_values(values):
+    with pytest.raises(ValueError):
+        closedloop.worst(values)
+
+
+# model against a run
+
+def test_response_error_is_the_largest_difference_over_the_largest_error():
+    reference = [1e-9, 0.6e-9, 0.2e-9, -0.1e-9]
+    model = [1e-9, 0.5e-9, 0.3e-9, 0.15e-9, 0.0]
+    assert closedloop.response_error_pct(reference, model) == pytest.approx(25.0)
+
+
+def test_response_error_scales_with_the_largest_error_of_either_sign():
+    assert closedloop.response_error_pct([-2e-9, -1e-9], [-2e-9, -0.8e-9]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("reference, model", [
+    ([1e-9, 0.5e-9, 0.2e-9], [1e-9, 0.5e-9]),
+    ([0.0, 0.0], [0.0, 0.0]),
+    ([1e-9, math.nan], [1e-9, 0.5e-9]),
+    ([1e-9], [1e-9]),
+    ([[1e-9, 0.5e-9]], [1e-9, 0.5e-9]),
+])
+def test_response_error_refuses_garbled_sequences(reference, model):
+    with pytest.raises(ValueError):
+        closedloop.response_error_pct(reference, model)
+
+
+# waveform measures
+
+def square(edges, stop=100e-9, step=1e-12):
+    time = numpy.arange(0, stop, step)
+    value = numpy.zeros(time.size)
+    for rise, fall in edges:
+        value[(time >= rise) & (time < fall)] = 1.2
+    return time, value
+
+
+def test_pulse_widths_of_known_pulses():
+    time, value = square([(10e-9, 10.8e-9), (30e-9, 30.5e-9), (60e-9, 61e-9)])
+    widths = closedloop.pulse_widths(time, value, 0.6, 5e-9, 50e-9)
+    assert widths == pytest.approx([0.8e-9, 0.5e-9], abs=2e-12)
+
+
+def test_pulse_widths_refuse_a_pulse_that_does_not_end():
+    time, value = square([(10e-9, 200e-9)])
+    with pytest.raises(ValueError):
+        closedloop.pulse_widths(time, value, 0.6, 0, 50e-9)
+
+
+def test_flag_threshold_in_any_order():
+    assert closedloop.flag_threshold([0.2, 0.3, 0.4, 0.5], [0, 0, 1, 1]) == pytest.approx(0.35)
+    assert closedloop.flag_threshold([0.5, 0.2, 0.4, 0.3], [1, 0, 1, 0]) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("flags", [[0, 1, 0, 1], [1, 1, 1, 1], [0, 0, 0, 0], [0, 0, 2, 1], [0, 1, 1]])
+def test_flag_threshold_refuses_flags_that_do_not_step_once(flags):
+    with pytest.raises(ValueError):
+        closedloop.flag_threshold([0.2, 0.3, 0.4, 0.5], flags)
+
+
+def filter_response(frequency, r1, c1, c2):
+    omega = 2 * math.pi * frequency
+    transfer = 1 / (1 + 1j * omega * r1 * c1)
+    return 1j * omega * c2 + 1j * omega * c1 * transfer, transfer
+
+
+@pytest.mark.parametrize("frequency", [1e5, 3.3e5, 1e6])
+def test_filter_values_from_the_impedance(frequency):
+    current, transfer = filter_response(frequency, 12e3, 40e-12, 2.5e-12)
+    r1, c1, c2 = closedloop.filter_values(frequency, current, transfer)
+    assert (r1, c1, c2) == (pytest.approx(12e3), pytest.approx(40e-12), pytest.approx(2.5e-12))
+
+
+def test_filter_values_refuse_a_leading_vc1_or_garbled_input():
+    current, transfer = filter_response(3e5, 12e3, 40e-12, 2.5e-12)
+    with pytest.raises(ValueError):
+        closedloop.filter_values(3e5, current, transfer.conjugate())
+    with pytest.raises(ValueError):
+        closedloop.filter_values(3e5, current.conjugate(), transfer)
+    with pytest.raises(ValueError):
+        closedloop.filter_values(3e5, 1.0, transfer)
+
+
+def test_rise_constant_of_an_exponential():
+    time = numpy.linspace(0, 2e-6, 4001)
+    value = numpy.where(time < 0.2e-6, 0.0, 1.8 * (1 - numpy.exp(-(time - 0.2e-6) / 0.1e-6)))
+    tau, final = closedloop.rise_constant(time, value, 0.2e-6)
+    assert tau == pytest.approx(0.1e-6, rel=0.01)
+    assert final == pytest.approx(1.8, rel=1e-6)
+
+
+def test_rise_constant_refuses_a_falling_value():
+    time = numpy.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        closedloop.rise_constant(time, 1.8 - time * 1e6, 0)
+
+
+def test_settle_delay_of_an_exponential():
+    time = numpy.linspace(0, 2e-6, 20001)
+    value = 10e-6 * (1 - numpy.exp(-time / 0.1e-6))
+    assert closedloop.settle_delay(time, value, 0, 0.01) == pytest.approx(0.1e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_delay_refuses_a_value_still_moving_at_the_end():
+    time = numpy.linspace(0, 1e-6, 101)
+    value = numpy.where(time < 0.99e-6, 1.0, 2.0)
+    with pytest.raises(ValueError):
+        closedloop.settle_delay(time, value, 0, 0.01)
+
+
+# parameter file
+
+TABLE_LEVELS = [0.0] + LEVELS + [1.2]
+
+
+def parameters():
+    """A parameter file in which band 10 reaches every output."""
+    def frequency(band, level):
+        return (0.75e9 + 1.0e9 * level) * (1 + 0.02 * (10 - band))
+
+    return {
+        "source": "schematic",
+        "corner": "tt",
+        "reference_hz": 48e6,
+        "ring": {"bands": list(range(32)), "vctrl_v": list(TABLE_LEVELS),
+                 "frequency_hz": [[frequency(band, level) for level in TABLE_LEVELS] for band in range(32)]},
+        "pump": {"unit_a": 2.5e-6, "vctrl_v": [0.35, 0.575, 0.8], "codes": [1, 18, 31],
+                 "up_a": [[2.5e-6] * 3, [45e-6] * 3, [77e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3, [77e-6] * 3],
+                 "leakage_a": -1.5e-9},
+        "detector": {"reset_overlap_s": 0.66e-9, "window_s": 0.35e-9, "timeout_s": 20e-9, "static_offset_s": -1e-12},
+        "filter": {"r1_ohm": 12e3, "c1_f": 40e-12, "c2_f": 2.5e-12},
+        "force_v": {"lo": 0.35, "mid": 0.575, "hi": 0.8},
+        "divider": {"restart_residual_s": 3.5e-9},
+        "start": {"bias_delay_s": 0.14e-6, "rail_tau_s": 86e-9, "rail_ok_delay_s": 0.24e-6},
+    }
+
+
+def test_parameters_survive_writing_and_reading(tmp_path):
+    path = tmp_path / "params.json"
+    closedloop.write_parameters(path, parameters())
+    assert closedloop.read_parameters(path) == parameters()
+
+
+def garble(change):
+    values = parameters()
+    change(values)
+    return values
+
+
+GARBLED_PARAMETERS = {
+    "source": lambda p: p.update(source="model"),
+    "no corner": lambda p: p.pop("corner"),
+    "bands": lambda p: p["ring"].update(bands=list(range(31))),
+    "rows": lambda p: p["ring"]["frequency_hz"].pop(),
+    "short row": lambda p: p["ring"]["frequency_hz"][3].pop(),
+    "not monotonic": lambda p: p["ring"]["frequency_hz"][3].reverse(),
+    "falling levels": lambda p: p["ring"]["vctrl_v"].reverse(),
+    "nan": lambda p: p["pump"]["up_a"][1].__setitem__(1, math.nan),
+    "negative current": lambda p: p["pump"]["down_a"][1].__setitem__(1, -45e-6),
+    "code": lambda p: p["pump"].update(codes=[0, 18, 31]),
+    "text": lambda p: p["filter"].update(r1_ohm="12k"),
+    "no section": lambda p: p.pop("detector"),
+    "missing key": lambda p: p["start"].pop("rail_tau_s"),
+    "force order": lambda p: p["force_v"].update(lo=0.9),
+    "zero window": lambda p: p["detector"].update(window_s=0.0),
+    "boolean": lambda p: p["divider"].update(restart_residual_s=True),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED_PARAMETERS)
+def test_garbled_parameters_are_refused(tmp_path, name):
+    values = garble(GARBLED_PARAMETERS[name])
+    with pytest.raises(ValueError):
+        closedloop.write_parameters(tmp_path / "params.json", values)
+    (tmp_path / "params.json").write_text(__import__("json").dumps(values))
+    with pytest.raises(ValueError):
+        closedloop.read_parameters(tmp_path / "params.json")
+
+
+def test_unreadable_or_missing_parameter_files_are_refused(tmp_path):
+    (tmp_path / "params.json").write_text('{"source": "schematic",')
+    with pytest.raises(ValueError):
+        closedloop.read_parameters(tmp_path / "params.json")
+    with pytest.raises(ValueError):
+        closedloop.read_parameters(tmp_path / "missing.json")
+
+
+# loop model output
+
+def test_model_figures_skip_progress_text():
+    figures = closedloop.model_figures("model: cold start\nsource = schematic\ncold_lock_us = 8.25\nlocked = 1\n",
+                                       ["cold_lock_us", "locked"])
+    assert figures == {"source": "schematic", "cold_lock_us": 8.25, "locked": 1.0}
+
+
+@pytest.mark.parametrize("text", [
+    "cold_lock_us = 8.25 us\n",
+    "cold lock = 8.25\n",
+    "cold_lock_us = 8.25\ncold_lock_us = 8.5\n",
+    "relock_us = 1.2\n",
+    "cold_lock_us = nan\n",
+    "cold_lock_us = fast\n",
+    "",
+])
+def test_model_figures_refuse_garbled_or_missing_lines(text):
+    with pytest.raises(ValueError):
+        closedloop.model_figures(text, ["cold_lock_us"])
+
+
+FAKE_MODEL = Path(__file__).resolve().parent / "cases" / "fake_model.py"
+
+
+def test_run_model_reads_the_known_answers(tmp_path):
+    path = tmp_path / "params.json"
+    closedloop.write_parameters(path, parameters())
+    figures = closedloop.run_model(FAKE_MODEL, path, ["cold", 28], tmp_path, "cold", ["cold_lock_us", "band"])
+    assert figures["cold_lock_us"] == 9.5 and figures["band"] == 10
+    assert "cold_lock_us = 9.5" in (tmp_path / "cold.log").read_text()
+
+
+def test_run_model_fails_on_an_error_exit_or_a_missing_model(tmp_path):
+    path = tmp_path / "params.json"
+    closedloop.write_parameters(path, parameters())
+    with pytest.raises(ValueError):
+        closedloop.run_model(FAKE_MODEL, path, ["nosuchcase", 28], tmp_path, "bad")
+    with pytest.raises(ValueError):
+        closedloop.run_model(tmp_path / "pll_model", path, ["cold", 28], tmp_path, "missing")
+    (tmp_path / "broken.json").write_text("{")
+    with pytest.raises(ValueError):
+        closedloop.run_model(FAKE_MODEL, tmp_path / "broken.json", ["cold", 28], tmp_path, "broken")
+
+
+def test_read_step_of_the_fake_model(tmp_path):
+    path = tmp_path / "params.json"
+    closedloop.write_parameters(path, parameters())
+    closedloop.run_model(FAKE_MODEL, path, ["step", 32, 10, 18, 0.55, 1e-9, 1e-7, "step.csv"], tmp_path, "step")
+    time, error, vctrl = closedloop.read_step(tmp_path / "step.csv")
+    assert time.size == 5
+    assert error[:3] == pytest.approx([1e-9, 0.8e-9, 0.64e-9])
+    assert vctrl[0] == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("text", [
+    "time,error,vctrl\n0,1e-9,0.5\n2e-8,1e-9,0.5\n",
+    "time_s,error_s,vctrl_v\n0,1e-9,0.5\n",
+    "time_s,error_s,vctrl_v\n0,1e-9,0.5\n0,1e-9,0.5\n",
+    "time_s,error_s,vctrl_v\n0,1e-9,0.5\n2e-8,nan,0.5\n",
+    "time_s,error_s,vctrl_v\n0,1e-9\n2e-8,1e-9\n",
+    "time_s,error_s,vctrl_v\n0,1e-9,0.5\n2e-8,lag,0.5\n",
+])
+def test_read_step_refuses_garbled_files(tmp_path, text):
+    (tmp_path / "step.csv").write_text(text)
+    with pytest.raises(ValueError):
+        closedloop.read_step(tmp_path / "step.csv")
+
+
+# model bench figures
+
+def test_model_bench_reports_the_worst_of_each_figure_and_its_ratio(tmp_path, capsys, monkeypatch):
+    import loop
+
+    path = tmp_path / "params.json"
+    closedloop.write_parameters(path, parameters())
+    monkeypatch.setattr(loop, "MODEL", FAKE_MODEL)
+    found = loop.model_suite(SimpleNamespace(folder=tmp_path), parameters(), path)
+    loop.report_model(found)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["cold_lock_us"] == "10" and printed["cold_lock_worst_n"] == "32"
+    assert printed["relock_us"] == "1.4" and printed["relock_worst_n"] == "28"
+    assert printed["relock_code_changes"] == "1" and printed["relock_code_changes_worst_n"] == "24"
+    assert printed["bandwidth_min_mhz"] == "2" and printed["bandwidth_min_n"] == "24"
+    assert printed["bandwidth_max_mhz"] == "2.667" and printed["bandwidth_max_n"] == "32"
+    assert printed["phase_margin_min_deg"] == "52" and printed["phase_margin_min_n"] == "32"
+    assert float(printed["vctrl_lock_n24_v"]) == pytest.approx((1.152e9 - 0.75e9) / 1.0e9, abs=1e-4)
+
+
+def test_model_bench_gives_no_cold_lock_time_when_a_ratio_does_not_lock(tmp_path, capsys, monkeypatch):
+    import loop
+
+    path = tmp_path / "params.json"
+    closedloop.write_parameters(path, parameters())
+    monkeypatch.setattr(loop, "MODEL", FAKE_MODEL)
+    found = loop.model_suite(SimpleNamespace(folder=tmp_path), parameters(), path)
+    found[28]["cold"]["locked"] = 0.0
+    loop.report_model(found)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert "cold_lock_us" not in printed
+    assert printed["cold_unlocked"] == "1"

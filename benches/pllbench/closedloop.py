@@ -1,5 +1,9 @@
 """Closed-loop decks around pll_core"""
 
+import json
+import math
+import re
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,6 +13,16 @@ REFERENCE_HZ = 48e6
 V_LO, V_MID, V_HI = 0.35, 0.575, 0.80
 TRIM_CONSTANT = 185
 GAIN_COUNT_CYCLES = 64
+BANDS = 32
+RATIOS = (24, 28, 32)
+LEAST_FREQUENCY_ERROR = 0.005
+LEAST_PHASE_ERROR_S = 0.5e-9
+FREQUENCY_NOISE = 0.0005
+PHASE_NOISE_S = 20e-12
+
+
+class LoopError(ValueError):
+    """Characterisation results, a run's waveform or model output that cannot give the figure asked for."""
 CORE = Path(__file__).resolve().parents[2] / "spice" / "pll_core.spice"
 
 PINS = ["bias_en", "reg_en", "reg_fast", "pump_en", "rst", "force0", "force1",
@@ -79,14 +93,35 @@ def count_error(ref_edges, div_edges):
     return int(ref_edges.size - inside.sum())
 
 
-def wrong_correction(initial_error, control_change, gain_sign):
-    """1 if the control voltage moved against the phase error, 0 if it moved to correct it.
+def required_direction(frequency_error, phase_error, gain_sign):
+    """Sign of the control change that corrects a run's initial error (+1 raises vctrl).
 
-    A divider that lags (positive error) needs a higher frequency: the control voltage must move
-    in the direction of rising frequency, which is the sign of the oscillator gain."""
-    if not all(numpy.isfinite([initial_error, control_change, gain_sign])) or 0 in (initial_error, control_change, gain_sign):
-        raise ValueError("the error, the control change and the gain sign must be finite and non-zero")
-    return int(numpy.sign(control_change) * numpy.sign(gain_sign) != numpy.sign(initial_error))
+    A ring that runs slow (negative frequency error) or a divider that lags (positive phase error)
+    needs a higher frequency, which is the direction of the oscillator gain. Every error above its
+    noise floor must ask for the same direction, and at least one must reach its least size."""
+    values = [frequency_error, phase_error, gain_sign]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) or gain_sign == 0:
+        raise LoopError("the errors and the gain sign must be finite numbers and the gain non-zero")
+    votes = set()
+    if abs(frequency_error) >= FREQUENCY_NOISE:
+        votes.add(-numpy.sign(frequency_error) * numpy.sign(gain_sign))
+    if abs(phase_error) >= PHASE_NOISE_S:
+        votes.add(numpy.sign(phase_error) * numpy.sign(gain_sign))
+    if abs(frequency_error) < LEAST_FREQUENCY_ERROR and abs(phase_error) < LEAST_PHASE_ERROR_S:
+        raise LoopError(f"an initial error of {frequency_error * 100:.3f} % and {phase_error * 1e12:.0f} ps "
+                        "is too small to judge the sign of the correction")
+    if len(votes) != 1:
+        raise LoopError("the initial frequency and phase errors ask for opposite corrections")
+    return int(votes.pop())
+
+
+def wrong_direction(required, control_change):
+    """1 if the control voltage moved against the required direction, 0 if with it."""
+    if required not in (-1, 1):
+        raise LoopError(f"the required direction must be -1 or +1, not {required!r}")
+    if not math.isfinite(control_change) or control_change == 0:
+        raise LoopError("the control change must be finite and non-zero")
+    return int(numpy.sign(control_change) != required)
 
 
 def gain_count(frequency_hz):
@@ -224,3 +259,407 @@ def settling(levels, delay_ns, table, ratio, rail_load_ohm):
         "Xload_lost lost_n ref_lost vbench 0 sg13g2_inv_1",
         "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
     ])
+
+
+def _finite_array(name, values, minimum=1):
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise LoopError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise LoopError(f"{name} needs {minimum} or more values in one row")
+    if not numpy.all(numpy.isfinite(array)):
+        raise LoopError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _number(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LoopError(f"{name} must be a finite number, not {value!r}")
+    if positive and value <= 0:
+        raise LoopError(f"{name} must be positive, not {value!r}")
+    return float(value)
+
+
+class BandFit:
+    """Ring frequency against band code by the law f = g(vctrl) / (C0 + band * Cu).
+
+    The law is fitted level by level as 1/f = a + c * band, by least squares over the bands given."""
+
+    def __init__(self, curves):
+        if not isinstance(curves, dict) or len(curves) < 2:
+            raise LoopError("the band law needs two or more bands")
+        levels = None
+        for band, curve in curves.items():
+            if not isinstance(band, int) or not 0 <= band < BANDS:
+                raise LoopError(f"band {band!r} is not a code from 0 to {BANDS - 1}")
+            if not isinstance(curve, dict) or not curve:
+                raise LoopError(f"band {band} has no frequencies")
+            for level, hertz in curve.items():
+                _number(f"band {band} at {level} V", hertz, positive=True)
+            levels = set(curve) if levels is None else levels & set(curve)
+        if not levels:
+            raise LoopError("the bands share no control level")
+        self.bands = sorted(curves)
+        self.levels = sorted(levels)
+        codes = numpy.array(self.bands, dtype=float)
+        self.terms = {}
+        for level in self.levels:
+            inverse = numpy.array([1.0 / curves[band][level] for band in self.bands])
+            slope, intercept = numpy.polyfit(codes, inverse, 1)
+            self.terms[level] = (float(intercept), float(slope))
+
+    def frequency(self, band, level):
+        if level not in self.terms:
+            raise LoopError(f"the fit holds no level {level} V")
+        intercept, slope = self.terms[level]
+        inverse = intercept + slope * band
+        if inverse <= 0:
+            raise LoopError(f"the fit gives no frequency for band {band} at {level} V")
+        return 1.0 / inverse
+
+    def worst_error(self, curves):
+        """Largest |fitted / measured - 1| over the given bands at the fitted levels, as
+        (share, band, level)."""
+        worst = None
+        for band in sorted(curves):
+            for level in self.levels:
+                if level not in curves[band]:
+                    continue
+                measured = _number(f"band {band} at {level} V", curves[band][level], positive=True)
+                error = abs(self.frequency(band, level) / measured - 1)
+                if worst is None or error > worst[0]:
+                    worst = (error, band, level)
+        if worst is None:
+            raise LoopError("no measured band shares a level with the fit")
+        return worst
+
+
+def ring_table(fit, measured, levels):
+    """Frequency of every band at every level, [band][level]: measured where a band was simulated,
+    otherwise from the fit. A level that the fit lacks is scaled from the fit's nearest level by
+    the ratio measured in the bands that hold both."""
+    table = numpy.zeros((BANDS, len(levels)))
+    for index, level in enumerate(levels):
+        if level in fit.terms:
+            table[:, index] = [fit.frequency(band, level) for band in range(BANDS)]
+            continue
+        nearest = min(fit.levels, key=lambda known: abs(known - level))
+        donors = [band for band, curve in measured.items() if level in curve and nearest in curve]
+        if not donors:
+            raise LoopError(f"no band was simulated at both {level} V and {nearest} V")
+        ratio = numpy.mean([measured[band][level] / measured[band][nearest] for band in donors])
+        table[:, index] = [fit.frequency(band, nearest) * ratio for band in range(BANDS)]
+    for band, curve in measured.items():
+        for index, level in enumerate(levels):
+            if level in curve:
+                table[band, index] = _number(f"band {band} at {level} V", curve[level], positive=True)
+    steps = numpy.diff(table, axis=1)
+    if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
+        band = int(numpy.nonzero(~numpy.all(steps > 0, axis=1))[0][0])
+        raise LoopError(f"band {band} is not monotonic in vctrl")
+    return table
+
+
+def nearest_band(table, levels, target):
+    """Band whose frequency at V_mid is nearest the target. The target must lie within that band's
+    range from V_lo to V_hi."""
+    table = numpy.asarray(table, dtype=float)
+    try:
+        low, middle, high = (list(levels).index(level) for level in (V_LO, V_MID, V_HI))
+    except ValueError:
+        raise LoopError("the table lacks V_lo, V_mid or V_hi") from None
+    if table.shape != (BANDS, len(levels)) or not numpy.all(numpy.isfinite(table)):
+        raise LoopError(f"the table must hold {BANDS} finite rows of {len(levels)} levels")
+    band = int(numpy.argmin(numpy.abs(table[:, middle] - target)))
+    if not min(table[band, low], table[band, high]) <= target <= max(table[band, low], table[band, high]):
+        raise LoopError(f"band {band}, nearest at V_mid, does not reach {target / 1e6:.1f} MHz within the window")
+    return band
+
+
+def worst(values, larger=True):
+    """The worst of {ratio: value} and its ratio: the largest value, or the smallest with larger=False."""
+    if not isinstance(values, dict) or not values:
+        raise LoopError("no values to pick the worst from")
+    picked = None
+    for ratio in sorted(values):
+        value = _number(f"value at N = {ratio}", values[ratio])
+        if picked is None or (value > picked[0] if larger else value < picked[0]):
+            picked = (value, ratio)
+    return picked
+
+
+def response_error_pct(reference, model):
+    """Largest difference of the model's phase-error sequence from a reference run's, edge by edge
+    over the reference's length, as a percentage of the reference's largest phase error."""
+    reference = _finite_array("reference errors", reference, 2)
+    model = _finite_array("model errors", model, 2)
+    if model.size < reference.size:
+        raise LoopError(f"the model gives {model.size} edges against {reference.size} of the run")
+    scale = numpy.max(numpy.abs(reference))
+    if scale == 0:
+        raise LoopError("the reference run has no phase error to compare")
+    return float(100 * numpy.max(numpy.abs(model[:reference.size] - reference)) / scale)
+
+
+def pulse_widths(time, value, level, start, stop):
+    """Widths of the pulses of value above level that rise within [start, stop)."""
+    time = _finite_array("time", time, 2)
+    value = _finite_array("value", value, 2)
+    if value.size != time.size:
+        raise LoopError("value does not match the time axis")
+    above = value >= level
+    rises = numpy.nonzero(~above[:-1] & above[1:])[0]
+    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+
+    def cross(index):
+        return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+
+    widths = []
+    for rise in rises:
+        when = cross(rise)
+        if not start <= when < stop:
+            continue
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise LoopError(f"the pulse rising at {when:g} s does not end within the run")
+        widths.append(cross(later[0]) - when)
+    return numpy.array(widths)
+
+
+def flag_threshold(offsets, flags):
+    """Smallest offset that sets a lock-window flag: the midpoint between the largest offset that
+    leaves it low and the smallest that sets it. The flags must step once from low to high."""
+    offsets = _finite_array("offsets", offsets, 2)
+    flags = numpy.asarray(flags)
+    if flags.shape != offsets.shape or not numpy.all(numpy.isin(flags, (0, 1))):
+        raise LoopError("flags must be 0 or 1, one for each offset")
+    order = numpy.argsort(offsets)
+    offsets, flags = offsets[order], flags[order]
+    if flags[0] != 0 or flags[-1] != 1 or numpy.any(numpy.diff(flags) < 0):
+        raise LoopError("the flag does not step once from low to high over the offsets")
+    first = int(numpy.argmax(flags == 1))
+    return float((offsets[first - 1] + offsets[first]) / 2)
+
+
+def filter_values(frequency, current, transfer):
+    """R1, C1 and C2 of the loop filter from a 1 V AC drive of vctrl at one frequency: the complex
+    current into vctrl (Y = jwC2 + jwC1 H) and the complex vc1 (H = 1 / (1 + jwR1C1))."""
+    frequency = _number("frequency", frequency, positive=True)
+    if not all(isinstance(value, complex) and math.isfinite(abs(value)) for value in (current, transfer)):
+        raise LoopError("the current and vc1 must be finite complex numbers")
+    omega = 2 * math.pi * frequency
+    if transfer.imag >= 0:
+        raise LoopError("vc1 does not lag vctrl")
+    c1 = -current.real / (omega * transfer.imag)
+    c2 = current.imag / omega - c1 * transfer.real
+    r1 = ((1 - transfer) / (1j * omega * c1 * transfer)).real
+    if min(r1, c1, c2) <= 0:
+        raise LoopError(f"the filter gives R1 {r1:g}, C1 {c1:g}, C2 {c2:g}, not all positive")
+    return r1, c1, c2
+
+
+def rise_constant(time, value, start):
+    """Time constant of a first-order rise after start, from its 10 to 90 % time, and the final value
+    at the end of the run."""
+    time = _finite_array("time", time, 2)
+    value = _finite_array("value", value, 2)
+    if value.size != time.size:
+        raise LoopError("value does not match the time axis")
+    after = time >= start
+    initial, final = float(numpy.interp(start, time, value)), float(value[-1])
+    if final - initial <= 0:
+        raise LoopError("the value does not rise after start")
+    times = []
+    for share in (0.1, 0.9):
+        level = initial + share * (final - initial)
+        index = numpy.nonzero(after & (value >= level))[0]
+        if index.size == 0:
+            raise LoopError(f"the value does not reach {share:.0%} of its rise")
+        times.append(time[index[0]])
+    return float((times[1] - times[0]) / math.log(9)), final
+
+
+def settle_delay(time, value, start, share):
+    """Time from start after which value stays within share of its final value. The value must stay
+    within that share over the last tenth of the run, or it is still moving."""
+    time = _finite_array("time", time, 2)
+    value = _finite_array("value", value, 2)
+    if value.size != time.size:
+        raise LoopError("value does not match the time axis")
+    final = float(value[-1])
+    outside = (time >= start) & (numpy.abs(value - final) > share * abs(final))
+    if numpy.any(outside & (time >= time[-1] - 0.1 * (time[-1] - start))):
+        raise LoopError("the value is still moving at the end of the run")
+    index = numpy.nonzero(outside)[0]
+    if index.size == 0:
+        return 0.0
+    return float(time[index[-1] + 1] - start)
+
+
+# Parameter file of the loop model
+
+def _table(name, values, rows, columns, positive=True):
+    if not isinstance(values, list) or len(values) != rows:
+        raise LoopError(f"{name} must hold {rows} rows")
+    for index, row in enumerate(values):
+        if not isinstance(row, list) or len(row) != columns:
+            raise LoopError(f"{name} row {index} must hold {columns} values")
+        for value in row:
+            _number(f"{name} row {index}", value, positive)
+    return numpy.array(values, dtype=float)
+
+
+def _rising(name, values):
+    if not isinstance(values, list) or len(values) < 2:
+        raise LoopError(f"{name} must list two or more values")
+    array = numpy.array([_number(name, value) for value in values])
+    if numpy.any(numpy.diff(array) <= 0):
+        raise LoopError(f"{name} must rise")
+    return array
+
+
+def _section(parameters, name, keys):
+    section = parameters.get(name)
+    if not isinstance(section, dict):
+        raise LoopError(f"the parameters lack the section {name}")
+    missing = [key for key in keys if key not in section]
+    if missing:
+        raise LoopError(f"{name} lacks {', '.join(missing)}")
+    return section
+
+
+def check_parameters(parameters):
+    """Raise LoopError unless the parameters hold every field of the model's file, in range."""
+    if not isinstance(parameters, dict):
+        raise LoopError("the parameters must be a JSON object")
+    if parameters.get("source") not in ("schematic", "extracted"):
+        raise LoopError(f"source must be schematic or extracted, not {parameters.get('source')!r}")
+    if not isinstance(parameters.get("corner"), str) or not parameters["corner"]:
+        raise LoopError("corner must name the corner")
+    _number("reference_hz", parameters.get("reference_hz"), positive=True)
+
+    ring = _section(parameters, "ring", ("bands", "vctrl_v", "frequency_hz"))
+    if ring["bands"] != list(range(BANDS)):
+        raise LoopError(f"ring bands must list 0 to {BANDS - 1}")
+    levels = _rising("ring vctrl_v", ring["vctrl_v"])
+    table = _table("ring frequency_hz", ring["frequency_hz"], BANDS, levels.size)
+    steps = numpy.diff(table, axis=1)
+    if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
+        raise LoopError("every band must be monotonic in vctrl, all in one direction")
+
+    pump = _section(parameters, "pump", ("unit_a", "vctrl_v", "codes", "up_a", "down_a", "leakage_a"))
+    _number("pump unit_a", pump["unit_a"], positive=True)
+    pump_levels = _rising("pump vctrl_v", pump["vctrl_v"])
+    codes = _rising("pump codes", pump["codes"])
+    if not all(isinstance(code, int) and 1 <= code <= 31 for code in pump["codes"]):
+        raise LoopError("pump codes must be whole numbers from 1 to 31")
+    for name in ("up_a", "down_a"):
+        _table(f"pump {name}", pump[name], codes.size, pump_levels.size)
+    _number("pump leakage_a", pump["leakage_a"])
+
+    detector = _section(parameters, "detector", ("reset_overlap_s", "window_s", "timeout_s", "static_offset_s"))
+    for key in ("reset_overlap_s", "window_s", "timeout_s"):
+        _number(f"detector {key}", detector[key], positive=True)
+    _number("detector static_offset_s", detector["static_offset_s"])
+
+    loop_filter = _section(parameters, "filter", ("r1_ohm", "c1_f", "c2_f"))
+    for key in ("r1_ohm", "c1_f", "c2_f"):
+        _number(f"filter {key}", loop_filter[key], positive=True)
+
+    force = _section(parameters, "force_v", ("lo", "mid", "hi"))
+    _rising("force_v lo, mid, hi", [force["lo"], force["mid"], force["hi"]])
+
+    divider = _section(parameters, "divider", ("restart_residual_s",))
+    _number("divider restart_residual_s", divider["restart_residual_s"], positive=True)
+
+    start = _section(parameters, "start", ("bias_delay_s", "rail_tau_s", "rail_ok_delay_s"))
+    for key in ("bias_delay_s", "rail_tau_s", "rail_ok_delay_s"):
+        _number(f"start {key}", start[key], positive=True)
+    return parameters
+
+
+def write_parameters(path, parameters):
+    check_parameters(parameters)
+    Path(path).write_text(json.dumps(parameters, indent=2) + "\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} was not written")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LoopError(f"{path} is not JSON: {error}") from None
+    return check_parameters(parameters)
+
+
+def band_frequencies(parameters, band):
+    """(vctrl levels, frequencies) of one band from the parameter file."""
+    ring = parameters["ring"]
+    return list(ring["vctrl_v"]), list(ring["frequency_hz"][band])
+
+
+# Runs of the loop model
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def model_figures(text, required=()):
+    """The name = value lines of the model's output. Lines without "=" are progress text. A line
+    with "=" that doesn't read, a repeated name, or a required figure that is missing or not a
+    finite number raises."""
+    figures = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise LoopError(f"unreadable model output: {line.strip()!r}")
+        name, value = match.groups()
+        if name in figures:
+            raise LoopError(f"the model prints {name} twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = value
+    for name in required:
+        if name not in figures:
+            raise LoopError(f"the model prints no {name}")
+        if not isinstance(figures[name], float) or not math.isfinite(figures[name]):
+            raise LoopError(f"the model prints {name} = {figures[name]}, not a finite number")
+    return figures
+
+
+def run_model(executable, parameters, arguments, folder, name, required=()):
+    """Run the model once in folder, keep its output in NAME.log and return its figures."""
+    executable = Path(executable)
+    if not executable.is_file():
+        raise LoopError(f"the loop model {executable} is missing: build it with make model")
+    command = [str(executable), str(parameters)] + [str(argument) for argument in arguments]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log = Path(folder) / f"{name}.log"
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LoopError(f"{name}: the model exits with code {result.returncode}; see {log}")
+    return model_figures(result.stdout, required)
+
+
+def read_step(path):
+    """Rows of the model's step run: (time, error, vctrl) arrays, one row per reference edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].replace(" ", "") != "time_s,error_s,vctrl_v":
+        raise LoopError(f"{path} does not begin with the header time_s,error_s,vctrl_v")
+    try:
+        data = numpy.loadtxt(lines[1:], delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"{path} holds an unreadable row: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 3:
+        raise LoopError(f"{path} must hold two or more rows of three values")
+    if not numpy.all(numpy.isfinite(data)) or numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise LoopError(f"{path} holds non-finite values or times that do not rise")
+    return data[:, 0], data[:, 1], data[:, 2]
