@@ -16,7 +16,9 @@ from pllbench import closedloop, measure, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
 from pllbench.ring import window_frequency  # noqa: E402
 
+# PLL_MODEL points at another build of the model
 MODEL = Path(os.environ.get("PLL_MODEL", ROOT / "build" / "model" / "pll_model"))
+# The transistor run holds one slot and every other deck fits in the other within its time
 SLOTS = 2
 PERIOD_NS = 1e9 / REFERENCE_HZ
 STEPS_PER_CYCLE = 50
@@ -32,6 +34,7 @@ LEVEL_SETTLE_NS = 4.5
 WIDE_SETTLE_NS = 6.0
 TOP_SETTLE_NS = 10.0
 WINDOW_NS = 3.0
+# Fastest band at V_hi, above every corner, for the step of the first decks
 FASTEST_HZ = 3.1e9
 PRIOR_SLOPE = 0.04
 RING_STEP_LIMIT_PS = 10.0
@@ -43,6 +46,12 @@ TRIM_UNIT_A = 2.5e-6
 WINDOW_OFFSETS_NS = tuple(round(0.2 + 0.1 * step, 2) for step in range(9))
 ALIGNED_CYCLES = 6
 STOP_WAIT_NS = 40.0
+FORCE_HOLD_NS = 200.0
+PULSE_OFFSETS_NS = (-1.0, -0.5, 0.5, 1.0)
+PULSE_CODE = 18
+PULSE_REPEATS = 2
+PULSE_BEFORE_NS = 3.0
+PULSE_AFTER_NS = 8.0
 FILTER_FREQUENCIES = "ac dec 2 100k 1meg"
 RAIL_LOAD_OHM = 280.0
 START_EDGE_NS = 10.0
@@ -51,7 +60,8 @@ SETTLED_SHARE = 0.01
 
 # Loop runs
 RATIO = 32
-PRESET_OFFSET = -0.01
+# The preset runs the ring slow by more than the band law's error, so the run's own error has a known sign
+PRESET_OFFSET = -0.015
 RELEASE_NS = 8.0
 FAST_OFF_NS = 5.0
 PUMP_LEAD_NS = 5.0
@@ -59,7 +69,7 @@ PRESET_LEAD_NS = 2.0
 TRANSISTOR_CYCLES = 10
 SETTLING_PUMP_ON_NS = 45.0
 SETTLING_STEP_PS = 200.0
-SETTLING_ERROR_NS = 1.0
+SETTLING_ERROR_NS = 0.5
 SETTLE_NS = 2000.0
 
 
@@ -167,8 +177,10 @@ def pump_levels(up=0, dn=0, en=1, code=18, force=0):
     return levels
 
 
-def pump_common(levels):
-    """Bias cell with its other outputs loaded, and the pump's inputs through kit buffers."""
+def pump_common(levels, sources=None):
+    """Bias cell with its other outputs loaded, and the pump's inputs through kit buffers. sources
+    gives a pin its own source in place of a static level."""
+    sources = sources or {}
     lines = [
         closedloop.supplies(),
         "Xbias vdd33 0 bias_en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
@@ -180,7 +192,8 @@ def pump_common(levels):
         "Xdrive_bias_en bias_en set_bias_en vbench 0 sg13g2_buf_1",
     ]
     for name in PUMP_INPUTS:
-        lines += [f"Vset_{name} set_{name} 0 {{{levels[name]}*vdd}}", f"Xdrive_{name} {name} set_{name} vbench 0 sg13g2_buf_1"]
+        source = sources.get(name, f"{{{levels[name]}*vdd}}")
+        lines += [f"Vset_{name} set_{name} 0 {source}", f"Xdrive_{name} {name} set_{name} vbench 0 sg13g2_buf_1"]
     lines += ["Xpump vdd 0 up upb dn dnb en lost trim0 trim1 trim2 trim3 trim4 force0 force1 iref_pump vctrl vc1 pll_pump",
               "Xfilter vctrl vc1 0 pll_filter"]
     return "\n".join(lines)
@@ -220,23 +233,99 @@ def pump_currents(corner):
 
 
 def force_levels(corner):
-    """vctrl with each force level applied and the pump disabled."""
-    cases = [("lo", pump_levels(en=0, force=1)), ("mid", pump_levels(en=0, force=2)), ("hi", pump_levels(en=0, force=3))]
-    control, previous = [], cases[0][1]
-    for name, levels in cases:
-        control += alter(corner, previous, levels) + ["op", f"let force_{name} = v(vctrl)", f"print force_{name}"]
-        previous = levels
-    body = "\n".join([pump_common(cases[0][1]), ".control", *control, ".endc"])
-    text = spice.run(corner, "force", "* pump force levels", body)
-    found = spice.measures(text, [f"force_{name}" for name, _ in cases])
-    return {name: found[f"force_{name}"] for name, _ in cases}
+    """vctrl forced to V_lo, V_mid and V_hi in turn with the pump disabled and the filter on it, and
+    the time constant of the step from V_lo to V_mid."""
+    hold = FORCE_HOLD_NS
+    sources = {"force0": f"PWL(0 {{vdd}} {hold}n {{vdd}} {hold + 0.1}n 0 {2 * hold}n 0 {2 * hold + 0.1}n {{vdd}})",
+               "force1": f"PWL(0 0 {hold}n 0 {hold + 0.1}n {{vdd}})"}
+    body = "\n".join([pump_common(pump_levels(en=0, force=1), sources), ".option method=trap",
+                      f".tran 0.2n {3 * hold}n 0 0.5n", ".control", "run", "wrdata force.txt v(vctrl)", ".endc"])
+    spice.run(corner, "force", "* pump force levels", body)
+    table = spice.read_table(corner.folder / "force.txt", ["vctrl"])
+    time, vctrl = table["time"] * 1e9, table["vctrl"]
+    levels = {}
+    for index, name in enumerate(("lo", "mid", "hi")):
+        end = (index + 1) * hold
+        tail = vctrl[(time >= end - 20) & (time <= end)]
+        check(tail.size > 1 and numpy.ptp(tail) < 1e-3, f"the forced {name} level still moves at {end:.0f} ns")
+        levels[name] = float(tail.mean())
+    step = (time >= hold) & (time <= 2 * hold)
+    levels["settle_tau_s"], _ = closedloop.rise_constant(table["time"][step], vctrl[step], (hold + 0.1) * 1e-9)
+    spice.say(BENCH, f"force: {levels['lo']:.4f}, {levels['mid']:.4f} and {levels['hi']:.4f} V, "
+                     f"{levels['settle_tau_s'] * 1e9:.1f} ns to settle")
+    return levels
+
+
+def pump_pulses(corner):
+    """Charge into vctrl per reference cycle with pll_pfd driving the pump at PULSE_CODE, for divider
+    offsets of +-0.5 and +-1 ns at each level. Returns the effective up and down currents (the slope
+    of charge against offset) at each level and the offset at which the charge balances."""
+    offsets = PULSE_OFFSETS_NS
+    # Repeat each offset and settle after each level step, because the pump's charge depends on the
+    # cycles before
+    shifts = [offsets[0]] + [offset for offset in offsets for _ in range(PULSE_REPEATS)]
+    start = 2.0
+    ref_rises, div_rises, measured, vctrl_points = [], [], [], []
+    for index, level in enumerate(PUMP_LEVELS):
+        first = start + index * len(shifts) * PERIOD_NS
+        vctrl_points += [(first - PERIOD_NS / 2, level)]
+        for cycle, shift in enumerate(shifts):
+            if cycle and cycle % PULSE_REPEATS == 0:
+                measured.append((level, shift, len(ref_rises)))
+            rise = first + cycle * PERIOD_NS
+            ref_rises.append(rise)
+            div_rises.append(rise + shift)
+    stop = ref_rises[-1] + PERIOD_NS
+    points = [f"0 {PUMP_LEVELS[0]}"]
+    for (time, level), (_, before) in zip(vctrl_points[1:], vctrl_points):
+        points += [f"{time:.3f}n {before}", f"{time + 0.1:.3f}n {level}"]
+    levels = {"en": 1, "force0": 0, "force1": 0, "rst": 0} | {f"trim{bit}": PULSE_CODE >> bit & 1 for bit in range(5)}
+    driver_lines, nets = closedloop.drivers(levels)
+    trims = " ".join(nets[f"trim{bit}"] for bit in range(5))
+    body = "\n".join([
+        closedloop.supplies(),
+        driver_lines,
+        "Xbias vdd33 0 level_high iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
+        "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
+        "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
+        "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
+        f"Vref_source ref_source 0 {detector.clock_pwl(detector.cycles(ref_rises), stop)}",
+        f"Vdiv_source div_source 0 {detector.clock_pwl(detector.cycles(div_rises), stop)}",
+        "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2",
+        "Xdrive_div div div_source vbench 0 sg13g2_buf_2",
+        f"Xpfd vdd 0 ref div {nets['rst']} up upb dn dnb early late ref_lost pll_pfd",
+        f"Xpump vdd 0 up upb dn dnb {nets['en']} ref_lost {trims} {nets['force0']} {nets['force1']} iref_pump vctrl vc1 pll_pump",
+        "* vctrl and vc1 held by sources, the first of them the ammeter",
+        f"Vctrl vctrl 0 PWL({' '.join(points)})",
+        f"Vvc1 vc1 0 PWL({' '.join(points)})",
+        "Xload_early early_n early vbench 0 sg13g2_inv_1",
+        "Xload_late late_n late vbench 0 sg13g2_inv_1",
+        "* Gear, because trap rings in the current of a source that holds a node",
+        ".option method=gear",
+        f".tran 20p {stop:.3f}n 0 200p",
+        ".control",
+        "run",
+        "wrdata pulses.txt v(ref) i(Vctrl)",
+        ".endc",
+    ])
+    spice.run(corner, "pulses", "* pump charge per cycle from the detector", body)
+    table = spice.read_table(corner.folder / "pulses.txt", ["ref", "current"])
+    time = table["time"]
+    edges = measure.crossings(time, table["ref"], corner.vdd / 2, "rise")
+    check(edges.size == len(ref_rises), f"{edges.size} reference edges reached the detector, not {len(ref_rises)}")
+    charges = {}
+    for level, shift, index in measured:
+        window = (time >= edges[index] - PULSE_BEFORE_NS * 1e-9) & (time <= edges[index] + PULSE_AFTER_NS * 1e-9)
+        charges[(level, shift)] = float(numpy.trapezoid(table["current"][window], time[window]))
+    return closedloop.pulse_charges(charges, PUMP_LEVELS, offsets)
 
 
 # Detector
 
 def detector_timing(corner):
-    """Reset overlap and up-against-down skew in lock, the lock window on either side, and the
-    reference time-out with the reference stopped high and then low."""
+    """Reset overlap in lock, the lock window on either side, and the reference time-out with the
+    reference stopped high and then low."""
     start = 2.0
     lags = list(WINDOW_OFFSETS_NS) + [-offset for offset in WINDOW_OFFSETS_NS]
     shifts = [0.0] * ALIGNED_CYCLES + lags
@@ -254,10 +343,7 @@ def detector_timing(corner):
     check(measured.size == len(ref_rises), f"{measured.size} reference edges reached the detector, not {len(ref_rises)}")
     lock_start, lock_stop = measured[2] - PERIOD_NS / 4, measured[ALIGNED_CYCLES - 1] + PERIOD_NS / 4
     overlap = detector.overlap_widths(time, data["up"], data["dn"], level, lock_start, lock_stop)
-    up = closedloop.pulse_widths(time, data["up"], level, lock_start, lock_stop)
-    down = closedloop.pulse_widths(time, data["dn"], level, lock_start, lock_stop)
-    cycles = ALIGNED_CYCLES - 2
-    check(overlap.size == up.size == down.size == cycles, "the aligned cycles do not give one up and one down pulse each")
+    check(overlap.size == ALIGNED_CYCLES - 2, "the aligned cycles do not give one overlap each")
 
     samples = measured + PERIOD_NS / 2
     count = len(WINDOW_OFFSETS_NS)
@@ -273,7 +359,7 @@ def detector_timing(corner):
     spice.say(BENCH, f"detector: overlap {overlap.mean():.3f} ns, window {early_threshold:.2f} ns lagging and "
                      f"{late_threshold:.2f} ns leading, time-out {high:.1f} ns high and {low:.1f} ns low")
     return {"reset_overlap_s": float(overlap.mean()) * 1e-9, "window_s": min(early_threshold, late_threshold) * 1e-9,
-            "timeout_s": max(high, low) * 1e-9, "static_offset_s": float(up.mean() - down.mean()) * 1e-9}
+            "timeout_s": max(high, low) * 1e-9}
 
 
 # Filter
@@ -316,7 +402,7 @@ def start_timing(corner):
         "Xconv_in iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
         "Xoutconv_in iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",
         "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
-        "* Gear, because trap rings on the ammeter at this step and nothing here oscillates",
+        "* Gear, because trap rings in the ammeter's current and nothing here oscillates",
         ".option method=gear",
         f".tran 0.5n {START_STOP_NS}n 0 1n",
         ".control",
@@ -363,9 +449,9 @@ class Characterisation:
         self.jobs = {band: self.pool.submit(ring_band, self.corner, band, band_levels(band),
                                             1.1 * max(self.fit.frequency(band, level) for level in WINDOW_LEVELS))
                      for band in CHECK_BANDS}
-        self.jobs.update(pump=self.pool.submit(pump_currents, self.corner), force=self.pool.submit(force_levels, self.corner),
-                         detector=self.pool.submit(detector_timing, self.corner),
-                         filter=self.pool.submit(filter_values, self.corner), start=self.pool.submit(start_timing, self.corner))
+        for name, step in (("pulses", pump_pulses), ("detector", detector_timing), ("pump", pump_currents),
+                           ("force", force_levels), ("filter", filter_values), ("start", start_timing)):
+            self.jobs[name] = self.pool.submit(step, self.corner)
 
     def parameters(self):
         """Wait for every deck, show the band law against the bands it did not fit, and write the file."""
@@ -375,7 +461,17 @@ class Characterisation:
         spice.say(BENCH, f"band law from bands {', '.join(map(str, FIT_BANDS))}: worst error {error * 100:.2f} % "
                          f"against the simulated band {band} at {level} V")
         self.fit_error = error
-        pump, self.idle_leakage = self.jobs["pump"].result()
+
+        # Scale the pump to the charge that the detector's pulses deliver
+        dc, self.idle_leakage = self.jobs["pump"].result()
+        self.pulses = self.jobs["pulses"].result()
+        detector_values = self.jobs["detector"].result()
+        pump, detector_values["static_offset_s"], self.factors = closedloop.effective_pump(
+            dc, self.pulses, PULSE_CODE, detector_values["reset_overlap_s"])
+        up, down, balance = self.pulses[V_MID]
+        spice.say(BENCH, f"pump from the detector's pulses at code {PULSE_CODE}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA "
+                         f"and balance at {balance * 1e12:.1f} ps at V_mid")
+
         self.parameters_path = self.corner.folder / "params.json"
         self.values = {
             "source": "schematic",
@@ -384,7 +480,7 @@ class Characterisation:
             "ring": {"bands": list(range(closedloop.BANDS)), "vctrl_v": list(TABLE_LEVELS),
                      "frequency_hz": [[float(value) for value in row] for row in self.table]},
             "pump": pump,
-            "detector": self.jobs["detector"].result(),
+            "detector": detector_values,
             "filter": self.jobs["filter"].result(),
             "force_v": self.jobs["force"].result(),
             # One cnt_clk period at the lowest ratio, the bound of the restart in the divider's design
@@ -400,8 +496,13 @@ class Characterisation:
         print(f"pump_leakage_na = {self.values['pump']['leakage_a'] * 1e9:.3f}")
         print(f"pump_idle_leakage_na = {self.idle_leakage * 1e9:.3f}")
         detector_values = self.values["detector"]
+        up, down, balance = self.pulses[V_MID]
+        print(f"pump_pulsed_up_ua = {up * 1e6:.3f}")
+        print(f"pump_pulsed_down_ua = {down * 1e6:.3f}")
+        print(f"pump_balance_ps = {balance * 1e12:.1f}")
         print(f"detector_overlap_ns = {detector_values['reset_overlap_s'] * 1e9:.3f}")
-        print(f"detector_offset_ps = {detector_values['static_offset_s'] * 1e12:.1f}")
+        print(f"detector_window_ns = {detector_values['window_s'] * 1e9:.3f}")
+        print(f"model_static_offset_ps = {detector_values['static_offset_s'] * 1e12:.1f}")
         print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
 
 
@@ -415,57 +516,68 @@ def lock_voltage(parameters, band, ratio):
 
 
 def model_suite(corner, parameters, path):
-    """Cold start, dropouts and loop gain for every ratio: the worst of each and its ratio."""
+    """Cold start, both dropouts and the loop gain at every ratio. A run that does not lock leaves
+    out its time."""
     spice.say(BENCH, f"loop model {MODEL}")
     found = {}
     for ratio in closedloop.RATIOS:
         cold = closedloop.run_model(MODEL, path, ["cold", ratio], corner.folder, f"model_cold_{ratio}",
-                                    ["cold_lock_us", "band", "trim", "cal_fail", "locked"])
+                                    ["band", "trim", "cal_fail", "locked"])
         band, trim = int(cold["band"]), int(cold["trim"])
-        vlock = lock_voltage(parameters, band, ratio)
+        vlock = cold["vlock_v"] if isinstance(cold.get("vlock_v"), float) else lock_voltage(parameters, band, ratio)
         dropout = closedloop.run_model(MODEL, path, ["dropout", ratio], corner.folder, f"model_dropout_{ratio}",
-                                       ["relock_us", "relock_code_changes"])
+                                       ["relock_code_changes", "locked"])
         low = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}",
-                                   ["relock_us", "relock_code_changes"])
+                                   ["relock_code_changes", "locked"])
         gain = closedloop.run_model(MODEL, path, ["loopgain", ratio, band, trim, f"{vlock:.4f}"], corner.folder,
                                     f"model_loopgain_{ratio}", ["bandwidth_mhz", "phase_margin_deg"])
-        spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, cold lock {cold['cold_lock_us']:.2f} us, "
-                         f"relock {dropout['relock_us']:.2f} us and {low['relock_us']:.2f} us near V_lo")
+        spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, bandwidth {gain['bandwidth_mhz']:.2f} MHz")
         found[ratio] = {"cold": cold, "dropout": dropout, "low": low, "gain": gain, "vlock": vlock}
     return found
 
 
 def report_model(found):
-    """Worst figures over the ratios, each with the ratio that set it."""
-    failed = [ratio for ratio, runs in found.items() if runs["cold"]["locked"] != 1 or runs["cold"]["cal_fail"] != 0]
-    print(f"cold_unlocked = {len(failed)}")
+    """Worst figures over the ratios, each with the ratio that set it. A worst is left out where a
+    ratio gave no figure because its run did not lock."""
+    def figure(run, name):
+        value = run.get(name)
+        return value if run["locked"] == 1 and isinstance(value, float) else None
+
     for ratio in closedloop.RATIOS:
         runs = found[ratio]
-        print(f"cold_lock_n{ratio}_us = {runs['cold']['cold_lock_us']:.3f}")
+        for label, value in ((f"cold_lock_n{ratio}_us", figure(runs["cold"], "cold_lock_us")),
+                             (f"relock_n{ratio}_us", figure(runs["dropout"], "relock_us")),
+                             (f"relock_low_n{ratio}_us", figure(runs["low"], "relock_us"))):
+            if value is not None:
+                print(f"{label} = {value:.3f}")
         print(f"band_n{ratio} = {int(runs['cold']['band'])}")
         print(f"trim_n{ratio} = {int(runs['cold']['trim'])}")
         print(f"vctrl_lock_n{ratio}_v = {runs['vlock']:.4f}")
         print(f"bandwidth_n{ratio}_mhz = {runs['gain']['bandwidth_mhz']:.3f}")
         print(f"phase_margin_n{ratio}_deg = {runs['gain']['phase_margin_deg']:.2f}")
+    failed = [ratio for ratio, runs in found.items() if runs["cold"]["cal_fail"] != 0]
+    print(f"cal_fail_count = {len(failed)}")
+
     picks = [
-        ("cold_lock_us", {ratio: runs["cold"]["cold_lock_us"] for ratio, runs in found.items()}, True, "cold_lock_worst_n"),
-        ("relock_us", {ratio: max(runs["dropout"]["relock_us"], runs["low"]["relock_us"]) for ratio, runs in found.items()},
-         True, "relock_worst_n"),
-        ("relock_low_us", {ratio: runs["low"]["relock_us"] for ratio, runs in found.items()}, True, "relock_low_worst_n"),
-        ("relock_code_changes", {ratio: max(runs["dropout"]["relock_code_changes"], runs["low"]["relock_code_changes"])
-                                 for ratio, runs in found.items()}, True, "relock_code_changes_worst_n"),
-        ("bandwidth_min_mhz", {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}, False, "bandwidth_min_n"),
-        ("bandwidth_max_mhz", {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}, True, "bandwidth_max_n"),
-        ("phase_margin_min_deg", {ratio: runs["gain"]["phase_margin_deg"] for ratio, runs in found.items()}, False,
-         "phase_margin_min_n"),
+        ("cold_lock_us", "cold_lock_worst_n", True, {ratio: figure(runs["cold"], "cold_lock_us") for ratio, runs in found.items()}),
+        ("relock_us", "relock_worst_n", True,
+         {ratio: None if None in (figure(runs["dropout"], "relock_us"), figure(runs["low"], "relock_us"))
+          else max(runs["dropout"]["relock_us"], runs["low"]["relock_us"]) for ratio, runs in found.items()}),
+        ("relock_low_us", "relock_low_worst_n", True, {ratio: figure(runs["low"], "relock_us") for ratio, runs in found.items()}),
+        ("relock_code_changes", "relock_code_changes_worst_n", True,
+         {ratio: max(runs["dropout"]["relock_code_changes"], runs["low"]["relock_code_changes"]) for ratio, runs in found.items()}),
+        ("bandwidth_min_mhz", "bandwidth_min_n", False, {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}),
+        ("bandwidth_max_mhz", "bandwidth_max_n", True, {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}),
+        ("phase_margin_min_deg", "phase_margin_min_n", False,
+         {ratio: runs["gain"]["phase_margin_deg"] for ratio, runs in found.items()}),
     ]
-    for name, values, larger, worst_name in picks:
+    for name, worst_name, larger, values in picks:
+        unlocked = [ratio for ratio, value in values.items() if value is None]
+        if unlocked:
+            spice.say(BENCH, f"no {name}: the model does not lock at N {', '.join(map(str, unlocked))}")
+            continue
         value, ratio = closedloop.worst(values, larger)
-        # A cold start that ends unlocked has no lock time to judge
-        if name == "cold_lock_us" and failed:
-            spice.say(BENCH, f"no cold lock time: the model does not lock or calibrate at N {', '.join(map(str, failed))}")
-        else:
-            print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
         print(f"{worst_name} = {ratio}")
 
 
@@ -492,11 +604,11 @@ def transistor_run(corner, band, trim, vctrl):
     waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "ring", "vctrl", "i_vdd33", "i_vdd"])
     time, level = waves["time"], corner.vdd / 2
 
-    # initial frequency of the ring with vctrl still held
+    # Measure the ring with vctrl still held
     ring = window_frequency(time, waves["ring"], (FAST_OFF_NS + 2) * 1e-9, (pump_on - PRESET_LEAD_NS - 0.5) * 1e-9)
     frequency_error = ring / (RATIO * REFERENCE_HZ) - 1
 
-    # ten reference cycles from the first edge after the pump starts
+    # Take ten cycles from the first reference edge after the pump starts
     ref = measure.crossings(time, waves["ref"], level, "rise")
     div = measure.crossings(time, waves["div_clk"], level, "rise")
     ref = ref[ref > pump_on * 1e-9]
@@ -610,7 +722,7 @@ def run_loop(corner, pool):
     curve = [(level, float(table[band][index])) for index, level in enumerate(TABLE_LEVELS)]
     settling_job = pool.submit(settling_run, corner, band, trim, vctrl, curve)
 
-    # Model figures
+    # Run the model at every ratio
     parameters = characterisation.parameters()
     path = characterisation.parameters_path
     characterisation.report()
@@ -623,7 +735,7 @@ def run_loop(corner, pool):
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
 
-    # Settling run and the model from the same preset and error
+    # Compare the settling run with the model from the same preset and error
     settling = settling_job.result()
     errors = settling["errors"]
     spice.say(BENCH, "settling run: transistor bias, regulator, detector, pump and filter, ring and dividers as one "
@@ -638,7 +750,7 @@ def run_loop(corner, pool):
     if settling_pct is not None:
         print(f"model_error_settling_pct = {settling_pct:.2f}")
 
-    # Transistor run and the model from its measured frequency and error
+    # Judge the transistor run and compare the model from its measured frequency and error
     whole = transistor_job.result()
     spice.say(BENCH, "transistor run: every block on transistors, ten reference cycles")
     print(f"transistor_initial_error_ps = {whole['initial_error'] * 1e12:.1f}")

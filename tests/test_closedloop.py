@@ -333,26 +333,6 @@ def test_response_error_refuses_garbled_sequences(reference, model):
 
 # waveform measures
 
-def square(edges, stop=100e-9, step=1e-12):
-    time = numpy.arange(0, stop, step)
-    value = numpy.zeros(time.size)
-    for rise, fall in edges:
-        value[(time >= rise) & (time < fall)] = 1.2
-    return time, value
-
-
-def test_pulse_widths_of_known_pulses():
-    time, value = square([(10e-9, 10.8e-9), (30e-9, 30.5e-9), (60e-9, 61e-9)])
-    widths = closedloop.pulse_widths(time, value, 0.6, 5e-9, 50e-9)
-    assert widths == pytest.approx([0.8e-9, 0.5e-9], abs=2e-12)
-
-
-def test_pulse_widths_refuse_a_pulse_that_does_not_end():
-    time, value = square([(10e-9, 200e-9)])
-    with pytest.raises(ValueError):
-        closedloop.pulse_widths(time, value, 0.6, 0, 50e-9)
-
-
 def test_flag_threshold_in_any_order():
     assert closedloop.flag_threshold([0.2, 0.3, 0.4, 0.5], [0, 0, 1, 1]) == pytest.approx(0.35)
     assert closedloop.flag_threshold([0.5, 0.2, 0.4, 0.3], [1, 0, 1, 0]) == pytest.approx(0.35)
@@ -580,7 +560,7 @@ def test_model_bench_reports_the_worst_of_each_figure_and_its_ratio(tmp_path, ca
     assert float(printed["vctrl_lock_n24_v"]) == pytest.approx((1.152e9 - 0.75e9) / 1.0e9, abs=1e-4)
 
 
-def test_model_bench_gives_no_cold_lock_time_when_a_ratio_does_not_lock(tmp_path, capsys, monkeypatch):
+def test_model_bench_gives_no_worst_time_when_a_ratio_does_not_lock(tmp_path, capsys, monkeypatch):
     import loop
 
     path = tmp_path / "params.json"
@@ -588,7 +568,76 @@ def test_model_bench_gives_no_cold_lock_time_when_a_ratio_does_not_lock(tmp_path
     monkeypatch.setattr(loop, "MODEL", FAKE_MODEL)
     found = loop.model_suite(SimpleNamespace(folder=tmp_path), parameters(), path)
     found[28]["cold"]["locked"] = 0.0
+    del found[28]["cold"]["cold_lock_us"]
+    found[24]["low"]["locked"] = 0.0
     loop.report_model(found)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert "cold_lock_us" not in printed
-    assert printed["cold_unlocked"] == "1"
+    assert "cold_lock_us" not in printed and "cold_lock_n28_us" not in printed
+    assert printed["cold_lock_n24_us"] == "9.000"
+    assert "relock_us" not in printed and "relock_low_us" not in printed
+    assert printed["bandwidth_min_mhz"] == "2"
+
+
+# pump charge per cycle
+
+def pump_charge(offset_ns, up=40e-6, down=42e-6, overlap_ns=0.66, loss=2e-15):
+    """Charge of a pump whose up and down pulses last the offset plus the overlap, less a fixed loss."""
+    lag, lead = max(offset_ns, 0.0), max(-offset_ns, 0.0)
+    return up * (lag + overlap_ns) * 1e-9 - down * (lead + overlap_ns) * 1e-9 - loss
+
+
+def test_pulse_charges_give_the_slopes_and_the_balance():
+    offsets = (-1.0, -0.5, 0.5, 1.0)
+    charges = {(0.575, offset): pump_charge(offset) for offset in offsets}
+    up, down, balance = closedloop.pulse_charges(charges, [0.575], offsets)[0.575]
+    assert up == pytest.approx(40e-6) and down == pytest.approx(42e-6)
+    inner_lead, inner_lag = pump_charge(-0.5), pump_charge(0.5)
+    assert balance == pytest.approx((-0.5 - inner_lead / (inner_lag - inner_lead)) * 1e-9, rel=1e-9)
+    assert balance == pytest.approx(0.0932e-9, rel=1e-3)
+
+
+def test_pulse_charges_in_any_order_of_offsets():
+    offsets = (1.0, -0.5, 0.5, -1.0)
+    charges = {(0.35, offset): pump_charge(offset, up=30e-6, down=20e-6) for offset in offsets}
+    up, down, _ = closedloop.pulse_charges(charges, [0.35], offsets)[0.35]
+    assert (up, down) == (pytest.approx(30e-6), pytest.approx(20e-6))
+
+
+@pytest.mark.parametrize("change", ["swap", "missing", "nan", "one side"])
+def test_pulse_charges_refuse_garbled_charges(change):
+    offsets = (-1.0, -0.5, 0.5, 1.0)
+    charges = {(0.575, offset): pump_charge(offset) for offset in offsets}
+    if change == "swap":
+        charges = {key: -value for key, value in charges.items()}
+    elif change == "missing":
+        del charges[(0.575, 0.5)]
+    elif change == "nan":
+        charges[(0.575, -0.5)] = math.nan
+    else:
+        offsets = (0.25, 0.5, 1.0)
+    with pytest.raises(ValueError):
+        closedloop.pulse_charges(charges, [0.575], offsets)
+
+
+def test_effective_pump_scales_each_level_and_takes_off_the_overlap_offset():
+    pump = {"unit_a": 2.5e-6, "vctrl_v": [0.35, 0.575, 0.8], "codes": [1, 18],
+            "up_a": [[2.5e-6] * 3, [45e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3], "leakage_a": 0.0}
+    pulses = {0.35: (36e-6, 45e-6, 30e-12), 0.575: (40.5e-6, 49.5e-6, 60e-12), 0.8: (45e-6, 45e-6, 80e-12)}
+    scaled, offset, factors = closedloop.effective_pump(pump, pulses, 18, 0.6e-9)
+    assert scaled["up_a"][0] == pytest.approx([2.0e-6, 2.25e-6, 2.5e-6])
+    assert scaled["down_a"][1] == pytest.approx([45e-6, 49.5e-6, 45e-6])
+    assert factors[0.575] == (pytest.approx(0.9), pytest.approx(1.1))
+    assert offset == pytest.approx(60e-12 - 0.6e-9 * 9e-6 / 40.5e-6)
+    assert pump["up_a"][0] == [2.5e-6] * 3
+
+
+def test_effective_pump_refuses_a_missing_code_or_level():
+    pump = {"unit_a": 2.5e-6, "vctrl_v": [0.35, 0.575, 0.8], "codes": [1, 18],
+            "up_a": [[2.5e-6] * 3, [45e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3], "leakage_a": 0.0}
+    pulses = {0.35: (36e-6, 45e-6, 30e-12), 0.575: (40.5e-6, 49.5e-6, 60e-12), 0.8: (45e-6, 45e-6, 80e-12)}
+    with pytest.raises(ValueError):
+        closedloop.effective_pump(pump, pulses, 31, 0.6e-9)
+    with pytest.raises(ValueError):
+        closedloop.effective_pump(pump, {0.575: pulses[0.575]}, 18, 0.6e-9)
+    with pytest.raises(ValueError):
+        closedloop.effective_pump(pump, pulses, 18, 0.0)

@@ -402,29 +402,60 @@ def response_error_pct(reference, model):
     return float(100 * numpy.max(numpy.abs(model[:reference.size] - reference)) / scale)
 
 
-def pulse_widths(time, value, level, start, stop):
-    """Widths of the pulses of value above level that rise within [start, stop)."""
-    time = _finite_array("time", time, 2)
-    value = _finite_array("value", value, 2)
-    if value.size != time.size:
-        raise LoopError("value does not match the time axis")
-    above = value >= level
-    rises = numpy.nonzero(~above[:-1] & above[1:])[0]
-    falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
+def pulse_charges(charges, levels, offsets):
+    """Effective up and down currents and the balance offset at each level, from the charge into
+    vctrl over one cycle for each divider offset (ns, positive when the divider lags).
 
-    def cross(index):
-        return time[index] + (level - value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
+    The currents are the slopes of charge against offset on either side of zero, and the balance
+    offset (s) is where the line through the two innermost points crosses zero charge. Returns
+    {level: (up, down, balance)}."""
+    lags = sorted(offset for offset in offsets if offset > 0)
+    leads = sorted(offset for offset in offsets if offset < 0)
+    if len(lags) < 2 or len(leads) < 2:
+        raise LoopError("two or more lagging and two or more leading offsets are needed")
+    found = {}
+    for level in levels:
+        try:
+            charge = {offset: _number(f"charge at {level} V and {offset} ns", charges[(level, offset)]) for offset in offsets}
+        except KeyError as missing:
+            raise LoopError(f"no charge for {missing.args[0]}") from None
+        up = (charge[lags[-1]] - charge[lags[0]]) / ((lags[-1] - lags[0]) * 1e-9)
+        down = (charge[leads[-1]] - charge[leads[0]]) / ((leads[-1] - leads[0]) * 1e-9)
+        inner_lead, inner_lag = leads[-1], lags[0]
+        rise = charge[inner_lag] - charge[inner_lead]
+        if up <= 0 or down <= 0 or rise <= 0:
+            raise LoopError(f"the charge at {level} V does not rise with the divider's lag")
+        balance = inner_lead - charge[inner_lead] * (inner_lag - inner_lead) / rise
+        found[level] = (float(up), float(down), float(balance) * 1e-9)
+    return found
 
-    widths = []
-    for rise in rises:
-        when = cross(rise)
-        if not start <= when < stop:
-            continue
-        later = falls[falls > rise]
-        if later.size == 0:
-            raise LoopError(f"the pulse rising at {when:g} s does not end within the run")
-        widths.append(cross(later[0]) - when)
-    return numpy.array(widths)
+
+def effective_pump(pump, pulses, code, overlap):
+    """The pump table with each level's up and down currents scaled by the ratio of the effective
+    current to the DC current at the pulsed code, and the static offset that the model must add so
+    that it balances where the pulsed pump does at V_mid.
+
+    The model keeps both currents on for the overlap, which with unequal currents balances at
+    overlap * (down - up) / up by itself, so that part is taken off the measured balance."""
+    try:
+        row = pump["codes"].index(code)
+    except ValueError:
+        raise LoopError(f"code {code} was not measured in DC") from None
+    scaled = dict(pump, up_a=[list(values) for values in pump["up_a"]], down_a=[list(values) for values in pump["down_a"]])
+    factors = {}
+    for column, level in enumerate(pump["vctrl_v"]):
+        if level not in pulses:
+            raise LoopError(f"no pulsed currents at {level} V")
+        up, down, _ = pulses[level]
+        factors[level] = (up / pump["up_a"][row][column], down / pump["down_a"][row][column])
+        for values in scaled["up_a"]:
+            values[column] *= factors[level][0]
+        for values in scaled["down_a"]:
+            values[column] *= factors[level][1]
+    if V_MID not in pulses:
+        raise LoopError("no pulsed currents at V_mid")
+    up, down, balance = pulses[V_MID]
+    return scaled, balance - _number("overlap", overlap, positive=True) * (down - up) / up, factors
 
 
 def flag_threshold(offsets, flags):

@@ -21,9 +21,11 @@ def main():
     elif command == "dropout":
         print(f"relock_us = {1 + (32 - ratio) / 40:g}")
         print("relock_code_changes = 0")
+        print("locked = 1")
     elif command == "dropout_low":
         print(f"relock_us = {1.4 if ratio == 28 else 1.3:g}")
         print(f"relock_code_changes = {1 if ratio == 24 else 0}")
+        print("locked = 1")
     elif command == "loopgain":
         print(f"bandwidth_mhz = {ratio / 12:.4f}")
         print(f"phase_margin_deg = {60 - ratio / 4:g}")
