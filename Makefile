@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
 
-.PHONY: setup test loop ring bench signoff plots clean
+.PHONY: setup test loop ring bench signoff plots clean model model-test logic
 
 setup:
 	bash scripts/setup.sh
 
-test:
-	$(PYTHON) -m pytest tests -q
+test: model-test
+	$(PYTHON) -m pytest tests -q --ignore=tests/model
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -26,6 +26,36 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Loop model around the Verilated controller
+MODEL_DIR := build/model
+RTL ?= rtl
+MODEL_SOURCES := $(sort $(wildcard model/*.cpp))
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_CORE := $(addprefix model/,json.cpp params.cpp waveform.cpp loop.cpp analysis.cpp runs.cpp)
+MODEL_FLAGS := -std=c++17 -O2 -Wall -Wextra
+
+model: $(MODEL_DIR)/pll_model
+
+$(MODEL_DIR)/pll_model: $(MODEL_SOURCES) $(MODEL_HEADERS) $(wildcard $(RTL)/*.sv)
+	@mkdir -p $(MODEL_DIR)
+	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique -Wno-fatal \
+	    --top-module pll_ctrl --Mdir $(MODEL_DIR)/verilated -o pll_model \
+	    -CFLAGS "$(MODEL_FLAGS) -I$(CURDIR)/model" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+	    $(abspath $(MODEL_SOURCES)) $(sort $(wildcard $(RTL)/*.sv))
+	cp $(MODEL_DIR)/verilated/pll_model $@
+	@echo "model: built $@"
+
+$(MODEL_DIR)/test_model: tests/model/test_model.cpp $(MODEL_CORE) $(MODEL_HEADERS)
+	@mkdir -p $(MODEL_DIR)
+	$(CXX) $(MODEL_FLAGS) -Imodel -o $@ tests/model/test_model.cpp $(MODEL_CORE)
+
+model-test: $(MODEL_DIR)/test_model $(MODEL_DIR)/pll_model
+	$(MODEL_DIR)/test_model tests/cases/params_tt.json
+	$(PYTHON) -m pytest tests/model -q
+
+logic: $(MODEL_DIR)/pll_model
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build

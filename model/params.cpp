@@ -1,0 +1,196 @@
+// Loop parameters
+
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include "json.hpp"
+
+namespace pll {
+
+namespace {
+
+// Linear interpolation, clamped to the end values
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    if (at <= x.front()) return y.front();
+    if (at >= x.back()) return y.back();
+    size_t i = std::upper_bound(x.begin(), x.end(), at) - x.begin() - 1;
+    double share = (at - x[i]) / (x[i + 1] - x[i]);
+    return y[i] + share * (y[i + 1] - y[i]);
+}
+
+void require(bool condition, const std::string& message) {
+    if (!condition) throw ParameterError(message);
+}
+
+void require_increasing(const std::vector<double>& values, const std::string& where) {
+    require(values.size() >= 2, where + " needs at least two points");
+    for (size_t i = 1; i < values.size(); ++i) require(values[i] > values[i - 1], where + " must increase strictly");
+}
+
+void require_shape(const std::vector<std::vector<double>>& rows, size_t count, size_t width, const std::string& where) {
+    require(rows.size() == count, where + " has " + std::to_string(rows.size()) + " rows, expected " + std::to_string(count));
+    for (size_t i = 0; i < rows.size(); ++i) {
+        require(rows[i].size() == width, where + "[" + std::to_string(i) + "] has " + std::to_string(rows[i].size()) +
+                                             " values, expected " + std::to_string(width));
+        for (double value : rows[i]) require(std::isfinite(value) && value >= 0, where + " holds a negative value");
+    }
+}
+
+double positive(const Json& node, const std::string& key, const std::string& where) {
+    double value = node.at(key, where).as_number(where + "." + key);
+    require(value > 0, where + "." + key + " must be positive");
+    return value;
+}
+
+double not_negative(const Json& node, const std::string& key, const std::string& where) {
+    double value = node.at(key, where).as_number(where + "." + key);
+    require(value >= 0, where + "." + key + " must not be negative");
+    return value;
+}
+
+// Current at a code: linear between measured codes, zero at code 0, proportional above the last
+double at_code(const std::vector<double>& codes, const std::vector<std::vector<double>>& table, double code, double v,
+               const std::vector<double>& vctrl) {
+    if (code <= 0) return 0.0;
+    auto row = [&](size_t i) { return interpolate(vctrl, table[i], v); };
+    if (code >= codes.back()) return row(codes.size() - 1) * code / codes.back();
+    if (code <= codes.front()) return row(0) * code / codes.front();
+    size_t i = std::upper_bound(codes.begin(), codes.end(), code) - codes.begin() - 1;
+    double share = (code - codes[i]) / (codes[i + 1] - codes[i]);
+    return row(i) + share * (row(i + 1) - row(i));
+}
+
+}  // namespace
+
+double RingTable::at(int band, double v) const {
+    if (band < 0 || band >= band_count()) throw ParameterError("band " + std::to_string(band) + " is not in the ring table");
+    return interpolate(vctrl, frequency[band], v);
+}
+
+double RingTable::slope(int band, double v) const {
+    if (band < 0 || band >= band_count()) throw ParameterError("band " + std::to_string(band) + " is not in the ring table");
+    const auto& row = frequency[band];
+    auto segment = [&](size_t i) { return (row[i + 1] - row[i]) / (vctrl[i + 1] - vctrl[i]); };
+    if (v < vctrl.front() || v > vctrl.back()) return 0.0;
+    size_t last = vctrl.size() - 2;
+    for (size_t i = 0; i < vctrl.size(); ++i) {
+        if (v == vctrl[i]) {
+            if (i == 0) return segment(0);
+            if (i == vctrl.size() - 1) return segment(last);
+            return 0.5 * (segment(i - 1) + segment(i));
+        }
+    }
+    size_t i = std::upper_bound(vctrl.begin(), vctrl.end(), v) - vctrl.begin() - 1;
+    return segment(std::min(i, last));
+}
+
+double PumpTable::up_current(double code, double v) const {
+    double current = at_code(codes, up, code, std::min(v, vctrl.back()), vctrl);
+    if (v > vctrl.back()) current *= std::max(0.0, (pump_ceiling_v - v) / (pump_ceiling_v - vctrl.back()));
+    return current;
+}
+
+double PumpTable::down_current(double code, double v) const {
+    double current = at_code(codes, down, code, std::max(v, vctrl.front()), vctrl);
+    if (v < vctrl.front()) current *= std::max(0.0, v / vctrl.front());
+    return current;
+}
+
+Parameters Parameters::parse(const std::string& text) {
+    Json root;
+    try {
+        root = Json::parse(text);
+    } catch (const JsonError& error) {
+        throw ParameterError(error.what());
+    }
+    try {
+        Parameters p;
+        require(root.kind == Json::Kind::object, "the parameter file is not a JSON object");
+        p.source = root.at("source", "parameters").as_string("source");
+        p.corner = root.at("corner", "parameters").as_string("corner");
+        require(!p.source.empty() && !p.corner.empty(), "source and corner must not be empty");
+        p.reference_hz = positive(root, "reference_hz", "parameters");
+
+        // ring
+        const Json& ring = root.at("ring", "parameters");
+        std::vector<double> bands = ring.at("bands", "ring").as_numbers("ring.bands");
+        require(bands.size() == 32, "ring.bands must list the 32 bands");
+        for (size_t i = 0; i < bands.size(); ++i) require(bands[i] == static_cast<double>(i), "ring.bands must be 0 to 31 in order");
+        p.ring.vctrl = ring.at("vctrl_v", "ring").as_numbers("ring.vctrl_v");
+        require_increasing(p.ring.vctrl, "ring.vctrl_v");
+        p.ring.frequency = ring.at("frequency_hz", "ring").as_matrix("ring.frequency_hz");
+        require_shape(p.ring.frequency, bands.size(), p.ring.vctrl.size(), "ring.frequency_hz");
+        for (size_t b = 0; b < p.ring.frequency.size(); ++b)
+            for (size_t i = 1; i < p.ring.vctrl.size(); ++i)
+                require(p.ring.frequency[b][i] >= p.ring.frequency[b][i - 1],
+                        "ring.frequency_hz of band " + std::to_string(b) + " falls with vctrl");
+
+        // pump
+        const Json& pump = root.at("pump", "parameters");
+        p.pump.unit = positive(pump, "unit_a", "pump");
+        p.pump.vctrl = pump.at("vctrl_v", "pump").as_numbers("pump.vctrl_v");
+        require_increasing(p.pump.vctrl, "pump.vctrl_v");
+        require(p.pump.vctrl.front() > 0 && p.pump.vctrl.back() < pump_ceiling_v, "pump.vctrl_v must lie inside 0 to 1.2 V");
+        p.pump.codes = pump.at("codes", "pump").as_numbers("pump.codes");
+        require(!p.pump.codes.empty(), "pump.codes is empty");
+        for (size_t i = 0; i < p.pump.codes.size(); ++i) {
+            require(p.pump.codes[i] >= 1 && p.pump.codes[i] <= 31, "pump.codes must lie in 1 to 31");
+            require(i == 0 || p.pump.codes[i] > p.pump.codes[i - 1], "pump.codes must increase strictly");
+        }
+        p.pump.up = pump.at("up_a", "pump").as_matrix("pump.up_a");
+        p.pump.down = pump.at("down_a", "pump").as_matrix("pump.down_a");
+        require_shape(p.pump.up, p.pump.codes.size(), p.pump.vctrl.size(), "pump.up_a");
+        require_shape(p.pump.down, p.pump.codes.size(), p.pump.vctrl.size(), "pump.down_a");
+        p.pump.leakage = pump.at("leakage_a", "pump").as_number("pump.leakage_a");
+
+        // detector
+        const Json& detector = root.at("detector", "parameters");
+        p.reset_overlap = not_negative(detector, "reset_overlap_s", "detector");
+        p.window = positive(detector, "window_s", "detector");
+        p.timeout = positive(detector, "timeout_s", "detector");
+        p.static_offset = detector.at("static_offset_s", "detector").as_number("detector.static_offset_s");
+        require(std::fabs(p.static_offset) < 0.25 / p.reference_hz, "detector.static_offset_s is beyond a quarter period");
+
+        // filter
+        const Json& filter = root.at("filter", "parameters");
+        p.r1 = positive(filter, "r1_ohm", "filter");
+        p.c1 = positive(filter, "c1_f", "filter");
+        p.c2 = positive(filter, "c2_f", "filter");
+
+        // forced levels
+        const Json& force = root.at("force_v", "parameters");
+        p.force_lo = positive(force, "lo", "force_v");
+        p.force_mid = positive(force, "mid", "force_v");
+        p.force_hi = positive(force, "hi", "force_v");
+        require(p.force_lo < p.force_mid && p.force_mid < p.force_hi, "force_v must be lo < mid < hi");
+        if (force.has("settle_tau_s")) p.force_tau = not_negative(force, "settle_tau_s", "force_v");
+
+        // divider and start
+        p.restart_residual = not_negative(root.at("divider", "parameters"), "restart_residual_s", "divider");
+        const Json& start = root.at("start", "parameters");
+        p.bias_delay = not_negative(start, "bias_delay_s", "start");
+        p.rail_tau = positive(start, "rail_tau_s", "start");
+        p.rail_ok_delay = not_negative(start, "rail_ok_delay_s", "start");
+        return p;
+    } catch (const JsonError& error) {
+        throw ParameterError(error.what());
+    }
+}
+
+Parameters Parameters::load(const std::string& path) {
+    std::ifstream stream(path);
+    if (!stream) throw ParameterError("cannot read the parameter file " + path);
+    std::stringstream text;
+    text << stream.rdbuf();
+    try {
+        return parse(text.str());
+    } catch (const ParameterError& error) {
+        throw ParameterError(path + ": " + error.what());
+    }
+}
+
+}  // namespace pll

@@ -1,0 +1,62 @@
+// Loop parameters
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace pll {
+
+class ParameterError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct RingTable {
+    std::vector<double> vctrl;                   // V, increasing
+    std::vector<std::vector<double>> frequency;  // Hz, [band][vctrl], band 0 to 31
+
+    int band_count() const { return static_cast<int>(frequency.size()); }
+    double at(int band, double v) const;
+    // derivative of the interpolant; at a breakpoint the mean of both sides
+    double slope(int band, double v) const;
+};
+
+struct PumpTable {
+    std::vector<double> vctrl;              // V, increasing
+    std::vector<double> codes;              // increasing, 1 to 31
+    std::vector<std::vector<double>> up;    // A, [code][vctrl]
+    std::vector<std::vector<double>> down;  // A, [code][vctrl]
+    double leakage = 0.0;                   // A into vctrl with the pump off
+    double unit = 2.5e-6;
+
+    double up_current(double code, double v) const;
+    double down_current(double code, double v) const;
+};
+
+struct Parameters {
+    std::string source;
+    std::string corner;
+    double reference_hz = 48e6;
+    RingTable ring;
+    PumpTable pump;
+    double reset_overlap = 0.0;
+    double window = 0.0;
+    double timeout = 0.0;
+    double static_offset = 0.0;
+    double r1 = 0.0, c1 = 0.0, c2 = 0.0;
+    double force_lo = 0.0, force_mid = 0.0, force_hi = 0.0;
+    double force_tau = 20e-9;
+    double restart_residual = 0.0;
+    double bias_delay = 0.0;
+    double rail_tau = 0.0;
+    double rail_ok_delay = 0.0;
+
+    static Parameters parse(const std::string& text);
+    static Parameters load(const std::string& path);
+};
+
+// vctrl at which the up current reaches zero above the table, the 1.2 V supply
+constexpr double pump_ceiling_v = 1.2;
+
+}  // namespace pll

@@ -1,0 +1,169 @@
+// Linear loop and step runs
+
+#include "runs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iomanip>
+#include <memory>
+
+namespace pll {
+
+void print_figure(std::ostream& out, const std::string& name, double value, int decimals) {
+    out << name << " = " << std::fixed << std::setprecision(decimals) << value << std::defaultfloat << "\n";
+    out.flush();
+}
+
+// Progress lines carry no "=", which would read as a figure
+void say(std::ostream& out, const std::string& text) {
+    std::string line = text;
+    for (char& c : line)
+        if (c == '=') c = ':';
+    out << "model: " << line << std::endl;
+}
+
+double parse_number(const std::string& text, const std::string& name) {
+    size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw UsageError(name + " is not a number: '" + text + "'");
+    }
+    if (used != text.size() || !std::isfinite(value)) throw UsageError(name + " is not a number: '" + text + "'");
+    return value;
+}
+
+int parse_whole(const std::string& text, const std::string& name) {
+    double value = parse_number(text, name);
+    if (value != std::floor(value) || std::fabs(value) > 1e6) throw UsageError(name + " must be a whole number");
+    return static_cast<int>(value);
+}
+
+int parse_ratio(const std::string& text) {
+    int ratio = parse_whole(text, "N");
+    if (ratio != 24 && ratio != 28 && ratio != 32) throw UsageError("N must be 24, 28 or 32");
+    return ratio;
+}
+
+Relock worse(const Relock& a, const Relock& b) {
+    Relock result = a.relock >= b.relock ? a : b;
+    result.locked = a.locked && b.locked;
+    result.code_changes = std::max(a.code_changes, b.code_changes);
+    result.ring_min_hz = std::min(a.ring_min_hz, b.ring_min_hz);
+    result.vctrl_min = std::min(a.vctrl_min, b.vctrl_min);
+    return result;
+}
+
+int run_loopgain(const Parameters& p, const std::vector<std::string>& args, std::ostream& out) {
+    if (args.size() != 4) throw UsageError("loopgain takes N BAND TRIM VLOCK");
+    int ratio = parse_ratio(args[0]);
+    int band = parse_whole(args[1], "BAND");
+    int trim = parse_whole(args[2], "TRIM");
+    double vlock = parse_number(args[3], "VLOCK");
+    if (band < 0 || band > 31) throw UsageError("BAND must lie in 0 to 31");
+    if (trim < 1 || trim > 31) throw UsageError("TRIM must lie in 1 to 31");
+    if (vlock < p.ring.vctrl.front() || vlock > p.ring.vctrl.back()) throw UsageError("VLOCK lies outside the ring table");
+
+    LinearLoop loop = linear_loop(p, ratio, band, trim, vlock);
+    LoopFigures figures = analyse(loop);
+    say(out, "linear loop at N " + std::to_string(ratio) + ", band " + std::to_string(band) + ", trim " +
+                 std::to_string(trim) + ", local gain of the " + p.source + " table (" + p.corner + ")");
+    print_figure(out, "bandwidth_mhz", figures.bandwidth_hz * 1e-6, 4);
+    print_figure(out, "phase_margin_deg", figures.phase_margin_deg, 2);
+    print_figure(out, "crossover_mhz", figures.crossover_hz * 1e-6, 4);
+    print_figure(out, "kv_mhz_per_v", loop.kv * 1e-6, 2);
+    print_figure(out, "icp_ua", loop.icp * 1e6, 3);
+    return 0;
+}
+
+namespace {
+
+std::unique_ptr<Loop> fixed_loop(const Parameters& p, int ratio, int band, int trim, double vctrl0, double cycles) {
+    auto loop = std::make_unique<Loop>(p, nullptr);
+    double period = loop->reference_period();
+    ControllerOutputs codes;
+    codes.bias_en = codes.reg_en = codes.pump_en = true;
+    codes.trim = static_cast<unsigned>(trim);
+    codes.band = static_cast<unsigned>(band);
+    codes.div_sel = static_cast<unsigned>(ratio / 4 - 6);
+    loop->hold_codes(codes);
+    loop->set_reference_start(0.5 * period);
+    loop->start_running(vctrl0, cycles);
+    return loop;
+}
+
+}  // namespace
+
+std::vector<StepRow> step_response(const Parameters& p, int ratio, int band, int trim, double vctrl0, double error0,
+                                   double stop) {
+    double period = 1.0 / p.reference_hz;
+    if (std::fabs(error0) >= 0.5 * period) throw UsageError("ERROR0_S must lie within half a reference period");
+    if (stop < 2 * period) throw UsageError("STOP_S must cover at least two reference periods");
+
+    // The pump runs between the reference edge and a late divider edge and moves the ring, so the
+    // ring phase that places the first divider edge is found by a few short runs.
+    double wanted = 0.5 * period + error0;
+    double frequency = p.ring.at(band, vctrl0);
+    double cycles = frequency * wanted;
+    for (int attempt = 0; attempt < 20; ++attempt) {
+        auto trial = fixed_loop(p, ratio, band, trim, vctrl0, cycles);
+        trial->run_until(period, [](const Loop& l) { return !l.trace.div_rises.empty(); });
+        if (trial->trace.div_rises.empty()) throw std::runtime_error("the ring does not reach the first divider edge");
+        double miss = wanted - trial->trace.div_rises.front();
+        if (std::fabs(miss) < 1e-16) break;
+        cycles += miss * trial->ring_frequency();
+    }
+
+    auto loop = fixed_loop(p, ratio, band, trim, vctrl0, cycles);
+    loop->run_until(stop);
+
+    // keep the reference edges whose nearest divider edge is known
+    const auto& ref = loop->trace.ref_rises;
+    std::vector<double> kept;
+    for (double edge : ref)
+        if (edge <= stop - 0.5 * period) kept.push_back(edge);
+    std::vector<double> errors = phase_errors(kept, loop->trace.div_rises);
+    std::vector<StepRow> rows;
+    for (size_t i = 0; i < kept.size(); ++i) rows.push_back({kept[i], errors[i], loop->trace.vctrl_at_ref[i]});
+    return rows;
+}
+
+int run_step(const Parameters& p, const std::vector<std::string>& args, std::ostream& out) {
+    if (args.size() != 7) throw UsageError("step takes N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv");
+    int ratio = parse_ratio(args[0]);
+    int band = parse_whole(args[1], "BAND");
+    int trim = parse_whole(args[2], "TRIM");
+    double vctrl0 = parse_number(args[3], "VCTRL0");
+    double error0 = parse_number(args[4], "ERROR0_S");
+    double stop = parse_number(args[5], "STOP_S");
+    if (band < 0 || band > 31) throw UsageError("BAND must lie in 0 to 31");
+    if (trim < 1 || trim > 31) throw UsageError("TRIM must lie in 1 to 31");
+    if (vctrl0 < 0 || vctrl0 > pump_ceiling_v) throw UsageError("VCTRL0 must lie in 0 to 1.2 V");
+    if (stop > 1e-3) throw UsageError("STOP_S above 1 ms");
+
+    say(out, "step response at N " + std::to_string(ratio) + ", band " + std::to_string(band) + ", trim " +
+                 std::to_string(trim) + ", " + p.source + " parameters (" + p.corner + ")");
+    std::vector<StepRow> rows = step_response(p, ratio, band, trim, vctrl0, error0, stop);
+
+    std::ofstream csv(args[6]);
+    if (!csv) throw std::runtime_error("cannot write " + args[6]);
+    csv << "time_s,error_s,vctrl_v\n";
+    char line[128];
+    for (const auto& row : rows) {
+        std::snprintf(line, sizeof line, "%.12e,%.6e,%.6f\n", row.time, row.error, row.vctrl);
+        csv << line;
+    }
+    csv.close();
+    if (!csv) throw std::runtime_error("cannot write " + args[6]);
+
+    print_figure(out, "rows", static_cast<double>(rows.size()), 0);
+    print_figure(out, "first_error_ps", rows.front().error * 1e12, 2);
+    print_figure(out, "final_error_ps", rows.back().error * 1e12, 2);
+    print_figure(out, "final_vctrl_v", rows.back().vctrl, 4);
+    return 0;
+}
+
+}  // namespace pll

@@ -1,0 +1,411 @@
+// Loop model tests
+
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "params.hpp"
+#include "runs.hpp"
+#include "waveform.hpp"
+
+using namespace pll;
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+std::string parameter_path;
+
+void check(bool condition, const std::string& what) {
+    ++checks;
+    if (!condition) {
+        ++failures;
+        std::cout << "  FAILED: " << what << std::endl;
+    }
+}
+
+void near(double value, double expected, double tolerance, const std::string& what) {
+    std::ostringstream text;
+    text << what << ": " << value << " against " << expected << " within " << tolerance;
+    check(std::fabs(value - expected) <= tolerance, text.str());
+}
+
+template <typename Error>
+void throws(const std::function<void()>& body, const std::string& what) {
+    bool thrown = false;
+    try {
+        body();
+    } catch (const Error&) {
+        thrown = true;
+    } catch (const std::exception& other) {
+        std::cout << "  other error: " << other.what() << std::endl;
+    }
+    check(thrown, what + " must fail");
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream stream(path);
+    std::stringstream text;
+    text << stream.rdbuf();
+    return text.str();
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("test text not found: " + from);
+    return text.replace(at, from.size(), to);
+}
+
+// Loop without a controller, pump and codes held by hand
+std::unique_ptr<Loop> held_loop(const Parameters& p, int band, int trim, bool pump, double vctrl, double cycles) {
+    auto loop = std::make_unique<Loop>(p, nullptr);
+    ControllerOutputs codes;
+    codes.bias_en = codes.reg_en = true;
+    codes.pump_en = pump;
+    codes.band = band;
+    codes.trim = trim;
+    codes.div_sel = 2;
+    loop->hold_codes(codes);
+    loop->set_reference_start(0.5 * loop->reference_period());
+    loop->start_running(vctrl, cycles);
+    return loop;
+}
+
+// Parameters with one flat band, so that the ring runs at exactly N times the reference
+Parameters flat_ring(Parameters p, int band, double frequency) {
+    for (double& f : p.ring.frequency[band]) f = frequency;
+    p.pump.leakage = 0.0;
+    return p;
+}
+
+// tests
+
+void test_filter_step(const Parameters&) {
+    std::cout << "model test: filter step response against its closed form" << std::endl;
+    double r1 = 12e3, c1 = 40e-12, c2 = 2.5e-12, current = 45e-6;
+    Filter filter(r1, c1, c2);
+    double total = c1 + c2, tau = r1 * c1 * c2 / total;
+    near(filter.tau(), 28.235294e-9, 1e-14, "filter time constant");
+    for (double t : {1e-9, 10e-9, 28e-9, 100e-9, 1e-6}) {
+        double v = 0.0, v1 = 0.0;
+        filter.advance(v, v1, current, t);
+        double expected = current * t / total + current * r1 * (c1 / total) * (c1 / total) * (1.0 - std::exp(-t / tau));
+        near(v, expected, 1e-9 * std::fabs(expected) + 1e-15, "vctrl after a current step at t " + std::to_string(t));
+        near(v1, (current * t - c2 * v) / c1, 1e-12, "vc1 holds the charge that C2 does not");
+        Waveform w = filter.vctrl(0.0, 0.0, current);
+        near(w.value(t), expected, 1e-9 * std::fabs(expected) + 1e-15, "waveform matches the filter");
+    }
+
+    // an independent fourth-order integration of the two node equations
+    double v = 0.3, v1 = 0.5, step = 1e-12;
+    for (int i = 0; i < 50000; ++i) {
+        auto derivative = [&](double a, double b, double& da, double& db) {
+            da = (current - (a - b) / r1) / c2;
+            db = ((a - b) / r1) / c1;
+        };
+        double k1a, k1b, k2a, k2b, k3a, k3b, k4a, k4b;
+        derivative(v, v1, k1a, k1b);
+        derivative(v + 0.5 * step * k1a, v1 + 0.5 * step * k1b, k2a, k2b);
+        derivative(v + 0.5 * step * k2a, v1 + 0.5 * step * k2b, k3a, k3b);
+        derivative(v + step * k3a, v1 + step * k3b, k4a, k4b);
+        v += step / 6 * (k1a + 2 * k2a + 2 * k3a + k4a);
+        v1 += step / 6 * (k1b + 2 * k2b + 2 * k3b + k4b);
+    }
+    double exact_v = 0.3, exact_v1 = 0.5;
+    filter.advance(exact_v, exact_v1, current, 50000 * step);
+    near(exact_v, v, 1e-9, "vctrl against numerical integration from unequal plates");
+    near(exact_v1, v1, 1e-9, "vc1 against numerical integration from unequal plates");
+    double integral = filter.vctrl(0.3, 0.5, current).integral(50e-9);
+    double sum = 0.0;
+    Waveform w = filter.vctrl(0.3, 0.5, current);
+    for (int i = 0; i < 50000; ++i) sum += w.value((i + 0.5) * 1e-12) * 1e-12;
+    near(integral, sum, 1e-15, "integral of vctrl");
+}
+
+void test_phase_integral(const Parameters&) {
+    std::cout << "model test: ring phase of a constant and a moving control voltage" << std::endl;
+    std::vector<double> vx{0.0, 0.35, 0.575, 0.8, 1.2};
+    std::vector<double> fy{1.0e9, 1.2e9, 1.3e9, 1.45e9, 1.5e9};
+
+    Waveform flat;
+    flat.a = 0.4;
+    PhaseSegment constant(flat, vx, fy, 1.0, 100e-9);
+    double f = 1.2e9 + (0.05 / 0.225) * 0.1e9;
+    near(constant.phase(100e-9), f * 100e-9, 1e-9, "phase of a constant frequency");
+    double x = 0.0;
+    check(constant.reach(37.0, x), "a constant frequency reaches 37 cycles");
+    near(x, 37.0 / f, 1e-18, "time to 37 cycles");
+    check(!constant.reach(f * 100e-9 + 0.5, x), "a target past the horizon is not reached");
+    PhaseSegment scaled(flat, vx, fy, 0.5, 100e-9);
+    near(scaled.phase(100e-9), 0.5 * f * 100e-9, 1e-9, "phase at half the frequency");
+
+    // rise through two breakpoints and fall back through one: v = 0.2 + 8e6 t + 0.1 (1 - exp) shape
+    Waveform moving;
+    moving.a = 0.75;
+    moving.b = -4e6;
+    moving.c = -0.45;
+    moving.tau = 30e-9;
+    PhaseSegment segment(moving, vx, fy, 1.0, 200e-9);
+    check(segment.pieces() >= 4, "the voltage crosses several breakpoints");
+    auto rate = [&](double t) {
+        double v = moving.value(t);
+        if (v <= vx.front()) return fy.front();
+        for (size_t i = 0; i + 1 < vx.size(); ++i)
+            if (v <= vx[i + 1]) return fy[i] + (fy[i + 1] - fy[i]) * (v - vx[i]) / (vx[i + 1] - vx[i]);
+        return fy.back();
+    };
+    double sum = 0.0;
+    const int steps = 400000;
+    for (int i = 0; i < steps; ++i) sum += rate((i + 0.5) * 200e-9 / steps) * 200e-9 / steps;
+    near(segment.phase(200e-9), sum, 1e-6, "phase across breakpoints against quadrature");
+    double target = 0.5 * sum;
+    check(segment.reach(target, x), "half the phase is reached");
+    near(segment.phase(x), target, 1e-9, "phase at the solved time");
+}
+
+void test_loop_gain(const Parameters& p) {
+    std::cout << "model test: loop gain of a textbook type-II loop" << std::endl;
+    LinearLoop loop;
+    loop.icp = 45e-6;
+    loop.kv = 550e6;
+    loop.ratio = 32;
+    loop.r1 = 12e3;
+    loop.c1 = 40e-12;
+    loop.c2 = 1e-20;
+    loop.delay = 0.0;
+    LoopFigures figures = analyse(loop);
+
+    // L = K (1 + s tau1) / s^2 with K = Icp Kv / (N C1)
+    double k = loop.icp * loop.kv / (loop.ratio * loop.c1), tau1 = loop.r1 * loop.c1;
+    double crossover = std::sqrt(0.5 * (k * k * tau1 * tau1 + std::sqrt(std::pow(k * tau1, 4) + 4 * k * k)));
+    near(figures.crossover_hz, crossover / (2 * M_PI), 1e-6 * crossover, "crossover against the closed form");
+    near(figures.phase_margin_deg, std::atan(crossover * tau1) * 180 / M_PI, 1e-6, "phase margin against the closed form");
+    double natural = std::sqrt(k), damping = tau1 * natural / 2, a = 1 + 2 * damping * damping;
+    double bandwidth = natural * std::sqrt(a + std::sqrt(a * a + 1));
+    near(figures.bandwidth_hz, bandwidth / (2 * M_PI), 1e-6 * bandwidth, "bandwidth against the closed form");
+
+    // the delay takes phase at the crossover and leaves the magnitude alone
+    loop.delay = 0.5 / 48e6;
+    LoopFigures delayed = analyse(loop);
+    near(delayed.crossover_hz, figures.crossover_hz, 1e-6 * figures.crossover_hz, "delay leaves the crossover");
+    near(delayed.phase_margin_deg, figures.phase_margin_deg - 360.0 * figures.crossover_hz * loop.delay, 1e-6,
+         "delay takes omega T/2 of margin");
+
+    // doubling the pump current raises the crossover by more than a third
+    loop.icp *= 2;
+    check(analyse(loop).crossover_hz > 1.33 * delayed.crossover_hz, "a doubled pump current moves the crossover");
+
+    // the design point of the loop at N = 32
+    LinearLoop design = linear_loop(p, 32, 11, 18, 0.6);
+    LoopFigures nominal = analyse(design);
+    check(nominal.bandwidth_hz > 1.5e6 && nominal.bandwidth_hz < 3.5e6, "N = 32 bandwidth inside 1.5 to 3.5 MHz");
+    check(nominal.phase_margin_deg > 50, "N = 32 phase margin above 50 degrees");
+    near(design.kv, p.ring.slope(11, 0.6), 1e-3, "local gain from the table's slope");
+    near(p.ring.slope(11, 0.575), 0.5 * (p.ring.slope(11, 0.57) + p.ring.slope(11, 0.58)), 1e-3,
+         "gain at a breakpoint is the mean of both sides");
+}
+
+void test_step_sign(const Parameters& p) {
+    std::cout << "model test: a lagging divider raises the frequency, a leading one lowers it" << std::endl;
+    auto lagging = step_response(p, 32, 11, 18, 0.6, 1e-9, 0.5e-6);
+    auto leading = step_response(p, 32, 11, 18, 0.6, -1e-9, 0.5e-6);
+    near(lagging.front().error, 1e-9, 1e-15, "first error as asked, lagging");
+    near(leading.front().error, -1e-9, 1e-15, "first error as asked, leading");
+    check(lagging[1].vctrl > 0.6 + 1e-3, "vctrl rises after a lagging divider edge");
+    check(leading[1].vctrl < 0.6 - 1e-3, "vctrl falls after a leading divider edge");
+    check(lagging[1].error < lagging[0].error && lagging[1].error > 0, "the lag shrinks");
+    check(leading[1].error > leading[0].error && leading[1].error < 0, "the lead shrinks");
+    double mean = 0.0;
+    for (size_t i = lagging.size() - 10; i < lagging.size(); ++i) mean += lagging[i].error / 10;
+    check(std::fabs(mean) < 25e-12, "the step settles");
+}
+
+void test_detector(const Parameters& base) {
+    std::cout << "model test: lock window flags and the reference time-out" << std::endl;
+    double fref = base.reference_hz;
+    Parameters p = flat_ring(base, 11, 32 * fref);
+    double period = 1 / fref;
+    struct Case {
+        double error;
+        bool early, late;
+    };
+    for (Case c : {Case{0.7e-9, true, false}, Case{0.3e-9, false, false}, Case{-0.3e-9, false, false},
+                   Case{-0.7e-9, false, true}}) {
+        auto loop = held_loop(p, 11, 18, false, 0.6, 32 * fref * (0.5 * period + c.error));
+        loop->run_until(0.5 * period + 2e-9);
+        check(loop->inputs().early == c.early && loop->inputs().late == c.late,
+              "flags at an error of " + std::to_string(c.error * 1e9) + " ns");
+    }
+
+    // stop the reference: ref_lost after the time-out, pump off, the next edge lost
+    auto loop = held_loop(p, 11, 18, true, 0.6, 32 * fref * 0.5 * period);
+    loop->add_dropout(2.2 * period, 6.2 * period);
+    loop->run_until(2.2 * period);
+    check(!loop->ref_lost(), "no ref_lost while the reference runs");
+    double last_edge = 2.0 * period;
+    loop->run_until(last_edge + base.timeout - 1e-12);
+    check(!loop->ref_lost(), "no ref_lost before the time-out");
+    loop->run_until(last_edge + base.timeout + 1e-12);
+    check(loop->ref_lost(), "ref_lost at the time-out");
+    double charge = p.c2 * loop->vctrl() + p.c1 * loop->vc1();
+    double difference = loop->vctrl() - loop->vc1(), lost_at = loop->now();
+    loop->run_until(6.0 * period);
+    near(p.c2 * loop->vctrl() + p.c1 * loop->vc1(), charge, 1e-18, "filter charge held while ref_lost tri-states the pump");
+    double tau = p.r1 * p.c1 * p.c2 / (p.c1 + p.c2);
+    near(loop->vctrl() - loop->vc1(), difference * std::exp(-(loop->now() - lost_at) / tau), 1e-9,
+         "vctrl and vc1 relax together with the pump off");
+    size_t before = loop->trace.detector.size();
+    loop->run_until(6.5 * period + 1e-12);
+    check(!loop->ref_lost(), "the returning edge clears ref_lost");
+    bool up = false;
+    for (size_t i = before; i < loop->trace.detector.size(); ++i) up = up || loop->trace.detector[i].second == 'u';
+    check(!up, "the edge that clears ref_lost does not set up");
+}
+
+void test_divider_restart(const Parameters& base) {
+    std::cout << "model test: divider restart one period after the releasing edge, plus the residual" << std::endl;
+    double fref = base.reference_hz, period = 1 / fref;
+    Parameters p = flat_ring(base, 11, 32 * fref);
+    for (double sign : {1.0, -1.0}) {
+        auto loop = held_loop(p, 11, 18, false, 0.6, 32 * fref * 0.5 * period);
+        loop->set_residual_sign(sign);
+        ControllerOutputs codes = loop->outputs();
+        codes.div_sync = true;
+        loop->run_until(period);
+        loop->hold_codes(codes);
+        codes.div_sync = false;
+        loop->run_until(3.1 * period);
+        size_t held = loop->trace.div_rises.size();
+        loop->hold_codes(codes);
+        loop->run_until(6.0 * period);
+        check(loop->trace.div_rises.size() > held, "the divider runs again");
+        double release = 3.5 * period;
+        near(loop->trace.div_rises[held], release + period + sign * p.restart_residual, 1e-15,
+             sign > 0 ? "first edge lags by the residual" : "first edge leads by the residual");
+    }
+}
+
+void test_rail_start(const Parameters& p) {
+    std::cout << "model test: rail_ok at 0.9 of the setpoint" << std::endl;
+    Loop loop(p, nullptr);
+    ControllerOutputs codes;
+    codes.bias_en = codes.reg_en = true;
+    loop.hold_codes(codes);
+    loop.run_until(5e-6);
+    check(loop.trace.rail_ok.size() == 1 && loop.trace.rail_ok[0].second, "rail_ok rises once");
+    double dead = std::max(0.0, p.rail_ok_delay - p.rail_tau * std::log(10.0));
+    double expected = std::max(dead, p.bias_delay) + p.rail_tau * std::log(10.0);
+    if (!loop.trace.rail_ok.empty()) near(loop.trace.rail_ok[0].first, expected, 1e-15, "rail_ok time");
+    check(loop.ring_frequency() > 0, "the ring runs once the rail is up");
+}
+
+void test_lock_judgement(const Parameters&) {
+    std::cout << "model test: lock judgement and phase errors" << std::endl;
+    double period = 1 / 48e6;
+    std::vector<double> ref, div;
+    for (int i = 0; i < 100; ++i) {
+        ref.push_back(i * period);
+        double error = i < 40 ? 210e-12 * (40 - i) / 40 + 30e-12 : 30e-12 + (i % 2 ? 5e-12 : -5e-12);
+        div.push_back(i * period + error);
+    }
+    LockJudgement lock = judge_lock(ref, div, 0.0);
+    check(lock.locked, "a settling error locks");
+    near(lock.final_error, 30e-12, 1e-13, "final mean error");
+    near(lock.lock_edge, ref[36], 1e-15, "lock from the first edge within 25 ps");
+
+    std::vector<double> missing = div;
+    missing.erase(missing.begin() + 90);
+    check(!judge_lock(ref, missing, 0.0).locked, "a missing divider edge near the end is no lock");
+    std::vector<double> offset = div;
+    for (double& edge : offset) edge += 80e-12;
+    check(!judge_lock(ref, offset, 0.0).locked, "a final error of 110 ps is no lock");
+    check(!judge_lock(std::vector<double>(ref.begin(), ref.begin() + 50), div, 35 * period).locked,
+          "fewer than 20 edges of hold is no lock");
+
+    // nearest edge either side, a tie to the earlier
+    std::vector<double> r{10e-9, 30e-9, 50e-9};
+    std::vector<double> d{9e-9, 32e-9, 48e-9, 52e-9};
+    auto errors = phase_errors(r, d);
+    near(errors[0], -1e-9, 1e-18, "early neighbour nearer");
+    near(errors[1], 2e-9, 1e-18, "late neighbour nearer");
+    near(errors[2], -2e-9, 1e-18, "tie goes to the earlier edge");
+    throws<std::invalid_argument>([&] { phase_errors({2e-9, 1e-9}, d); }, "reference edges out of order");
+}
+
+void test_worse_relock(const Parameters&) {
+    std::cout << "model test: the worse relock of two, in both orders" << std::endl;
+    Relock fast, slow, missed;
+    fast.locked = slow.locked = true;
+    fast.relock = 1.2e-6;
+    slow.relock = 1.7e-6;
+    fast.code_changes = 1;
+    missed.locked = false;
+    missed.relock = never;
+    for (auto pair : {std::make_pair(fast, slow), std::make_pair(slow, fast)}) {
+        Relock worst = worse(pair.first, pair.second);
+        near(worst.relock, 1.7e-6, 1e-15, "the longer relock");
+        check(worst.locked, "both relocked");
+        check(worst.code_changes == 1, "the more code changes");
+    }
+    check(!worse(fast, missed).locked && !worse(missed, fast).locked, "a missed relock wins");
+}
+
+void test_garbled_parameters(const Parameters&) {
+    std::cout << "model test: missing and garbled parameter files" << std::endl;
+    std::string text = read_text(parameter_path);
+    Parameters::parse(text);
+    throws<ParameterError>([] { Parameters::load("/nonexistent/params.json"); }, "a missing file");
+    throws<ParameterError>([&] { Parameters::parse(text.substr(0, text.size() / 2)); }, "a truncated file");
+    throws<ParameterError>([] { Parameters::parse(""); }, "an empty file");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"r1_ohm\"", "\"r_ohm\"")); }, "a missing resistor");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"c1_f\": 40e-12", "\"c1_f\": -40e-12")); },
+                           "a negative capacitor");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"timeout_s\": 20.2e-9", "\"timeout_s\": \"20n\"")); },
+                           "a time-out given as text");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "[0.35, 0.575, 0.8]", "[0.35, 0.8, 0.575]")); },
+                           "pump voltages out of order");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"bands\": [0, 1,", "\"bands\": [1,")); },
+                           "a band left out");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "2.0465e+09", "1.0e+09")); },
+                           "a band whose frequency falls with vctrl");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"lo\": 0.350", "\"lo\": 0.650")); },
+                           "force levels out of order");
+    throws<ParameterError>([&] { Parameters::parse(text + "}"); }, "text after the document");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::cerr << "usage: test_model PARAMS.json" << std::endl;
+        return 2;
+    }
+    parameter_path = argv[1];
+    Parameters p;
+    try {
+        p = Parameters::load(parameter_path);
+    } catch (const std::exception& error) {
+        std::cerr << "test_model: " << error.what() << std::endl;
+        return 2;
+    }
+
+    for (auto test : {test_filter_step, test_phase_integral, test_loop_gain, test_step_sign, test_detector,
+                      test_divider_restart, test_rail_start, test_lock_judgement, test_worse_relock,
+                      test_garbled_parameters}) {
+        try {
+            test(p);
+        } catch (const std::exception& error) {
+            ++failures;
+            std::cout << "  FAILED with an error: " << error.what() << std::endl;
+        }
+    }
+    std::cout << "model test: " << checks << " checks, " << failures << " failed" << std::endl;
+    return failures == 0 ? 0 : 1;
+}
