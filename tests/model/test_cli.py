@@ -1,0 +1,102 @@
+"""Command line of the loop model"""
+
+import csv
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "build" / "model" / "pll_model"
+PARAMETERS = ROOT / "tests" / "cases" / "params_tt.json"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def run(*args):
+    if not MODEL.is_file():
+        pytest.fail(f"{MODEL} is missing; run make model")
+    return subprocess.run([str(MODEL), *map(str, args)], capture_output=True, text=True, timeout=120)
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def test_loopgain_prints_its_figures():
+    result = run(PARAMETERS, "loopgain", 32, 11, 18, 0.6)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert 1.5 < found["bandwidth_mhz"] < 3.5
+    assert found["phase_margin_deg"] > 50
+    assert found["crossover_mhz"] < found["bandwidth_mhz"]
+
+
+def test_loopgain_doubles_with_the_pump():
+    low = figures(run(PARAMETERS, "loopgain", 32, 11, 9, 0.6).stdout)
+    high = figures(run(PARAMETERS, "loopgain", 32, 11, 18, 0.6).stdout)
+    assert high["icp_ua"] == pytest.approx(2 * low["icp_ua"], rel=0.01)
+    assert high["crossover_mhz"] > 1.3 * low["crossover_mhz"]
+
+
+def test_step_writes_one_row_per_reference_edge(tmp_path):
+    out = tmp_path / "step.csv"
+    result = run(PARAMETERS, "step", 32, 11, 18, 0.6, 1e-9, 1e-6, out)
+    assert result.returncode == 0, result.stderr
+    with open(out, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert list(rows[0]) == ["time_s", "error_s", "vctrl_v"]
+    assert len(rows) == int(figures(result.stdout)["rows"]) == 48
+    assert float(rows[0]["error_s"]) == pytest.approx(1e-9, abs=1e-15)
+    assert float(rows[1]["vctrl_v"]) > 0.6
+
+
+@pytest.mark.parametrize("args", [
+    ["cold"],
+    ["cold", 30],
+    ["cold", "32x"],
+    ["loopgain", 32, 11, 18],
+    ["loopgain", 32, 40, 18, 0.6],
+    ["loopgain", 32, 11, 0, 0.6],
+    ["loopgain", 32, 11, 18, "nan"],
+    ["step", 32, 11, 18, 0.6, 20e-9, 1e-6, "out.csv"],
+    ["step", 32, 11, 18, 0.6, 1e-9, 1e-6],
+    ["unknown"],
+])
+def test_bad_arguments_fail(args, tmp_path):
+    result = run(PARAMETERS, *args)
+    assert result.returncode != 0
+    assert "pll_model:" in result.stderr
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    result = run(tmp_path / "none.json", "loopgain", 32, 11, 18, 0.6)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["truncate", "drop_filter", "short_row", "text_value"])
+def test_garbled_parameter_file_fails(damage, tmp_path):
+    text = PARAMETERS.read_text()
+    if damage == "truncate":
+        text = text[: len(text) // 3]
+    else:
+        data = json.loads(text)
+        if damage == "drop_filter":
+            del data["filter"]
+        elif damage == "short_row":
+            data["ring"]["frequency_hz"][5].pop()
+        else:
+            data["pump"]["leakage_a"] = "small"
+        text = json.dumps(data)
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    result = run(path, "loopgain", 32, 11, 18, 0.6)
+    assert result.returncode != 0
+    assert "pll_model:" in result.stderr
+
+
+def test_unwritable_output_fails(tmp_path):
+    result = run(PARAMETERS, "step", 32, 11, 18, 0.6, 1e-9, 1e-6, tmp_path / "missing" / "out.csv")
+    assert result.returncode != 0
