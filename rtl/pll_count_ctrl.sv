@@ -1,0 +1,121 @@
+// Count window and read-out
+
+module pll_count_ctrl #(
+    parameter int SHORT_SETTLE = 4,
+    parameter int SHORT_WINDOW = 16,
+    parameter int LONG_SETTLE  = 8,
+    parameter int LONG_WINDOW  = 64,
+    parameter int DRAIN_LIMIT  = 16,
+    parameter int ATTEMPTS     = 4
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        long_window,
+    input  logic        abort,
+    input  logic        running,
+    input  logic [11:0] count_bus,
+    output logic        run,
+    output logic        done,
+    output logic        failed,
+    output logic [11:0] count
+);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        COUNT,
+        DRAIN
+    } step_t;
+
+    step_t      step;
+    logic       long_q;
+    logic       seen;
+    logic [6:0] timer;
+    logic [1:0] attempt;
+    logic [6:0] settle_end;
+    logic [6:0] window_end;
+
+    assign settle_end = long_q ? 7'(LONG_SETTLE - 1) : 7'(SHORT_SETTLE - 1);
+    assign window_end = long_q ? 7'(LONG_WINDOW - 1) : 7'(SHORT_WINDOW - 1);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step    <= IDLE;
+            long_q  <= 1'b0;
+            seen    <= 1'b0;
+            timer   <= '0;
+            attempt <= '0;
+            run     <= 1'b0;
+            done    <= 1'b0;
+            failed  <= 1'b0;
+            count   <= '0;
+        end else begin
+            done   <= 1'b0;
+            failed <= 1'b0;
+
+            if (abort) begin
+                step <= IDLE;
+                run  <= 1'b0;
+            end else if (start) begin
+                step    <= SETTLE;
+                long_q  <= long_window;
+                timer   <= '0;
+                attempt <= '0;
+                run     <= 1'b0;
+            end else begin
+                case (step)
+                    IDLE: ;
+
+                    // settle, and let an earlier window drain first
+                    SETTLE: begin
+                        if (timer != settle_end) begin
+                            timer <= timer + 7'd1;
+                        end else if (!running) begin
+                            step  <= COUNT;
+                            timer <= '0;
+                            seen  <= 1'b0;
+                            run   <= 1'b1;
+                        end
+                    end
+
+                    // hold the window open for exactly its length
+                    COUNT: begin
+                        seen <= seen || running;
+                        if (timer != window_end) begin
+                            timer <= timer + 7'd1;
+                        end else begin
+                            step  <= DRAIN;
+                            timer <= '0;
+                            run   <= 1'b0;
+                        end
+                    end
+
+                    // A counter that never started or never stopped has no clock. Its bus is
+                    // then stale, so the attempt is taken as a zero count.
+                    DRAIN: begin
+                        seen  <= seen || running;
+                        timer <= timer + 7'd1;
+                        if (seen && !running && count_bus != '0) begin
+                            step  <= IDLE;
+                            count <= count_bus;
+                            done  <= 1'b1;
+                        end else if ((seen && !running) || timer == 7'(DRAIN_LIMIT - 1)) begin
+                            if (attempt == 2'(ATTEMPTS - 1)) begin
+                                step   <= IDLE;
+                                failed <= 1'b1;
+                            end else begin
+                                step    <= SETTLE;
+                                timer   <= '0;
+                                attempt <= attempt + 2'd1;
+                            end
+                        end
+                    end
+
+                    default: step <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule
