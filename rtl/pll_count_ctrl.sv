@@ -58,9 +58,10 @@ module pll_count_ctrl #(
                 step <= IDLE;
                 run  <= 1'b0;
             end else if (start) begin
+                // the band or level changed on the edge that raised start
                 step    <= SETTLE;
                 long_q  <= long_window;
-                timer   <= '0;
+                timer   <= 7'd1;
                 attempt <= '0;
                 run     <= 1'b0;
             end else begin

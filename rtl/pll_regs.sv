@@ -77,22 +77,38 @@ module pll_regs (
     end
 
     // reads, combinational
+    logic [7:0] status;
+    logic [7:0] band_count_low;
+    logic [7:0] band_count_high;
+    logic [7:0] low_count_low;
+    logic [7:0] low_count_high;
+    logic [7:0] high_count_low;
+    logic [7:0] high_count_high;
+
+    assign status          = {1'b0, out_en, calibrating, lost_since_clear, ref_lost, rail_timeout,
+                              cal_fail, locked};
+    assign band_count_low  = band_count[7:0];
+    assign band_count_high = {4'b0, band_count[11:8]};
+    assign low_count_low   = low_count[7:0];
+    assign low_count_high  = {4'b0, low_count[11:8]};
+    assign high_count_low  = high_count[7:0];
+    assign high_count_high = {4'b0, high_count[11:8]};
+
     always_comb begin
         case (addr)
             RATIO:     rdata = {6'b0, ratio};
             GAIN:      rdata = gain_constant;
-            STATUS:    rdata = {1'b0, out_en, calibrating, lost_since_clear, ref_lost, rail_timeout,
-                                cal_fail, locked};
+            STATUS:    rdata = status;
             FAILURE:   rdata = {3'b0, fail_cause};
             BAND:      rdata = {3'b0, band};
             TRIM:      rdata = {3'b0, trim};
             PHASE:     rdata = {4'b0, phase};
-            BAND_LOW:  rdata = band_count[7:0];
-            BAND_HIGH: rdata = {4'b0, band_count[11:8]};
-            LOW_LOW:   rdata = low_count[7:0];
-            LOW_HIGH:  rdata = {4'b0, low_count[11:8]};
-            HIGH_LOW:  rdata = high_count[7:0];
-            HIGH_HIGH: rdata = {4'b0, high_count[11:8]};
+            BAND_LOW:  rdata = band_count_low;
+            BAND_HIGH: rdata = band_count_high;
+            LOW_LOW:   rdata = low_count_low;
+            LOW_HIGH:  rdata = low_count_high;
+            HIGH_LOW:  rdata = high_count_low;
+            HIGH_HIGH: rdata = high_count_high;
             default:   rdata = 8'b0;
         endcase
     end
