@@ -43,7 +43,6 @@ module pll_dropout #(
         .WIDTH(12)
     ) timer (
         .clk   (cnt_clk),
-        .rst_n (rst_n),
         .clear (!away),
         .enable(away && !long_away),
         .count (elapsed)

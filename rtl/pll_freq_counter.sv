@@ -30,7 +30,6 @@ module pll_freq_counter (
         .WIDTH(12)
     ) counter (
         .clk   (cnt_clk),
-        .rst_n (rst_n),
         .clear (run_sync && !run_last),
         .enable(run_sync),
         .count (count)

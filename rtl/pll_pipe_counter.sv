@@ -4,7 +4,6 @@ module pll_pipe_counter #(
     parameter int WIDTH = 12
 ) (
     input  logic             clk,
-    input  logic             rst_n,
     input  logic             clear,
     input  logic             enable,
     output logic [WIDTH-1:0] count
@@ -20,11 +19,9 @@ module pll_pipe_counter #(
 
     assign carry = {carry_q, enable};
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count   <= '0;
-            carry_q <= '0;
-        end else if (clear) begin
+    // No reset here, to keep the cnt_clk reset net small. Every use clears the count first.
+    always_ff @(posedge clk) begin
+        if (clear) begin
             // count the clearing cycle itself when it is enabled
             count   <= WIDTH'(enable);
             carry_q <= '0;
