@@ -7,7 +7,7 @@ RTL := rtl/pll_sync.sv rtl/pll_pipe_counter.sv rtl/pll_freq_counter.sv rtl/pll_d
 	rtl/pll_count_ctrl.sv rtl/pll_trim_divide.sv rtl/pll_align.sv rtl/pll_lock_detect.sv \
 	rtl/pll_regs.sv rtl/pll_sequencer.sv rtl/pll_ctrl.sv
 
-.PHONY: setup test lint loop ring bench signoff plots clean
+.PHONY: setup test lint reset loop ring bench signoff plots clean
 
 setup:
 	bash scripts/setup.sh
@@ -20,6 +20,9 @@ lint:
 	mkdir -p build/lint
 	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; check -assert"
 	! grep -i -E "warning:|[1-9][0-9]* warnings|latch inferred" build/lint/yosys.log
+
+reset:
+	$(PYTHON) benches/logic/reset.py build/reset
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
