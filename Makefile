@@ -3,9 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CORNER ?= tt
-RTL := rtl/pll_sync.sv rtl/pll_pipe_counter.sv rtl/pll_freq_counter.sv rtl/pll_dropout.sv \
-	rtl/pll_count_ctrl.sv rtl/pll_trim_divide.sv rtl/pll_align.sv rtl/pll_lock_detect.sv \
-	rtl/pll_regs.sv rtl/pll_sequencer.sv rtl/pll_ctrl.sv
+RTL := $(sort $(wildcard rtl/*.sv))
 
 .PHONY: setup test lint reset loop ring bench signoff plots clean
 
@@ -18,7 +16,7 @@ test:
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL)
 	mkdir -p build/lint
-	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; check -assert"
+	yosys -q -l build/lint/yosys.log -p "read_slang -Wextra -Wconversion $(RTL) --top pll_ctrl; hierarchy -check -top pll_ctrl; proc; opt; check -assert"
 	! grep -i -E "warning:|[1-9][0-9]* warnings|latch inferred" build/lint/yosys.log
 
 reset:

@@ -1,12 +1,12 @@
 // Count window and read-out
 
 module pll_count_ctrl #(
-    parameter int SHORT_SETTLE = 4,
-    parameter int SHORT_WINDOW = 16,
-    parameter int LONG_SETTLE  = 8,
-    parameter int LONG_WINDOW  = 64,
-    parameter int DRAIN_LIMIT  = 16,
-    parameter int ATTEMPTS     = 4
+    parameter int unsigned SHORT_SETTLE = 4,
+    parameter int unsigned SHORT_WINDOW = 16,
+    parameter int unsigned LONG_SETTLE  = 8,
+    parameter int unsigned LONG_WINDOW  = 64,
+    parameter int unsigned DRAIN_LIMIT  = 16,
+    parameter int unsigned ATTEMPTS     = 4
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

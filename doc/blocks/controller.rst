@@ -489,7 +489,8 @@ Checks
 ------
 
 Run ``make lint`` to read the RTL with Verilator (``--lint-only -Wall``) and with Yosys
-(``read_slang``, ``proc``, ``check -assert``). Both must finish without a warning.
+(``read_slang -Wextra -Wconversion``, ``proc``, ``check -assert``). Both must finish without a
+warning.
 
 Run the reset test with::
 
