@@ -35,9 +35,19 @@ module pll_count_ctrl #(
     logic [1:0] attempt;
     logic [6:0] settle_end;
     logic [6:0] window_end;
+    logic       stopped;
+    logic       count_ready;
+    logic       attempt_failed;
 
     assign settle_end = long_q ? 7'(LONG_SETTLE - 1) : 7'(SHORT_SETTLE - 1);
     assign window_end = long_q ? 7'(LONG_WINDOW - 1) : 7'(SHORT_WINDOW - 1);
+
+    // A counter that never started, or whose clock stopped, leaves a stale bus or a running
+    // flag stuck high. Both end the attempt as if it had counted zero.
+    assign stopped        = seen && !running;
+    assign count_ready    = step == DRAIN && stopped && count_bus != '0;
+    assign attempt_failed = (step == DRAIN && (stopped || timer == 7'(DRAIN_LIMIT - 1)))
+                            || (step == SETTLE && timer == settle_end + 7'(DRAIN_LIMIT));
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -64,15 +74,28 @@ module pll_count_ctrl #(
                 timer   <= 7'd1;
                 attempt <= '0;
                 run     <= 1'b0;
+            end else if (count_ready) begin
+                step  <= IDLE;
+                count <= count_bus;
+                done  <= 1'b1;
+            end else if (attempt_failed) begin
+                // retry, or give up after the last attempt
+                timer <= '0;
+                if (attempt == 2'(ATTEMPTS - 1)) begin
+                    step   <= IDLE;
+                    failed <= 1'b1;
+                end else begin
+                    step    <= SETTLE;
+                    attempt <= attempt + 2'd1;
+                end
             end else begin
                 case (step)
                     IDLE: ;
 
                     // settle, and let an earlier window drain first
                     SETTLE: begin
-                        if (timer != settle_end) begin
-                            timer <= timer + 7'd1;
-                        end else if (!running) begin
+                        timer <= timer + 7'd1;
+                        if (timer >= settle_end && !running) begin
                             step  <= COUNT;
                             timer <= '0;
                             seen  <= 1'b0;
@@ -92,25 +115,9 @@ module pll_count_ctrl #(
                         end
                     end
 
-                    // A counter that never started or never stopped has no clock. Its bus is
-                    // then stale, so the attempt is taken as a zero count.
                     DRAIN: begin
                         seen  <= seen || running;
                         timer <= timer + 7'd1;
-                        if (seen && !running && count_bus != '0) begin
-                            step  <= IDLE;
-                            count <= count_bus;
-                            done  <= 1'b1;
-                        end else if ((seen && !running) || timer == 7'(DRAIN_LIMIT - 1)) begin
-                            if (attempt == 2'(ATTEMPTS - 1)) begin
-                                step   <= IDLE;
-                                failed <= 1'b1;
-                            end else begin
-                                step    <= SETTLE;
-                                timer   <= '0;
-                                attempt <= attempt + 2'd1;
-                            end
-                        end
                     end
 
                     default: step <= IDLE;
