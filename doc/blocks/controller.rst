@@ -161,7 +161,8 @@ only after it has seen running rise and then fall through its own two flops, at 
 bus has been still for several cycles.
 
 A count of zero is never used. It is retried, and so is a count whose running flag did not rise
-and fall within 16 cycles after the window (cnt_clk not running). After 4 attempts the
+and fall within 16 cycles after the window, or stayed high 16 cycles past the settling time
+(cnt_clk not running, or stopped). After 4 attempts the
 calibration stops with the count failure bit set, keeps the band and code in use at that moment,
 and releases the loop.
 
