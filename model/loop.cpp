@@ -64,11 +64,6 @@ void Loop::set_vdd33_absent(double from, double to) {
     });
 }
 
-void Loop::set_ring_dead(double from, double to) {
-    at(from, [](Loop& loop) { loop.dead_ = true; });
-    at(to, [](Loop& loop) { loop.dead_ = false; });
-}
-
 void Loop::at(double time, std::function<void(Loop&)> event) {
     actions_.insert({std::max(time, now_), std::move(event)});
     at_[action] = actions_.begin()->first;
@@ -88,7 +83,7 @@ void Loop::set_bus(unsigned addr, unsigned wdata, bool we) {
 
 // Drive the bus from a falling reference edge to the next, so that one rising edge takes the write
 void Loop::write_register(double after, unsigned addr, unsigned data) {
-    double rise = next_reference_rise(after);
+    double rise = next_reference_rise(std::max(after, now_) + 0.5 * period_);
     at(rise - 0.5 * period_, [addr, data](Loop& loop) { loop.set_bus(addr, data, true); });
     at(rise + 0.5 * period_, [addr](Loop& loop) { loop.set_bus(addr, 0, false); });
 }

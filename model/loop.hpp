@@ -42,7 +42,7 @@ public:
     void set_reference_start(double first_rise);
     void add_dropout(double from, double to);
     void set_vdd33_absent(double from, double to);
-    void set_ring_dead(double from, double to);
+    void set_ring_dead(bool dead) { dead_ = dead; }
     void at(double time, std::function<void(Loop&)> action);
     void set_por_n(bool level);
     void set_bus(unsigned addr, unsigned wdata, bool we);

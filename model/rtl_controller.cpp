@@ -17,10 +17,19 @@ public:
         context_->randSeed(static_cast<int>(seed));
         top_.reset(new Vpll_ctrl(context_.get(), "pll_ctrl"));
 
-        // start with por_n high, so that the first evaluation sees its falling edge
+        // Verilator resets a flop only on an edge of its reset, and a reset synchroniser that
+        // starts at 0 gives none. Clock both domains once with por_n low, as the cells' level
+        // reset would act, so that no start value survives.
         top_->por_n = 1;
         top_->ref_lost = 1;
         top_->eval();
+        top_->por_n = 0;
+        top_->eval();
+        for (int level : {1, 0}) {
+            top_->ref_clk = level;
+            top_->cnt_clk = level;
+            top_->eval();
+        }
     }
 
     ~RtlController() override { top_->final(); }

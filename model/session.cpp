@@ -53,6 +53,22 @@ LockResult run_to_lock(Loop& loop, double from, double limit) {
     }
 }
 
+ControllerOutputs outputs_at(const Loop& loop, double time) {
+    ControllerOutputs found = loop.trace.outputs.front().second;
+    for (const auto& [when, out] : loop.trace.outputs) {
+        if (when > time) break;
+        found = out;
+    }
+    return found;
+}
+
+double first_time(const Loop& loop, double after, const std::function<bool(const ControllerOutputs&)>& condition) {
+    if (condition(outputs_at(loop, after))) return after;
+    for (const auto& [when, out] : loop.trace.outputs)
+        if (when > after && condition(out)) return when;
+    return never;
+}
+
 double first_rise_of(const Loop& loop, bool ControllerOutputs::*signal, double after) {
     bool last = true;
     for (const auto& [time, out] : loop.trace.outputs) {

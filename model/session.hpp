@@ -1,6 +1,7 @@
 // Powered loop with the controller
 #pragma once
 
+#include <functional>
 #include <memory>
 #include <string>
 
@@ -35,6 +36,10 @@ LockResult run_to_lock(Loop& loop, double from, double limit);
 
 // judge lock on the edges so far, from start
 LockResult judge_run(const Loop& loop, double start);
+
+// controller outputs at a time, and the first time from after at which a condition holds
+ControllerOutputs outputs_at(const Loop& loop, double time);
+double first_time(const Loop& loop, double after, const std::function<bool(const ControllerOutputs&)>& condition);
 
 double first_rise_of(const Loop& loop, bool ControllerOutputs::*signal, double after);
 double last_rise_of(const Loop& loop, bool ControllerOutputs::*signal, double after);
