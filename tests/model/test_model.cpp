@@ -225,6 +225,20 @@ void test_step_sign(const Parameters& p) {
     double mean = 0.0;
     for (size_t i = lagging.size() - 10; i < lagging.size(); ++i) mean += lagging[i].error / 10;
     check(std::fabs(mean) < 25e-12, "the step settles");
+
+    // the loop settles where the detector balances, on either side
+    auto settled = [](const Parameters& q) {
+        auto rows = step_response(q, 32, 11, 18, 0.6, 0.0, 2e-6);
+        double sum = 0.0;
+        for (size_t i = rows.size() - 10; i < rows.size(); ++i) sum += rows[i].error / 10;
+        return sum;
+    };
+    double baseline = settled(p);
+    for (double offset : {60e-12, -60e-12}) {
+        Parameters shifted = p;
+        shifted.static_offset = offset;
+        near(settled(shifted), baseline + offset, 5e-12, "static error follows the detector offset");
+    }
 }
 
 void test_detector(const Parameters& base) {

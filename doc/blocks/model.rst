@@ -1,0 +1,418 @@
+Loop model
+==========
+
+``pll_model`` is an event-driven C++17 simulator of the whole PLL around the Verilated
+``pll_ctrl``. It integrates the ring's phase from the measured f(band, vctrl), runs the detector,
+pump and filter from their block measurements, and clocks the controller on every edge of the
+reference and of cnt_clk. Cold start, calibration, relock and the logic bench run in it, at well
+under a second of CPU for the whole set. The model's own figures (cold lock, relock, bandwidth
+and phase margin) judge the specification's rows, so every one of them is marked as coming from
+the model.
+
+You build it with::
+
+    make model
+
+This runs Verilator (version 5) on ``rtl/*.sv`` with ``pll_ctrl`` as the top, compiles the
+sources in ``model/`` with ``-O2`` and writes ``build/model/pll_model``. ``make model-test`` builds
+and runs the model's tests, and ``make test`` includes them.
+
+Equations
+---------
+
+Between two events every input of the analog part is constant: the codes, the pump's up and dn
+state, the force level and the supplies. The model solves each block exactly over that interval
+and finds the next event from the solution.
+
+Filter
+^^^^^^
+
+R1 runs from vctrl to vc1, C1 from vc1 to ground and C2 from vctrl to ground. With a constant
+current I into vctrl, the total charge grows linearly and the difference of the two plates relaxes
+with the filter's pole:
+
+.. math::
+
+   C_2 v + C_1 v_1 = Q_0 + I t, \qquad
+   v - v_1 = d_\infty + (d_0 - d_\infty) e^{-t/\tau}, \qquad
+   d_\infty = \frac{I R_1 C_1}{C_1 + C_2}, \qquad
+   \tau = \frac{R_1 C_1 C_2}{C_1 + C_2}
+
+so vctrl has the form :math:`v(t) = a + b t + c e^{-t/\tau}`. While force_level is not 00,
+vctrl and vc1 are first tied together (their charge is shared) and then relax to the forced level
+with the time constant ``force_v.settle_tau_s``.
+
+Pump
+^^^^
+
+The current into vctrl is
+
+.. math::
+
+   I = \mathrm{up} \cdot I_\mathrm{up}(\mathrm{trim}, v) - \mathrm{dn} \cdot I_\mathrm{dn}(\mathrm{trim}, v)
+
+with both currents interpolated linearly in code between the measured codes (zero at code 0,
+proportional above the highest) and linearly in vctrl between the measured voltages. Below the
+lowest measured vctrl the down current falls linearly to zero at 0 V, and above the highest the
+up current falls linearly to zero at 1.2 V. These two tapers only keep vctrl inside the supply
+after a long pulse and are not measured. With pump_en low, ref_lost high or the bias cell off,
+the pump is tri-stated and only ``pump.leakage_a`` flows.
+
+The current is held constant over an interval and taken again at the next event, at the latest
+0.2 ns later while a pulse is on. Because cnt_clk gives an event every 1.5 to 3.5 ns anyway, the
+current never lags vctrl by more than 0.2 ns.
+
+Ring and dividers
+^^^^^^^^^^^^^^^^^
+
+The ring's frequency is the table ``ring.frequency_hz`` of the band in use, interpolated linearly
+in vctrl (held at the end values outside the table). The phase in ring cycles is
+
+.. math::
+
+   \phi(t) = \phi_0 + \int_0^t f\bigl(\mathrm{band}, v(s)\bigr)\, ds
+
+The model splits each interval at the one extremum of v(t) and at every crossing of a table
+voltage, so f is linear in v on each piece, and integrates each piece in closed form. The phase
+is therefore exact, apart from the crossing times, which are solved to about 1 fs. Event times
+are found by Newton steps on the same integral.
+
+cnt_clk toggles every 2 ring cycles, and every toggle is an edge for the controller. A divider
+edge comes every 4·M ring cycles, M = 6 + div_sel. div_sync holds the divider. When it falls, the
+first rising reference edge releases the divider, and its first edge comes 4·M ring cycles later
+plus the restart residual ``divider.restart_residual_s``. The residual is a fixed value with a
+sign chosen by the run (lagging or leading), never a random draw.
+
+The ring runs only while the rail is at 0.9 of its setpoint or above and the bias cell has
+settled. Below that it gives no edges at all.
+
+Detector
+^^^^^^^^
+
+A rising reference edge sets up and a divider edge sets dn. When both are set, both stay on for
+``detector.reset_overlap_s`` and then clear, so the pump carries both currents for that time at
+every comparison. ``detector.static_offset_s`` delays the reference (positive) or the divider
+(negative) as the detector sees it, so the loop settles with that phase error.
+
+early samples (up and not dn) ``detector.window_s`` after the reference edge, and late samples
+(dn and not up) the same time after the divider edge, so a flag is raised exactly when the error
+exceeds the window. The flags hold until their next sample, and rst clears them.
+
+Both edges of the reference retrigger the time-out. ref_lost rises ``detector.timeout_s`` after
+the last edge, clears up and dn and tri-states the pump. The first returning edge clears ref_lost
+and is itself lost to the detector, as in the circuit. rst holds the detector cleared.
+
+Bias and rail
+^^^^^^^^^^^^^
+
+The bias currents settle ``start.bias_delay_s`` after bias_en, provided 3.3 V is present. The
+rail then relaxes towards its setpoint with ``start.rail_tau_s``, after a turn-on delay chosen so
+that rail_ok rises ``start.rail_ok_delay_s`` after reg_en when the bias is already settled. rail_ok
+is high while the rail is at 0.9 of the setpoint or above and reg_en is high. Without 3.3 V or with
+reg_en low, the rail relaxes to zero with the same time constant.
+
+Controller
+^^^^^^^^^^
+
+The Verilated ``pll_ctrl`` is evaluated after every change of its inputs: both edges of ref_clk
+and cnt_clk, early, late, ref_lost, rail_ok and the register bus. Its outputs act at once, after
+the analog part has taken the edge that caused them. A controller output that changes on a
+reference edge therefore acts from the next edge, like a flop's output. The register bus is
+driven from one falling reference edge to the next.
+
+Verilator resets a flop only on an edge of its reset. The model therefore clocks both domains
+once with por_n low before it starts, as the level-sensitive reset of the cells would act.
+
+Parameters
+----------
+
+The parameter file is JSON in SI units. The model bench writes one for each corner from block
+simulations at that corner. Each field must be present and sane, or the model stops with a
+message and a non-zero exit code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 42 28
+
+   * - Field
+     - Meaning
+     - Measured on
+   * - ``source``, ``corner``
+     - the view (schematic or extracted) and the corner, printed with the results
+     -
+   * - ``reference_hz``
+     - reference frequency
+     -
+   * - ``ring.bands``, ``ring.vctrl_v``, ``ring.frequency_hz``
+     - ring frequency (not divided) of all 32 bands at each vctrl, rising with vctrl
+     - ``pll_ring`` with its bias cell, regulator and V-to-I converter
+   * - ``pump.vctrl_v``, ``pump.codes``, ``pump.up_a``, ``pump.down_a``
+     - up and down current magnitudes at each measured code and vctrl
+     - ``pll_pump`` with ``pll_bias``
+   * - ``pump.leakage_a``
+     - net current into vctrl with the pump off, positive raising vctrl
+     - ``pll_pump`` with ``pll_bias``
+   * - ``detector.reset_overlap_s``
+     - time up and dn are both on in lock
+     - ``pll_pfd``
+   * - ``detector.window_s``
+     - lock window, the delay at which early and late are sampled
+     - ``pll_pfd``
+   * - ``detector.timeout_s``
+     - last reference edge to ref_lost
+     - ``pll_pfd``
+   * - ``detector.static_offset_s``
+     - phase error (divider less reference) at which the detector balances
+     - ``pll_pfd`` with ``pll_pump``
+   * - ``filter.r1_ohm``, ``filter.c1_f``, ``filter.c2_f``
+     - loop filter
+     - ``pll_filter``
+   * - ``force_v.lo``, ``force_v.mid``, ``force_v.hi``
+     - forced levels V_lo, V_mid and V_hi
+     - ``pll_pump`` with the filter
+   * - ``force_v.settle_tau_s`` (optional, 20 ns if left out)
+     - time constant of a forced step
+     - ``pll_pump`` with the filter
+   * - ``divider.restart_residual_s``
+     - largest error of the first divider edge after a restart
+     - ``pll_divm``
+   * - ``start.bias_delay_s``
+     - bias_en to settled currents
+     - ``pll_bias``
+   * - ``start.rail_tau_s``, ``start.rail_ok_delay_s``
+     - rail time constant with the refresh switch closed, and reg_en to rail_ok
+     - ``pll_reg`` with ``pll_bias``
+
+Any other field, such as a note, is ignored. ``tests/cases/params_tt.json`` is the project's own
+estimate at tt for the logic bench and the tests. Its ring table follows the ring bench's figures
+at tt, its pump, detector and start-up figures follow the pump, detector and regulator benches,
+and its source is ``estimate``. It is not a characterisation.
+
+Command line
+------------
+
+Every command reads the parameter file first and prints its figures as ``name = value`` lines,
+with progress lines that start with ``model:``. A missing or garbled file, a wrong argument or a
+failed run exits non-zero with a message on standard error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Command
+     - Figures
+   * - ``pll_model PARAMS cold N``
+     - cold_lock_us, band, trim, cal_fail, locked, vlock_v, static_error_ps
+   * - ``pll_model PARAMS dropout N``
+     - relock_lagging_us, relock_leading_us, relock_us (the worse), relock_code_changes, locked
+   * - ``pll_model PARAMS dropout_low N``
+     - band, trim, vlock_v, relock_us, relock_code_changes, vctrl_min_v, ring_min_mhz, locked
+   * - ``pll_model PARAMS loopgain N BAND TRIM VLOCK``
+     - bandwidth_mhz, phase_margin_deg, crossover_mhz, kv_mhz_per_v, icp_ua
+   * - ``pll_model PARAMS step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv``
+     - rows, first_error_ps, final_error_ps, final_vctrl_v, and the file OUT.csv
+   * - ``pll_model PARAMS logic``
+     - failures, cases
+
+N is 24, 28 or 32. A run that does not lock prints ``locked = 0`` and leaves out the time it could
+not measure.
+
+cold
+   por_n is low for 0.1 µs and the ratio is written to the RATIO register three cycles after it
+   rises. cold_lock_us runs from the rise of reg_en to lock.
+
+dropout
+   After the cold start the reference stops low for 2 µs and comes back on its own grid. The run
+   is made twice, with the restart residual lagging and leading, and relock_us is the worse.
+   It runs from the first returning reference edge to lock. relock_code_changes counts the codes
+   (band and trim, so at most 2) that the controller drives at any time from the dropout to the
+   end of the run with a value other than the one before the dropout.
+
+dropout_low
+   This is the case of design review DR-6. After the cold start the model overrides the band with
+   the one whose lock point lies lowest in the control window (near V_lo) and the pump code with
+   31. Once the loop has locked there, the reference stops for 2 µs. vctrl_min_v and ring_min_mhz
+   are the lowest control voltage and ring frequency from the dropout to the end of the run.
+
+loopgain
+   The loop is linearised at VLOCK with the local slope of f(band, vctrl), never the chord. At a
+   table voltage the slope is the mean of the two sides. Icp is the mean of the up and down
+   currents at TRIM and VLOCK. The open-loop gain is
+
+   .. math::
+
+      L(s) = \frac{I_{cp}}{2\pi}\, Z(s)\, \frac{2\pi K_v}{s}\, \frac{1}{N}\, e^{-s T_\mathrm{ref}/2},
+      \qquad Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2)(1 + s \tau)}
+
+   crossover_mhz is where |L| is 1, phase_margin_deg is 180° plus the phase of L there, and
+   bandwidth_mhz is the highest frequency at which the output phase response |L / (1 + L)| is
+   still at -3 dB.
+
+step
+   The codes are fixed and the controller is left out. The pump is on from t = 0 with vctrl and
+   vc1 at VCTRL0. The first reference edge is at half a reference period, and the first divider
+   edge ERROR0_S after it (positive when the divider lags, within half a period). The ring phase
+   that places that edge is found by a few short runs, because a lagging edge lets the pump move
+   the ring before it comes. OUT.csv has one row per reference edge (time_s, error_s, vctrl_v),
+   with the error taken to the nearest divider edge, up to half a period before STOP_S.
+
+Lock
+^^^^
+
+A run is locked from the first reference edge after which every reference edge has exactly one
+divider edge in its own window (between the midpoints to its neighbours), every error is within
+25 ps of the mean of the last 20 errors, that mean is within 100 ps, and at least 20 reference
+cycles follow. The controller's lock flag must also be set at the end of the run. The lock
+instant is the later of that edge and the last rise of the flag. The model runs on for at least
+2 µs after the lock instant, longer while the phase still settles, and gives up after 40 µs.
+
+Logic bench
+-----------
+
+``pll_model PARAMS logic`` closes the controller's loops around the model and checks its
+sequences. ``benches/logic.py`` builds the model if needed, runs the bench on
+``tests/cases/params_tt.json``, runs the Icarus reset test ``benches/logic/reset.py``, and prints
+the figures failures, cases, reset_unknown_outputs and cpu_s. You can run it with::
+
+    make logic
+
+Each case prints one progress line, and each failed check a line of its own. A case that fails
+stays in the bench and counts its failed checks in failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Checks
+   * - cold_24, cold_28, cold_32
+     - lock within 12 µs, nearest band, code within one of the one expected from the table, no
+       failure flag, div_sync high from reset and low once the regulator starts, band search
+       0.5 µs after rail_ok, pump never on while forced, out_en only after the lock flag, detector
+       released on a reference edge
+   * - supply_late
+     - 3.3 V at 3 µs: the sequencer waits for rail_ok, no time-out, then a normal calibration and
+       lock (DR-3)
+   * - supply_timeout
+     - 3.3 V at 8 µs: the rail time-out is flagged and the output stays off, then a full start once
+       the rail comes, lock with the right codes and the flag cleared (DR-3)
+   * - supply_dip
+     - 3.3 V away for 1 µs after lock: out_en falls within 4 cycles of rail_ok, then a new
+       calibration and lock
+   * - zero_count
+     - the ring gives no edges over the first count: the count is retried, not taken, and the
+       calibration ends with the right codes
+   * - target_above_bands, target_below_bands
+     - the ring at half or twice its table frequency: failure flagged with its cause, band 0 or 31,
+       a legal code, the loop released and vctrl driven towards the target, out_en low
+   * - ratio_write, recalibrate_bit
+     - a write to RATIO (N 32 to 24) or to the recalibrate bit: out_en low, calibration at once,
+       lock with the codes of the new ratio
+   * - drift_out_of_lock
+     - the ring slows by 10 % after lock: the flag falls, a new calibration starts between 1022
+       and 1032 cycles later and locks in a faster band (DR-4)
+   * - dropout_2us
+     - ref_lost within 1.2 reference periods, rst and div_sync held, vctrl moves under 15 mV,
+       codes held, no calibration, reg_fast low, rst released after the divider restarts and on a
+       reference edge (R2-3), relock within 2 µs
+   * - dropout_in_gain_count
+     - a 2 µs dropout inside the count at V_hi: the calibration starts again from the band search
+       and ends with the right codes (R2-1)
+   * - dropout_50us
+     - reg_fast rises between 2 µs and 3840 cnt_clk periods after ref_lost and falls once the
+       reference is back, codes held, relock (R2-4, DR-17)
+   * - registers
+     - every readable register against the controller's outputs, GAIN written and read back
+       without a calibration, the dropout record set and cleared, RATIO code 3 read back as 2,
+       and the next code computed with the written K
+   * - reset_values
+     - three runs whose logic starts from zeros, ones and seeded random values agree on every
+       output from one cycle after reset and on every register
+
+The planted fault ``tests/faults/logic_dropout_latch.patch`` (the latch of ref_lost during a
+calibration left out) must be caught. You check it on a copy::
+
+    cp -r . /tmp/pll_fault && cd /tmp/pll_fault && rm -rf build
+    patch -p1 < tests/faults/logic_dropout_latch.patch
+    make model && build/model/pll_model tests/cases/params_tt.json logic
+
+With the patch, dropout_in_gain_count fails two checks: the calibration does not start again, and
+the pump code drops from 18 to 2.
+
+Results
+-------
+
+Figures from the model on ``tests/cases/params_tt.json`` (the project's estimate at tt, not a
+characterisation). The loop gain is taken at the band, code and vlock_v of the cold start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - N = 24
+     - N = 28
+     - N = 32
+   * - cold_lock_us
+     - 9.271
+     - 9.208
+     - 8.479
+   * - band, trim
+     - 21, 18
+     - 15, 18
+     - 11, 18
+   * - vlock_v
+     - 0.5326
+     - 0.5442
+     - 0.6054
+   * - bandwidth_mhz
+     - 2.327
+     - 2.318
+     - 2.260
+   * - phase_margin_deg
+     - 57.59
+     - 57.61
+     - 57.71
+   * - crossover_mhz
+     - 1.372
+     - 1.367
+     - 1.339
+   * - relock_us (lagging, leading)
+     - 1.750 (1.479, 1.750)
+     - 1.750 (1.479, 1.750)
+     - 1.750 (1.500, 1.750)
+   * - relock_code_changes
+     - 0
+     - 0
+     - 0
+   * - dropout_low: band, vlock_v
+     - 19, 0.404
+     - 13, 0.398
+     - 8, 0.358
+   * - dropout_low: relock_us, vctrl_min_v, ring_min_mhz
+     - 0.979, 0.202, 1099
+     - 0.979, 0.198, 1285
+     - 0.979, 0.177, 1487
+
+The logic bench passes all 17 cases (failures 0), and the Icarus reset test finds no unknown
+output or register bit. Both run in under a second of CPU.
+
+Relock times are whole reference periods because each ends on a reference edge. In the leading
+case the first divider edge comes 2.8 ns early, its dn pulse drops vctrl by about 50 mV on C2,
+and the lock flag waits until the error is back inside the 0.5 ns window.
+
+What the model leaves out
+-------------------------
+
+* Noise of every kind. Jitter and spurs come from other runs.
+* The rail's ripple and droop. Above 0.9 of its setpoint the rail does not change the ring's
+  frequency, and with reg_fast high or low it holds the same value.
+* The V-to-I converter's settling. The ring follows vctrl at once.
+* The pump's switching charge and the charge sharing of its dummy node, except through
+  ``detector.static_offset_s``, and the pump current's change with vctrl inside 0.2 ns.
+* Clock-to-output delays of the detector, the dividers and the controller, and metastability.
+  The divider latency is common to every divider edge and drops out of the phase error.
+* Temperature and supply changes within a run. The logic bench imitates a drift by scaling the
+  ring's frequency.
+* The restart residual as a spread. The model takes its worst value, once lagging and once
+  leading.
