@@ -114,7 +114,7 @@ LockJudgement judge_lock(const std::vector<double>& ref, const std::vector<doubl
         return result;
     }
 
-    // divider edges inside each reference edge's window, bounded by the midpoints to its neighbours
+    // count divider edges in each reference edge's window, between the midpoints to its neighbours
     std::vector<int> inside(count, 0);
     std::vector<double> error(count, 0.0);
     for (size_t i = 0; i < count; ++i) {

@@ -98,7 +98,7 @@ int run_dropout(const Parameters& p, const std::vector<std::string>& args, std::
     int ratio = parse_ratio(args[0]);
     say(out, "2 us dropout at N " + std::to_string(ratio) + ", " + p.source + " parameters (" + p.corner + ")");
 
-    // the divider restarts with its residual late, then early
+    // restart the divider late, then early
     std::vector<Relock> relocks;
     for (double sign : {1.0, -1.0}) {
         ColdStart run = cold_start(p, ratio, sign);

@@ -158,7 +158,7 @@ private:
                         char h = static_cast<char>(std::tolower(static_cast<unsigned char>(source_[position_])));
                         code = code * 16 + static_cast<unsigned>(h <= '9' ? h - '0' : h - 'a' + 10);
                     }
-                    // keep ASCII, replace the rest: the parameter file needs no other text
+                    // keep ASCII and replace the rest, which the parameter file never holds
                     out += code < 0x80 ? static_cast<char>(code) : '?';
                     break;
                 }

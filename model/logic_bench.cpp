@@ -139,7 +139,7 @@ void cold(Case& c, const Parameters& p, int ratio) {
     }
     check_calibration(c, p, loop, ratio);
 
-    // sequence of the start
+    // check the start-up sequence
     double rail_ok = never;
     for (const auto& [when, level] : loop.trace.rail_ok)
         if (level) {
@@ -322,7 +322,7 @@ void dropout(Case& c, const Parameters& p, double length, bool in_gain) {
     double v_start = loop->vctrl();
     loop->extremes = Extremes();
 
-    // away
+    // check the hold while away
     loop->run_until(start + 0.5 * length);
     ControllerOutputs away = loop->outputs();
     double lost = never;
@@ -337,7 +337,7 @@ void dropout(Case& c, const Parameters& p, double length, bool in_gain) {
     loop->run_until(back - 1e-12);
     c.check(std::fabs(loop->vctrl() - v_start) < 15e-3, "vctrl moves under 15 mV while away");
 
-    // back
+    // check the return
     LockResult lock = run_to_lock(*loop, back, back + lock_limit);
     check_lock(c, lock, "locks after the reference returns");
     double rise = first_time(*loop, start, [](const ControllerOutputs& o) { return o.reg_fast; });

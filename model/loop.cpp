@@ -29,7 +29,7 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Controller> controller)
     period_ = 1.0 / p_.reference_hz;
     first_rise_ = 0.25 * period_;
 
-    // arbitrary power-up phase of the divider
+    // start the divider at an arbitrary phase
     div_target_ = 2.0 * ratio_m();
     schedule_reference();
     settle();
@@ -176,7 +176,7 @@ void Loop::run_until(double end, const std::function<bool(const Loop&)>& stop_wh
         double horizon = std::max(0.0, time - now_);
         PhaseSegment segment(waveform_, p_.ring.vctrl, ring_row(), ring_scale(), horizon);
 
-        // phase events come from the ring: cnt_clk toggles and divider edges
+        // find the next cnt_clk toggle or divider edge
         double to_counter = cnt_target_ - phase_;
         double to_divider = divider_ == Divider::running ? div_target_ - phase_ : never;
         double x = 0.0;
@@ -197,7 +197,7 @@ void Loop::run_until(double end, const std::function<bool(const Loop&)>& stop_wh
         }
         rebase();
 
-        // extremes over the run
+        // track the extremes
         extremes.vctrl_min = std::min(extremes.vctrl_min, v_);
         extremes.vctrl_max = std::max(extremes.vctrl_max, v_);
         extremes.ring_min_hz = std::min(extremes.ring_min_hz, ring_frequency());

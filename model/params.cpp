@@ -115,7 +115,7 @@ Parameters Parameters::parse(const std::string& text) {
         require(!p.source.empty() && !p.corner.empty(), "source and corner must not be empty");
         p.reference_hz = positive(root, "reference_hz", "parameters");
 
-        // ring
+        // read the ring table
         const Json& ring = root.at("ring", "parameters");
         std::vector<double> bands = ring.at("bands", "ring").as_numbers("ring.bands");
         require(bands.size() == 32, "ring.bands must list the 32 bands");
@@ -129,7 +129,7 @@ Parameters Parameters::parse(const std::string& text) {
                 require(p.ring.frequency[b][i] >= p.ring.frequency[b][i - 1],
                         "ring.frequency_hz of band " + std::to_string(b) + " falls with vctrl");
 
-        // pump
+        // read the pump currents
         const Json& pump = root.at("pump", "parameters");
         p.pump.unit = positive(pump, "unit_a", "pump");
         p.pump.vctrl = pump.at("vctrl_v", "pump").as_numbers("pump.vctrl_v");
@@ -147,7 +147,7 @@ Parameters Parameters::parse(const std::string& text) {
         require_shape(p.pump.down, p.pump.codes.size(), p.pump.vctrl.size(), "pump.down_a");
         p.pump.leakage = pump.at("leakage_a", "pump").as_number("pump.leakage_a");
 
-        // detector
+        // read the detector timing
         const Json& detector = root.at("detector", "parameters");
         p.reset_overlap = not_negative(detector, "reset_overlap_s", "detector");
         p.window = positive(detector, "window_s", "detector");
@@ -155,13 +155,13 @@ Parameters Parameters::parse(const std::string& text) {
         p.static_offset = detector.at("static_offset_s", "detector").as_number("detector.static_offset_s");
         require(std::fabs(p.static_offset) < 0.25 / p.reference_hz, "detector.static_offset_s is beyond a quarter period");
 
-        // filter
+        // read the filter
         const Json& filter = root.at("filter", "parameters");
         p.r1 = positive(filter, "r1_ohm", "filter");
         p.c1 = positive(filter, "c1_f", "filter");
         p.c2 = positive(filter, "c2_f", "filter");
 
-        // forced levels
+        // read the forced levels
         const Json& force = root.at("force_v", "parameters");
         p.force_lo = positive(force, "lo", "force_v");
         p.force_mid = positive(force, "mid", "force_v");
@@ -169,7 +169,7 @@ Parameters Parameters::parse(const std::string& text) {
         require(p.force_lo < p.force_mid && p.force_mid < p.force_hi, "force_v must be lo < mid < hi");
         if (force.has("settle_tau_s")) p.force_tau = not_negative(force, "settle_tau_s", "force_v");
 
-        // divider and start
+        // read the divider and start-up
         p.restart_residual = not_negative(root.at("divider", "parameters"), "restart_residual_s", "divider");
         const Json& start = root.at("start", "parameters");
         p.bias_delay = not_negative(start, "bias_delay_s", "start");

@@ -61,7 +61,7 @@ PhaseSegment::PhaseSegment(const Waveform& voltage, const std::vector<double>& v
     }
     turns.push_back(horizon);
 
-    // breakpoint crossings inside each monotonic part
+    // find the breakpoint crossings of each part
     bounds_.push_back(0.0);
     for (size_t k = 0; k + 1 < turns.size(); ++k) {
         double from = turns[k], to = turns[k + 1];
@@ -77,7 +77,7 @@ PhaseSegment::PhaseSegment(const Waveform& voltage, const std::vector<double>& v
     }
     if (bounds_.size() == 1) bounds_.push_back(horizon);
 
-    // table piece and phase at each bound
+    // integrate each piece
     prefix_.push_back(0.0);
     for (size_t i = 0; i + 1 < bounds_.size(); ++i) {
         double middle = 0.5 * (bounds_[i] + bounds_[i + 1]);
