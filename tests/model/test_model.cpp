@@ -146,7 +146,7 @@ void test_phase_integral(const Parameters&) {
     PhaseSegment scaled(flat, vx, fy, 0.5, 100e-9);
     near(scaled.phase(100e-9), 0.5 * f * 100e-9, 1e-9, "phase at half the frequency");
 
-    // rise through two breakpoints and fall back through one: v = 0.2 + 8e6 t + 0.1 (1 - exp) shape
+    // rise through two breakpoints, turn, and fall back below all of them
     Waveform moving;
     moving.a = 0.75;
     moving.b = -4e6;
@@ -258,7 +258,7 @@ void test_detector(const Parameters& base) {
               "flags at an error of " + std::to_string(c.error * 1e9) + " ns");
     }
 
-    // stop the reference: ref_lost after the time-out, pump off, the next edge lost
+    // stop the reference and watch ref_lost, the pump and the returning edge
     auto loop = held_loop(p, 11, 18, true, 0.6, 32 * fref * 0.5 * period);
     loop->add_dropout(2.2 * period, 6.2 * period);
     loop->run_until(2.2 * period);
