@@ -26,12 +26,12 @@ The plan was reviewed against the specification before design work started, by w
      - A fixed start-up wait could not see a late 3.3 V supply. The band search counted a dead ring, ended at the top band with code 31 and never recalibrated, and the output was not gated.
      - high
      - rail_ok from the regulator with a time-out, retry on a zero count, restart when rail_ok falls, out_en low until lock.
-     - pending: logic bench case with 3.3 V late (the controller is not built yet)
+     - ``logic`` bench cases ``supply_late``, ``supply_timeout``, ``supply_dip`` and ``zero_count``
    * - DR-4
      - Binary search left the lock point up to a band step from the band centre, so drift after calibration or a ratio write pushed the control voltage out of the window with nothing to recalibrate.
      - high
      - Nearest-band selection, recalibration on a ratio write and after 1024 cycles out of lock, and the row lock_over_temperature.
-     - ``ring`` bench row ``lock_over_temperature``; logic bench cases pending
+     - ``ring`` bench row ``lock_over_temperature``; ``logic`` bench cases ``ratio_write``, ``recalibrate_bit`` and ``drift_out_of_lock``
    * - DR-5
      - The first band set missed 1.152 GHz at the fast corner and left 3 % at the slow top.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed against the specification before design work started, by w
      - A reference dropout inside the 64-cycle gain window freezes the sequencer while the counter on cnt_clk keeps counting. The count difference grows tenfold, the code drops from 18 to 2, passes both validity checks, and the loop locks at a tenth of its gain, which nothing recalibrates.
      - high
      - The controller latches ref_lost during calibration and restarts calibration when the reference returns, discarding the count.
-     - pending: logic bench case with a dropout during the gain count
+     - ``logic`` bench case ``dropout_in_gain_count``, and the planted fault ``logic_dropout_latch`` that it catches
    * - R2-2
      - The divider restart had no reference input, and its sync came from logic clocked by its own output, so a restart aligned nothing. After a 2 us dropout the phase can be 10 ns off, which takes longer than 2 us to settle at the low end of the gain window.
      - high
@@ -81,9 +81,9 @@ The plan was reviewed against the specification before design work started, by w
      - After a dropout the first returning reference edge arrives while the detector is still held in reset, so the next divider edge sets dn. With the divider restarted just after a reference edge, dn then stays high for nearly a whole period and the loop pumps down although the edges are aligned.
      - high
      - The controller drives the detector's rst, keeps the detector in reset and the pump off until the divider has restarted, and releases them in the middle of a reference period so that a reference edge comes first.
-     - ``detector`` bench figures ``return_first_up_without_rst`` and ``return_first_up_with_rst``; controller sequence pending
+     - ``detector`` bench figures ``return_first_up_without_rst`` and ``return_first_up_with_rst``; ``logic`` bench cases ``dropout_2us`` and ``dropout_50us`` (detector released on a reference edge)
    * - R2-4
      - With the reference away for a long time (100 ms at 85 C), no refresh pulse arrives and the follower's hold gate drifts by leakage, so the rail can sag until the ring stops or rise until the thin-oxide devices on it are overstressed.
      - medium
      - After about 10 us without reference, the controller's divider-clocked detector closes the refresh switch through fast, so the bias cell drives the gate until the reference returns.
-     - ``regulator`` bench prints the hold droop; controller case pending
+     - ``regulator`` bench prints the hold droop; ``logic`` bench case ``dropout_50us`` (reg_fast raised after about 8 us, then relock)
