@@ -10,7 +10,7 @@ This is hard IP for IHP SG13G2: an integer-N charge-pump PLL that multiplies a 4
  3.3 V ──► pll_bias (ΔVbe) ──► currents, gate setpoint ──► pll_reg (refreshed follower) ──► 1.8 V rail of ring and ÷4
 ```
 
-The control logic (start-up sequencer, band search, pump trim, lock and reference detection, registers) is not built yet. Until it is, the benches drive the codes as static levels through kit buffers.
+The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the regulator, searches the band, trims the pump to the measured ring gain, and watches lock and the reference. Its registers and sequences are in `doc/blocks/controller.rst`. The transistor benches drive the codes that the controller would leave as static levels through kit buffers. The controller itself runs inside the event-driven C++ loop model (`model/`, described in `doc/blocks/model.rst`), which takes its parameters from block simulations at each corner.
 
 ## Results
 
@@ -58,7 +58,7 @@ make loop
 make test
 ```
 
-Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make signoff` (the whole sign-off), `make plots`.
+Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`.
 
 ## Tools
 
@@ -68,6 +68,9 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 | ngspice 45 with OSDI | every simulation |
 | Python 3 with NumPy | benches and measurements |
 | pytest | unit tests of the measurements |
+| Verilator 5, g++ | the controller inside the C++ loop model, and its lint |
+| Icarus Verilog | the controller's reset test |
+| Yosys with read_slang | the controller's synthesis check |
 | signoff | the project's sign-off: it runs every bench at every corner and holds each figure to the specification |
 | matplotlib | plots only, not needed by CI |
 
@@ -78,7 +81,9 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 | Path | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and `pll_core.spice`, which only instantiates them |
-| `benches/` | benches that signoff runs, one Python script each, and `pllbench/`, their shared runner and measurements |
+| `rtl/` | the controller `pll_ctrl`, one SystemVerilog module a file |
+| `model/` | the event-driven C++ loop model around the Verilated controller, and the logic bench's cases |
+| `benches/` | benches that signoff runs, one Python script each, `pllbench/`, their shared runner and measurements, and `logic/`, the controller's Icarus reset test |
 | `benches/dev/` | development decks: the loop with behavioural blocks and the swap to transistors |
 | `signoff/` | the configuration, the locked specification limits and the pending list |
 | `tests/` | unit tests of every measurement; `cases/`, `fixtures/` and `faults/` hold inputs the project writes, files from elsewhere and planted-fault patches |
