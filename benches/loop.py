@@ -60,8 +60,8 @@ SETTLED_SHARE = 0.01
 
 # Loop runs
 RATIO = 32
-# The preset runs the ring slow by more than the band law's error, so the run's own error has a known sign
-PRESET_OFFSET = -0.015
+# The preset runs the ring slow by more than the band law's error
+PRESET_OFFSET = -0.01
 RELEASE_NS = 8.0
 FAST_OFF_NS = 5.0
 PUMP_LEAD_NS = 5.0

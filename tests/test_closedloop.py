@@ -126,9 +126,10 @@ def test_either_error_alone_sets_the_direction():
     assert closedloop.required_direction(0.0, -0.6e-9, 1) == -1
 
 
-def test_errors_below_the_noise_floor_do_not_vote():
-    assert closedloop.required_direction(-0.008, -10e-12, 1) == 1
-    assert closedloop.required_direction(0.0003, 0.7e-9, 1) == 1
+def test_errors_below_their_least_size_do_not_vote():
+    assert closedloop.required_direction(-0.008, -0.4e-9, 1) == 1
+    assert closedloop.required_direction(0.004, 0.7e-9, 1) == 1
+    assert closedloop.required_direction(0.004, -0.7e-9, 1) == -1
 
 
 @pytest.mark.parametrize("frequency, phase", [(-0.01, -1e-9), (0.01, 1e-9)])

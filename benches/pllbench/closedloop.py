@@ -1,4 +1,4 @@
-"""Closed-loop decks around pll_core"""
+"""Closed-loop decks, their measurements and the loop model's parameters"""
 
 import json
 import math
@@ -17,8 +17,6 @@ BANDS = 32
 RATIOS = (24, 28, 32)
 LEAST_FREQUENCY_ERROR = 0.005
 LEAST_PHASE_ERROR_S = 0.5e-9
-FREQUENCY_NOISE = 0.0005
-PHASE_NOISE_S = 20e-12
 
 
 class LoopError(ValueError):
@@ -97,17 +95,18 @@ def required_direction(frequency_error, phase_error, gain_sign):
     """Sign of the control change that corrects a run's initial error (+1 raises vctrl).
 
     A ring that runs slow (negative frequency error) or a divider that lags (positive phase error)
-    needs a higher frequency, which is the direction of the oscillator gain. Every error above its
-    noise floor must ask for the same direction, and at least one must reach its least size."""
+    needs a higher frequency, which is the direction of the oscillator gain. Only an error of at
+    least its least size (0.5 % of frequency, 0.5 ns of phase) can't be mistaken, so only such errors
+    vote. At least one must vote, and every vote must ask for the same direction."""
     values = [frequency_error, phase_error, gain_sign]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values) or gain_sign == 0:
         raise LoopError("the errors and the gain sign must be finite numbers and the gain non-zero")
     votes = set()
-    if abs(frequency_error) >= FREQUENCY_NOISE:
+    if abs(frequency_error) >= LEAST_FREQUENCY_ERROR:
         votes.add(-numpy.sign(frequency_error) * numpy.sign(gain_sign))
-    if abs(phase_error) >= PHASE_NOISE_S:
+    if abs(phase_error) >= LEAST_PHASE_ERROR_S:
         votes.add(numpy.sign(phase_error) * numpy.sign(gain_sign))
-    if abs(frequency_error) < LEAST_FREQUENCY_ERROR and abs(phase_error) < LEAST_PHASE_ERROR_S:
+    if not votes:
         raise LoopError(f"an initial error of {frequency_error * 100:.3f} % and {phase_error * 1e12:.0f} ps "
                         "is too small to judge the sign of the correction")
     if len(votes) != 1:
