@@ -37,7 +37,10 @@ WINDOW_NS = 3.0
 # Fastest band at V_hi, above every corner, for the step of the first decks
 FASTEST_HZ = 3.1e9
 PRIOR_SLOPE = 0.04
-RING_STEP_LIMIT_PS = 10.0
+# The kit's npn13G2 stops decks with the ring, at random times and mostly in xbias.xq1, with a time
+# step too small above about 13 ps at 27 C and 9 ps at -40 C, so these decks keep under the limits.
+WARM_STEP_LIMIT_PS = 12.0
+COLD_STEP_LIMIT_PS = 8.0
 
 # Pump, detector and start
 PUMP_CODES = (1, 2, 4, 8, 16, 18, 31)
@@ -75,6 +78,10 @@ SETTLE_NS = 2000.0
 
 def time_step_ps(highest_hz):
     return 1e12 / (STEPS_PER_CYCLE * highest_hz)
+
+
+def step_limit_ps(corner):
+    return COLD_STEP_LIMIT_PS if corner.temp < 0 else WARM_STEP_LIMIT_PS
 
 
 def check(condition, message):
@@ -147,8 +154,7 @@ def ring_deck(band, levels, step_ps):
 
 def ring_band(corner, band, levels, highest_hz):
     """Frequency of one band at each level, {level: hertz}."""
-    # Longer steps stop these decks now and then on xbias.xq1, at every corner
-    body, windows = ring_deck(band, levels, min(time_step_ps(highest_hz), RING_STEP_LIMIT_PS))
+    body, windows = ring_deck(band, levels, min(time_step_ps(highest_hz), step_limit_ps(corner)))
     spice.run_retried(corner, f"ring_band{band}", f"* ring band {band}, vctrl stepped", body)
     table = spice.read_table(corner.folder / f"ring_band{band}.txt", ["difference"])
     curve = {level: window_frequency(table["time"], table["difference"], start * 1e-9, stop * 1e-9)
@@ -597,7 +603,7 @@ def transistor_run(corner, band, trim, vctrl):
                                  extra={"rst": [(0.0, 1), (pump_on, 0)]})
     netlist = closedloop.core(setting.levels(), PERIOD_NS / 2 - lead, RELEASE_NS, stop)
     probes = ["v(ref)", "v(div_clk)", "v(xcore.o1p)-v(xcore.o1n)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
-    step = time_step_ps(RATIO * REFERENCE_HZ * 1.05)
+    step = min(time_step_ps(RATIO * REFERENCE_HZ * 1.05), step_limit_ps(corner))
     spice.say(BENCH, f"transistor run: {stop:.0f} ns at {step:.1f} ps, pump on at {pump_on:.1f} ns")
     spice.run_retried(corner, "transistor", "* whole transistor loop, ten cycles",
                       transient_body(netlist, vctrl, stop, probes, "transistor.txt", step, pump_on - PRESET_LEAD_NS))
