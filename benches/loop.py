@@ -288,7 +288,7 @@ def pump_pulses(corner):
     levels = {"en": 1, "force0": 0, "force1": 0, "rst": 0} | {f"trim{bit}": PULSE_CODE >> bit & 1 for bit in range(5)}
     driver_lines, nets = closedloop.drivers(levels)
     trims = " ".join(nets[f"trim{bit}"] for bit in range(5))
-    body = "\n".join([
+    body = lambda options, scale: "\n".join([
         closedloop.supplies(),
         driver_lines,
         "Xbias vdd33 0 level_high iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
@@ -307,15 +307,17 @@ def pump_pulses(corner):
         f"Vvc1 vc1 0 PWL({' '.join(points)})",
         "Xload_early early_n early vbench 0 sg13g2_inv_1",
         "Xload_late late_n late vbench 0 sg13g2_inv_1",
-        "* Gear, because trap rings in the current of a source that holds a node",
-        ".option method=gear",
-        f".tran 20p {stop:.3f}n 0 200p",
+        "* Gear, because trap rings in the current of a source that holds a node. The operating point",
+        "* with the bias enabled from the start needs a larger gmin to converge.",
+        f".option method=gear gmin=1e-10 {options}",
+        f".tran 20p {stop:.3f}n 0 {200 * scale:.0f}p",
         ".control",
         "run",
         "wrdata pulses.txt v(ref) i(Vctrl)",
         ".endc",
     ])
-    spice.run(corner, "pulses", "* pump charge per cycle from the detector", body)
+    # A shunt gets this operating point through at the slow corner, where gmin alone does not
+    spice.run_retried(corner, "pulses", "* pump charge per cycle from the detector", body, ("rshunt=1e11",) + spice.RETRY_OPTIONS)
     table = spice.read_table(corner.folder / "pulses.txt", ["ref", "current"])
     time = table["time"]
     edges = measure.crossings(time, table["ref"], corner.vdd / 2, "rise")
