@@ -525,7 +525,7 @@ def lock_voltage(parameters, band, ratio):
 
 def model_suite(corner, parameters, path):
     """Cold start, both dropouts and the loop gain at every ratio. A run that does not lock leaves
-    out its time."""
+    out its time and may leave out its code changes."""
     spice.say(BENCH, f"loop model {MODEL}")
     found = {}
     for ratio in closedloop.RATIOS:
@@ -533,10 +533,8 @@ def model_suite(corner, parameters, path):
                                     ["band", "trim", "cal_fail", "locked"])
         band, trim = int(cold["band"]), int(cold["trim"])
         vlock = cold["vlock_v"] if isinstance(cold.get("vlock_v"), float) else lock_voltage(parameters, band, ratio)
-        dropout = closedloop.run_model(MODEL, path, ["dropout", ratio], corner.folder, f"model_dropout_{ratio}",
-                                       ["relock_code_changes", "locked"])
-        low = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}",
-                                   ["relock_code_changes", "locked"])
+        dropout = closedloop.run_model(MODEL, path, ["dropout", ratio], corner.folder, f"model_dropout_{ratio}", ["locked"])
+        low = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}", ["locked"])
         gain = closedloop.run_model(MODEL, path, ["loopgain", ratio, band, trim, f"{vlock:.4f}"], corner.folder,
                                     f"model_loopgain_{ratio}", ["bandwidth_mhz", "phase_margin_deg"])
         spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, bandwidth {gain['bandwidth_mhz']:.2f} MHz")
@@ -573,7 +571,8 @@ def report_model(found):
           else max(runs["dropout"]["relock_us"], runs["low"]["relock_us"]) for ratio, runs in found.items()}),
         ("relock_low_us", "relock_low_worst_n", True, {ratio: figure(runs["low"], "relock_us") for ratio, runs in found.items()}),
         ("relock_code_changes", "relock_code_changes_worst_n", True,
-         {ratio: max(runs["dropout"]["relock_code_changes"], runs["low"]["relock_code_changes"]) for ratio, runs in found.items()}),
+         {ratio: None if None in (figure(runs["dropout"], "relock_code_changes"), figure(runs["low"], "relock_code_changes"))
+          else max(runs["dropout"]["relock_code_changes"], runs["low"]["relock_code_changes"]) for ratio, runs in found.items()}),
         ("bandwidth_min_mhz", "bandwidth_min_n", False, {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}),
         ("bandwidth_max_mhz", "bandwidth_max_n", True, {ratio: runs["gain"]["bandwidth_mhz"] for ratio, runs in found.items()}),
         ("phase_margin_min_deg", "phase_margin_min_n", False,

@@ -571,11 +571,12 @@ def test_model_bench_gives_no_worst_time_when_a_ratio_does_not_lock(tmp_path, ca
     found[28]["cold"]["locked"] = 0.0
     del found[28]["cold"]["cold_lock_us"]
     found[24]["low"]["locked"] = 0.0
+    del found[24]["low"]["relock_code_changes"]
     loop.report_model(found)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert "cold_lock_us" not in printed and "cold_lock_n28_us" not in printed
     assert printed["cold_lock_n24_us"] == "9.000"
-    assert "relock_us" not in printed and "relock_low_us" not in printed
+    assert "relock_us" not in printed and "relock_low_us" not in printed and "relock_code_changes" not in printed
     assert printed["bandwidth_min_mhz"] == "2"
 
 
