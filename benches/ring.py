@@ -3,71 +3,131 @@
 import csv
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench.measure import MeasureError  # noqa: E402
-from pllbench.ring import (V_HI, V_LO, V_MID, chord_gain, drift_headroom_pct, local_chord_ratios,  # noqa: E402
-                           nearest_band, overlap_min_pct, window_frequency)
-from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run_retried, say  # noqa: E402
+from pllbench.ring import (V_HI, V_LO, V_MID, band_beyond, chord_gain, drift_headroom_pct,  # noqa: E402
+                           local_chord_ratios, nearest_band, overlap_min_pct, smallest_swing, window_frequency,
+                           window_swing)
+from pllbench.spice import (CPU_SECONDS, Corner, SimulationError, cpu_seconds, fail, read_table,  # noqa: E402
+                            report_retries, run_retried, say)
 
 BENCH = "ring"
 BANDS = 32
 TARGETS = (1.152e9, 1.344e9, 1.536e9)
-EXTREMES = (0.0, 1.2)
+LEVELS = (V_LO, V_MID, V_HI)
+EXTREMES = (1.2, 0.0)
 COLD, HOT = -40.0, 85.0
-
-# Schedule, in seconds
-START = 8e-9  # regulator and ring settle before the first window
-BAND_SETTLE = 0.5e-9  # after a band step at constant vctrl
-LEVEL_SETTLE = 5e-9  # after a vctrl step between band sweeps, 9 time constants
 SLOPE_STEP = 0.025
 SLOPE_CENTRES = (V_MID - 0.1, V_MID, V_MID + 0.1)
-SLOPE_SETTLE = 3.5e-9
-SLOPE_WINDOW = 2.5e-9
-MAX_STEP = 8e-12  # 50 steps a cycle at 2.5 GHz
+GROUPS = (range(0, 8), range(8, 16), range(16, 24), range(24, 32))
+TEMPERATURE_SHIFT = 0.08
+PROCESSES = 2
+
+# Time steps and windows
+# The step is capped because the divider's latches regenerate faster than the slowest bands cycle.
 STEPS_PER_CYCLE = 50
-EDGE = 50e-12  # band and vctrl source edges
+MAX_STEP = 15e-12
+WINDOW_PERIODS = 1.5
+SLOPE_PERIODS = 3.0
+GAIN_PER_VOLT = 0.36
+EDGE = 50e-12
 
-# Solver options, tried in turn with a shorter maximum step each time
-# The isolbox junctions of the bias cell and the follower make the operating point fail now and then,
-# and a 1 TOhm shunt on every node (2 pA at the rail) is enough to steer them. At 85 C a ring HBT
-# has stopped the step control once in mid-run, and a slightly different step gets past it.
-OPTIONS = ("rshunt=1e12", "rshunt=1e12 gmin=1e-11 itl1=500 itl6=200", "rshunt=1e11", "gmin=1e-11 itl1=500 itl6=200")
+# Settling, in seconds
+# A band step settles to about 0.1 % within a period, but a large vctrl step kicks the V-to-I's V_mid
+# reference, which recovers over about 10 ns. The band decks therefore hold vctrl and sweep the bands.
+# The local gain needs 0.02 %, which only a held band gives, so its decks hold the band and step vctrl.
+START = 5e-9
+PROBE_WINDOW = 2.5e-9
+BAND_SETTLE = 1e-9
+LEVEL_SETTLE = 4e-9
+SLOPE_SETTLE = 3e-9
+
+SIGNALS = ["o1p", "o3p", "o3n", "vctrl", "i(vprobe)"]
+SWING_OUTPUTS = ("o1p", "o3p")
 
 
-SIGNALS = ["o3p", "o3n", "vctrl", "i(vprobe)", "vrail"]
+class Bound:
+    """A fixed window, and the step for an upper bound of the frequency, before anything is measured."""
+
+    def __init__(self, highest, length):
+        self.highest, self.length = highest, length
+
+    def window(self, band, vctrl, periods):
+        return self.length
+
+    def step(self, conditions):
+        return min(MAX_STEP, 1.0 / (STEPS_PER_CYCLE * self.highest))
 
 
-def window_for(band):
-    """1.8 periods of a band at 0 V and tt, which still holds three crossings 20 % slower."""
-    return 1.8 * (0.55e-9 + 0.032e-9 * band)
+class Estimate:
+    """Ring frequency against band and vctrl, from the measured fastest and slowest corners of the table.
+
+    The period is taken as linear in the band code, and the frequency as rising by GAIN_PER_VOLT of
+    itself per volt of vctrl. Windows allow the ring to run slower, and steps faster, by margin."""
+
+    def __init__(self, fastest, slowest, margin):
+        self.fast_period = 1.0 / (fastest / self.level(V_HI))
+        self.slow_period = 1.0 / (slowest / self.level(V_LO))
+        self.margin = margin
+
+    @staticmethod
+    def level(vctrl):
+        return max(0.5, 1.0 + GAIN_PER_VOLT * (vctrl - V_MID))
+
+    def frequency(self, band, vctrl):
+        period = self.fast_period + (self.slow_period - self.fast_period) * band / (BANDS - 1)
+        return self.level(vctrl) / period
+
+    def window(self, band, vctrl, periods):
+        return periods * (1.0 + self.margin) / self.frequency(band, vctrl)
+
+    def step(self, conditions):
+        highest = max(self.frequency(band, vctrl) for band, vctrl in conditions)
+        return min(MAX_STEP, 1.0 / (STEPS_PER_CYCLE * (1.0 + self.margin) * highest))
+
+
+class Measured(Estimate):
+    """Frequencies measured at the corner temperature, scaled by a temperature allowance."""
+
+    def __init__(self, curves, margin):
+        self.curves = curves
+        self.margin = margin
+
+    def frequency(self, band, vctrl):
+        curve = self.curves[band]
+        return float(numpy.interp(vctrl, sorted(curve), [curve[v] for v in sorted(curve)]))
 
 
 class Schedule:
     """Band code and vctrl over one transient, and the window in which each condition is measured."""
 
-    def __init__(self):
+    def __init__(self, estimate, periods=WINDOW_PERIODS):
+        self.estimate, self.periods = estimate, periods
         self.time = START
-        self.points = []  # (time, band, vctrl) at which a new condition starts
-        self.windows = []  # (band, vctrl, start, stop)
+        self.points = []
+        self.windows = []
 
-    def hold(self, band, vctrl, settle, window=None):
-        window = window_for(band) if window is None else window
+    def hold(self, band, vctrl, settle):
         self.points.append((self.time, band, vctrl))
         start = self.time + settle
-        self.windows.append((band, round(vctrl, 4), start, start + window))
-        self.time = start + window
+        stop = start + self.estimate.window(band, vctrl, self.periods)
+        self.windows.append((band, round(vctrl, 4), start, stop))
+        self.time = stop
 
-    def sweep(self, bands, vctrl, first_settle):
+    def sweep(self, bands, vctrl):
         for index, band in enumerate(bands):
-            self.hold(band, vctrl, first_settle if index == 0 else BAND_SETTLE)
+            self.hold(band, vctrl, (LEVEL_SETTLE if self.points else 0.0) if index == 0 else BAND_SETTLE)
+
+    def step(self):
+        return self.estimate.step([(band, vctrl) for _, band, vctrl in self.points])
 
     def pwl(self, value):
         """PWL pairs for one source, value(band, vctrl) giving its level in each condition."""
-        band, vctrl = self.points[0][1], self.points[0][2]
-        level = value(band, vctrl)
+        level = value(self.points[0][1], self.points[0][2])
         pairs = [(0.0, level)]
         for time, band, vctrl in self.points[1:]:
             new = value(band, vctrl)
@@ -78,9 +138,8 @@ class Schedule:
         return " ".join(f"{time * 1e9:.4f}n {volts}" for time, volts in pairs)
 
 
-def deck_body(schedule, name, options, max_step, temperature=None):
+def deck_body(schedule, name, options, step, temperature=None):
     """Bias, regulator, V-to-I and ring with their real loads, driven by the schedule."""
-    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     bits = "\n".join(
         f"Vband{bit}_s band{bit}_s 0 PWL({schedule.pwl(lambda band, vctrl, bit=bit: '{vdd}' if band >> bit & 1 else 0)})\n"
         f"XBband{bit} band{bit} band{bit}_s vdd 0 sg13g2_buf_2"
@@ -89,7 +148,6 @@ def deck_body(schedule, name, options, max_step, temperature=None):
     temp = f".temp {temperature:g}" if temperature is not None else ""
     saved = " ".join(f"v({signal})" if not signal.startswith("i(") else signal for signal in SIGNALS)
     return f"""
-.include "{stdcells}"
 .option method=trap
 .option {options}
 {temp}
@@ -110,7 +168,6 @@ XBref ref ref_s vdd 0 sg13g2_buf_2
 * bias and rail
 Xbias vdd33 0 en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias
 Xreg vdd33 vdd 0 ref en fast vgate_ref vrail rail_ok pll_reg
-* pump reference input device
 XMpump iref_pump iref_pump 0 0 sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * oscillator, its rail current through a probe
@@ -122,78 +179,103 @@ Xring vring 0 tail_a tail_b band0 band1 band2 band3 band4 o1p o1n o3p o3n pll_ri
 Xdiv4 vrail 0 iref_div o1p o1n q4p q4n pll_div4
 Xconv vrail vdd 0 iref_conv q4p q4n cnt_clk pll_cml2cmos
 Xoutconv vrail vdd 0 iref_outconv o3p o3n clk_int pll_cml2cmos
-* divide-by-M clock input and output buffer input
 XLcnt cnt_load cnt_clk vdd 0 sg13g2_inv_1
 XLout out_load clk_int vdd 0 sg13g2_inv_4
 
-* control voltage through the loop filter's C2 and a 180 Ohm source
+* control voltage through a 180 Ohm source
+* The loop filter is left out, so a vctrl step settles within the V-to-I's own response.
 Vset vset 0 PWL({vctrl})
 XRset vset vctrl 0 rppd w=4u l=2.6u b=0
-XCset vctrl 0 cap_cmim w=40.5u l=40.5u
 
 * band code
 {bits}
 
 .save {saved}
 .control
-tran 5p {schedule.time * 1e9 + 0.1:.3f}n 0 {max_step * 1e12:.2f}p
+tran {step * 1e12:.3f}p {schedule.time * 1e9 + 0.1:.3f}n 0 {step * 1e12:.3f}p
 wrdata {name}.dat {saved}
 .endc
 """
 
 
-def simulate(corner, schedule, name, title, temperature=None, max_step=MAX_STEP):
-    """Run one schedule and return {band: {vctrl: frequency}} with the oscillation failures apart."""
-    run_retried(corner, name, title, lambda options, scale: deck_body(schedule, name, options, max_step * scale, temperature), OPTIONS)
-    table = read_table(corner.folder / f"{name}.dat", SIGNALS)
-    difference = table["o3p"] - table["o3n"]
-    curves, stopped = {}, []
-    for band, vctrl, start, stop in schedule.windows:
-        try:
-            frequency = window_frequency(table["time"], difference, start, stop)
-        except MeasureError as error:
-            stopped.append((band, vctrl, str(error)))
-            continue
-        curves.setdefault(band, {})[vctrl] = frequency
-    return curves, stopped, table
+class Result:
+    """What one deck gave: frequencies, stopped conditions, swings and the mean ring current."""
+
+    def __init__(self, name, schedule, step, table):
+        self.name = name
+        self.curves, self.stopped, self.swings = {}, [], {}
+        difference = table["o3p"] - table["o3n"]
+        for band, vctrl, start, stop in schedule.windows:
+            try:
+                frequency = window_frequency(table["time"], difference, start, stop)
+            except MeasureError as error:
+                self.stopped.append((band, vctrl, str(error)))
+                continue
+            if frequency * step * STEPS_PER_CYCLE > 1.0:
+                raise MeasureError(f"{name}: band {band} at {vctrl:g} V ran at {frequency / 1e6:.0f} MHz, "
+                                   f"faster than the {1e-6 / (step * STEPS_PER_CYCLE):.0f} MHz its step was set for")
+            self.curves.setdefault(band, {})[vctrl] = frequency
+            self.swings[(band, vctrl)] = min(window_swing(table["time"], table[output], start, stop)
+                                             for output in SWING_OUTPUTS)
+        inside = table["time"] >= START
+        self.duration = float(table["time"][-1] - START)
+        self.current = float(numpy.mean(table["i(vprobe)"][inside]))
 
 
-def main_schedule():
-    schedule = Schedule()
-    up, down = list(range(BANDS)), list(reversed(range(BANDS)))
-    for index, level in enumerate((V_LO, V_MID, V_HI) + EXTREMES):
-        schedule.sweep(up if index % 2 == 0 else down, level, LEVEL_SETTLE if index else 0.0)
+def simulate(corner, name, title, schedule, temperature=None):
+    """Run one schedule in its own folder and measure every window."""
+    folder = corner.within(name)
+    step = schedule.step()
+    say(BENCH, f"{name}: {len(schedule.windows)} conditions over {schedule.time * 1e9:.0f} ns at {step * 1e12:.1f} ps")
+    run_retried(folder, name, title, lambda options, scale: deck_body(schedule, name, options, step * scale, temperature))
+    say(BENCH, f"{name}: {CPU_SECONDS[name]:.0f} s of CPU")
+    return Result(name, schedule, step, read_table(folder.folder / f"{name}.dat", SIGNALS))
+
+
+def side_by_side(corner, jobs):
+    """Run (name, title, schedule, temperature) jobs as separate ngspice processes, PROCESSES at a time."""
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        futures = [pool.submit(simulate, corner, *job) for job in jobs]
+        return {future.result().name: future.result() for future in futures}
+
+
+def probe_schedule(band, vctrl, highest):
+    """One end of the table, then the same band at 1.2 V and 0 V, with fixed windows."""
+    schedule = Schedule(Bound(highest, PROBE_WINDOW))
+    schedule.hold(band, vctrl, 0.0)
+    for level in EXTREMES:
+        schedule.hold(band, level, LEVEL_SETTLE)
     return schedule
 
 
-def slope_schedule(bands):
-    schedule = Schedule()
-    levels = sorted({round(centre + sign * SLOPE_STEP, 4) for centre in SLOPE_CENTRES for sign in (-1, 1)})
-    for index, band in enumerate(bands):
-        for position, level in enumerate(levels if index % 2 == 0 else list(reversed(levels))):
-            schedule.hold(band, level, LEVEL_SETTLE if position == 0 else SLOPE_SETTLE, SLOPE_WINDOW)
-    return schedule
-
-
-def temperature_schedule(bands):
-    schedule = Schedule()
+def band_schedule(estimate, bands):
+    """Bands at V_lo, V_mid and V_hi, swept in turn so that vctrl steps only twice."""
+    schedule = Schedule(estimate)
     ordered = sorted(bands)
-    for index, level in enumerate((V_LO, V_MID, V_HI)):
-        schedule.sweep(ordered if index % 2 == 0 else list(reversed(ordered)), level, LEVEL_SETTLE if index else 0.0)
+    for index, level in enumerate(LEVELS):
+        schedule.sweep(ordered if index % 2 == 0 else ordered[::-1], level)
     return schedule
 
 
-def check_candidates(curves, candidates, target, picked, label):
-    """The candidate set is wide enough when the target lies between the V_mid frequencies of its
-    outermost members, or the picked band is not at the edge of the set."""
-    ordered = sorted(candidates)
-    if picked not in (ordered[0], ordered[-1]) or picked in (0, BANDS - 1):
-        return
-    middle = curves[picked][V_MID]
-    inner = ordered[1] if picked == ordered[0] else ordered[-2]
-    if (target - middle) * (curves[inner][V_MID] - middle) < 0:
-        raise MeasureError(f"{label}: band {picked} picked for {target / 1e6:.0f} MHz sits at the edge of the "
-                           f"bands run; a band beyond it may be nearer")
+def slope_schedule(estimate, band):
+    """One output band at V_mid and V_mid +- 0.1 V, each +- 25 mV. vctrl rises in equal steps from one
+    step below the first level, so that every level settles the same way."""
+    schedule = Schedule(estimate, SLOPE_PERIODS)
+    levels = sorted({round(centre + sign * SLOPE_STEP, 4) for centre in SLOPE_CENTRES for sign in (-1, 1)})
+    schedule.points.append((0.0, band, round(2 * levels[0] - levels[1], 4)))
+    schedule.time = START - SLOPE_SETTLE
+    for level in levels:
+        schedule.hold(band, level, SLOPE_SETTLE)
+    return schedule
+
+
+def merge(results):
+    curves, stopped = {}, []
+    for result in results:
+        for band, curve in result.curves.items():
+            curves.setdefault(band, {}).update(curve)
+        stopped += result.stopped
+    return curves, stopped
 
 
 def main():
@@ -201,16 +283,29 @@ def main():
     say(BENCH, f"corner {corner.name}, {corner.temp:g} C, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, "
                f"schematic with estimated wires")
 
-    # sweep every band at the window ends, mid and the extremes
-    say(BENCH, "every band at V_lo, V_mid, V_hi, 0 V and 1.2 V")
-    schedule = main_schedule()
-    curves, stopped, table = simulate(corner, schedule, "ring_bands", "* ring bands at the corner temperature")
+    # measure both ends of the table for the time steps and windows, and the extremes of vctrl there
+    say(BENCH, "fastest band at V_hi and slowest band at V_lo, each also at 1.2 V and 0 V")
+    probes = side_by_side(corner, [("ring_probe_fast", "* ring, fastest band", probe_schedule(0, V_HI, 4e9), None),
+                           ("ring_probe_slow", "* ring, slowest band", probe_schedule(BANDS - 1, V_LO, 1.75e9), None)])
+    try:
+        fastest = probes["ring_probe_fast"].curves[0][V_HI]
+        slowest = probes["ring_probe_slow"].curves[BANDS - 1][V_LO]
+    except KeyError:
+        raise MeasureError("the fastest or the slowest band does not oscillate inside the control window") from None
+    estimate = Estimate(fastest, slowest, 0.1)
+    say(BENCH, f"band 0 at {fastest / 1e6:.0f} MHz, band {BANDS - 1} at {slowest / 1e6:.0f} MHz")
+
+    # sweep every band at the window ends and V_mid
+    say(BENCH, "every band at V_lo, V_mid and V_hi")
+    jobs = [(f"ring_bands_{group[0]}_{group[-1]}", f"* ring bands {group[0]} to {group[-1]}",
+             band_schedule(estimate, group), None) for group in GROUPS]
+    bands = side_by_side(corner, jobs)
+    curves, stopped = merge(list(probes.values()) + list(bands.values()))
     failures = [(band, vctrl, reason) for band, vctrl, reason in stopped if vctrl in EXTREMES]
-    window_misses = [(band, vctrl, reason) for band, vctrl, reason in stopped if vctrl not in EXTREMES]
     for band, vctrl, reason in stopped:
         say(BENCH, f"band {band} at {vctrl:g} V: {reason}")
-    if window_misses:
-        raise MeasureError(f"{len(window_misses)} conditions inside the control window gave no frequency")
+    if len(failures) != len(stopped):
+        raise MeasureError(f"{len(stopped) - len(failures)} conditions inside the control window gave no frequency")
     stopped_bands = len({band for band, _, _ in failures})
 
     # write the tuning table
@@ -221,52 +316,91 @@ def main():
             for vctrl in sorted(curves[band]):
                 writer.writerow([band, f"{vctrl:.3f}", f"{curves[band][vctrl] / 1e6:.3f}"])
 
-    window = {band: {v: curves[band][v] for v in (V_LO, V_MID, V_HI)} for band in range(BANDS)}
+    window = {band: {v: curves[band][v] for v in LEVELS} for band in range(BANDS)}
     f_min = min(curve[V_LO] for curve in window.values())
     f_max = max(curve[V_HI] for curve in window.values())
     overlap, slower, faster = overlap_min_pct(window)
     say(BENCH, f"smallest overlap between bands {faster} and {slower}")
 
-    # rail current of ring and V-to-I over the whole sweep
-    inside = table["time"] >= START
-    i_ring = float(numpy.mean(table["i(vprobe)"][inside]))
+    # rail current of ring and V-to-I over the band sweeps
+    i_ring = sum(result.current * result.duration for result in bands.values()) / sum(
+        result.duration for result in bands.values())
     if not 1e-4 < i_ring < 2e-2:
         raise MeasureError(f"ring rail current {i_ring * 1e3:.3f} mA is implausible: check the probe sign")
 
-    # local against chord gain in the output bands
+    # pick the output bands, then run their local gain and the temperature ends side by side
     picked = [nearest_band(window, target) for target in TARGETS]
     say(BENCH, "output bands " + ", ".join(f"{band} for {target / 1e6:.0f} MHz" for band, target in zip(picked, TARGETS)))
-    say(BENCH, "local gain near V_mid in the output bands")
-    slope_step = 1.0 / (STEPS_PER_CYCLE * 1.05 * max(window[band][V_HI] for band in picked))
-    slope_curves, slope_stopped, _ = simulate(corner, slope_schedule(sorted(set(picked))), "ring_slopes",
-                                              "* ring local gain near V_mid", max_step=min(slope_step, 2 * MAX_STEP))
-    if slope_stopped:
-        raise MeasureError(f"{len(slope_stopped)} local-gain conditions gave no frequency")
+    candidates = sorted({band + offset for band in picked for offset in (-1, 0, 1) if 0 <= band + offset < BANDS})
+    ends = {label: temperature for label, temperature in (("cold", COLD), ("hot", HOT))
+            if abs(temperature - corner.temp) > 0.5}
+    jobs = []
+    for label, temperature in ends.items():
+        say(BENCH, f"bands {', '.join(map(str, candidates))} at {temperature:g} C")
+        jobs.append((f"ring_{label}", f"* ring bands at {temperature:g} C",
+                     band_schedule(Measured(window, TEMPERATURE_SHIFT), candidates), temperature))
+    jobs += [(f"ring_slope_{band}", f"* ring local gain in band {band}", slope_schedule(Measured(window, 0.05), band), None)
+             for band in sorted(set(picked))]
+    say(BENCH, "local gain near V_mid in the output bands" + (", and the temperature ends" if ends else ""))
+    later = side_by_side(corner, jobs)
+
+    # local against chord gain in the output bands
     ratios = []
     for band in sorted(set(picked)):
-        curve = dict(slope_curves[band])
+        slope = later[f"ring_slope_{band}"]
+        if slope.stopped:
+            raise MeasureError(f"{len(slope.stopped)} local-gain conditions in band {band} gave no frequency")
+        curve = dict(slope.curves[band])
         curve[V_LO], curve[V_HI] = window[band][V_LO], window[band][V_HI]
         ratios += local_chord_ratios(curve, SLOPE_CENTRES, SLOPE_STEP)
 
-    # the output bands and their neighbours at both temperature ends
-    candidates = sorted({band + offset for band in picked for offset in (-1, 0, 1) if 0 <= band + offset < BANDS})
-    ends = {}
-    for label, temperature in (("cold", COLD), ("hot", HOT)):
-        say(BENCH, f"bands {', '.join(map(str, candidates))} at {temperature:g} C")
-        # allow 15 % for the temperature shift
-        end_step = 1.0 / (STEPS_PER_CYCLE * 1.15 * max(window[band][V_HI] for band in candidates))
-        end_curves, end_stopped, _ = simulate(corner, temperature_schedule(candidates), f"ring_{label}",
-                                              f"* ring bands at {temperature:g} C", temperature,
-                                              min(end_step, 2 * MAX_STEP))
-        if end_stopped:
-            raise MeasureError(f"{len(end_stopped)} conditions at {temperature:g} C gave no frequency")
-        ends[label] = end_curves
-        for target, band in zip(TARGETS, picked):
-            nearby = [b for b in (band - 1, band, band + 1) if b in end_curves]
-            choice = nearest_band({b: end_curves[b] for b in nearby}, target)
-            check_candidates(end_curves, nearby, target, choice, label)
-    headroom, target, direction, band = drift_headroom_pct(TARGETS, ends["cold"], ends["hot"])
+    # drift headroom between the temperature ends, one of which may be the corner's own
+    swings = {(corner.temp, band, vctrl): volts for result in bands.values() for (band, vctrl), volts in result.swings.items()}
+    end_curves = {label: {band: window[band] for band in candidates} for label in ("cold", "hot") if label not in ends}
+    for label, temperature in ends.items():
+        result = later[f"ring_{label}"]
+        if result.stopped:
+            raise MeasureError(f"{len(result.stopped)} conditions at {temperature:g} C gave no frequency")
+        end_curves[label] = dict(result.curves)
+        swings.update({(temperature, band, vctrl): volts for (band, vctrl), volts in result.swings.items()})
+
+    # widen a block of candidates where the band picked at an end may not be the nearest
+    blocks = {target: {band + offset for offset in (-1, 0, 1) if 0 <= band + offset < BANDS}
+              for target, band in zip(TARGETS, picked)}
+    for attempt in range(3):
+        wider = {target: {band_beyond(curves_at_end, block, target, BANDS) for curves_at_end in end_curves.values()} - {None}
+                 for target, block in blocks.items()}
+        for target, outer in wider.items():
+            blocks[target] |= outer
+        extra = sorted(set().union(*wider.values()))
+        if not extra:
+            break
+        if attempt == 2:
+            raise MeasureError(f"the band picked at a temperature end still sits at the edge of bands {extra}")
+        say(BENCH, f"bands {', '.join(map(str, extra))} added at the temperature ends")
+        for label in end_curves:
+            if label not in ends:
+                end_curves[label].update({band: window[band] for band in extra})
+        added = side_by_side(corner, [(f"ring_{label}_{attempt + 1}", f"* ring bands at {temperature:g} C",
+                                       band_schedule(Measured(window, TEMPERATURE_SHIFT), extra), temperature)
+                                      for label, temperature in ends.items()])
+        for label, temperature in ends.items():
+            result = added[f"ring_{label}_{attempt + 1}"]
+            if result.stopped:
+                raise MeasureError(f"{len(result.stopped)} conditions at {temperature:g} C gave no frequency")
+            end_curves[label].update(result.curves)
+            swings.update({(temperature, band, vctrl): volts for (band, vctrl), volts in result.swings.items()})
+        candidates = sorted(set(candidates) | set(extra))
+    headroom, target, direction, band = drift_headroom_pct(TARGETS, end_curves["cold"], end_curves["hot"])
     say(BENCH, f"least drift headroom at {target / 1e6:.0f} MHz, band {band}, {direction}")
+
+    # smallest swing in every band that selection picks at the corner or at either temperature end
+    selectable = set(picked)
+    for label in ("cold", "hot"):
+        selectable |= {nearest_band({b: end_curves[label][b] for b in candidates}, target) for target in TARGETS}
+    swing, (swing_temp, swing_band, swing_vctrl) = smallest_swing(
+        {key: volts for key, volts in swings.items() if key[1] in selectable and key[2] in LEVELS})
+    say(BENCH, f"smallest swing in band {swing_band} at {swing_vctrl:g} V and {swing_temp:g} C")
 
     # report
     print(f"f_min_mhz = {f_min / 1e6:.1f}")
@@ -278,13 +412,14 @@ def main():
     print(f"local_chord_ratio_max = {max(ratios):.3f}")
     for target, band in zip(TARGETS, picked):
         tag = f"{target / 1e6:.0f}"
-        levels = (V_LO, V_MID, V_HI)
-        lock = float(numpy.interp(target, [window[band][v] for v in levels], levels))
+        lock = float(numpy.interp(target, [window[band][v] for v in LEVELS], LEVELS))
         print(f"band_{tag} = {band}")
         print(f"vctrl_{tag}_v = {lock:.3f}")
         print(f"kv_{tag}_mhz_per_v = {chord_gain(window[band]) / 1e6:.1f}")
+    print(f"swing_min_v = {swing:.3f}")
     print(f"i_ring_ma = {i_ring * 1e3:.3f}")
-    say(BENCH, f"CPU {cpu_seconds():.0f} s")
+    report_retries()
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

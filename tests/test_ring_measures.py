@@ -8,8 +8,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from pllbench.measure import MeasureError  # noqa: E402
-from pllbench.ring import (V_HI, V_LO, V_MID, chord_gain, count_resolution, drift_headroom_pct,  # noqa: E402
-                           headroom_pct, local_chord_ratios, nearest_band, overlap_min_pct, window_frequency)
+from pllbench.ring import (V_HI, V_LO, V_MID, band_beyond, chord_gain, count_resolution, drift_headroom_pct,  # noqa: E402
+                           headroom_pct, local_chord_ratios, nearest_band, overlap_min_pct, smallest_swing,
+                           window_frequency, window_swing)
 
 
 def curve(low, middle, high):
@@ -95,6 +96,36 @@ def test_nearest_band_needs_cover_and_takes_the_nearest_middle():
         nearest_band(bands, 1.6e9)
 
 
+def test_band_beyond_a_block_in_both_directions_and_both_band_orders():
+    # V_mid 1.40, 1.35 and 1.30 GHz, each band +- 5 %
+    slower_up = {10: curve(1.33e9, 1.40e9, 1.47e9), 11: curve(1.28e9, 1.35e9, 1.42e9), 12: curve(1.23e9, 1.30e9, 1.37e9)}
+    block = {10, 11, 12}
+    assert band_beyond(slower_up, block, 1.34e9, 32) is None
+    assert band_beyond(slower_up, block, 1.31e9, 32) is None
+    assert band_beyond(slower_up, block, 1.29e9, 32) == 13
+    assert band_beyond(slower_up, block, 1.42e9, 32) == 9
+    faster_up = {10: slower_up[12], 11: slower_up[11], 12: slower_up[10]}
+    assert band_beyond(faster_up, block, 1.29e9, 32) == 9
+    assert band_beyond(faster_up, block, 1.42e9, 32) == 13
+
+
+def test_band_beyond_stops_at_the_ends_of_the_code():
+    ends = {0: curve(1.33e9, 1.40e9, 1.47e9), 1: curve(1.28e9, 1.35e9, 1.42e9)}
+    assert band_beyond(ends, {0, 1}, 1.42e9, 32) is None
+    top = {30: ends[0], 31: ends[1]}
+    assert band_beyond(top, {30, 31}, 1.30e9, 32) is None
+
+
+def test_band_beyond_rejects_a_broken_block():
+    bands = {10: curve(1.33e9, 1.40e9, 1.47e9), 12: curve(1.23e9, 1.30e9, 1.37e9)}
+    with pytest.raises(MeasureError):
+        band_beyond(bands, {10, 12}, 1.35e9, 32)
+    with pytest.raises(MeasureError):
+        band_beyond(bands, {10, 11}, 1.35e9, 32)
+    with pytest.raises(MeasureError):
+        band_beyond(bands, {10}, 1.35e9, 32)
+
+
 def test_count_resolution():
     # N = 32: cnt_clk counts 16 * 32 / 4 = 128 per search count
     assert count_resolution(1.536e9) == pytest.approx(1 / 128)
@@ -148,3 +179,99 @@ def test_local_gain_rejects_missing_points_and_a_falling_chord():
         local_chord_ratios(tuning, (V_MID,), 0.025)
     with pytest.raises(MeasureError):
         local_chord_ratios({V_LO: 1.4e9, V_HI: 1.2e9, 0.55: 1.3e9, 0.6: 1.29e9}, (V_MID,), 0.025)
+
+
+# swing
+
+def test_window_swing_of_a_sine_on_a_common_mode():
+    # 0.15 V amplitude around 1.6 V: 0.30 V peak-to-peak, whatever the common mode
+    time = numpy.linspace(0, 10e-9, 100001)
+    wave = 1.6 + 0.15 * numpy.sin(2 * numpy.pi * 1.344e9 * time)
+    assert window_swing(time, wave, 2e-9, 2e-9 + 1.8 / 1.344e9) == pytest.approx(0.30, rel=1e-3)
+
+
+def test_window_swing_only_counts_its_window():
+    time = numpy.linspace(0, 20e-9, 200001)
+    wave = 1.6 + numpy.where(time < 10e-9, 0.2, 0.1) * numpy.sin(2 * numpy.pi * 1e9 * time)
+    assert window_swing(time, wave, 1e-9, 9e-9) == pytest.approx(0.4, rel=1e-3)
+    assert window_swing(time, wave, 11e-9, 19e-9) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_window_swing_rejects_a_stopped_or_drifting_output():
+    time = numpy.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        window_swing(time, numpy.full(time.size, 1.6), 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        window_swing(time, 1.5 + 0.01 * time / 1e-9, 1e-9, 9e-9)
+
+
+def test_window_swing_rejects_an_empty_or_garbled_window():
+    time = numpy.linspace(0, 10e-9, 1001)
+    wave = 1.6 + 0.15 * numpy.sin(2 * numpy.pi * 1e9 * time)
+    with pytest.raises(MeasureError):
+        window_swing(time, wave, 9e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        window_swing(time, wave, 20e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        window_swing(time, numpy.where(time > 5e-9, numpy.nan, wave), 1e-9, 9e-9)
+
+
+def test_smallest_swing_in_either_order():
+    swings = {("cold", 21): 0.31, ("hot", 15): 0.27, ("tt", 10): 0.29}
+    assert smallest_swing(swings) == (pytest.approx(0.27), ("hot", 15))
+    assert smallest_swing(dict(reversed(list(swings.items())))) == (pytest.approx(0.27), ("hot", 15))
+
+
+def test_smallest_swing_rejects_missing_or_garbled_values():
+    with pytest.raises(MeasureError):
+        smallest_swing({})
+    with pytest.raises(MeasureError):
+        smallest_swing({"a": 0.3, "b": "wide"})
+    with pytest.raises(MeasureError):
+        smallest_swing({"a": 0.3, "b": 0.0})
+
+
+# retries of the shared runner
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_runs(monkeypatch, folder, failures, message="doAnalyses: TRAN:  Timestep too small; time = 1e-09"):
+    from pllbench import spice
+    steps = []
+
+    def run(corner, name, title, body, measures=()):
+        steps.append(body)
+        if len(steps) <= failures:
+            (folder / f"{name}.log").write_text(message)
+            raise spice.SimulationError(f"{name}: ngspice failed")
+        return "done"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "RETRIES", 0)
+    return spice, steps
+
+
+def test_run_retried_counts_each_run_tried_again(tmp_path, monkeypatch):
+    spice, steps = fake_runs(monkeypatch, tmp_path, 2)
+    assert spice.run_retried(FakeCorner(tmp_path), "deck", "* deck", lambda options, scale: scale) == "done"
+    assert spice.RETRIES == 2
+    assert steps == pytest.approx([1.0, 0.85, 0.85 ** 2])
+
+
+def test_run_retried_passes_other_failures_without_counting(tmp_path, monkeypatch):
+    spice, steps = fake_runs(monkeypatch, tmp_path, 1, "Error: unknown subckt")
+    with pytest.raises(spice.SimulationError):
+        spice.run_retried(FakeCorner(tmp_path), "deck", "* deck", lambda options, scale: scale)
+    assert spice.RETRIES == 0
+    assert len(steps) == 1
+
+
+def test_run_retried_gives_up_after_the_last_options(tmp_path, monkeypatch):
+    spice, steps = fake_runs(monkeypatch, tmp_path, 10)
+    with pytest.raises(spice.SimulationError):
+        spice.run_retried(FakeCorner(tmp_path), "deck", "* deck", lambda options, scale: scale, ("", "rshunt=1e12"))
+    assert spice.RETRIES == 1
+    assert len(steps) == 2

@@ -30,6 +30,42 @@ def window_frequency(time, value, start, stop, minimum_crossings=3):
     return float((edges.size - 1) / (2.0 * (edges[-1] - edges[0])))
 
 
+def window_swing(time, value, start, stop, minimum_crossings=3):
+    """Peak-to-peak of one single-ended output between start and stop. The window must hold a whole
+    cycle: fewer than minimum_crossings crossings of the level halfway between the extremes raise
+    MeasureError, so a stopped or drifting output never yields a swing."""
+    start, stop = finite_number("start", start), finite_number("stop", stop)
+    if stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    time = numpy.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    window_time, window_value = time[inside], numpy.asarray(value, dtype=float)[inside]
+    if not numpy.all(numpy.isfinite(window_value)):
+        raise MeasureError("the output holds NaN or infinite samples")
+    high, low = float(window_value.max()), float(window_value.min())
+    middle = (high + low) / 2.0
+    edges = crossings(window_time, window_value, middle, "rise").size + crossings(window_time, window_value, middle, "fall").size
+    if edges < minimum_crossings:
+        raise MeasureError(f"{edges} crossings of the mid level between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return high - low
+
+
+def smallest_swing(swings):
+    """The smallest of the swings given as {label: volts}. Returns (volts, label)."""
+    if not swings:
+        raise MeasureError("no swings given")
+    worst = None
+    for label, volts in swings.items():
+        volts = finite_number(f"swing {label}", volts)
+        if volts <= 0:
+            raise MeasureError(f"swing {label} is {volts:g} V")
+        if worst is None or volts < worst[0]:
+            worst = (volts, label)
+    return worst
+
+
 def _curve(band, curve):
     if curve is None:
         raise MeasureError(f"band {band} has no curve")
@@ -79,6 +115,25 @@ def nearest_band(curves, target):
     if best is None:
         raise MeasureError(f"no band covers {target / 1e6:.1f} MHz")
     return best[1]
+
+
+def band_beyond(curves, block, target, bands):
+    """The band just outside a contiguous block of bands run that could be nearer target than the band
+    that nearest_band picks inside the block, or None. It can be nearer only when the picked band is at
+    an edge of the block and target lies beyond its V_mid frequency, away from the block. Codes run
+    from 0 to bands - 1."""
+    ordered = sorted(block)
+    if len(ordered) < 2 or ordered != list(range(ordered[0], ordered[-1] + 1)):
+        raise MeasureError(f"bands {ordered} are not a contiguous block of two or more")
+    picked = nearest_band({band: curves.get(band) for band in ordered}, target)
+    if picked not in (ordered[0], ordered[-1]):
+        return None
+    outer = ordered[0] - 1 if picked == ordered[0] else ordered[-1] + 1
+    if not 0 <= outer < bands:
+        return None
+    middle = curves[picked][V_MID]
+    inner = curves[ordered[1] if picked == ordered[0] else ordered[-2]][V_MID]
+    return outer if (target - middle) * (inner - middle) < 0 else None
 
 
 def count_resolution(target):

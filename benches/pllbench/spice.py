@@ -1,9 +1,12 @@
 """ngspice runs for the benches"""
 
+import atexit
+import copy
 import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
@@ -16,6 +19,10 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 
 
 CPU_SECONDS = {}
+RETRIES = 0
+_RETRY_LOCK = threading.Lock()
+_REPORTED = []
+_REGISTERED = []
 
 
 class SimulationError(RuntimeError):
@@ -39,6 +46,13 @@ class Corner:
             raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
         self.process = environment.get("SIGNOFF_PROCESS", "tt")
 
+    def within(self, name):
+        """The same corner with its own run folder below this one, for a deck run beside others."""
+        inner = copy.copy(self)
+        inner.folder = self.folder / name
+        inner.folder.mkdir(parents=True, exist_ok=True)
+        return inner
+
     def deck(self, title, body):
         """A whole deck: the corner's models, the cells and the kit's standard cells, then the body.
 
@@ -49,13 +63,19 @@ class Corner:
 
 def say(bench, text):
     """Report progress without a name = value pair, which signoff would read as a figure."""
-    print(f"{bench}: {text.replace('=', ' is ')}", flush=True)
+    sys.stdout.write(f"{bench}: {text.replace('=', ' is ')}\n")
+    sys.stdout.flush()
 
 
 def run(corner, name, title, body, measures=()):
     """Run one deck in the corner's folder and return its log. Any error, or a failed measure, raises."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
+
+    # report retries at exit from every bench that runs a deck, even one that never prints them itself
+    if not _REGISTERED:
+        _REGISTERED.append(atexit.register(report_retries))
+
     deck.write_text(corner.deck(title, body))
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
@@ -78,10 +98,12 @@ RETRY_OPTIONS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-11 itl1=500 itl6=200", 
 
 def run_retried(corner, name, title, body, options=RETRY_OPTIONS):
     """Run the deck that body(options, step_scale) gives. A run that stops on a time step too small,
-    in the operating point or later, is tried again with the next options and a 15 % shorter step.
+    in the operating point or later, is tried again with the next options and a 15 % shorter step,
+    and counts as one retry. Every other failure raises at once.
 
-    The kit's npn13G2 self-heating and isolbox models stop some runs at a corner in this way, and
-    a changed shunt or step gets through. Every other failure raises at once."""
+    A retry means that the deck's step or operating point needs looking at. After one Newton failure
+    the npn13G2 self-heating state can hold NaN, and ngspice restarts every shorter step from it."""
+    global RETRIES
     for attempt, extra in enumerate(options):
         try:
             return run(corner, name, title, body(extra, 0.85 ** attempt))
@@ -89,7 +111,16 @@ def run_retried(corner, name, title, body, options=RETRY_OPTIONS):
             text = (corner.folder / f"{name}.log").read_text(errors="replace")
             if not re.search(r"(?i)timestep too small", text) or attempt == len(options) - 1:
                 raise
+            with _RETRY_LOCK:
+                RETRIES += 1
             say(name, f"time step too small with options '{extra}', trying again with the next options")
+
+
+def report_retries():
+    """Print the count of runs tried again as the figure retries, once per bench."""
+    if not _REPORTED:
+        _REPORTED.append(True)
+        print(f"retries = {RETRIES}", flush=True)
 
 
 def cpu_seconds():
