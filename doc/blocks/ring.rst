@@ -135,95 +135,241 @@ Testbench
 The ``ring`` bench (``benches/ring.py``) powers the ring and the converter from the real
 ``pll_bias`` and ``pll_reg``, loads stage 1 with ``pll_div4`` and a ``pll_cml2cmos`` after it,
 and stage 3 with the output ``pll_cml2cmos``. ``vctrl`` comes from a source through a 180 Ohm
-rppd and a 2.5 pF cap_cmim (the filter's C2), and the band code through kit buffers. Run it
-with::
+rppd, and the band code through kit buffers. Run it with::
 
     signoff sim signoff/pll.toml ring --corner tt
 
-It runs four transients:
+The bench runs independent decks as separate ngspice processes, two at a time, each in its own
+folder below the run folder. Every deck takes its time step as 1/50 of the shortest ring period
+it holds, and never more than 15 ps, because the divider's latches switch faster than the
+slowest bands cycle.
 
-#. every band at V_lo, V_mid, V_hi, 0 V and 1.2 V, with the band code stepped at constant
-   ``vctrl`` and the frequency taken from the zero crossings of ``o3p - o3n`` in a window of
-   1.8 periods after each step;
-#. the three output bands at V_mid and V_mid plus or minus 0.1 V, each plus or minus 25 mV, for
-   the local gain;
-#. the output bands and their neighbours at V_lo, V_mid and V_hi, at -40 C and at 85 C.
+.. list-table:: Decks of the ring bench
+   :header-rows: 1
+
+   * - Deck
+     - Conditions
+     - Used for
+   * - ``ring_probe_fast``, ``ring_probe_slow``
+     - band 0 at V_hi and band 31 at V_lo, each band then at 1.2 V and 0 V
+     - frequency estimate for every band, latch check
+   * - ``ring_bands_0_7`` to ``ring_bands_24_31``
+     - eight bands each at V_lo, V_mid and V_hi
+     - coverage, overlap, band choice, chord gain, swing
+   * - ``ring_slope_N``
+     - output band N at V_mid and V_mid plus or minus 0.1 V, each plus or minus 25 mV
+     - local gain
+   * - ``ring_cold``, ``ring_hot``
+     - the output bands and their neighbours at V_lo, V_mid and V_hi, at -40 C and 85 C
+     - drift headroom, swing
+
+The two probes run first. From them the bench estimates every band's frequency (period linear in
+the band code, 0.36 of the frequency per volt of ``vctrl``) and sizes each window to 1.5 periods
+(3 periods for the local gain) and each step, both with 10 % to spare. A window that runs faster
+than its deck's step allows fails the bench. The frequency is taken from the zero crossings of
+``o3p - o3n`` in each window.
+
+The band decks hold ``vctrl`` at one level and step the band code through their eight bands, then
+move to the next level. A band step settles to about 0.1 % within a nanosecond, while a large
+``vctrl`` step needs about 4 ns (see the design log). The local gain is the exception, because it
+needs about 0.02 %. Its decks hold one output band and raise ``vctrl`` in equal 50 mV steps from
+0.40 V, so that every level settles in the same way, and take the chord from the band decks.
 
 Nearest-band selection takes, among the bands whose window covers the target, the one whose
-V_mid frequency is nearest. Drift headroom is taken for every output in both directions (band
-picked cold and run hot, and the reverse), less one count of the band search (cnt_clk over 16
-reference cycles). The bench writes ``ring_table.csv`` (band, ``vctrl``, frequency in MHz) for
-every band at the five control voltages. The measurements are in ``benches/pllbench/ring.py``
-and their tests in ``tests/test_ring_measures.py``.
+V_mid frequency is nearest. The temperature decks run the picked bands and their neighbours. At
+the fast corner (-40 C) and the slow corner (85 C) the band decks serve for that end. If the band
+picked at an end sits at the edge of the bands run, with the target beyond it, the bench runs the
+next band at both ends as well, at most twice. Drift headroom is taken for every output in both
+directions (band picked cold and run hot, and the reverse), less one count of the band search
+(cnt_clk over 16 reference cycles).
+
+The swing is the peak-to-peak of ``o1p`` and of ``o3p`` in each window. The bench reports the
+smallest one at V_lo, V_mid or V_hi in any band that selection picks at the corner's temperature
+or at either end, taken at every temperature run. ``pll_div4`` needs at least 1.5 times its own
+sensitivity, which the divider bench measures.
+
+The bench writes ``ring_table.csv`` (band, ``vctrl``, frequency in MHz) for every band at V_lo,
+V_mid and V_hi, and bands 0 and 31 at 0 V and 1.2 V. The measurements are in
+``benches/pllbench/ring.py`` and their tests in ``tests/test_ring_measures.py``.
+
+.. list-table:: Figures of the ring bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``f_min_mhz``, ``f_max_mhz``
+     - slowest band at V_lo, fastest band at V_hi
+     - output_coverage_low, output_coverage_high
+   * - ``overlap_min_pct``
+     - smallest overlap of adjacent bands over the control window
+     - band_overlap
+   * - ``drift_headroom_pct``
+     - drift headroom, worst output and direction
+     - lock_over_temperature
+   * - ``stopped_bands``
+     - bands 0 and 31 that stop at 0 V or 1.2 V
+     - ring_latch_free
+   * - ``local_chord_ratio_min``, ``local_chord_ratio_max``
+     - local over chord gain at V_mid and V_mid plus or minus 0.1 V
+     - ring_gain_linearity_low, ring_gain_linearity_high
+   * - ``band_N``, ``vctrl_N_v``, ``kv_N_mhz_per_v``
+     - picked band, ``vctrl`` at the target and chord gain for each output
+     -
+   * - ``swing_min_v``
+     - smallest single-ended swing in the bands that selection can pick
+     -
+   * - ``i_ring_ma``
+     - rail current of ring and converter
+     -
+   * - ``retries``, ``cpu_s``
+     - runs tried again after a time step too small, CPU seconds of the bench
+     -
 
 Results
 -------
 
-Run: ring bench, tt, schematic with estimated wires.
+Runs: ring bench at each corner, schematic with estimated wires, with the ``pll_bias`` and
+``pll_div4`` of this revision.
 
-.. list-table:: Ring bench at tt
+.. list-table:: Ring bench at each corner
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Row
-   * - ``f_min_mhz`` (band 31 at V_lo)
-     - 867.8
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - ``f_min_mhz``
+     - 867.4
+     - 732.6
+     - 1032.6
      - at most 1152
-   * - ``f_max_mhz`` (band 0 at V_hi)
-     - 2406.7
+   * - ``f_max_mhz``
+     - 2405.7
+     - 1990.0
+     - 2973.7
      - at least 1536
-   * - ``overlap_min_pct`` (bands 3 and 4)
-     - 73.5
+   * - ``overlap_min_pct``
+     - 73.9
+     - 69.2
+     - 79.9
      - at least 15
-   * - ``drift_headroom_pct`` (1152 MHz, band 22 picked cold, run hot)
-     - 4.19
+   * - ``drift_headroom_pct``
+     - 4.17
+     - 3.32
+     - 4.37
      - at least 0
    * - ``stopped_bands``
      - 0
+     - 0
+     - 0
      - at most 0
-   * - ``local_chord_ratio_min``, ``local_chord_ratio_max``
-     - 0.956, 1.011
+   * - ``local_chord_ratio_min``, ``_max``
+     - 0.981, 1.020
+     - 0.973, 1.019
+     - 0.966, 1.029
      - 0.9 to 1.1
-   * - ``i_ring_ma`` (ring and converter)
-     - 4.365
+   * - output bands for 1152, 1344, 1536 MHz
+     - 21, 15, 11
+     - 14, 9, 5
+     - 31, 23, 18
      -
+   * - ``vctrl`` at the targets (V)
+     - 0.547, 0.541, 0.597
+     - 0.542, 0.566, 0.548
+     - 0.581, 0.555, 0.594
+     -
+   * - Kv, chord (MHz/V)
+     - 426, 496, 551
+     - 362, 415, 469
+     - 538, 634, 708
+     -
+   * - ``swing_min_v``
+     - 0.285
+     - 0.273
+     - 0.296
+     -
+   * - ``i_ring_ma``
+     - 4.415
+     - 4.519
+     - 4.115
+     -
+   * - ``retries``
+     - 5
+     - 0
+     - 11
+     - none in CI
+   * - ``cpu_s``
+     - 712
+     - 384
+     - 887
+     - 720
 
-.. list-table:: Output bands at tt
+Every row is met at every corner. The figures agree with those of the earlier bench (one
+transient per temperature at 8 ps, 1225 s of CPU at tt, 1365 s at slow and 2637 s at fast)
+within 0.5 % of frequency and 0.4 points of overlap, with two exceptions. At slow, 1152 MHz now
+picks band 14 (V_mid at 1163 MHz, against 1135 MHz for band 15), probably because the earlier
+bench started its windows inside the period that a band step disturbs. The local gain spreads
+less at every corner (0.956 to 1.011 at tt, 0.931 to 1.016 at slow and 0.950 to 1.028 at fast
+before). The present decks step ``vctrl`` the same way before every level, and their differences
+between adjacent levels fall smoothly. Why the spread was wider before was not traced.
+
+The retries and the CPU time above come from the divider of this revision, whose latches stop
+Newton at the longer steps (see the design log). The same bench with the revised ``pll_bias``
+and ``pll_div4`` of the divider's swing work, run outside signoff with those two cells swapped
+in, needed no retry at any corner.
+
+.. list-table:: Ring bench with the revised bias cell and divider
    :header-rows: 1
 
-   * - Output
-     - Band
-     - ``vctrl`` at lock
-     - Kv (chord)
-   * - 1.152 GHz
-     - 21
-     - 0.546 V
-     - 428 MHz/V
-   * - 1.344 GHz
-     - 15
-     - 0.538 V
-     - 498 MHz/V
-   * - 1.536 GHz
-     - 11
-     - 0.596 V
-     - 553 MHz/V
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ``f_min_mhz``, ``f_max_mhz``
+     - 865.0, 2400.0
+     - 714.4, 1961.4
+     - 1062.7, 2979.1
+   * - ``overlap_min_pct``
+     - 73.6
+     - 72.0
+     - 75.9
+   * - ``drift_headroom_pct``
+     - 1.81
+     - 1.43
+     - 2.81
+   * - ``local_chord_ratio_min``, ``_max``
+     - 0.979, 1.017
+     - 0.990, 1.020
+     - 0.971, 1.026
+   * - output bands
+     - 21, 15, 11
+     - 14, 8, 5
+     - 31, 24, 18
+   * - ``swing_min_v``
+     - 0.353
+     - 0.342
+     - 0.363
+   * - ``retries``
+     - 0
+     - 0
+     - 0
+   * - ``cpu_s``
+     - 484
+     - 538
+     - 684
 
-The whole bench takes 1114 s of CPU at tt, far above the 3 minutes planned for it. About two
-thirds go to the band sweep (about 400 ns of transient at 8 ps steps), and the bias cell and the
-regulator cost about as much per step as the ring itself.
+Note that the revised bias cell cuts the drift headroom to between a third and two thirds of its
+value, because its CTAT share makes the ring about 2 % faster at -40 C and 2 % slower at 85 C
+than at 27 C, against under 0.6 % with the PTAT tail.
 
 Open issues
 -----------
 
-* The bench takes about 19 minutes of CPU per corner (1114 s at tt) against the 3 minutes of the
-  CPU budget. The band sweep needs about 400 ns of transient at 50 steps a cycle, and the real
-  bias cell and regulator roughly double the cost of each step.
-* The fast corner has not been run. The slow corner (ss, 85 C, 3.135 V and 1.14 V) gave
-  ``f_min`` 733 MHz, ``f_max`` 1992 MHz, a smallest overlap of 69.3 %, drift headroom 3.33 %
-  (1344 MHz, band 10 picked cold, run hot), no stopped band, local over chord gain 0.931 to
-  1.016 and 4.459 mA, with output bands 15, 9 and 5 and Kv of 355, 418 and 472 MHz/V (run:
-  ring bench, slow, schematic with estimated wires, 1274 s of CPU including one retry).
+* The fast corner fits its 12 CPU minutes only with the revised divider, and then by about 5 %.
+  The CPU times were taken on a loaded machine.
+* ``ring_latch_free`` covers bands 0 and 31 only, the two ends of the table.
 * No bench checks the thin-oxide voltages yet. The bleeders have one size for every bit, so
   the MSB plate (130 fF) may rise further than the LSB plate during a fast rail ramp.
 * The fixed 97 fF per output is the only margin for layout. A drawn ring at 0.45 of the
@@ -250,16 +396,69 @@ Slow tuning response
 Operating point of the bench
    Forcing a small ring imbalance with ``.ic`` made the transient operating point fail in the
    isolbox junctions of the bias cell and the follower. The ring starts on its own from the
-   balanced point, so the bench does without ``.ic``. The same junctions fail now and then
-   without it, and a 1 TOhm shunt on every node (``.option rshunt``) lets Newton converge. The
-   bench retries with other options a bounded number of times.
+   balanced point, so the bench does without ``.ic``. The earlier bench also ran every deck with
+   a 1 TOhm shunt on every node (``.option rshunt``). The present decks run without it, and none
+   of the runs above failed in the operating point.
 
 Settling of the local-gain steps
    The first tt run read a local-over-chord ratio of 0.876 on the first step after each band
    change, because ``vctrl`` behind 430 Ohm and 2.7 pF had not settled within 3 ns. The source
-   is now 180 Ohm and the settle 3.5 ns.
+   was then cut to 180 Ohm and the settle raised to 3.5 ns. The present bench also leaves out
+   the loop filter's 2.5 pF, so ``vctrl`` itself settles in well under 0.1 ns.
 
-Step failure at 85 C
-   The first run at the slow corner stopped 47 ns into the band sweep with a time step too small
-   in a cross-pair HBT, while the ring ran normally. The bench now retries a failed run with a
-   maximum step 15 % shorter and other solver options, at most four times.
+Time step too small at the fast corner
+   Decks with the ring at a 13 ps step stopped with a time step too small at the fast corner,
+   each time in another npn13G2 (design review DR-15). The cause is in the first stage of
+   ``pll_div4``, whose latches run 0.4 mA into 750 Ohm. The ring and V-to-I on an ideal rail
+   and ideal bias currents ran 60 ns at 13 ps without a rejected step, and 40 ns with the output
+   converter added. With ``pll_div4`` added instead they stopped at 2.4 ns. The whole deck (bias
+   cell, regulator, V-to-I, ring, divider and converters, band 18) stopped after 0.8 to 8.9 ns in
+   four runs at fast. With the revised divider (latches at 0.1 mA into 2.8 kOhm) it ran four
+   times 30 ns at 13 ps and twice 30 ns at 16 ps without a rejected step, and began to reject
+   steps, without stopping, at 20 ps. With the divider of this revision the fast corner needs
+   8 ps, and at tt decks stopped at steps from 10.9 ps (at -40 C) to 15 ps. The npn13G2
+   self-heating turns a Newton failure into an abort. At the first failure ngspice reports "The
+   temperature limiting function received NaN", and the shorter steps that follow all fail as
+   well, down to the smallest step, most likely because ngspice starts each from the failed
+   iterate. The instance it names is only the first one whose check fails, often the bias
+   cell's Q1, whose nodes did not move at all. With self-heating switched off, for diagnosis
+   only, the decks recovered from their rejected steps instead (15 in 40 ns for the ring and
+   divider, 72 in 80 ns for the whole deck). Other values of ``abstol``, ``reltol``, ``chgtol`` or
+   ``trtol``, ``itl4=40``, Gear integration and added thermal capacitance did not help. Source
+   breakpoints play no part, since decks with every source held constant failed in the same way.
+   The fix is the revised divider. The bench caps its step at 15 ps and counts every run that
+   is tried again in ``retries``.
+
+Band steps read before they settled
+   A band step moves the ring's phase, and the first period after it ran 1.4 % off in a test at
+   tt. The earlier bench started each window 0.5 ns after the step, which read some of that
+   period. The windows now start 1 ns after a band step, where the error is about 0.1 %.
+
+Slow recovery after a vctrl step
+   After a 0.225 V step of ``vctrl`` the frequency was 1 % off at 1.5 ns, 0.4 % at 2.8 ns and
+   0.05 % at 5 ns. The step kicks the V-to-I's V_mid reference (0.6 pF on its rail divider), which
+   recovers over about 10 ns, and the HBTs' self-heating follows the new current split. Holding
+   each band once and stepping ``vctrl`` through V_lo, V_mid and V_hi would have cost about 4 ns
+   more per band than sweeping the bands at a held ``vctrl``, and read less exactly. The band
+   decks therefore hold ``vctrl``.
+
+Local gain from swept bands
+   With the three output bands swept at each ``vctrl`` level, the differences between adjacent
+   levels scattered by about 1 MHz, 4 % of a 50 mV step, because every band step disturbs the
+   ring at a different phase. With one band held and ``vctrl`` raised in equal steps they fall
+   smoothly. The local-gain decks therefore hold the band, and settle 3 ns on each level.
+
+Candidate bands at the temperature ends
+   With the revised bias cell, the band picked for 1152 MHz at -40 C moved to the edge of the
+   picked band and its two neighbours, with the target beyond it, so the next band could have
+   been nearer. The bench then runs that next band at both ends.
+
+CPU time of the bench
+   The earlier bench ran every band at five levels in one transient at 8 ps, the local gain and
+   both temperature ends in three more, one after another, and took 1225 s (tt), 1365 s (slow)
+   and 2637 s (fast) of CPU in CI against 12 minutes (design review DR-14). The fast corner's
+   runs were each tried again after a time step too small. The present bench runs only the
+   conditions its rows need, in decks side by side with steps from their own frequencies (5 to
+   15 ps), and took 712 s, 384 s and 887 s with the divider of this revision, of which 5 and 11
+   runs were tried again at tt and fast, and 484 s, 538 s and 684 s without any retry with the
+   revised divider.
