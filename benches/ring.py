@@ -28,7 +28,7 @@ TEMPERATURE_SHIFT = 0.08
 PROCESSES = 2
 
 # Time steps and windows
-# The step is capped because the divider's latches regenerate faster than the slowest bands cycle.
+# The step is capped for the divider in every deck, whose latches switch faster than the slowest bands cycle.
 STEPS_PER_CYCLE = 50
 MAX_STEP = 15e-12
 WINDOW_PERIODS = 1.5
@@ -285,8 +285,9 @@ def main():
 
     # measure both ends of the table for the time steps and windows, and the extremes of vctrl there
     say(BENCH, "fastest band at V_hi and slowest band at V_lo, each also at 1.2 V and 0 V")
-    probes = side_by_side(corner, [("ring_probe_fast", "* ring, fastest band", probe_schedule(0, V_HI, 4e9), None),
-                           ("ring_probe_slow", "* ring, slowest band", probe_schedule(BANDS - 1, V_LO, 1.75e9), None)])
+    probes = side_by_side(corner, [
+        ("ring_probe_fast", "* ring, fastest band", probe_schedule(0, V_HI, 4e9), None),
+        ("ring_probe_slow", "* ring, slowest band", probe_schedule(BANDS - 1, V_LO, 1.75e9), None)])
     try:
         fastest = probes["ring_probe_fast"].curves[0][V_HI]
         slowest = probes["ring_probe_slow"].curves[BANDS - 1][V_LO]
@@ -322,7 +323,7 @@ def main():
     overlap, slower, faster = overlap_min_pct(window)
     say(BENCH, f"smallest overlap between bands {faster} and {slower}")
 
-    # rail current of ring and V-to-I over the band sweeps
+    # average the rail current of ring and V-to-I over the band sweeps
     i_ring = sum(result.current * result.duration for result in bands.values()) / sum(
         result.duration for result in bands.values())
     if not 1e-4 < i_ring < 2e-2:
@@ -344,7 +345,7 @@ def main():
     say(BENCH, "local gain near V_mid in the output bands" + (", and the temperature ends" if ends else ""))
     later = side_by_side(corner, jobs)
 
-    # local against chord gain in the output bands
+    # compare local and chord gain in the output bands
     ratios = []
     for band in sorted(set(picked)):
         slope = later[f"ring_slope_{band}"]
@@ -354,7 +355,7 @@ def main():
         curve[V_LO], curve[V_HI] = window[band][V_LO], window[band][V_HI]
         ratios += local_chord_ratios(curve, SLOPE_CENTRES, SLOPE_STEP)
 
-    # drift headroom between the temperature ends, one of which may be the corner's own
+    # collect both temperature ends, one of which may be the corner's own
     swings = {(corner.temp, band, vctrl): volts for result in bands.values() for (band, vctrl), volts in result.swings.items()}
     end_curves = {label: {band: window[band] for band in candidates} for label in ("cold", "hot") if label not in ends}
     for label, temperature in ends.items():
@@ -391,10 +392,12 @@ def main():
             end_curves[label].update(result.curves)
             swings.update({(temperature, band, vctrl): volts for (band, vctrl), volts in result.swings.items()})
         candidates = sorted(set(candidates) | set(extra))
+
+    # take the drift headroom in both directions
     headroom, target, direction, band = drift_headroom_pct(TARGETS, end_curves["cold"], end_curves["hot"])
     say(BENCH, f"least drift headroom at {target / 1e6:.0f} MHz, band {band}, {direction}")
 
-    # smallest swing in every band that selection picks at the corner or at either temperature end
+    # find the smallest swing in every band that selection picks at the corner or at either temperature end
     selectable = set(picked)
     for label in ("cold", "hot"):
         selectable |= {nearest_band({b: end_curves[label][b] for b in candidates}, target) for target in TARGETS}
@@ -402,7 +405,7 @@ def main():
         {key: volts for key, volts in swings.items() if key[1] in selectable and key[2] in LEVELS})
     say(BENCH, f"smallest swing in band {swing_band} at {swing_vctrl:g} V and {swing_temp:g} C")
 
-    # report
+    # print the figures
     print(f"f_min_mhz = {f_min / 1e6:.1f}")
     print(f"f_max_mhz = {f_max / 1e6:.1f}")
     print(f"overlap_min_pct = {overlap:.1f}")
