@@ -1,245 +1,381 @@
 """Divider bench"""
 
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-import numpy
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
+import numpy  # noqa: E402
+
+from pllbench import closedloop, divide, measure, spice  # noqa: E402
+from pllbench.closedloop import V_HI, V_LO, V_MID  # noqa: E402
 from pllbench.stress import StressError, lv_devices, nodes_to_save, worst_stress  # noqa: E402
 
 BENCH = "divider"
-RAIL = 1.8
-F_MAIN = 1.536e9
-SWING_MAIN = 0.4  # V, single-ended peak-to-peak of the ring stand-in
-RAMP = 5e-9
-BIAS_DELAY = 2e-9  # bias currents lag the supplies
-SETTLE = 12e-9
-STOP_MAIN = 24e-9
-
-# Sweep: the lowest swing the ring gives, one step per frequency, fast start
-SWING_LOW = 0.3
-SWEEP = ((2.1e9, 12e-9), (2.6e9, 6e-9), (3.1e9, 6e-9))
-SWEEP_RAMP = 2e-9
-SWEEP_SETTLE = 5.5e-9
-SWEEP_GUARD = 1e-9  # output periods this close after a step are not judged
-
+RATIOS = (24, 28, 32)
+WORKERS = 3
+STEPS_PER_CYCLE = 50
 JUDGED = ("pll_div4", "pll_cml2cmos")
-SIGNALS = ["rp", "rn", "q4p", "q4n", "cnt_clk", "clk_int", "div_clk",
-           "i(vrail_div)", "i(vrail_conv)", "i(vrail_out)", "i(vdd_conv)", "i(vdd_out)", "i(vdd_m)"]
+
+# band search at V_mid
+END_BANDS = (0, 31)
+FASTEST_HZ = 3.0e9  # band 0 at V_mid, above every corner, for the step of the first deck
+START_NS = 2.0  # the ring reaches full swing within 1.5 ns of the operating point
+BAND_SETTLE_NS = 0.5
+BAND_CYCLES = 2.5
+
+# count runs
+FINE_RANGE = 0.08  # window end against V_mid, for the schedule only
+SPREAD = 0.05  # uncertainty of that estimate
+# cnt_clk runs clean about 4.5 ns after the operating point
+SYNC_FALL_NS = 6.5
+REFERENCE_NS = 7.5
+STEP_SETTLE_NS = 2.0
+WINDOW_ORDER = {24: (V_HI, V_LO), 28: (V_HI, V_LO), 32: (V_LO, V_HI)}
+
+# falling swing, at the lowest and the highest frequency picked
+SENSED = {24: V_LO, 32: V_HI}
+RAMP_SETTLE_NS = 3.0
+RAMP_GATE_V = (0.5, 0.85)
+RAMP_NS = 24.0
+RAMP_LEAD_NS = 1.0
 
 
-def base_drive(steps, low, high):
-    """PWL points of a trapezoid clock, edges a quarter period long, through (frequency, duration) steps."""
-    points, start = [], 0.0
-    for frequency, duration in steps:
-        period = 1.0 / frequency
-        for cycle in range(int(round(duration * frequency))):
-            edge = start + cycle * period
-            points += [(edge, low), (edge + period / 4, high), (edge + period / 2, high), (edge + 3 * period / 4, low)]
-        start += round(duration * frequency) * period
-    points.append((start, low))
-    return " ".join(f"{time * 1e9:.5f}n {volts:.3f}" for time, volts in points), start
+def chain(levels, vctrl_steps, extra=(), divm=False):
+    """Bias, regulator, V-to-I and ring with their loads, instantiated as in the loop bench's
+    oscillator deck, with vctrl stepped through (ns, volts) points and a probe on the rail of pll_div4.
+    With divm, pll_divm on cnt_clk with the reference and the detector's flop as its load."""
+    driver_lines, nets = closedloop.drivers(levels)
+    if divm:
+        extra = [
+            "* pll_divm with its restart drivers and the detector's flop as its load",
+            closedloop.reference(REFERENCE_NS),
+            f"Xdivm vdd 0 cnt_clk ref {nets['sel0']} {nets['sel1']} {nets['sync']} div_clk pll_divm",
+            "Xload_div div_q div_qn div_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+            *extra,
+        ]
+    points = []
+    for index, (time_ns, volts) in enumerate(vctrl_steps):
+        if index:
+            points.append(f"{time_ns:.3f}n {vctrl_steps[index - 1][1]}")
+        points.append(f"{time_ns + (0.2 if index else 0):.3f}n {volts}")
+    bands = " ".join(nets[f"band{bit}"] for bit in range(5))
+    return "\n".join([
+        "Vdd33 vdd33 0 {vdd33}",
+        "Vdd vdd 0 {vdd}",
+        "* bench drivers on their own supply",
+        "Vbench vbench 0 {vdd}",
+        driver_lines,
+        f"Vctrl_source vctrl_source 0 PWL({' '.join(points)})",
+        "* control voltage through the filter resistor's value",
+        "Xsource_resistor vctrl_source vctrl 0 rppd w=1u l=14u",
+        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
+        f"Xring vrail 0 tail_a tail_b {bands} o1p o1n o3p o3n pll_ring",
+        "Vprobe_div4 vrail rail_div4 0",
+        "Xdiv4 rail_div4 0 iref_div o1p o1n q4p q4n pll_div4",
+        "Xconv vrail vdd 0 iref_conv q4p q4n cnt_clk pll_cml2cmos",
+        "Xoutconv vrail vdd 0 iref_outconv o3p o3n clk_int pll_cml2cmos",
+        "* pump input and the converters' next stages as loads",
+        "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
+        "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
+        "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
+        *extra,
+    ])
 
 
-def deck_body(steps, swing, ramp, bias_delay, nodes, table):
-    """Ring stand-in, the cells under test with their loads, and the saved nodes."""
-    stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    positive, stop = base_drive(steps, 0.8, 1.2)
-    negative, _ = base_drive(steps, 1.2, 0.8)
-    tail = swing / 400.0
-    saved = [f"v({name})" if not name.startswith("i(") else name for name in SIGNALS] + [f"v({node})" for node in nodes]
-    save_lines = "\n".join(f".save {word}" for word in saved)
-    return f"""
-.include "{stdcells}"
-.option method=trap
-
-* supplies, one source per cell for its current
-* The rail is 1.8 V from pll_reg in the product; a fixed source stands in here.
-Vrail_ring vrail_ring 0 PWL(0 0 {ramp} {RAIL})
-Vrail_div vrail_div 0 PWL(0 0 {ramp} {RAIL})
-Vrail_conv vrail_conv 0 PWL(0 0 {ramp} {RAIL})
-Vrail_out vrail_out 0 PWL(0 0 {ramp} {RAIL})
-Vdd_conv vdd_conv 0 PWL(0 0 {ramp} {{vdd}})
-Vdd_out vdd_out 0 PWL(0 0 {ramp} {{vdd}})
-Vdd_m vdd_m 0 PWL(0 0 {ramp} {{vdd}})
-Vdd_drv vdd_drv 0 PWL(0 0 {ramp} {{vdd}})
-
-* bias currents
-* Ideal 25 uA sources stand in for pll_bias (iref_div, iref_conv, iref_outconv).
-Ib_div 0 ib_div PWL(0 0 {bias_delay} 0 {bias_delay + ramp} 25u)
-Ib_conv 0 ib_conv PWL(0 0 {bias_delay} 0 {bias_delay + ramp} 25u)
-Ib_out 0 ib_out PWL(0 0 {bias_delay} 0 {bias_delay + ramp} 25u)
-
-* ring stage stand-in
-* An npn13G2 pair with rppd loads on the rail, as in the ring, so the clock has the ring's source impedance.
-* Its base drive has edges a quarter period long, and its tail sets the swing.
-Vbp bp 0 PWL({positive})
-Vbn bn 0 PWL({negative})
-XQrp rn bp rtail 0 npn13G2 Nx=2
-XQrn rp bn rtail 0 npn13G2 Nx=2
-Itail rtail 0 PWL(0 0 {ramp} {tail})
-XRrp vrail_ring rp 0 rppd w=1u l=1.4u b=0
-XRrn vrail_ring rn 0 rppd w=1u l=1.4u b=0
-* next ring stage and band capacitors
-Cring_p rp 0 20f
-Cring_n rn 0 20f
-
-* cells under test
-Xdiv4 vrail_div 0 ib_div rp rn q4p q4n pll_div4
-Xconv vrail_conv vdd_conv 0 ib_conv q4p q4n cnt_clk pll_cml2cmos
-Xoutconv vrail_out vdd_out 0 ib_out rp rn clk_int pll_cml2cmos
-
-* divide-by-M as the load of cnt_clk, M = 8
-Vsel0 sel0_s 0 0
-Vsel1 sel1_s 0 PWL(0 0 {ramp} {{vdd}})
-Vsync sync_s 0 PWL(0 0 {ramp} {{vdd}} 6n {{vdd}} 6.1n 0)
-Vref ref_s 0 PULSE(0 {{vdd}} 8n 0.1n 0.1n 10.32n 20.833n)
-XBsel0 sel0 sel0_s vdd_drv 0 sg13g2_buf_2
-XBsel1 sel1 sel1_s vdd_drv 0 sg13g2_buf_2
-XBsync sync sync_s vdd_drv 0 sg13g2_buf_2
-XBref ref ref_s vdd_drv 0 sg13g2_buf_2
-Xdivm vdd_m 0 cnt_clk ref sel0 sel1 sync div_clk pll_divm
-* detector input stand-in
-Xload_div div_load div_clk vdd_drv 0 sg13g2_inv_1
-
-* pll_outbuf input stand-in on the output converter
-Xload_out out_load clk_int vdd_out 0 sg13g2_inv_4
-
-{save_lines}
-.tran {1 / (50 * max(frequency for frequency, _ in steps))} {stop}
-.control
-run
-wrdata {table} {" ".join(saved)}
-.endc
-"""
+def base_levels(band):
+    return {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
 
 
-def rising(time, wave, level):
-    """Times where wave rises through level, interpolated."""
-    above = wave >= level
-    index = numpy.where(~above[:-1] & above[1:])[0]
-    step = wave[index + 1] - wave[index]
-    return time[index] + (level - wave[index]) / step * (time[index + 1] - time[index])
+def transient(body, step_ps, stop_ns, probes, table, options):
+    return "\n".join([body, f".option method=trap {options}", f".tran {step_ps:.2f}p {stop_ns:.3f}n 0 {step_ps:.2f}p",
+                      ".control", "run", f"wrdata {table} {' '.join(probes)}", ".endc"])
 
 
-def falling(time, wave, level):
-    return rising(time, -wave, -level)
+def band_window(band):
+    """BAND_CYCLES periods of a band at 0 V and tt, which still holds five crossings 20 % slower."""
+    return BAND_CYCLES * (0.55 + 0.032 * band)
 
 
-def division(table, first, last):
-    """Input periods in each converter output period between first and last.
-
-    Each output edge is matched to its nearest input edge, so an input edge that coincides with an
-    output edge is counted once, in whichever period it falls."""
-    time = table["time"]
-    inputs = rising(time, table["rp"] - table["rn"], 0.0)
-    outputs = rising(time, table["cnt_clk"], table["vdd_level"] / 2)
-    if len(inputs) < 2:
-        raise SimulationError("the input clock has fewer than two rising edges")
-    last = min(last, inputs[-1])
-    outputs = outputs[(outputs > max(first, inputs[0])) & (outputs < last)]
-    if len(outputs) < 3:
-        raise SimulationError(f"cnt_clk has {len(outputs)} rising edges from {first * 1e9:.1f} to {last * 1e9:.1f} ns")
-    nearest = [int(numpy.argmin(numpy.abs(inputs - edge))) for edge in outputs]
-    counts = [int(later - earlier) for earlier, later in zip(nearest[:-1], nearest[1:])]
-    return (len(outputs) - 1) / (sum(counts) / 4), counts
-
-
-def duty(time, wave, level, start, stop=numpy.inf):
-    """Mean high time over the mean period, from whole cycles between start and stop."""
-    rises = rising(time, wave, level)
-    rises = rises[(rises > start) & (rises < stop)]
-    falls = falling(time, wave, level)
-    if len(rises) < 3:
-        raise SimulationError(f"a clock has {len(rises)} rising edges after {start * 1e9:.0f} ns")
-    highs = [falls[(falls > first) & (falls < last)] for first, last in zip(rises[:-1], rises[1:])]
-    if any(len(fall) != 1 for fall in highs):
-        raise SimulationError("a clock period holds more or less than one falling edge")
-    high = numpy.mean([fall[0] - first for fall, first in zip(highs, rises[:-1])])
-    return 100 * high / numpy.mean(numpy.diff(rises)), rises
-
-
-def mean_current(table, name, first, last):
-    time = table["time"]
-    inside = (time >= first) & (time <= last)
-    return -numpy.trapezoid(table[name][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
-def instances(body):
-    """The instances of the judged cells in a deck body, each as (cell, nodes)."""
+def measure_bands(corner, name, bands, fastest_hz):
+    """V_mid frequency of each band, held in turn in one transient."""
+    schedule, time = [], START_NS
+    for band in bands:
+        schedule.append((band, time, time + BAND_SETTLE_NS, time + BAND_SETTLE_NS + band_window(band)))
+        time = schedule[-1][3]
+    levels = base_levels(bands[0])
+    for bit in range(5):
+        steps = [(0.0, bands[0] >> bit & 1)] + [(begin, band >> bit & 1) for band, begin, _, _ in schedule[1:]]
+        levels[f"band{bit}"] = steps if len({level for _, level in steps}) > 1 else steps[0][1]
+    step_ps = 1e12 / (STEPS_PER_CYCLE * fastest_hz)
+    spice.run_retried(corner, name, "* divider bench, band frequencies at V_mid",
+                      lambda options, scale: transient(chain(levels, [(0.0, V_MID)]), step_ps * scale, time, ["v(o1p)-v(o1n)"],
+                                                       f"{name}.txt", options))
+    table = spice.read_table(corner.folder / f"{name}.txt", ["difference"])
     found = {}
-    for line in body.splitlines():
+    for band, _, first, last in schedule:
+        found[band] = divide.window_frequency(table["time"], table["difference"], first * 1e-9, last * 1e-9)
+    if max(found.values()) > fastest_hz:
+        raise measure.MeasureError(f"{name}: a band runs at {max(found.values()) / 1e6:.0f} MHz, above the "
+                                   f"{fastest_hz / 1e6:.0f} MHz its time step was set for")
+    return found
+
+
+def pick_bands(corner):
+    """Nearest-band selection at V_mid for every ratio: both ends of the band set, then the two
+    neighbouring bands expected to enclose each target, moved a code at a time until they do."""
+    seen = measure_bands(corner, "bands_ends", list(END_BANDS), FASTEST_HZ)
+    spice.say(BENCH, "bands " + ", ".join(f"{band} at {seen[band] / 1e6:.0f} MHz" for band in END_BANDS))
+    targets = {ratio: ratio * closedloop.REFERENCE_HZ for ratio in RATIOS}
+    # a target beyond the end bands at V_mid takes the end band, as the search would
+    picked = {ratio: END_BANDS[0] if target >= seen[END_BANDS[0]] else END_BANDS[-1]
+              for ratio, target in targets.items() if not seen[END_BANDS[-1]] < target < seen[END_BANDS[0]]}
+    lower = {ratio: divide.bracket_band(seen, target) for ratio, target in targets.items() if ratio not in picked}
+    for attempt in range(4):
+        wanted = {ratio: [band for band in (code, code + 1) if band not in seen]
+                  for ratio, code in lower.items() if ratio not in picked}
+        wanted = {ratio: bands for ratio, bands in wanted.items() if bands}
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(measure_bands, corner, f"bands_{ratio}_{attempt}", bands,
+                                1.05 * max(interpolated(seen, band) for band in bands))
+                    for ratio, bands in wanted.items()]
+            for job in jobs:
+                seen.update(job.result())
+        for ratio, code in lower.items():
+            if ratio in picked:
+                continue
+            # nearest of every band run, since a carry into a higher bit can step the wrong way
+            if seen[code] >= targets[ratio] >= seen[code + 1]:
+                picked[ratio] = divide.nearest_band(seen, targets[ratio])
+            elif seen[code] < targets[ratio] and code > 0:
+                lower[ratio] = code - 1
+            elif seen[code + 1] > targets[ratio] and code < 30:
+                lower[ratio] = code + 1
+            else:
+                raise measure.MeasureError(f"no band reaches {targets[ratio] / 1e6:.0f} MHz at V_mid")
+        if len(picked) == len(RATIOS):
+            return picked, seen
+    raise measure.MeasureError("the band search did not settle")
+
+
+def interpolated(seen, band):
+    """Frequency of a band from the nearest measured bands, with the period linear in the code."""
+    if band in seen:
+        return seen[band]
+    bands = sorted(seen)
+    return 1.0 / float(numpy.interp(band, bands, [1.0 / seen[code] for code in bands]))
+
+
+class CountRun:
+    """Schedule of one ratio: restart at the first window end, then the step to the other end inside
+    the first whole divider period."""
+
+    def __init__(self, ratio, band, f_mid):
+        self.ratio, self.band, self.f_mid = ratio, band, f_mid
+        self.name = f"count_{ratio}"
+        self.first, self.second = WINDOW_ORDER[ratio]
+        first_hz, second_hz = estimate(f_mid, self.first), estimate(f_mid, self.second)
+        # step just after the latest first divider edge
+        self.step_ns = REFERENCE_NS + ratio * 1e9 / (first_hz * (1 - SPREAD)) + 4e9 / first_hz + 0.5
+        self.stop_ns = self.step_ns + ratio * 1e9 / (second_hz * (1 - SPREAD)) + 1.0
+        self.fastest_hz = max(first_hz, second_hz) * (1 + SPREAD)
+        self.signals = ["o1p", "o1n", "cnt_clk", "div_clk", "ref", "i(vprobe_div4)"]
+
+    def body(self, nodes, options, scale, table):
+        divide_by = self.ratio // 4 - 6
+        levels = base_levels(self.band) | {"sel0": divide_by & 1, "sel1": divide_by >> 1 & 1,
+                                           "sync": [(0.0, 1), (SYNC_FALL_NS, 0)]}
+        deck = chain(levels, [(0.0, self.first), (self.step_ns, self.second)], divm=True)
+        step_ps = 1e12 / (STEPS_PER_CYCLE * self.fastest_hz) * scale
+        return transient(deck, step_ps, self.stop_ns, probes(self.signals, nodes), table, options)
+
+
+class SwingRun:
+    """One band and window end with the ring current stolen from its reference through a kit device,
+    so that the swing falls while pll_div4 divides."""
+
+    def __init__(self, ratio, band, f_mid):
+        self.ratio, self.band, self.f_mid = ratio, band, f_mid
+        self.name = f"swing_{ratio}"
+        self.vctrl = SENSED[ratio]
+        self.lead_ns = START_NS + RAMP_SETTLE_NS
+        self.ramp_ns = self.lead_ns + RAMP_LEAD_NS
+        self.stop_ns = self.ramp_ns + RAMP_NS
+        self.fastest_hz = estimate(f_mid, self.vctrl) * (1 + SPREAD)
+        self.signals = ["o1p", "o1n", "q4p", "q4n", "xdiv4.bp", "xdiv4.bn"]
+
+    def body(self, nodes, options, scale, table):
+        steal = [
+            "* ring current stolen from its reference",
+            f"Vsteal_source steal_source 0 PWL(0 0 {self.lead_ns:.3f}n 0 {self.ramp_ns:.3f}n {RAMP_GATE_V[0]} "
+            f"{self.stop_ns:.3f}n {RAMP_GATE_V[1]})",
+            "Xsteal_resistor steal_source steal 0 rppd w=1u l=20u",
+            "Xsteal iref_ring steal 0 0 sg13_lv_nmos w=4u l=1u",
+        ]
+        deck = chain(base_levels(self.band), [(0.0, self.vctrl)], steal)
+        step_ps = 1e12 / (STEPS_PER_CYCLE * self.fastest_hz) * scale
+        return transient(deck, step_ps, self.stop_ns, probes(self.signals, nodes), table, options)
+
+
+def estimate(f_mid, vctrl):
+    """Ring frequency at a window end, for the schedule and the time step only."""
+    return f_mid * (1 + FINE_RANGE * (1 if vctrl > V_MID else -1))
+
+
+def probes(signals, nodes):
+    return [signal if signal.startswith("i(") else f"v({signal})" for signal in signals] + [f"v({node})" for node in nodes]
+
+
+def judged_instances():
+    """The instances of the judged cells in the decks, each as (cell, nodes)."""
+    found = {}
+    for line in chain(base_levels(0), [(0.0, V_MID)]).splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1] in JUDGED:
             found[words[0].lower()] = (words[-1], words[1:-1])
     return found
 
 
-def simulate(corner, name, steps, swing, ramp, bias_delay, nodes):
-    table_name = f"{name}.txt"
-    run(corner, name, f"* divider, {name}", deck_body(steps, swing, ramp, bias_delay, nodes, table_name))
-    table = read_table(corner.folder / table_name, SIGNALS + nodes)
-    table["vdd_level"] = corner.vdd
-    return table
+def simulate(corner, plan, nodes):
+    table = f"{plan.name}.txt"
+    spice.run_retried(corner, plan.name, f"* divider bench, N = {plan.ratio} in band {plan.band}",
+                      lambda options, scale: plan.body(nodes, options, scale, table), ("klu",) + spice.RETRY_OPTIONS)
+    return spice.read_table(corner.folder / table, plan.signals + nodes)
+
+
+def check_step(plan, frequency):
+    if frequency > plan.fastest_hz:
+        raise measure.MeasureError(f"{plan.name}: the ring ran at {frequency / 1e6:.0f} MHz, above the "
+                                   f"{plan.fastest_hz / 1e6:.0f} MHz its time step was set for")
+
+
+def ring_cycles(waves):
+    """Rising edges of ring stage 1 and the smaller single-ended swing of each cycle."""
+    time = waves["time"]
+    ring = measure.crossings(time, waves["o1p"] - waves["o1n"], 0.0, "rise")
+    ends, swing_p = divide.cycle_swings(time, waves["o1p"], ring)
+    _, swing_n = divide.cycle_swings(time, waves["o1n"], ring)
+    return ring, ends, numpy.minimum(swing_p, swing_n)
+
+
+def judge_count(corner, plan, waves):
+    """Counts, swing at both window ends, restart delay and pll_div4 rail current of one ratio."""
+    time = waves["time"]
+    level = corner.vdd / 2
+    ring, ends, swings = ring_cycles(waves)
+    clock = measure.crossings(time, waves["cnt_clk"], level, "rise")
+    output = measure.crossings(time, waves["div_clk"], level, "rise")
+    reference = measure.crossings(time, waves["ref"], level, "rise")
+    result = {"ratio": plan.ratio, "band": plan.band, "errors": [], "ends": {}}
+
+    # restart from the first reference edge after sync falls
+    delay, period, error = divide.restart_delay(reference, SYNC_FALL_NS * 1e-9, output, clock, plan.ratio // 4)
+    result["restart"] = (delay, period, error)
+    release = reference[reference > SYNC_FALL_NS * 1e-9][0]
+    first_output = output[output > release][0]
+    if first_output > plan.step_ns * 1e-9:
+        raise measure.MeasureError(f"N {plan.ratio}: the first divider edge at {first_output * 1e9:.2f} ns "
+                                   f"came after the window step at {plan.step_ns:.2f} ns")
+
+    # whole divider periods, N ring cycles each
+    whole = divide.edges_within(output, first_output, plan.stop_ns * 1e-9)
+    if whole.size < 2:
+        raise measure.MeasureError(f"N {plan.ratio}: no whole divider period before {plan.stop_ns:.1f} ns")
+    result["errors"].append(divide.count_error(divide.cycle_counts(ring, whole), plan.ratio))
+
+    # cnt_clk periods, four ring cycles each, and the swing at each window end
+    windows = {plan.first: (REFERENCE_NS, plan.step_ns), plan.second: (plan.step_ns + STEP_SETTLE_NS, plan.stop_ns)}
+    for vctrl, (first, last) in windows.items():
+        first, last = first * 1e-9, last * 1e-9
+        inside = divide.edges_within(clock, first, last)
+        if inside.size < 3:
+            raise measure.MeasureError(f"N {plan.ratio}, {vctrl} V: {inside.size} cnt_clk edges in the window")
+        miscount = divide.count_error(divide.cycle_counts(ring, inside), 4)
+        cycles = (ends >= first) & (ends <= last)
+        result["errors"].append(miscount)
+        result["ends"][vctrl] = {"swing": float(numpy.median(swings[cycles])), "cnt_error": miscount,
+                                 "frequency": divide.window_frequency(time, waves["o1p"] - waves["o1n"], first, last)}
+
+    check_step(plan, max(end["frequency"] for end in result["ends"].values()))
+    counted = (time >= REFERENCE_NS * 1e-9) & (time <= plan.stop_ns * 1e-9)
+    result["i_div4"] = float(numpy.mean(waves["i(vprobe_div4)"][counted]))
+    return result
+
+
+def judge_swing(plan, waves):
+    """pll_div4's smallest dividing swing, from both of its stages, and the ring frequency there."""
+    time = waves["time"]
+    ring, ends, swings = ring_cycles(waves)
+
+    def both_ways(positive, negative):
+        difference = waves[positive] - waves[negative]
+        return numpy.sort(numpy.concatenate([measure.crossings(time, difference, 0.0, "rise"),
+                                             measure.crossings(time, difference, 0.0, "fall")]))
+
+    check_step(plan, divide.window_frequency(time, waves["o1p"] - waves["o1n"], START_NS * 1e-9, plan.lead_ns * 1e-9))
+    outputs = [(both_ways("xdiv4.bp", "xdiv4.bn"), 1.0), (both_ways("q4p", "q4n"), 2.0)]
+    smallest, when, failed = divide.sensitivity(ring, ends, swings, outputs, plan.ramp_ns * 1e-9)
+    nearby = ring[ring <= when][-4:]
+    return {"ratio": plan.ratio, "vctrl": plan.vctrl, "swing": smallest, "failed": failed,
+            "frequency": float((nearby.size - 1) / (nearby[-1] - nearby[0]))}
 
 
 def main():
-    corner = Corner()
-    started = cpu_seconds()
-    judged = instances(deck_body([(F_MAIN, STOP_MAIN)], SWING_MAIN, RAMP, BIAS_DELAY, [], "none"))
+    corner = spice.Corner()
+    started = spice.cpu_seconds()
+    spice.say(BENCH, f"corner {corner.name}, {corner.temp:g} C, schematic with estimated wires, "
+                     "real bias cell, regulator, V-to-I and ring")
+    judged = judged_instances()
     devices = lv_devices(corner.netlist.read_text(), judged)
     nodes = nodes_to_save(devices)
-    say(BENCH, f"{len(devices)} thin-oxide devices in {', '.join(judged)}, {len(nodes)} nodes saved, corner {corner.name}")
 
-    # start up and divide the band centre
-    say(BENCH, f"start-up and {F_MAIN / 1e6:.0f} MHz")
-    table = simulate(corner, "divider_main", [(F_MAIN, STOP_MAIN)], SWING_MAIN, RAMP, BIAS_DELAY, nodes)
-    stress = [worst_stress(devices, table)]
-    ratio, counts = division(table, SETTLE, STOP_MAIN)
-    if set(counts) != {4}:
-        raise SimulationError(f"input edges per cnt_clk period at {F_MAIN / 1e6:.0f} MHz: {counts}")
-    duty_cnt, rises = duty(table["time"], table["cnt_clk"], corner.vdd / 2, SETTLE)
-    currents = {key: mean_current(table, f"i({key})", rises[0], rises[-1])
-                for key in ("vrail_div", "vrail_conv", "vrail_out", "vdd_conv", "vdd_out", "vdd_m")}
+    # pick the bands
+    picked, seen = pick_bands(corner)
+    for ratio in RATIOS:
+        spice.say(BENCH, f"N {ratio}: band {picked[ratio]} at {seen[picked[ratio]] / 1e6:.1f} MHz at V_mid")
 
-    # step the input frequency up at the lowest swing
-    say(BENCH, "frequency steps " + ", ".join(f"{frequency / 1e6:.0f}" for frequency, _ in SWEEP) + f" MHz at {SWING_LOW} V")
-    swept = simulate(corner, "divider_sweep", SWEEP, SWING_LOW, SWEEP_RAMP, 0.0, nodes)
-    stress.append(worst_stress(devices, swept))
-    duty_out, _ = duty(swept["time"], swept["clk_int"], corner.vdd / 2, SWEEP_SETTLE, SWEEP[0][1])
-    highest, start = None, 0.0
-    for frequency, length in SWEEP:
-        first = max(start + SWEEP_GUARD, SWEEP_SETTLE)
-        try:
-            _, counts = division(swept, first, start + length)
-        except SimulationError as error:
-            say(BENCH, f"{frequency / 1e6:.0f} MHz: {error}")
-            break
-        if set(counts) != {4}:
-            say(BENCH, f"{frequency / 1e6:.0f} MHz: input edges per output period {counts}")
-            break
-        highest, start = frequency, start + length
-    if highest is None:
-        raise SimulationError(f"the divider fails at {SWEEP[0][0] / 1e6:.0f} MHz")
+    # count, restart and swing runs side by side, longest first
+    counts = [CountRun(ratio, picked[ratio], seen[picked[ratio]]) for ratio in RATIOS]
+    ramps = [SwingRun(ratio, picked[ratio], seen[picked[ratio]]) for ratio in SENSED]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        tables = list(pool.map(lambda plan: simulate(corner, plan, nodes), counts + ramps))
+    results = [judge_count(corner, plan, waves) for plan, waves in zip(counts, tables)]
+    sensed = [judge_swing(plan, waves) for plan, waves in zip(ramps, tables[len(counts):])]
+    stress = max(worst_stress(devices, waves) for waves in tables)
 
-    volts, device, pair, when = max(stress)
-    say(BENCH, f"worst thin-oxide stress on {device} across {pair} at {when * 1e9:.2f} ns")
+    # report the conditions
+    for result in results:
+        for vctrl, end in result["ends"].items():
+            spice.say(BENCH, f"N {result['ratio']}, band {result['band']}, vctrl {vctrl} V: ring {end['frequency'] / 1e6:.1f} MHz, "
+                             f"swing {end['swing']:.3f} V, cnt_clk miscount {end['cnt_error']}")
+        delay, period, _ = result["restart"]
+        spice.say(BENCH, f"M {result['ratio'] // 4}: restart delay {delay * 1e9:.3f} ns, {delay / period:.3f} clk periods")
+    for found in sensed:
+        spice.say(BENCH, f"N {found['ratio']}, vctrl {found['vctrl']} V: div4 divides down to {found['swing']:.3f} V "
+                         f"at {found['frequency'] / 1e6:.0f} MHz" + ("" if found["failed"] else ", the smallest swing reached"))
+    volts, device, pair, when = stress
+    spice.say(BENCH, f"worst thin-oxide stress on {device} across {pair} at {when * 1e9:.2f} ns")
+
+    swing_min = min(end["swing"] for result in results for end in result["ends"].values())
+    sensitivity = max(found["swing"] for found in sensed)
+    print(f"count_error = {max(max(result['errors']) for result in results)}")
+    print(f"sensitivity_margin = {swing_min / sensitivity:.3f}")
+    print(f"swing_min_v = {swing_min:.4f}")
+    print(f"div4_sensitivity_v = {sensitivity:.4f}")
+    print(f"restart_error_clk = {max(result['restart'][2] for result in results):.3f}")
     print(f"lv_stress_v = {volts:.4f}")
-    print(f"div_ratio = {ratio:.4f}")
-    print(f"duty_pct = {duty_cnt:.2f}")
-    print(f"duty_out_pct = {duty_out:.2f}")
-    print(f"f_in_max_mhz = {highest / 1e6:.0f}")
-    print(f"i_rail_ma = {1e3 * (currents['vrail_div'] + currents['vrail_conv']):.4f}")
-    print(f"i_vdd_ma = {1e3 * (currents['vdd_conv'] + currents['vdd_m']):.4f}")
-    print(f"i_rail_outconv_ma = {1e3 * currents['vrail_out']:.4f}")
-    print(f"i_vdd_outconv_ma = {1e3 * currents['vdd_out']:.4f}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    for result in results:
+        print(f"band_{result['ratio']} = {result['band']}")
+    print(f"i_div4_ma = {1e3 * numpy.mean([result['i_div4'] for result in results]):.4f}")
+    spice.say(BENCH, "CPU of each run " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in spice.CPU_SECONDS.items()))
+    print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, StressError, OSError) as error:
-        fail(BENCH, str(error))
+    except (spice.SimulationError, measure.MeasureError, StressError, OSError) as error:
+        spice.fail(BENCH, str(error))
