@@ -101,7 +101,8 @@ def band_window(band):
 
 
 def measure_bands(corner, name, bands, fastest_hz):
-    """V_mid frequency of each band, held in turn in one transient."""
+    """V_mid frequency of each band, held in turn in one transient. A band faster than the step
+    allows runs the deck again with the step from that band."""
     schedule, time = [], START_NS
     for band in bands:
         schedule.append((band, time, time + BAND_SETTLE_NS, time + BAND_SETTLE_NS + band_window(band)))
@@ -110,18 +111,20 @@ def measure_bands(corner, name, bands, fastest_hz):
     for bit in range(5):
         steps = [(0.0, bands[0] >> bit & 1)] + [(begin, band >> bit & 1) for band, begin, _, _ in schedule[1:]]
         levels[f"band{bit}"] = steps if len({level for _, level in steps}) > 1 else steps[0][1]
-    step_ps = 1e12 / (STEPS_PER_CYCLE * fastest_hz)
-    spice.run_retried(corner, name, "* divider bench, band frequencies at V_mid",
-                      lambda options, scale: transient(chain(levels, [(0.0, V_MID)]), step_ps * scale, time, ["v(o1p)-v(o1n)"],
-                                                       f"{name}.txt", options))
-    table = spice.read_table(corner.folder / f"{name}.txt", ["difference"])
-    found = {}
-    for band, _, first, last in schedule:
-        found[band] = divide.window_frequency(table["time"], table["difference"], first * 1e-9, last * 1e-9)
-    if max(found.values()) > fastest_hz:
-        raise measure.MeasureError(f"{name}: a band runs at {max(found.values()) / 1e6:.0f} MHz, above the "
-                                   f"{fastest_hz / 1e6:.0f} MHz its time step was set for")
-    return found
+    for _ in range(2):
+        step_ps = 1e12 / (STEPS_PER_CYCLE * fastest_hz)
+        spice.run_retried(corner, name, "* divider bench, band frequencies at V_mid",
+                          lambda options, scale: transient(chain(levels, [(0.0, V_MID)]), step_ps * scale, time,
+                                                           ["v(o1p)-v(o1n)"], f"{name}.txt", options))
+        table = spice.read_table(corner.folder / f"{name}.txt", ["difference"])
+        found = {band: divide.window_frequency(table["time"], table["difference"], first * 1e-9, last * 1e-9)
+                 for band, _, first, last in schedule}
+        if max(found.values()) <= fastest_hz:
+            return found
+        spice.say(BENCH, f"{name}: a band ran at {max(found.values()) / 1e6:.0f} MHz, above the "
+                         f"{fastest_hz / 1e6:.0f} MHz of its step, running it again")
+        fastest_hz = 1.05 * max(found.values())
+    raise measure.MeasureError(f"{name}: the bands ran faster than the step allows twice")
 
 
 def pick_bands(corner):
@@ -130,7 +133,7 @@ def pick_bands(corner):
     seen = measure_bands(corner, "bands_ends", list(END_BANDS), FASTEST_HZ)
     spice.say(BENCH, "bands " + ", ".join(f"{band} at {seen[band] / 1e6:.0f} MHz" for band in END_BANDS))
     targets = {ratio: ratio * closedloop.REFERENCE_HZ for ratio in RATIOS}
-    # a target beyond the end bands at V_mid takes the end band, as the search would
+    # take the end band for a target beyond it at V_mid, as the search would
     picked = {ratio: END_BANDS[0] if target >= seen[END_BANDS[0]] else END_BANDS[-1]
               for ratio, target in targets.items() if not seen[END_BANDS[-1]] < target < seen[END_BANDS[0]]}
     lower = {ratio: divide.bracket_band(seen, target) for ratio, target in targets.items() if ratio not in picked}
@@ -140,14 +143,14 @@ def pick_bands(corner):
         wanted = {ratio: bands for ratio, bands in wanted.items() if bands}
         with ThreadPoolExecutor(WORKERS) as pool:
             jobs = [pool.submit(measure_bands, corner, f"bands_{ratio}_{attempt}", bands,
-                                1.05 * max(interpolated(seen, band) for band in bands))
+                                1.1 * max(interpolated(seen, band) for band in bands))
                     for ratio, bands in wanted.items()]
             for job in jobs:
                 seen.update(job.result())
         for ratio, code in lower.items():
             if ratio in picked:
                 continue
-            # nearest of every band run, since a carry into a higher bit can step the wrong way
+            # Take the nearest of every band run, because a carry into a higher bit can step the frequency the wrong way.
             if seen[code] >= targets[ratio] >= seen[code + 1]:
                 picked[ratio] = divide.nearest_band(seen, targets[ratio])
             elif seen[code] < targets[ratio] and code > 0:
@@ -178,11 +181,15 @@ class CountRun:
         self.name = f"count_{ratio}"
         self.first, self.second = WINDOW_ORDER[ratio]
         first_hz, second_hz = estimate(f_mid, self.first), estimate(f_mid, self.second)
-        # step just after the latest first divider edge
+        # step vctrl just after the latest first divider edge
         self.step_ns = REFERENCE_NS + ratio * 1e9 / (first_hz * (1 - SPREAD)) + 4e9 / first_hz + 0.5
         self.stop_ns = self.step_ns + ratio * 1e9 / (second_hz * (1 - SPREAD)) + 1.0
         self.fastest_hz = max(first_hz, second_hz) * (1 + SPREAD)
         self.signals = ["o1p", "o1n", "cnt_clk", "div_clk", "ref", "i(vprobe_div4)"]
+
+    def steady(self):
+        """Windows in ns where the ring runs at a settled window end."""
+        return [(REFERENCE_NS, self.step_ns), (self.step_ns + STEP_SETTLE_NS, self.stop_ns)]
 
     def body(self, nodes, options, scale, table):
         divide_by = self.ratio // 4 - 6
@@ -206,6 +213,9 @@ class SwingRun:
         self.stop_ns = self.ramp_ns + RAMP_NS
         self.fastest_hz = estimate(f_mid, self.vctrl) * (1 + SPREAD)
         self.signals = ["o1p", "o1n", "q4p", "q4n", "xdiv4.bp", "xdiv4.bn"]
+
+    def steady(self):
+        return [(START_NS, self.lead_ns)]
 
     def body(self, nodes, options, scale, table):
         steal = [
@@ -240,16 +250,21 @@ def judged_instances():
 
 
 def simulate(corner, plan, nodes):
+    """Run a count or swing deck. A ring faster than the step allows runs the deck again with the
+    step from the frequency it reached."""
     table = f"{plan.name}.txt"
-    spice.run_retried(corner, plan.name, f"* divider bench, N = {plan.ratio} in band {plan.band}",
-                      lambda options, scale: plan.body(nodes, options, scale, table), ("klu",) + spice.RETRY_OPTIONS)
-    return spice.read_table(corner.folder / table, plan.signals + nodes)
-
-
-def check_step(plan, frequency):
-    if frequency > plan.fastest_hz:
-        raise measure.MeasureError(f"{plan.name}: the ring ran at {frequency / 1e6:.0f} MHz, above the "
-                                   f"{plan.fastest_hz / 1e6:.0f} MHz its time step was set for")
+    for _ in range(2):
+        spice.run_retried(corner, plan.name, f"* divider bench, N = {plan.ratio} in band {plan.band}",
+                          lambda options, scale: plan.body(nodes, options, scale, table), ("klu",) + spice.RETRY_OPTIONS)
+        waves = spice.read_table(corner.folder / table, plan.signals + nodes)
+        top = max(divide.window_frequency(waves["time"], waves["o1p"] - waves["o1n"], first * 1e-9, last * 1e-9)
+                  for first, last in plan.steady())
+        if top <= plan.fastest_hz:
+            return waves
+        spice.say(BENCH, f"{plan.name}: the ring ran at {top / 1e6:.0f} MHz, above the "
+                         f"{plan.fastest_hz / 1e6:.0f} MHz of its step, running it again")
+        plan.fastest_hz = 1.05 * top
+    raise measure.MeasureError(f"{plan.name}: the ring ran faster than the step allows twice")
 
 
 def ring_cycles(waves):
@@ -271,7 +286,7 @@ def judge_count(corner, plan, waves):
     reference = measure.crossings(time, waves["ref"], level, "rise")
     result = {"ratio": plan.ratio, "band": plan.band, "errors": [], "ends": {}}
 
-    # restart from the first reference edge after sync falls
+    # time the restart from the first reference edge after sync falls
     delay, period, error = divide.restart_delay(reference, SYNC_FALL_NS * 1e-9, output, clock, plan.ratio // 4)
     result["restart"] = (delay, period, error)
     release = reference[reference > SYNC_FALL_NS * 1e-9][0]
@@ -280,16 +295,16 @@ def judge_count(corner, plan, waves):
         raise measure.MeasureError(f"N {plan.ratio}: the first divider edge at {first_output * 1e9:.2f} ns "
                                    f"came after the window step at {plan.step_ns:.2f} ns")
 
-    # whole divider periods, N ring cycles each
-    whole = divide.edges_within(output, first_output, plan.stop_ns * 1e-9)
+    # count whole divider periods, N ring cycles each
+    whole = divide.edges_within(output, first_output, min(plan.stop_ns * 1e-9, ring[-1]))
     if whole.size < 2:
         raise measure.MeasureError(f"N {plan.ratio}: no whole divider period before {plan.stop_ns:.1f} ns")
     result["errors"].append(divide.count_error(divide.cycle_counts(ring, whole), plan.ratio))
 
-    # cnt_clk periods, four ring cycles each, and the swing at each window end
-    windows = {plan.first: (REFERENCE_NS, plan.step_ns), plan.second: (plan.step_ns + STEP_SETTLE_NS, plan.stop_ns)}
+    # count cnt_clk periods, four ring cycles each, and take the swing at each window end
+    windows = dict(zip((plan.first, plan.second), plan.steady()))
     for vctrl, (first, last) in windows.items():
-        first, last = first * 1e-9, last * 1e-9
+        first, last = first * 1e-9, min(last * 1e-9, ring[-1])
         inside = divide.edges_within(clock, first, last)
         if inside.size < 3:
             raise measure.MeasureError(f"N {plan.ratio}, {vctrl} V: {inside.size} cnt_clk edges in the window")
@@ -299,7 +314,6 @@ def judge_count(corner, plan, waves):
         result["ends"][vctrl] = {"swing": float(numpy.median(swings[cycles])), "cnt_error": miscount,
                                  "frequency": divide.window_frequency(time, waves["o1p"] - waves["o1n"], first, last)}
 
-    check_step(plan, max(end["frequency"] for end in result["ends"].values()))
     counted = (time >= REFERENCE_NS * 1e-9) & (time <= plan.stop_ns * 1e-9)
     result["i_div4"] = float(numpy.mean(waves["i(vprobe_div4)"][counted]))
     return result
@@ -315,7 +329,6 @@ def judge_swing(plan, waves):
         return numpy.sort(numpy.concatenate([measure.crossings(time, difference, 0.0, "rise"),
                                              measure.crossings(time, difference, 0.0, "fall")]))
 
-    check_step(plan, divide.window_frequency(time, waves["o1p"] - waves["o1n"], START_NS * 1e-9, plan.lead_ns * 1e-9))
     outputs = [(both_ways("xdiv4.bp", "xdiv4.bn"), 1.0), (both_ways("q4p", "q4n"), 2.0)]
     smallest, when, failed = divide.sensitivity(ring, ends, swings, outputs, plan.ramp_ns * 1e-9)
     nearby = ring[ring <= when][-4:]
@@ -337,7 +350,7 @@ def main():
     for ratio in RATIOS:
         spice.say(BENCH, f"N {ratio}: band {picked[ratio]} at {seen[picked[ratio]] / 1e6:.1f} MHz at V_mid")
 
-    # count, restart and swing runs side by side, longest first
+    # run the count and swing decks side by side, longest first
     counts = [CountRun(ratio, picked[ratio], seen[picked[ratio]]) for ratio in RATIOS]
     ramps = [SwingRun(ratio, picked[ratio], seen[picked[ratio]]) for ratio in SENSED]
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -21,7 +21,7 @@ Cwire_ck1n ck1n vss 3f
 * latch keeps the stage dividing down to about 0.15 V of ring swing at the fast corner.
 * The shared top resistor drops 0.1 V, so the output high stays below vrail. A switch that is off then has
 * its drain at most one Vbe below 1.7 V.
-XRta vrail ta vss rppd w=2u l=6.8u b=0 $ 0.9 kOhm, 0.1 V at 0.12 mA
+XRta vrail ta vss rppd w=2u l=6.8u b=0 $ 0.9 kOhm, 0.1 V at 0.1 mA
 XRpa ta ap vss rppd w=1u l=10.6u b=0 $ 2.8 kOhm, 0.3 V swing at 0.1 mA and a slow latch
 XRna ta an vss rppd w=1u l=10.6u b=0 $ as XRpa
 XQsap an bn esa vss npn13G2 Nx=1 $ smallest emitter
@@ -30,9 +30,9 @@ XQhap an ap eha vss npn13G2 Nx=1 $ as XQsap
 XQhan ap an eha vss npn13G2 Nx=1 $ as XQsap
 XMsa esa ck1p csa vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ near weak inversion, steers with 0.1 V
 XMha eha ck1n csa vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as XMsa
-XMta csa ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 0.1 mA
+XMta csa ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 80 uA, 0.1 mA with the bleeder
 * The bleeder holds csa down when ibias is absent, so the switch drains cannot follow the bases up.
-XRba csa vss vss rppd w=0.5u l=40u b=0 $ 21 kOhm, about 20 uA
+XRba csa vss vss rppd w=0.5u l=40u b=0 $ 21 kOhm, about 16 uA
 
 * first stage slave, tracks while ck1n is high
 XRtb vrail tb vss rppd w=2u l=6.8u b=0 $ as XRta

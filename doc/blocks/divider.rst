@@ -10,7 +10,11 @@ Divide-by-4
 
 The clock reaches the switch gates through npn13G2 emitter followers, so the ring's 1.6 V common mode is moved one Vbe down to about 0.8 V. No lv gate sees the ring's common mode (design review DR-11), and the followers present only about 2 fF to each ring output. The second stage is clocked the same way from the first stage's slave outputs.
 
-Each latch has its loads under a shared top resistor that drops 0.1 V, so an output high is at about 1.7 V, not at the rail. The drain of a switch that is off can then rise no higher than about one Vbe below 1.7 V. A 21 kOhm rppd from each tail node to vss keeps the switch drains down when ``ibias`` is absent, for example while the bias cell starts.
+Every latch runs at about 0.1 mA into 2.8 kOhm loads, which gives 0.26 V of swing and a deliberately slow latch. While the clock crosses zero, both latches of a stage conduct in part. A fast latch pair then passes the data round the whole loop within the crossing and the stage toggles twice, or it runs at its own frequency and ignores the clock. With the earlier 0.4 mA latches the first stage ran at 2.3 GHz by itself at the fast corner and divided a 1.5 GHz ring only above about 0.4 V of swing (design review DR-12). The slow latch puts the stage's own frequency close to half the ring frequency, where the stage is most sensitive. The clock switches are 8 um wide and run near weak inversion, so about 0.1 V of clock steers the tail.
+
+Each latch has its loads under a shared top resistor that drops about 0.1 V, so an output high is at about 1.7 V, not at the rail. The drain of a switch that is off can then rise no higher than about one Vbe below 1.7 V. A 21 kOhm rppd from each tail node to vss keeps the switch drains down when ``ibias`` is absent, for example while the bias cell starts.
+
+``ibias`` comes from ``iref_div`` of the bias cell, which is a PTAT plus CTAT current like the ring's tail reference. It follows 1/R of rppd, so the latch swing holds over temperature and process.
 
 .. list-table:: pll_div4 ports
    :header-rows: 1
@@ -26,27 +30,29 @@ Each latch has its loads under a shared top resistor that drops 0.1 V, so an out
      - ground
    * - ibias
      - input
-     - iref_div, 25 uA into a diode-connected lv nMOS, port at about 0.58 V
+     - iref_div, 25 uA at tt into a diode-connected lv nMOS, port at about 0.57 V
    * - inp, inn
      - input
      - CML clock from ring stage 1, common mode 1.55 to 1.65 V
    * - outp, outn
      - output
-     - CML clock at a quarter of the input frequency, high about 1.7 V, swing about 0.3 V
+     - CML clock at a quarter of the input frequency, high about 1.74 V, swing about 0.26 V
 
-.. list-table:: pll_div4 currents at tt, design values
+.. list-table:: pll_div4 currents at tt, operating point in the divider bench's deck
    :header-rows: 1
 
    * - Branch
      - Current
-   * - First stage latches
-     - 2 x 0.4 mA
-   * - Second stage latches
-     - 2 x 0.25 mA
-   * - Clock followers
-     - 2 x 115 uA, 2 x 87 uA
-   * - Tail bleeders
-     - 4 x 17 uA
+   * - First stage latches, tails and bleeders
+     - 2 x 94 uA
+   * - Second stage latches, tails and bleeders
+     - 2 x 92 uA
+   * - Clock followers, both stages
+     - about 190 uA
+   * - Whole cell from the rail
+     - 0.56 mA
+
+The cell draws 1.1 mA less from the rail than the earlier 0.4 mA design, which saves about 3.7 mW at 3.3 V.
 
 CML to CMOS converter
 ---------------------
@@ -85,92 +91,62 @@ The input capacitance is about 2 fF at each input of either cell, from an AC run
 Testbench
 ---------
 
-You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. It builds a stand-in for a ring stage, an npn13G2 pair with rppd loads on the rail whose bases are driven with edges a quarter period long, so the clock has the ring's source impedance and edges. The stand-in drives ``pll_div4`` and the output converter, and ``pll_div4`` drives the cnt_clk converter, which is loaded by ``pll_divm`` set to M = 8. A kit inverter (sg13g2_inv_4) stands in for the input of ``pll_outbuf``. The rail is a fixed 1.8 V source, and ideal 25 uA sources stand in for ``pll_bias``.
+You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's oscillator deck: the refresh switch held closed, the control voltage through a 3.6 kOhm rppd, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
 
-The bench makes two runs. The first starts from all supplies at 0 V, ramps them over 5 ns with the bias currents 2 ns behind, and then divides 1536 MHz at 0.4 V of single-ended swing. The second starts quickly and steps the input through 2100, 2600 and 3100 MHz at 0.3 V of swing, the lowest the ring gives.
+The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band.
 
-The thin-oxide stress is measured by ``benches/pllbench/stress.py``. It reads ``pll_div4`` and ``pll_cml2cmos`` from the netlist that signoff writes, finds every sg13_lv_nmos and sg13_lv_pmos under the three instances (through any level of subcircuit), saves each terminal node, and takes the largest voltage between any two of d, g, s and b over both runs. Its tests are in ``tests/test_stress.py``.
+Three count decks follow, one for each ratio, with ``pll_divm`` set to M = N/4 on cnt_clk and a kit flip-flop on its output as the detector's input. sync falls at 6.5 ns and the reference, through an sg13g2_buf_2, rises at 7.5 ns, 3 ns after cnt_clk has started. The control voltage is held at one end of the window through the restart and steps to the other end just after the first divider edge, so the first whole divider period covers both ends. N = 32 starts at 0.35 V and the others at 0.80 V. Two swing decks, one at the lowest frequency picked (N = 24 at 0.35 V) and one at the highest (N = 32 at 0.80 V), let ``pll_div4`` divide while the ring's current falls. A kit nMOS steals current from ``iref_ring`` before the V-to-I converter. Its gate is driven through an rppd and rises from 0.5 V to 0.85 V over 24 ns, which takes the ring swing from about 0.3 V to below 0.1 V. Up to three decks run side by side.
+
+Counts are taken in ring cycles. The rising zero crossings of ring stage 1 give the ring's cycle count at any time by interpolation, so an output period holds a whole number of ring cycles whatever the delay through the chain. Each cnt_clk period in the settled part of each window end must hold 4 ring cycles, and the divider period 4M. The smallest dividing swing comes from the crossings, both ways, of the first stage's slave outputs (one ring cycle apart) and of the ``pll_div4`` outputs (two ring cycles apart). It is the swing of the last ring cycle that ends before the first gap that is off by half a cycle or more. The measurements are in ``benches/pllbench/divide.py`` and their tests in ``tests/test_divide.py``.
+
+The thin-oxide stress is measured by ``benches/pllbench/stress.py``. It reads ``pll_div4`` and ``pll_cml2cmos`` from the netlist that signoff writes, finds every sg13_lv_nmos and sg13_lv_pmos under the three instances (through any level of subcircuit), saves each terminal node in every count and swing deck, and takes the largest voltage between any two of d, g, s and b. Its tests are in ``tests/test_stress.py``.
 
 .. list-table:: Figures
    :header-rows: 1
 
    * - Figure
      - Meaning
+     - Limit
+   * - count_error
+     - worst miscount in ring cycles, over every cnt_clk period at both window ends and every whole divider period, N = 24, 28, 32
+     - 0
+   * - sensitivity_margin
+     - swing_min_v over div4_sensitivity_v
+     - at least 1.5
+   * - swing_min_v
+     - smallest single-ended swing of ring stage 1 (median of a window end, the smaller of o1p and o1n), over every window end and ratio
+     -
+   * - div4_sensitivity_v
+     - largest of the two smallest dividing swings
+     -
+   * - restart_error_clk
+     - worst distance, in cnt_clk periods, from the first divider edge after the releasing reference edge to M cnt_clk periods after that edge, M = 6, 7, 8
+     - at most 1
    * - lv_stress_v
-     - largest voltage between two terminals of any lv device in ``pll_div4`` and both converters, both runs, start-up included
-   * - div_ratio
-     - cnt_clk periods over input rising edges divided by 4, at 1536 MHz after start-up
-   * - duty_pct
-     - duty cycle of cnt_clk at 1536 MHz input
-   * - duty_out_pct
-     - duty cycle of the output converter at 2100 MHz
-   * - f_in_max_mhz
-     - highest input step at which every cnt_clk period holds exactly four input edges, all lower steps passing too
-   * - i_rail_ma
-     - rail current of ``pll_div4`` and the cnt_clk converter
-   * - i_vdd_ma
-     - 1.2 V current of the cnt_clk converter and ``pll_divm``
-   * - i_rail_outconv_ma, i_vdd_outconv_ma
-     - currents of the output converter at 1536 MHz
+     - largest voltage between two terminals of any lv device in ``pll_div4`` and both converters, every deck
+     - at most 1.32 V
+   * - band_24, band_28, band_32
+     - bands picked
+     -
+   * - i_div4_ma
+     - rail current of ``pll_div4``, mean over the count windows
+     -
    * - cpu_s
-     - CPU time of the bench
+     - CPU time of the bench and its ngspice runs
+     -
+
+M cnt_clk periods equal one reference period in lock. The bench measures the restart against M periods because the ring does not run at the target frequency at the ends of the window.
 
 Results
 -------
 
-All figures below are from the schematic with estimated wires, ``divider`` bench, one run per corner.
+All figures below are from the schematic with estimated wires, one ``divider`` bench run per column.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - lv_stress_v
-     - 1.239
-     - 1.190
-     - 1.298
-   * - div_ratio
-     - 1.000
-     - 1.000
-     - 1.000
-   * - duty_pct
-     - 50.13
-     - 49.80
-     - 50.29
-   * - duty_out_pct
-     - 49.45
-     - 48.43
-     - 49.50
-   * - f_in_max_mhz
-     - 3100
-     - 3100
-     - 3100
-   * - i_rail_ma
-     - 1.850
-     - 1.817
-     - 1.871
-   * - i_vdd_ma
-     - 0.155
-     - 0.131
-     - 0.202
-   * - i_rail_outconv_ma
-     - 0.173
-     - 0.172
-     - 0.174
-   * - i_vdd_outconv_ma
-     - 0.246
-     - 0.225
-     - 0.276
-   * - cpu_s
-     - 124
-     - 144
-     - 176
+RESULTS_TABLE
 
 CPU time depends on the load from other jobs on the machine.
 
-f_in_max_mhz is the top of the steps that the bench tries, so the divider may work above 3100 MHz. At tt and slow the worst stress is on a squaring inverter of the output converter (``xoutconv.xmn2p``, drain to source), at tt on the step from 2100 to 2600 MHz and at slow during start-up. At fast it is on the output nMOS (``xoutconv.xmn4``, drain to source) at 6.1 ns, 22 mV inside the limit. The rail current of ``pll_div4`` alone is about 1.68 mA at tt.
+The ring slows as its current is stolen, by about 20 % at the swing where ``pll_div4`` stops dividing. The divider needs more swing at a lower frequency in this range, so the measured sensitivity lies on the safe side of the sensitivity at the picked frequency.
 
 Design log
 ----------
@@ -185,13 +161,29 @@ Output overshoot at the fast corner
    The first converter drove fan-outs of 2 to 3. At the fast corner its output rose 73 mV above vdd by Miller kick-back (development deck, converter alone at 2600 MHz), and ``lv_stress_v`` was 1.333 V on the output nMOS (``divider`` bench, fast). A fan-out of 8 in the predriver brought it to 1.297 V, but left the output converter at 40% duty cycle at 2100 MHz (``divider`` bench, slow), because cq no longer reached the rails. A capacitor from an antiphase predriver to the output cancelled the kick in steady state, but during start-up the two paths are not yet in antiphase, and it put 1.36 V across the dummy predriver (development deck at the fast corner, 2600 MHz from a 2 ns supply ramp). The cell now uses a fan-out of 4, the minimum MIM from bn to cq, and 24 fF on the output.
 
 Coincident edges in the division count
-   At the slow corner the delay through the divider and converter was close to a whole number of input periods. Counting input edges between two output edges then gave 4 and 3 by turns, and the bench reported a failure at 2600 MHz (``divider`` bench, slow) where the output was correct. Each output edge is now matched to its nearest input edge, and the count is the difference of their indices.
+   At the slow corner the delay through the divider and converter was close to a whole number of input periods. Counting input edges between two output edges then gave 4 and 3 by turns, and the bench reported a failure at 2600 MHz (``divider`` bench, slow) where the output was correct. Each output edge was then matched to its nearest input edge. The present bench interpolates the ring's cycle count at each output edge instead, which holds for any delay.
+
+First stage running free at the fast corner
+   With the real ring, bias cell and regulator (development deck at fast, band 18, vctrl 0.593 V), ring stage 1 ran at 1536 MHz with 0.31 V of swing, and the first stage's outputs ran at 2304 MHz by themselves, so cnt_clk ran at 1143 MHz. The waveforms showed the master and the slave both toggling at every clock crossing. The 0.4 mA latches with 750 Ohm loads passed the data round the loop while both clock switches conducted. The earlier bench drove the cell from an ideal 0.4 V trapezoid and did not see this (design review DR-13). In a development deck with a sine drive through 200 Ohm, the smallest dividing swing at the fast corner was 0.45 V at 1.0 GHz and 0.38 V at 1.6 GHz. Latches at 0.1 mA into 2.8 kOhm brought it to 0.14 V and 0.09 V. The clock switches and followers were halved with the tail current, and the second stage was slowed the same way.
+
+Ring swing falling at -40 C
+   The ring's tail reference was PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell from 0.43 V at 85 C to 0.28 V at -40 C at every process corner, and the ring's swing at fast (-40 C) was 0.31 V against 0.37 V at tt. ``iref_ring`` and ``iref_div`` are now PTAT plus CTAT in the pump's ratio. The same sweep gives a flat product within 3 % from -40 to 85 C at all three corners, and the ring swing at fast is 0.37 to 0.40 V.
+
+Band codes that step the wrong way
+   At tt band 16 ran faster than band 15 at V_mid (1367 against 1355 MHz), where the carry into bit 4 changes every switch. The first band search took the pair 16 and 17 as enclosing 1344 MHz and picked band 16. The bench now takes the nearest of every band it has run.
+
+Restart before cnt_clk ran
+   cnt_clk starts 3.6 to 4.4 ns after the operating point. With the reference at 4.1 ns the first clk edge came 0.3 ns after it, and the restart delay was 5.2 clk periods for M = 6 with no clk edge before the reference. The reference now rises at 7.5 ns.
+
+Operating point with the 1.2 V supply at zero
+   A first version ramped vdd from 0 V after the operating point, to catch the converter's start-up stress as the earlier bench did with all supplies. With vdd at 0 V the regulator's logic was unpowered, the operating point fell back to the transient method, and the rail stayed near 0 V. The bench now starts with every supply on, so ``lv_stress_v`` no longer covers a supply ramp.
 
 Open items
 ----------
 
-- The stress margin at the fast corner is 22 mV. It is set by the edge rates in the converter.
-- The ring stand-in has a fixed swing and common mode. The real ring's waveform, and the rail from ``pll_reg``, are checked only in the ``ring`` and ``loop`` benches.
-- Each self-biased inverter draws its crowbar current all the time (about 0.17 mA from vdd for a converter at rest).
-- Mismatch and the crossings of corners (slow and cold, fast and hot) have not been run.
-- The kit's HBT model prints a note that its temperature limiting function received NaN, during gmin stepping of the operating point with every supply at 0 V (seen in the slow runs). The operating point then converges and the run completes. The cause has not been looked into.
+- ``lv_stress_v`` covers the running chain, the window steps and the falling swing, but no supply start-up. A start with the real regulator takes about 200 ns of rail rise, which the bench cannot afford.
+- The bench takes about 6 CPU minutes at tt and 9 at fast, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
+- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 10 mV).
+- Each restart delay is one sample of the reference phase against cnt_clk, and the phase differs from run to run.
+- Each self-biased inverter of the converters draws its crowbar current all the time (about 0.17 mA from vdd for a converter at rest).
+- Mismatch has not been run.
