@@ -28,7 +28,7 @@ XQsap an bn esa vss npn13G2 Nx=1 $ smallest emitter
 XQsan ap bp esa vss npn13G2 Nx=1 $ as XQsap
 XQhap an ap eha vss npn13G2 Nx=1 $ as XQsap
 XQhan ap an eha vss npn13G2 Nx=1 $ as XQsap
-XMsa esa ck1p csa vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ near weak inversion, steers with 0.1 V
+XMsa esa ck1p csa vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ low current density, a small clock steers the tail
 XMha eha ck1n csa vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as XMsa
 XMta csa ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 80 uA, 0.1 mA with the bleeder
 * The bleeder holds csa down when ibias is absent, so the switch drains cannot follow the bases up.

@@ -10,7 +10,7 @@ Divide-by-4
 
 The clock reaches the switch gates through npn13G2 emitter followers, so the ring's 1.6 V common mode is moved one Vbe down to about 0.8 V. No lv gate sees the ring's common mode (design review DR-11), and the followers present only about 2 fF to each ring output. The second stage is clocked the same way from the first stage's slave outputs.
 
-Every latch runs at about 0.1 mA into 2.8 kOhm loads, which gives 0.26 V of swing and a deliberately slow latch. While the clock crosses zero, both latches of a stage conduct in part. A fast latch pair then passes the data round the whole loop within the crossing and the stage toggles twice, or it runs at its own frequency and ignores the clock. With the earlier 0.4 mA latches the first stage ran at 2.3 GHz by itself at the fast corner and divided a 1.5 GHz ring only above about 0.4 V of swing (design review DR-12). The slow latch puts the stage's own frequency close to half the ring frequency, where the stage is most sensitive. The clock switches are 8 um wide and run near weak inversion, so about 0.1 V of clock steers the tail.
+Every latch runs at about 0.1 mA into 2.8 kOhm loads, which gives 0.26 V of swing and a deliberately slow latch. While the clock crosses zero, both latches of a stage conduct in part. A fast latch pair then passes the data round the whole loop within the crossing and the stage toggles twice, or it runs at its own frequency and ignores the clock. With the earlier 0.4 mA latches the first stage ran at 2.3 GHz by itself at the fast corner and divided a 1.5 GHz ring only above about 0.4 V of swing (design review DR-12). A slower latch needs a longer crossing to pass the data round, so a smaller and slower clock still divides. The clock switches are 8 um wide at about 50 uA each, a low current density, so a small clock steers the tail.
 
 Each latch has its loads under a shared top resistor that drops about 0.1 V, so an output high is at about 1.7 V, not at the rail. The drain of a switch that is off can then rise no higher than about one Vbe below 1.7 V. A 21 kOhm rppd from each tail node to vss keeps the switch drains down when ``ibias`` is absent, for example while the bias cell starts.
 
@@ -91,7 +91,7 @@ The input capacitance is about 2 fF at each input of either cell, from an AC run
 Testbench
 ---------
 
-You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's oscillator deck: the refresh switch held closed, the control voltage through a 3.6 kOhm rppd, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
+You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's oscillator deck: the refresh switch held closed, the control voltage through an rppd, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
 
 The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band.
 
@@ -142,7 +142,76 @@ Results
 
 All figures below are from the schematic with estimated wires, one ``divider`` bench run per column.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow at -40 C
+   * - count_error (at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sensitivity_margin (at least 1.5)
+     - 2.498
+     - 2.868
+     - 2.548
+     - 3.727
+   * - swing_min_v
+     - 0.356
+     - 0.342
+     - 0.372
+     - 0.344
+   * - div4_sensitivity_v
+     - 0.143
+     - 0.119
+     - 0.146
+     - 0.092
+   * - smallest dividing swing, N = 32 at 0.80 V (V)
+     - 0.096
+     - 0.092
+     - 0.103
+     - 0.066
+   * - restart_error_clk (at most 1)
+     - 0.180
+     - 0.678
+     - 0.641
+     - 0.308
+   * - restart delay, M = 6, 7, 8 (clk periods)
+     - 6.07, 7.02, 8.18
+     - 6.17, 6.87, 7.32
+     - 5.36, 6.93, 7.86
+     - 6.04, 6.74, 7.69
+   * - lv_stress_v (at most 1.32)
+     - 1.237
+     - 1.243
+     - 1.298
+     - 1.187
+   * - band_24, band_28, band_32
+     - 21, 15, 11
+     - 14, 8, 5
+     - 31, 24, 18
+     - 15, 10, 6
+   * - ring at 0.35 V and 0.80 V, N = 32 (MHz)
+     - 1399, 1643
+     - 1408, 1632
+     - 1410, 1678
+     - 1416, 1683
+   * - i_div4_ma
+     - 0.578
+     - 0.530
+     - 0.633
+     - 0.508
+   * - cpu_s
+     - 418
+     - 409
+     - 572
+     - 458
+
+div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 863, 818, 866 and 779 MHz. The smallest ring swing is always at 0.80 V, where the V-to-I converter gives the cross-coupled pairs the least current. At fast, N = 24 takes band 31, the slowest band, because it runs at 1163 MHz at V_mid, above the target. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 C.
 
 CPU time depends on the load from other jobs on the machine.
 
@@ -182,7 +251,7 @@ Open items
 ----------
 
 - ``lv_stress_v`` covers the running chain, the window steps and the falling swing, but no supply start-up. A start with the real regulator takes about 200 ns of rail rise, which the bench cannot afford.
-- The bench takes about 6 CPU minutes at tt and 9 at fast, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
+- The bench takes 6 to 7 CPU minutes at tt and slow and 7 to 10 at fast, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
 - The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 10 mV).
 - Each restart delay is one sample of the reference phase against cnt_clk, and the phase differs from run to run.
 - Each self-biased inverter of the converters draws its crowbar current all the time (about 0.17 mA from vdd for a converter at rest).
