@@ -109,7 +109,7 @@ While ``fast`` is high the switch stays closed and a 4 µm hv pMOS bypasses the 
 Using the blocks
 ----------------
 
-You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``rail_ok`` rises about 230 ns after ``en``, and ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``. You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
+You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``rail_ok`` rises about 260 ns after ``en``, and ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``. You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
 
 The rail moves by about 19 mV for each milliampere of load change, because the replica sets the gate for 6.5 mA. Over 4 to 9 mA the rail runs from 1.86 to 1.76 V (follower alone with its gate held at 2.642 V, tt, 27 °C).
 
@@ -178,11 +178,11 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - 0.023
      - 0.022
    * - rail_ok_ns
-     - 234
-     - 284
-     - 190
-     - 261
-     - 206
+     - 259
+     - 308
+     - 214
+     - 287
+     - 227
    * - i_load_ma
      - 6.46
      - 5.79
@@ -191,10 +191,10 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - 7.07
    * - i_vdd33_ma, with the load
      - 6.85
-     - 6.16
-     - 7.68
-     - 6.24
-     - 7.52
+     - 6.15
+     - 7.70
+     - 6.25
+     - 7.50
    * - iref_pump_ua
      - 9.88
      - 8.92
@@ -203,11 +203,17 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - 10.84
    * - iref_ring_ua
      - 50.1
-     - 54.1
-     - 43.2
-     - 35.3
-     - 66.2
-   * - iref_div_ua, iref_conv_ua, iref_outconv_ua
+     - 45.1
+     - 56.4
+     - 46.2
+     - 54.8
+   * - iref_div_ua
+     - 25.1
+     - 22.6
+     - 28.3
+     - 23.2
+     - 27.5
+   * - iref_conv_ua, iref_outconv_ua
      - 25.0
      - 27.0
      - 21.6
@@ -215,6 +221,8 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - 33.1
 
 The last two columns are single runs outside the signoff corners (``--at temp=-40`` and ``--at temp=85 --at vdd33=3.135``). The load is a resistor, so its current follows the rppd corner. Each run takes about 40 s of CPU time.
+
+The five runs were made again after ``iref_ring`` and ``iref_div`` became PTAT plus CTAT. Only the two tail currents, ``i_vdd33_ma`` and ``rail_ok_ns`` changed. ``rail_ok`` now comes about 24 ns later, because the CTAT mirror drives 48 µm more of pMOS gate while it starts.
 
 The pump current moves with the rppd sheet resistance at slow and fast, while iref_pump times the rppd sheet resistance stays within 2 %. A DC sweep of ``pll_bias`` alone at tt gave iref_pump times an rppd resistor constant within ±0.1 % from −40 to 85 °C, and the setpoint source between 1.784 and 1.789 V.
 
