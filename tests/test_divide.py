@@ -84,6 +84,15 @@ def test_cycle_swings_known_answer():
     assert swings[-1] == pytest.approx(0.22, abs=1e-3)
 
 
+def test_cycle_swings_of_a_cycle_shorter_than_a_sample():
+    print("two crossings 10 fs apart on a 10 ps grid, as a stopping ring can give")
+    time = numpy.linspace(0.0, 3e-9, 301)
+    wave = 1.6 + 0.2 * numpy.sin(2 * numpy.pi * time / 1e-9)
+    _, swings = divide.cycle_swings(time, wave, [0.5e-9, 0.50001e-9, 1.50001e-9])
+    assert swings[0] == pytest.approx(0.0, abs=1e-3)
+    assert swings[1] == pytest.approx(0.4, abs=1e-3)
+
+
 def test_cycle_swings_garbled_fails():
     print("a wave of the wrong length and one with a NaN")
     time = numpy.linspace(0.0, 4e-9, 401)

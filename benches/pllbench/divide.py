@@ -54,16 +54,14 @@ def cycle_swings(time, wave, edges):
         raise MeasureError("time and wave differ in length or are too short")
     if not numpy.all(numpy.isfinite(wave)):
         raise MeasureError("the wave holds NaN or infinite samples")
-    ends, swings = [], []
-    for first, last in zip(edges[:-1], edges[1:]):
-        inside = (time >= first) & (time <= last)
-        if numpy.count_nonzero(inside) < 2:
-            raise MeasureError(f"a cycle at {first * 1e9:.3f} ns holds fewer than two samples")
-        ends.append(last)
-        swings.append(numpy.ptp(wave[inside]))
-    if not swings:
+    if edges.size < 2:
         raise MeasureError("fewer than two cycle edges")
-    return numpy.array(ends), numpy.array(swings)
+    bounds = numpy.interp(edges, time, wave)
+    swings = []
+    for index, (first, last) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = wave[(time > first) & (time < last)]
+        swings.append(numpy.ptp(numpy.concatenate([inside, bounds[index:index + 2]])))
+    return edges[1:], numpy.array(swings)
 
 
 def sensitivity(input_edges, swing_ends, swings, outputs, start):
