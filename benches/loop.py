@@ -155,8 +155,9 @@ def ring_deck(band, levels, step_ps):
 def ring_band(corner, band, levels, highest_hz):
     """Frequency of one band at each level, {level: hertz}."""
     body, windows = ring_deck(band, levels, min(time_step_ps(highest_hz), step_limit_ps(corner)))
-    spice.run_retried(corner, f"ring_band{band}", f"* ring band {band}, vctrl stepped", body)
-    table = spice.read_table(corner.folder / f"ring_band{band}.txt", ["difference"])
+    folder = corner.within(f"ring_band{band}")
+    spice.run_retried(folder, f"ring_band{band}", f"* ring band {band}, vctrl stepped", body)
+    table = spice.read_table(folder.folder / f"ring_band{band}.txt", ["difference"])
     curve = {level: window_frequency(table["time"], table["difference"], start * 1e-9, stop * 1e-9)
              for level, start, stop in windows}
     spice.say(BENCH, f"band {band}: " + ", ".join(f"{hertz / 1e6:.1f}" for hertz in curve.values()) + " MHz")
@@ -221,10 +222,11 @@ def pump_currents(corner):
         control += alter(corner, previous, levels) + [sweep, f"wrdata pump_{name}.txt i(Vctrl)"]
         previous = levels
     body = "\n".join([pump_common(cases[0][1]), f"Vctrl vctrl 0 {V_MID}", ".option method=trap", ".control", *control, ".endc"])
-    spice.run(corner, "pump", "* pump currents against code and vctrl", body)
+    folder = corner.within("pump")
+    spice.run(folder, "pump", "* pump currents against code and vctrl", body)
     currents = {}
     for name, _ in cases:
-        table = spice.read_table(corner.folder / f"pump_{name}.txt", ["current"])
+        table = spice.read_table(folder.folder / f"pump_{name}.txt", ["current"])
         check(numpy.allclose(table["time"], PUMP_LEVELS, atol=1e-6), f"the pump sweep {name} misses its levels")
         # The current into the source's positive node is the current that the pump drives into vctrl
         currents[name] = table["current"] if not name.startswith("down") else -table["current"]
@@ -246,8 +248,9 @@ def force_levels(corner):
                "force1": f"PWL(0 0 {hold}n 0 {hold + 0.1}n {{vdd}})"}
     body = "\n".join([pump_common(pump_levels(en=0, force=1), sources), ".option method=trap",
                       f".tran 0.2n {3 * hold}n 0 0.5n", ".control", "run", "wrdata force.txt v(vctrl)", ".endc"])
-    spice.run(corner, "force", "* pump force levels", body)
-    table = spice.read_table(corner.folder / "force.txt", ["vctrl"])
+    folder = corner.within("force")
+    spice.run(folder, "force", "* pump force levels", body)
+    table = spice.read_table(folder.folder / "force.txt", ["vctrl"])
     time, vctrl = table["time"] * 1e9, table["vctrl"]
     levels = {}
     for index, name in enumerate(("lo", "mid", "hi")):
@@ -317,8 +320,9 @@ def pump_pulses(corner):
         ".endc",
     ])
     # A shunt gets this operating point through at the slow corner, where gmin alone does not
-    spice.run_retried(corner, "pulses", "* pump charge per cycle from the detector", body, ("rshunt=1e11",) + spice.RETRY_OPTIONS)
-    table = spice.read_table(corner.folder / "pulses.txt", ["ref", "current"])
+    folder = corner.within("pulses")
+    spice.run_retried(folder, "pulses", "* pump charge per cycle from the detector", body, ("rshunt=1e11",) + spice.RETRY_OPTIONS)
+    table = spice.read_table(folder.folder / "pulses.txt", ["ref", "current"])
     time = table["time"]
     edges = measure.crossings(time, table["ref"], corner.vdd / 2, "rise")
     check(edges.size == len(ref_rises), f"{edges.size} reference edges reached the detector, not {len(ref_rises)}")
@@ -343,7 +347,7 @@ def detector_timing(corner):
     falls = stopped + STOP_WAIT_NS
     stop = falls + STOP_WAIT_NS
     reference = detector.cycles(ref_rises, stop_high=True) + [(falls, False)]
-    data = detector.simulate(corner, "detector", detector.clock_pwl(reference, stop),
+    data = detector.simulate(corner.within("detector"), "detector", detector.clock_pwl(reference, stop),
                              detector.clock_pwl(detector.cycles(div_rises), stop), "0", stop)
     time, level = data["time"], corner.vdd / 2
 
@@ -376,8 +380,9 @@ def filter_values(corner):
     """R1, C1 and C2 at the corner from the impedance of pll_filter, averaged over three frequencies."""
     body = "\n".join([f"Vdrive vctrl 0 DC {V_MID} AC 1", "Xfilter vctrl vc1 0 pll_filter", ".control", FILTER_FREQUENCIES,
                       "wrdata filter.txt real(i(Vdrive)) imag(i(Vdrive)) real(v(vc1)) imag(v(vc1))", ".endc"])
-    spice.run(corner, "filter", "* loop filter impedance", body)
-    table = spice.read_table(corner.folder / "filter.txt", ["current_re", "current_im", "vc1_re", "vc1_im"])
+    folder = corner.within("filter")
+    spice.run(folder, "filter", "* loop filter impedance", body)
+    table = spice.read_table(folder.folder / "filter.txt", ["current_re", "current_im", "vc1_re", "vc1_im"])
     values = numpy.array([closedloop.filter_values(frequency, complex(-re, -im), complex(vre, vim))
                           for frequency, re, im, vre, vim in zip(table["time"], table["current_re"], table["current_im"],
                                                                  table["vc1_re"], table["vc1_im"])])
@@ -418,8 +423,9 @@ def start_timing(corner):
         "wrdata start.txt i(Vsense) v(vrail) v(rail_ok)",
         ".endc",
     ])
-    spice.run(corner, "start", "* bias and rail start", body)
-    table = spice.read_table(corner.folder / "start.txt", ["current", "rail", "ok"])
+    folder = corner.within("start")
+    spice.run(folder, "start", "* bias and rail start", body)
+    table = spice.read_table(folder.folder / "start.txt", ["current", "rail", "ok"])
     edge = (START_EDGE_NS + 0.05) * 1e-9
     bias = closedloop.settle_delay(table["time"], table["current"], edge, SETTLED_SHARE)
     tau, rail = closedloop.rise_constant(table["time"], table["rail"], edge)
@@ -606,9 +612,10 @@ def transistor_run(corner, band, trim, vctrl):
     probes = ["v(ref)", "v(div_clk)", "v(xcore.o1p)-v(xcore.o1n)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
     step = min(time_step_ps(RATIO * REFERENCE_HZ * 1.05), step_limit_ps(corner))
     spice.say(BENCH, f"transistor run: {stop:.0f} ns at {step:.1f} ps, pump on at {pump_on:.1f} ns")
-    spice.run_retried(corner, "transistor", "* whole transistor loop, ten cycles",
+    folder = corner.within("transistor")
+    spice.run_retried(folder, "transistor", "* whole transistor loop, ten cycles",
                       transient_body(netlist, vctrl, stop, probes, "transistor.txt", step, pump_on - PRESET_LEAD_NS))
-    waves = spice.read_table(corner.folder / "transistor.txt", ["ref", "div_clk", "ring", "vctrl", "i_vdd33", "i_vdd"])
+    waves = spice.read_table(folder.folder / "transistor.txt", ["ref", "div_clk", "ring", "vctrl", "i_vdd33", "i_vdd"])
     time, level = waves["time"], corner.vdd / 2
 
     # Measure the ring with vctrl still held
@@ -665,10 +672,11 @@ def settling_run(corner, band, trim, vctrl, curve):
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)"]
     spice.say(BENCH, f"settling run: {stop:.0f} ns, reference delay {delay:.3f} ns")
     # KLU halves this run, so try it first
-    spice.run_retried(corner, "settling", "* settling run from the preset",
+    folder = corner.within("settling")
+    spice.run_retried(folder, "settling", "* settling run from the preset",
                       transient_body(netlist, vctrl, stop, probes, "settling.txt", SETTLING_STEP_PS, pump_on - PRESET_LEAD_NS),
                       ("klu",) + spice.RETRY_OPTIONS)
-    waves = spice.read_table(corner.folder / "settling.txt", ["ref", "div_clk", "vctrl"])
+    waves = spice.read_table(folder.folder / "settling.txt", ["ref", "div_clk", "vctrl"])
     start, level = pump_on * 1e-9, corner.vdd / 2
     ref = measure.crossings(waves["time"], waves["ref"], level, "rise")
     div = measure.crossings(waves["time"], waves["div_clk"], level, "rise")
@@ -812,9 +820,6 @@ def main():
         else:
             run_loop(corner, pool)
     spice.say(BENCH, "CPU by run: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in spice.CPU_SECONDS.items()))
-    retries = getattr(spice, "RETRIES", None)
-    if retries is not None:
-        print(f"retries = {sum(retries.values()) if isinstance(retries, dict) else retries}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
