@@ -480,7 +480,7 @@ class Characterisation:
         dc, self.idle_leakage = self.jobs["pump"].result()
         self.pulses = self.jobs["pulses"].result()
         detector_values = self.jobs["detector"].result()
-        pump, detector_values["static_offset_s"], self.factors = closedloop.effective_pump(
+        pump, detector_values["static_offset_s"], _ = closedloop.effective_pump(
             dc, self.pulses, PULSE_CODE, detector_values["reset_overlap_s"])
         up, down, balance = self.pulses[V_MID]
         spice.say(BENCH, f"pump from the detector's pulses at code {PULSE_CODE}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA "
@@ -629,7 +629,13 @@ def transistor_run(corner, band, trim, vctrl):
     check(ref.size >= TRANSISTOR_CYCLES, f"transistor run: {ref.size} reference edges, not {TRANSISTOR_CYCLES}")
     ref = ref[:TRANSISTOR_CYCLES]
     missing = closedloop.count_error(ref, div)
-    errors = measure.phase_errors(ref, div)[1]
+    try:
+        errors = measure.phase_errors(ref, div)[1]
+    except measure.MeasureError:
+        # A divider that miscounts can leave no edge near a reference edge
+        if not missing:
+            raise
+        errors = numpy.array([numpy.nan])
     before, after = numpy.interp([(pump_on - 1) * 1e-9, ref[-1] + PERIOD_NS / 2 * 1e-9], time, waves["vctrl"])
     window = time >= pump_on * 1e-9
     power = measure.average_power(time[window], [
@@ -768,7 +774,8 @@ def run_loop(corner, pool):
     # Judge the transistor run and compare the model from its measured frequency and error
     whole = transistor_job.result()
     spice.say(BENCH, "transistor run: every block on transistors, ten reference cycles")
-    print(f"transistor_initial_error_ps = {whole['initial_error'] * 1e12:.1f}")
+    if numpy.isfinite(whole["initial_error"]):
+        print(f"transistor_initial_error_ps = {whole['initial_error'] * 1e12:.1f}")
     print(f"transistor_frequency_error_pct = {whole['frequency_error'] * 100:.3f}")
     print(f"transistor_correction_mv = {whole['change'] * 1e3:.3f}")
     print(f"transistor_count_error = {abs(whole['count_error'])}")
