@@ -36,11 +36,13 @@ XMoffg pg en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u 
 XMoffc pc en33 vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch only
 XMoffv vgate_ref enb33 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ discharges the setpoint
 
-* ring and divider tails, PTAT plus CTAT
-* These follow 1/R of rppd at every temperature, like the pump current, so the CML swings (I times an rppd
-* load) hold over temperature and process. A PTAT tail left the ring with 0.28 V at -40 C.
-XMringp iref_ring pg vdd33 vdd33 sg13_hv_pmos w=6.94u l=2u ad=2.3596p as=2.3596p pd=14.56u ps=14.56u $ 8.7 uA PTAT share
-XMringc iref_ring pc vdd33 vdd33 sg13_hv_pmos w=4.04u l=2u m=8 ad=1.3736p as=1.3736p pd=8.76u ps=8.76u $ 41.3 uA CTAT share
+* ring tail, PTAT
+* Keep this PTAT. Its rise with temperature offsets the ring's own slowing when hot, so a band drifts
+* about 1 % from -40 to 85 C. A PTAT plus CTAT tail held the swing but let the band drift 4.6 %.
+XMring iref_ring pg vdd33 vdd33 sg13_hv_pmos w=4u l=2u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 50 uA
+
+* divider tails, PTAT plus CTAT
+* This follows 1/R of rppd at every temperature, like the pump current, so the latch swing holds.
 XMdivp iref_div pg vdd33 vdd33 sg13_hv_pmos w=3.47u l=2u ad=1.1798p as=1.1798p pd=7.62u ps=7.62u $ 4.35 uA PTAT share
 XMdivc iref_div pc vdd33 vdd33 sg13_hv_pmos w=4.04u l=2u m=4 ad=1.3736p as=1.3736p pd=8.76u ps=8.76u $ 20.65 uA CTAT share
 

@@ -22,9 +22,9 @@ A third hv nMOS of the same size takes its gate from the cascode line and runs a
      - 8.3 µA
      - Icp·R1 flat over temperature
    * - iref_ring
-     - 8.7 µA
-     - 41.3 µA
-     - ring tails through the V-to-I, swing flat over temperature
+     - 50 µA
+     -
+     - ring tails through the V-to-I
    * - iref_div
      - 4.35 µA
      - 20.65 µA
@@ -40,7 +40,9 @@ A third hv nMOS of the same size takes its gate from the cascode line and runs a
 
 In this model the Vbe of the core changes by only about −0.55 mV/K, because the core current is PTAT. The CTAT current then falls by about 750 ppm/K while the PTAT current rises by 3300 ppm/K, so a flat sum needs a CTAT share of about 82 %, not the 58 % that the textbook slope of −1.8 mV/K would suggest. Both currents are set by rppd, as is R1 of the loop filter, so Icp·R1 follows the sum of a ΔVbe and a Vbe and is free of the sheet resistance.
 
-``iref_ring`` and ``iref_div`` use the pump's ratio for the same reason. The ring and the divider latches have rppd loads, so their swings follow these currents times rppd. A DC sweep of the bias cell alone, with the V-to-I's reference device as its load, gives the product of ``iref_ring`` and a ring load resistor within 3 % from −40 to 85 °C at tt, slow and fast. With the earlier PTAT ring current the same product fell by 35 % from 85 °C to −40 °C at every corner, and the ring's swing at the fast corner (−40 °C) was 0.31 V, too little for ``pll_div4`` (design review DR-12). At 27 °C and tt both currents are unchanged.
+``iref_div`` uses the pump's ratio for the same reason. The divider latches have rppd loads, so their swing follows this current times rppd and holds over temperature and process. At 27 °C and tt it is unchanged.
+
+``iref_ring`` stays PTAT, although the ring's swing then falls by about a third from 85 °C to −40 °C at every corner, to about 0.31 V at the fast corner. The ring runs faster with more tail current, and the PTAT rise offsets the ring's own slowing when hot. A ring tail in the pump's ratio held the product of ``iref_ring`` and a ring load resistor within 3 % from −40 to 85 °C at tt, slow and fast (DC sweep of the bias cell alone), but band 14 at the slow corner then drifted by 4.6 % at V_mid from 85 °C to −40 °C, against 1.0 % with the PTAT tail. That would use up the drift headroom of nearest-band selection. The small swing at −40 °C is met by the sensitivity of ``pll_div4`` instead (design review DR-12, and Divide-by-4 in the note on the CML divider and converters).
 
 The rail setpoint is made by the same zero-TC sum. It flows through a replica follower into an 11 kOhm rppd. The replica is an sg13_hv nMOS of two 10 µm fingers in its own isolbox with its body on its source, at the follower's 8.1 µA/µm. Its source sits at about 1.78 V and its gate, which is ``vgate_ref``, at the setpoint plus the follower's Vgs. The replica lives in ``pll_bias`` because the setpoint current is there. A 2 pF cap_cmim on ``vgate_ref`` supplies the charge of each refresh pulse. The setpoint current is 162 µA so that the output resistance of ``vgate_ref`` is about 11 kOhm. The first cut ran at 50 µA, and ``vgate_ref`` then took over 1 µs to recharge the hold capacitor at start-up.
 

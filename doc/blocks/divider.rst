@@ -14,7 +14,7 @@ Every latch runs at about 0.1 mA into 2.8 kOhm loads, which gives 0.26 V of swin
 
 Each latch has its loads under a shared top resistor that drops about 0.1 V, so an output high is at about 1.7 V, not at the rail. The drain of a switch that is off can then rise no higher than about one Vbe below 1.7 V. A 21 kOhm rppd from each tail node to vss keeps the switch drains down when ``ibias`` is absent, for example while the bias cell starts.
 
-``ibias`` comes from ``iref_div`` of the bias cell, which is a PTAT plus CTAT current like the ring's tail reference. It follows 1/R of rppd, so the latch swing holds over temperature and process.
+``ibias`` comes from ``iref_div`` of the bias cell, a PTAT plus CTAT current in the pump's ratio. It follows 1/R of rppd, so the latch swing holds over temperature and process. The ring's own tail stays PTAT, so the ring's swing is smallest at −40 °C (see the bias cell note), and the bench below measures the margin there.
 
 .. list-table:: pll_div4 ports
    :header-rows: 1
@@ -236,7 +236,7 @@ First stage running free at the fast corner
    With the real ring, bias cell and regulator (development deck at fast, band 18, vctrl 0.593 V), ring stage 1 ran at 1536 MHz with 0.31 V of swing, and the first stage's outputs ran at 2304 MHz by themselves, so cnt_clk ran at 1143 MHz. The waveforms showed the master and the slave both toggling at every clock crossing. The 0.4 mA latches with 750 Ohm loads passed the data round the loop while both clock switches conducted. The earlier bench drove the cell from an ideal 0.4 V trapezoid and did not see this (design review DR-13). In a development deck with a sine drive through 200 Ohm, the smallest dividing swing at the fast corner was 0.45 V at 1.0 GHz and 0.38 V at 1.6 GHz. Latches at 0.1 mA into 2.8 kOhm brought it to 0.14 V and 0.09 V. The clock switches and followers were halved with the tail current, and the second stage was slowed the same way.
 
 Ring swing falling at -40 C
-   The ring's tail reference was PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell from 0.43 V at 85 C to 0.28 V at -40 C at every process corner, and the ring's swing at fast (-40 C) was 0.31 V against 0.37 V at tt. ``iref_ring`` and ``iref_div`` are now PTAT plus CTAT in the pump's ratio. The same sweep gives a flat product within 3 % from -40 to 85 C at all three corners, and the ring swing at fast is 0.37 to 0.40 V.
+   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 C to -40 C at every process corner, and the ring's swing at fast (-40 C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 C than at 85 C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
 
 Band codes that step the wrong way
    At tt band 16 ran faster than band 15 at V_mid (1367 against 1355 MHz), where the carry into bit 4 changes every switch. The first band search took the pair 16 and 17 as enclosing 1344 MHz and picked band 16. The bench now takes the nearest of every band it has run.
