@@ -149,69 +149,69 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - tt
      - slow
      - fast
-     - slow at -40 C
+     - slow at -40 °C
    * - count_error (at most 0)
      - 0
      - 0
      - 0
      - 0
    * - sensitivity_margin (at least 1.5)
-     - 2.498
-     - 2.868
-     - 2.548
-     - 3.727
+     - 2.269
+     - 3.110
+     - 2.098
+     - 3.071
    * - swing_min_v
      - 0.356
-     - 0.342
-     - 0.372
-     - 0.344
+     - 0.398
+     - 0.298
+     - 0.275
    * - div4_sensitivity_v
-     - 0.143
-     - 0.119
-     - 0.146
-     - 0.092
+     - 0.157
+     - 0.128
+     - 0.142
+     - 0.090
    * - smallest dividing swing, N = 32 at 0.80 V (V)
-     - 0.096
-     - 0.092
-     - 0.103
-     - 0.066
+     - 0.104
+     - 0.084
+     - 0.094
+     - 0.071
    * - restart_error_clk (at most 1)
-     - 0.180
-     - 0.678
-     - 0.641
-     - 0.308
+     - 0.444
+     - 0.374
+     - 0.728
+     - 0.594
    * - restart delay, M = 6, 7, 8 (clk periods)
-     - 6.07, 7.02, 8.18
-     - 6.17, 6.87, 7.32
-     - 5.36, 6.93, 7.86
-     - 6.04, 6.74, 7.69
+     - 5.84, 6.71, 7.56
+     - 5.63, 7.23, 8.15
+     - 5.27, 6.85, 8.00
+     - 5.76, 6.41, 8.16
    * - lv_stress_v (at most 1.32)
      - 1.237
-     - 1.243
-     - 1.298
-     - 1.187
+     - 1.234
+     - 1.299
+     - 1.188
    * - band_24, band_28, band_32
      - 21, 15, 11
-     - 14, 8, 5
-     - 31, 24, 18
-     - 15, 10, 6
+     - 14, 9, 5
+     - 31, 23, 18
+     - 15, 9, 6
    * - ring at 0.35 V and 0.80 V, N = 32 (MHz)
-     - 1399, 1643
-     - 1408, 1632
-     - 1410, 1678
-     - 1416, 1683
+     - 1399, 1644
+     - 1443, 1649
+     - 1365, 1680
+     - 1367, 1674
    * - i_div4_ma
      - 0.578
-     - 0.530
-     - 0.633
-     - 0.508
+     - 0.524
+     - 0.643
+     - 0.517
    * - cpu_s
-     - 418
-     - 409
-     - 572
-     - 458
+     - 466
+     - 487
+     - 497
+     - 463
 
-div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 863, 818, 866 and 779 MHz. The smallest ring swing is always at 0.80 V, where the V-to-I converter gives the cross-coupled pairs the least current. At fast, N = 24 takes band 31, the slowest band, because it runs at 1163 MHz at V_mid, above the target. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 C.
+div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 885, 834, 860 and 771 MHz. The smallest ring swing is at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1149 MHz at V_mid, just below the target, and band 30 is farther away. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C.
 
 CPU time depends on the load from other jobs on the machine.
 
@@ -235,8 +235,8 @@ Coincident edges in the division count
 First stage running free at the fast corner
    With the real ring, bias cell and regulator (development deck at fast, band 18, vctrl 0.593 V), ring stage 1 ran at 1536 MHz with 0.31 V of swing, and the first stage's outputs ran at 2304 MHz by themselves, so cnt_clk ran at 1143 MHz. The waveforms showed the master and the slave both toggling at every clock crossing. The 0.4 mA latches with 750 Ohm loads passed the data round the loop while both clock switches conducted. The earlier bench drove the cell from an ideal 0.4 V trapezoid and did not see this (design review DR-13). In a development deck with a sine drive through 200 Ohm, the smallest dividing swing at the fast corner was 0.45 V at 1.0 GHz and 0.38 V at 1.6 GHz. Latches at 0.1 mA into 2.8 kOhm brought it to 0.14 V and 0.09 V. The clock switches and followers were halved with the tail current, and the second stage was slowed the same way.
 
-Ring swing falling at -40 C
-   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 C to -40 C at every process corner, and the ring's swing at fast (-40 C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 C than at 85 C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
+Ring swing falling at -40 °C
+   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 °C to -40 °C at every process corner, and the ring's swing at fast (-40 °C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 °C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 °C than at 85 °C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
 
 Band codes that step the wrong way
    At tt band 16 ran faster than band 15 at V_mid (1367 against 1355 MHz), where the carry into bit 4 changes every switch. The first band search took the pair 16 and 17 as enclosing 1344 MHz and picked band 16. The bench now takes the nearest of every band it has run.
@@ -251,8 +251,8 @@ Open items
 ----------
 
 - ``lv_stress_v`` covers the running chain, the window steps and the falling swing, but no supply start-up. A start with the real regulator takes about 200 ns of rail rise, which the bench cannot afford.
-- The bench takes 6 to 7 CPU minutes at tt and slow and 7 to 10 at fast, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
-- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 10 mV).
+- The bench takes 6 to 10 CPU minutes a corner, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
+- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 15 mV). Two runs at tt that differed only in how the 50 uA ring tail was made gave 0.142 V and 0.157 V.
 - Each restart delay is one sample of the reference phase against cnt_clk, and the phase differs from run to run.
 - Each self-biased inverter of the converters draws its crowbar current all the time (about 0.17 mA from vdd for a converter at rest).
 - Mismatch has not been run.
