@@ -111,7 +111,7 @@ While ``fast`` is high the switch stays closed and a 4 µm hv pMOS bypasses the 
 Using the blocks
 ----------------
 
-You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``rail_ok`` rises about 260 ns after ``en``, and ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``. You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
+You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``rail_ok`` rises about 240 ns after ``en``, and ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``. You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
 
 The rail moves by about 19 mV for each milliampere of load change, because the replica sets the gate for 6.5 mA. Over 4 to 9 mA the rail runs from 1.86 to 1.76 V (follower alone with its gate held at 2.642 V, tt, 27 °C).
 
