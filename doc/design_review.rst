@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. "Pending" means the covering test comes with a part that is not built yet, and the part is listed in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. "Pending" means the covering test comes with a part that is not built yet, and the part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,48 @@ The plan was reviewed against the specification before design work started, by w
      - medium
      - After about 10 us without reference, the controller's divider-clocked detector closes the refresh switch through fast, so the bias cell drives the gate until the reference returns.
      - ``regulator`` bench prints the hold droop; ``logic`` bench case ``dropout_50us`` (reg_fast raised after about 8 us, then relock)
+   * - DR-12
+     - At the fast corner the ring's single-ended swing was about 0.225 V (PTAT tail current, low rppd at -40 C), and ``pll_div4`` did not divide it. In the whole transistor loop the divide-by-4 output free-ran near 1134 MHz, so the ten-cycle run miscounted by 16 edges and moved vctrl the wrong way.
+     - high
+     - The ring and divider tails are PTAT plus CTAT currents over rppd, like the pump's, so the swing (tail current times an rppd load) holds over temperature and process. The first divider stage was made more sensitive. The ring's swing must be at least 1.5 times the smallest swing at which ``pll_div4`` divides.
+     - ``divider`` bench rows ``divider_count`` and ``divider_sensitivity`` at every corner, and at slow with -40 C in the design log; ``ring`` bench figure ``swing_min_v``; ``loop`` bench rows ``loop_transistor_count`` and ``loop_transistor_correction`` at fast
+   * - DR-13
+     - The divider bench drove ``pll_div4`` from an ideal stand-in ring of at least 0.3 V with ideal bias sources and an ideal rail, and passed at every corner. That hid DR-12.
+     - medium
+     - The divider bench drives the chain from the real bias cell, regulator, V-to-I converter and ring, in the bands that selection picks, and steps the ring's own swing down through its tail current for the sensitivity.
+     - the ``divider`` bench itself
+   * - DR-14
+     - The CPU budget was about ten times too low. The ring bench took 16 to 44 CPU minutes a corner and the loop bench about 50, and CI took 78 minutes on 8 cores.
+     - high
+     - Decks run side by side in their own folders, each with a time step from the highest frequency in it. The ring bench holds vctrl and sweeps the bands, and holds a band only for the local gain. The loop bench has no alignment run and starts its transistor run first.
+     - ``cpu_s`` printed by every bench; CI wall time and each bench's CPU time in the design log
+   * - DR-15
+     - Decks with the ring at a 13 ps step stopped with "timestep too small" at the fast corner and were retried, which doubled that corner's CPU time.
+     - medium
+     - The cause was the first stage of the old ``pll_div4``. Once a step fails there, the npn13G2 self-heating model returns NaN to the temperature limiting, and every shorter retry fails. The revised divider runs at 13 to 16 ps without a rejected step, and the benches keep their steps at or below 15 ps.
+     - ``retries`` printed by every bench that runs a deck
+   * - DR-16
+     - A reference at 40/60 duty leaves a gap of 12.5 ns between edges, against a time-out of 16.3 ns at the fast corner, and the plan gave the time-out after one edge only.
+     - medium
+     - The time-out is retriggered by both edges of the reference and lies within 0.75 to 1.2 Tref.
+     - pending: a ``detector`` bench case with a running reference at 40/60 and 60/40 duty is not in yet; rows ``detector_timeout_high`` and ``detector_timeout_low`` bound the time-out from above
+   * - DR-17
+     - div_sync stops div_clk during a dropout, so a long-dropout timer on div_clk never fires and the follower's gate is left unrefreshed.
+     - medium
+     - The loss-of-reference hold and the long-dropout timer of ``pll_ctrl`` run on cnt_clk, which keeps running.
+     - ``logic`` bench case ``dropout_50us``
+   * - DR-18
+     - Two swapped trim bits move the loop gain by under 8 % at the codes the trim picks, so that planted fault escaped.
+     - medium
+     - The planted model fault is the pump's reference diode drawn with half its units, which doubles the pump current at every code.
+     - fault ``pump_reference_mirror`` on the ``model`` bench row ``bandwidth_max``
+   * - DR-19
+     - Without an alignment run the ten-cycle run starts from whatever error the divider restart leaves, up to one cnt_clk period, and a start near the static error makes a healthy loop fail the sign check.
+     - medium
+     - The transistor run starts from a vctrl preset that puts the ring 1 % slow, measures its initial error in its own waveform, and is judged by vctrl moving toward its lock voltage. The settling run and the model start from the same preset.
+     - ``loop`` bench rows ``loop_transistor_count`` and ``loop_transistor_correction`` at every corner
+   * - DR-20
+     - The static phase error in lock was 22 ps at fast, 52 ps at tt and 83 ps at slow, most of the lock definition's 100 ps at slow.
+     - medium
+     - Open. The pulsed pump at code 18 delivers less up than down current (40.7 against 46.5 uA at tt), while its DC currents match within 1 %, so the cause is in the pump's switching. The static error is an own row of the loop bench.
+     - ``loop`` bench row ``loop_static_error`` at every corner, listed in ``signoff/pending`` while it is missed
