@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-12
      - At the fast corner the ring's single-ended swing was about 0.225 V (PTAT tail current, low rppd at -40 C), and ``pll_div4`` did not divide it. In the whole transistor loop the divide-by-4 output free-ran near 1134 MHz, so the ten-cycle run miscounted by 16 edges and moved vctrl the wrong way.
      - high
-     - The ring and divider tails are PTAT plus CTAT currents over rppd, like the pump's, so the swing (tail current times an rppd load) holds over temperature and process. The first divider stage was made more sensitive. The ring's swing must be at least 1.5 times the smallest swing at which ``pll_div4`` divides.
+     - The first stage of ``pll_div4`` runs its latches at 0.1 mA into 2.8 kOhm instead of 0.4 mA into 750 Ohm, so that it divides a swing of about 0.15 V, and the divider's tail current is PTAT plus CTAT over rppd. The ring's tail stays PTAT, because a tail that tracks rppd raised the ring's drift from -40 to 85 C from 1.0 to 4.6 %. The ring's swing must be at least 1.5 times the smallest swing at which ``pll_div4`` divides.
      - ``divider`` bench rows ``divider_count`` and ``divider_sensitivity`` at every corner, and at slow with -40 C in the design log; ``ring`` bench figure ``swing_min_v``; ``loop`` bench rows ``loop_transistor_count`` and ``loop_transistor_correction`` at fast
    * - DR-13
      - The divider bench drove ``pll_div4`` from an ideal stand-in ring of at least 0.3 V with ideal bias sources and an ideal rail, and passed at every corner. That hid DR-12.
