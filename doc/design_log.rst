@@ -84,7 +84,43 @@ Whole-transistor divider chain miscounts at the fast corner
 
 *Failure.* In the CI run at the end of this work, the ten-cycle transistor run at the fast corner counted 16 divider edges too many and moved the control voltage by -281 mV against a divider that lagged by 0.93 ns. Its div_clk ran at about 144 MHz (a 7 ns period) in the alignment run too, before the pump started, so the fault is in the divider chain and not in the loop. The divider bench, with a stand-in ring, divides correctly at the fast corner, and the settling run, with behavioural dividers, locks in 984.6 ns there.
 
-*Fix.* Not found yet. The loop bench now prints no lock time for a corner whose transistor run miscounts or corrects with the wrong sign, so the settling run alone can't claim lock there. The next step is a divider bench driven by the real ring at the fast corner.
+*Cause.* The ring's single-ended swing at the fast corner is about 0.3 V, because its PTAT tail current falls at -40 C. The first stage of ``pll_div4`` ran its latches at 0.4 mA into 750 Ohm, and with that drive the master and the slave both toggled at every clock crossing while both clock switches conducted, so the stage ran free near 2.3 GHz (development deck with the real bias cell, regulator and ring at fast, band 18). The divider bench of that time drove the cell from an ideal 0.4 V trapezoid and passed (design review DR-13).
+
+*Fix.* The first stage's latches run at 0.1 mA into 2.8 kOhm, with the clock switches and followers scaled down, and the divider's tail is PTAT plus CTAT over rppd. The smallest dividing swing fell to about 0.15 V, and the divider bench, now driven by the real bias cell, regulator, V-to-I converter and ring, shows a margin of 2.5 to 3.7 at every corner and at slow with -40 C (``doc/blocks/divider.rst``). A ring tail that tracks rppd was tried as well and dropped, because it raised the ring's drift from -40 to 85 C from 1.0 to 4.6 %.
+
+Time step too small at the fast corner
+--------------------------------------
+
+*Failure.* Decks with the ring at a 13 ps step stopped with "timestep too small" at the fast corner, each time in another npn13G2, and were retried with node shunts and shorter steps (design review DR-15).
+
+*Cause.* The old first stage of ``pll_div4``. The ring and V-to-I converter alone ran 60 ns at 13 ps without a rejected step, and stopped within 2.4 ns once that divider was added. Once a step fails, the npn13G2 self-heating model hands NaN to ngspice's temperature limiting, and every shorter step after it fails too. Details are in the ring's block note.
+
+*Fix.* The revised divider (previous entry). The decks now run at 13 to 16 ps without a rejected step, the benches cap their step at 15 ps, and every bench prints ``retries``.
+
+Static phase error in lock
+--------------------------
+
+*Failure.* The settling run's static phase error is 61.6 ps at tt (development run of the loop bench), against the 30 ps that design review DR-20 asks for.
+
+*Cause, as far as found.* The pump driven by the detector's pulses at code 18 gives 40.7 uA up and 46.5 uA down at V_mid, although its DC currents match within 1 % (pump bench). The loop then locks where the up pulse is longer by the balance of the two charges. The cause inside the pump's switching is not found yet.
+
+*Fix.* Not yet. The row ``loop_static_error`` stands in ``signoff/pending``.
+
+Controller
+----------
+
+- With every cnt_clk flip-flop on the asynchronous reset, reset recovery missed by 0.42 ns at 650 MHz in a rough timing check on the slow Liberty (Yosys, ABC and OpenSTA, not the stock flow). The counter's data flip-flops have no reset now, and the margin is 0.63 ns.
+- A band step settled for 5 reference cycles instead of 4. The settle count now starts on the edge that changes the band.
+- A ring that stopped in the middle of a count left the count logic waiting for ever. The wait is bounded and counts as a failed attempt.
+- K times M was cut to 8 bits inside a concatenation. It was found by reading the code before the first run.
+- Icarus does not accept part-selects inside ``always_comb``. The read-back uses continuous assignments.
+
+Loop model
+----------
+
+- Verilator resets a flip-flop only on an edge of its reset. A reset synchroniser that started at 0 left the outputs random until the first clock, and the gain count came out one higher. The model now clocks both domains once with por_n low before a run starts.
+- A register write set up exactly on a reference edge was lost. The bus is now set at least half a period before the edge that takes it.
+- With the planted pump fault the model did not relock, and the model bench stopped because a relock figure was missing. The bench now leaves out a figure whose run did not lock, which fails its row, and prints the rest, so the fault shows in ``bandwidth_max`` (3.815 MHz at tt, model bench on a patched copy).
 
 CI wall time
 ------------
