@@ -45,6 +45,7 @@ COLD_STEP_LIMIT_PS = 8.0
 # Pump, detector and start
 PUMP_CODES = (1, 2, 4, 8, 16, 18, 31)
 PUMP_LEVELS = (V_LO, V_MID, V_HI)
+PUMP_SWEEP_STEP = 0.025
 TRIM_UNIT_A = 2.5e-6
 WINDOW_OFFSETS_NS = tuple(round(0.2 + 0.1 * step, 2) for step in range(9))
 ALIGNED_CYCLES = 6
@@ -217,7 +218,9 @@ def pump_currents(corner):
         cases += [(f"up{code}", pump_levels(up=1, code=code)), (f"down{code}", pump_levels(dn=1, code=code))]
     cases += [("disabled", pump_levels(en=0)), ("idle", pump_levels())]
     control, previous = [], cases[0][1]
-    sweep = f"dc Vctrl {PUMP_LEVELS[0]} {PUMP_LEVELS[-1]} {PUMP_LEVELS[1] - PUMP_LEVELS[0]:.4f}"
+    # Sweep in small steps: from 0.35 V straight to 0.575 V the DC continuation found a solution
+    # with the down current off (code 2 at tt), which a 25 mV step avoids
+    sweep = f"dc Vctrl {PUMP_LEVELS[0]} {PUMP_LEVELS[-1]} {PUMP_SWEEP_STEP}"
     for name, levels in cases:
         control += alter(corner, previous, levels) + [sweep, f"wrdata pump_{name}.txt i(Vctrl)"]
         previous = levels
@@ -227,9 +230,11 @@ def pump_currents(corner):
     currents = {}
     for name, _ in cases:
         table = spice.read_table(folder.folder / f"pump_{name}.txt", ["current"])
-        check(numpy.allclose(table["time"], PUMP_LEVELS, atol=1e-6), f"the pump sweep {name} misses its levels")
+        rows = [numpy.flatnonzero(numpy.abs(table["time"] - level) < 1e-6) for level in PUMP_LEVELS]
+        check(all(row.size == 1 for row in rows), f"the pump sweep {name} misses its levels")
+        current = table["current"][[int(row[0]) for row in rows]]
         # The current into the source's positive node is the current that the pump drives into vctrl
-        currents[name] = table["current"] if not name.startswith("down") else -table["current"]
+        currents[name] = current if not name.startswith("down") else -current
     up = [list(map(float, currents[f"up{code}"])) for code in PUMP_CODES]
     down = [list(map(float, currents[f"down{code}"])) for code in PUMP_CODES]
     check(min(min(row) for row in up + down) > 0, "a pump current is zero or flows the wrong way")
