@@ -294,7 +294,7 @@ def main():
         figures[f"iref_{name}_ua"] = window_mean(time, data[f"i_{name}"], start, stop) * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    say(BENCH, f"CPU time {cpu_seconds():.0f} s")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     if pulses != COUNTED:
         fail(BENCH, f"{pulses} refresh pulses over {COUNTED} reference cycles")
 
