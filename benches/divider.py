@@ -44,7 +44,7 @@ RAMP_LEAD_NS = 1.0
 
 def chain(levels, vctrl_steps, extra=(), divm=False):
     """Bias, regulator, V-to-I and ring with their loads, instantiated as in the loop bench's
-    oscillator deck, with vctrl stepped through (ns, volts) points and a probe on the rail of pll_div4.
+    ring deck, with vctrl stepped through (ns, volts) points and a probe on the rail of pll_div4.
     With divm, pll_divm on cnt_clk with the reference and the detector's flop as its load."""
     driver_lines, nets = closedloop.drivers(levels)
     if divm:
@@ -67,9 +67,10 @@ def chain(levels, vctrl_steps, extra=(), divm=False):
         "* bench drivers on their own supply",
         "Vbench vbench 0 {vdd}",
         driver_lines,
-        f"Vctrl_source vctrl_source 0 PWL({' '.join(points)})",
-        "* control voltage through the filter resistor's value",
-        "Xsource_resistor vctrl_source vctrl 0 rppd w=1u l=14u",
+        "* control voltage through a 180 Ohm source and the filter's C2",
+        f"Vset vset 0 PWL({' '.join(points)})",
+        "XRset vset vctrl 0 rppd w=4u l=2.6u b=0",
+        "XCset vctrl 0 cap_cmim w=40.5u l=40.5u",
         f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
         f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",

@@ -91,7 +91,7 @@ The input capacitance is about 2 fF at each input of either cell, from an AC run
 Testbench
 ---------
 
-You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's oscillator deck: the refresh switch held closed, the control voltage through an rppd, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
+You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's ring deck: the refresh switch held closed, the control voltage through a 180 Ohm rppd onto the filter's 2.5 pF, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
 
 The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band.
 
@@ -131,6 +131,9 @@ The thin-oxide stress is measured by ``benches/pllbench/stress.py``. It reads ``
    * - i_div4_ma
      - rail current of ``pll_div4``, mean over the count windows
      -
+   * - retries
+     - runs tried again after a time step too small
+     -
    * - cpu_s
      - CPU time of the bench and its ngspice runs
      -
@@ -150,12 +153,12 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - slow
      - fast
      - slow at -40 °C
-   * - count_error (at most 0)
+   * - count_error
      - 0
      - 0
      - 0
      - 0
-   * - sensitivity_margin (at least 1.5)
+   * - sensitivity_margin
      - 2.269
      - 3.110
      - 2.098
@@ -175,7 +178,7 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - 0.084
      - 0.094
      - 0.071
-   * - restart_error_clk (at most 1)
+   * - restart_error_clk
      - 0.444
      - 0.374
      - 0.728
@@ -185,7 +188,7 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - 5.63, 7.23, 8.15
      - 5.27, 6.85, 8.00
      - 5.76, 6.41, 8.16
-   * - lv_stress_v (at most 1.32)
+   * - lv_stress_v
      - 1.237
      - 1.234
      - 1.299
