@@ -330,8 +330,9 @@ def judge_swing(plan, waves):
         return numpy.sort(numpy.concatenate([measure.crossings(time, difference, 0.0, "rise"),
                                              measure.crossings(time, difference, 0.0, "fall")]))
 
-    outputs = [(both_ways("xdiv4.bp", "xdiv4.bn"), 1.0), (both_ways("q4p", "q4n"), 2.0)]
-    smallest, when, failed = divide.sensitivity(ring, ends, swings, outputs, plan.ramp_ns * 1e-9)
+    first = both_ways("xdiv4.bp", "xdiv4.bn")
+    stages = [(ring, first, 1.0), (first, both_ways("q4p", "q4n"), 2.0)]
+    smallest, when, failed = divide.sensitivity(ends, swings, stages, plan.ramp_ns * 1e-9)
     nearby = ring[ring <= when][-4:]
     return {"ratio": plan.ratio, "vctrl": plan.vctrl, "swing": smallest, "failed": failed,
             "frequency": float((nearby.size - 1) / (nearby[-1] - nearby[0]))}

@@ -105,11 +105,11 @@ def test_cycle_swings_garbled_fails():
 
 
 def sensitivity_case(fail_at, stage_two_fail_at=None):
-    """Input swing falling 10 mV a cycle from 0.40 V from cycle 10; a first stage toggling every
+    """Input swing falling 5 mV a cycle from 0.40 V from cycle 10; a first stage toggling every
     input cycle until cycle fail_at, then every 0.4 cycles; a second stage toggling every two."""
     edges = ring_edges(60)
     ends = edges[1:]
-    swings = numpy.where(numpy.arange(59) < 10, 0.4, 0.4 - 0.01 * (numpy.arange(59) - 10))
+    swings = numpy.where(numpy.arange(59) < 10, 0.4, 0.4 - 0.005 * (numpy.arange(59) - 10))
     first = list(edges[:fail_at] + 0.2e-9)
     first += list(first[-1] + 0.4e-9 * numpy.arange(1, 60))
     first = numpy.array([edge for edge in first if edge < edges[-1]])
@@ -117,44 +117,58 @@ def sensitivity_case(fail_at, stage_two_fail_at=None):
     if stage_two_fail_at is not None:
         second = numpy.concatenate([second[second < edges[stage_two_fail_at]], edges[stage_two_fail_at] + 0.7e-9 * numpy.arange(1, 30)])
         second = second[second < edges[-1]]
-    return edges, ends, swings, [(first, 1.0), (second, 2.0)]
+    return ends, swings, [(edges, first, 1.0), (first, second, 2.0)]
 
 
 def test_sensitivity_known_answer():
-    print("first stage fails after input cycle 30, where the swing is 0.20 V")
-    edges, ends, swings, outputs = sensitivity_case(31)
-    swing, when, failed = divide.sensitivity(edges, ends, swings, outputs, 10e-9)
+    print("first stage fails after input cycle 30, where the swing is 0.305 V")
+    ends, swings, stages = sensitivity_case(31)
+    swing, when, failed = divide.sensitivity(ends, swings, stages, 10e-9)
     assert failed
     assert when == pytest.approx(30.2e-9)
-    assert swing == pytest.approx(0.21, abs=1e-9)
+    assert swing == pytest.approx(0.305, abs=1e-9)
 
 
-@pytest.mark.parametrize("first, second, expected", [(45, 21, 0.31), (25, 41, 0.27)])
+@pytest.mark.parametrize("first, second, expected", [(45, 21, 0.355), (25, 41, 0.335)])
 def test_sensitivity_takes_the_earlier_stage_in_either_order(first, second, expected):
     print(f"first stage fails at cycle {first}, second at cycle {second}")
-    edges, ends, swings, outputs = sensitivity_case(first, second)
-    swing, _, failed = divide.sensitivity(edges, ends, swings, outputs, 10e-9)
+    ends, swings, stages = sensitivity_case(first, second)
+    swing, _, failed = divide.sensitivity(ends, swings, stages, 10e-9)
     assert failed
     assert swing == pytest.approx(expected, abs=1e-9)
 
 
+def test_sensitivity_places_a_failure_at_its_own_stage():
+    print("first stage fails after input cycle 31 and the second follows it; judged against the ring,")
+    print("the second stage's gap would start a cycle early")
+    ends, swings, stages = sensitivity_case(32)
+    first = stages[0][1]
+    second = first[::2] + 0.1e-9
+    swing, when, failed = divide.sensitivity(ends, swings, [stages[0], (first, second, 2.0)], 10e-9)
+    assert failed
+    assert when == pytest.approx(31.2e-9)
+    assert swing == pytest.approx(0.30, abs=1e-9)
+    early, _, _ = divide.sensitivity(ends, swings, [stages[0], (stages[0][0], second, 2.0)], 10e-9)
+    assert early == pytest.approx(0.305, abs=1e-9)
+
+
 def test_sensitivity_without_failure_is_a_bound():
     print("both stages divide to the end of the ramp")
-    edges, ends, swings, outputs = sensitivity_case(200)
-    swing, _, failed = divide.sensitivity(edges, ends, swings, outputs, 10e-9)
+    ends, swings, stages = sensitivity_case(200)
+    swing, _, failed = divide.sensitivity(ends, swings, stages, 10e-9)
     assert not failed
-    assert swing == pytest.approx(0.4 - 0.01 * 47, abs=0.02)
+    assert swing == pytest.approx(0.175, abs=1e-9)
 
 
 def test_sensitivity_garbled_fails():
-    print("no outputs, too few crossings after the start, swings of the wrong length")
-    edges, ends, swings, outputs = sensitivity_case(31)
+    print("no stages, too few crossings after the start, swings of the wrong length")
+    ends, swings, stages = sensitivity_case(31)
     with pytest.raises(MeasureError):
-        divide.sensitivity(edges, ends, swings, [], 10e-9)
+        divide.sensitivity(ends, swings, [], 10e-9)
     with pytest.raises(MeasureError):
-        divide.sensitivity(edges, ends, swings, outputs, 70e-9)
+        divide.sensitivity(ends, swings, stages, 70e-9)
     with pytest.raises(MeasureError):
-        divide.sensitivity(edges, ends, swings[:-1], outputs, 10e-9)
+        divide.sensitivity(ends, swings[:-1], stages, 10e-9)
 
 
 def restart_case(ratio, delay_clk, clock=2.5e-9):

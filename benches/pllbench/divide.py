@@ -64,13 +64,14 @@ def cycle_swings(time, wave, edges):
     return edges[1:], numpy.array(swings)
 
 
-def sensitivity(input_edges, swing_ends, swings, outputs, start):
+def sensitivity(swing_ends, swings, stages, start):
     """Smallest input swing at which the divider still divides, while the swing falls after start.
 
-    outputs holds (crossings, cycles): the crossings, both ways, of a divider stage's output, and the
-    input cycles between two of them when it divides. The first gap after start that is off by half a
-    cycle or more, in any stage, is the failure. The figure is the swing of the last input cycle that
-    ends before that gap begins.
+    stages holds (inputs, outputs, gap) for each divider stage: the edges that count its input
+    cycles, its output's crossings both ways, and the input cycles between two crossings when it
+    divides. Each stage is judged against its own input, so a failure is placed at the stage where it
+    starts. The first gap after start that is off by half a cycle or more, in any stage, is the
+    failure. The figure is the swing of the last input cycle that ends before that gap begins.
 
     Returns (swing, time of failure, failed). Without a failure the smallest swing reached while
     dividing comes back with failed False, which bounds the sensitivity from above."""
@@ -79,21 +80,21 @@ def sensitivity(input_edges, swing_ends, swings, outputs, start):
     swings = numpy.asarray(swings, dtype=float)
     if swing_ends.shape != swings.shape or swings.size == 0:
         raise MeasureError("swings and their times differ in length or are empty")
-    input_edges = edge_list("input edges", input_edges)
-    if not outputs:
-        raise MeasureError("no divider output given")
-    stop, failed = input_edges[-1], False
-    for crossings, cycles in outputs:
-        crossings = edge_list("output crossings", crossings)
-        crossings = crossings[(crossings >= input_edges[0]) & (crossings <= input_edges[-1])]
-        if crossings.size < 3 or crossings[-1] <= start:
+    if not stages:
+        raise MeasureError("no divider stage given")
+    stop, failed = numpy.inf, False
+    for inputs, outputs, gap in stages:
+        inputs = edge_list("stage input edges", inputs)
+        outputs = edge_list("stage output crossings", outputs)
+        outputs = outputs[(outputs >= inputs[0]) & (outputs <= inputs[-1])]
+        if outputs.size < 3 or outputs[-1] <= start:
             raise MeasureError("too few output crossings after the start of the swing ramp")
-        gaps = numpy.diff(ring_phase(input_edges, crossings))
-        wrong = numpy.nonzero((crossings[:-1] >= start) & (numpy.abs(gaps - cycles) >= 0.5))[0]
-        if wrong.size and crossings[wrong[0]] < stop:
-            stop, failed = crossings[wrong[0]], True
+        gaps = numpy.diff(ring_phase(inputs, outputs))
+        wrong = numpy.nonzero((outputs[:-1] >= start) & (numpy.abs(gaps - gap) >= 0.5))[0]
+        if wrong.size and (not failed or outputs[wrong[0]] < stop):
+            stop, failed = outputs[wrong[0]], True
         elif not failed:
-            stop = min(stop, crossings[-1])
+            stop = min(stop, outputs[-1])
     before = (swing_ends >= start) & (swing_ends <= stop)
     if not numpy.any(before):
         raise MeasureError(f"no input cycle between the ramp start and {stop * 1e9:.3f} ns")

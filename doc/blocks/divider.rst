@@ -97,7 +97,7 @@ The bench first picks the bands as nearest-band selection would at its corner. O
 
 Three count decks follow, one for each ratio, with ``pll_divm`` set to M = N/4 on cnt_clk and a kit flip-flop on its output as the detector's input. sync falls at 6.5 ns and the reference, through an sg13g2_buf_2, rises at 7.5 ns, 3 ns after cnt_clk has started. The control voltage is held at one end of the window through the restart and steps to the other end just after the first divider edge, so the first whole divider period covers both ends. N = 32 starts at 0.35 V and the others at 0.80 V. Two swing decks, one at the lowest frequency picked (N = 24 at 0.35 V) and one at the highest (N = 32 at 0.80 V), let ``pll_div4`` divide while the ring's current falls. A kit nMOS steals current from ``iref_ring`` before the V-to-I converter. Its gate is driven through an rppd and rises from 0.5 V to 0.85 V over 24 ns, which takes the ring swing from about 0.3 V to below 0.1 V. Up to three decks run side by side.
 
-Counts are taken in ring cycles. The rising zero crossings of ring stage 1 give the ring's cycle count at any time by interpolation, so an output period holds a whole number of ring cycles whatever the delay through the chain. Each cnt_clk period in the settled part of each window end must hold 4 ring cycles, and the divider period 4M. The smallest dividing swing comes from the crossings, both ways, of the first stage's slave outputs (one ring cycle apart) and of the ``pll_div4`` outputs (two ring cycles apart). It is the swing of the last ring cycle that ends before the first gap that is off by half a cycle or more. The measurements are in ``benches/pllbench/divide.py`` and their tests in ``tests/test_divide.py``.
+Counts are taken in ring cycles. The rising zero crossings of ring stage 1 give the ring's cycle count at any time by interpolation, so an output period holds a whole number of ring cycles whatever the delay through the chain. Each cnt_clk period in the settled part of each window end must hold 4 ring cycles, and the divider period 4M. The smallest dividing swing comes from the crossings, both ways, of the first stage's slave outputs (one ring cycle apart) and of the ``pll_div4`` outputs (two first-stage crossings apart). Each stage is judged against its own input, so a failure is placed at the stage where it starts. The figure is the swing of the last ring cycle that ends before the first gap that is off by half a cycle or more. The measurements are in ``benches/pllbench/divide.py`` and their tests in ``tests/test_divide.py``.
 
 The thin-oxide stress is measured by ``benches/pllbench/stress.py``. It reads ``pll_div4`` and ``pll_cml2cmos`` from the netlist that signoff writes, finds every sg13_lv_nmos and sg13_lv_pmos under the three instances (through any level of subcircuit), saves each terminal node in every count and swing deck, and takes the largest voltage between any two of d, g, s and b. Its tests are in ``tests/test_stress.py``.
 
@@ -239,7 +239,7 @@ First stage running free at the fast corner
    With the real ring, bias cell and regulator (development deck at fast, band 18, vctrl 0.593 V), ring stage 1 ran at 1536 MHz with 0.31 V of swing, and the first stage's outputs ran at 2304 MHz by themselves, so cnt_clk ran at 1143 MHz. The waveforms showed the master and the slave both toggling at every clock crossing. The 0.4 mA latches with 750 Ohm loads passed the data round the loop while both clock switches conducted. The earlier bench drove the cell from an ideal 0.4 V trapezoid and did not see this (design review DR-13). In a development deck with a sine drive through 200 Ohm, the smallest dividing swing at the fast corner was 0.45 V at 1.0 GHz and 0.38 V at 1.6 GHz. Latches at 0.1 mA into 2.8 kOhm brought it to 0.14 V and 0.09 V. The clock switches and followers were halved with the tail current, and the second stage was slowed the same way.
 
 Ring swing falling at -40 °C
-   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 °C to -40 °C at every process corner, and the ring's swing at fast (-40 °C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 °C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 °C than at 85 °C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
+   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 °C to -40 °C at every process corner, and the ring's swing at fast (-40 °C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 °C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 °C than at 85 °C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The revised ring bench, run with that tail, gave a drift headroom of 1.43 % at slow against 3.32 % with the PTAT tail (see the ring note). The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
 
 Band codes that step the wrong way
    At tt band 16 ran faster than band 15 at V_mid (1367 against 1355 MHz), where the carry into bit 4 changes every switch. The first band search took the pair 16 and 17 as enclosing 1344 MHz and picked band 16. The bench now takes the nearest of every band it has run.
