@@ -159,62 +159,67 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - 0
      - 0
    * - sensitivity_margin
-     - 2.269
-     - 3.110
-     - 2.098
-     - 3.071
+     - 2.483
+     - 3.303
+     - 1.981
+     - 2.706
    * - swing_min_v
      - 0.356
      - 0.398
      - 0.298
      - 0.275
    * - div4_sensitivity_v
-     - 0.157
-     - 0.128
-     - 0.142
-     - 0.090
+     - 0.143
+     - 0.121
+     - 0.151
+     - 0.102
    * - smallest dividing swing, N = 32 at 0.80 V (V)
-     - 0.104
-     - 0.084
-     - 0.094
-     - 0.071
+     - 0.089
+     - 0.087
+     - 0.089
+     - 0.060
    * - restart_error_clk
-     - 0.444
-     - 0.374
-     - 0.728
-     - 0.594
+     - 0.747
+     - 0.305
+     - 0.765
+     - 0.723
    * - restart delay, M = 6, 7, 8 (clk periods)
-     - 5.84, 6.71, 7.56
-     - 5.63, 7.23, 8.15
-     - 5.27, 6.85, 8.00
-     - 5.76, 6.41, 8.16
+     - 5.26, 6.87, 7.25
+     - 6.22, 6.70, 7.76
+     - 5.92, 6.33, 7.24
+     - 5.28, 6.73, 7.54
    * - lv_stress_v
      - 1.237
-     - 1.234
-     - 1.299
-     - 1.188
+     - 1.238
+     - 1.297
+     - 1.189
    * - band_24, band_28, band_32
      - 21, 15, 11
      - 14, 9, 5
      - 31, 23, 18
      - 15, 9, 6
    * - ring at 0.35 V and 0.80 V, N = 32 (MHz)
-     - 1399, 1644
-     - 1443, 1649
-     - 1365, 1680
-     - 1367, 1674
+     - 1399, 1643
+     - 1443, 1648
+     - 1365, 1679
+     - 1367, 1672
    * - i_div4_ma
      - 0.578
      - 0.524
      - 0.643
      - 0.517
+   * - retries
+     - 0
+     - 0
+     - 0
+     - 0
    * - cpu_s
-     - 466
-     - 487
-     - 497
-     - 463
+     - 428
+     - 418
+     - 563
+     - 513
 
-div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 885, 834, 860 and 771 MHz. The smallest ring swing is at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1149 MHz at V_mid, just below the target, and band 30 is farther away. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C.
+div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 865, 822, 873 and 796 MHz. The smallest ring swing is at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1148 MHz at V_mid, just below the target, and band 30 is farther away. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C. The picked bands agree with those of the ring bench at tt, slow and fast.
 
 CPU time depends on the load from other jobs on the machine.
 
@@ -254,8 +259,8 @@ Open items
 ----------
 
 - ``lv_stress_v`` covers the running chain, the window steps and the falling swing, but no supply start-up. A start with the real regulator takes about 200 ns of rail rise, which the bench cannot afford.
-- The bench takes 6 to 10 CPU minutes a corner, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
-- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 15 mV). Two runs at tt that differed only in how the 50 uA ring tail was made gave 0.142 V and 0.157 V.
+- The bench takes 7 to 10 CPU minutes a corner, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the ring deck.
+- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 15 mV). Earlier runs at tt with small changes to the deck gave 0.142 to 0.170 V, the higher values while the second stage was still judged against the ring.
 - Each restart delay is one sample of the reference phase against cnt_clk, and the phase differs from run to run.
 - Each self-biased inverter of the converters draws its crowbar current all the time (about 0.17 mA from vdd for a converter at rest).
 - Mismatch has not been run.
