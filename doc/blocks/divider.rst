@@ -91,13 +91,13 @@ The input capacitance is about 2 fF at each input of either cell, from an AC run
 Testbench
 ---------
 
-You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's oscillator deck: the refresh switch held closed, the control voltage through an rppd, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
+You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's ring deck: the refresh switch held closed, the control voltage through a 180 Ohm rppd onto the filter's 2.5 pF, the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
 
 The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band.
 
 Three count decks follow, one for each ratio, with ``pll_divm`` set to M = N/4 on cnt_clk and a kit flip-flop on its output as the detector's input. sync falls at 6.5 ns and the reference, through an sg13g2_buf_2, rises at 7.5 ns, 3 ns after cnt_clk has started. The control voltage is held at one end of the window through the restart and steps to the other end just after the first divider edge, so the first whole divider period covers both ends. N = 32 starts at 0.35 V and the others at 0.80 V. Two swing decks, one at the lowest frequency picked (N = 24 at 0.35 V) and one at the highest (N = 32 at 0.80 V), let ``pll_div4`` divide while the ring's current falls. A kit nMOS steals current from ``iref_ring`` before the V-to-I converter. Its gate is driven through an rppd and rises from 0.5 V to 0.85 V over 24 ns, which takes the ring swing from about 0.3 V to below 0.1 V. Up to three decks run side by side.
 
-Counts are taken in ring cycles. The rising zero crossings of ring stage 1 give the ring's cycle count at any time by interpolation, so an output period holds a whole number of ring cycles whatever the delay through the chain. Each cnt_clk period in the settled part of each window end must hold 4 ring cycles, and the divider period 4M. The smallest dividing swing comes from the crossings, both ways, of the first stage's slave outputs (one ring cycle apart) and of the ``pll_div4`` outputs (two ring cycles apart). It is the swing of the last ring cycle that ends before the first gap that is off by half a cycle or more. The measurements are in ``benches/pllbench/divide.py`` and their tests in ``tests/test_divide.py``.
+Counts are taken in ring cycles. The rising zero crossings of ring stage 1 give the ring's cycle count at any time by interpolation, so an output period holds a whole number of ring cycles whatever the delay through the chain. Each cnt_clk period in the settled part of each window end must hold 4 ring cycles, and the divider period 4M. The smallest dividing swing comes from the crossings, both ways, of the first stage's slave outputs (one ring cycle apart) and of the ``pll_div4`` outputs (two first-stage crossings apart). Each stage is judged against its own input, so a failure is placed at the stage where it starts. The figure is the swing of the last ring cycle that ends before the first gap that is off by half a cycle or more. The measurements are in ``benches/pllbench/divide.py`` and their tests in ``tests/test_divide.py``.
 
 The thin-oxide stress is measured by ``benches/pllbench/stress.py``. It reads ``pll_div4`` and ``pll_cml2cmos`` from the netlist that signoff writes, finds every sg13_lv_nmos and sg13_lv_pmos under the three instances (through any level of subcircuit), saves each terminal node in every count and swing deck, and takes the largest voltage between any two of d, g, s and b. Its tests are in ``tests/test_stress.py``.
 
@@ -131,6 +131,9 @@ The thin-oxide stress is measured by ``benches/pllbench/stress.py``. It reads ``
    * - i_div4_ma
      - rail current of ``pll_div4``, mean over the count windows
      -
+   * - retries
+     - runs tried again after a time step too small
+     -
    * - cpu_s
      - CPU time of the bench and its ngspice runs
      -
@@ -150,68 +153,73 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - slow
      - fast
      - slow at -40 °C
-   * - count_error (at most 0)
+   * - count_error
      - 0
      - 0
      - 0
      - 0
-   * - sensitivity_margin (at least 1.5)
-     - 2.269
-     - 3.110
-     - 2.098
-     - 3.071
+   * - sensitivity_margin
+     - 2.483
+     - 3.303
+     - 1.981
+     - 2.706
    * - swing_min_v
      - 0.356
      - 0.398
      - 0.298
      - 0.275
    * - div4_sensitivity_v
-     - 0.157
-     - 0.128
-     - 0.142
-     - 0.090
+     - 0.143
+     - 0.121
+     - 0.151
+     - 0.102
    * - smallest dividing swing, N = 32 at 0.80 V (V)
-     - 0.104
-     - 0.084
-     - 0.094
-     - 0.071
-   * - restart_error_clk (at most 1)
-     - 0.444
-     - 0.374
-     - 0.728
-     - 0.594
+     - 0.089
+     - 0.087
+     - 0.089
+     - 0.060
+   * - restart_error_clk
+     - 0.747
+     - 0.305
+     - 0.765
+     - 0.723
    * - restart delay, M = 6, 7, 8 (clk periods)
-     - 5.84, 6.71, 7.56
-     - 5.63, 7.23, 8.15
-     - 5.27, 6.85, 8.00
-     - 5.76, 6.41, 8.16
-   * - lv_stress_v (at most 1.32)
+     - 5.26, 6.87, 7.25
+     - 6.22, 6.70, 7.76
+     - 5.92, 6.33, 7.24
+     - 5.28, 6.73, 7.54
+   * - lv_stress_v
      - 1.237
-     - 1.234
-     - 1.299
-     - 1.188
+     - 1.238
+     - 1.297
+     - 1.189
    * - band_24, band_28, band_32
      - 21, 15, 11
      - 14, 9, 5
      - 31, 23, 18
      - 15, 9, 6
    * - ring at 0.35 V and 0.80 V, N = 32 (MHz)
-     - 1399, 1644
-     - 1443, 1649
-     - 1365, 1680
-     - 1367, 1674
+     - 1399, 1643
+     - 1443, 1648
+     - 1365, 1679
+     - 1367, 1672
    * - i_div4_ma
      - 0.578
      - 0.524
      - 0.643
      - 0.517
+   * - retries
+     - 0
+     - 0
+     - 0
+     - 0
    * - cpu_s
-     - 466
-     - 487
-     - 497
-     - 463
+     - 428
+     - 418
+     - 563
+     - 513
 
-div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 885, 834, 860 and 771 MHz. The smallest ring swing is at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1149 MHz at V_mid, just below the target, and band 30 is farther away. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C.
+div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 865, 822, 873 and 796 MHz. The smallest ring swing is at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1148 MHz at V_mid, just below the target, and band 30 is farther away. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C. The picked bands agree with those of the ring bench at tt, slow and fast.
 
 CPU time depends on the load from other jobs on the machine.
 
@@ -236,7 +244,7 @@ First stage running free at the fast corner
    With the real ring, bias cell and regulator (development deck at fast, band 18, vctrl 0.593 V), ring stage 1 ran at 1536 MHz with 0.31 V of swing, and the first stage's outputs ran at 2304 MHz by themselves, so cnt_clk ran at 1143 MHz. The waveforms showed the master and the slave both toggling at every clock crossing. The 0.4 mA latches with 750 Ohm loads passed the data round the loop while both clock switches conducted. The earlier bench drove the cell from an ideal 0.4 V trapezoid and did not see this (design review DR-13). In a development deck with a sine drive through 200 Ohm, the smallest dividing swing at the fast corner was 0.45 V at 1.0 GHz and 0.38 V at 1.6 GHz. Latches at 0.1 mA into 2.8 kOhm brought it to 0.14 V and 0.09 V. The clock switches and followers were halved with the tail current, and the second stage was slowed the same way.
 
 Ring swing falling at -40 °C
-   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 °C to -40 °C at every process corner, and the ring's swing at fast (-40 °C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 °C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 °C than at 85 °C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
+   The ring's tail reference is PTAT. A DC sweep of the bias cell gave a ring current times load resistance that fell by a third from 85 °C to -40 °C at every process corner, and the ring's swing at fast (-40 °C) was 0.31 V against 0.37 V at tt. A tail in the pump's ratio (PTAT plus CTAT) held the product within 3 % and the swing at fast at 0.37 to 0.40 V, and this bench passed with it at every corner. The ring bench at slow then stopped, because the band picked at -40 °C lay beyond the bands it runs at 85 C. A development deck of band 14 at slow showed the V_mid frequency 4.6 % higher at -40 °C than at 85 °C, against 1.0 % with the PTAT tail, because the ring runs faster with more current. The revised ring bench, run with that tail, gave a drift headroom of 1.43 % at slow against 3.32 % with the PTAT tail (see the ring note). The ring tail went back to PTAT. ``iref_div`` kept the pump's ratio, and the divider's sensitivity alone carries the margin.
 
 Band codes that step the wrong way
    At tt band 16 ran faster than band 15 at V_mid (1367 against 1355 MHz), where the carry into bit 4 changes every switch. The first band search took the pair 16 and 17 as enclosing 1344 MHz and picked band 16. The bench now takes the nearest of every band it has run.
@@ -251,8 +259,8 @@ Open items
 ----------
 
 - ``lv_stress_v`` covers the running chain, the window steps and the falling swing, but no supply start-up. A start with the real regulator takes about 200 ns of rail rise, which the bench cannot afford.
-- The bench takes 6 to 10 CPU minutes a corner, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the oscillator deck.
-- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 15 mV). Two runs at tt that differed only in how the 50 uA ring tail was made gave 0.142 V and 0.157 V.
+- The bench takes 7 to 10 CPU minutes a corner, depending on the load of the machine, against the 5 minutes of the plan. Each count deck needs the restart and one whole divider period, about 45 ns, and ``pll_divm``'s kit flip-flops raise the cost of every step by about 70 % over the ring deck.
+- The smallest dividing swing is measured at a ring frequency up to 20 % below the picked one, and its resolution is about one ring cycle of the falling swing (about 15 mV). Earlier runs at tt with small changes to the deck gave 0.142 to 0.170 V, the higher values while the second stage was still judged against the ring.
 - Each restart delay is one sample of the reference phase against cnt_clk, and the phase differs from run to run.
 - Each self-biased inverter of the converters draws its crowbar current all the time (about 0.17 mA from vdd for a converter at rest).
 - Mismatch has not been run.
