@@ -39,11 +39,13 @@ In that CI run the model and loop benches stopped at tt, because a coarse DC swe
 | own: regulator_gate_headroom | regulator: vdd33 less the follower gate (V) | 0.658 | 0.450 | 0.865 | at least 0.3 |
 | own: regulator_rail_error | regulator: rail against 1.8 V (%) | 0.15 | 0.32 | 0.83 | at most 5 |
 | own: pump_match | pump: up and down mismatch over 0.35 to 0.80 V (%) | 0.81 | 1.64 | 0.79 | at most 4 |
-| own: divider_count | divider: miscounted edges over N = 24, 28, 32 at both window ends | 0 | 0 | 0 | 0 |
-| own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides | 2.27 | 3.11 | 2.10 | at least 1.5 |
-| own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) | 0.44 | 0.37 | 0.73 | at most 1 |
-| own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.234 | 1.299 | at most 1.32 |
+| own: divider_count | divider: miscounted edges over N = 24, 28, 32 at both window ends (1) | 0 | 0 | 0 | 0 |
+| own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides (1) | 2.48 | 3.30 | 1.98 | at least 1.5 |
+| own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) (1) | 0.75 | 0.31 | 0.77 | at most 1 |
+| own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) (1) | 1.237 | 1.238 | 1.297 | at most 1.32 |
 | own: loop_static_error | loop, settling run: static phase error (ps) | 61 (pulsed pump balance) | missed: 128.5 | 19.4 | at most 30 |
+
+(1) From `signoff sim signoff/pll.toml divider` at each corner after the divider bench's last change, which judges each stage of `pll_div4` against its own input while the swing falls. Those runs needed no retry, where the CI run's older bench retried once at tt and twice at slow. At slow with -40 C the same bench gives a margin of 2.71 and no miscount.
 
 The ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.275 V (slow) and 0.298 V (fast) in the ring bench. The slow corner's loop rows are missed, because the static phase error there (design review DR-20) puts the settling run's final mean beyond the lock definition's 100 ps, and the loop bench then stops without its other figures. The transistor rows at fast, the power and the model's agreement are given in the design log once the CI run that measures them has ended. Random jitter, spurs and supply-ripple jitter are not estimated yet.
 
