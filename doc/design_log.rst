@@ -125,4 +125,57 @@ Loop model
 CI wall time
 ------------
 
-The CI run at the end of this work took 4822 s on 8 cores, against the 30 minutes that CI aims at. The fast corner's ring and loop benches set it, with about 44 and 76 CPU minutes, most of it in retried runs.
+The CI run on a clean clone at the end of this work ran its ``spec`` check for 4556 s on 8 cores. That figure is high, because the machine also carried development simulations at the lowest priority and two verification runs of the model and loop benches beside it. The run ended SIGNOFF FAIL, because the model and loop benches stopped at tt on a pump characterisation glitch (a coarse DC sweep found a solution with the down current off). The sweep was then made finer, and the model bench at tt passed every model row with it (``signoff sim``). The whole CI was not run again after that change.
+
+The table gives each bench's CPU seconds from that run (``cpu_s``), with its retries in parentheses. A dash means the bench stopped before it printed the figure.
+
+.. list-table:: Bench CPU seconds in the CI run
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Plan a corner
+   * - ring
+     - 674 (0)
+     - 587 (0)
+     - 728 (0)
+     - 720
+   * - divider
+     - 573 (1)
+     - 543 (2)
+     - 636 (0)
+     - 300
+   * - detector
+     - 102 (0)
+     - 109 (0)
+     - 106 (0)
+     - 120
+   * - pump
+     - 11 (0)
+     - 12 (0)
+     - 25 (0)
+     - 120
+   * - regulator
+     - 35 (0)
+     - 33 (0)
+     - 33 (0)
+     - 120
+   * - model
+     - 365 (0), ``signoff sim`` after the fix
+     - 425 (0)
+     - 574 (0)
+     - 480
+   * - loop
+     - stopped (1)
+     - stopped (5)
+     - 2841 (0)
+     - 2100
+   * - logic
+     - 1 (once, no corner)
+     -
+     -
+     - 120
+
+The divider bench retried at tt and slow in CI. Its later revision, which judges each stage of ``pll_div4`` against its own input, needed no retry at any corner in ``signoff sim`` runs. The loop bench at fast is the critical path. Its transistor run alone took 1589 CPU s, and the bench took 2841 CPU s against the plan's 2100. signoff starts eight benches at once, so the loop bench at fast started only when the first of them ended, about 27 minutes into the run.
