@@ -88,6 +88,11 @@ Whole-transistor divider chain miscounts at the fast corner
 
 *Fix.* The first stage's latches run at 0.1 mA into 2.8 kOhm, with the clock switches and followers scaled down, and the divider's tail is PTAT plus CTAT over rppd. The smallest dividing swing fell to about 0.15 V, and the divider bench, now driven by the real bias cell, regulator, V-to-I converter and ring, shows a margin of 2.5 to 3.7 at every corner and at slow with -40 C (``doc/blocks/divider.rst``). A ring tail that tracks rppd was tried as well and dropped, because it raised the ring's drift from -40 to 85 C from 1.0 to 4.6 %.
 
+Loop at the fast corner after the divider fix
+---------------------------------------------
+
+In the CI run at the end of this work the loop bench at fast picked band 17 and code 14 for N = 32 and preset vctrl to 0.5358 V, 1 % slow of its lock voltage of 0.5575 V. The ten-cycle transistor run counted every edge (``transistor_count_error`` 0) and moved vctrl by +17.2 mV toward its lock voltage from an initial error of 1665 ps (``transistor_wrong_sign`` 0). The settling run locked in 965.5 ns with a static error of 19.4 ps. The model differed from the transistor run by 1.83 % and from the settling run by 11.53 % of the largest error (``model_error_pct`` 11.53). The transistor run drew 20.9 mW at this corner.
+
 Time step too small at the fast corner
 --------------------------------------
 
