@@ -111,7 +111,7 @@ The plan was reviewed against the specification before design work started, by w
      - A reference at 40/60 duty leaves a gap of 12.5 ns between edges, against a time-out of 16.3 ns at the fast corner, and the plan gave the time-out after one edge only.
      - medium
      - The time-out is retriggered by both edges of the reference and lies within 0.75 to 1.2 Tref.
-     - pending: a ``detector`` bench case with a running reference at 40/60 and 60/40 duty is not in yet; rows ``detector_timeout_high`` and ``detector_timeout_low`` bound the time-out from above
+     - ``detector`` bench row ``detector_timeout_duty`` (ref_lost stays low with a running reference at 40/60 and 60/40 duty) at every corner
    * - DR-17
      - div_sync stops div_clk during a dropout, so a long-dropout timer on div_clk never fires and the follower's gate is left unrefreshed.
      - medium

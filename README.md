@@ -38,6 +38,7 @@ In that CI run the model and loop benches stopped at tt, because a coarse DC swe
 | own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.977 to 1.021 | 0.979 to 1.013 | 0.970 to 1.027 | 0.9 to 1.1 |
 | own: detector_lock_flags, detector_offset_flags | detector: wrong or missed lock-window flags | 0 | 0 | 0 | 0 |
 | own: detector_timeout_high, _low | detector: reference stopped to ref_lost (ns) | 20.2, 20.3 | 24.8, 24.9 | 16.3, 16.4 | at most 31.25 |
+| own: detector_timeout_duty | detector: ref_lost rises with a running reference at 40/60 and 60/40 duty (2) | 0 | 0 | 0 | 0 |
 | own: regulator_gate_headroom | regulator: vdd33 less the follower gate (V) | 0.658 | 0.450 | 0.865 | at least 0.3 |
 | own: regulator_rail_error | regulator: rail against 1.8 V (%) | 0.15 | 0.32 | 0.83 | at most 5 |
 | own: pump_match | pump: up and down mismatch over 0.35 to 0.80 V (%) | 0.81 | 1.64 | 0.79 | at most 4 |
@@ -48,6 +49,8 @@ In that CI run the model and loop benches stopped at tt, because a coarse DC swe
 | own: loop_static_error | loop, settling run: static phase error (ps) | 61 (pulsed pump balance) | missed: 128.5 | 19.4 | at most 30 |
 
 (1) From `signoff sim signoff/pll.toml divider` at each corner after the divider bench's last change, which judges each stage of `pll_div4` against its own input while the swing falls. Those runs needed no retry, where the CI run's older bench retried once at tt and twice at slow. At slow with -40 C the same bench gives a margin of 2.71 and no miscount.
+
+(2) From `signoff sim signoff/pll.toml detector` at each corner after the duty case was added, after the CI run.
 
 The ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.275 V (slow) and 0.298 V (fast) in the ring bench. The slow corner's loop rows are missed, because the static phase error there (design review DR-20) puts the settling run's final mean beyond the lock definition's 100 ps, and the loop bench then stops without its other figures. At tt the CI run's loop bench stopped on the pump glitch after its settling and transistor runs, so its transistor rows, power and model agreement at tt come from the design log's run named there, where one was made. Random jitter, spurs and supply-ripple jitter are not estimated yet.
 
