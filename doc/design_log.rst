@@ -130,7 +130,7 @@ Loop model
 CI wall time
 ------------
 
-The CI run on a clean clone at the end of this work ran its ``spec`` check for 4556 s on 8 cores. That figure is high, because the machine also carried development simulations at the lowest priority and two verification runs of the model and loop benches beside it. The run ended SIGNOFF FAIL, because the model and loop benches stopped at tt on a pump characterisation glitch (a coarse DC sweep found a solution with the down current off). The sweep was then made finer, and the model bench at tt passed every model row with it (``signoff sim``). The whole CI was not run again after that change.
+The CI run on a clean clone at the end of this work ran its ``spec`` check for 4556 s on 8 cores. That figure is high, because the machine also carried development simulations at the lowest priority and two verification runs of the model and loop benches beside it. The run ended SIGNOFF FAIL, because the model and loop benches stopped at tt on a pump characterisation glitch (a coarse DC sweep found a solution with the down current off). The sweep was then made finer. With it the model bench at tt met every model row, and the loop bench at tt met every loop row but ``loop_static_error`` (59.5 ps), in 2116 CPU s with one retry in its transistor run (``signoff sim`` at tt). The whole CI was not run again after that change.
 
 The table gives each bench's CPU seconds from that run (``cpu_s``), with its retries in parentheses. A dash means the bench stopped before it printed the figure.
 
