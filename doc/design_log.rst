@@ -173,7 +173,7 @@ The table gives each bench's CPU seconds from that run (``cpu_s``), with its ret
      - 574 (0)
      - 480
    * - loop
-     - stopped (1)
+     - stopped (1) in CI, 2116 (1) in ``signoff sim`` after the fix
      - stopped (5)
      - 2841 (0)
      - 2100
