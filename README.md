@@ -66,7 +66,7 @@ make setup
 make loop
 ```
 
-`make loop` runs `signoff sim signoff/pll.toml loop --corner tt`. It picks the band for N = 32 at that corner, computes the pump code from the measured gain, presets the codes and the control voltage, steps the reference phase by 1 ns and prints the lock time and the power. Run the tests with:
+`make loop` runs `signoff sim signoff/pll.toml loop --corner tt`. It characterises the blocks at that corner, picks the band for N = 32, computes the pump code from the measured gain, presets the control voltage so that the ring starts about 1 % slow, and runs the ten-cycle transistor loop, the settling run and the loop model from that preset. It prints the lock time, the static phase error, the power and the model's agreement with both runs. Run the tests with:
 
 ```
 make test
