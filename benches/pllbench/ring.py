@@ -11,10 +11,8 @@ F_REF = 48e6
 COUNT_CYCLES = 16  # reference cycles of one band-search count
 
 
-def window_frequency(time, value, start, stop, minimum_crossings=3):
-    """Mean frequency from the zero crossings, both ways, of a differential waveform between start
-    and stop. Fewer than minimum_crossings crossings in the window raise MeasureError, so a stopped
-    ring never yields a number."""
+def _window(time, value, start, stop):
+    """Samples between start and stop, two at least."""
     start, stop = finite_number("start", start), finite_number("stop", stop)
     if stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s is empty")
@@ -23,6 +21,14 @@ def window_frequency(time, value, start, stop, minimum_crossings=3):
     if numpy.count_nonzero(inside) < 2:
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     window_time, window_value = time[inside], numpy.asarray(value, dtype=float)[inside]
+    return window_time, window_value
+
+
+def window_frequency(time, value, start, stop, minimum_crossings=3):
+    """Mean frequency from the zero crossings, both ways, of a differential waveform between start
+    and stop. Fewer than minimum_crossings crossings in the window raise MeasureError, so a stopped
+    ring never yields a number."""
+    window_time, window_value = _window(time, value, start, stop)
     edges = numpy.sort(numpy.concatenate([crossings(window_time, window_value, 0.0, "rise"),
                                           crossings(window_time, window_value, 0.0, "fall")]))
     if edges.size < minimum_crossings:
@@ -34,14 +40,7 @@ def window_swing(time, value, start, stop, minimum_crossings=3):
     """Peak-to-peak of one single-ended output between start and stop. The window must hold a whole
     cycle: fewer than minimum_crossings crossings of the level halfway between the extremes raise
     MeasureError, so a stopped or drifting output never yields a swing."""
-    start, stop = finite_number("start", start), finite_number("stop", stop)
-    if stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
-    time = numpy.asarray(time, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if numpy.count_nonzero(inside) < 2:
-        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
-    window_time, window_value = time[inside], numpy.asarray(value, dtype=float)[inside]
+    window_time, window_value = _window(time, value, start, stop)
     if not numpy.all(numpy.isfinite(window_value)):
         raise MeasureError("the output holds NaN or infinite samples")
     high, low = float(window_value.max()), float(window_value.min())

@@ -221,7 +221,7 @@ void test_step_sign(const Parameters& p) {
     check(lagging[1].vctrl > 0.6 + 1e-3, "vctrl rises after a lagging divider edge");
     check(leading[1].vctrl < 0.6 - 1e-3, "vctrl falls after a leading divider edge");
     check(lagging[1].error < lagging[0].error && lagging[1].error > 0, "the lag shrinks");
-    check(leading[1].error > leading[0].error && leading[1].error < 0, "the lead shrinks");
+    check(leading[1].error > leading[0].error && leading[1].error < 0, "the leading error shrinks");
     double mean = 0.0;
     for (size_t i = lagging.size() - 10; i < lagging.size(); ++i) mean += lagging[i].error / 10;
     check(std::fabs(mean) < 25e-12, "the step settles");
