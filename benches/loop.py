@@ -74,6 +74,7 @@ SETTLING_PUMP_ON_NS = 45.0
 SETTLING_STEP_PS = 200.0
 SETTLING_ERROR_NS = 0.5
 SETTLE_NS = 2000.0
+HOLD_CYCLES = 20
 
 
 def time_step_ps(highest_hz):
@@ -691,9 +692,13 @@ def settling_run(corner, band, trim, vctrl, curve):
     numpy.savetxt(corner.folder / "phase_errors.csv",
                   numpy.column_stack([times - start, errors, numpy.interp(times, waves["time"], waves["vctrl"])]),
                   delimiter=",", header="time_s,error_s,vctrl_v", comments="")
-    lock = measure.lock_time(ref, div, start)
+    try:
+        lock = measure.lock_time(ref, div, start, hold_cycles=HOLD_CYCLES)
+    except measure.NotLocked as reason:
+        spice.say(BENCH, f"settling run: first error {errors[0] * 1e12:.0f} ps, not locked: {reason}")
+        return {"errors": errors, "lock": None, "static_error": float(numpy.mean(errors[-HOLD_CYCLES:]))}
     spice.say(BENCH, f"settling run: first error {errors[0] * 1e12:.0f} ps, locked {lock.time * 1e9:.1f} ns after the pump starts")
-    return {"errors": errors, "lock": lock, "stop_ns": SETTLE_NS}
+    return {"errors": errors, "lock": lock, "static_error": lock.static_error}
 
 
 def model_step(corner, path, band, trim, vctrl, error, stop_ns, name):
@@ -762,9 +767,11 @@ def run_loop(corner, pool):
     spice.say(BENCH, "settling run: transistor bias, regulator, detector, pump and filter, ring and dividers as one "
                      "oscillator fitted to this corner's ring")
     print(f"settling_initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settling_lock_ns = {settling['lock'].time * 1e9:.1f}")
-    print(f"static_error_ps = {abs(settling['lock'].static_error) * 1e12:.1f}")
-    print(f"static_error_signed_ps = {settling['lock'].static_error * 1e12:.1f}")
+    print(f"settling_locked = {int(settling['lock'] is not None)}")
+    if settling["lock"] is not None:
+        print(f"settling_lock_ns = {settling['lock'].time * 1e9:.1f}")
+    print(f"static_error_ps = {abs(settling['static_error']) * 1e12:.1f}")
+    print(f"static_error_signed_ps = {settling['static_error'] * 1e12:.1f}")
     print(f"settling_cpu_s = {spice.CPU_SECONDS['settling']:.0f}")
     stepped = without_model(model_step, corner, path, band, trim, vctrl, float(errors[0]), SETTLE_NS, "model_step_settling")
     settling_pct = None if stepped is None else closedloop.response_error_pct(errors, stepped)
@@ -803,6 +810,8 @@ def run_loop(corner, pool):
     # The settling run's lock stands for the corner only where the transistor run agrees with it
     if wrong:
         spice.say(BENCH, "no lock time: the transistor run corrects with the wrong sign, whatever the settling run shows")
+    elif settling["lock"] is None:
+        spice.say(BENCH, "no lock time: the settling run does not lock")
     else:
         print(f"lock_time_ns = {settling['lock'].time * 1e9:.1f}")
 
