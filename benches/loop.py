@@ -773,7 +773,8 @@ def run_loop(corner, pool):
     print(f"static_error_ps = {abs(settling['static_error']) * 1e12:.1f}")
     print(f"static_error_signed_ps = {settling['static_error'] * 1e12:.1f}")
     print(f"settling_cpu_s = {spice.CPU_SECONDS['settling']:.0f}")
-    stepped = without_model(model_step, corner, path, band, trim, vctrl, float(errors[0]), SETTLE_NS, "model_step_settling")
+    stepped = without_model(model_step, corner, path, band, trim, vctrl, float(errors[0]), SETTLE_NS + 2 * PERIOD_NS,
+                            "model_step_settling")
     settling_pct = None if stepped is None else closedloop.response_error_pct(errors, stepped)
     if settling_pct is not None:
         print(f"model_error_settling_pct = {settling_pct:.2f}")
