@@ -21,6 +21,8 @@ DROPOUT = 200.0  # ns from the last edge to the returning one
 RETURN_CYCLES = 3
 RESTART_LAG = 0.5  # ns, restarted divider edge after the reference edge
 RST_DELAY = 40.0  # ns from the last edge to rst in case B
+DUTY_CYCLES = 6  # reference cycles at each duty
+DUTIES = (0.4, 0.6)  # high share of the running reference
 SAMPLE = 0.5  # flags are read half a period after each reference edge
 NEAR_EDGE = 1.0  # ns, a flag set this soon after an input edge was set by it
 TABLE = ["ref", "div", "rst", "up", "dn", "early", "late", "ref_lost"]
@@ -116,6 +118,24 @@ def timeout_delay(time, reference, lost, level, before):
     return float(rises[0] - last)
 
 
+def duty_cycle(time, value, level, start, stop):
+    """Mean share of the period that value spends high, over the whole periods between rising
+    edges at or after start and at or before stop."""
+    time = numpy.asarray(time, dtype=float)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges between {start:g} and {stop:g}, at least 2 are needed")
+    shares = []
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges between the rises at {first:g} and {second:g}")
+        shares.append((inside[0] - first) / (second - first))
+    return float(numpy.mean(shares))
+
+
 def glitches(time, lost, level, windows):
     """Number of ref_lost rises inside the given (start, stop) windows."""
     rises = crossings(numpy.asarray(time, dtype=float), lost, level, "rise")
@@ -160,13 +180,14 @@ def clock_pwl(transitions, until):
     return "PWL(" + " ".join(points) + ")"
 
 
-def cycles(rises, stop_high=False):
-    """Transitions of a 50 % clock with the given rising edges. The last cycle can stay high."""
+def cycles(rises, stop_high=False, high=0.5):
+    """Transitions of a clock with the given rising edges, high for the given share of a period.
+    The last cycle can stay high."""
     transitions = []
     for index, rise in enumerate(rises):
         transitions.append((rise, True))
         if not (stop_high and index == len(rises) - 1):
-            transitions.append((rise + PERIOD / 2, False))
+            transitions.append((rise + high * PERIOD, False))
     return transitions
 
 
@@ -293,6 +314,25 @@ def dropout(corner, level, with_reset):
     return delay, int(name == "up" and caused), glitches(time, data["ref_lost"], level, running)
 
 
+def running_duty(corner, level):
+    """A running reference at 40/60 duty and then at 60/40, with the divider in step."""
+    rises = [START + k * PERIOD for k in range(len(DUTIES) * DUTY_CYCLES)]
+    transitions = []
+    for index, duty in enumerate(DUTIES):
+        transitions += cycles(rises[index * DUTY_CYCLES:(index + 1) * DUTY_CYCLES], high=duty)
+    stop = rises[-1] + PERIOD
+    data = simulate(corner, "duty", clock_pwl(transitions, stop), clock_pwl(cycles(rises), stop), "0", stop)
+    time = data["time"]
+
+    measured = crossings(time, data["ref"], level, "rise")
+    if measured.size != len(rises):
+        raise MeasureError(f"{measured.size} reference edges reached the detector, not {len(rises)}")
+    shares = [duty_cycle(time, data["ref"], level, measured[index * DUTY_CYCLES], measured[(index + 1) * DUTY_CYCLES - 1])
+              for index in range(len(DUTIES))]
+    say(BENCH, "reference duty at the detector {}".format(", ".join(f"{share * 100:.1f} %" for share in shares)))
+    return shares, glitches(time, data["ref_lost"], level, [(measured[0] + PERIOD, stop)])
+
+
 def main():
     try:
         corner = Corner()
@@ -304,12 +344,16 @@ def main():
         figures, false_lock = lock_and_offset(corner, level)
         lost_low, first_without, false_a = dropout(corner, level, with_reset=False)
         _, first_with, false_b = dropout(corner, level, with_reset=True)
+        shares, duty_glitches = running_duty(corner, level)
     except (SimulationError, MeasureError) as error:
         fail(BENCH, str(error))
     figures["ref_lost_low_ns"] = lost_low
     figures["ref_lost_false"] = false_lock + false_a + false_b
     figures["return_first_up_without_rst"] = first_without
     figures["return_first_up_with_rst"] = first_with
+    figures["ref_duty_low_pct"] = min(shares) * 100
+    figures["ref_duty_high_pct"] = max(shares) * 100
+    figures["ref_lost_duty_glitches"] = duty_glitches
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from detector import (MeasureError, crossings, first_set, flags_high, flags_missed, flags_raised, glitches,  # noqa: E402
-                      level_at, overlap_widths, timeout_delay)
+from detector import (MeasureError, crossings, duty_cycle, first_set, flags_high, flags_missed, flags_raised,  # noqa: E402
+                      glitches, level_at, overlap_widths, timeout_delay)
 
 LEVEL = 0.6
 STEP = 0.001  # ns
@@ -131,6 +131,30 @@ def test_glitches_counts_rises_inside_windows_only():
     assert glitches(time, lost, LEVEL, [(50, 70)]) == 0
     with pytest.raises(MeasureError):
         glitches(time, lost, LEVEL, [])
+
+
+def test_duty_cycle_of_a_clock_and_its_complement():
+    print("duty_cycle: 40 % clock of 20 ns period, its 60 % complement, then a 25 % clock")
+    time = axis()
+    clock = pulses(time, [(start, start + 8) for start in range(10, 100, 20)])
+    assert duty_cycle(time, clock, LEVEL, 0, 100) == pytest.approx(0.4, abs=0.002)
+    assert duty_cycle(time, 1.2 - clock, LEVEL, 0, 100) == pytest.approx(0.6, abs=0.002)
+    quarter = pulses(time, [(start, start + 5) for start in range(10, 100, 20)])
+    assert duty_cycle(time, quarter, LEVEL, 0, 100) == pytest.approx(0.25, abs=0.002)
+    assert duty_cycle(time, quarter, LEVEL, 25, 55) == pytest.approx(0.25, abs=0.002)
+
+
+def test_duty_cycle_rejects_too_few_or_garbled_edges():
+    print("duty_cycle: one rise, a clock stuck high, a NaN sample")
+    time = axis()
+    with pytest.raises(MeasureError):
+        duty_cycle(time, pulses(time, [(10, 18)]), LEVEL, 0, 100)
+    with pytest.raises(MeasureError):
+        duty_cycle(time, 0 * time + 1.2, LEVEL, 0, 100)
+    broken = pulses(time, [(10, 18), (30, 38)])
+    broken[500] = numpy.nan
+    with pytest.raises(MeasureError):
+        duty_cycle(time, broken, LEVEL, 0, 100)
 
 
 def test_first_set_names_the_earlier_pulse_and_its_cause():
