@@ -42,9 +42,11 @@ Xfla late laten divs lated rstn vdd vss sg13g2_dfrbp_1
 * time out a stopped reference
 * Every reference edge, rising or falling, makes a pulse of about 360 ps that empties
 * the timing capacitor. The rppd then charges it towards vdd, and ref_lost rises when
-* it crosses the inverter threshold, about 20 ns after the last edge at tt.
+* it crosses the inverter threshold, about 20 ns after the last edge at tt. The xor
+* takes the two delayed copies so that refb carries the same load as divb. On refb it
+* put the reference edge 8 ps behind the divider's at the flops.
 Xtd reft refb vdd vss sg13g2_dlygate4sd3_1
-Xedge kick refb reft vdd vss sg13g2_xor2_1
+Xedge kick reft refs vdd vss sg13g2_xor2_1
 XMkick tnode kick vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; empties 0.5 pF within the pulse
 XRt vdd tnode vss rppd w=0.5u l=100u b=0 ; 52 kOhm, 26 ns with the capacitor
 XCt tnode vss cap_cmim w=18.2u l=18.2u ; 0.5 pF
