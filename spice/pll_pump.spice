@@ -61,23 +61,28 @@ XMu4 psum vbp su4 vdd sg13_lv_pmos w=4u l=4u m=16 ad=1.36p as=1.36p pd=8.68u ps=
 XSu4 su4 trim4n vdd vdd sg13_lv_pmos w=2u l=0.13u m=16 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; scaled with its source
 
 * gate the steering
-* en low or ref_lost high sends both currents to the dummy node. The down dummy gate
-* falls one buffer late. Without it both nMOS gates are low for about 100 ps as dn
-* starts, nsum sags, and vctrl refills it, which added 5 fC of down charge a cycle in
-* lock (110 ps of static phase offset at code 18).
+* en low or ref_lost high sends both currents to the dummy node. The output switches
+* follow up and dn, the dummies upb and dnb. The down dummy opens one buffer after its
+* output switch closes, because the nMOS switches conduct only near the top of their
+* gate swing and would otherwise both be off as dn starts.
+* The o21ai and nor3 gates take their pulse on two inputs, so they rise through two
+* series pMOS. Keep them: nand2 and nor2 gates in their place, with faster edges, moved
+* the static phase error by 40 to 85 ps.
 Xidle idle ref_lost en vdd vss sg13g2_nand2b_1
 Xact act idle vdd vss sg13g2_inv_1
-Xupg upg upb idle vdd vss sg13g2_nor2_1
-Xupgn upgn up act vdd vss sg13g2_nand2_1
-Xdng dng dnb idle vdd vss sg13g2_nor2_1
-Xdnlate dnlate dn vdd vss sg13g2_buf_1
-Xdngn dngn dnlate act vdd vss sg13g2_nand2_1
+Xupgn upgn up up act vdd vss sg13g2_o21ai_1
+Xupg upg upb upb idle vdd vss sg13g2_nor3_1
+Xdngo dngo dn dn act vdd vss sg13g2_o21ai_1
+Xdng dng dngo vdd vss sg13g2_inv_1
+Xdnbd dnbd dnb vdd vss sg13g2_buf_1
+Xdngd dngd dnb dnbd idle vdd vss sg13g2_nor3_1
+Xdngn dngn dngd vdd vss sg13g2_inv_1
 
 * steer to vctrl or the dummy node
-XMupo vctrl upgn psum vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 78 uA at a few tens of mV
-XMupd dmy upg psum vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches the output switch
-XMdno vctrl dng nsum vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 78 uA at a few tens of mV
-XMdnd dmy dngn nsum vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches the output switch
+XMupo vctrl upgn psum vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; sets the up hand-over charge equal to the down one
+XMupd dmy upg psum vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u ; matches the output switch
+XMdno vctrl dng nsum vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; at 2 um nsum swung by 35 mV at each hand-over at slow
+XMdnd dmy dngn nsum vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches the output switch
 
 * hold the dummy node at vctrl
 * A follower with an nMOS pair works down to about 0.35 V because the pair runs in
