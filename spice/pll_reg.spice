@@ -32,7 +32,7 @@ XIrc rcin ref vdd vss sg13g2_inv_1
 XRdly rcin rcd vss rppd w=0.5u l=96u b=0 $ 50 kOhm
 XCdly rcd vss cap_cmim w=7u l=7u $ 74 fF, with Rdly about 3 ns to the buffer threshold
 XIrdb rdb rcd vdd vss sg13g2_buf_1
-XIpulse pulse ref rdb vdd vss sg13g2_nor2_1
+XIpulse pulse rdb rcin vdd vss sg13g2_nor2b_1 $ takes rcin, so ref carries one gate input
 
 * close on a pulse, or all through start-up
 XIor swreq pulse fast vdd vss sg13g2_or2_1
