@@ -21,8 +21,8 @@ DROPOUT = 200.0  # ns from the last edge to the returning one
 RETURN_CYCLES = 3
 RESTART_LAG = 0.5  # ns, restarted divider edge after the reference edge
 RST_DELAY = 40.0  # ns from the last edge to rst in case B
-DUTY_CYCLES = 6  # reference cycles at each duty
-DUTIES = (0.4, 0.6)  # high share of the running reference
+DUTIES = (0.4, 0.6)  # high share of the reference over the halves of the in-lock cycles
+DUTY_CYCLES = LOCK_CYCLES // len(DUTIES)
 SAMPLE = 0.5  # flags are read half a period after each reference edge
 NEAR_EDGE = 1.0  # ns, a flag set this soon after an input edge was set by it
 TABLE = ["ref", "div", "rst", "up", "dn", "early", "late", "ref_lost"]
@@ -212,10 +212,11 @@ XBrst rst rst_s vdd 0 sg13g2_buf_2
 Xpfd vdd 0 ref div rst up upb dn dnb early late ref_lost pll_pfd
 
 * loads: the steering gate inputs of pll_pump and one controller input each
-XLup upgn up one vdd 0 sg13g2_nand2_1
-XLupb upg upb zero vdd 0 sg13g2_nor2_1
-XLdn dnlate dn vdd 0 sg13g2_buf_1
-XLdnb dng dnb zero vdd 0 sg13g2_nor2_1
+XLup upgn up up one vdd 0 sg13g2_o21ai_1
+XLupb upg upb upb zero vdd 0 sg13g2_nor3_1
+XLdn dngo dn dn one vdd 0 sg13g2_o21ai_1
+XLdnb dngd dnb dnbd zero vdd 0 sg13g2_nor3_1
+XLdnbd dnbd dnb vdd 0 sg13g2_buf_1
 XLlost idle ref_lost one vdd 0 sg13g2_nand2b_1
 XLlostc lost_c ref_lost vdd 0 sg13g2_inv_1
 XLearly early_c early vdd 0 sg13g2_inv_1
@@ -242,7 +243,8 @@ def simulate(corner, name, reference, divider, reset, stop):
 # run the cases
 
 def lock_and_offset(corner, level):
-    """Aligned cycles, 1 ns lag, 1 ns lead, then the reference stops high."""
+    """Aligned cycles, the locked ones at 40/60 and then 60/40 reference duty, 1 ns lag,
+    1 ns lead, then the reference stops high."""
     lock_end = SETTLE_CYCLES + LOCK_CYCLES
     count = lock_end + 2 * OFFSET_CYCLES
     ref_rises = [START + k * PERIOD for k in range(count)]
@@ -251,8 +253,14 @@ def lock_and_offset(corner, level):
     div_rises += [START + k * PERIOD for k in range(count, count + 3)]
     last_edge = ref_rises[-1]
     stop = last_edge + STOP_WAIT
-    data = simulate(corner, "lock", clock_pwl(cycles(ref_rises, stop_high=True), stop),
-                    clock_pwl(cycles(div_rises), stop), "0", stop)
+
+    # Change the reference duty over the locked cycles
+    transitions = cycles(ref_rises[:SETTLE_CYCLES])
+    for index, duty in enumerate(DUTIES):
+        first = SETTLE_CYCLES + index * DUTY_CYCLES
+        transitions += cycles(ref_rises[first:first + DUTY_CYCLES], high=duty)
+    transitions += cycles(ref_rises[lock_end:], stop_high=True)
+    data = simulate(corner, "lock", clock_pwl(transitions, stop), clock_pwl(cycles(div_rises), stop), "0", stop)
     time = data["time"]
 
     measured = crossings(time, data["ref"], level, "rise")
@@ -276,6 +284,14 @@ def lock_and_offset(corner, level):
     say(BENCH, f"overlap in lock from {widths.min():.3f} to {widths.max():.3f} ns")
     figures["reset_overlap_ns"] = float(widths.mean())
     figures["ref_lost_high_ns"] = timeout_delay(time, data["ref"], data["ref_lost"], level, time[-1])
+
+    # Check the time-out against the longer half periods
+    shares = [duty_cycle(time, data["ref"], level, measured[SETTLE_CYCLES + index * DUTY_CYCLES],
+                         measured[SETTLE_CYCLES + (index + 1) * DUTY_CYCLES]) for index in range(len(DUTIES))]
+    say(BENCH, "reference duty at the detector {}".format(", ".join(f"{share * 100:.1f} %" for share in shares)))
+    figures["ref_duty_low_pct"] = min(shares) * 100
+    figures["ref_duty_high_pct"] = max(shares) * 100
+    figures["ref_lost_duty_glitches"] = glitches(time, data["ref_lost"], level, [(measured[SETTLE_CYCLES], measured[lock_end])])
     running = [(measured[0] + PERIOD, measured[-1])]
     return figures, glitches(time, data["ref_lost"], level, running)
 
@@ -314,25 +330,6 @@ def dropout(corner, level, with_reset):
     return delay, int(name == "up" and caused), glitches(time, data["ref_lost"], level, running)
 
 
-def running_duty(corner, level):
-    """A running reference at 40/60 duty and then at 60/40, with the divider in step."""
-    rises = [START + k * PERIOD for k in range(len(DUTIES) * DUTY_CYCLES)]
-    transitions = []
-    for index, duty in enumerate(DUTIES):
-        transitions += cycles(rises[index * DUTY_CYCLES:(index + 1) * DUTY_CYCLES], high=duty)
-    stop = rises[-1] + PERIOD
-    data = simulate(corner, "duty", clock_pwl(transitions, stop), clock_pwl(cycles(rises), stop), "0", stop)
-    time = data["time"]
-
-    measured = crossings(time, data["ref"], level, "rise")
-    if measured.size != len(rises):
-        raise MeasureError(f"{measured.size} reference edges reached the detector, not {len(rises)}")
-    shares = [duty_cycle(time, data["ref"], level, measured[index * DUTY_CYCLES], measured[(index + 1) * DUTY_CYCLES - 1])
-              for index in range(len(DUTIES))]
-    say(BENCH, "reference duty at the detector {}".format(", ".join(f"{share * 100:.1f} %" for share in shares)))
-    return shares, glitches(time, data["ref_lost"], level, [(measured[0] + PERIOD, stop)])
-
-
 def main():
     try:
         corner = Corner()
@@ -344,16 +341,12 @@ def main():
         figures, false_lock = lock_and_offset(corner, level)
         lost_low, first_without, false_a = dropout(corner, level, with_reset=False)
         _, first_with, false_b = dropout(corner, level, with_reset=True)
-        shares, duty_glitches = running_duty(corner, level)
     except (SimulationError, MeasureError) as error:
         fail(BENCH, str(error))
     figures["ref_lost_low_ns"] = lost_low
     figures["ref_lost_false"] = false_lock + false_a + false_b
     figures["return_first_up_without_rst"] = first_without
     figures["return_first_up_with_rst"] = first_with
-    figures["ref_duty_low_pct"] = min(shares) * 100
-    figures["ref_duty_high_pct"] = max(shares) * 100
-    figures["ref_lost_duty_glitches"] = duty_glitches
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -35,7 +35,7 @@ This departs from the plan, which placed the sampling edge at a replica of the r
 Reference timeout
 ^^^^^^^^^^^^^^^^^
 
-Every reference edge, rising or falling, makes a pulse of about 360 ps (an xor2 of ref and its delayed copy). The pulse empties a 0.5 pF cap_cmim through an lv nMOS. A 52 kOhm rppd from vdd recharges it, and ref_lost rises when the capacitor passes the threshold of an inverter, about 20 ns after the last edge at tt. Because both edges retrigger the timer, the timeout is only required to exceed half a reference period (10.4 ns), which leaves room for the spread of rppd, cap_cmim and the inverter threshold. The timeout behaves the same whether the reference stops high or low. The timer ignores rst.
+Every reference edge, rising or falling, makes a pulse of about 360 ps. It is an xor2 of the two delayed copies of the reference that the lock window already uses (reft and refs), so the buffered reference refb drives the same loads as the buffered divider divb. The pulse empties a 0.5 pF cap_cmim through an lv nMOS. A 52 kOhm rppd from vdd recharges it, and ref_lost rises when the capacitor passes the threshold of an inverter, about 20 ns after the last edge at tt. Because both edges retrigger the timer, the longest gap in a running reference is its longer half period. At 40/60 duty that is 12.5 ns, against the shortest timeout of 16.3 ns (fast corner), so the detector tolerates any reference duty from 40 to 60 %. The timeout behaves the same whether the reference stops high or low. The timer ignores rst.
 
 ref_lost clears both detector flip-flops and holds them cleared while it is high. The pump takes ref_lost directly and tri-states. At power-up the timing capacitor starts charged, so ref_lost is high until the first reference edges arrive.
 
@@ -75,7 +75,11 @@ The up current comes from pMOS units whose diode is fed by a cascoded nMOS branc
 
 Each current is steered by a pair of minimum-length switches, either to vctrl or to a dummy node. A follower with an nMOS input pair in weak inversion holds the dummy node at vctrl, and 1 pF on the dummy node carries the charge of short pulses. The follower sinks or sources only its 10 uA tail. During a long single pulse (frequency acquisition) the dummy node therefore drifts towards a rail, and the first short pulses after it carry a small charge-sharing error.
 
-The steering gates are a nor2 and a nand2 on each side. en low or ref_lost high turns both output switches off and both dummy switches on, which is the tri-state. The down dummy gate is driven one buffer late. The hand-over between the two nMOS switches of a pair then overlaps instead of leaving a gap, in which nsum would sag and be refilled from vctrl.
+The output switches follow up and dn, and the dummy switches follow upb and dnb. en low or ref_lost high turns both output switches off and both dummy switches on, which is the tri-state. The output and dummy switches are 8 um pMOS and 6 um nMOS. Every pulse hands the current from the dummy to the output switch and back, and any charge that psum or nsum gains or loses in a hand-over is taken from vctrl. The static phase error in lock is that charge difference over Icp, so the steering is designed for equal hand-over charge on the two sides:
+
+- The down dummy opens one buffer (sg13g2_buf_1) after the down output switch closes. The nMOS switches sit about 0.5 V above vss and conduct only near the top of their gate swing, so without the buffer both would be off for a moment as dn starts, nsum would sag, and the output switch would then draw the difference from vctrl.
+- The up gates (an o21ai and a nor3) and the down output gate (an o21ai) take their pulse on two tied inputs, so they rise through two series pMOS. Faster gates in their place (nand2 and nor2) moved the static phase error by 40 to 85 ps at the three corners.
+- The 8 um up switches set the up hand-over charge equal to the down one. The switch sizes and the gate edges were chosen together in development runs of the detector, pump and filter at all three corners.
 
 Forced levels
 ^^^^^^^^^^^^^
@@ -142,13 +146,22 @@ Testbenches
 
 You run the benches from the repository root with ``signoff sim signoff/pll.toml detector --corner tt`` and ``signoff sim signoff/pll.toml pump --corner tt``. The measurement functions are tested with ``python3 -m pytest tests/test_detector_measures.py tests/test_pump_measures.py -q``.
 
-The ``detector`` bench drives ref, div and rst through sg13g2_buf_2. Each pump input is loaded by the gate it drives in ``pll_pump`` (a nand2, a nor2 or, for dn, a buf_1), ref_lost by the pump's nand2b and one inverter, and early and late by one inverter each. It runs three transients:
+The ``detector`` bench drives ref, div and rst through sg13g2_buf_2. Each pump input is loaded by the gates it drives in ``pll_pump`` (an o21ai or nor3 with two tied inputs, and for dnb also a buf_1), ref_lost by the pump's nand2b and one inverter, and early and late by one inverter each. It runs three transients:
 
-- 2 settling cycles and 20 cycles in lock, 3 cycles with the divider 1 ns late, 3 cycles with the divider 1 ns early, then the reference stops high,
+- 2 settling cycles and 20 cycles in lock, 3 cycles with the divider 1 ns late, 3 cycles with the divider 1 ns early, then the reference stops high. The reference runs at 40/60 duty over the first 10 locked cycles and at 60/40 over the next 10, so the longer half period is 12.5 ns in both,
 - case A, the reference stops low for 200 ns while the divider runs, then returns, with rst low,
 - case B, the same dropout with rst raised 40 ns after the last edge and released half a period after the divider is restarted. The restarted divider's next edge comes 0.5 ns after the reference edge.
 
-Flags are read half a period after each reference edge. The first cycle after each change of offset is not counted. ref_lost_false counts rises of ref_lost while the reference runs.
+Flags are read half a period after each reference edge. The first cycle after each change of offset is not counted. ref_lost_false counts rises of ref_lost while the reference runs, and ref_lost_duty_glitches counts those over the locked cycles at 40/60 and 60/40 duty. ref_duty_low_pct and ref_duty_high_pct are the duties of those two groups of cycles as they reach the detector, after the kit buffer.
+
+The static phase error of the settling loop is found with ``benches/dev/static_error.py``, a development script that is not part of sign-off. It builds the loop bench's settling netlist (transistor bias cell, regulator, detector, pump and filter, with the ring and dividers as one behavioural oscillator) around a straight tuning line through the target frequency, presets trim, band and vctrl, and adds a 0 V source that senses the pump current into the filter. Run any bench at the corner through signoff first, because the script copies that run's header:
+
+.. code-block:: sh
+
+   signoff sim signoff/pll.toml detector --corner slow
+   python3 benches/dev/static_error.py settle --corner slow --options rshunt=1e11
+
+``settle`` steps the reference 20 to 50 ps ahead (``--error``), runs the loop for 1.2 to 1.5 us (``--stop``) and prints the mean error over the last 20 cycles at the ref and div_clk pins, and inside the detector (buffered inputs, flop outputs, switch gates). ``balance`` opens the loop, holds the reference a fixed ``--error`` ahead of and then behind the divider, and interpolates the error at which the net charge into the filter is zero. At the slow corner the operating point needs ``--options rshunt=1e11``. Runs go to ``build/dev/static``.
 
 The ``pump`` bench uses ``pll_bias`` for iref, with its other outputs loaded by diodes. The current sweeps hold vctrl with a source from 0.35 to 0.80 V in 25 mV steps, with up alone and dn alone held on through kit buffers. The force run switches from V_lo to V_mid at 20 ns and to V_hi at 250 ns with the filter attached and en low. force_settle_ns is the time from the force1 edge until vctrl stays within 5 mV of the settled V_mid.
 
@@ -179,24 +192,34 @@ Results
      - 0
      -
    * - ref_lost_high_ns
-     - 20.17
-     - 24.76
-     - 16.27
+     - 20.57
+     - 25.26
+     - 16.55
      - 31.25
    * - ref_lost_low_ns
-     - 20.30
-     - 24.90
-     - 16.37
+     - 20.72
+     - 25.50
+     - 16.68
      - 31.25
    * - ref_lost_false
      - 0
      - 0
      - 0
      -
+   * - ref_lost_duty_glitches
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ref_duty_low_pct, ref_duty_high_pct
+     - 40.03, 60.03
+     - 40.02, 60.02
+     - 40.02, 60.02
+     -
    * - reset_overlap_ns
-     - 0.666
-     - 0.942
-     - 0.485
+     - 0.677
+     - 0.934
+     - 0.492
      -
    * - return_first_up_without_rst
      - 0
@@ -208,6 +231,13 @@ Results
      - 1
      - 1
      -
+   * - cpu_s
+     - 102.5
+     - 98.7
+     - 82.8
+     -
+
+The CPU times were taken on a shared machine and vary by about 30 % with its load. The same bench took 78 to 94 s on the idle machine before the change.
 
 Without rst (case A) the returning reference edge is lost, because ref_lost still clears the detector when it arrives. The next divider edge then sets dn first, about 19 ns after the return, and the loop receives a dn pulse of almost a full period. With rst held until after the divider restart (case B), the first pulse is up on a reference edge, followed by dn 0.5 ns later. The controller must therefore hold rst over the return, or the first cycle after a dropout pulls vctrl down.
 
@@ -220,13 +250,13 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - fast
      - Limit
    * - updown_mismatch_pct (code 18, 0.35 to 0.80 V)
-     - 0.81
-     - 1.64
-     - 0.79
+     - 0.83
+     - 1.44
+     - 0.89
      - 4
    * - icp_ua (code 18, V_mid)
-     - 44.6
-     - 40.1
+     - 44.7
+     - 40.2
      - 50.2
      -
    * - icp_code1_ua
@@ -235,18 +265,18 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - 2.79
      -
    * - icp_code31_ua
-     - 76.7
-     - 69.0
-     - 86.3
+     - 76.9
+     - 69.2
+     - 86.4
      -
    * - force_settle_ns (V_lo to V_mid, 5 mV)
-     - 73.5
-     - 89.3
-     - 64.0
+     - 72.8
+     - 87.9
+     - 63.6
      - 150
    * - force_lo_v, force_mid_v, force_hi_v
      - 0.350, 0.576, 0.801
-     - 0.351, 0.575, 0.796
+     - 0.351, 0.574, 0.796
      - 0.354, 0.583, 0.812
      -
    * - leak_na (en low, 0.35 to 0.80 V)
@@ -254,10 +284,41 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - 9.4
      - 1.6
      -
+   * - cpu_s
+     - 15.9
+     - 17.2
+     - 31.3
+     -
 
-Icp follows iref_pump from pll_bias (9.9 uA at tt, 8.9 uA at slow, 11.1 uA at fast), and the trim absorbs it. The leakage at slow (85 C) comes mostly from the force current source and its header while both are off. It sets a static phase offset of about 9.4 nA / 40 uA × 20.8 ns, or 5 ps.
+Icp follows iref_pump from pll_bias (9.9 uA at tt, 8.9 uA at slow, 11.1 uA at fast), and the trim absorbs it. The leakage at slow (85 C) comes mostly from the force current source and its header while both are off. With the pump tri-stated it would move the phase by about 9.4 nA / 40 uA × 20.8 ns, or 5 ps. In lock the charge between pulses, leakage and the refresh disturbance together, is under 0.01 fC a cycle at every corner (settling runs below), which is under 0.3 ps.
 
-In lock the pump adds charge beyond the static mismatch, from the way its switches hand the current over. With the detector, pump and filter driven by aligned 48 MHz clocks and an ideal 10 uA iref (development run, not a bench), the net charge into vctrl is -0.6 fC a cycle at tt, -1.0 fC at slow and +1.6 fC at fast. This is a static phase offset of 13, 22 and 35 ps at code 18.
+.. list-table:: Static phase error of the settling loop (benches/dev/static_error.py settle, trim 18, vctrl 0.6 V, N = 32, 100 ps steps)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - before the changes below (ps)
+     - 55.5
+     - 92.7
+     - 28.0
+     -
+   * - after (ps)
+     - 5.9
+     - 7.8
+     - 0.2
+     - 30
+   * - cpu_s after
+     - 639
+     - 555
+     - 552
+     -
+
+The design review asks for under 30 ps at every corner. The settling runs use a straight tuning line of 480 MHz/V through 1.536 GHz at the preset vctrl, so the lock point is the same at every corner. The loop bench's own settling runs pick the band and trim at each corner, and their static errors before the change were 52 ps at tt, 83 ps at slow and 22 ps at fast.
+
+The static error depends on the lock voltage. Development runs of the detector, pump and filter alone (an ideal iref at the bias cell's value, 20 ps steps, no bias cell or regulator) put the pump's share at -31 ps at vctrl 0.4 V at tt and fast, -34 ps at 0.75 V at fast, and within -21 to +18 ps from 0.5 to 0.7 V at every corner. Near the ends of the control window the error can therefore exceed 30 ps at the tt and fast corners.
 
 Design log
 ----------
@@ -270,3 +331,14 @@ Design log
 - The first pump, driven by the detector with aligned clocks, put 5 fC of net down charge into vctrl every cycle, a static phase offset of 110 ps at code 18. Both nMOS steering gates were low together for about 100 ps as dn began, so nsum sagged and vctrl refilled it. A buffer now delays the down dummy gate, and the net charge is -0.6 fC at tt.
 - The detector transient took 7 minutes for 400 ns with a 5 ps print step, because ngspice caps its time step at the print step. The benches use 0.2 ns.
 - The detector bench takes 120 to 180 CPU seconds a corner, over its 1 minute target. Nearly all of it is device evaluation at the clock edges of about 1.2 us of simulated time (22 locked cycles, 6 offset cycles and two 200 ns dropouts). A longer time step or a looser tolerance saved under 20 %. The pump bench takes 20 to 40 CPU seconds.
+- The settling loop locked with a static phase error of 55.5 ps at tt, 92.7 ps at slow and 28.0 ps at fast (``benches/dev/static_error.py settle``, trim 18, vctrl 0.6 V). Pump mismatch times the reset overlap and the leakage explain under 20 ps. Open-loop charge-balance runs (``balance``) split the rest into three causes, taken one at a time at tt:
+
+  - The time-out's xor2 hung on refb and not on divb, so the reference reached its flop 8 ps after the divider at equal pin times. The xor now takes the delayed copies reft and refs. The balance error fell from 56.0 to 39.2 ps.
+  - The pump's switch pairs handed the current over with a gap. The nMOS switches sit about 0.5 V above vss and conduct only near the top of their gate swing, so both down switches were off for a moment as dn started. nsum fell by 25 mV at tt and recovered over about 0.5 ns through the output switch, which drew the difference from vctrl. Opening each dummy one buffer after its output switch closed, and holding each output switch on for one buffer after its pulse, brought the balance error to 13.3 ps at tt and 34.0 ps at slow.
+  - pll_reg loaded the reference pin with an inverter, a nor2 and its wire, which slowed the ref edge to 38 ps (20 to 80 %) against 25 ps on div_clk and delayed the detector's input buffer by about 8 ps. The one-shot's nor2 now takes the inverted reference, and the balance error at tt fell to 10.3 ps.
+
+- Wider switches (12 um pMOS, 6 um nMOS) on top of that fix gave balance errors of -25.6 ps at fast, -7.3 ps at tt and +15.6 ps at slow. Development runs of the detector, pump and filter alone showed that error changing by about 160 ps/V with vdd at tt, and with 10 um pMOS by 56 ps between vctrl 0.4 and 0.75 V at slow. Without either buffer the vdd dependence fell to about 50 ps/V, but the gap on the down side came back at slow. The gate edges matter as much: nand2 and nor2 gates in place of the tied o21ai and nor3 moved the error by 40 to 85 ps. The pump now keeps the buffer only on the down dummy, the tied gates, and 8 um pMOS with 6 um nMOS switches. The settling loop's static error is 5.9 ps at tt, 7.8 ps at slow and 0.2 ps at fast.
+- The other candidates were measured and are not causes. The pump's DC up and down currents at 0.6 V differed by -0.44 % at slow, -0.11 % at tt and +0.26 % at fast, under 5 ps with the reset overlap. The charge into vctrl between pulses, which holds the leakage of the off devices and of cap_cmim and the refresh disturbance, is under 0.01 fC a cycle at every corner. The dummy buffer holds the dummy node 3.4 mV above vctrl at tt, 1.5 mV below at slow and 7.0 mV above at fast. The settling bench drives ref and div_clk through the same kit buffer, and its source edges (50 or 100 ps) change the delay through the detector's input buffer by under 0.1 ps. The pin loads of the settling bench and of the core differ by about 1 ps of skew, so the bench was left as it is.
+- The measurement itself depends on the time step. Development runs of the detector, pump and filter gave -28.1 ps with 20 ps steps, -29.4 ps with 10 ps and -31.9 ps with 100 ps at fast. The loop bench's settling run uses 100 ps steps.
+- At the slow corner the operating point of the settling netlist fails in the bias cell's replica isolbox unless rshunt=1e11 is set, which the loop bench's retries reach on their fourth try. In an alignment run with the reference at zero delay and the oscillator at exactly 48 MHz, the reference's falling edge fell on the oscillator's edge at 31.25 ns and the run stopped with a time step too small. The development script gives the alignment run a 3.7 ns reference delay.
+- DR-16 asked that the time-out never fire on a running reference at 40 to 60 % duty. The detector bench now runs its locked cycles at 40/60 and 60/40 duty. ref_lost stays low at every corner, and the duties reach the detector as 40.02 to 40.03 % and 60.02 to 60.03 %.
