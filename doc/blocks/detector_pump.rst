@@ -339,6 +339,6 @@ Design log
 
 - Wider switches (12 um pMOS, 6 um nMOS) on top of that fix gave balance errors of -25.6 ps at fast, -7.3 ps at tt and +15.6 ps at slow. Development runs of the detector, pump and filter alone showed that error changing by about 160 ps/V with vdd at tt, and with 10 um pMOS by 56 ps between vctrl 0.4 and 0.75 V at slow. Without either buffer the vdd dependence fell to about 50 ps/V, but the gap on the down side came back at slow. The gate edges matter as much: nand2 and nor2 gates in place of the tied o21ai and nor3 moved the error by 40 to 85 ps. The pump now keeps the buffer only on the down dummy, the tied gates, and 8 um pMOS with 6 um nMOS switches. The settling loop's static error is 5.9 ps at tt, 7.8 ps at slow and 0.2 ps at fast.
 - The other candidates were measured and are not causes. The pump's DC up and down currents at 0.6 V differed by -0.44 % at slow, -0.11 % at tt and +0.26 % at fast, under 5 ps with the reset overlap. The charge into vctrl between pulses, which holds the leakage of the off devices and of cap_cmim and the refresh disturbance, is under 0.01 fC a cycle at every corner. The dummy buffer holds the dummy node 3.4 mV above vctrl at tt, 1.5 mV below at slow and 7.0 mV above at fast. The settling bench drives ref and div_clk through the same kit buffer, and its source edges (50 or 100 ps) change the delay through the detector's input buffer by under 0.1 ps. The pin loads of the settling bench and of the core differ by about 1 ps of skew, so the bench was left as it is.
-- The measurement itself depends on the time step. Development runs of the detector, pump and filter gave -28.1 ps with 20 ps steps, -29.4 ps with 10 ps and -31.9 ps with 100 ps at fast. The loop bench's settling run uses 100 ps steps.
+- The measurement itself was checked for its time step and its place. Open-loop development runs of the detector, pump and filter gave -28.1 ps with 20 ps steps, -29.4 ps with 10 ps and -31.9 ps with 100 ps at fast. The settling loop at tt gave 5.9 ps with 100 ps steps, as the loop bench uses, and 6.0 ps with 25 ps steps. The error is taken at the ref and div_clk pins at vdd/2, as the lock definition asks. With the changes above, the detector's buffered inputs see 5 ps less at tt and 7 ps less at slow than the pins.
 - At the slow corner the operating point of the settling netlist fails in the bias cell's replica isolbox unless rshunt=1e11 is set, which the loop bench's retries reach on their fourth try. In an alignment run with the reference at zero delay and the oscillator at exactly 48 MHz, the reference's falling edge fell on the oscillator's edge at 31.25 ns and the run stopped with a time step too small. The development script gives the alignment run a 3.7 ns reference delay.
 - DR-16 asked that the time-out never fire on a running reference at 40 to 60 % duty. The detector bench now runs its locked cycles at 40/60 and 60/40 duty. ref_lost stays low at every corner, and the duties reach the detector as 40.02 to 40.03 % and 60.02 to 60.03 %.
