@@ -35,7 +35,7 @@ This departs from the plan, which placed the sampling edge at a replica of the r
 Reference timeout
 ^^^^^^^^^^^^^^^^^
 
-Every reference edge, rising or falling, makes a pulse of about 360 ps. It is an xor2 of the two delayed copies of the reference that the lock window already uses (reft and refs), so the buffered reference refb drives the same loads as the buffered divider divb. The pulse empties a 0.5 pF cap_cmim through an lv nMOS. A 52 kOhm rppd from vdd recharges it, and ref_lost rises when the capacitor passes the threshold of an inverter, about 20 ns after the last edge at tt. Because both edges retrigger the timer, the longest gap in a running reference is its longer half period. At 40/60 duty that is 12.5 ns, against the shortest timeout of 16.3 ns (fast corner), so the detector tolerates any reference duty from 40 to 60 %. The timeout behaves the same whether the reference stops high or low. The timer ignores rst.
+Every reference edge, rising or falling, makes a pulse of about 360 ps. It is an xor2 of the two delayed copies of the reference that the lock window already uses (reft and refs), so the buffered reference refb drives the same loads as the buffered divider divb. The pulse empties a 0.5 pF cap_cmim through an lv nMOS. A 52 kOhm rppd from vdd recharges it, and ref_lost rises when the capacitor passes the threshold of an inverter, about 20 ns after the last edge at tt. Because both edges retrigger the timer, the longest gap in a running reference is its longer half period. At 40/60 duty that is 12.5 ns, against the shortest timeout of 16.5 ns (fast corner), so the detector tolerates any reference duty from 40 to 60 %. The timeout behaves the same whether the reference stops high or low. The timer ignores rst.
 
 ref_lost clears both detector flip-flops and holds them cleared while it is high. The pump takes ref_lost directly and tri-states. At power-up the timing capacitor starts charged, so ref_lost is high until the first reference edges arrive.
 
