@@ -11,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+from pllbench import closedloop  # noqa: E402
+from pllbench.closedloop import LoopError  # noqa: E402
 from pllbench.spice import cpu_seconds, say  # noqa: E402
 
 BENCH = "logic"
@@ -53,11 +55,10 @@ def stream(command):
 
 def build():
     say(BENCH, "building the model and the Verilated controller")
-    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"make model failed: {(result.stdout + result.stderr).strip()[-2000:]}")
-    if not MODEL.is_file():
-        raise BenchError(f"{MODEL} was not built")
+    try:
+        closedloop.build_model(ROOT)
+    except LoopError as error:
+        raise BenchError(str(error)) from None
 
 
 def main():

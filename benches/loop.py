@@ -829,6 +829,12 @@ def main():
     BENCH = sys.argv[1]
     corner = spice.Corner()
     spice.say(BENCH, f"corner {corner.name}, schematic with estimated wires")
+    if "PLL_MODEL" not in os.environ:
+        spice.say(BENCH, "building the model and the Verilated controller")
+        try:
+            closedloop.build_model(ROOT)
+        except LoopError as error:
+            spice.fail(BENCH, str(error))
     with ThreadPoolExecutor(SLOTS) as pool:
         if BENCH == "model":
             characterisation = Characterisation(corner, pool)

@@ -643,3 +643,22 @@ def test_effective_pump_refuses_a_missing_code_or_level():
         closedloop.effective_pump(pump, {0.575: pulses[0.575]}, 18, 0.6e-9)
     with pytest.raises(ValueError):
         closedloop.effective_pump(pump, pulses, 18, 0.0)
+
+
+# model build
+
+def test_build_model_returns_what_make_built(tmp_path):
+    (tmp_path / "Makefile").write_text("model:\n\tmkdir -p build/model && touch build/model/pll_model\n")
+    assert closedloop.build_model(tmp_path) == tmp_path / "build" / "model" / "pll_model"
+
+
+def test_build_model_refuses_a_failing_make(tmp_path):
+    (tmp_path / "Makefile").write_text("model:\n\tfalse\n")
+    with pytest.raises(closedloop.LoopError, match="make model failed"):
+        closedloop.build_model(tmp_path)
+
+
+def test_build_model_refuses_a_make_that_builds_nothing(tmp_path):
+    (tmp_path / "Makefile").write_text("model:\n\ttrue\n")
+    with pytest.raises(closedloop.LoopError, match="did not build"):
+        closedloop.build_model(tmp_path)

@@ -1,5 +1,6 @@
 """Closed-loop decks, their measurements and the loop model's parameters"""
 
+import fcntl
 import json
 import math
 import re
@@ -660,6 +661,24 @@ def model_figures(text, required=()):
         if not isinstance(figures[name], float) or not math.isfinite(figures[name]):
             raise LoopError(f"the model prints {name} = {figures[name]}, not a finite number")
     return figures
+
+
+def build_model(root):
+    """Build the loop model with make and return it. Benches side by side take turns."""
+    root = Path(root)
+    executable = root / "build" / "model" / "pll_model"
+    lock_path = root / "build" / "model.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+
+    # A copy of the project for a planted fault has no build folder
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "-s", "model"], cwd=root, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise LoopError(f"make model failed: {(result.stdout + result.stderr).strip()[-2000:]}")
+    if not executable.is_file():
+        raise LoopError(f"make model did not build {executable}")
+    return executable
 
 
 def run_model(executable, parameters, arguments, folder, name, required=()):
