@@ -60,29 +60,10 @@ def chain(levels, vctrl_steps, extra=(), divm=False):
         if index:
             points.append(f"{time_ns:.3f}n {vctrl_steps[index - 1][1]}")
         points.append(f"{time_ns + (0.2 if index else 0):.3f}n {volts}")
-    bands = " ".join(nets[f"band{bit}"] for bit in range(5))
     return "\n".join([
-        "Vdd33 vdd33 0 {vdd33}",
-        "Vdd vdd 0 {vdd}",
-        "* bench drivers on their own supply",
-        "Vbench vbench 0 {vdd}",
+        closedloop.supplies(),
         driver_lines,
-        "* control voltage through a 180 Ohm source and the filter's C2",
-        f"Vset vset 0 PWL({' '.join(points)})",
-        "XRset vset vctrl 0 rppd w=4u l=2.6u b=0",
-        "XCset vctrl 0 cap_cmim w=40.5u l=40.5u",
-        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
-        "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
-        f"Xring vrail 0 tail_a tail_b {bands} o1p o1n o3p o3n pll_ring",
-        "Vprobe_div4 vrail rail_div4 0",
-        "Xdiv4 rail_div4 0 iref_div o1p o1n q4p q4n pll_div4",
-        "Xconv vrail vdd 0 iref_conv q4p q4n cnt_clk pll_cml2cmos",
-        "Xoutconv vrail vdd 0 iref_outconv o3p o3n clk_int pll_cml2cmos",
-        "* pump input and the converters' next stages as loads",
-        "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
-        "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
-        "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
+        closedloop.oscillator(nets, points, div4_rail="rail_div4"),
         *extra,
     ])
 
