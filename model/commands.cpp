@@ -125,7 +125,11 @@ int run_dropout_low(const Parameters& p, const std::vector<std::string>& args, s
     int ratio = parse_ratio(args[0]);
     double target = ratio * p.reference_hz, vlock_expected = 0.0;
     int band = lowest_lock_band(p, target, vlock_expected);
-    if (band < 0) throw std::runtime_error("no band covers the output frequency inside the control window");
+    if (band < 0) {
+        say(out, "no band reaches the output frequency between the forced V_lo and V_hi");
+        print_figure(out, "locked", 0, 0);
+        return 0;
+    }
     say(out, "dropout near V_lo at N " + std::to_string(ratio) + ", band " + std::to_string(band) +
                  " and trim 31 forced by the model, lock expected near " + std::to_string(vlock_expected) + " V");
 

@@ -100,3 +100,14 @@ def test_garbled_parameter_file_fails(damage, tmp_path):
 def test_unwritable_output_fails(tmp_path):
     result = run(PARAMETERS, "step", 32, 11, 18, 0.6, 1e-9, 1e-6, tmp_path / "missing" / "out.csv")
     assert result.returncode != 0
+
+
+def test_dropout_low_without_a_band_in_the_forced_window_reports_no_lock(tmp_path):
+    data = json.loads(PARAMETERS.read_text())
+    data["ring"]["frequency_hz"] = [[3 * hertz for hertz in row] for row in data["ring"]["frequency_hz"]]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    result = run(path, "dropout_low", 24)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["locked"] == 0
+    assert "no band reaches" in result.stdout
