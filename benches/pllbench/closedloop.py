@@ -206,7 +206,7 @@ def oscillator(nets, points, div4_rail="vrail"):
         "* control voltage through a 180 Ohm source and the filter's C2",
         f"Vset vset 0 PWL({' '.join(points)})",
         "XRset vset vctrl 0 rppd w=4u l=2.6u b=0",
-        "XCset vctrl 0 cap_cmim w=40.5u l=40.5u",
+        "XCset vctrl 0 cap_cmim w=34.1u l=34.1u",
         f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
         f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
