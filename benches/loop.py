@@ -507,7 +507,9 @@ class Characterisation:
         print(f"pump_balance_ps = {balance * 1e12:.1f}")
         print(f"detector_overlap_ns = {detector_values['reset_overlap_s'] * 1e9:.3f}")
         print(f"detector_window_ns = {detector_values['window_s'] * 1e9:.3f}")
-        print(f"model_static_offset_ps = {detector_values['static_offset_s'] * 1e12:.1f}")
+        for name, level, offset in zip(("lo", "mid", "hi"), PUMP_LEVELS, detector_values["static_offset_s"]):
+            print(f"pump_balance_{name}_ps = {self.pulses[level][2] * 1e12:.1f}")
+            print(f"model_static_offset_{name}_ps = {offset * 1e12:.1f}")
         print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
 
 

@@ -304,9 +304,10 @@ void Loop::on_reference() {
             divider_ = Divider::running;
         }
 
-        if (p_.static_offset > 0) {
+        double offset = p_.static_offset_at(v_);
+        if (offset > 0) {
             pending_reference_lost_ = lost;
-            at_[detector_reference] = now_ + p_.static_offset;
+            at_[detector_reference] = now_ + offset;
         } else {
             detector_sees_reference(lost);
         }
@@ -331,8 +332,9 @@ void Loop::on_divider() {
     phase_ = std::max(phase_, div_target_);
     div_target_ += 4.0 * ratio_m();
     trace.div_rises.push_back(now_);
-    if (p_.static_offset < 0) {
-        at_[detector_divider] = now_ - p_.static_offset;
+    double offset = p_.static_offset_at(v_);
+    if (offset < 0) {
+        at_[detector_divider] = now_ - offset;
     } else {
         detector_sees_divider();
     }

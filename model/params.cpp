@@ -100,6 +100,10 @@ double PumpTable::down_current(double code, double v) const {
     return current;
 }
 
+double Parameters::static_offset_at(double v) const {
+    return interpolate(pump.vctrl, static_offset, v);
+}
+
 Parameters Parameters::parse(const std::string& text) {
     Json root;
     try {
@@ -152,8 +156,16 @@ Parameters Parameters::parse(const std::string& text) {
         p.reset_overlap = not_negative(detector, "reset_overlap_s", "detector");
         p.window = positive(detector, "window_s", "detector");
         p.timeout = positive(detector, "timeout_s", "detector");
-        p.static_offset = detector.at("static_offset_s", "detector").as_number("detector.static_offset_s");
-        require(std::fabs(p.static_offset) < 0.25 / p.reference_hz, "detector.static_offset_s is beyond a quarter period");
+        // one offset for every level, or one for each level of the pump table
+        const Json& offset = detector.at("static_offset_s", "detector");
+        if (offset.kind == Json::Kind::array) {
+            p.static_offset = offset.as_numbers("detector.static_offset_s");
+            require(p.static_offset.size() == p.pump.vctrl.size(), "detector.static_offset_s needs one value for each pump.vctrl_v");
+        } else {
+            p.static_offset.assign(p.pump.vctrl.size(), offset.as_number("detector.static_offset_s"));
+        }
+        for (double value : p.static_offset)
+            require(std::isfinite(value) && std::fabs(value) < 0.25 / p.reference_hz, "detector.static_offset_s is beyond a quarter period");
 
         // read the filter
         const Json& filter = root.at("filter", "parameters");

@@ -43,7 +43,7 @@ struct Parameters {
     double reset_overlap = 0.0;
     double window = 0.0;
     double timeout = 0.0;
-    double static_offset = 0.0;
+    std::vector<double> static_offset;  // s at pump.vctrl, the detector's view of the later input delayed
     double r1 = 0.0, c1 = 0.0, c2 = 0.0;
     double force_lo = 0.0, force_mid = 0.0, force_hi = 0.0;
     double force_tau = 20e-9;
@@ -51,6 +51,9 @@ struct Parameters {
     double bias_delay = 0.0;
     double rail_tau = 0.0;
     double rail_ok_delay = 0.0;
+
+    // clamped to the end values outside the pump's table
+    double static_offset_at(double v) const;
 
     static Parameters parse(const std::string& text);
     static Parameters load(const std::string& path);

@@ -414,7 +414,7 @@ def parameters():
         "pump": {"unit_a": 2.5e-6, "vctrl_v": [0.35, 0.575, 0.8], "codes": [1, 18, 31],
                  "up_a": [[2.5e-6] * 3, [45e-6] * 3, [77e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3, [77e-6] * 3],
                  "leakage_a": -1.5e-9},
-        "detector": {"reset_overlap_s": 0.66e-9, "window_s": 0.35e-9, "timeout_s": 20e-9, "static_offset_s": -1e-12},
+        "detector": {"reset_overlap_s": 0.66e-9, "window_s": 0.35e-9, "timeout_s": 20e-9, "static_offset_s": [-1e-12, 0.0, 1e-12]},
         "filter": {"r1_ohm": 12e3, "c1_f": 40e-12, "c2_f": 2.5e-12},
         "force_v": {"lo": 0.35, "mid": 0.575, "hi": 0.8},
         "divider": {"restart_residual_s": 3.5e-9},
@@ -451,6 +451,8 @@ GARBLED_PARAMETERS = {
     "force order": lambda p: p["force_v"].update(lo=0.9),
     "zero window": lambda p: p["detector"].update(window_s=0.0),
     "boolean": lambda p: p["divider"].update(restart_residual_s=True),
+    "offsets short": lambda p: p["detector"].update(static_offset_s=[0.0, 0.0]),
+    "offset nan": lambda p: p["detector"]["static_offset_s"].__setitem__(1, math.nan),
 }
 
 
@@ -629,7 +631,7 @@ def test_effective_pump_scales_each_level_and_takes_off_the_overlap_offset():
     assert scaled["up_a"][0] == pytest.approx([2.0e-6, 2.25e-6, 2.5e-6])
     assert scaled["down_a"][1] == pytest.approx([45e-6, 49.5e-6, 45e-6])
     assert factors[0.575] == (pytest.approx(0.9), pytest.approx(1.1))
-    assert offset == pytest.approx(60e-12 - 0.6e-9 * 9e-6 / 40.5e-6)
+    assert offset == pytest.approx([30e-12 - 0.6e-9 * 9e-6 / 36e-6, 60e-12 - 0.6e-9 * 9e-6 / 40.5e-6, 80e-12])
     assert pump["up_a"][0] == [2.5e-6] * 3
 
 

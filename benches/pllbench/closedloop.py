@@ -457,8 +457,8 @@ def pulse_charges(charges, levels, offsets):
 
 def effective_pump(pump, pulses, code, overlap):
     """The pump table with each level's up and down currents scaled by the ratio of the effective
-    current to the DC current at the pulsed code, and the static offset that the model must add so
-    that it balances where the pulsed pump does at V_mid.
+    current to the DC current at the pulsed code, and the static offsets, one for each level, that
+    the model must add so that it balances where the pulsed pump does at that level.
 
     The model keeps both currents on for the overlap, which with unequal currents balances at
     overlap * (down - up) / up by itself, so that part is taken off the measured balance."""
@@ -477,10 +477,9 @@ def effective_pump(pump, pulses, code, overlap):
             values[column] *= factors[level][0]
         for values in scaled["down_a"]:
             values[column] *= factors[level][1]
-    if V_MID not in pulses:
-        raise LoopError("no pulsed currents at V_mid")
-    up, down, balance = pulses[V_MID]
-    return scaled, balance - _number("overlap", overlap, positive=True) * (down - up) / up, factors
+    overlap = _number("overlap", overlap, positive=True)
+    offsets = [balance - overlap * (down - up) / up for up, down, balance in (pulses[level] for level in pump["vctrl_v"])]
+    return scaled, offsets, factors
 
 
 def flag_threshold(offsets, flags):
@@ -617,7 +616,9 @@ def check_parameters(parameters):
     detector = _section(parameters, "detector", ("reset_overlap_s", "window_s", "timeout_s", "static_offset_s"))
     for key in ("reset_overlap_s", "window_s", "timeout_s"):
         _number(f"detector {key}", detector[key], positive=True)
-    _number("detector static_offset_s", detector["static_offset_s"])
+    offsets = _finite_array("detector static_offset_s", detector["static_offset_s"])
+    if offsets.size != pump_levels.size:
+        raise LoopError("detector static_offset_s needs one value for each pump level")
 
     loop_filter = _section(parameters, "filter", ("r1_ohm", "c1_f", "c2_f"))
     for key in ("r1_ohm", "c1_f", "c2_f"):

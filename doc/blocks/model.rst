@@ -92,7 +92,12 @@ Detector
 A rising reference edge sets up and a divider edge sets dn. When both are set, both stay on for
 ``detector.reset_overlap_s`` and then clear, so the pump carries both currents for that time at
 every comparison. ``detector.static_offset_s`` delays the reference (positive) or the divider
-(negative) as the detector sees it, so the loop settles with that phase error.
+(negative) as the detector sees it, so the loop settles with that phase error. It holds one value
+for each level of ``pump.vctrl_v`` (or one value for all), and the model takes it at the present
+vctrl, linear between the levels and held beyond them. The model bench sets each level's offset so
+that the model balances where the pulsed pump does at that level. One offset taken at V_mid alone
+put the model's balance near V_lo at code 31 over 100 ps at slow, where the pulsed up current is
+0.6 of the down current, and the DR-6 case did not lock in the model.
 
 early samples (up and not dn) ``detector.window_s`` after the reference edge, and late samples
 (dn and not up) the same time after the divider edge, so a flag is raised exactly when the error
@@ -162,7 +167,7 @@ message and a non-zero exit code.
      - last reference edge to ref_lost
      - ``pll_pfd``
    * - ``detector.static_offset_s``
-     - phase error (divider less reference) at which the detector balances
+     - delay of the later input at each pump level, so that the model balances where the pulsed pump does
      - ``pll_pfd`` with ``pll_pump``
    * - ``filter.r1_ohm``, ``filter.c1_f``, ``filter.c2_f``
      - loop filter

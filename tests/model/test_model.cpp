@@ -236,7 +236,7 @@ void test_step_sign(const Parameters& p) {
     double baseline = settled(p);
     for (double offset : {60e-12, -60e-12}) {
         Parameters shifted = p;
-        shifted.static_offset = offset;
+        shifted.static_offset.assign(shifted.pump.vctrl.size(), offset);
         near(settled(shifted), baseline + offset, 5e-12, "static error follows the detector offset");
     }
 }
@@ -392,6 +392,24 @@ void test_garbled_parameters(const Parameters&) {
     throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"lo\": 0.350", "\"lo\": 0.650")); },
                            "force levels out of order");
     throws<ParameterError>([&] { Parameters::parse(text + "}"); }, "text after the document");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": [0.0, 0.0]")); },
+                           "a static offset for two of three pump levels");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": [0.0, 6e-9, 0.0]")); },
+                           "a static offset beyond a quarter period");
+}
+
+void test_static_offset_by_level(const Parameters&) {
+    std::cout << "model test: static offset at each pump level" << std::endl;
+    std::string text = read_text(parameter_path);
+    Parameters p = Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": [-40e-12, 20e-12, 60e-12]"));
+    near(p.static_offset_at(0.35), -40e-12, 1e-18, "offset at V_lo");
+    near(p.static_offset_at(0.4625), -10e-12, 1e-18, "offset halfway from V_lo to V_mid");
+    near(p.static_offset_at(0.6875), 40e-12, 1e-18, "offset halfway from V_mid to V_hi");
+    near(p.static_offset_at(0.1), -40e-12, 1e-18, "offset held below V_lo");
+    near(p.static_offset_at(1.0), 60e-12, 1e-18, "offset held above V_hi");
+    Parameters flat = Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": 30e-12"));
+    near(flat.static_offset_at(0.35), 30e-12, 1e-18, "one offset serves every level");
+    near(flat.static_offset_at(0.8), 30e-12, 1e-18, "one offset serves every level");
 }
 
 }  // namespace
@@ -412,7 +430,7 @@ int main(int argc, char** argv) {
 
     for (auto test : {test_filter_step, test_phase_integral, test_loop_gain, test_step_sign, test_detector,
                       test_divider_restart, test_rail_start, test_lock_judgement, test_worse_relock,
-                      test_garbled_parameters}) {
+                      test_garbled_parameters, test_static_offset_by_level}) {
         try {
             test(p);
         } catch (const std::exception& error) {
