@@ -471,8 +471,7 @@ class Characterisation:
         dc, self.idle_leakage = self.jobs["pump"].result()
         self.pulses = self.jobs["pulses"].result()
         detector_values = self.jobs["detector"].result()
-        pump, detector_values["static_offset_s"], _ = closedloop.effective_pump(
-            dc, self.pulses, PULSE_CODE, detector_values["reset_overlap_s"])
+        pump, _ = closedloop.effective_pump(dc, self.pulses, PULSE_CODE)
         up, down, balance = self.pulses[V_MID]
         spice.say(BENCH, f"pump from the detector's pulses at code {PULSE_CODE}: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA "
                          f"and balance at {balance * 1e12:.1f} ps at V_mid")
@@ -507,9 +506,8 @@ class Characterisation:
         print(f"pump_balance_ps = {balance * 1e12:.1f}")
         print(f"detector_overlap_ns = {detector_values['reset_overlap_s'] * 1e9:.3f}")
         print(f"detector_window_ns = {detector_values['window_s'] * 1e9:.3f}")
-        for name, level, offset in zip(("lo", "mid", "hi"), PUMP_LEVELS, detector_values["static_offset_s"]):
+        for name, level in zip(("lo", "hi"), (V_LO, V_HI)):
             print(f"pump_balance_{name}_ps = {self.pulses[level][2] * 1e12:.1f}")
-            print(f"model_static_offset_{name}_ps = {offset * 1e12:.1f}")
         print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
 
 

@@ -234,10 +234,10 @@ double Loop::pump_current() const {
     if (forced_) return 0.0;
     if (!out_.pump_en || ref_lost_ || !bias_ready_) return p_.pump.leakage;
     double code = trim_applied();
-    double current = 0.0;
-    if (up_) current += p_.pump.up_current(code, v_);
-    if (dn_) current -= p_.pump.down_current(code, v_);
-    return current;
+    if (up_ && dn_) return p_.pump.overlap_current(code, v_, p_.reset_overlap);
+    if (up_) return p_.pump.up_current(code, v_);
+    if (dn_) return -p_.pump.down_current(code, v_);
+    return 0.0;
 }
 
 // events
@@ -245,8 +245,6 @@ double Loop::pump_current() const {
 void Loop::handle(Event event) {
     switch (event) {
         case reference_edge: on_reference(); break;
-        case detector_reference: detector_sees_reference(pending_reference_lost_); break;
-        case detector_divider: detector_sees_divider(); break;
         case reset_end:
             up_ = dn_ = false;
             break;
@@ -304,13 +302,7 @@ void Loop::on_reference() {
             divider_ = Divider::running;
         }
 
-        double offset = p_.static_offset_at(v_);
-        if (offset > 0) {
-            pending_reference_lost_ = lost;
-            at_[detector_reference] = now_ + offset;
-        } else {
-            detector_sees_reference(lost);
-        }
+        detector_sees_reference(lost);
     }
 
     // both edges retrigger the time-out, and the edge that clears ref_lost is itself lost
@@ -332,12 +324,7 @@ void Loop::on_divider() {
     phase_ = std::max(phase_, div_target_);
     div_target_ += 4.0 * ratio_m();
     trace.div_rises.push_back(now_);
-    double offset = p_.static_offset_at(v_);
-    if (offset < 0) {
-        at_[detector_divider] = now_ - offset;
-    } else {
-        detector_sees_divider();
-    }
+    detector_sees_divider();
 }
 
 void Loop::detector_sees_reference(bool lost) {
@@ -405,7 +392,6 @@ bool Loop::apply(const ControllerOutputs& next) {
         up_ = dn_ = early_ = late_ = false;
         in_.early = in_.late = false;
         at_[reset_end] = at_[sample_early] = at_[sample_late] = never;
-        at_[detector_reference] = at_[detector_divider] = never;
     }
 
     if (next.bias_en != last.bias_en) update_bias();

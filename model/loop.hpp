@@ -84,8 +84,6 @@ public:
 private:
     enum Event {
         reference_edge,
-        detector_reference,
-        detector_divider,
         reset_end,
         sample_early,
         sample_late,
@@ -138,7 +136,6 @@ private:
     bool up_ = false, dn_ = false;
     bool early_ = false, late_ = false;
     bool ref_lost_ = true;
-    bool pending_reference_lost_ = false;
 
     // supplies, bias and rail
     bool vdd33_ = true;

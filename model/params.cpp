@@ -100,8 +100,11 @@ double PumpTable::down_current(double code, double v) const {
     return current;
 }
 
-double Parameters::static_offset_at(double v) const {
-    return interpolate(pump.vctrl, static_offset, v);
+double PumpTable::overlap_current(double code, double v, double overlap) const {
+    if (overlap <= 0) return 0.0;
+    double offset = interpolate(vctrl, balance, v);
+    double side = offset > 0 ? up_current(code, v) : down_current(code, v);
+    return -offset * side / overlap;
 }
 
 Parameters Parameters::parse(const std::string& text) {
@@ -150,22 +153,16 @@ Parameters Parameters::parse(const std::string& text) {
         require_shape(p.pump.up, p.pump.codes.size(), p.pump.vctrl.size(), "pump.up_a");
         require_shape(p.pump.down, p.pump.codes.size(), p.pump.vctrl.size(), "pump.down_a");
         p.pump.leakage = pump.at("leakage_a", "pump").as_number("pump.leakage_a");
+        p.pump.balance = pump.at("balance_s", "pump").as_numbers("pump.balance_s");
+        require(p.pump.balance.size() == p.pump.vctrl.size(), "pump.balance_s needs one value for each pump.vctrl_v");
+        for (double value : p.pump.balance)
+            require(std::isfinite(value) && std::fabs(value) < 1e-9, "pump.balance_s holds a value beyond 1 ns");
 
         // read the detector timing
         const Json& detector = root.at("detector", "parameters");
         p.reset_overlap = not_negative(detector, "reset_overlap_s", "detector");
         p.window = positive(detector, "window_s", "detector");
         p.timeout = positive(detector, "timeout_s", "detector");
-        // one offset for every level, or one for each level of the pump table
-        const Json& offset = detector.at("static_offset_s", "detector");
-        if (offset.kind == Json::Kind::array) {
-            p.static_offset = offset.as_numbers("detector.static_offset_s");
-            require(p.static_offset.size() == p.pump.vctrl.size(), "detector.static_offset_s needs one value for each pump.vctrl_v");
-        } else {
-            p.static_offset.assign(p.pump.vctrl.size(), offset.as_number("detector.static_offset_s"));
-        }
-        for (double value : p.static_offset)
-            require(std::isfinite(value) && std::fabs(value) < 0.25 / p.reference_hz, "detector.static_offset_s is beyond a quarter period");
 
         // read the filter
         const Json& filter = root.at("filter", "parameters");

@@ -27,11 +27,14 @@ struct PumpTable {
     std::vector<double> codes;              // increasing, 1 to 31
     std::vector<std::vector<double>> up;    // A, [code][vctrl]
     std::vector<std::vector<double>> down;  // A, [code][vctrl]
+    std::vector<double> balance;            // s at vctrl, phase error (divider late) of zero charge a cycle
     double leakage = 0.0;                   // A into vctrl with the pump off
     double unit = 2.5e-6;
 
     double up_current(double code, double v) const;
     double down_current(double code, double v) const;
+    // net current while both switches are on, which puts the zero of charge at the balance
+    double overlap_current(double code, double v, double overlap) const;
 };
 
 struct Parameters {
@@ -43,7 +46,6 @@ struct Parameters {
     double reset_overlap = 0.0;
     double window = 0.0;
     double timeout = 0.0;
-    std::vector<double> static_offset;  // s at pump.vctrl, the detector's view of the later input delayed
     double r1 = 0.0, c1 = 0.0, c2 = 0.0;
     double force_lo = 0.0, force_mid = 0.0, force_hi = 0.0;
     double force_tau = 20e-9;
@@ -51,9 +53,6 @@ struct Parameters {
     double bias_delay = 0.0;
     double rail_tau = 0.0;
     double rail_ok_delay = 0.0;
-
-    // clamped to the end values outside the pump's table
-    double static_offset_at(double v) const;
 
     static Parameters parse(const std::string& text);
     static Parameters load(const std::string& path);

@@ -413,8 +413,8 @@ def parameters():
                  "frequency_hz": [[frequency(band, level) for level in TABLE_LEVELS] for band in range(32)]},
         "pump": {"unit_a": 2.5e-6, "vctrl_v": [0.35, 0.575, 0.8], "codes": [1, 18, 31],
                  "up_a": [[2.5e-6] * 3, [45e-6] * 3, [77e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3, [77e-6] * 3],
-                 "leakage_a": -1.5e-9},
-        "detector": {"reset_overlap_s": 0.66e-9, "window_s": 0.35e-9, "timeout_s": 20e-9, "static_offset_s": [-1e-12, 0.0, 1e-12]},
+                 "balance_s": [-1e-12, 0.0, 1e-12], "leakage_a": -1.5e-9},
+        "detector": {"reset_overlap_s": 0.66e-9, "window_s": 0.35e-9, "timeout_s": 20e-9},
         "filter": {"r1_ohm": 12e3, "c1_f": 40e-12, "c2_f": 2.5e-12},
         "force_v": {"lo": 0.35, "mid": 0.575, "hi": 0.8},
         "divider": {"restart_residual_s": 3.5e-9},
@@ -451,8 +451,9 @@ GARBLED_PARAMETERS = {
     "force order": lambda p: p["force_v"].update(lo=0.9),
     "zero window": lambda p: p["detector"].update(window_s=0.0),
     "boolean": lambda p: p["divider"].update(restart_residual_s=True),
-    "offsets short": lambda p: p["detector"].update(static_offset_s=[0.0, 0.0]),
-    "offset nan": lambda p: p["detector"]["static_offset_s"].__setitem__(1, math.nan),
+    "balance short": lambda p: p["pump"].update(balance_s=[0.0, 0.0]),
+    "balance nan": lambda p: p["pump"]["balance_s"].__setitem__(1, math.nan),
+    "balance beyond 1 ns": lambda p: p["pump"]["balance_s"].__setitem__(1, 2e-9),
 }
 
 
@@ -623,16 +624,17 @@ def test_pulse_charges_refuse_garbled_charges(change):
         closedloop.pulse_charges(charges, [0.575], offsets)
 
 
-def test_effective_pump_scales_each_level_and_takes_off_the_overlap_offset():
+def test_effective_pump_scales_each_level_and_keeps_each_balance():
     pump = {"unit_a": 2.5e-6, "vctrl_v": [0.35, 0.575, 0.8], "codes": [1, 18],
             "up_a": [[2.5e-6] * 3, [45e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3], "leakage_a": 0.0}
-    pulses = {0.35: (36e-6, 45e-6, 30e-12), 0.575: (40.5e-6, 49.5e-6, 60e-12), 0.8: (45e-6, 45e-6, 80e-12)}
-    scaled, offset, factors = closedloop.effective_pump(pump, pulses, 18, 0.6e-9)
+    pulses = {0.35: (36e-6, 45e-6, 30e-12), 0.575: (40.5e-6, 49.5e-6, 60e-12), 0.8: (45e-6, 45e-6, -80e-12)}
+    scaled, factors = closedloop.effective_pump(pump, pulses, 18)
     assert scaled["up_a"][0] == pytest.approx([2.0e-6, 2.25e-6, 2.5e-6])
     assert scaled["down_a"][1] == pytest.approx([45e-6, 49.5e-6, 45e-6])
     assert factors[0.575] == (pytest.approx(0.9), pytest.approx(1.1))
-    assert offset == pytest.approx([30e-12 - 0.6e-9 * 9e-6 / 36e-6, 60e-12 - 0.6e-9 * 9e-6 / 40.5e-6, 80e-12])
+    assert scaled["balance_s"] == pytest.approx([30e-12, 60e-12, -80e-12])
     assert pump["up_a"][0] == [2.5e-6] * 3
+    assert "balance_s" not in pump
 
 
 def test_effective_pump_refuses_a_missing_code_or_level():
@@ -640,11 +642,9 @@ def test_effective_pump_refuses_a_missing_code_or_level():
             "up_a": [[2.5e-6] * 3, [45e-6] * 3], "down_a": [[2.5e-6] * 3, [45e-6] * 3], "leakage_a": 0.0}
     pulses = {0.35: (36e-6, 45e-6, 30e-12), 0.575: (40.5e-6, 49.5e-6, 60e-12), 0.8: (45e-6, 45e-6, 80e-12)}
     with pytest.raises(ValueError):
-        closedloop.effective_pump(pump, pulses, 31, 0.6e-9)
+        closedloop.effective_pump(pump, pulses, 31)
     with pytest.raises(ValueError):
-        closedloop.effective_pump(pump, {0.575: pulses[0.575]}, 18, 0.6e-9)
-    with pytest.raises(ValueError):
-        closedloop.effective_pump(pump, pulses, 18, 0.0)
+        closedloop.effective_pump(pump, {0.575: pulses[0.575]}, 18)
 
 
 # model build

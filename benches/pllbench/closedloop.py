@@ -455,13 +455,11 @@ def pulse_charges(charges, levels, offsets):
     return found
 
 
-def effective_pump(pump, pulses, code, overlap):
+def effective_pump(pump, pulses, code):
     """The pump table with each level's up and down currents scaled by the ratio of the effective
-    current to the DC current at the pulsed code, and the static offsets, one for each level, that
-    the model must add so that it balances where the pulsed pump does at that level.
-
-    The model keeps both currents on for the overlap, which with unequal currents balances at
-    overlap * (down - up) / up by itself, so that part is taken off the measured balance."""
+    current to the DC current at the pulsed code, and with the balance that the pulsed pump shows at
+    each level (the model's overlap current puts its zero of charge there). Returns the table and
+    the factors."""
     try:
         row = pump["codes"].index(code)
     except ValueError:
@@ -477,9 +475,8 @@ def effective_pump(pump, pulses, code, overlap):
             values[column] *= factors[level][0]
         for values in scaled["down_a"]:
             values[column] *= factors[level][1]
-    overlap = _number("overlap", overlap, positive=True)
-    offsets = [balance - overlap * (down - up) / up for up, down, balance in (pulses[level] for level in pump["vctrl_v"])]
-    return scaled, offsets, factors
+    scaled["balance_s"] = [float(pulses[level][2]) for level in pump["vctrl_v"]]
+    return scaled, factors
 
 
 def flag_threshold(offsets, flags):
@@ -603,7 +600,7 @@ def check_parameters(parameters):
     if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
         raise LoopError("every band must be monotonic in vctrl, all in one direction")
 
-    pump = _section(parameters, "pump", ("unit_a", "vctrl_v", "codes", "up_a", "down_a", "leakage_a"))
+    pump = _section(parameters, "pump", ("unit_a", "vctrl_v", "codes", "up_a", "down_a", "balance_s", "leakage_a"))
     _number("pump unit_a", pump["unit_a"], positive=True)
     pump_levels = _rising("pump vctrl_v", pump["vctrl_v"])
     codes = _rising("pump codes", pump["codes"])
@@ -612,13 +609,13 @@ def check_parameters(parameters):
     for name in ("up_a", "down_a"):
         _table(f"pump {name}", pump[name], codes.size, pump_levels.size)
     _number("pump leakage_a", pump["leakage_a"])
+    balance = _finite_array("pump balance_s", pump["balance_s"])
+    if balance.size != pump_levels.size or numpy.any(numpy.abs(balance) >= 1e-9):
+        raise LoopError("pump balance_s needs one value under 1 ns for each pump level")
 
-    detector = _section(parameters, "detector", ("reset_overlap_s", "window_s", "timeout_s", "static_offset_s"))
+    detector = _section(parameters, "detector", ("reset_overlap_s", "window_s", "timeout_s"))
     for key in ("reset_overlap_s", "window_s", "timeout_s"):
         _number(f"detector {key}", detector[key], positive=True)
-    offsets = _finite_array("detector static_offset_s", detector["static_offset_s"])
-    if offsets.size != pump_levels.size:
-        raise LoopError("detector static_offset_s needs one value for each pump level")
 
     loop_filter = _section(parameters, "filter", ("r1_ohm", "c1_f", "c2_f"))
     for key in ("r1_ohm", "c1_f", "c2_f"):

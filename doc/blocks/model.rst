@@ -91,13 +91,17 @@ Detector
 
 A rising reference edge sets up and a divider edge sets dn. When both are set, both stay on for
 ``detector.reset_overlap_s`` and then clear, so the pump carries both currents for that time at
-every comparison. ``detector.static_offset_s`` delays the reference (positive) or the divider
-(negative) as the detector sees it, so the loop settles with that phase error. It holds one value
-for each level of ``pump.vctrl_v`` (or one value for all), and the model takes it at the present
-vctrl, linear between the levels and held beyond them. The model bench sets each level's offset so
-that the model balances where the pulsed pump does at that level. One offset taken at V_mid alone
-put the model's balance near V_lo at code 31 over 100 ps at slow, where the pulsed up current is
-0.6 of the down current, and the DR-6 case did not lock in the model.
+every comparison. While both are on, the pump carries a net current that puts the zero of
+charge a cycle at ``pump.balance_s``, the phase error at which the pulsed pump balances in the
+model bench's pulse run: for a balance b at the present vctrl (linear between the pump levels,
+held beyond them), the net current is -b times the up current over the overlap when b is
+positive and -b times the down current when it is negative. The loop therefore settles with
+that phase error, and the lock window flags see the true edges.
+
+The first model took one balance at V_mid and moved the detector's view of the later input by it.
+Near V_lo at code 31 at slow, where the pulsed up current is 0.6 of the down current, that view
+was about 0.56 ns late, the detector's flags read it as an error beyond the lock window, the lock
+flag fell, and the DR-6 case recalibrated instead of relocking.
 
 early samples (up and not dn) ``detector.window_s`` after the reference edge, and late samples
 (dn and not up) the same time after the divider edge, so a flag is raised exactly when the error
@@ -157,6 +161,9 @@ message and a non-zero exit code.
    * - ``pump.leakage_a``
      - net current into vctrl with the pump off, positive raising vctrl
      - ``pll_pump`` with ``pll_bias``
+   * - ``pump.balance_s``
+     - phase error (divider late positive) of zero charge a cycle at each pump level
+     - ``pll_pfd`` driving ``pll_pump`` at code 18
    * - ``detector.reset_overlap_s``
      - time up and dn are both on in lock
      - ``pll_pfd``
@@ -166,9 +173,6 @@ message and a non-zero exit code.
    * - ``detector.timeout_s``
      - last reference edge to ref_lost
      - ``pll_pfd``
-   * - ``detector.static_offset_s``
-     - delay of the later input at each pump level, so that the model balances where the pulsed pump does
-     - ``pll_pfd`` with ``pll_pump``
    * - ``filter.r1_ohm``, ``filter.c1_f``, ``filter.c2_f``
      - loop filter
      - ``pll_filter``
@@ -414,7 +418,7 @@ What the model leaves out
   frequency, and with reg_fast high or low it holds the same value.
 * The V-to-I converter's settling. The ring follows vctrl at once.
 * The pump's switching charge and the charge sharing of its dummy node, except through
-  ``detector.static_offset_s``, and the pump current's change with vctrl inside 0.2 ns.
+  ``pump.balance_s``, and the pump current's change with vctrl inside 0.2 ns.
 * Clock-to-output delays of the detector, the dividers and the controller, and metastability.
   The divider latency is common to every divider edge and drops out of the phase error.
 * Temperature and supply changes within a run. The logic bench imitates a drift by scaling the

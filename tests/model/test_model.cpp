@@ -236,8 +236,8 @@ void test_step_sign(const Parameters& p) {
     double baseline = settled(p);
     for (double offset : {60e-12, -60e-12}) {
         Parameters shifted = p;
-        shifted.static_offset.assign(shifted.pump.vctrl.size(), offset);
-        near(settled(shifted), baseline + offset, 5e-12, "static error follows the detector offset");
+        shifted.pump.balance.assign(shifted.pump.vctrl.size(), offset);
+        near(settled(shifted), baseline + offset, 5e-12, "static error follows the pump's balance");
     }
 }
 
@@ -392,24 +392,40 @@ void test_garbled_parameters(const Parameters&) {
     throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"lo\": 0.350", "\"lo\": 0.650")); },
                            "force levels out of order");
     throws<ParameterError>([&] { Parameters::parse(text + "}"); }, "text after the document");
-    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": [0.0, 0.0]")); },
-                           "a static offset for two of three pump levels");
-    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": [0.0, 6e-9, 0.0]")); },
-                           "a static offset beyond a quarter period");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"balance_s\": [0.0, 0.0, 0.0]", "\"balance_s\": [0.0, 0.0]")); },
+                           "a pump balance for two of three levels");
+    throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"balance_s\": [0.0, 0.0, 0.0]", "\"balance_s\": [0.0, 2e-9, 0.0]")); },
+                           "a pump balance beyond 1 ns");
 }
 
-void test_static_offset_by_level(const Parameters&) {
-    std::cout << "model test: static offset at each pump level" << std::endl;
-    std::string text = read_text(parameter_path);
-    Parameters p = Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": [-40e-12, 20e-12, 60e-12]"));
-    near(p.static_offset_at(0.35), -40e-12, 1e-18, "offset at V_lo");
-    near(p.static_offset_at(0.4625), -10e-12, 1e-18, "offset halfway from V_lo to V_mid");
-    near(p.static_offset_at(0.6875), 40e-12, 1e-18, "offset halfway from V_mid to V_hi");
-    near(p.static_offset_at(0.1), -40e-12, 1e-18, "offset held below V_lo");
-    near(p.static_offset_at(1.0), 60e-12, 1e-18, "offset held above V_hi");
-    Parameters flat = Parameters::parse(replaced(text, "\"static_offset_s\": 0.0", "\"static_offset_s\": 30e-12"));
-    near(flat.static_offset_at(0.35), 30e-12, 1e-18, "one offset serves every level");
-    near(flat.static_offset_at(0.8), 30e-12, 1e-18, "one offset serves every level");
+void test_overlap_current(const Parameters& base) {
+    std::cout << "model test: net current of the overlap from the pump's balance" << std::endl;
+    Parameters p = base;
+    p.pump.balance = {-40e-12, 20e-12, 60e-12};
+    double overlap = 0.5e-9;
+    double up = p.pump.up_current(18, 0.35), down = p.pump.down_current(18, 0.35);
+    near(p.pump.overlap_current(18, 0.35, overlap), 40e-12 * down / overlap, 1e-12, "a divider-early balance drives up");
+    near(p.pump.overlap_current(18, 0.8, overlap), -60e-12 * p.pump.up_current(18, 0.8) / overlap, 1e-12,
+         "a divider-late balance drives down");
+    near(p.pump.overlap_current(18, 0.4625, overlap), 10e-12 * p.pump.down_current(18, 0.4625) / overlap, 1e-12,
+         "the balance halfway from V_lo to V_mid");
+    near(p.pump.overlap_current(18, 0.1, overlap), 40e-12 * p.pump.down_current(18, 0.1) / overlap, 1e-12,
+         "the balance held below V_lo");
+    near(p.pump.overlap_current(18, 0.35, 0.0), 0.0, 1e-15, "no overlap, no current");
+    check(up > 0 && down > 0, "the pump carries current at V_lo");
+
+    // the charge of one comparison is zero at the balance
+    for (double v : {0.35, 0.5, 0.8}) {
+        double offset = 0.0;
+        for (size_t i = 0; i + 1 < p.pump.vctrl.size(); ++i) {
+            if (v >= p.pump.vctrl[i] && v <= p.pump.vctrl[i + 1]) {
+                double share = (v - p.pump.vctrl[i]) / (p.pump.vctrl[i + 1] - p.pump.vctrl[i]);
+                offset = p.pump.balance[i] + share * (p.pump.balance[i + 1] - p.pump.balance[i]);
+            }
+        }
+        double lead = offset > 0 ? p.pump.up_current(18, v) * offset : -p.pump.down_current(18, v) * -offset;
+        near(lead + p.pump.overlap_current(18, v, overlap) * overlap, 0.0, 1e-20, "zero charge at the balance");
+    }
 }
 
 }  // namespace
@@ -430,7 +446,7 @@ int main(int argc, char** argv) {
 
     for (auto test : {test_filter_step, test_phase_integral, test_loop_gain, test_step_sign, test_detector,
                       test_divider_restart, test_rail_start, test_lock_judgement, test_worse_relock,
-                      test_garbled_parameters, test_static_offset_by_level}) {
+                      test_garbled_parameters, test_overlap_current}) {
         try {
             test(p);
         } catch (const std::exception& error) {
