@@ -102,9 +102,15 @@ double PumpTable::down_current(double code, double v) const {
 
 double PumpTable::overlap_current(double code, double v, double overlap) const {
     if (overlap <= 0) return 0.0;
-    double offset = interpolate(vctrl, balance, v);
-    double side = offset > 0 ? up_current(code, v) : down_current(code, v);
-    return -offset * side / overlap;
+
+    // switching share, taken inside the table, where the balance was measured
+    double inside = std::clamp(v, vctrl.front(), vctrl.back());
+    double offset = interpolate(vctrl, balance, inside);
+    double up = up_current(code, inside), down = down_current(code, inside);
+    double switching = -offset * (offset > 0 ? up : down) / overlap - (up - down);
+
+    // beyond the table the currents themselves fall toward the rails
+    return up_current(code, v) - down_current(code, v) + switching;
 }
 
 Parameters Parameters::parse(const std::string& text) {

@@ -33,7 +33,8 @@ struct PumpTable {
 
     double up_current(double code, double v) const;
     double down_current(double code, double v) const;
-    // net current while both switches are on, which puts the zero of charge at the balance
+    // net current while both switches are on: inside the table it puts the zero of charge at the
+    // balance, and beyond it the up and down currents fall as they do alone
     double overlap_current(double code, double v, double overlap) const;
 };
 

@@ -93,10 +93,13 @@ A rising reference edge sets up and a divider edge sets dn. When both are set, b
 ``detector.reset_overlap_s`` and then clear, so the pump carries both currents for that time at
 every comparison. While both are on, the pump carries a net current that puts the zero of
 charge a cycle at ``pump.balance_s``, the phase error at which the pulsed pump balances in the
-model bench's pulse run: for a balance b at the present vctrl (linear between the pump levels,
-held beyond them), the net current is -b times the up current over the overlap when b is
+model bench's pulse run. Inside the pump table, for a balance b at the present vctrl (linear
+between the pump levels), the net current is -b times the up current over the overlap when b is
 positive and -b times the down current when it is negative. The loop therefore settles with
-that phase error, and the lock window flags see the true edges.
+that phase error, and the lock window flags see the true edges. Beyond the table the switching
+share of that current is held at its value at the nearest level, and the up and down currents
+fall toward the rails as they do alone, so a loop pinned at a rail still gets the down (or up)
+charge of every overlap.
 
 The first model took one balance at V_mid and moved the detector's view of the later input by it.
 Near V_lo at code 31 at slow, where the pulsed up current is 0.6 of the down current, that view

@@ -409,8 +409,13 @@ void test_overlap_current(const Parameters& base) {
          "a divider-late balance drives down");
     near(p.pump.overlap_current(18, 0.4625, overlap), 10e-12 * p.pump.down_current(18, 0.4625) / overlap, 1e-12,
          "the balance halfway from V_lo to V_mid");
-    near(p.pump.overlap_current(18, 0.1, overlap), 40e-12 * p.pump.down_current(18, 0.1) / overlap, 1e-12,
-         "the balance held below V_lo");
+    near(p.pump.overlap_current(18, 0.1, overlap),
+         40e-12 * down / overlap + down - p.pump.down_current(18, 0.1), 1e-12,
+         "below V_lo the balance is held and the down current falls");
+    check(p.pump.down_current(18, 0.1) < 0.5 * down, "the down current falls below V_lo");
+    double top = p.pump.up_current(18, 0.8);
+    near(p.pump.overlap_current(18, 1.1, overlap), -60e-12 * top / overlap - top + p.pump.up_current(18, 1.1), 1e-12,
+         "above V_hi the balance is held and the up current falls");
     near(p.pump.overlap_current(18, 0.35, 0.0), 0.0, 1e-15, "no overlap, no current");
     check(up > 0 && down > 0, "the pump carries current at V_lo");
 
