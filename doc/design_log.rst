@@ -105,11 +105,22 @@ Time step too small at the fast corner
 Static phase error in lock
 --------------------------
 
-*Failure.* The settling run's static phase error is 61.6 ps at tt (development run of the loop bench), against the 30 ps that design review DR-20 asks for.
+*Failure.* The settling run's static phase error was 59.5 ps at tt and 128.5 ps at slow (loop bench, ``signoff sim`` and CI), against the 30 ps that design review DR-20 asks for. At slow the final mean was beyond the lock definition's 100 ps, so the loop bench gave no lock time there.
 
-*Cause, as far as found.* The pump driven by the detector's pulses at code 18 gives 40.7 uA up and 46.5 uA down at V_mid, although its DC currents match within 1 % (pump bench). The loop then locks where the up pulse is longer by the balance of the two charges. The cause inside the pump's switching is not found yet.
+*Cause.* The pump driven by the detector's pulses gave 40.7 uA up and 46.5 uA down at V_mid and code 18 at tt, although its DC currents match within 1 %. Open-loop charge-balance runs of the detector, pump and filter (``benches/dev/static_error.py balance``) split the error into three causes: the time-out's xor2 loaded the buffered reference and not the buffered divider (8 ps of skew at the flops), the pump's switch pairs handed the current over with a gap in which nsum sagged and was refilled from vctrl, and the regulator's one-shot loaded the reference pin with a second gate. The pump's block note gives each step with its figures.
 
-*Fix.* Not yet. The row ``loop_static_error`` stands in ``signoff/pending``.
+*Fix.* The xor2 takes the two delayed copies of the reference, the pump's switches are 8 um pMOS and 6 um nMOS driven by gates with tied inputs and a buffer only on the down dummy, and the one-shot takes the inverted reference. The row ``loop_static_error`` is met at every corner: see the loop figures after the filter change below.
+
+Zero tail at the slow corner
+----------------------------
+
+*Failure.* With the static error mended, the settling run at slow locked 1528.0 ns after the pump started (static error 37.2 ps over the last 20 cycles), over the 1500 ns of ``lock_transistors`` (loop bench, ``signoff sim`` at slow, before the filter change). The phase error still fell by about half every 400 ns at the end of the 2 us run.
+
+*Cause.* The loop's slowest closed-loop pole sits near the filter zero 1/(R1 C1). R1 (rppd) and C1 (cap_cmim) both grow at the slow corner, to 13.3 kOhm and 44 pF in the filter's AC run, so the tail decays with about 540 ns there, and the lock definition's 25 ps band around the final mean is reached late. The same tail raised the static error read over the last 20 cycles.
+
+*Fix.* C1 from 40 to 30 pF (three 10 pF units) and C2 from 2.5 to 1.75 pF, which keeps the filter pole 18 times above the zero. The loop model on each corner's characterisation picked these values from a sweep of C1 and C2 (lock time, phase margin and bandwidth at N = 24 and 32); the pump's block note gives the sweep. ``signoff sim`` of the loop bench after the change: lock 1298.9 ns at tt, 1215.5 ns at slow and 1340.5 ns at fast, static error 10.3, 8.0 and 14.4 ps. The model bench after the change meets every model row at every corner (phase margin 54.13 degrees at fast, the lowest).
+
+*What it cost.* At fast the lock time rose from 944.7 to 1340.5 ns, as the model had predicted (the response now overshoots through the 25 ps band once more), and the model agrees less with the settling run: 18.31 % of the largest error against 11.58 % before the change (limit 20 %). The settling run overshoots more than the model, with a peak of 1175 against 1020 ps and an undershoot of -82 against -22 ps, so the transistor loop is less damped than the model says. A likely cause, not checked by a run: the model leaves out the detector's and pump's delays from an edge to the current, which cost phase margin. At tt the agreement is 14.49 % and at slow 4.72 %.
 
 Controller
 ----------
@@ -126,6 +137,9 @@ Loop model
 - Verilator resets a flip-flop only on an edge of its reset. A reset synchroniser that started at 0 left the outputs random until the first clock, and the gain count came out one higher. The model now clocks both domains once with por_n low before a run starts.
 - A register write set up exactly on a reference edge was lost. The bus is now set at least half a period before the edge that takes it.
 - With the planted pump fault the model did not relock, and the model bench stopped because a relock figure was missing. The bench now leaves out a figure whose run did not lock, which fails its row, and prints the rest, so the fault shows in ``bandwidth_max`` (3.815 MHz at tt, model bench on a patched copy).
+- The CI run after that fix still failed the fault check. In the copy of the project for the planted pump fault there is no build folder, and the model bench at fast reached its model runs before the logic bench had built the model, so it exited. The model and loop benches now build the model themselves with ``make model``, one bench at a time under a file lock.
+- In that copy the model then exited in the DR-6 case at fast: with the pump current doubled, the forced V_lo and V_hi are 0.669 and 1.154 V, no band reaches 1.152 GHz between them, and the model threw an error. The case now reports no lock, which fails ``relock`` and leaves the other figures. ``signoff sim`` of the model bench at fast on the patched copy then gave ``bandwidth_max`` 3.695 MHz, over its 3.5 MHz.
+- At slow the model did not relock in the DR-6 case (near V_lo at code 31), and its normal relock took 2.208 us. The model moved the detector's view of the later input by one static offset, taken at V_mid, that made the model balance where the pulsed pump does there. Near V_lo the pulsed up current at slow is 0.6 of the down current, the model's overlap charge was far from the pump's, and the offset that corrected it at V_mid left the loop about 0.56 ns late of the detector's lock window near V_lo. The detector's flags then read lock as lost, and the controller recalibrated. The model now takes the measured balance at each pump level (``pump.balance_s``) and gives the overlap the net current that puts the zero of charge there, so the flags see the true edges. The model bench then relocks in 1.688 us at every corner, the DR-6 case included.
 
 CI wall time
 ------------

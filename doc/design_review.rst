@@ -130,5 +130,5 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-20
      - The static phase error in lock was 22 ps at fast, 52 ps at tt and 83 ps at slow, most of the lock definition's 100 ps at slow.
      - medium
-     - Open. The pulsed pump at code 18 delivers less up than down current (40.7 against 46.5 uA at tt), while its DC currents match within 1 %, so the cause is in the pump's switching. The static error is an own row of the loop bench.
-     - ``loop`` bench row ``loop_static_error`` at every corner, listed in ``signoff/pending`` while it is missed
+     - Fixed. Three causes were found in open-loop charge-balance runs: the detector's time-out loaded the buffered reference and not the buffered divider, the pump's switch pairs handed the current over with a gap that vctrl refilled, and the regulator's one-shot put a second gate on the reference pin. The time-out now takes the delayed copies, the pump's switches and their gates were resized for equal hand-over charge, and the one-shot takes the inverted reference. The filter's C1 and C2 were then reduced, because the zero's tail kept the slow corner's lock time over 1500 ns. Static error 10.3 ps at tt, 8.0 ps at slow and 14.4 ps at fast (``signoff sim`` of the loop bench after both changes).
+     - ``loop`` bench row ``loop_static_error`` at every corner

@@ -50,24 +50,20 @@ def tuning_curves(source, target):
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")
 
 
-def lock_transient(source, gate_source, target):
+def lock_transient(source, target):
     rows = read(source)
     time = [float(row["time_s"]) * 1e9 for row in rows]
-    figure, (phase, control, gate) = pyplot.subplots(3, 1, figsize=(6.4, 6.4), dpi=110)
+    figure, (phase, control) = pyplot.subplots(2, 1, figsize=(6.4, 4.8), dpi=110)
     errors = [float(row["error_s"]) * 1e12 for row in rows]
     final = sum(errors[-20:]) / len(errors[-20:])
     phase.plot(time, errors, marker=".", linewidth=0.8)
     phase.axhspan(final - 25, final + 25, color="0.9", zorder=0)
     phase.set_ylabel("phase error (ps)")
-    phase.set_xlabel("time after the step (ns), band: final mean within 25 ps")
-    phase.set_title("Lock after a 1 ns reference step, tt (loop bench, settling run)", fontsize=9)
+    phase.set_xlabel("time after the pump starts (ns), band: final mean within 25 ps")
+    phase.set_title("Lock from a preset 1 % slow, tt (loop bench, settling run)", fontsize=9)
     control.plot(time, [float(row["vctrl_v"]) * 1e3 for row in rows], linewidth=0.8)
     control.set_ylabel("vctrl (mV)")
-    control.set_xlabel("time after the step (ns)")
-    samples = read(gate_source)
-    gate.plot([float(row["time_s"]) * 1e9 for row in samples], [float(row["gate_v"]) for row in samples], linewidth=0.8)
-    gate.set_ylabel("follower gate (V)")
-    gate.set_xlabel("time (ns), refresh on each reference falling edge")
+    control.set_xlabel("time after the pump starts (ns)")
     figure.tight_layout()
     figure.savefig(target)
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")
@@ -79,7 +75,7 @@ def main():
     runs = parser.parse_args().runs
     PLOTS.mkdir(parents=True, exist_ok=True)
     tuning_curves(newest(runs, "*/spec/ring/tt/ring_table.csv"), PLOTS / "ring_tuning.png")
-    lock_transient(newest(runs, "*/spec/loop/tt/phase_errors.csv"), newest(runs, "*/spec/loop/tt/gate.csv"), PLOTS / "lock_transient.png")
+    lock_transient(newest(runs, "*/spec/loop/tt/phase_errors.csv"), PLOTS / "lock_transient.png")
 
 
 if __name__ == "__main__":

@@ -137,15 +137,7 @@ def mean_delay(time, first, second, level, edge_first, edge_second, windows):
 def pulse_width(time, value, level, high, windows):
     """Mean width, in ps, of the pulse (high or low) inside each window."""
     shown = value if high else 2 * level - value
-    rises = measure.crossings(time, shown, level, "rise")
-    falls = measure.crossings(time, shown, level, "fall")
-    found = []
-    for start, stop in windows:
-        x, y = rises[(rises >= start) & (rises < stop)], falls[(falls >= start) & (falls < stop)]
-        if x.size != 1 or y.size != 1:
-            raise measure.MeasureError(f"window {start:.1f} ns holds {x.size} rises and {y.size} falls")
-        found.append(y[0] - x[0])
-    return float(numpy.mean(found)) * 1e3
+    return mean_delay(time, shown, shown, level, "rise", "fall", windows)
 
 
 def charges(time, sense, ref_edges, cycles):

@@ -271,10 +271,10 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - 69.2
      - 86.4
      -
-   * - force_settle_ns (V_lo to V_mid, 5 mV)
-     - 72.8
-     - 87.9
-     - 63.6
+   * - force_settle_ns (V_lo to V_mid, 5 mV), with C1 30 pF and C2 1.75 pF
+     - 59.4
+     - 70.6
+     - 52.2
      - 150
    * - force_lo_v, force_mid_v, force_hi_v
      - 0.350, 0.576, 0.801
