@@ -6,7 +6,8 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
+from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
+                            yield_to_loop)
 
 BENCH = "detector"
 PERIOD = 1e9 / 48e6  # ns
@@ -335,6 +336,7 @@ def main():
         corner = Corner()
     except SimulationError as error:
         fail(BENCH, str(error))
+    yield_to_loop()
     level = corner.vdd / 2
     try:
         say(BENCH, f"corner {corner.name}, schematic with estimated wires")

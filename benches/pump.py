@@ -6,7 +6,8 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
+from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
+                            yield_to_loop)
 
 BENCH = "pump"
 UNIT = 2.5e-6  # A per trim step
@@ -181,6 +182,7 @@ def main():
         corner = Corner()
     except SimulationError as error:
         fail(BENCH, str(error))
+    yield_to_loop()
     try:
         say(BENCH, f"corner {corner.name}, schematic with estimated wires, bias from pll_bias")
         data = currents(corner)

@@ -13,7 +13,7 @@ from pllbench.ring import (V_HI, V_LO, V_MID, band_beyond, chord_gain, drift_hea
                            local_chord_ratios, nearest_band, overlap_min_pct, smallest_swing, window_frequency,
                            window_swing)
 from pllbench.spice import (CPU_SECONDS, Corner, SimulationError, cpu_seconds, fail, read_table,  # noqa: E402
-                            report_retries, run_retried, say)
+                            report_retries, run_retried, say, yield_to_loop)
 
 BENCH = "ring"
 BANDS = 32
@@ -280,6 +280,7 @@ def merge(results):
 
 def main():
     corner = Corner()
+    yield_to_loop()
     say(BENCH, f"corner {corner.name}, {corner.temp:g} C, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, "
                f"schematic with estimated wires")
 

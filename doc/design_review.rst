@@ -41,17 +41,17 @@ The plan was reviewed against the specification before design work started, by w
      - At a dropout the dn pulse pulled the control voltage down by up to 0.77 V, the V-to-I moved all current to the cross-coupled pairs and the ring latched, so the divider-clocked detector never turned the pump off.
      - high
      - V-to-I clamp (signal pairs keep at least 30 % of the current) and a reference time-out in the detector.
-     - ``ring`` bench row ``ring_latch_free`` (every band at 0 V and 1.2 V); ``detector`` rows ``detector_timeout_high`` and ``detector_timeout_low``; model dropout near V_lo with code 31 pending
+     - ``ring`` bench row ``ring_latch_free`` (every band at 0 V and 1.2 V); ``detector`` rows ``detector_timeout_high`` and ``detector_timeout_low``; ``model`` bench's DR-6 case (a dropout near V_lo with code 31) in the ``relock`` row at every corner
    * - DR-7
      - Loss of reference seen through the divider clock took about 42 ns, and relock took up to 2.02 us at the low end of the loop-gain window.
      - high
      - The reference time-out in the detector, so the frequency error at return stays under 0.5 %.
-     - ``detector`` time-out rows; model relock at both ends of the gain window pending
+     - ``detector`` time-out rows; ``model`` bench row ``relock`` at every corner, with the DR-6 case near V_lo
    * - DR-8
      - The closed-loop bandwidth was 2.74 MHz, not 2.3 MHz, and trim error with the chord gain of an S-shaped V-to-I pushed it to 3.5 to 4.1 MHz.
      - high
-     - C1 40 pF, Icp·R1 0.53 V, 64-cycle gain counts, V-to-I linear within 10 % near V_mid, bandwidth from the local gain.
-     - ``ring`` bench rows ``ring_gain_linearity_low`` and ``ring_gain_linearity_high``; model bandwidth rows pending
+     - C1 40 pF, Icp·R1 0.53 V, 64-cycle gain counts, V-to-I linear within 10 % near V_mid, bandwidth from the local gain. C1 is 30 pF and C2 1.75 pF since the work on DR-20 (see the design log, "Zero tail at the slow corner").
+     - ``ring`` bench rows ``ring_gain_linearity_low`` and ``ring_gain_linearity_high``; ``model`` bench rows ``bandwidth_min`` and ``bandwidth_max`` at every corner
    * - DR-9
      - The CPU budget counted each bench once. With three corners, eight spur samples and faults at every corner it exceeded the time that CI has.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before design work started, by w
      - The divider restart had no reference input, and its sync came from logic clocked by its own output, so a restart aligned nothing. After a 2 us dropout the phase can be 10 ns off, which takes longer than 2 us to settle at the low end of the gain window.
      - high
      - pll_divm gets a ref input. While sync is high the count is held at a preset, and the first reference edge after sync falls, synchronised to cnt_clk, releases it with the preset cancelling the synchroniser latency.
-     - pll_divm development run (release-to-edge delay for M = 6, 7, 8); model of the residual error of one cnt_clk period pending
+     - ``divider`` bench row ``divider_restart`` (release-to-edge delay for M = 6, 7, 8); the model's restart residual of one cnt_clk period, lagging and leading, in the ``relock`` row
    * - R2-3
      - After a dropout the first returning reference edge arrives while the detector is still held in reset, so the next divider edge sets dn. With the divider restarted just after a reference edge, dn then stays high for nearly a whole period and the loop pumps down although the edges are aligned.
      - high

@@ -25,6 +25,10 @@ _REPORTED = []
 _REGISTERED = []
 
 
+# Priority step of the benches off CI's critical path
+OFF_CRITICAL_PATH_NICE = 10
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -59,6 +63,13 @@ class Corner:
         The standard cells come after the netlist, so that ngspice keeps the netlist's copies."""
         return "\n".join([title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{STANDARD_CELLS}"',
                            body.strip(), ".end", ""])
+
+
+def yield_to_loop():
+    """Lower this bench's priority and its simulators', so that the loop bench, whose transistor
+    run at the fast corner is CI's critical path, gets the cores first while signoff runs every
+    bench side by side. The CPU seconds that a bench reports do not change."""
+    os.nice(OFF_CRITICAL_PATH_NICE)
 
 
 def say(bench, text):
