@@ -813,8 +813,6 @@ def main():
     global BENCH
     BENCH = sys.argv[1]
     corner = spice.Corner()
-    if BENCH == "model":
-        spice.yield_to_loop()
     spice.say(BENCH, f"corner {corner.name}, schematic with estimated wires")
     if "PLL_MODEL" not in os.environ:
         spice.say(BENCH, "building the model and the Verilated controller")
