@@ -88,6 +88,8 @@ Whole-transistor divider chain miscounts at the fast corner
 
 *Fix.* The first stage's latches run at 0.1 mA into 2.8 kOhm, with the clock switches and followers scaled down, and the divider's tail is PTAT plus CTAT over rppd. The smallest dividing swing fell to about 0.15 V, and the divider bench, now driven by the real bias cell, regulator, V-to-I converter and ring, shows a margin of 2.5 to 3.7 at every corner and at slow with -40 C (``doc/blocks/divider.rst``). A ring tail that tracks rppd was tried as well and dropped, because it raised the ring's drift from -40 to 85 C from 1.0 to 4.6 %.
 
+After the detector, pump, regulator and filter changes of the static-error work, the crossing was run again (``signoff sim signoff/pll.toml divider --corner slow --at temp=-40`` and the same for ``ring``): the divider counts right at every ratio with a sensitivity margin of 3.131, a restart error of 0.447 cnt_clk periods and at most 1.187 V on a thin-oxide device, and the ring meets every ring row there (bands from 706.4 to 2103.6 MHz, drift headroom 2.96 %, no stopped band, local over chord gain 0.975 to 1.021, smallest swing in the picked bands 0.275 V). Neither needed a retry.
+
 Loop at the fast corner after the divider fix
 ---------------------------------------------
 
@@ -144,9 +146,13 @@ Loop model
 CI wall time
 ------------
 
-The CI run on a clean clone at the end of this work ran its ``spec`` check for 4556 s on 8 cores. That figure is high, because the machine also carried development simulations at the lowest priority and two verification runs of the model and loop benches beside it. The run ended SIGNOFF FAIL, because the model and loop benches stopped at tt on a pump characterisation glitch (a coarse DC sweep found a solution with the down current off). The sweep was then made finer. With it the model bench at tt met every model row, and the loop bench at tt met every loop row but ``loop_static_error`` (59.5 ps), in 2116 CPU s with one retry in its transistor run (``signoff sim`` at tt). The whole CI was not run again after that change.
+*Failure.* The first CI run on a clean clone after the static-error work (empty HOME, nothing else on the machine) took 2477 s, with 2213 s in its ``spec`` check and 221 s in ``faults``. It ended SIGNOFF OPEN with both planted faults caught, but over the 40 minutes asked.
 
-The table gives each bench's CPU seconds from that run (``cpu_s``), with its retries in parentheses. A dash means the bench stopped before it printed the figure.
+*Cause.* signoff runs eight benches at a time. In both CI runs of this release it started the fast corner's loop bench only when the first of its first eight benches ended (a model bench, 434 s and 540 s into the check), although the configuration lists the loop bench first. The fast corner's transistor run, 1380 CPU s at an 8 ps step, is the longest single run, and for the first 20 minutes it shared the machine with a load of about 15 on 8 cores, so it ended 2213 s into the check.
+
+*Fix.* Every bench but the loop and model benches lowers its own priority (``yield_to_loop`` in ``benches/pllbench/spice.py``), so the loop bench's runs get the cores first; the CPU seconds that the benches report do not change. The CI run after the change, with the ring, divider, detector, pump, regulator and model benches at lower priority, took 2213 s in all, with 1987 s in ``spec`` and 190 s in ``faults``, and ended SIGNOFF OPEN with the same figures as the run before. The fast loop bench still started only 540 s in, so the model bench was then given back its priority, to free that slot sooner.
+
+The table gives each bench's CPU seconds from that 2213 s run (``cpu_s``), with its retries in parentheses. The divider bench retried once at slow and once at fast, where its ``signoff sim`` runs before this release needed none.
 
 .. list-table:: Bench CPU seconds in the CI run
    :header-rows: 1
@@ -157,39 +163,39 @@ The table gives each bench's CPU seconds from that run (``cpu_s``), with its ret
      - fast
      - Plan a corner
    * - ring
-     - 674 (0)
-     - 587 (0)
-     - 728 (0)
+     - 599 (0)
+     - 531 (0)
+     - 617 (0)
      - 720
    * - divider
-     - 573 (1)
-     - 543 (2)
-     - 636 (0)
+     - 391 (0)
+     - 414 (1)
+     - 493 (1)
      - 300
    * - detector
-     - 102 (0)
-     - 109 (0)
-     - 106 (0)
+     - 119 (0)
+     - 81 (0)
+     - 87 (0)
      - 120
    * - pump
-     - 11 (0)
-     - 12 (0)
-     - 25 (0)
+     - 13 (0)
+     - 13 (0)
+     - 23 (0)
      - 120
    * - regulator
-     - 35 (0)
-     - 33 (0)
-     - 33 (0)
+     - 28 (0)
+     - 23 (0)
+     - 26 (0)
      - 120
    * - model
-     - 365 (0), ``signoff sim`` after the fix
-     - 425 (0)
-     - 574 (0)
+     - 382 (0)
+     - 364 (0)
+     - 523 (0)
      - 480
    * - loop
-     - stopped (1) in CI, 2116 (1) in ``signoff sim`` after the fix
-     - stopped (5)
-     - 2841 (0)
+     - 1793 (0)
+     - 1665 (0)
+     - 2432 (0)
      - 2100
    * - logic
      - 1 (once, no corner)
@@ -197,4 +203,5 @@ The table gives each bench's CPU seconds from that run (``cpu_s``), with its ret
      -
      - 120
 
-The divider bench retried at tt and slow in CI. Its later revision, which judges each stage of ``pll_div4`` against its own input, needed no retry at any corner in ``signoff sim`` runs. The loop bench at fast is the critical path. Its transistor run alone took 1589 CPU s, and the bench took 2841 CPU s against the plan's 2100. signoff starts eight benches at once, so the loop bench at fast started only when the first of them ended, about 27 minutes into the run.
+The loop bench at fast is the critical path: it started 540 s into the ``spec`` check and ended 1986 s in. Its transistor run took 1380 CPU s in the first CI run of this release. Together the benches took about 10,600 CPU s, or 22 minutes on 8 cores, before the fault runs.
+

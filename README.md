@@ -14,48 +14,42 @@ The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the r
 
 ## Results
 
-Every figure below is from a schematic with estimated wire loads (no block is drawn yet). Model rows come from the C++ loop model with parameters that the same bench measured on the schematic at that corner. Unless a cell says otherwise, each figure is from the CI run of `signoff run signoff/pll.toml` on the commit that added the open-item list of the slow corner's loop rows. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
-
-In that CI run the model and loop benches stopped at tt, because a coarse DC sweep of the pump found a solution with the down current off at code 2. The sweep now steps in 25 mV, and the tt figures of the model bench are from `signoff sim signoff/pll.toml model --corner tt` after that change. The loop bench's figures at tt in the table are those its CI run printed before it stopped.
+Every figure below is from a schematic with estimated wire loads (no block is drawn yet). Model rows come from the C++ loop model with parameters that the same bench measured on the schematic at that corner. Each figure is from the CI run of `signoff run signoff/pll.toml` on a clean clone of the commit that lowered the priority of the benches off the critical path; it ended SIGNOFF OPEN, with both planted faults caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| output_coverage_low | ring: slowest band at 0.35 V (MHz) | 865.0 | 730.6 | 1029.8 | at most 1152 |
-| output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2400.2 | 1983.8 | 2969.9 | at least 1536 |
-| band_overlap | ring: smallest overlap of adjacent bands (%) | 73.8 | 69.0 | 80.1 | at least 15 |
-| lock_over_temperature | ring: drift headroom (%) | 4.19 | 2.94 | 4.05 | at least 0 |
-| cold_lock | model: regulator start to lock, worst N (us) | 9.292 (N = 32) | 9.125 (N = 24) | 9.125 (N = 32) | at most 12 |
-| relock | model: relock after a 2 us dropout, worst N (us) | 1.833 | missed: 2.208, and no relock near V_lo | 1.729 | at most 2 |
-| relock_codes_held | model: codes changed over the dropout | 0 | no figure | 0 | 0 |
-| bandwidth_min, bandwidth_max | model: closed-loop bandwidth over N (MHz) | 2.149 to 2.313 | 2.423 to 2.508 | 2.065 to 2.229 | 1.5 to 3.5 |
-| phase_margin | model: lowest over N (deg) | 57.56 | 56.53 | 56.90 | at least 50 |
-| lock_transistors_typical, lock_transistors | loop, settling run: lock time from the preset (ns) | 1319.7 | missed: no lock (final mean 128.5 ps) | 965.5 | at most 1500 |
-| own: loop_transistor_count, loop_transistor_correction | loop, transistor run: miscounted edges, moves against the error (3) | 0, 0 | no figure | 0, 0 | 0, 0 |
-| model_agreement | loop: model against the transistor and settling runs (%) (3) | 5.46 | no figure | 11.53 | at most 20 |
-| power | loop, transistor run: both supplies, N = 32 (mW) (3) | 20.65 | | | at most 32 |
+| output_coverage_low | ring: slowest band at 0.35 V (MHz) | 865.0 | 730.7 | 1029.8 | at most 1152 |
+| output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2400.1 | 1983.5 | 2969.6 | at least 1536 |
+| band_overlap | ring: smallest overlap of adjacent bands (%) | 73.7 | 68.8 | 80.1 | at least 15 |
+| lock_over_temperature | ring: drift headroom (%) | 4.20 | 3.09 | 4.05 | at least 0 |
+| cold_lock | model: regulator start to lock, worst N (us) | 9.000 (N = 32) | 8.979 (N = 24) | 9.042 (N = 32) | at most 12 |
+| relock | model: relock after a 2 us dropout, worst N, the DR-6 case near V_lo included (us) | 1.688 | 1.688 | 1.688 | at most 2 |
+| relock_codes_held | model: codes changed over the dropout | 0 | 0 | 0 | 0 |
+| bandwidth_min, bandwidth_max | model: closed-loop bandwidth over N (MHz) | 1.995 to 2.150 | 2.203 to 2.275 | 1.950 to 2.028 | 1.5 to 3.5 |
+| phase_margin | model: lowest over N (deg) | 56.89 | 58.25 | 54.13 | at least 50 |
+| lock_transistors_typical, lock_transistors | loop, settling run: lock time from the preset (ns) | 1298.9 | 1215.5 | 1340.5 | at most 1500 |
+| own: loop_transistor_count, loop_transistor_correction | loop, transistor run: miscounted edges, moves against the error | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| model_agreement | loop: model against the transistor and settling runs (%) | 14.49 | 4.72 | 18.31 | at most 20 |
+| power | loop, transistor run: both supplies, N = 32 (mW) | 20.65 | 19.67 | 20.95 | at most 32 (tt) |
+| own: loop_static_error | loop, settling run: static phase error (ps) | 10.3 | 8.0 | 14.4 | at most 30 |
 | logic_bench, logic_cases | logic: failed checks, cases | 0, 17 | | | 0, at least 7 |
 | logic_reset | logic: outputs unknown after reset (Icarus) | 0 | | | 0 |
 | own: ring_latch_free | ring: bands that stop at vctrl 0 V or 1.2 V | 0 | 0 | 0 | 0 |
-| own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.977 to 1.021 | 0.979 to 1.013 | 0.970 to 1.027 | 0.9 to 1.1 |
+| own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.977 to 1.017 | 0.981 to 1.016 | 0.965 to 1.033 | 0.9 to 1.1 |
 | own: detector_lock_flags, detector_offset_flags | detector: wrong or missed lock-window flags | 0 | 0 | 0 | 0 |
-| own: detector_timeout_high, _low | detector: reference stopped to ref_lost (ns) | 20.2, 20.3 | 24.8, 24.9 | 16.3, 16.4 | at most 31.25 |
-| own: detector_timeout_duty | detector: ref_lost rises with a running reference at 40/60 and 60/40 duty (2) | 0 | 0 | 0 | 0 |
-| own: regulator_gate_headroom | regulator: vdd33 less the follower gate (V) | 0.658 | 0.450 | 0.865 | at least 0.3 |
-| own: regulator_rail_error | regulator: rail against 1.8 V (%) | 0.15 | 0.32 | 0.83 | at most 5 |
-| own: pump_match | pump: up and down mismatch over 0.35 to 0.80 V (%) | 0.81 | 1.64 | 0.79 | at most 4 |
-| own: divider_count | divider: miscounted edges over N = 24, 28, 32 at both window ends (1) | 0 | 0 | 0 | 0 |
-| own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides (1) | 2.48 | 3.30 | 1.98 | at least 1.5 |
-| own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) (1) | 0.75 | 0.31 | 0.77 | at most 1 |
-| own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) (1) | 1.237 | 1.238 | 1.297 | at most 1.32 |
-| own: loop_static_error | loop, settling run: static phase error (ps) | 61 (pulsed pump balance) | missed: 128.5 | 19.4 | at most 30 |
+| own: detector_timeout_high, _low | detector: reference stopped to ref_lost (ns) | 20.57, 20.72 | 25.26, 25.50 | 16.55, 16.68 | at most 31.25 |
+| own: detector_timeout_duty | detector: ref_lost rises with a running reference at 40/60 and 60/40 duty | 0 | 0 | 0 | 0 |
+| own: regulator_gate_headroom | regulator: vdd33 less the follower gate (V) | 0.657 | 0.450 | 0.865 | at least 0.3 |
+| own: regulator_rail_error | regulator: rail against 1.8 V (%) | 0.20 | 0.30 | 0.84 | at most 5 |
+| own: pump_match | pump: up and down mismatch over 0.35 to 0.80 V (%) | 0.83 | 1.44 | 0.89 | at most 4 |
+| own: divider_count | divider: miscounted edges over N = 24, 28, 32 at both window ends | 0 | 0 | 0 | 0 |
+| own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides | 2.64 | 3.23 | 2.13 | at least 1.5 |
+| own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) | 0.644 | 0.723 | 0.604 | at most 1 |
+| own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.237 | 1.298 | at most 1.32 |
 
-(1) From `signoff sim signoff/pll.toml divider` at each corner after the divider bench's last change, which judges each stage of `pll_div4` against its own input while the swing falls. Those runs needed no retry, where the CI run's older bench retried once at tt and twice at slow. At slow with -40 C the same bench gives a margin of 2.71 and no miscount.
+The ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.275 V (slow) and 0.298 V (fast) in the ring bench. At slow with -40 C the divider bench gives a margin of 3.13 and no miscount, and the ring bench meets every ring row (`signoff sim signoff/pll.toml divider --corner slow --at temp=-40`, and the same for `ring`, on the commit that kept the model bench at full priority). Random jitter, spurs and supply-ripple jitter are not estimated yet.
 
-(2) From `signoff sim signoff/pll.toml detector` at each corner after the duty case was added, after the CI run.
-
-The ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.275 V (slow) and 0.298 V (fast) in the ring bench. The slow corner's loop rows are missed, because the static phase error there (design review DR-20) puts the settling run's final mean beyond the lock definition's 100 ps, and the loop bench then stops without its other figures. (3) At tt the CI run's loop bench stopped on the pump glitch after its settling and transistor runs. The tt figures of these rows are from `signoff sim signoff/pll.toml loop --corner tt` after the pump sweep was made finer, which met every loop row at tt except loop_static_error (59.5 ps) and needed one retry in its transistor run. Random jitter, spurs and supply-ripple jitter are not estimated yet.
-
-Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt) and `doc/plots/lock_transient.png` (phase error per reference cycle, control voltage, and the refresh pulses on the follower's gate at tt). Both are generated by `scripts/plots.py` from the runs named in their titles.
+Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt) and `doc/plots/lock_transient.png` (phase error per reference cycle and control voltage of the settling run at tt). Both are generated by `scripts/plots.py` from the runs named in their titles.
 
 ## Running it
 
