@@ -237,7 +237,7 @@ def simulate(corner, plan, nodes):
     table = f"{plan.name}.txt"
     for _ in range(2):
         spice.run_retried(corner, plan.name, f"* divider bench, N = {plan.ratio} in band {plan.band}",
-                          lambda options, scale: plan.body(nodes, options, scale, table), ("klu",) + spice.RETRY_OPTIONS)
+                          lambda options, scale: plan.body(nodes, options, scale, table))
         waves = spice.read_table(corner.folder / table, plan.signals + nodes)
         top = max(divide.window_frequency(waves["time"], waves["o1p"] - waves["o1n"], first * 1e-9, last * 1e-9)
                   for first, last in plan.steady())

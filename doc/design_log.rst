@@ -70,7 +70,7 @@ KLU breaks the HBT transient
 
 *Failure.* With ``.option klu`` the ring characterisation stopped at 1 ns with "timestep too small" in an npn13G2 of the ring (band 13, tt). The same deck ran with the default sparse solver.
 
-*Fix.* No bench deck uses KLU.
+*Fix.* No deck that holds the ring uses KLU. The divider bench's count and swing decks still tried KLU first until the CI runs of the static-error work, where the swing deck at N = 24 stopped on a time step too small with KLU at slow and at fast and passed on its retry; they now use the default solver from the start. The loop bench's settling run, which holds no ring, tries KLU first, because KLU halves its CPU time.
 
 Bench CPU time over its target
 ------------------------------
