@@ -148,13 +148,44 @@ CI wall time
 
 *Failure.* The first CI run on a clean clone after the static-error work (empty HOME, nothing else on the machine) took 2477 s, with 2213 s in its ``spec`` check and 221 s in ``faults``. It ended SIGNOFF OPEN with both planted faults caught, but over the 40 minutes asked.
 
-*Cause.* signoff runs eight benches at a time. In both CI runs of this release it started the fast corner's loop bench only when the first of its first eight benches ended (a model bench, 434 s and 540 s into the check), although the configuration lists the loop bench first. The fast corner's transistor run, 1380 CPU s at an 8 ps step, is the longest single run, and for the first 20 minutes it shared the machine with a load of about 15 on 8 cores, so it ended 2213 s into the check.
+*Cause.* signoff runs eight benches at a time. In every CI run of this release it started the fast corner's loop bench only when the first of its first eight benches ended, a model bench (see the table below), although the configuration lists the loop bench first. The fast corner's transistor run, 1380 CPU s at an 8 ps step, is the longest single run, and for the first 20 minutes it shared the machine with a load of about 15 on 8 cores, so it ended 2213 s into the check.
 
-*Fix.* Every bench but the loop and model benches lowers its own priority (``yield_to_loop`` in ``benches/pllbench/spice.py``), so the loop bench's runs get the cores first; the CPU seconds that the benches report do not change. The CI run after the change, with the ring, divider, detector, pump, regulator and model benches at lower priority, took 2213 s in all, with 1987 s in ``spec`` and 190 s in ``faults``, and ended SIGNOFF OPEN with the same figures as the run before. The fast loop bench still started only 540 s in, so the model bench was then given back its priority, to free that slot sooner.
+*Fix.* Every bench but the loop and model benches lowers its own priority (``yield_to_loop`` in ``benches/pllbench/spice.py``), so the loop bench's runs get the cores first; the CPU seconds that the benches report do not change. The runs on a clean clone after each step:
 
-The table gives each bench's CPU seconds from that 2213 s run (``cpu_s``), with its retries in parentheses. The divider bench retried once at slow and once at fast, where its ``signoff sim`` runs before this release needed none.
+.. list-table:: CI runs of the static-error work
+   :header-rows: 1
 
-.. list-table:: Bench CPU seconds in the CI run
+   * - Change
+     - Whole run (s)
+     - ``spec`` (s)
+     - ``faults`` (s)
+     - fast loop bench started (s into ``spec``)
+   * - none (first run)
+     - 2477
+     - 2213
+     - 221
+     - 434
+   * - model bench also at lower priority
+     - 2213
+     - 1987
+     - 190
+     - 540
+   * - model bench back at full priority (three development runs of the divider bench beside it, at the lowest priority)
+     - 1992
+     - 1721
+     - 227
+     - 210
+   * - divider decks without KLU (last run)
+     - 2237
+     - 1969
+     - 221
+     - 268
+
+Every run ended SIGNOFF OPEN with both planted faults caught and the same figures, but for the divider's after its decks changed solver. The last run took 10 to 15 % more CPU seconds than the one before it for the same decks (the fast corner's transistor run 1592 against 1380 s), so the machine's speed varies by about that much from run to run, and the wall time with it.
+
+The table gives each bench's CPU seconds from the last run (``cpu_s``), with its retries in parentheses. No bench needed a retry.
+
+.. list-table:: Bench CPU seconds in the last CI run
    :header-rows: 1
 
    * - Bench
@@ -163,39 +194,39 @@ The table gives each bench's CPU seconds from that 2213 s run (``cpu_s``), with 
      - fast
      - Plan a corner
    * - ring
-     - 599 (0)
-     - 531 (0)
-     - 617 (0)
+     - 682 (0)
+     - 592 (0)
+     - 725 (0)
      - 720
    * - divider
-     - 391 (0)
-     - 414 (1)
-     - 493 (1)
+     - 484 (0)
+     - 496 (0)
+     - 624 (0)
      - 300
    * - detector
-     - 119 (0)
-     - 81 (0)
-     - 87 (0)
+     - 141 (0)
+     - 118 (0)
+     - 120 (0)
      - 120
    * - pump
      - 13 (0)
-     - 13 (0)
-     - 23 (0)
+     - 15 (0)
+     - 31 (0)
      - 120
    * - regulator
+     - 40 (0)
+     - 36 (0)
      - 28 (0)
-     - 23 (0)
-     - 26 (0)
      - 120
    * - model
-     - 382 (0)
-     - 364 (0)
-     - 523 (0)
+     - 411 (0)
+     - 384 (0)
+     - 539 (0)
      - 480
    * - loop
-     - 1793 (0)
-     - 1665 (0)
-     - 2432 (0)
+     - 2148 (0)
+     - 2045 (0)
+     - 2813 (0)
      - 2100
    * - logic
      - 1 (once, no corner)
@@ -203,5 +234,4 @@ The table gives each bench's CPU seconds from that 2213 s run (``cpu_s``), with 
      -
      - 120
 
-The loop bench at fast is the critical path: it started 540 s into the ``spec`` check and ended 1986 s in. Its transistor run took 1380 CPU s in the first CI run of this release. Together the benches took about 10,600 CPU s, or 22 minutes on 8 cores, before the fault runs.
-
+The loop bench at fast is the critical path: it started 268 s into the ``spec`` check and ended 1970 s in, and its transistor run alone took 1592 CPU s. Together the benches took about 12,500 CPU s, or 26 minutes on 8 cores, before the fault runs. The loop bench is over its plan at every corner, the divider, model and detector benches at some.
