@@ -88,7 +88,7 @@ Whole-transistor divider chain miscounts at the fast corner
 
 *Fix.* The first stage's latches run at 0.1 mA into 2.8 kOhm, with the clock switches and followers scaled down, and the divider's tail is PTAT plus CTAT over rppd. The smallest dividing swing fell to about 0.15 V, and the divider bench, now driven by the real bias cell, regulator, V-to-I converter and ring, shows a margin of 2.5 to 3.7 at every corner and at slow with -40 C (``doc/blocks/divider.rst``). A ring tail that tracks rppd was tried as well and dropped, because it raised the ring's drift from -40 to 85 C from 1.0 to 4.6 %.
 
-After the detector, pump, regulator and filter changes of the static-error work, the crossing was run again (``signoff sim signoff/pll.toml divider --corner slow --at temp=-40`` and the same for ``ring``): the divider counts right at every ratio with a sensitivity margin of 3.131, a restart error of 0.447 cnt_clk periods and at most 1.187 V on a thin-oxide device, and the ring meets every ring row there (bands from 706.4 to 2103.6 MHz, drift headroom 2.96 %, no stopped band, local over chord gain 0.975 to 1.021, smallest swing in the picked bands 0.275 V). Neither needed a retry.
+After the detector, pump, regulator and filter changes of the static-error work, the crossing was run again (``signoff sim signoff/pll.toml divider --corner slow --at temp=-40`` and the same for ``ring``): the divider counts right at every ratio with a sensitivity margin of 3.073, a restart error of 0.567 cnt_clk periods and at most 1.187 V on a thin-oxide device (run again after its decks left KLU; 3.131, 0.447 and 1.187 V before), and the ring meets every ring row there (bands from 706.4 to 2103.6 MHz, drift headroom 2.96 %, no stopped band, local over chord gain 0.975 to 1.021, smallest swing in the picked bands 0.275 V). Neither needed a retry.
 
 Loop at the fast corner after the divider fix
 ---------------------------------------------

@@ -143,7 +143,7 @@ M cnt_clk periods equal one reference period in lock. The bench measures the res
 Results
 -------
 
-All figures below are from the schematic with estimated wires, one ``divider`` bench run per column.
+All figures below are from the schematic with estimated wires. The tt, slow and fast columns are the divider bench of the last CI run of the static-error work (clean clone, decks without KLU), and the last column is ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -159,50 +159,50 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - 0
      - 0
    * - sensitivity_margin
-     - 2.483
-     - 3.303
-     - 1.981
-     - 2.706
+     - 2.870
+     - 3.217
+     - 2.115
+     - 3.073
    * - swing_min_v
-     - 0.356
+     - 0.355
      - 0.398
      - 0.298
      - 0.275
    * - div4_sensitivity_v
-     - 0.143
-     - 0.121
-     - 0.151
-     - 0.102
+     - 0.124
+     - 0.124
+     - 0.141
+     - 0.090
    * - smallest dividing swing, N = 32 at 0.80 V (V)
-     - 0.089
-     - 0.087
-     - 0.089
-     - 0.060
+     - 0.094
+     - 0.088
+     - 0.091
+     - 0.063
    * - restart_error_clk
-     - 0.747
-     - 0.305
-     - 0.765
-     - 0.723
+     - 0.780
+     - 0.203
+     - 0.718
+     - 0.567
    * - restart delay, M = 6, 7, 8 (clk periods)
-     - 5.26, 6.87, 7.25
-     - 6.22, 6.70, 7.76
-     - 5.92, 6.33, 7.24
-     - 5.28, 6.73, 7.54
+     - 5.22, 6.59, 7.67
+     - 6.20, 6.87, 7.83
+     - 5.39, 6.28, 7.70
+     - 5.87, 7.14, 7.43
    * - lv_stress_v
      - 1.237
-     - 1.238
+     - 1.237
      - 1.297
-     - 1.189
+     - 1.187
    * - band_24, band_28, band_32
-     - 21, 15, 11
+     - 21, 16, 11
      - 14, 9, 5
      - 31, 23, 18
      - 15, 9, 6
    * - ring at 0.35 V and 0.80 V, N = 32 (MHz)
-     - 1399, 1643
-     - 1443, 1648
+     - 1399, 1644
+     - 1443, 1649
      - 1365, 1679
-     - 1367, 1672
+     - 1367, 1673
    * - i_div4_ma
      - 0.578
      - 0.524
@@ -214,12 +214,12 @@ All figures below are from the schematic with estimated wires, one ``divider`` b
      - 0
      - 0
    * - cpu_s
-     - 428
-     - 418
-     - 563
-     - 513
+     - 484
+     - 496
+     - 624
+     - 680
 
-div4_sensitivity_v comes from N = 24 at 0.35 V in every column, where the stolen current has slowed the ring to 865, 822, 873 and 796 MHz. The smallest ring swing is at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1148 MHz at V_mid, just below the target, and band 30 is farther away. The worst thin-oxide stress is on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C. The picked bands agree with those of the ring bench at tt, slow and fast.
+In the earlier runs, which used KLU in these decks, div4_sensitivity_v came from N = 24 at 0.35 V in every column, where the stolen current had slowed the ring to 865, 822, 873 and 796 MHz, and the smallest ring swing was at 0.80 V in every column. At fast, N = 24 takes band 31, the slowest band, because it runs at 1148 MHz at V_mid, just below the target, and band 30 is farther away. In those runs the worst thin-oxide stress was on the cnt_clk converter's output nMOS (drain to source) at tt and fast, on a clock switch of the second stage of ``pll_div4`` (drain to body) at slow, and on a squaring inverter of the output converter at slow and -40 °C; where it lies in the runs above was not read again. The picked bands agree with those of the ring bench at tt, slow and fast.
 
 CPU time depends on the load from other jobs on the machine.
 
