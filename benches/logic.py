@@ -16,7 +16,6 @@ from pllbench.closedloop import LoopError  # noqa: E402
 from pllbench.spice import cpu_seconds, say  # noqa: E402
 
 BENCH = "logic"
-MODEL = ROOT / "build" / "model" / "pll_model"
 PARAMETERS = ROOT / "tests" / "cases" / "params_tt.json"
 RESET = ROOT / "benches" / "logic" / "reset.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -56,7 +55,7 @@ def stream(command):
 def build():
     say(BENCH, "building the model and the Verilated controller")
     try:
-        closedloop.build_model(ROOT)
+        return closedloop.build_model(ROOT)
     except LoopError as error:
         raise BenchError(str(error)) from None
 
@@ -64,9 +63,9 @@ def build():
 def main():
     status = 0
     try:
-        build()
+        model = build()
         say(BENCH, f"running the self-checking cases on {PARAMETERS.relative_to(ROOT)}")
-        lines = stream([str(MODEL), str(PARAMETERS), "logic"])
+        lines = stream([str(model), str(PARAMETERS), "logic"])
         logic = figures(lines, ["failures", "cases"])
         say(BENCH, "figures from the model: the Verilated controller around the event-driven loop")
         print(f"failures = {logic['failures']}", flush=True)
