@@ -175,17 +175,22 @@ CI wall time
      - 1721
      - 227
      - 210
-   * - divider decks without KLU (last run)
+   * - divider decks without KLU
      - 2237
      - 1969
      - 221
      - 268
+   * - logic bench takes the built model's path (last run, no circuit or bench change)
+     - 2561
+     - 2162
+     - 352
+     - 274
 
-Every run ended SIGNOFF OPEN with both planted faults caught and the same figures, but for the divider's after its decks changed solver. The last run took 10 to 15 % more CPU seconds than the one before it for the same decks (the fast corner's transistor run 1592 against 1380 s), so the machine's speed varies by about that much from run to run, and the wall time with it.
+Every run ended SIGNOFF OPEN with both planted faults caught and the same figures, but for the divider's after its decks changed solver. The same decks took 10 to 30 % more CPU seconds from one run to the next (the fast corner's transistor run 1380, 1592 and 1787 s in the last three), so the machine's speed varies by that much, and the wall time with it: the last run, with no circuit or bench change, took 2561 s, over the 40 minutes asked.
 
-The table gives each bench's CPU seconds from the last run (``cpu_s``), with its retries in parentheses. No bench needed a retry.
+The table gives each bench's CPU seconds from the run after the divider change (``cpu_s``), with its retries in parentheses. No bench needed a retry.
 
-.. list-table:: Bench CPU seconds in the last CI run
+.. list-table:: Bench CPU seconds in the CI run after the divider change
    :header-rows: 1
 
    * - Bench
@@ -234,4 +239,4 @@ The table gives each bench's CPU seconds from the last run (``cpu_s``), with its
      -
      - 120
 
-The loop bench at fast is the critical path: it started 268 s into the ``spec`` check and ended 1970 s in, and its transistor run alone took 1592 CPU s. Together the benches took about 12,500 CPU s, or 26 minutes on 8 cores, before the fault runs. The loop bench is over its plan at every corner, the divider, model and detector benches at some.
+The loop bench at fast is the critical path: in that run it started 268 s into the ``spec`` check and ended 1970 s in, and its transistor run alone took 1592 CPU s. Together the benches took about 12,500 CPU s, or 26 minutes on 8 cores, before the fault runs. The loop bench is over its plan at every corner, the divider, model and detector benches at some.
