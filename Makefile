@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup test lint reset loop ring bench signoff plots clean model model-test logic
+.PHONY: setup test lint reset loop ring bench signoff plots clean model model-test logic layout layout-plot
 
 setup:
 	bash scripts/setup.sh
@@ -36,6 +36,19 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Drawn ring from the kit's PCells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/pll_ring.gds
+
+build/gds/pll_ring.gds: layout/pll_ring.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/pll_ring.py
+
+layout-plot: build/gds/pll_ring.gds
+	klayout -zz -r scripts/layout_png.py
 
 # Loop model around the Verilated controller
 MODEL_DIR := build/model

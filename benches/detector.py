@@ -339,7 +339,7 @@ def main():
     yield_to_loop()
     level = corner.vdd / 2
     try:
-        say(BENCH, f"corner {corner.name}, schematic with estimated wires")
+        say(BENCH, f"corner {corner.name}, {corner.view}")
         figures, false_lock = lock_and_offset(corner, level)
         lost_low, first_without, false_a = dropout(corner, level, with_reset=False)
         _, first_with, false_b = dropout(corner, level, with_reset=True)

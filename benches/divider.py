@@ -323,7 +323,7 @@ def main():
     corner = spice.Corner()
     spice.yield_to_loop()
     started = spice.cpu_seconds()
-    spice.say(BENCH, f"corner {corner.name}, {corner.temp:g} C, schematic with estimated wires, "
+    spice.say(BENCH, f"corner {corner.name}, {corner.temp:g} C, {corner.view}, "
                      "real bias cell, regulator, V-to-I and ring")
     judged = judged_instances()
     devices = lv_devices(corner.netlist.read_text(), judged)

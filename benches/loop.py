@@ -813,7 +813,7 @@ def main():
     global BENCH
     BENCH = sys.argv[1]
     corner = spice.Corner()
-    spice.say(BENCH, f"corner {corner.name}, schematic with estimated wires")
+    spice.say(BENCH, f"corner {corner.name}, {corner.view}")
     if "PLL_MODEL" not in os.environ:
         spice.say(BENCH, "building the model and the Verilated controller")
         try:

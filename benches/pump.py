@@ -184,7 +184,7 @@ def main():
         fail(BENCH, str(error))
     yield_to_loop()
     try:
-        say(BENCH, f"corner {corner.name}, schematic with estimated wires, bias from pll_bias")
+        say(BENCH, f"corner {corner.name}, {corner.view}, bias from pll_bias")
         data = currents(corner)
         mid = int(numpy.argmin(numpy.abs(data["vctrl"] - V_MID)))
         if abs(data["vctrl"][mid] - V_MID) > 1e-6:

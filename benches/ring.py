@@ -140,9 +140,11 @@ class Schedule:
 
 def deck_body(schedule, name, options, step, temperature=None):
     """Bias, regulator, V-to-I and ring with their real loads, driven by the schedule."""
+    # The drawn ring's band inputs carry about 0.55 pF each, so a buf_8 drives them to settle
+    # within the 1 ns that each band is given after a change.
     bits = "\n".join(
         f"Vband{bit}_s band{bit}_s 0 PWL({schedule.pwl(lambda band, vctrl, bit=bit: '{vdd}' if band >> bit & 1 else 0)})\n"
-        f"XBband{bit} band{bit} band{bit}_s vdd 0 sg13g2_buf_2"
+        f"XBband{bit} band{bit} band{bit}_s vdd 0 sg13g2_buf_8"
         for bit in range(5))
     vctrl = schedule.pwl(lambda band, level: f"{level:.4f}")
     temp = f".temp {temperature:g}" if temperature is not None else ""
@@ -282,7 +284,7 @@ def main():
     corner = Corner()
     yield_to_loop()
     say(BENCH, f"corner {corner.name}, {corner.temp:g} C, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, "
-               f"schematic with estimated wires")
+               f"{corner.view}")
 
     # measure both ends of the table for the time steps and windows, and the extremes of vctrl there
     say(BENCH, "fastest band at V_hi and slowest band at V_lo, each also at 1.2 V and 0 V")

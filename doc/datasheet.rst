@@ -35,7 +35,7 @@ Pins of pll_core
      - pump current, 2.5 µA per step, codes 1 to 31
    * - band4 to band0
      - in
-     - ring band, code 0 is the fastest
+     - ring band, code 0 is the fastest, about 0.55 pF each on the drawn ring
    * - sel1, sel0
      - in
      - divide-by-M: 00 for 6 (N = 24), 01 for 7 (N = 28), 10 for 8 (N = 32)
@@ -83,10 +83,10 @@ Performance
      - fast
      - Bench
    * - Ring range over all bands, 0.35 to 0.80 V
-     - 0.87 to 2.41 GHz
-     - 0.73 to 1.99 GHz
-     - 1.03 to 2.98 GHz
-     - ring
+     - 0.87 to 2.35 GHz
+     - 0.74 to 1.96 GHz
+     - 1.04 to 2.88 GHz
+     - ring, extracted layout
    * - Lock after a 1 ns reference step, N = 32
      - 1047 ns
      - 1109.7 ns
@@ -105,7 +105,7 @@ Performance
 
 The README's table of results lists every row that sign-off judges. At the fast corner the whole-transistor divider chain miscounts, so the loop is not yet shown to lock there on transistors.
 
-The figures come from schematics with estimated wire loads. No block is drawn yet, and a drawn ring is expected to run at 0.45 to 0.8 of its schematic frequency, so the band set will be revisited after extraction. Random jitter, spurs and supply-ripple jitter have not been estimated yet, and the rows that need them are listed in ``signoff/pending``.
+The ring is drawn, and every figure of a bench that holds it comes from its extracted layout with the other blocks as schematics with estimated wire loads. Random jitter, spurs and supply-ripple jitter have not been estimated yet, and the rows that need them are listed in ``signoff/pending``.
 
 Blocks
 ------

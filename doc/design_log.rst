@@ -1,7 +1,7 @@
 Design log
 ==========
 
-Each entry is a design failure met on the way to the first closed loop: what failed, its cause, and the fix. Failures inside one block are kept in that block's note under ``doc/blocks`` (section "Design log"). This page holds the loop-level ones. Every figure names its run and comes from schematics with estimated wire loads.
+Each entry is a design failure met on the way to the first closed loop: what failed, its cause, and the fix. Failures inside one block are kept in that block's note under ``doc/blocks`` (section "Design log"). This page holds the loop-level ones and those met while drawing the ring. Every figure names its run. Figures before the section on the drawn ring come from schematics with estimated wire loads, and those in it from the extracted ring with the other blocks as schematics.
 
 Behavioural loop and the swap to transistors
 --------------------------------------------
@@ -56,7 +56,7 @@ Operating point with the bias enabled from the start
 
 *Failure.* With ``bias_en`` high at time zero, the operating point of the settling netlist failed in the diode of the replica's isolbox (``xbias.xirep``), through gmin and source stepping. The regulator bench, which raises ``en`` after the start, was not affected.
 
-*Fix.* The loop decks use ``gmin=1e-10``. The added conductance leaks about 0.3 nA from the 4 pF hold node, 0.07 mV/us, far below anything the loop sees. The cause inside the bias cell is still open.
+*Fix.* The loop decks use ``gmin=1e-10``. The added conductance leaks about 0.3 nA from the 4 pF hold node, 0.07 mV/us, far below anything the loop sees. The cause inside the bias cell is still open. The section on the drawn ring traces the same failure to the sparse solver's pivot threshold.
 
 Divider restart ties its phase to the first reference edge
 ----------------------------------------------------------
@@ -142,6 +142,15 @@ Loop model
 - The CI run after that fix still failed the fault check. In the copy of the project for the planted pump fault there is no build folder, and the model bench at fast reached its model runs before the logic bench had built the model, so it exited. The model and loop benches now build the model themselves with ``make model``, one bench at a time under a file lock.
 - In that copy the model then exited in the DR-6 case at fast: with the pump current doubled, the forced V_lo and V_hi are 0.669 and 1.154 V, no band reaches 1.152 GHz between them, and the model threw an error. The case now reports no lock, which fails ``relock`` and leaves the other figures. ``signoff sim`` of the model bench at fast on the patched copy then gave ``bandwidth_max`` 3.695 MHz, over its 3.5 MHz.
 - At slow the model did not relock in the DR-6 case (near V_lo at code 31), and its normal relock took 2.208 us. The model moved the detector's view of the later input by one static offset, taken at V_mid, that made the model balance where the pulsed pump does there. Near V_lo the pulsed up current at slow is 0.6 of the down current, the model's overlap charge was far from the pump's, and the offset that corrected it at V_mid left the loop about 0.56 ns late of the detector's lock window near V_lo. The detector's flags then read lock as lost, and the controller recalibrated. The model now takes the measured balance at each pump level (``pump.balance_s``) and gives the overlap the net current that puts the zero of charge there, so the flags see the true edges. The model bench then relocks in 1.688 us at every corner, the DR-6 case included.
+
+Drawn ring
+----------
+
+- The kit's via-stack PCell draws each inner metal of a stack as a 0.29 by 0.2 um pad, under the minimum areas of Metal1 to Metal4 (rules M1.d to M4.d, 120 errors on the first bank). The layout script now adds a pad of minimum area on every inner metal of each stack, and flat pads at the transistors' collector and base strips, where a square pad would come within 0.24 um of the emitter's Metal2.
+- The Metal2 pad of a band switch's gate stack stood 0.195 um from the switch's source strap, and the two tail lines stood 0.2 um apart (rule M2.b). The gate contact moved 0.11 um down the gate bar and the lines apart.
+- The first extraction at tt made the ring bench fail: its temperature decks found no frequency in the windows right after a step between bands 15 and 16, where all five bits change. Two causes were found by a copy of the deck that saved the band lines and bottom plates. The band lines carry about 0.55 pF each on the drawn ring (0.24 pF of wiring and 0.3 pF of switch gates), and the bench's sg13g2_buf_2 took 2.5 ns to raise ``band4``, against the 1 ns that a band is given to settle. With a sg13g2_buf_8 the line rose in 0.4 ns, but the windows still failed: after each step the outputs' common mode fell by 70 mV and took about 2 ns to recover. In the first drawing the bus loops ran ``band4`` beside ``tail_b`` and ``tail_a`` beside ``vrail`` for about 550 um, and the extraction gave 62 fF from ``band4`` to ``tail_b``, 92 fF between the tail lines and 64 fF from ``tail_a`` to the rail. A band step kicked the tail gates and so the ring's current. Each tail line now has a vss line on either side in the bus, and the tile's two tail lines stand 1 um apart: ``band4`` to ``tail_b`` fell below 0.1 fF, the tail lines to 8.7 fF between them and ``tail_a`` to the rail below 0.2 fF. The ring bench drives the band code with sg13g2_buf_8, and the ring's note gives the band inputs' load. The ring bench then met every row at every corner.
+
+- The model bench at slow then stopped in its band-31 ring deck, and the loop bench's transistor run at slow in its operating point: both failed in the well diode of the bias cell's replica (``xbias.xirep``), through every retry of the ladder, which is the failure recorded under "Operating point with the bias enabled from the start". Hand runs of both decks at slow showed that the operating point passed or failed with changes that move no DC solution: leaving out 44 capacitors of the extraction, changing one coupling by 5 %, a nodeset on ``vgate_ref``, or the schematic ring with its new band capacitors. Source stepping reported a singular matrix at an inner node of a standard cell. The conductances of these decks span about 18 decades (the kit's well diodes carry femtoamperes), and the sparse solver's default pivot threshold, 1e-3 of the largest entry in a column, rejected usable pivots. With ``pivrel=1e-5`` every failing variant of both decks found its operating point (eight hand runs), so every deck of the PLL's configuration now runs with it, through signoff's ``[spice]`` options.
 
 CI wall time
 ------------

@@ -19,7 +19,7 @@ done
 
 # Simulators and the sign-off command
 echo "setup: tools on the machine"
-for tool in ngspice signoff python3 verilator iverilog vvp yosys g++; do
+for tool in ngspice signoff python3 verilator iverilog vvp yosys g++ klayout magic netgen; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is missing" >&2; exit 1; }
 done
 echo "setup: done"

@@ -50,6 +50,18 @@ class Corner:
             raise SimulationError(f"{missing.args[0]} is not set: run the bench through signoff") from None
         self.process = environment.get("SIGNOFF_PROCESS", "tt")
 
+    @property
+    def view(self):
+        """Which view of the blocks this run simulates, from the cells signoff hands over."""
+        try:
+            text = self.netlist.read_text(errors="replace")
+        except OSError as error:
+            raise SimulationError(f"the cells can't be read: {error}") from None
+        drawn = re.findall(r"^\*\s*(\w+), extracted by Magic", text, re.M)
+        if not drawn:
+            return "schematic with estimated wires"
+        return f"{', '.join(drawn)} extracted, other blocks schematic with estimated wires"
+
     def within(self, name):
         """The same corner with its own run folder below this one, for a deck run beside others."""
         inner = copy.copy(self)

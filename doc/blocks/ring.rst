@@ -24,12 +24,11 @@ emitters, about 0.8 V.
 
 Each output carries, to vss:
 
-* a fixed cap_cmim of 8 x 8 um (97 fF), which is the margin that layout parasitics will use up
-  and is removed or trimmed once the ring is drawn;
-* five band units of 8, 16, 33, 65 and 130 fF (2.3 um wide, 2.3 to 36.8 um long), each with an
+* a fixed cap_cmim of 9 x 6.4 um (88 fF), which sets the band centres on the drawn ring;
+* five band units of 8, 16, 32, 64 and 127 fF (4.6 um tall, 1.15 to 18.4 um wide), each with an
   lv nMOS switch of 1.2 um times the bit weight at minimum length between its bottom plate and
   vss, so R times C is the same on every bit;
-* an estimated wire load (``Cwire_*``, 15 fF on stage 1 and 3 outputs, 10 fF elsewhere).
+* the wiring of the drawn ring, about 20 fF (see Layout).
 
 Band code 0 (all switches open) is the fastest band and code 31 the slowest. ``band4`` is the
 MSB. The band inputs are 1.2 V CMOS.
@@ -119,6 +118,61 @@ are about 3 to 4 % apart, which leaves a large overlap and keeps the lock point 
 nearest-band selection within about 2 % of a band centre.
 
 Note that the ``vctrl`` input adds about 0.2 pF of hv gate capacitance to the loop filter's C2.
+
+Layout
+------
+
+The ring is the one drawn block. ``layout/pll_ring.py`` is a KLayout script that places the kit's
+cells and draws every wire by its coordinates. It takes the npn13G2 from the kit's primitive
+library (its generator gives a transistor that the DRC deck refuses) and the nmos, nmosHV, rppd,
+cmim and via stacks from the kit's PCells. Build the GDS and its picture with::
+
+    make layout          # build/gds/pll_ring.gds
+    make layout-plot     # doc/plots/pll_ring_layout.png
+
+.. image:: ../plots/pll_ring_layout.png
+   :width: 60%
+
+The four stages are one tile of 68.6 um, placed four times and turned by 90 degrees about the
+ring's centre, stage 1 at the top left and the others clockwise. Each tile takes its input pair
+on the edge that faces the stage before and gives its output pair on the edge that faces the
+next, so every stage drives the same wire into the same load. The crossing that closes the ring
+is drawn inside the input wires of stage 1, which is the only difference between the tiles.
+
+Inside a tile, the four npn13G2 stand in one row (cross, signal, signal, cross), each in the
+kit's substrate ring, which is contacted to vss. The signal tail sits centred under the signal
+pair, and the cross tail is split into two halves under the outer transistors, so both tails
+share one centroid. The rppd loads sit above the row, and the emitter and output lines run on
+Metal4 beside it. The band capacitors of each output form one bank, and the two banks
+stand one above the other over the core. In a bank the capacitors stand in a row, the switches
+and bleeders below them and the bank's band, rail and vss lines below those. A bit's bottom plate
+comes down a via stack from its Metal5 plate to its switch, and the output reaches the bank's
+TopMetal1 plate through one stack at the bank's end. The fixed load of each output stands at the
+other end of its bank.
+
+Supplies, tail lines and band lines run as loops on Metal4 around the ring, each tile drawing a
+quarter of every loop. Each tail line has a vss line on either side, because the tail lines are
+high-impedance gate lines and a band line steps by 1.2 V (see the design log). Ports are labelled
+on these loops and on the output lines of stages 1 and 3.
+
+.. list-table:: Drawn ring, from its extraction
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - size
+     - 136.8 x 136.8 um (18714 um2)
+   * - wiring on each output
+     - 19.5 to 21.4 fF, of which 4.3 fF between the outputs of a stage
+   * - wiring on each band input
+     - about 0.24 pF, plus 0.3 pF of switch gates
+   * - wiring on each tail line
+     - 0.18 pF, mostly to the vss shields
+   * - DRC and LVS
+     - no errors in the kit's deck, netlists match (``signoff run signoff/ring.toml``)
+
+Drive each band input from a buffer that settles 0.55 pF within a nanosecond (a sg13g2_buf_8 does)
+if you change bands faster than the band search does.
 
 Thin-oxide devices
 ------------------
@@ -229,10 +283,11 @@ V_mid and V_hi, and bands 0 and 31 at 0 V and 1.2 V. The measurements are in
 Results
 -------
 
-Runs: ring bench at each corner, schematic with estimated wires, with the ``pll_bias`` and
-``pll_div4`` of this revision.
+The figures below come from the ring bench on the extracted layout (``signoff sim
+signoff/pll.toml ring --corner C`` with the drawn ring in place), each beside the schematic with
+estimated wires and the 97 fF fixed load of the last CI run before the ring was drawn.
 
-.. list-table:: Ring bench at each corner
+.. list-table:: Ring bench at each corner, extracted layout against schematic
    :header-rows: 1
 
    * - Figure
@@ -241,128 +296,67 @@ Runs: ring bench at each corner, schematic with estimated wires, with the ``pll_
      - fast
      - Limit
    * - ``f_min_mhz``
-     - 867.4
-     - 732.6
-     - 1032.6
+     - 872.4 (865.0)
+     - 737.5 (730.7)
+     - 1037.6 (1029.8)
      - at most 1152
    * - ``f_max_mhz``
-     - 2405.7
-     - 1990.0
-     - 2973.7
+     - 2350.8 (2400.1)
+     - 1957.8 (1983.5)
+     - 2883.3 (2969.6)
      - at least 1536
    * - ``overlap_min_pct``
-     - 73.9
-     - 69.2
-     - 79.9
+     - 72.8 (73.7)
+     - 67.2 (68.8)
+     - 79.7 (80.1)
      - at least 15
    * - ``drift_headroom_pct``
-     - 4.17
-     - 3.32
-     - 4.37
+     - 5.65 (4.20)
+     - 4.22 (3.09)
+     - 5.70 (4.05)
      - at least 0
    * - ``stopped_bands``
-     - 0
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
      - at most 0
    * - ``local_chord_ratio_min``, ``_max``
-     - 0.981, 1.020
-     - 0.973, 1.019
-     - 0.966, 1.029
+     - 0.989, 1.015
+     - 0.983, 1.016
+     - 0.972, 1.030
      - 0.9 to 1.1
    * - output bands for 1152, 1344, 1536 MHz
-     - 21, 15, 11
-     - 14, 9, 5
-     - 31, 23, 18
-     -
-   * - ``vctrl`` at the targets (V)
-     - 0.547, 0.541, 0.597
-     - 0.542, 0.566, 0.548
-     - 0.581, 0.555, 0.594
+     - 21, 15, 10 (21, 15, 11)
+     - 14, 9, 5 (14, 9, 5)
+     - 31, 23, 17 (31, 23, 18)
      -
    * - Kv, chord (MHz/V)
-     - 426, 496, 551
-     - 362, 415, 469
-     - 538, 634, 708
+     - 421, 488, 551
+     - 355, 401, 454
+     - 537, 629, 712
      -
    * - ``swing_min_v``
-     - 0.285
-     - 0.273
-     - 0.296
+     - 0.287
+     - 0.275
+     - 0.298
      -
    * - ``i_ring_ma``
-     - 4.415
-     - 4.519
-     - 4.115
+     - 4.446
+     - 4.556
+     - 4.138
      -
-   * - ``retries``
-     - 5
-     - 0
-     - 11
-     - none in CI
    * - ``cpu_s``
-     - 712
-     - 384
-     - 887
+     - 791
+     - 660
+     - 817
      - 720
 
-Every row is met at every corner. The figures agree with those of the earlier bench (one
-transient per temperature at 8 ps, 1225 s of CPU at tt, 1365 s at slow and 2637 s at fast)
-within 0.5 % of frequency and 0.4 points of overlap, with two exceptions. At slow, 1152 MHz now
-picks band 14 (V_mid at 1163 MHz, against 1135 MHz for band 15), probably because the earlier
-bench started its windows inside the period that a band step disturbs. The local gain spreads
-less at every corner (0.956 to 1.011 at tt, 0.931 to 1.016 at slow and 0.950 to 1.028 at fast
-before). The present decks step ``vctrl`` the same way before every level, and their differences
-between adjacent levels fall smoothly. Why the spread was wider before was not traced.
-
-The retries and the CPU time above come from the divider of this revision, whose latches stop
-Newton at the longer steps (see the design log). The same bench with the revised ``pll_bias``
-and ``pll_div4`` of the divider's swing work, run outside signoff with those two cells swapped
-in, needed no retry at any corner.
-
-.. list-table:: Ring bench with the revised bias cell and divider
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - ``f_min_mhz``, ``f_max_mhz``
-     - 865.0, 2400.0
-     - 714.4, 1961.4
-     - 1062.7, 2979.1
-   * - ``overlap_min_pct``
-     - 73.6
-     - 72.0
-     - 75.9
-   * - ``drift_headroom_pct``
-     - 1.81
-     - 1.43
-     - 2.81
-   * - ``local_chord_ratio_min``, ``_max``
-     - 0.979, 1.017
-     - 0.990, 1.020
-     - 0.971, 1.026
-   * - output bands
-     - 21, 15, 11
-     - 14, 8, 5
-     - 31, 24, 18
-   * - ``swing_min_v``
-     - 0.353
-     - 0.342
-     - 0.363
-   * - ``retries``
-     - 0
-     - 0
-     - 0
-   * - ``cpu_s``
-     - 484
-     - 538
-     - 684
-
-Note that the revised bias cell cuts the drift headroom to between a third and two thirds of its
-value, because its CTAT share makes the ring about 2 % faster at -40 C and 2 % slower at 85 C
-than at 27 C, against under 0.6 % with the PTAT tail.
+Schematic figures are in parentheses. The drawn ring runs within 3 % of the schematic at every
+corner, because the fixed load was cut from 97 to 88 fF to make room for the 20 fF of wiring.
+The extracted ring's chord gain is within 2 % of the schematic's in every output band, so the
+filter and the trim constant were kept, and the model and loop benches were run again on the
+extraction (see the loop model's note). The drift headroom grew by 1.1 to 1.7 points. Why it
+grew was not traced.
 
 Open issues
 -----------
@@ -372,9 +366,6 @@ Open issues
 * ``ring_latch_free`` covers bands 0 and 31 only, the two ends of the table.
 * No bench checks the thin-oxide voltages yet. The bleeders have one size for every bit, so
   the MSB plate (130 fF) may rise further than the LSB plate during a fast rail ramp.
-* The fixed 97 fF per output is the only margin for layout. A drawn ring at 0.45 of the
-  schematic would top out near 1.08 GHz at tt even with the fixed capacitors removed, so the
-  band set will have to be revisited after extraction.
 * ``V_mid`` comes from a divider on the rail, so rail noise reaches the tuning at about a third
   of Kv on top of the ring's own rail sensitivity. Neither has been measured.
 * Phase noise and the flicker corner of the tails have not been estimated.

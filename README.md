@@ -66,7 +66,7 @@ make loop
 make test
 ```
 
-Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`.
+Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`) and `make layout-plot` (its picture).
 
 ## Tools
 
@@ -80,6 +80,8 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 | Icarus Verilog | the controller's reset test |
 | Yosys with read_slang | the controller's synthesis check |
 | signoff | the project's sign-off: it runs every bench at every corner and holds each figure to the specification |
+| KLayout with the kit's PCells | draws the ring from `layout/pll_ring.py`, and its picture |
+| Magic and netgen | extraction and LVS of the drawn ring, run by signoff |
 | matplotlib | plots only, not needed by CI |
 
 `signoff run signoff/pll.toml` ends with one line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is what this release reaches.
@@ -90,10 +92,11 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and `pll_core.spice`, which only instantiates them |
 | `rtl/` | the controller `pll_ctrl`, one SystemVerilog module a file |
+| `layout/` | the drawn ring's layout script |
 | `model/` | the event-driven C++ loop model around the Verilated controller, and the logic bench's cases |
 | `benches/` | benches that signoff runs, one Python script each, `pllbench/`, their shared runner and measurements, and `logic/`, the controller's Icarus reset test |
 | `benches/dev/` | development decks: the loop with behavioural blocks and the swap to transistors |
-| `signoff/` | the configuration, the locked specification limits and the pending list |
+| `signoff/` | the configurations (`pll.toml` for the PLL, `ring.toml` for the drawn ring alone), the locked specification limits and the pending list |
 | `tests/` | unit tests of every measurement; `cases/`, `fixtures/` and `faults/` hold inputs the project writes, files from elsewhere and planted-fault patches |
 | `doc/` | design review, design log, block notes and plots |
 | `.ci/run` | the CI script: set-up, unit tests, then `signoff run` on every configuration |
