@@ -150,7 +150,7 @@ Drawn ring
 - The Metal2 pad of a band switch's gate stack stood 0.195 um from the switch's source strap, and the two tail lines stood 0.2 um apart (rule M2.b). The gate contact moved 0.11 um down the gate bar and the lines apart.
 - The first extraction at tt made the ring bench fail: its temperature decks found no frequency in the windows right after a step between bands 15 and 16, where all five bits change. Two causes were found by a copy of the deck that saved the band lines and bottom plates. The band lines carry about 0.55 pF each on the drawn ring (0.24 pF of wiring and 0.3 pF of switch gates), and the bench's sg13g2_buf_2 took 2.5 ns to raise ``band4``, against the 1 ns that a band is given to settle. With a sg13g2_buf_8 the line rose in 0.4 ns, but the windows still failed: after each step the outputs' common mode fell by 70 mV and took about 2 ns to recover. In the first drawing the bus loops ran ``band4`` beside ``tail_b`` and ``tail_a`` beside ``vrail`` for about 550 um, and the extraction gave 62 fF from ``band4`` to ``tail_b``, 92 fF between the tail lines and 64 fF from ``tail_a`` to the rail. A band step kicked the tail gates and so the ring's current. Each tail line now has a vss line on either side in the bus, and the tile's two tail lines stand 1 um apart: ``band4`` to ``tail_b`` fell below 0.1 fF, the tail lines to 8.7 fF between them and ``tail_a`` to the rail below 0.2 fF. The ring bench drives the band code with sg13g2_buf_8, and the ring's note gives the band inputs' load. The ring bench then met every row at every corner.
 
-- The model bench at slow then stopped in its band-31 ring deck, and the loop bench's transistor run at slow in its operating point: both failed in the well diode of the bias cell's replica (``xbias.xirep``), through every retry of the ladder, which is the failure recorded under "Operating point with the bias enabled from the start". Hand runs of both decks at slow showed that the operating point passed or failed with changes that move no DC solution: leaving out 44 capacitors of the extraction, changing one coupling by 5 %, a nodeset on ``vgate_ref``, or the schematic ring with its new band capacitors. Source stepping reported a singular matrix at an inner node of a standard cell. The conductances of these decks span about 18 decades (the kit's well diodes carry femtoamperes), and the sparse solver's default pivot threshold, 1e-3 of the largest entry in a column, rejected usable pivots. With ``pivrel=1e-5`` every failing variant of both decks found its operating point (eight hand runs), so every deck of the PLL's configuration now runs with it, through signoff's ``[spice]`` options.
+- The model bench at slow then stopped in its band-31 ring deck, and the loop bench's transistor run at slow in its operating point: both failed in the well diode of the bias cell's replica (``xbias.xirep``), through every retry of the ladder, which is the failure recorded under "Operating point with the bias enabled from the start". Hand runs of both decks at slow showed that the operating point passed or failed with changes that move no DC solution: leaving out 44 capacitors of the extraction, changing one coupling by 5 %, a nodeset on ``vgate_ref``, or the schematic ring with its new band capacitors. Source stepping reported a singular matrix at an inner node of a standard cell, and larger gmin, shunts, tolerances, gear integration and a transient ramp to the operating point all failed. With ``pivrel=1e-5``, so that the sparse solver accepts pivots down to 1e-5 of the largest entry in their column (1e-3 by default), every failing variant of both decks found its operating point (six hand runs of five variants). Every deck of the PLL's configuration now runs with it, through signoff's ``[spice]`` options. That the pivot threshold is the whole cause is not proven: it is what the runs point to.
 
 CI wall time
 ------------
