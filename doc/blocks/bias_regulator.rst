@@ -228,9 +228,137 @@ The five runs were made again after ``iref_div`` became PTAT plus CTAT. Only ``i
 
 The pump current moves with the rppd sheet resistance at slow and fast, while iref_pump times the rppd sheet resistance stays within 2 %. A DC sweep of ``pll_bias`` alone at tt gave iref_pump times an rppd resistor constant within ±0.1 % from −40 to 85 °C, and the setpoint source between 1.784 and 1.789 V.
 
-A hand-run copy of the regulator bench deck at tt, with 30 mV amplitude of 10 MHz added to vdd33 from 1.0 µs, gave 1.9 mV amplitude on ``vrail``, 1.4 mV on the hold node and 4.0 mV on ``vgate_ref`` (schematic with estimated wires). The ripple reaches the hold both through the follower's Cgd and through the refresh pulses from ``vgate_ref``. This is not yet a bench of the project.
+A hand-run copy of the regulator bench deck at tt, with 30 mV amplitude of 10 MHz added to vdd33 from 1.0 µs, gave 1.9 mV amplitude on ``vrail``, 1.4 mV on the hold node and 4.0 mV on ``vgate_ref`` (schematic with estimated wires). The ripple reaches the hold both through the follower's Cgd and through the refresh pulses from ``vgate_ref``. The supply bench below measures the same ripple under the real ring and its loads.
 
 The bias cell and the regulator draw about 0.38 mA from the 3.3 V supply besides the rail load, including the five bias currents (tt). That is 1.3 mW, against the 0.8 mW of the power budget, mostly because of the 162 µA setpoint current.
+
+Supply ripple
+-------------
+
+Ripple on the 3.3 V supply reaches the ring by two paths. The follower passes a small share of it to the rail through its drain conductance and through its Cgd onto the hold node. ``pll_bias`` passes some of it to the ring's tail currents, because ``iref_ring`` comes from an hv pMOS mirror on vdd33. With 30 mV of 10 MHz on vdd33 the rail moves by 1.5 to 1.8 mV and the ring's period by 0.16 to 0.20 ps (amplitudes of sines fitted over the ripple run). The frequency ripple leads the rail ripple by 56° to 109°, while the rail alone would move the frequency in antiphase (see below). The path through the bias currents is therefore of similar size, and the two partly cancel.
+
+An earlier version of the bench's tt floor deck, run by hand at a 15 ps step with a clean supply and a 0.1 mA, 10 MHz sine current drawn from the rail, gave 2.5 mV on the rail and a slope of −109 MHz/V (correlation −0.86). That is the ring's own rail sensitivity. The V-to-I converter's V_mid divider alone, which moves 0.32 of the rail against ``vctrl`` at a band gain of about 430 MHz/V, would give −138 MHz/V.
+
+The ``supply`` bench (``benches/supply.py``) holds ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring`` with the ring bench's loads. vdd33 comes from a sine source through an rppd of about 2 Ohm, which stands for the supply's source impedance, since the IP has no decoupling of its own on vdd33. The regulator is enabled and refreshed from a 48 MHz reference through kit buffers, as in the regulator bench. ``vctrl`` is held at V_mid (0.575 V) through 180 Ohm and the filter's C2, because the loop's bandwidth of about 2 MHz is far below the ripple. ``pll_ring`` is probed only at its ports (``o3p``, ``o3n`` and ``vrail``), so the bench runs unchanged on the extracted ring. Run it with::
+
+    signoff sim signoff/pll.toml supply --corner tt
+
+The bench holds the band that nearest-band selection picks for 1.152 GHz at V_mid. The lowest output has the longest period, so the same share of frequency ripple moves its period most. A copy of the bench aimed at 1.536 GHz instead (band 10 at tt, band 17 at fast) gave 0.316 ps at tt and 0.388 ps at fast, against 0.422 ps and 0.534 ps at 1.152 GHz.
+
+.. list-table:: Decks of the supply bench
+   :header-rows: 1
+
+   * - Deck
+     - Conditions
+     - Step
+   * - ``probe``
+     - bands 16 and 31 at V_mid for 11 ns, with ``fast`` high
+     - 50 a cycle at 2.2 GHz
+   * - ``settle``
+     - the picked band for 30 ns without ripple
+     - 50 a cycle at the probe's estimate plus 10 %
+   * - ``ripple``, ``floor``
+     - one ripple period from the settled state, with and without ripple, side by side
+     - 200 a cycle at the settled frequency plus 1 %
+
+The probe gives the band, with the period taken as linear in the band code through the two bands, and the setpoint on ``vgate_ref``. The settling run keeps ``fast`` low from the start and begins with the hold node at that setpoint (``.ic``), because releasing ``fast`` kicks the hold by about 1.6 mV and the refresh takes microseconds to remove it. After 30 ns the ring's temperature and the V-to-I converter's reference have settled, and ``wrnodev`` writes every node. Both jitter runs start from that state. The ripple, 30 mV in amplitude (60 mV peak to peak), starts with the run, and the reference goes on where the settling run left it. The window runs from 1 to 101 ns.
+
+Note that the rail still drifts over the window, by about 0.3 mV without ripple and 0.6 mV with it. Without ripple the drift is the hold settling toward the refresh's own equilibrium, which takes microseconds. The period drifts with the rail, by 0.06 to 0.1 ps without ripple and about 0.2 ps with it. The drift stays in both figures, so the figures are conservative.
+
+The period is taken between rising zero crossings of ``o3p - o3n`` for every cycle whose two edges lie in the window, and the figure is the longest period less the shortest. The floor is the same figure from the run without ripple. It holds the numerical error of the runs, the refresh pulses and the drift. The rail sensitivity is the least-squares slope of each cycle's frequency against the rail's mean over that cycle in the ripple run, printed with its correlation. Because the frequency ripple is far from in phase with the rail, this slope is small and changes sign between corners. It is not the ring's own rail sensitivity, and a spur estimate must not use it.
+
+The bench fails without a figure when a deck fails, a measure finds nothing, the ring's cycles leave part of the window empty, a cycle runs faster than its step allows, a jitter run starts more than 1 mV away from the rail that the settling run left, or the rail moves by less than 0.1 mV over the ripple run. The measurements are in ``benches/pllbench/supply.py`` and their tests in ``tests/test_supply_measures.py``.
+
+.. list-table:: Figures of the supply bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``period_jitter_pp_ps``
+     - longest less shortest ring period over one ripple period, with ripple
+     - supply_ripple_jitter
+   * - ``period_jitter_floor_pp_ps``
+     - the same without ripple
+     -
+   * - ``rail_sensitivity_mhz_per_v``, ``rail_correlation``
+     - slope of the cycle frequency against the cycle's mean rail, and their correlation, with ripple
+     -
+   * - ``band``, ``vctrl_v``, ``f_ring_mhz``
+     - operating point and the ring's mean frequency with ripple
+     -
+   * - ``vdd33_ripple_mv``, ``rail_ripple_mv``, ``rail_floor_mv``
+     - half the peak-to-peak of vdd33 and of the rail with ripple, and of the rail without
+     -
+   * - ``rail_v``
+     - mean rail with ripple
+     -
+   * - ``retries``, ``cpu_s``
+     - runs tried again after a time step too small, CPU seconds of the bench
+     -
+
+Runs: ``signoff sim signoff/pll.toml supply --corner tt`` and the same at slow and fast, one at a time, schematic with estimated wires.
+
+.. list-table:: Supply bench at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - ``period_jitter_pp_ps``
+     - 0.422
+     - 0.391
+     - 0.534
+     - at most 1.5
+   * - ``period_jitter_floor_pp_ps``
+     - 0.091
+     - 0.112
+     - 0.077
+     -
+   * - ``rail_sensitivity_mhz_per_v``
+     - −30.4
+     - 13.9
+     - −92.8
+     -
+   * - ``rail_correlation``
+     - −0.246
+     - 0.115
+     - −0.600
+     -
+   * - ``band``, ``f_ring_mhz``
+     - 21, 1161.9
+     - 14, 1162.3
+     - 31, 1147.5
+     -
+   * - ``vdd33_ripple_mv``
+     - 30.16
+     - 30.19
+     - 30.16
+     -
+   * - ``rail_ripple_mv``, ``rail_floor_mv``
+     - 1.921, 0.261
+     - 1.749, 0.268
+     - 2.094, 0.252
+     -
+   * - ``rail_v``
+     - 1.822
+     - 1.800
+     - 1.848
+     -
+   * - ``retries``
+     - 0
+     - 0
+     - 0
+     -
+   * - ``cpu_s``
+     - 304
+     - 521
+     - 467
+     - 480 planned
+
+The row is met at every corner, and the worst figure (fast) is about a third of the limit. Three runs at each corner, of decks that differ only in their comments, gave the same figures and took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The CPU time follows the load that other jobs put on the machine. The slow corner went over the plan's 8 minutes in two of its three runs.
 
 Limitations
 -----------
@@ -240,6 +368,8 @@ Limitations
 - The hold drift without a reference is at the resolution of the run and does not show the real leakage.
 - Only one run per corner and two crossings have been made. No mismatch run has been made.
 - The rail tone at 48 MHz has been measured only with a resistor load, not under the ring.
+- The supply bench runs one operating point (1.152 GHz at V_mid) and one ripple frequency. Its figures carry the drift of a hold that has not reached its equilibrium.
+- The ring's own rail sensitivity comes from a hand-run copy at tt only. The spur bench needs its own run with a clean supply.
 
 Design log
 ----------
