@@ -235,7 +235,7 @@ def main():
     corner = spice.Corner()
     spice.yield_to_loop()
     spice.say(BENCH, f"corner {corner.name}, {corner.temp:g} C, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, "
-                     f"schematic with estimated wires")
+                     f"{corner.view}")
 
     # pick the operating point
     band, estimate, setpoint = probe(corner)
