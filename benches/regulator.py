@@ -6,7 +6,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pllbench.measure import MeasureError, crossings, edge_list, finite_number  # noqa: E402
+from pllbench.measure import MeasureError, crossings, edge_list, finite_number, waveform  # noqa: E402
 from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
                             yield_to_loop)
 
@@ -93,23 +93,6 @@ wrdata regulator.dat v(vrail) v(xreg.hold) v(xreg.swg) v(en_b) v(rail_ok) v(ref_
 
 # measurements
 
-def _waveform(time, value):
-    try:
-        time = numpy.asarray(time, dtype=float)
-        value = numpy.asarray(value, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"a waveform is not numeric: {error}") from None
-    if time.ndim != 1 or time.size < 2:
-        raise MeasureError("time needs at least two samples")
-    if value.shape != time.shape:
-        raise MeasureError(f"{value.size} samples against {time.size} time points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise MeasureError("a waveform holds NaN or infinite samples")
-    if numpy.any(numpy.diff(time) < 0) or time[-1] <= time[0]:
-        raise MeasureError("time goes backwards or spans no interval")
-    return time, value
-
-
 def _level_at(time, value, when):
     when = numpy.asarray(when, dtype=float)
 
@@ -159,7 +142,7 @@ def refresh_droop(time, hold, counted, closes, opens, settle=2.0, lead=0.2):
     """Change of the hold node between refreshes, signed, with the largest magnitude found. Each
     interval runs from settle after a counted pulse opens the switch to lead before the next
     closing among all closings."""
-    time, hold = _waveform(time, hold)
+    time, hold = waveform(time, hold)
     counted = edge_list("counted closings", counted)
     closes = edge_list("closings", closes)
     opens = edge_list("openings", opens)
@@ -182,7 +165,7 @@ def refresh_droop(time, hold, counted, closes, opens, settle=2.0, lead=0.2):
 def hold_drift(time, hold, closes, opens, last_edge, stop, delay=50.0, shortest=300.0):
     """Slope of the hold node from delay after the last refresh ahead of last_edge to stop, with
     no refresh in between. The interval must be at least shortest long."""
-    time, hold = _waveform(time, hold)
+    time, hold = waveform(time, hold)
     closes = edge_list("closings", closes)
     opens = edge_list("openings", opens)
     last_close = closes[closes < last_edge]
@@ -213,7 +196,7 @@ def startup_delay(time, enable, ready, level):
 
 def window_mean(time, value, start, stop):
     """Time average over [start, stop], from 2001 evenly spaced samples."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     if not start < stop:
         raise MeasureError(f"the window from {start:g} to {stop:g} is empty")
     grid = numpy.linspace(start, stop, 2001)
@@ -222,7 +205,7 @@ def window_mean(time, value, start, stop):
 
 def tone_amplitude(time, value, start, stop, cycles):
     """Amplitude of the component at cycles / (stop - start) after removing a straight-line trend."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     if int(cycles) != cycles or cycles < 1:
         raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
     if not start < stop:

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from pllbench.measure import (MeasureError, NotLocked, average_power, crossings, frequency,  # noqa: E402
-                              lock_time, phase_errors)
+                              lock_time, phase_errors, waveform)
 
 REF_PERIOD = 1 / 48e6
 
@@ -313,3 +313,16 @@ def test_average_power_no_pairs():
     print("average_power: no supply fails")
     with pytest.raises(MeasureError):
         average_power(numpy.linspace(0, 1e-6, 11), [])
+
+
+def test_waveform_takes_a_rising_time_axis_and_a_waveform_of_its_length():
+    time, value = waveform([0.0, 1.0, 2.0], [3.0, 4.0, 5.0])
+    assert list(time) == [0.0, 1.0, 2.0] and list(value) == [3.0, 4.0, 5.0]
+
+
+def test_waveform_refuses_what_no_figure_can_come_from():
+    for time, value in [([0.0, 1.0], [1.0]), ([1.0, 0.0], [1.0, 2.0]), ([0.0], [1.0]),
+                        ([0.0, 1.0], [1.0, float("nan")]), (None, [1.0, 2.0]), ([0.0, 1.0], None),
+                        ([0.0, 1.0], ["a", "b"])]:
+        with pytest.raises(MeasureError):
+            waveform(time, value)

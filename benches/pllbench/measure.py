@@ -47,6 +47,12 @@ def _time(time):
     return time
 
 
+def waveform(time, value, name="value"):
+    """A time axis and one waveform on it: finite, of equal length, time never falling."""
+    time = _time(time)
+    return time, _series(name, value, time.size)
+
+
 def edge_list(name, edges):
     """Strictly rising finite times, or MeasureError."""
     edges = _series(name, edges)

@@ -2,7 +2,7 @@
 
 import numpy
 
-from .measure import MeasureError, crossings, edge_list, finite_number
+from .measure import MeasureError, crossings, edge_list, finite_number, waveform
 
 
 def ripple_window(start, ripple_hz, periods=1):
@@ -86,19 +86,7 @@ def period_jitter_pp(edges, start, stop):
 
 def cycle_means(time, value, edges):
     """Mean of value over each cycle between consecutive edges, from its running integral."""
-    if time is None or value is None:
-        raise MeasureError("a waveform is missing")
-    try:
-        time = numpy.asarray(time, dtype=float)
-        value = numpy.asarray(value, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"a waveform is not numeric: {error}") from None
-    if time.ndim != 1 or time.size < 2:
-        raise MeasureError("time needs at least two samples")
-    if value.shape != time.shape:
-        raise MeasureError(f"{value.size} samples against {time.size} time points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise MeasureError("a waveform holds NaN or infinite samples")
+    time, value = waveform(time, value)
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("time does not rise at every sample")
     edges = edge_list("cycle edges", edges)
