@@ -29,10 +29,6 @@ RUNS = {"ripple": RIPPLE_V, "floor": 0.0}
 FREQUENCY_STEPS = 50
 JITTER_STEPS = 200
 ESTIMATE_MARGIN = 0.1
-
-# Keep the settling run's step at 10 ps or less. At the fast corner decks with the ring stopped
-# for a time step too small at 13 ps and at the 15.7 ps that band 31 would get.
-SETTLE_STEP_LIMIT_PS = 10.0
 SETTLED_MARGIN = 0.01
 
 # Probe bands, their windows in ns and the highest frequency among them
@@ -171,7 +167,7 @@ def settle(corner, band, estimate, setpoint):
     """Run the operating point at the frequency step until the ring's temperature and the V-to-I's
     reference have settled. Returns the file of every node's voltage at the end, the ring's frequency
     over the last part and the rail there."""
-    step_ps = min(SETTLE_STEP_LIMIT_PS, 1e12 / (FREQUENCY_STEPS * (1 + ESTIMATE_MARGIN) * estimate))
+    step_ps = 1e12 / (FREQUENCY_STEPS * (1 + ESTIMATE_MARGIN) * estimate)
     state = corner.folder / "settle.ic"
     state.unlink(missing_ok=True)
     spice.say(BENCH, f"settle: {SETTLE_NS:g} ns at {step_ps:.2f} ps")

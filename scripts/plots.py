@@ -44,7 +44,7 @@ def tuning_curves(source, target):
     axes.axvspan(0.35, 0.80, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, every band (ring bench, tt, schematic with estimated wires)", fontsize=9)
+    axes.set_title("Ring tuning, every band (ring bench, tt, extracted ring)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")

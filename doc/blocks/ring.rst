@@ -367,7 +367,11 @@ Open issues
 * No bench checks the thin-oxide voltages yet. The bleeders have one size for every bit, so
   the MSB plate (130 fF) may rise further than the LSB plate during a fast rail ramp.
 * ``V_mid`` comes from a divider on the rail, so rail noise reaches the tuning at about a third
-  of Kv on top of the ring's own rail sensitivity. Neither has been measured.
+  of Kv on top of the ring's own rail sensitivity. The supply bench measures the period jitter
+  that ripple on vdd33 causes through every path at once (see the bias cell's note), but neither
+  path has been measured alone on the drawn ring.
+* The drawn ring's outputs of stages 1 and 3 are labelled where the stages meet, inside the
+  block. The level above reaches them there, and no bench holds that wiring yet.
 * Phase noise and the flicker corner of the tails have not been estimated.
 
 Design log
