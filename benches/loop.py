@@ -478,7 +478,7 @@ class Characterisation:
 
         self.parameters_path = self.corner.folder / "params.json"
         self.values = {
-            "source": "schematic",
+            "source": "extracted" if "extracted" in self.corner.view else "schematic",
             "corner": self.corner.name,
             "reference_hz": REFERENCE_HZ,
             "ring": {"bands": list(range(closedloop.BANDS)), "vctrl_v": list(TABLE_LEVELS),
@@ -492,7 +492,7 @@ class Characterisation:
             "start": self.jobs["start"].result(),
         }
         closedloop.write_parameters(self.parameters_path, self.values)
-        spice.say(BENCH, f"parameters from the schematic at corner {self.corner.name} in {self.parameters_path}")
+        spice.say(BENCH, f"parameters from the {self.corner.view} at corner {self.corner.name} in {self.parameters_path}")
         return self.values
 
     def report(self):
@@ -744,7 +744,7 @@ def run_loop(corner, pool):
     characterisation.report()
     found = without_model(model_suite, corner, parameters, path)
     if found:
-        spice.say(BENCH, f"model figures from the loop model with parameters from the schematic at corner {corner.name}")
+        spice.say(BENCH, f"model figures from the loop model with parameters from the {corner.view} at corner {corner.name}")
         report_model(found)
     print(f"band = {band}")
     print(f"trim_code = {trim}")
@@ -827,7 +827,7 @@ def main():
             characterisation.submit_rest()
             parameters = characterisation.parameters()
             found = model_suite(corner, parameters, characterisation.parameters_path)
-            spice.say(BENCH, f"figures from the loop model with parameters from the schematic at corner {corner.name}")
+            spice.say(BENCH, f"figures from the loop model with parameters from the {corner.view} at corner {corner.name}")
             characterisation.report()
             report_model(found)
         else:

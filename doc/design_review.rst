@@ -35,8 +35,8 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-5
      - The first band set missed 1.152 GHz at the fast corner and left 3 % at the slow top.
      - high
-     - 32 bands over about 0.88 to 2.05 GHz at the typical corner.
-     - ``ring`` bench rows ``output_coverage_low`` and ``output_coverage_high`` at every corner
+     - 32 bands, 0.87 to 2.35 GHz at the typical corner on the extracted ring.
+     - ``ring`` bench rows ``output_coverage_low`` and ``output_coverage_high`` at every corner, on the extracted ring, and ``ring_reach_drawn`` of the ring's own configuration
    * - DR-6
      - At a dropout the dn pulse pulled the control voltage down by up to 0.77 V, the V-to-I moved all current to the cross-coupled pairs and the ring latched, so the divider-clocked detector never turned the pump off.
      - high
