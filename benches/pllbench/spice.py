@@ -78,11 +78,9 @@ class Corner:
 
 
 def yield_to_loop():
-    """Lower this bench's priority and its simulators', so that the loop bench, whose transistor
-    run at the fast corner is CI's critical path, gets the cores first while signoff runs every
-    bench side by side. The model bench keeps its priority: in the CI runs so far, signoff started
-    the fast corner's loop bench only when the first of the benches it started first had ended,
-    a model bench. The CPU seconds that a bench reports do not change."""
+    """Lower this bench's priority and its simulators', so that the loop bench at the cold corner,
+    whose transistor run at the shortest step is CI's critical path, gets a core first while
+    signoff runs every bench side by side. The CPU seconds that a bench reports do not change."""
     os.nice(OFF_CRITICAL_PATH_NICE)
 
 
