@@ -46,7 +46,7 @@ XLout out_load clk_int vdd 0 sg13g2_inv_4
 Vset vset 0 0.8
 XRset vset vctrl 0 rppd w=4u l=2.6u b=0
 
-* Take the step from the fastest band at the fast corner (about 2.7 GHz), 70 steps a cycle.
+* Take the step from the fastest band at the fast corner (about 2.9 GHz), 69 steps a cycle.
 .tran 5p 16n 0 5p
 
 * ten periods of stage 3 after the rail and tails settle

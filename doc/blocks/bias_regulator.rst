@@ -297,7 +297,7 @@ The bench fails without a figure when a deck fails, a measure finds nothing, the
      - runs tried again after a time step too small, CPU seconds of the bench
      -
 
-Runs: ``signoff sim signoff/pll.toml supply --corner tt`` and the same at slow and fast, one at a time, schematic with estimated wires.
+Run: the supply bench in the CI run of the commit named in the README (fbeca60), on the extracted ring with the other blocks as schematics with estimated wires. Figures from the schematic ring, before the ring was drawn, are in parentheses where they differ.
 
 .. list-table:: Supply bench at each corner
    :header-rows: 1
@@ -308,39 +308,39 @@ Runs: ``signoff sim signoff/pll.toml supply --corner tt`` and the same at slow a
      - fast
      - Limit
    * - ``period_jitter_pp_ps``
-     - 0.422
-     - 0.391
-     - 0.534
+     - 0.432 (0.422)
+     - 0.411 (0.391)
+     - 0.541 (0.534)
      - at most 1.5
    * - ``period_jitter_floor_pp_ps``
-     - 0.091
-     - 0.112
-     - 0.077
+     - 0.085 (0.091)
+     - 0.109 (0.112)
+     - 0.078 (0.077)
      -
    * - ``rail_sensitivity_mhz_per_v``
-     - −30.4
-     - 13.9
-     - −92.8
+     - −20.3 (−30.4)
+     - 25.3 (13.9)
+     - −84.4 (−92.8)
      -
    * - ``rail_correlation``
-     - −0.246
-     - 0.115
-     - −0.600
+     - −0.161
+     - 0.195
+     - −0.532
      -
    * - ``band``, ``f_ring_mhz``
-     - 21, 1161.9
-     - 14, 1162.3
-     - 31, 1147.5
+     - 21, 1160.3
+     - 14, 1160.1
+     - 31, 1156.2
      -
    * - ``vdd33_ripple_mv``
      - 30.16
-     - 30.19
+     - 30.18
      - 30.16
      -
    * - ``rail_ripple_mv``, ``rail_floor_mv``
-     - 1.921, 0.261
-     - 1.749, 0.268
-     - 2.094, 0.252
+     - 1.927, 0.288
+     - 1.768, 0.288
+     - 2.077, 0.246
      -
    * - ``rail_v``
      - 1.822
@@ -350,15 +350,15 @@ Runs: ``signoff sim signoff/pll.toml supply --corner tt`` and the same at slow a
    * - ``retries``
      - 0
      - 0
-     - 0
+     - 1
      -
    * - ``cpu_s``
-     - 304
-     - 521
-     - 467
+     - 584
+     - 579
+     - 647
      - 480 planned
 
-The row is met at every corner, and the worst figure (fast) is about a third of the limit. Three runs at each corner, of decks that differ only in their comments, gave the same figures and took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The CPU time follows the load that other jobs put on the machine. The slow corner went over the plan's 8 minutes in two of its three runs.
+The row is met at every corner on the extracted ring, and the worst figure (fast) is about a third of the limit. The bench is over the plan's 8 CPU minutes at every corner in CI, where it shares the machine with every other bench. Three earlier runs on the schematic ring at each corner, with nothing else running, took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The retry at fast in CI was the settling run's operating point, which passed on its second option set.
 
 Limitations
 -----------
