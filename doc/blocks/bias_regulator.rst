@@ -358,7 +358,7 @@ Run: the supply bench in the CI run of the commit named in the README (fbeca60),
      - 647
      - 480 planned
 
-The row is met at every corner on the extracted ring, and the worst figure (fast) is about a third of the limit. The bench is over the plan's 8 CPU minutes at every corner in CI, where it shares the machine with every other bench. Three earlier runs on the schematic ring at each corner, with nothing else running, took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The retry at fast in CI was the settling run's operating point, which passed on its second option set.
+The row is met at every corner on the extracted ring, and the worst figure (fast) is about a third of the limit. The bench is over the plan's 8 CPU minutes at every corner in CI, where it shares the machine with every other bench. Three earlier hand runs on the schematic ring at each corner, one at a time while other jobs shared the machine, took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The retry at fast in CI was the settling run's operating point, which passed on its second option set.
 
 Limitations
 -----------
