@@ -815,8 +815,9 @@ def main():
     corner = spice.Corner()
     spice.say(BENCH, f"corner {corner.name}, {corner.view}")
 
-    # leave the cores to the loop bench at the cold corner, whose transistor run is the longest
-    if not (BENCH == "loop" and corner.temp < 0):
+    # Leave the cores to the loop bench at the cold corner, whose transistor run is the longest, and
+    # to the model bench, which signoff starts before the loop bench and whose end frees its slot.
+    if BENCH == "loop" and corner.temp >= 0:
         spice.yield_to_loop()
     if "PLL_MODEL" not in os.environ:
         spice.say(BENCH, "building the model and the Verilated controller")
