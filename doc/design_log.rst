@@ -249,3 +249,62 @@ The table gives each bench's CPU seconds from the run after the divider change (
      - 120
 
 The loop bench at fast is the critical path: in that run it started 268 s into the ``spec`` check and ended 1970 s in, and its transistor run alone took 1592 CPU s. Together the benches took about 12,500 CPU s, or 26 minutes on 8 cores, before the fault runs. The loop bench is over its plan at every corner, the divider, model and detector benches at some.
+
+
+CI wall time with the drawn ring
+--------------------------------
+
+*Failure.* The first CI run on a clean clone with the drawn ring (commit fbeca60) ended SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring's own configuration, but took 2970 s, with 2602 s in the PLL's ``spec`` check and 331 s in its ``faults``.
+
+*Cause.* The supply bench and the ring's configuration add about 2300 CPU s, and the benches together took about 14,300 CPU s (30 minutes of 8 cores) before the faults. A scratch configuration with the same benches and commands that only log their start showed that signoff starts the ring, model and supply benches first, which is the order of their rows in the limits file and not of the benches in the configuration. They fill the first eight slots, and the loop benches start only when one of them ends. In the next CI run, with the model benches at lower priority, the fast corner's loop bench started 665 s into the check, and that run was stopped.
+
+*Fix.* The model bench and the loop bench at the cold corner keep full priority; every other bench, the loop bench at tt and slow and the ring's configuration lower theirs. The model benches then end first and free their slots for the loop benches, and the fast corner's transistor run, the longest single run at its 8 ps step, gets a core.
+
+.. list-table:: Bench CPU seconds in the first CI run with the drawn ring, retries in parentheses
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Plan a corner
+   * - ring
+     - 814 (0)
+     - 708 (0)
+     - 854 (0)
+     - 720
+   * - model
+     - 401 (0)
+     - 389 (0)
+     - 592 (0)
+     - 480
+   * - loop
+     - 1835 (0)
+     - 1772 (0)
+     - 2752 (0)
+     - 2100
+   * - divider
+     - 656 (1)
+     - 622 (0)
+     - 699 (0)
+     - 300
+   * - supply
+     - 584 (0)
+     - 579 (0)
+     - 647 (1)
+     - 480
+   * - detector
+     - 109 (0)
+     - 84 (0)
+     - 92 (0)
+     - 120
+   * - pump
+     - 13 (0)
+     - 13 (0)
+     - 26 (0)
+     - 120
+   * - regulator
+     - 28 (0)
+     - 26 (0)
+     - 24 (0)
+     - 120
