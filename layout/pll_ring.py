@@ -148,7 +148,7 @@ def draw_bus(canvas):
     canvas.hline("Metal3", -TILE + ground[0] - 0.2, -TILE + ground[-1] + 0.2, SHIELD_TIE_Y, 0.29)
 
 
-def draw_bank(canvas, x0, y0, tap_x, taps):
+def draw_bank(canvas, x0, y0, tap_x):
     """Band capacitors of one output with their switches and bleeders."""
     plate_y = y0 + 10.4
 
@@ -187,7 +187,6 @@ def draw_bank(canvas, x0, y0, tap_x, taps):
     canvas.vline("Metal3", fixed_x + width / 2, lines["vss"], fixed_y - 0.3, 0.2)
     canvas.via("Metal2", "Metal3", fixed_x + width / 2, lines["vss"])
     canvas.via("Metal3", "TopMetal1", tap_x, plate_y + 2.9)
-    taps.append((tap_x, plate_y + 2.9))
 
     # switch and bleeder of each bit
     for bit in range(5):
@@ -374,9 +373,8 @@ def draw_stage(layout, primitives, crossed):
     name = "pll_ring_stage_crossed" if crossed else "pll_ring_stage"
     tile = Canvas(layout, name)
     draw_bus(tile)
-    taps = []
-    draw_bank(tile, BANK_LEFT, BANK_N_Y, TAP_N_X, taps)
-    draw_bank(tile, BANK_LEFT, BANK_P_Y, TAP_P_X, taps)
+    draw_bank(tile, BANK_LEFT, BANK_N_Y, TAP_N_X)
+    draw_bank(tile, BANK_LEFT, BANK_P_Y, TAP_P_X)
     draw_core(tile, primitives, crossed)
     return tile.cell
 
