@@ -353,7 +353,7 @@ estimated wires and the 97 fF fixed load of the last CI run before the ring was 
 
 Schematic figures are in parentheses. The drawn ring runs within 3 % of the schematic at every
 corner, because the fixed load was cut from 97 to 88 fF to make room for the 20 fF of wiring.
-The extracted ring's chord gain is within 2 % of the schematic's in every output band, so the
+The extracted ring's chord gain is within 2.5 % of the schematic's in every output band, so the
 filter and the trim constant were kept, and the model and loop benches were run again on the
 extraction (see the loop model's note). The drift headroom grew by 1.1 to 1.7 points. Why it
 grew was not traced.
