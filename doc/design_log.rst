@@ -258,7 +258,7 @@ CI wall time with the drawn ring
 
 *Cause.* The supply bench and the ring's configuration add about 2300 CPU s, and the benches together took about 14,300 CPU s (30 minutes of 8 cores) before the faults. A scratch configuration with the same benches and commands that only log their start showed that signoff starts the ring, model and supply benches first, which is the order of their rows in the limits file and not of the benches in the configuration. They fill the first eight slots, and the loop benches start only when one of them ends. In the next CI run, with the model benches at lower priority, the fast corner's loop bench started 665 s into the check, and that run was stopped.
 
-*Fix, not yet enough.* The model bench and the loop bench at the cold corner keep full priority; every other bench, the loop bench at tt and slow and the ring's configuration lower theirs. The model benches then end first and free their slots for the loop benches, and the fast corner's transistor run, the longest single run at its 8 ps step, gets a core. The CI run on a clean clone of that commit (bb49392) ended with the same verdicts and figures in 2935 s, with 2610 s in ``spec`` and 280 s in ``faults``: still over the 45 minutes that the plan allows. The loop benches started 204, 294 and 776 s into the check, at tt, slow and fast in that order, because signoff starts a bench's corners in the order of the corners, and the fast corner's loop bench waited for a third free slot. Its run then took 3060 CPU s. The next steps are a longer step in the cold transistor run, whose 8 ps limit came from time steps that failed in the bias cell (whether the lower pivot threshold that cured the operating points also cures those is not tested), or a shorter model bench, whose end frees the slots.
+*Fix, not yet enough.* The model bench and the loop bench at the cold corner keep full priority; every other bench, the loop bench at tt and slow and the ring's configuration lower theirs. The model benches then end first and free their slots for the loop benches, and the fast corner's transistor run, the longest single run at its 8 ps step, gets a core. The CI run on a clean clone of that commit (bb49392) ended with the same verdicts and figures in 2935 s, with 2610 s in ``spec`` and 280 s in ``faults``: still over the 45 minutes that the plan allows. The loop benches started 204, 294 and 776 s into the check, at tt, slow and fast in that order, because signoff starts a bench's corners in the order of the corners, and the fast corner's loop bench waited for a third free slot. Its run then took 3060 CPU s. The next steps are a longer step in the cold transistor run, whose 8 ps limit came from time steps that failed in the bias cell (whether the lower pivot threshold that cured the operating points also cures those is not tested), or a shorter model bench, whose end frees the slots. One hand run of the fast corner's transistor deck from that CI run at a 12 ps step, alone on the machine, ran through without a failed step in 1207 CPU s, but its divider edges differed from the 8 ps run's by up to 78 ps and its final vctrl by 1.3 mV, so a longer step needs a study of its own before the bench takes it.
 
 .. list-table:: Bench CPU seconds in the first CI run with the drawn ring, retries in parentheses
    :header-rows: 1
