@@ -478,7 +478,7 @@ class Characterisation:
 
         self.parameters_path = self.corner.folder / "params.json"
         self.values = {
-            "source": "extracted" if "extracted" in self.corner.view else "schematic",
+            "source": "extracted" if self.corner.drawn else "schematic",
             "corner": self.corner.name,
             "reference_hz": REFERENCE_HZ,
             "ring": {"bands": list(range(closedloop.BANDS)), "vctrl_v": list(TABLE_LEVELS),

@@ -51,13 +51,18 @@ class Corner:
         self.process = environment.get("SIGNOFF_PROCESS", "tt")
 
     @property
-    def view(self):
-        """Which view of the blocks this run simulates, from the cells signoff hands over."""
+    def drawn(self):
+        """The blocks that this run simulates from their extraction, from the cells signoff hands over."""
         try:
             text = self.netlist.read_text(errors="replace")
         except OSError as error:
             raise SimulationError(f"the cells can't be read: {error}") from None
-        drawn = re.findall(r"^\*\s*(\w+), extracted by Magic", text, re.M)
+        return re.findall(r"^\*\s*(\w+), extracted by Magic", text, re.M)
+
+    @property
+    def view(self):
+        """Which view of the blocks this run simulates, in words."""
+        drawn = self.drawn
         if not drawn:
             return "schematic with estimated wires"
         return f"{', '.join(drawn)} extracted, other blocks schematic with estimated wires"
