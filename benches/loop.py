@@ -20,6 +20,8 @@ from pllbench.ring import window_frequency  # noqa: E402
 MODEL = Path(os.environ.get("PLL_MODEL", ROOT / "build" / "model" / "pll_model"))
 # The transistor run holds one slot and every other deck fits in the other within its time
 SLOTS = 2
+# The model bench spreads its decks wider, because its end frees a slot for the loop benches
+MODEL_SLOTS = 3
 PERIOD_NS = 1e9 / REFERENCE_HZ
 STEPS_PER_CYCLE = 50
 
@@ -37,10 +39,9 @@ WINDOW_NS = 3.0
 # Fastest band at V_hi, above every corner, for the step of the first decks
 FASTEST_HZ = 3.1e9
 PRIOR_SLOPE = 0.04
-# The kit's npn13G2 stops decks with the ring, at random times and mostly in xbias.xq1, with a time
-# step too small above about 13 ps at 27 C and 9 ps at -40 C, so these decks keep under the limits.
-WARM_STEP_LIMIT_PS = 12.0
-COLD_STEP_LIMIT_PS = 8.0
+# The kit's npn13G2 stopped decks with the ring on a time step too small above about 13 ps, so
+# these decks keep under that at every corner (see the design log on the cold step).
+STEP_LIMIT_PS = 12.0
 
 # Pump, detector and start
 PUMP_CODES = (1, 2, 4, 8, 16, 18, 31)
@@ -80,10 +81,6 @@ HOLD_CYCLES = 20
 
 def time_step_ps(highest_hz):
     return 1e12 / (STEPS_PER_CYCLE * highest_hz)
-
-
-def step_limit_ps(corner):
-    return COLD_STEP_LIMIT_PS if corner.temp < 0 else WARM_STEP_LIMIT_PS
 
 
 def check(condition, message):
@@ -141,7 +138,7 @@ def ring_deck(band, levels, step_ps):
 
 def ring_band(corner, band, levels, highest_hz):
     """Frequency of one band at each level, {level: hertz}."""
-    body, windows = ring_deck(band, levels, min(time_step_ps(highest_hz), step_limit_ps(corner)))
+    body, windows = ring_deck(band, levels, min(time_step_ps(highest_hz), STEP_LIMIT_PS))
     folder = corner.within(f"ring_band{band}")
     spice.run_retried(folder, f"ring_band{band}", f"* ring band {band}, vctrl stepped", body)
     table = spice.read_table(folder.folder / f"ring_band{band}.txt", ["difference"])
@@ -601,7 +598,7 @@ def transistor_run(corner, band, trim, vctrl):
                                  extra={"rst": [(0.0, 1), (pump_on, 0)]})
     netlist = closedloop.core(setting.levels(), PERIOD_NS / 2 - lead, RELEASE_NS, stop)
     probes = ["v(ref)", "v(div_clk)", "v(xcore.o1p)-v(xcore.o1n)", "v(vctrl)", "i(vdd33)", "i(vdd)"]
-    step = min(time_step_ps(RATIO * REFERENCE_HZ * 1.05), step_limit_ps(corner))
+    step = min(time_step_ps(RATIO * REFERENCE_HZ * 1.05), STEP_LIMIT_PS)
     spice.say(BENCH, f"transistor run: {stop:.0f} ns at {step:.1f} ps, pump on at {pump_on:.1f} ns")
     folder = corner.within("transistor")
     spice.run_retried(folder, "transistor", "* whole transistor loop, ten cycles",
@@ -819,13 +816,14 @@ def main():
     # to the model bench, which signoff starts before the loop bench and whose end frees its slot.
     if BENCH == "loop" and corner.temp >= 0:
         spice.yield_to_loop()
+    slots = MODEL_SLOTS if BENCH == "model" else SLOTS
     if "PLL_MODEL" not in os.environ:
         spice.say(BENCH, "building the model and the Verilated controller")
         try:
             closedloop.build_model(ROOT)
         except LoopError as error:
             spice.fail(BENCH, str(error))
-    with ThreadPoolExecutor(SLOTS) as pool:
+    with ThreadPoolExecutor(slots) as pool:
         if BENCH == "model":
             characterisation = Characterisation(corner, pool)
             characterisation.fit_ring()

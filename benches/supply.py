@@ -232,8 +232,8 @@ def jitter_run(corner, name, band, state, settled, rail_end):
 
 
 def main():
+    # Keep full priority: signoff starts this bench before the loop benches, and its end frees a slot
     corner = spice.Corner()
-    spice.yield_to_loop()
     spice.say(BENCH, f"corner {corner.name}, {corner.temp:g} C, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, "
                      f"{corner.view}")
 

@@ -85,10 +85,10 @@ class Corner:
 def yield_to_loop():
     """Lower this bench's priority and its simulators', so that the loop bench at the cold corner,
     whose transistor run at the shortest step is CI's critical path, gets a core first while
-    signoff runs every bench side by side. The model bench keeps its priority: signoff starts the
-    ring, model and supply benches first, in the order of their rows in the limits file, so they
-    fill the first eight slots, and the loop benches start when the model benches end. The CPU
-    seconds that a bench reports do not change."""
+    signoff runs every bench side by side. The model and supply benches keep their priority:
+    signoff starts the ring, model and supply benches first, in the order of their rows in the
+    limits file, so they fill the first eight slots, and the loop benches start when the model and
+    supply benches end. The CPU seconds that a bench reports do not change."""
     os.nice(OFF_CRITICAL_PATH_NICE)
 
 
