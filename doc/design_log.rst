@@ -314,8 +314,8 @@ Cold step and the first slots
 
 *Failure.* The CI runs with the drawn ring stayed over 45 minutes (previous entry), with the fast corner's loop bench as the last to end.
 
-*Cause.* Two parts. The decks at -40 C kept an 8 ps step limit from the time-step failures of the old divider, although the pivot threshold of the operating-point fix and the revised divider had since removed every failure that the limit was for. And the loop benches started late, because the model and supply benches, which signoff starts first, shared the cores with the ring benches at the same priority.
+*Cause.* Two parts. The decks at -40 C kept an 8 ps step limit from time steps that had failed in the bias cell at that temperature, although no deck at 12 ps has failed there since the pivot threshold of the operating-point fix (one hand run of the whole transistor deck, and every deck of the CI run below). Whether the pivot threshold is what cured them is not shown. And the loop benches started late, because the model and supply benches, which signoff starts first, shared the cores with the ring benches at the same priority.
 
-*Fix.* The cold decks take the same 12 ps limit as the others, which is the architecture's 50 steps a cycle at 1.61 GHz. Two hand runs of the fast corner's ten-cycle transistor deck support it: the 8 ps and 12 ps runs measured the ring at the preset at 1527.2 and 1526.3 MHz, a 0.06 % difference, the size of the trapezoidal rule's frequency error at these steps, and it accounts for the 78 ps by which their divider edges drifted apart over ten cycles. The transistor run measures its own ring frequency and initial error, and the model is compared from those, so the step moves both sides of the comparison together. The model bench at fast, run by hand at the 12 ps limit, gave the same figures as at 8 ps (phase margin 54.64 deg, bandwidth 2.073 to 2.106 MHz) with no retry. The model bench now runs its decks in three processes, and the supply bench keeps full priority, so that both end sooner and free their slots.
+*Fix.* The cold decks take the same 12 ps limit as the others, which is the architecture's 50 steps a cycle at 1.61 GHz. Hand runs of the fast corner's ten-cycle transistor deck support it: a 40 ns piece at 8 ps and the whole deck at 12 ps measured the ring at the preset at 1527.2 and 1526.3 MHz, a 0.06 % difference, the size of the trapezoidal rule's frequency error at these steps, and it accounts for the 78 ps by which their divider edges drifted apart over ten cycles. The transistor run measures its own ring frequency and initial error, and the model is compared from those, so the step moves both sides of the comparison together. The model bench at fast, run by hand at the 12 ps limit, gave the same figures as at 8 ps (phase margin 54.64 deg, bandwidth 2.073 to 2.106 MHz) with no retry. The model bench now runs its decks in three processes, and the supply bench keeps full priority, so that both end sooner and free their slots.
 
 The CI run on a clean clone of that change (c16edd6) ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2773 s, with 2446 s in ``spec`` and 270 s in ``faults``. No deck needed a retry. The fast corner's loop bench started 540 s into the check and its transistor run took 1438 CPU s at 12 ps (4.95 % model agreement against it), but the run was still over 45 minutes, because the whole check is bound by its CPU: the benches took about 17,300 CPU s, which is 36 minutes of 8 cores, and they ran at 16 to 23 processes on 8 cores, which inflates every bench's CPU by about 20 % over a quiet machine (the fast corner's transistor deck took 1207 CPU s alone and 1438 s in CI). The loop benches at tt and slow, at lower priority, were the last to end. The benches' CPU seconds, tt / slow / fast: loop 2206 / 2139 / 2910, ring 1070 / 936 / 1137, supply 771 / 756 / 791, divider 721 / 665 / 701, model 579 / 558 / 738, detector 137 / 133 / 132, regulator 36 / 35 / 40, pump 22 / 23 / 39. The drawn ring's own configuration ran beside them, with its reach deck at about 45 CPU s a corner and its DRC in 326 s.
