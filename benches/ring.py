@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench.measure import MeasureError  # noqa: E402
-from pllbench.ring import (V_HI, V_LO, V_MID, band_beyond, chord_gain, drift_headroom_pct,  # noqa: E402
+from pllbench.ring import (V_HI, V_LO, V_MID, band_beyond, band_settle, chord_gain, drift_headroom_pct,  # noqa: E402
                            local_chord_ratios, nearest_band, overlap_min_pct, smallest_swing, window_frequency,
                            window_swing)
 from pllbench.spice import (CPU_SECONDS, Corner, SimulationError, cpu_seconds, fail, read_table,  # noqa: E402
@@ -37,14 +37,18 @@ GAIN_PER_VOLT = 0.36
 EDGE = 50e-12
 
 # Settling, in seconds
-# A band step settles to about 0.1 % within a period, but a large vctrl step kicks the V-to-I's V_mid
+# A band step settles within 0.5 to 1 ns (band_settle), but a large vctrl step kicks the V-to-I's V_mid
 # reference, which recovers over about 10 ns. The band decks therefore hold vctrl and sweep the bands.
 # The local gain needs 0.02 %, which only a held band gives, so its decks hold the band and step vctrl.
 START = 5e-9
-PROBE_WINDOW = 2.5e-9
-BAND_SETTLE = 1e-9
 LEVEL_SETTLE = 4e-9
 SLOPE_SETTLE = 3e-9
+
+# Probe bounds and window
+# The bounds sit about 8 % above band 0 and band 31 at 1.2 V at the fast corner.
+PROBE_WINDOW = 2.5e-9
+PROBE_FAST = 3.5e9
+PROBE_SLOW = 1.6e9
 
 SIGNALS = ["o1p", "o3p", "o3n", "vctrl", "i(vprobe)"]
 SWING_OUTPUTS = ("o1p", "o3p")
@@ -120,7 +124,11 @@ class Schedule:
 
     def sweep(self, bands, vctrl):
         for index, band in enumerate(bands):
-            self.hold(band, vctrl, (LEVEL_SETTLE if self.points else 0.0) if index == 0 else BAND_SETTLE)
+            if index == 0:
+                settle = LEVEL_SETTLE if self.points else 0.0
+            else:
+                settle = band_settle(bands[index - 1], band)
+            self.hold(band, vctrl, settle)
 
     def step(self):
         return self.estimate.step([(band, vctrl) for _, band, vctrl in self.points])
@@ -141,7 +149,7 @@ class Schedule:
 def deck_body(schedule, name, options, step, temperature=None):
     """Bias, regulator, V-to-I and ring with their real loads, driven by the schedule."""
     # The drawn ring's band inputs carry about 0.55 pF each, so a buf_8 drives them to settle
-    # within the 1 ns that each band is given after a change.
+    # within the 0.5 ns that the shortest band step is given.
     bits = "\n".join(
         f"Vband{bit}_s band{bit}_s 0 PWL({schedule.pwl(lambda band, vctrl, bit=bit: '{vdd}' if band >> bit & 1 else 0)})\n"
         f"XBband{bit} band{bit} band{bit}_s vdd 0 sg13g2_buf_8"
@@ -289,8 +297,8 @@ def main():
     # measure both ends of the table for the time steps and windows, and the extremes of vctrl there
     say(BENCH, "fastest band at V_hi and slowest band at V_lo, each also at 1.2 V and 0 V")
     probes = side_by_side(corner, [
-        ("ring_probe_fast", "* ring, fastest band", probe_schedule(0, V_HI, 4e9), None),
-        ("ring_probe_slow", "* ring, slowest band", probe_schedule(BANDS - 1, V_LO, 1.75e9), None)])
+        ("ring_probe_fast", "* ring, fastest band", probe_schedule(0, V_HI, PROBE_FAST), None),
+        ("ring_probe_slow", "* ring, slowest band", probe_schedule(BANDS - 1, V_LO, PROBE_SLOW), None)])
     try:
         fastest = probes["ring_probe_fast"].curves[0][V_HI]
         slowest = probes["ring_probe_slow"].curves[BANDS - 1][V_LO]

@@ -275,3 +275,42 @@ def test_run_retried_gives_up_after_the_last_options(tmp_path, monkeypatch):
         spice.run_retried(FakeCorner(tmp_path), "deck", "* deck", lambda options, scale: scale, ("", "rshunt=1e12"))
     assert spice.RETRIES == 1
     assert len(steps) == 2
+
+
+# band step settling
+
+def test_band_settle_by_the_lines_that_switch_in_either_direction():
+    from pllbench.ring import SETTLE_LOW_BITS, SETTLE_LOWEST_BIT, SETTLE_OTHER, band_settle
+    assert SETTLE_LOWEST_BIT < SETTLE_LOW_BITS < SETTLE_OTHER
+    for previous, band, settle in ((0, 1, SETTLE_LOWEST_BIT), (1, 2, SETTLE_LOW_BITS), (16, 20, SETTLE_LOW_BITS),
+                                   (9, 11, SETTLE_LOW_BITS), (3, 4, SETTLE_OTHER), (7, 8, SETTLE_OTHER),
+                                   (15, 16, SETTLE_OTHER), (20, 28, SETTLE_OTHER)):
+        assert band_settle(previous, band) == settle
+        assert band_settle(band, previous) == settle
+
+
+def test_band_settle_rejects_no_step_and_garbled_codes():
+    from pllbench.ring import band_settle
+    for previous, band in ((5, 5), (-1, 2), (1.5, 2), (None, 3), ("4", 5), (True, 2)):
+        with pytest.raises(MeasureError):
+            band_settle(previous, band)
+
+
+def test_band_sweep_waits_by_the_band_step_and_longer_after_a_vctrl_step():
+    import ring
+    from pllbench.ring import band_settle
+    schedule = ring.band_schedule(ring.Estimate(2.0e9, 0.9e9, 0.1), [10, 9, 11, 16, 15])
+    windows = schedule.windows
+    assert [band for band, _, _, _ in windows[:5]] == [9, 10, 11, 15, 16]
+    assert [vctrl for _, vctrl, _, _ in windows] == [V_LO] * 5 + [V_MID] * 5 + [V_HI] * 5
+    assert windows[0][2] == pytest.approx(ring.START)
+    for before, after in zip(windows, windows[1:]):
+        wait = after[2] - before[3]
+        if before[1] != after[1]:
+            assert before[0] == after[0] and wait == pytest.approx(ring.LEVEL_SETTLE)
+        else:
+            assert wait == pytest.approx(band_settle(before[0], after[0]))
+    assert windows[1][2] - windows[0][3] == pytest.approx(0.7e-9)
+    assert windows[2][2] - windows[1][3] == pytest.approx(0.5e-9)
+    assert windows[3][2] - windows[2][3] == pytest.approx(0.7e-9)
+    assert windows[4][2] - windows[3][3] == pytest.approx(1e-9)

@@ -10,6 +10,13 @@ V_HI = 0.80
 F_REF = 48e6
 COUNT_CYCLES = 16  # reference cycles of one band-search count
 
+# Band step settling
+# A step that moves more band lines, or a higher bit, kicks the tails harder. The times are the
+# shortest at which the windows of the CI run kept their frequency within the measurement's noise.
+SETTLE_LOWEST_BIT = 0.5e-9
+SETTLE_LOW_BITS = 0.7e-9
+SETTLE_OTHER = 1e-9
+
 
 def _window(time, value, start, stop):
     """Samples between start and stop, two at least."""
@@ -195,3 +202,23 @@ def local_chord_ratios(curve, points, step):
             raise MeasureError(f"no frequencies at {point:g} V +- {step:g} V") from None
         ratios.append((finite_number("f above", above) - finite_number("f below", below)) / (2 * step) / chord)
     return ratios
+
+
+def _band_code(band):
+    if isinstance(band, bool) or not isinstance(band, (int, numpy.integer)) or band < 0:
+        raise MeasureError(f"band code {band!r} is not a whole number from 0")
+    return int(band)
+
+
+def band_settle(previous, band):
+    """Settling time after the band code steps from previous to band: the lowest bit alone, up to
+    two of the three lowest bits, or any other step."""
+    changed = _band_code(previous) ^ _band_code(band)
+    if changed == 0:
+        raise MeasureError(f"band {band} does not change")
+    if changed == 1:
+        return SETTLE_LOWEST_BIT
+    if changed < 8 and bin(changed).count("1") <= 2:
+        return SETTLE_LOW_BITS
+    return SETTLE_OTHER
+

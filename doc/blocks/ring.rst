@@ -224,10 +224,12 @@ than its deck's step allows fails the bench. The frequency is taken from the zer
 ``o3p - o3n`` in each window.
 
 The band decks hold ``vctrl`` at one level and step the band code through their eight bands, then
-move to the next level. A band step settles to about 0.1 % within a nanosecond, while a large
-``vctrl`` step needs about 4 ns (see the design log). The local gain is the exception, because it
-needs about 0.02 %. Its decks hold one output band and raise ``vctrl`` in equal 50 mV steps from
-0.40 V, so that every level settles in the same way, and take the chord from the band decks.
+move to the next level. Each band step is given the time that its switched lines need: 0.5 ns when
+only bit 0 changes, 0.7 ns when one or two of bits 0 to 2 change, and 1 ns otherwise
+(``band_settle``). A large ``vctrl`` step needs about 4 ns (see the design log). The local gain is
+the exception, because it needs about 0.02 %. Its decks hold one output band and raise ``vctrl`` in
+equal 50 mV steps from 0.40 V, so that every level settles in the same way, and take the chord from
+the band decks.
 
 Nearest-band selection takes, among the bands whose window covers the target, the one whose
 V_mid frequency is nearest. The temperature decks run the picked bands and their neighbours. At
@@ -425,9 +427,15 @@ Time step too small at the fast corner
    is tried again in ``retries``.
 
 Band steps read before they settled
-   A band step moves the ring's phase, and the first period after it ran 1.4 % off in a test at
-   tt. The earlier bench started each window 0.5 ns after the step, which read some of that
-   period. The windows now start 1 ns after a band step, where the error is about 0.1 %.
+   A band step moves the ring's phase, and the first period after it ran 1.4 % off in a test at tt.
+   The earlier bench started each window 0.5 ns after the step, which read some of that period. The
+   windows then started 1 ns after every band step, where the error is about 0.1 %. On the
+   waveforms of the CI run at commit c16edd6 (extracted ring, every corner), windows moved earlier
+   kept their frequency within the measure's own scatter (0.02 to 0.06 % rms over 105 to 132 band
+   steps a corner) from 0.5 ns after a step of bit 0 alone and from 0.7 ns after any other step of
+   one or two of bits 0 to 2. A step of three or more bits, or one that moves bit 3 or 4, read up
+   to 1.1 % high at 0.5 ns and still 0.04 to 0.07 % high on average at 0.7 ns. The bench now waits
+   by the bits that change.
 
 Slow recovery after a vctrl step
    After a 0.225 V step of ``vctrl`` the frequency was 1 % off at 1.5 ns, 0.4 % at 2.8 ns and
