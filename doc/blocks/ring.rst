@@ -465,3 +465,15 @@ CPU time of the bench
    15 ps), and took 712 s, 384 s and 887 s with the divider of this revision, of which 5 and 11
    runs were tried again at tt and fast, and 484 s, 538 s and 684 s without any retry with the
    revised divider.
+
+   In the CI run at commit c16edd6 the bench took 1070 s (tt), 936 s (slow) and 1137 s (fast)
+   under full load against 12 minutes. Each band step now waits by the bits it changes (see
+   above), and the probes take their steps from bounds of 3.5 and 1.6 GHz instead of 4 and
+   1.75 GHz. This cut the time points of every deck together from 51333 to 46251 at tt and from
+   46677 to 41826 at fast (``No. of Data Rows`` in the decks' logs). On a shared machine whose
+   load changed between the runs, ``signoff sim signoff/pll.toml ring`` gave 855 s before and
+   873 s after at tt, and 827 s after at fast, with the ring extracted. An 8 ns piece of the slow
+   probe at tt rejected no time point and took 3.5 Newton iterations a point (``rusage``), so
+   solver options have little to cut. The rest of the time goes to the 5 ns start of each deck,
+   the 4 ns after each ``vctrl`` step and the windows, and the bench is still over its 12 minutes
+   in CI.
