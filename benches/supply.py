@@ -50,6 +50,12 @@ PROCESSES = 2
 SIGNALS = ["o3p", "o3n", "vrail"]
 
 
+def save_line(nodes):
+    """A save line for the vectors that a deck reads. Storing every node of the extracted ring at each
+    of some 24,000 time points costs memory and CPU and feeds no figure."""
+    return "save " + " ".join(f"v({node})" for node in nodes)
+
+
 def supplies(ripple):
     return "\n".join([
         "* 3.3 V supply with its ripple, through an rppd of about 2 Ohm",
@@ -113,6 +119,7 @@ def probe_body(schedule, stop_ns, step_ps, options):
         front_end(levels),
         f".option method=trap {options}",
         ".control",
+        save_line(["o3p", "o3n", "vgate_ref"]),
         f"tran {step_ps:.3f}p {stop_ns:.3f}n 0 {step_ps:.3f}p",
         f"meas tran setpoint find v(vgate_ref) at={SETPOINT_NS}n",
         "wrdata probe.dat v(o3p) v(o3n)",
@@ -154,6 +161,8 @@ def settle_body(band, setpoint, step_ps, options):
         f".ic v(xreg.hold)={setpoint:.6f}",
         f".option method=trap {options}",
         ".control",
+        "* wrnodev writes every node from the circuit's state, whatever the save line holds",
+        save_line(["o3p", "o3n", "vrail"]),
         f"tran {step_ps:.3f}p {SETTLE_NS:.3f}n {SETTLE_NS - SETTLE_WINDOW_NS:.3f}n {step_ps:.3f}p",
         "let rail_end = v(vrail)[length(v(vrail)) - 1]",
         "print rail_end",
@@ -196,6 +205,7 @@ def jitter_body(name, band, ripple, state, step_ps, window, options):
         f'.include "{state}"',
         f".option method=trap {options}",
         ".control",
+        save_line(SIGNALS + ["vdd33"]),
         f"tran {step_ps:.3f}p {window[1] * 1e9:.3f}n 0 {step_ps:.3f}p",
         "meas tran rail_start find v(vrail) at=0",
         f"meas tran vdd33_pp pp v(vdd33) from={start} to={stop}",
