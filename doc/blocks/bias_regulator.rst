@@ -263,6 +263,8 @@ The bench holds the band that nearest-band selection picks for 1.152 GHz at V_mi
 
 The probe gives the band, with the period taken as linear in the band code through the two bands, and the setpoint on ``vgate_ref``. The settling run keeps ``fast`` low from the start and begins with the hold node at that setpoint (``.ic``), because releasing ``fast`` kicks the hold by about 1.6 mV and the refresh takes microseconds to remove it. After 30 ns the ring's temperature and the V-to-I converter's reference have settled, and ``wrnodev`` writes every node. Both jitter runs start from that state. The ripple, 30 mV in amplitude (60 mV peak to peak), starts with the run, and the reference goes on where the settling run left it. The window runs from 1 to 101 ns.
 
+Each deck saves only the vectors that its measures and data files read. ``wrnodev`` still writes every node, because it takes them from the circuit's state and not from the saved vectors. Saving changes no result: the data files of a tt run with and without the save lines were identical to the byte.
+
 Note that the rail still drifts over the window, by about 0.3 mV without ripple and 0.6 mV with it. Without ripple the drift is the hold settling toward the refresh's own equilibrium, which takes microseconds. The period drifts with the rail, by 0.06 to 0.1 ps without ripple and about 0.2 ps with it. The drift stays in both figures, so the figures are conservative.
 
 The period is taken between rising zero crossings of ``o3p - o3n`` for every cycle whose two edges lie in the window, and the figure is the longest period less the shortest. The floor is the same figure from the run without ripple. It holds the numerical error of the runs, the refresh pulses and the drift. The rail sensitivity is the least-squares slope of each cycle's frequency against the rail's mean over that cycle in the ripple run, printed with its correlation. Because the frequency ripple is far from in phase with the rail, this slope is small and changes sign between corners. It is not the ring's own rail sensitivity, and a spur estimate must not use it.
@@ -359,6 +361,10 @@ Run: the supply bench in the CI run of the commit named in the README (fbeca60),
      - 480 planned
 
 The row is met at every corner on the extracted ring, and the worst figure (fast) is about a third of the limit. The bench is over the plan's 8 CPU minutes at every corner in CI, where it shares the machine with every other bench. Three earlier hand runs on the schematic ring at each corner, one at a time while other jobs shared the machine, took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The retry at fast in CI was the settling run's operating point, which passed on its second option set.
+
+Most of the bench's CPU is in its two jitter runs, and their cost follows from the window and the step. In an 11 ns hand-run copy of the tt floor deck every time point was accepted (2584 points, none rejected) at 3.0 Newton iterations each, and 85 % of the time went into loading the devices. Setting reltol, vntol, abstol or bypass left the iteration count as it was. Each jitter run holds about 23,700 time points, so the two take about 2 × 260 CPU s at tt, more than the plan's 480 s for the whole bench, as long as the bench holds this content at 200 steps a ring cycle. Run by ``signoff sim`` while other jobs shared the machine, the bench took 642 CPU s at tt without the save lines and 589 s with them, with identical figures. With the save lines it took 683 s at fast.
+
+The retry at fast is a defect that has not been removed. In hand runs of the fast settling deck the operating point fails whenever the regulator's ``fast`` input is low: at a 15.7 ps and a 15 ps step, with the hold's ``.ic``, with a ``.nodeset`` instead and with neither. The first iteration hands NaN to the npn13G2 temperature limiting, and ngspice names the bias cell's Q1. With ``fast`` high the same deck passes its operating point. The failed attempt costs about 20 CPU s, and the retried settling run takes a 13.4 ps step.
 
 Limitations
 -----------
