@@ -430,15 +430,20 @@ def start_timing(corner):
 class Characterisation:
     """The block measurements at the bench's corner that the model and the loop runs need."""
 
-    def __init__(self, corner, pool):
+    def __init__(self, corner, pool, check_bands=CHECK_BANDS):
         self.corner = corner
         self.pool = pool
+        self.check_bands = check_bands
         self.curves = {}
+        self.jobs = {}
 
-    def fit_ring(self):
-        """Run the fitted bands and fit the band law to them."""
+    def fit_ring(self, blocks=False):
+        """Run the fitted bands and fit the band law to them. With blocks, the decks that do not need
+        the law start beside the fitted bands."""
         jobs = {band: self.pool.submit(ring_band, self.corner, band, band_levels(band), prior_highest(band, band_levels(band)))
                 for band in FIT_BANDS}
+        if blocks:
+            self.submit_blocks()
         for band, job in jobs.items():
             self.curves[band] = job.result()
         fitted = {band: self.curves[band] for band in FIT_BANDS}
@@ -446,23 +451,30 @@ class Characterisation:
         # The check bands only show the law's error, so the preset and the model share one table
         self.table = closedloop.ring_table(self.fit, fitted, TABLE_LEVELS)
 
-    def submit_rest(self):
-        """Queue the check bands and the other blocks' decks."""
-        self.jobs = {band: self.pool.submit(ring_band, self.corner, band, band_levels(band),
-                                            1.1 * max(self.fit.frequency(band, level) for level in WINDOW_LEVELS))
-                     for band in CHECK_BANDS}
+    def submit_blocks(self):
+        """Queue the decks that do not need the band law."""
         for name, step in (("pulses", pump_pulses), ("detector", detector_timing), ("pump", pump_currents),
                            ("force", force_levels), ("filter", filter_values), ("start", start_timing)):
-            self.jobs[name] = self.pool.submit(step, self.corner)
+            if name not in self.jobs:
+                self.jobs[name] = self.pool.submit(step, self.corner)
+
+    def submit_rest(self):
+        """Queue the check bands and any block decks not queued yet."""
+        for band in self.check_bands:
+            highest = 1.1 * max(self.fit.frequency(band, level) for level in WINDOW_LEVELS)
+            self.jobs[band] = self.pool.submit(ring_band, self.corner, band, band_levels(band), highest)
+        self.submit_blocks()
 
     def parameters(self):
         """Wait for every deck, show the band law against the bands it did not fit, and write the file."""
-        for band in CHECK_BANDS:
-            self.curves[band] = self.jobs[band].result()
-        error, band, level = self.fit.worst_error({band: self.curves[band] for band in CHECK_BANDS})
-        spice.say(BENCH, f"band law from bands {', '.join(map(str, FIT_BANDS))}: worst error {error * 100:.2f} % "
-                         f"against the simulated band {band} at {level} V")
-        self.fit_error = error
+        self.fit_error = None
+        if self.check_bands:
+            for band in self.check_bands:
+                self.curves[band] = self.jobs[band].result()
+            error, band, level = self.fit.worst_error({band: self.curves[band] for band in self.check_bands})
+            spice.say(BENCH, f"band law from bands {', '.join(map(str, FIT_BANDS))}: worst error {error * 100:.2f} % "
+                             f"against the simulated band {band} at {level} V")
+            self.fit_error = error
 
         # Scale the pump to the charge that the detector's pulses deliver
         dc, self.idle_leakage = self.jobs["pump"].result()
@@ -493,7 +505,8 @@ class Characterisation:
         return self.values
 
     def report(self):
-        print(f"ring_fit_error_pct = {self.fit_error * 100:.3f}")
+        if self.fit_error is not None:
+            print(f"ring_fit_error_pct = {self.fit_error * 100:.3f}")
         print(f"pump_leakage_na = {self.values['pump']['leakage_a'] * 1e9:.3f}")
         print(f"pump_idle_leakage_na = {self.idle_leakage * 1e9:.3f}")
         detector_values = self.values["detector"]
@@ -723,7 +736,9 @@ def without_model(step, *arguments):
 
 
 def run_loop(corner, pool):
-    characterisation = Characterisation(corner, pool)
+    # Leave out the check bands: the band law's error is the model bench's figure, and neither the
+    # preset nor the model's parameters use them.
+    characterisation = Characterisation(corner, pool, check_bands=())
     characterisation.fit_ring()
     table = characterisation.table
     band, trim, vlock, vctrl, gain_sign = preset(table)
@@ -825,8 +840,9 @@ def main():
             spice.fail(BENCH, str(error))
     with ThreadPoolExecutor(slots) as pool:
         if BENCH == "model":
+            # Start the block decks in the third slot while the fitted bands run
             characterisation = Characterisation(corner, pool)
-            characterisation.fit_ring()
+            characterisation.fit_ring(blocks=True)
             characterisation.submit_rest()
             parameters = characterisation.parameters()
             found = model_suite(corner, parameters, characterisation.parameters_path)
