@@ -32,6 +32,9 @@ SPREAD = 0.05  # uncertainty of that estimate
 SYNC_FALL_NS = 6.5
 REFERENCE_NS = 7.5
 STEP_SETTLE_NS = 2.0
+# div_clk stays high for under 0.55 of a divider period
+HIGH_SHARE = 0.65
+HALT_LEVELS = (0.3, 0.7)  # of vdd
 WINDOW_ORDER = {24: (V_HI, V_LO), 28: (V_HI, V_LO), 32: (V_LO, V_HI)}
 
 # falling swing, at the lowest and the highest frequency picked
@@ -72,9 +75,9 @@ def base_levels(band):
     return {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
 
 
-def transient(body, step_ps, stop_ns, probes, table, options):
+def transient(body, step_ps, stop_ns, probes, table, options, halt=None):
     return "\n".join([body, f".option method=trap {options}", f".tran {step_ps:.2f}p {stop_ns:.3f}n 0 {step_ps:.2f}p",
-                      ".control", "run", f"wrdata {table} {' '.join(probes)}", ".endc"])
+                      ".control", *([halt] if halt else []), "run", f"wrdata {table} {' '.join(probes)}", ".endc"])
 
 
 def band_window(band):
@@ -156,18 +159,34 @@ def interpolated(seen, band):
 
 class CountRun:
     """Schedule of one ratio: restart at the first window end, then the step to the other end inside
-    the first whole divider period."""
+    the first whole divider period. The run halts on the first cnt_clk fall after the second divider
+    edge, which comes before the end of the transient."""
 
-    def __init__(self, ratio, band, f_mid):
-        self.ratio, self.band, self.f_mid = ratio, band, f_mid
+    def __init__(self, ratio, band, f_mid, vdd):
+        self.ratio, self.band, self.f_mid, self.vdd = ratio, band, f_mid, vdd
         self.name = f"count_{ratio}"
         self.first, self.second = WINDOW_ORDER[ratio]
         first_hz, second_hz = estimate(f_mid, self.first), estimate(f_mid, self.second)
         # step vctrl just after the latest first divider edge
         self.step_ns = REFERENCE_NS + ratio * 1e9 / (first_hz * (1 - SPREAD)) + 4e9 / first_hz + 0.5
-        self.stop_ns = self.step_ns + ratio * 1e9 / (second_hz * (1 - SPREAD)) + 1.0
+        self.end_ns = self.step_ns + ratio * 1e9 / (second_hz * (1 - SPREAD)) + 1.0
+        self.stop_ns = None
+        # arm the halt once the high phase of the first divider edge is over, however early that edge came
+        self.arm_ns = self.step_ns + HIGH_SHARE * ratio * 1e9 / (min(first_hz, second_hz) * (1 - SPREAD))
         self.fastest_hz = max(first_hz, second_hz) * (1 + SPREAD)
         self.signals = ["o1p", "o1n", "cnt_clk", "div_clk", "ref", "i(vprobe_div4)"]
+
+    def read(self, waves):
+        """Take the end of the run from the run itself."""
+        self.stop_ns = 1e9 * float(waves["time"][-1])
+
+    def halt(self):
+        """The control line that ends the run at the first cnt_clk fall after the second divider edge.
+
+        The condition only watches the run, so every time point before the halt is the one the
+        whole transient would take."""
+        low, high = (share * self.vdd for share in HALT_LEVELS)
+        return f"stop when time gt {self.arm_ns:.3f}n when v(div_clk) gt {high:.3f} when v(cnt_clk) lt {low:.3f}"
 
     def steady(self):
         """Windows in ns where the ring runs at a settled window end."""
@@ -179,7 +198,7 @@ class CountRun:
                                            "sync": [(0.0, 1), (SYNC_FALL_NS, 0)]}
         deck = chain(levels, [(0.0, self.first), (self.step_ns, self.second)], divm=True)
         step_ps = 1e12 / (STEPS_PER_CYCLE * self.fastest_hz) * scale
-        return transient(deck, step_ps, self.stop_ns, probes(self.signals, nodes), table, options)
+        return transient(deck, step_ps, self.end_ns, probes(self.signals, nodes), table, options, self.halt())
 
 
 class SwingRun:
@@ -195,6 +214,9 @@ class SwingRun:
         self.stop_ns = self.ramp_ns + RAMP_NS
         self.fastest_hz = estimate(f_mid, self.vctrl) * (1 + SPREAD)
         self.signals = ["o1p", "o1n", "q4p", "q4n", "xdiv4.bp", "xdiv4.bn"]
+
+    def read(self, waves):
+        """The swing run keeps its schedule, so there is nothing to read."""
 
     def steady(self):
         return [(START_NS, self.lead_ns)]
@@ -239,6 +261,7 @@ def simulate(corner, plan, nodes):
         spice.run_retried(corner, plan.name, f"* divider bench, N = {plan.ratio} in band {plan.band}",
                           lambda options, scale: plan.body(nodes, options, scale, table))
         waves = spice.read_table(corner.folder / table, plan.signals + nodes)
+        plan.read(waves)
         top = max(divide.window_frequency(waves["time"], waves["o1p"] - waves["o1n"], first * 1e-9, last * 1e-9)
                   for first, last in plan.steady())
         if top <= plan.fastest_hz:
@@ -335,7 +358,7 @@ def main():
         spice.say(BENCH, f"N {ratio}: band {picked[ratio]} at {seen[picked[ratio]] / 1e6:.1f} MHz at V_mid")
 
     # run the count and swing decks side by side, longest first
-    counts = [CountRun(ratio, picked[ratio], seen[picked[ratio]]) for ratio in RATIOS]
+    counts = [CountRun(ratio, picked[ratio], seen[picked[ratio]], corner.vdd) for ratio in RATIOS]
     ramps = [SwingRun(ratio, picked[ratio], seen[picked[ratio]]) for ratio in SENSED]
     with ThreadPoolExecutor(WORKERS) as pool:
         tables = list(pool.map(lambda plan: simulate(corner, plan, nodes), counts + ramps))

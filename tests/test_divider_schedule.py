@@ -1,0 +1,81 @@
+"""Count run schedule of the divider bench"""
+
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import divider  # noqa: E402
+
+RUNS = [(24, 22, 1149.0e6), (28, 15, 1349.5e6), (32, 10, 1538.4e6)]
+
+
+def divider_clock(first_edge, period, high_share, stop):
+    """Edges of div_clk from a first edge on, high for high_share of each period."""
+    rises = numpy.arange(first_edge, stop, period)
+    return rises, rises + high_share * period
+
+
+def halt_time(plan, rises, falls, clock_falls):
+    """When the run's halt fires: after arm_ns, div_clk high and cnt_clk low."""
+    for fall in numpy.sort(clock_falls):
+        if fall <= plan.arm_ns * 1e-9:
+            continue
+        since = rises[rises <= fall]
+        if since.size and fall < falls[rises <= fall][-1]:
+            return fall
+    return None
+
+
+def test_halt_line_watches_div_clk_and_cnt_clk_at_the_corner_vdd():
+    print("halt line of N = 24 at vdd 1.2 V and N = 32 at 1.26 V")
+    plan = divider.CountRun(24, 22, 1149.0e6, 1.2)
+    assert plan.halt() == f"stop when time gt {plan.arm_ns:.3f}n when v(div_clk) gt 0.840 when v(cnt_clk) lt 0.360"
+    assert divider.CountRun(32, 10, 1538.4e6, 1.26).halt().endswith("v(div_clk) gt 0.882 when v(cnt_clk) lt 0.378")
+
+
+@pytest.mark.parametrize("ratio, band, f_mid", RUNS)
+def test_arm_lies_past_the_high_phase_of_the_latest_first_edge(ratio, band, f_mid):
+    print(f"N = {ratio}: the halt arms after the step plus the longest high phase, before the end")
+    plan = divider.CountRun(ratio, band, f_mid, 1.2)
+    slowest = min(divider.estimate(f_mid, divider.V_LO), divider.estimate(f_mid, divider.V_HI)) * (1 - divider.SPREAD)
+    assert plan.arm_ns >= plan.step_ns + 0.55 * ratio * 1e9 / slowest
+    assert plan.step_ns < plan.arm_ns < plan.end_ns
+
+
+@pytest.mark.parametrize("early_ns", [0.0, 3.0, 6.4, 9.0])
+@pytest.mark.parametrize("high_share", [0.46, 0.53])
+def test_halt_comes_after_the_second_divider_edge(early_ns, high_share):
+    print(f"N = 24: first edge {early_ns} ns before the step, div_clk high {high_share} of a period")
+    plan = divider.CountRun(24, 22, 1149.0e6, 1.2)
+    period = 24 / divider.estimate(plan.f_mid, divider.V_LO)
+    first = plan.step_ns * 1e-9 - early_ns * 1e-9
+    rises, falls = divider_clock(first, period, high_share, plan.end_ns * 1e-9)
+    clock_period = 4 * period / 24
+    clock_falls = numpy.arange(first - 0.15e-9 + 0.5 * clock_period, plan.end_ns * 1e-9, clock_period)
+    halt = halt_time(plan, rises, falls, clock_falls)
+    assert halt is not None and halt > rises[1]
+    assert halt < plan.end_ns * 1e-9
+
+
+def test_read_takes_the_end_of_the_run():
+    print("a run that halted at 47.9 ns")
+    plan = divider.CountRun(28, 15, 1349.5e6, 1.2)
+    time = numpy.arange(0.0, 47.9e-9, 13e-12)
+    plan.read({"time": time})
+    assert plan.stop_ns == pytest.approx(time[-1] * 1e9)
+    assert plan.steady() == [(divider.REFERENCE_NS, plan.step_ns), (plan.step_ns + divider.STEP_SETTLE_NS, plan.stop_ns)]
+    with pytest.raises(KeyError):
+        plan.read({})
+
+
+def test_deck_keeps_the_transient_and_halts_before_run():
+    print("N = 32 deck: the transient runs to the end as before, the halt precedes run")
+    plan = divider.CountRun(32, 10, 1538.4e6, 1.2)
+    deck = plan.body(["xdiv4.csa"], "", 1.0, "count_32.txt")
+    assert f" {plan.end_ns:.3f}n 0 " in deck
+    control = deck[deck.index(".control"):].splitlines()
+    assert control[1:3] == [plan.halt(), "run"]
+    assert f"{plan.step_ns:.3f}n {divider.V_LO}" in deck and f"{plan.step_ns + 0.2:.3f}n {divider.V_HI}" in deck
