@@ -177,8 +177,16 @@ class CountRun:
         self.signals = ["o1p", "o1n", "cnt_clk", "div_clk", "ref", "i(vprobe_div4)"]
 
     def read(self, waves):
-        """Take the end of the run from the run itself."""
+        """Take the end of the run from the run itself, which must be the halt or the scheduled end.
+
+        ngspice reports the halt as a stale "Too many iterations without convergence" from the
+        operating point's gmin stepping, then "run simulation interrupted"."""
         self.stop_ns = 1e9 * float(waves["time"][-1])
+        low, high = (share * self.vdd for share in HALT_LEVELS)
+        halted = self.stop_ns > self.arm_ns and waves["div_clk"][-1] > high and waves["cnt_clk"][-1] < low
+        if not halted and self.stop_ns < self.end_ns - 1e-3:
+            raise measure.MeasureError(f"{self.name}: the run ended at {self.stop_ns:.3f} ns, neither at its "
+                                       f"halt nor at its end at {self.end_ns:.3f} ns")
 
     def halt(self):
         """The control line that ends the run at the first cnt_clk fall after the second divider edge.

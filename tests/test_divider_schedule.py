@@ -60,15 +60,42 @@ def test_halt_comes_after_the_second_divider_edge(early_ns, high_share):
     assert halt < plan.end_ns * 1e-9
 
 
-def test_read_takes_the_end_of_the_run():
-    print("a run that halted at 47.9 ns")
+def ended(plan, stop_ns, div_clk, cnt_clk, step=13e-12):
+    time = numpy.arange(0.0, stop_ns * 1e-9, step)
+    waves = {"time": time, "div_clk": numpy.zeros_like(time), "cnt_clk": numpy.zeros_like(time)}
+    waves["div_clk"][-1], waves["cnt_clk"][-1] = div_clk, cnt_clk
+    return waves
+
+
+def test_read_takes_the_end_of_a_halted_run():
+    print("a run that halted at 47.9 ns with div_clk high and cnt_clk low")
     plan = divider.CountRun(28, 15, 1349.5e6, 1.2)
-    time = numpy.arange(0.0, 47.9e-9, 13e-12)
-    plan.read({"time": time})
-    assert plan.stop_ns == pytest.approx(time[-1] * 1e9)
+    waves = ended(plan, 47.9, 1.2, 0.0)
+    plan.read(waves)
+    assert plan.stop_ns == pytest.approx(waves["time"][-1] * 1e9)
     assert plan.steady() == [(divider.REFERENCE_NS, plan.step_ns), (plan.step_ns + divider.STEP_SETTLE_NS, plan.stop_ns)]
+
+
+def test_read_takes_a_run_that_reached_its_end():
+    print("a run without a halt, to its scheduled end")
+    plan = divider.CountRun(28, 15, 1349.5e6, 1.2)
+    plan.read(ended(plan, plan.end_ns + 0.005, 0.0, 1.2, step=1e-12))
+    assert plan.stop_ns == pytest.approx(plan.end_ns, abs=0.01)
+
+
+@pytest.mark.parametrize("stop_ns, div_clk, cnt_clk", [(47.9, 0.0, 0.0), (47.9, 1.2, 1.2), (40.0, 1.2, 0.0)])
+def test_read_fails_on_a_run_cut_short(stop_ns, div_clk, cnt_clk):
+    print(f"a run that ended at {stop_ns} ns with div_clk {div_clk} V and cnt_clk {cnt_clk} V")
+    plan = divider.CountRun(28, 15, 1349.5e6, 1.2)
+    with pytest.raises(divider.measure.MeasureError):
+        plan.read(ended(plan, stop_ns, div_clk, cnt_clk))
+
+
+def test_read_fails_without_its_waves():
+    print("a table without div_clk")
+    plan = divider.CountRun(28, 15, 1349.5e6, 1.2)
     with pytest.raises(KeyError):
-        plan.read({})
+        plan.read({"time": numpy.arange(0.0, 47.9e-9, 13e-12)})
 
 
 def test_deck_keeps_the_transient_and_halts_before_run():
