@@ -191,8 +191,9 @@ class CountRun:
     def halt(self):
         """The control line that ends the run at the first cnt_clk fall after the second divider edge.
 
-        The condition only watches the run, so every time point before the halt is the one the
-        whole transient would take."""
+        The condition only watches the run, but ngspice places a time point at arm_ns. Every time
+        point up to arm_ns is therefore the one the whole transient would take, and later points
+        lie on a grid shifted by that one point."""
         low, high = (share * self.vdd for share in HALT_LEVELS)
         return f"stop when time gt {self.arm_ns:.3f}n when v(div_clk) gt {high:.3f} when v(cnt_clk) lt {low:.3f}"
 
