@@ -179,8 +179,8 @@ class CountRun:
     def read(self, waves):
         """Take the end of the run from the run itself, which must be the halt or the scheduled end.
 
-        ngspice reports the halt as a stale "Too many iterations without convergence" from the
-        operating point's gmin stepping, then "run simulation interrupted"."""
+        ngspice logs the halt as "Too many iterations without convergence" and "run simulation
+        interrupted", although the waves up to the halt match those of the whole transient."""
         self.stop_ns = 1e9 * float(waves["time"][-1])
         low, high = (share * self.vdd for share in HALT_LEVELS)
         halted = self.stop_ns > self.arm_ns and waves["div_clk"][-1] > high and waves["cnt_clk"][-1] < low
