@@ -75,9 +75,12 @@ def base_levels(band):
     return {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
 
 
-def transient(body, step_ps, stop_ns, probes, table, options, halt=None):
+def transient(body, step_ps, stop_ns, probes, table, options, halt=None, saved=None):
+    """A trap transient that keeps only the vectors it writes, or those in saved. Storing every node
+    of the deck at each time point costs CPU and feeds no figure."""
     return "\n".join([body, f".option method=trap {options}", f".tran {step_ps:.2f}p {stop_ns:.3f}n 0 {step_ps:.2f}p",
-                      ".control", *([halt] if halt else []), "run", f"wrdata {table} {' '.join(probes)}", ".endc"])
+                      ".control", f"save {' '.join(saved or probes)}", *([halt] if halt else []), "run",
+                      f"wrdata {table} {' '.join(probes)}", ".endc"])
 
 
 def band_window(band):
@@ -100,7 +103,8 @@ def measure_bands(corner, name, bands, fastest_hz):
         step_ps = 1e12 / (STEPS_PER_CYCLE * fastest_hz)
         spice.run_retried(corner, name, "* divider bench, band frequencies at V_mid",
                           lambda options, scale: transient(chain(levels, [(0.0, V_MID)]), step_ps * scale, time,
-                                                           ["v(o1p)-v(o1n)"], f"{name}.txt", options))
+                                                           ["v(o1p)-v(o1n)"], f"{name}.txt", options,
+                                                           saved=["v(o1p)", "v(o1n)"]))
         table = spice.read_table(corner.folder / f"{name}.txt", ["difference"])
         found = {band: divide.window_frequency(table["time"], table["difference"], first * 1e-9, last * 1e-9)
                  for band, _, first, last in schedule}

@@ -104,5 +104,16 @@ def test_deck_keeps_the_transient_and_halts_before_run():
     deck = plan.body(["xdiv4.csa"], "", 1.0, "count_32.txt")
     assert f" {plan.end_ns:.3f}n 0 " in deck
     control = deck[deck.index(".control"):].splitlines()
-    assert control[1:3] == [plan.halt(), "run"]
+    assert control[2:4] == [plan.halt(), "run"]
+    saved = control[1].split()
+    assert saved[0] == "save" and saved[1:] == control[4].split()[2:]
+    assert {"v(div_clk)", "v(cnt_clk)", "i(vprobe_div4)", "v(xdiv4.csa)"} <= set(saved)
     assert f"{plan.step_ns:.3f}n {divider.V_LO}" in deck and f"{plan.step_ns + 0.2:.3f}n {divider.V_HI}" in deck
+
+
+def test_band_transient_saves_the_nodes_of_its_expression():
+    print("a band deck writes v(o1p)-v(o1n) and must keep both nodes")
+    deck = divider.transient("* body", 6.67, 8.23, ["v(o1p)-v(o1n)"], "bands.txt", "", saved=["v(o1p)", "v(o1n)"])
+    control = deck[deck.index(".control"):].splitlines()
+    assert control[1:3] == ["save v(o1p) v(o1n)", "run"]
+    assert control[3] == "wrdata bands.txt v(o1p)-v(o1n)"

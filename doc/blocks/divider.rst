@@ -95,7 +95,7 @@ You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corn
 
 The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band.
 
-Three count decks follow, one for each ratio, with ``pll_divm`` set to M = N/4 on cnt_clk and a kit flip-flop on its output as the detector's input. sync falls at 6.5 ns and the reference, through an sg13g2_buf_2, rises at 7.5 ns, 3 ns after cnt_clk has started. The control voltage is held at one end of the window through the restart and steps to the other end just after the first divider edge, so the first whole divider period covers both ends. N = 32 starts at 0.35 V and the others at 0.80 V. The step time is scheduled for the latest first divider edge that the frequency estimate allows. The deck then ends at the first cnt_clk fall after the second divider edge, through an ngspice ``stop when`` line. That line arms once the high phase of div_clk after the latest possible first edge is over, and then waits for div_clk high and cnt_clk low, so it can't fire on the first edge. It only watches the run, but ngspice places a time point at the arm time, so every time point up to the arm time is the one the full transient would take, and later points lie on a grid shifted by that one point. A run that ends neither at the halt nor at its scheduled end fails. Without a halt the deck runs to its scheduled end, as before. Two swing decks, one at the lowest frequency picked (N = 24 at 0.35 V) and one at the highest (N = 32 at 0.80 V), let ``pll_div4`` divide while the ring's current falls. A kit nMOS steals current from ``iref_ring`` before the V-to-I converter. Its gate is driven through an rppd and rises from 0.5 V to 0.85 V over 24 ns, which takes the ring swing from about 0.3 V to below 0.1 V. Up to three decks run side by side.
+Three count decks follow, one for each ratio, with ``pll_divm`` set to M = N/4 on cnt_clk and a kit flip-flop on its output as the detector's input. sync falls at 6.5 ns and the reference, through an sg13g2_buf_2, rises at 7.5 ns, 3 ns after cnt_clk has started. The control voltage is held at one end of the window through the restart and steps to the other end just after the first divider edge, so the first whole divider period covers both ends. N = 32 starts at 0.35 V and the others at 0.80 V. The step time is scheduled for the latest first divider edge that the frequency estimate allows. The deck then ends at the first cnt_clk fall after the second divider edge, through an ngspice ``stop when`` line. That line arms once the high phase of div_clk after the latest possible first edge is over, and then waits for div_clk high and cnt_clk low, so it can't fire on the first edge. It only watches the run, but ngspice places a time point at the arm time, so every time point up to the arm time is the one the full transient would take, and later points lie on a grid shifted by that one point. A run that ends neither at the halt nor at its scheduled end fails. Without a halt the deck runs to its scheduled end, as before. Two swing decks, one at the lowest frequency picked (N = 24 at 0.35 V) and one at the highest (N = 32 at 0.80 V), let ``pll_div4`` divide while the ring's current falls. A kit nMOS steals current from ``iref_ring`` before the V-to-I converter. Its gate is driven through an rppd and rises from 0.5 V to 0.85 V over 24 ns, which takes the ring swing from about 0.3 V to below 0.1 V. Up to three decks run side by side. Every deck keeps only the vectors that the bench reads, through a ``save`` line, because storing every node at each time point costs CPU.
 
 Counts are taken in ring cycles. The rising zero crossings of ring stage 1 give the ring's cycle count at any time by interpolation, so an output period holds a whole number of ring cycles whatever the delay through the chain. Each cnt_clk period in the settled part of each window end must hold 4 ring cycles, and the divider period 4M. The smallest dividing swing comes from the crossings, both ways, of the first stage's slave outputs (one ring cycle apart) and of the ``pll_div4`` outputs (two first-stage crossings apart). Each stage is judged against its own input, so a failure is placed at the stage where it starts. The figure is the swing of the last ring cycle that ends before the first gap that is off by half a cycle or more. The measurements are in ``benches/pllbench/divide.py`` and their tests in ``tests/test_divide.py``.
 
