@@ -319,3 +319,20 @@ Cold step and the first slots
 *Fix.* The cold decks take the same 12 ps limit as the others, which is the architecture's 50 steps a cycle at 1.61 GHz. Hand runs of the fast corner's ten-cycle transistor deck support it: a 40 ns piece at 8 ps and the whole deck at 12 ps measured the ring at the preset at 1527.2 and 1526.3 MHz, a 0.06 % difference, the size of the trapezoidal rule's frequency error at these steps, and it accounts for the 78 ps by which their divider edges drifted apart over ten cycles. The transistor run measures its own ring frequency and initial error, and the model is compared from those, so the step moves both sides of the comparison together. The model bench at fast, run by hand at the 12 ps limit, gave the same figures as at 8 ps (phase margin 54.64 deg, bandwidth 2.073 to 2.106 MHz) with no retry. The model bench now runs its decks in three processes, and the supply bench keeps full priority, so that both end sooner and free their slots.
 
 The CI run on a clean clone of that change (c16edd6) ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2773 s, with 2446 s in ``spec`` and 270 s in ``faults``. No deck needed a retry. The fast corner's loop bench started 540 s into the check and its transistor run took 1438 CPU s at 12 ps (4.95 % model agreement against it), but the run was still over 45 minutes, because the whole check is bound by its CPU: the benches took about 17,300 CPU s, which is 36 minutes of 8 cores, and they ran at 16 to 23 processes on 8 cores, which inflates every bench's CPU by about 20 % over a quiet machine (the fast corner's transistor deck took 1207 CPU s alone and 1438 s in CI). The loop benches at tt and slow, at lower priority, were the last to end. The benches' CPU seconds, tt / slow / fast: loop 2206 / 2139 / 2910, ring 1070 / 936 / 1137, supply 771 / 756 / 791, divider 721 / 665 / 701, model 579 / 558 / 738, detector 137 / 133 / 132, regulator 36 / 35 / 40, pump 22 / 23 / 39. The drawn ring's own configuration ran beside them, with its reach deck at about 45 CPU s a corner and its DRC in 326 s.
+
+Benches over their CPU plan
+---------------------------
+
+*Failure.* In the CI run of c16edd6 every bench that holds the ring was over its plan, and CI's wall time follows the benches' total CPU (previous entry).
+
+*Cause and fix, bench by bench.* Each change keeps the bench's content and every figure it prints, compared before and after at tt with ``signoff sim`` on the same commit.
+
+- Loop bench. It ran the band law's check bands 8 and 16 (146 / 137 / 195 CPU s at tt / slow / fast) for ``ring_fit_error_pct``, a figure that no row uses and that the model bench prints with the same value. The loop bench now runs only the fitted bands 0 and 31, and every other figure at tt is unchanged to the last digit.
+- Model bench. Its block decks (detector pulses, detector, pump, force, filter, start) waited for the band fit, although they don't use it. They now start beside bands 0 and 31, so the bench ends about 30 s sooner with the same CPU and figures, and frees its slot for a loop bench earlier.
+- Ring bench. Every band step waited 1 ns. A step of the lowest band bit alone settles in 0.5 ns and a step of one or two of the three lowest bits in 0.7 ns (measured on the windows of the CI run, within the measurement's own scatter of 0.02 to 0.06 %), so each step now waits by the bits it switches (``band_settle``). The probes take their steps from bounds 8 % above the fastest and slowest bands at 1.2 V. Time points fell by 10 % at tt and fast, and every figure moved by less than its noise (local over chord gain 0.975 to 0.970 at fast, against a scatter of about 0.015 and a limit of 0.9).
+- Divider bench. Each count deck ran 6 to 10 ns past the second divider edge that its figures need, and every deck stored every node. A ``stop when`` line now ends a count deck at the first cnt_clk fall after that edge, and a ``save`` line keeps only the vectors the bench reads: count_24 takes 18 % less CPU at equal load. The figures are unchanged but for ``swing_min_v``, a median over a shorter window, 0.2 mV lower at tt (sensitivity margin 2.648 to 2.646).
+- Supply bench. Every deck stored every node of the extracted ring. A ``save`` line keeps only the signals the bench reads, with byte-identical data files, and 8 % less CPU at tt. Its ripple and floor runs alone need about 520 CPU s at 200 steps a ring cycle, so the bench can't meet its 480 s plan with this content.
+
+*Tried and left out.* ngspice lowers ``trtol`` from 7 to 1 in any deck with an XSPICE device, and the settling run's behavioural oscillator is one, so about 30 % of that run's time points are rejected. ``set xtrtol`` of 2, 3 or 7 cut 20 to 42 % of its points, but moved its lock time by about 40 ns and its static error by 2 to 30 ps at tt, beyond the 1 ps and 0 ns by which a step twice as fine moves them, so the settling run keeps ``trtol`` at 1. The transistor run spends over 90 % of its points at its 12 ps limit, so it is bound by its step.
+
+*Still open.* The ring, divider and supply benches stay over their plans at every corner. The divider bench's band search reads a band 0.5 ns after switching to it, while a step from band 15 to 16 takes about 2 ns to settle; it read band 16 high at tt and ran one deck twice, without changing the picked bands. Its swing deck at N = 24 fails its first operating point at tt and passes on the retry, and the supply bench's settle run does the same at fast. Neither cause is found.
