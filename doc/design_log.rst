@@ -336,3 +336,5 @@ Benches over their CPU plan
 *Tried and left out.* ngspice lowers ``trtol`` from 7 to 1 in any deck with an XSPICE device, and the settling run's behavioural oscillator is one, so about 30 % of that run's time points are rejected. ``set xtrtol`` of 2, 3 or 7 cut 20 to 42 % of its points, but moved its lock time by about 40 ns and its static error by 2 to 30 ps at tt, beyond the 1 ps and 0 ns by which a step twice as fine moves them, so the settling run keeps ``trtol`` at 1. The transistor run spends over 90 % of its points at its 12 ps limit, so it is bound by its step.
 
 *Still open.* The ring, divider and supply benches stay over their plans at every corner. The divider bench's band search reads a band 0.5 ns after switching to it, while a step from band 15 to 16 takes about 2 ns to settle; it read band 16 high at tt and ran one deck twice, without changing the picked bands. Its swing deck at N = 24 fails its first operating point at tt and passes on the retry, and the supply bench's settle run does the same at fast. Neither cause is found.
+
+The CI run on a clean clone of these cuts (598ce59) ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2984 s, with 2640 s in ``spec`` and 297 s in ``faults``. The benches took 15,457 CPU s in all, against 17,275 s in the run before (tt / slow / fast: loop 2202 / 2146 / 2508, ring 874 / 734 / 928, supply 673 / 670 / 665, divider 675 / 620 / 715, model 458 / 432 / 643, detector 107 / 111 / 122, regulator 38 / 34 / 37, pump 19 / 17 / 29). The wall time is not a clean measurement: for its first 12 minutes other simulations ran on the machine at the lowest priority, but in other login sessions, and the kernel's per-session group scheduling shared the cores between sessions whatever their priority, so the check had about half the machine until the grouping was switched off. The fast corner's loop bench started 820 s into the check, against 540 s in the run before. The 45 minutes that the plan allows are therefore still not shown to be met.
