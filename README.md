@@ -14,16 +14,16 @@ The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the r
 
 ## Results
 
-The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads, and the detector, pump, regulator and logic figures from schematics alone. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Each figure is from the CI run of `.ci/run` on a clean clone of the commit that takes the supply bench's settling step back (fbeca60): `signoff run signoff/pll.toml` ended SIGNOFF OPEN with both planted faults caught, and `signoff run signoff/ring.toml` ended SIGNOFF PASS with its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads, and the detector, pump, regulator and logic figures from schematics alone. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Each figure is from the CI run of `.ci/run` on a clean clone of the commit that records the bench CPU cuts (fe0bf6b), which took 2532 s: `signoff run signoff/pll.toml` ended SIGNOFF OPEN with both planted faults caught, and `signoff run signoff/ring.toml` ended SIGNOFF PASS with its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | ring_reach_drawn (ring's configuration) | ring alone: fastest band at 0.80 V, extracted (MHz) | 2361.5 | 1967.0 | 2897.2 | at least 1536 |
 | DRC, LVS (ring's configuration) | kit's DRC deck; Magic and netgen against `spice/pll_ring.spice` | 0 errors, match | | | |
-| output_coverage_low | ring: slowest band at 0.35 V (MHz) | 872.3 | 737.5 | 1037.7 | at most 1152 |
-| output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2351.2 | 1957.9 | 2883.6 | at least 1536 |
-| band_overlap | ring: smallest overlap of adjacent bands (%) | 72.7 | 67.4 | 79.7 | at least 15 |
-| lock_over_temperature | ring: drift headroom (%) | 5.64 | 4.21 | 5.71 | at least 0 |
+| output_coverage_low | ring: slowest band at 0.35 V (MHz) | 872.1 | 737.4 | 1037.2 | at most 1152 |
+| output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2350.7 | 1958.0 | 2883.9 | at least 1536 |
+| band_overlap | ring: smallest overlap of adjacent bands (%) | 73.2 | 67.5 | 79.7 | at least 15 |
+| lock_over_temperature | ring: drift headroom (%) | 5.64 | 4.20 | 5.73 | at least 0 |
 | supply_ripple_jitter | supply: period jitter, peak-to-peak, 30 mV of 10 MHz on vdd33 (ps) | 0.432 | 0.411 | 0.541 | at most 1.5 |
 | cold_lock | model: regulator start to lock, worst N (us) | 9.000 | 9.042 | 9.000 | at most 12 |
 | relock | model: relock after a 2 us dropout, worst N, the DR-6 case near V_lo included (us) | 1.667 | 1.708 | 1.667 | at most 2 |
@@ -32,13 +32,13 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | phase_margin | model: lowest over N (deg) | 57.07 | 58.27 | 54.64 | at least 50 |
 | lock_transistors_typical, lock_transistors | loop, settling run: lock time from the preset (ns) | 1319.7 | 1215.5 | 1340.5 | at most 1500 |
 | own: loop_transistor_count, loop_transistor_correction | loop, transistor run: miscounted edges, moves against the error | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| model_agreement | loop: model against the transistor and settling runs (%) | 14.55 | 3.62 | 18.25 | at most 20 |
+| model_agreement | loop: model against the transistor and settling runs (%) | 14.55 | 3.62 | 18.22 | at most 20 |
 | power | loop, transistor run: both supplies, N = 32 (mW) | 20.63 | | | at most 32 (tt) |
-| own: loop_static_error | loop, settling run: static phase error (ps) | 8.8 | 6.0 | 14.5 | at most 30 |
+| own: loop_static_error | loop, settling run: static phase error (ps) | 8.8 | 6.0 | 14.4 | at most 30 |
 | logic_bench, logic_cases | logic: failed checks, cases | 0, 17 | | | 0, at least 7 |
 | logic_reset | logic: outputs unknown after reset (Icarus) | 0 | | | 0 |
 | own: ring_latch_free | ring: bands that stop at vctrl 0 V or 1.2 V | 0 | 0 | 0 | 0 |
-| own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.985 to 1.021 | 0.981 to 1.024 | 0.975 to 1.034 | 0.9 to 1.1 |
+| own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.986 to 1.022 | 0.973 to 1.012 | 0.970 to 1.027 | 0.9 to 1.1 |
 | own: detector_lock_flags, detector_offset_flags | detector: wrong or missed lock-window flags | 0 | 0 | 0 | 0 |
 | own: detector_timeout_high, _low | detector: reference stopped to ref_lost (ns) | 20.57, 20.72 | 25.26, 25.50 | 16.55, 16.68 | at most 31.25 |
 | own: detector_timeout_duty | detector: ref_lost rises with a running reference at 40/60 and 60/40 duty | 0 | 0 | 0 | 0 |
@@ -50,7 +50,7 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) | 0.602 | 0.273 | 0.582 | at most 1 |
 | own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.239 | 1.299 | at most 1.32 |
 
-The extracted ring runs within 3 % of its schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive are unchanged, and the ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.275 V (slow) and 0.298 V (fast). The supply bench's floor, the same run without ripple, is 0.085 ps (tt), 0.109 ps (slow) and 0.078 ps (fast). Random jitter and spurs are not estimated yet.
+The extracted ring runs within 3 % of its schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive are unchanged, and the ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.276 V (slow) and 0.298 V (fast). The supply bench's floor, the same run without ripple, is 0.085 ps (tt), 0.109 ps (slow) and 0.078 ps (fast). Random jitter and spurs are not estimated yet.
 
 Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt) and `doc/plots/lock_transient.png` (phase error per reference cycle and control voltage of the settling run at tt). Both are generated by `scripts/plots.py` from the runs named in their titles.
 
