@@ -339,4 +339,4 @@ Benches over their CPU plan
 
 The CI run on a clean clone of these cuts (598ce59) ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2984 s, with 2640 s in ``spec`` and 297 s in ``faults``. The benches took 15,457 CPU s in all, against 17,275 s in the run before (tt / slow / fast: loop 2202 / 2146 / 2508, ring 874 / 734 / 928, supply 673 / 670 / 665, divider 675 / 620 / 715, model 458 / 432 / 643, detector 107 / 111 / 122, regulator 38 / 34 / 37, pump 19 / 17 / 29). The wall time is not a clean measurement: for its first 12 minutes other simulations ran on the machine at the lowest priority, but in other login sessions, and the kernel's per-session group scheduling shared the cores between sessions whatever their priority, so the check had about half the machine until the grouping was switched off. The fast corner's loop bench started 820 s into the check, against 540 s in the run before. The 45 minutes that the plan allows are therefore still not shown to be met.
 
-The CI run on a clean clone of fe0bf6b, the same code as 598ce59, was made with every other simulation on the machine paused for its whole length. It ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2532 s (42.2 minutes), with 2215 s in ``spec`` and 266 s in ``faults``, within the 45 minutes that the plan allows but not the 30 it aims at. The fast corner's loop bench started 476 s into the check, and the loop benches were again the last to end. The benches took 15,240 CPU s (tt / slow / fast: loop 2076 / 1974 / 2464, ring 857 / 734 / 918, supply 672 / 666 / 694, divider 617 / 582 / 609, model 500 / 469 / 633, detector 124 / 135 / 120, regulator 27 / 26 / 29, pump 14 / 15 / 25), with one retry each in the divider bench at tt and the supply bench at fast (the operating points of the previous entry). Every figure matched the runs before within the changes that the previous entry gives. The spur bench, the noise runs, the controller's flow and a fourth fault are still to come, and each adds to this total, so each must keep to its plan.
+The CI run on a clean clone of fe0bf6b, the same code as 598ce59, was made with every other simulation on the machine paused for its whole length. It ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2532 s (42.2 minutes), with 2215 s in ``spec`` and 266 s in ``faults``, within the 45 minutes that the plan allows but not the 30 it aims at. The fast corner's loop bench started 476 s into the check, and the loop benches were again the last to end. The benches took 14,980 CPU s (tt / slow / fast: loop 2076 / 1974 / 2464, ring 857 / 734 / 918, supply 672 / 666 / 694, divider 617 / 582 / 609, model 500 / 469 / 633, detector 124 / 135 / 120, regulator 27 / 26 / 29, pump 14 / 15 / 25), with one retry each in the divider bench at tt and the supply bench at fast (the operating points of the previous entry). Every figure matched the runs before within the changes that the previous entry gives. The spur bench, the noise runs, the controller's flow and a fourth fault are still to come, and each adds to this total, so each must keep to its plan.
