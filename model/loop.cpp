@@ -294,6 +294,7 @@ void Loop::on_reference() {
     if (rising) {
         trace.ref_rises.push_back(now_);
         trace.vctrl_at_ref.push_back(v_);
+        trace.ring_at_ref.push_back(ring_frequency());
 
         // the divider's arm flop still sees sync as it was before this edge
         if (divider_ == Divider::armed) {

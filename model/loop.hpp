@@ -21,6 +21,7 @@ struct Trace {
     std::vector<double> ref_rises;
     std::vector<double> div_rises;
     std::vector<double> vctrl_at_ref;
+    std::vector<double> ring_at_ref;
     std::vector<std::pair<double, ControllerOutputs>> outputs;
     std::vector<std::pair<double, char>> detector;  // 'u' or 'd' when up or dn is set, 'r' when rst rises
     std::vector<std::pair<double, bool>> ref_lost;

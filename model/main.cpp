@@ -14,6 +14,7 @@ const char* usage =
     "  cold N\n"
     "  dropout N\n"
     "  dropout_low N\n"
+    "  trace N OUT.csv\n"
     "  loopgain N BAND TRIM VLOCK\n"
     "  step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv\n"
     "  logic\n";
@@ -33,6 +34,7 @@ int main(int argc, char** argv) {
         if (command == "cold") return pll::run_cold(p, args, std::cout);
         if (command == "dropout") return pll::run_dropout(p, args, std::cout);
         if (command == "dropout_low") return pll::run_dropout_low(p, args, std::cout);
+        if (command == "trace") return pll::run_trace(p, args, std::cout);
         if (command == "loopgain") return pll::run_loopgain(p, args, std::cout);
         if (command == "step") return pll::run_step(p, args, std::cout);
         if (command == "logic") return pll::run_logic(p, args, std::cout);

@@ -53,6 +53,8 @@ int run_step(const Parameters& p, const std::vector<std::string>& args, std::ost
 int run_cold(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
 int run_dropout(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
 int run_dropout_low(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
+// cold start and dropout, one row a reference edge into a file
+int run_trace(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
 int run_logic(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
 
 }  // namespace pll

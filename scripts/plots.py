@@ -2,7 +2,10 @@
 
 import argparse
 import csv
+import json
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +17,7 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
+MODEL = ROOT / "build" / "model" / "pll_model"
 
 
 def newest(runs, pattern):
@@ -69,6 +73,67 @@ def lock_transient(source, target):
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")
 
 
+def model_lock(model, parameters, target):
+    if not model.is_file():
+        raise SystemExit(f"plots: {model} is missing; run make model")
+    setting = json.loads(parameters.read_text())
+    trace = ROOT / "build" / "plots" / "model_lock.csv"
+    trace.parent.mkdir(parents=True, exist_ok=True)
+
+    # run the model's traced cold start and dropout
+    result = subprocess.run([str(model), str(parameters), "trace", "32", str(trace)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"plots: pll_model trace failed: {result.stderr.strip()}")
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    if found.get("locked") != 1 or "relock_us" not in found:
+        raise SystemExit(f"plots: the traced run did not lock and relock:\n{result.stdout}")
+    rows = read(trace)
+
+    # plot the cold start and the relock side by side
+    figure, axes = pyplot.subplots(3, 2, figsize=(8.4, 6.4), dpi=110, sharex="col")
+    windows = {
+        "cold": (0.0, found["cold_lock_at_us"] + 1.0),
+        "relock": (found["dropout_start_us"] - 0.5, found["relock_at_us"] + 1.0),
+    }
+    for column, run in enumerate(("cold", "relock")):
+        start, stop = windows[run]
+        kept = [row for row in rows if row["run"] == run and start <= float(row["time_s"]) * 1e6 <= stop]
+        time = [float(row["time_s"]) * 1e6 for row in kept]
+        errors = []
+        for row in kept:
+            when = float(row["time_s"]) * 1e6
+            if errors and when - errors[-1][0] > 0.03:
+                errors.append((when, float("nan")))
+            if row["error_s"]:
+                errors.append((when, float(row["error_s"]) * 1e9))
+        frequency, control, phase = axes[:, column]
+        frequency.plot(time, [float(row["ring_hz"]) / 1e9 for row in kept], linewidth=0.8)
+        frequency.axhline(1.536, color="tab:red", linewidth=0.6, linestyle="--")
+        control.plot(time, [float(row["vctrl_v"]) for row in kept], linewidth=0.8)
+        control.axhspan(0.35, 0.80, color="0.92", zorder=0)
+        phase.plot([when for when, _ in errors], [error for _, error in errors], marker=".", markersize=2, linewidth=0.6)
+        phase.set_ylim(*((-10, 10) if run == "cold" else (-3, 3)))
+        phase.set_xlabel("time (µs), por_n released at 0.1 µs")
+        for axis in (frequency, control, phase):
+            axis.set_xlim(start, stop)
+            if run == "cold":
+                axis.axvline(found["regulator_start_us"], color="0.5", linewidth=0.6, linestyle=":")
+                axis.axvline(found["cold_lock_at_us"], color="tab:green", linewidth=0.8)
+            else:
+                axis.axvspan(found["dropout_start_us"], found["reference_return_us"], color="tab:orange", alpha=0.15)
+                axis.axvline(found["relock_at_us"], color="tab:green", linewidth=0.8)
+    axes[0, 0].set_title(f"Cold lock {found['cold_lock_us']:.3f} µs after reg_en", fontsize=9)
+    axes[0, 1].set_title(f"Relock {found['relock_us']:.3f} µs after a 2 µs dropout (shaded)", fontsize=9)
+    axes[0, 0].set_ylabel("ring (GHz)")
+    axes[1, 0].set_ylabel("vctrl (V)")
+    axes[2, 0].set_ylabel("phase error (ns)")
+    figure.suptitle(f"Loop model, N = 32, {setting['corner']}, parameters of the model bench ({setting['source']})",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"plots: wrote {os.path.relpath(target, ROOT)} from {parameters}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's output folder (default build/signoff)")
@@ -76,6 +141,7 @@ def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     tuning_curves(newest(runs, "*/spec/ring/tt/ring_table.csv"), PLOTS / "ring_tuning.png")
     lock_transient(newest(runs, "*/spec/loop/tt/phase_errors.csv"), PLOTS / "lock_transient.png")
+    model_lock(MODEL, newest(runs, "*/spec/model/tt/params.json"), PLOTS / "model_lock.png")
 
 
 if __name__ == "__main__":

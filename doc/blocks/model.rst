@@ -219,6 +219,9 @@ failed run exits non-zero with a message on standard error.
      - relock_lagging_us, relock_leading_us, relock_us (the worse), relock_code_changes, locked
    * - ``pll_model PARAMS dropout_low N``
      - band, trim, vlock_v, relock_us, relock_code_changes, vctrl_min_v, ring_min_mhz, locked
+   * - ``pll_model PARAMS trace N OUT.csv``
+     - rows, regulator_start_us, cold_lock_us, cold_lock_at_us, dropout_start_us, reference_return_us,
+       relock_us, relock_at_us, locked, and the file OUT.csv
    * - ``pll_model PARAMS loopgain N BAND TRIM VLOCK``
      - bandwidth_mhz, phase_margin_deg, crossover_mhz, kv_mhz_per_v, icp_ua
    * - ``pll_model PARAMS step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv``
@@ -245,6 +248,15 @@ dropout_low
    the one whose lock point lies lowest in the control window (near V_lo) and the pump code with
    31. Once the loop has locked there, the reference stops for 2 µs. vctrl_min_v and ring_min_mhz
    are the lowest control voltage and ring frequency from the dropout to the end of the run.
+
+trace
+   The runs of dropout, written to OUT.csv with one row a reference edge (run, time_s, vctrl_v,
+   ring_hz, error_s, band, trim, pump_en, locked, ref_lost) and a row every 20 ns while ref_lost
+   is high. The cold rows come from the lagging run up to its dropout, and the relock rows from
+   1 µs before the dropout of the run whose relock is worse. error_s is left empty while the pump
+   is off or no divider edge lies within half a period. The figures are those of cold and dropout,
+   and the times ending in _at_us and _start_us are taken from the start of the run.
+   ``scripts/plots.py`` draws ``doc/plots/model_lock.png`` from it.
 
 loopgain
    The loop is linearised at VLOCK with the local slope of f(band, vctrl), never the chord. At a

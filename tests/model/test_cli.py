@@ -52,8 +52,49 @@ def test_step_writes_one_row_per_reference_edge(tmp_path):
     assert float(rows[1]["vctrl_v"]) > 0.6
 
 
+def test_trace_keeps_the_figures_of_cold_and_dropout(tmp_path):
+    out = tmp_path / "trace.csv"
+    traced = figures(run(PARAMETERS, "trace", 32, out).stdout)
+    cold = figures(run(PARAMETERS, "cold", 32).stdout)
+    dropout = figures(run(PARAMETERS, "dropout", 32).stdout)
+    assert traced["locked"] == 1
+    assert traced["cold_lock_us"] == cold["cold_lock_us"]
+    assert traced["relock_us"] == dropout["relock_us"]
+    assert traced["reference_return_us"] - traced["dropout_start_us"] == pytest.approx(2.0, abs=0.03)
+    assert traced["cold_lock_at_us"] == pytest.approx(traced["regulator_start_us"] + traced["cold_lock_us"], abs=2e-3)
+
+
+def test_trace_rows_follow_the_runs(tmp_path):
+    out = tmp_path / "trace.csv"
+    result = run(PARAMETERS, "trace", 32, out)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    with open(out, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert len(rows) == found["rows"]
+    cold = [row for row in rows if row["run"] == "cold"]
+    relock = [row for row in rows if row["run"] == "relock"]
+    assert len(cold) + len(relock) == len(rows)
+
+    # cold rows end before the dropout, and no error is given while the pump is off
+    assert float(cold[-1]["time_s"]) * 1e6 < found["dropout_start_us"]
+    assert all(row["error_s"] == "" for row in cold if row["pump_en"] == "0")
+    assert float(cold[-1]["ring_hz"]) == pytest.approx(32 * 48e6, rel=0.01)
+
+    # the dropout is sampled with the pump stopped, and vctrl ends near its value before it
+    lost = [row for row in relock if row["ref_lost"] == "1"]
+    span = float(lost[-1]["time_s"]) - float(lost[0]["time_s"])
+    assert 1.9e-6 < span < 2.05e-6
+    before = [row for row in relock if float(row["time_s"]) < float(lost[0]["time_s"])]
+    assert abs(float(lost[-1]["vctrl_v"]) - float(before[-1]["vctrl_v"])) < 0.015
+    times = [float(row["time_s"]) for row in relock]
+    assert times == sorted(times)
+
+
 @pytest.mark.parametrize("args", [
     ["cold"],
+    ["trace", 32],
+    ["trace", 30, "out.csv"],
     ["cold", 30],
     ["cold", "32x"],
     ["loopgain", 32, 11, 18],
@@ -97,8 +138,9 @@ def test_garbled_parameter_file_fails(damage, tmp_path):
     assert "pll_model:" in result.stderr
 
 
-def test_unwritable_output_fails(tmp_path):
-    result = run(PARAMETERS, "step", 32, 11, 18, 0.6, 1e-9, 1e-6, tmp_path / "missing" / "out.csv")
+@pytest.mark.parametrize("command", [["step", 32, 11, 18, 0.6, 1e-9, 1e-6], ["trace", 32]])
+def test_unwritable_output_fails(command, tmp_path):
+    result = run(PARAMETERS, *command, tmp_path / "missing" / "out.csv")
     assert result.returncode != 0
 
 
