@@ -127,8 +127,8 @@ def model_lock(model, parameters, target):
     axes[0, 0].set_ylabel("ring (GHz)")
     axes[1, 0].set_ylabel("vctrl (V)")
     axes[2, 0].set_ylabel("phase error (ns)")
-    figure.suptitle(f"Loop model, N = 32, {setting['corner']}, parameters of the model bench ({setting['source']})",
-                    fontsize=9)
+    view = "extracted ring, other blocks schematic" if setting["source"] == "extracted" else setting["source"]
+    figure.suptitle(f"Loop model, N = 32, {setting['corner']}, parameters from the model bench ({view})", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {parameters}")

@@ -268,8 +268,8 @@ loopgain
       L(s) = \frac{I_{cp}}{2\pi}\, Z(s)\, \frac{2\pi K_v}{s}\, \frac{1}{N}\, e^{-s T_\mathrm{ref}/2},
       \qquad Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2)(1 + s \tau)}
 
-   crossover_mhz is where |L| is 1, phase_margin_deg is 180° plus the phase of L there, and
-   bandwidth_mhz is the highest frequency at which the output phase response |L / (1 + L)| is
+   crossover_mhz is where :math:`|L|` is 1, phase_margin_deg is 180° plus the phase of L there, and
+   bandwidth_mhz is the highest frequency at which the output phase response :math:`|L / (1 + L)|` is
    still at -3 dB.
 
 step
