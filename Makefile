@@ -34,7 +34,7 @@ bench:
 signoff:
 	signoff run $(CONFIG)
 
-plots:
+plots: build/model/pll_model
 	$(PYTHON) scripts/plots.py
 
 # Drawn ring from the kit's PCells

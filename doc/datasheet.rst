@@ -1,13 +1,52 @@
 SG13G2 clock PLL datasheet
 ==========================
 
-The PLL multiplies a 48 MHz reference by N = 24, 28 or 32 to 1.152, 1.344 or 1.536 GHz. Its four-stage npn13G2 CML ring runs on a 1.8 V rail that a pulse-refreshed sg13_hv source follower makes from 3.3 V. The follower's gate is held on 4 pF of cap_cmim and refreshed from the ΔVbe bias cell for about 3 ns once per reference cycle, on the reference's falling edge, half a period away from the detector's active edge. The loop is a third-order charge-pump loop with a passive filter of rppd and cap_cmim. This release contains the analog core (``pll_core``) on first-cut transistors. The controller that sequences start-up, picks the band and trims the pump is not part of it yet, so you drive the codes of the table below yourself.
+The PLL multiplies a 48 MHz reference by N = 24, 28 or 32 to 1.152, 1.344 or 1.536 GHz for the chip's clock tree. It is an integer-N charge-pump loop with a tri-state detector, a trimmed current-steering pump and a passive second-order filter. The oscillator is a four-stage npn13G2 CML ring with 32 bands, which runs directly at the output frequency on its own 1.8 V rail. A pulse-refreshed sg13_hv source follower makes that rail from 3.3 V. The follower's gate is held on 4 pF of cap_cmim and refreshed from the ΔVbe bias cell for about 3 ns once per reference cycle, on the reference's falling edge, so between refreshes the rail sees neither the bias cell nor the 3.3 V supply through it.
+
+The IP has two parts, which you place side by side and connect as in the table of connections below:
+
+* ``pll_core``, the analog core (``spice/pll_core.spice`` and the block cells in ``spice/``), with the ring drawn in ``layout/pll_ring.py``;
+* ``pll_ctrl``, the controller in synthesisable SystemVerilog (``rtl/``), clocked by the reference and by the ring divided by 4. It starts the bias cell and the regulator, picks the band, trims the pump current to the measured ring gain, watches lock and the reference, and holds every code through a reference dropout.
+
+Only the ring has a layout so far. The other blocks of ``pll_core`` are schematics, and ``pll_ctrl`` has not been through the place-and-route flow yet. Every figure in this datasheet comes from the CI run named under Results, in the view named with it.
+
+Supplies and clocks
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Supply or clock
+     - Value
+     - Use
+   * - vdd33
+     - 3.3 V ± 5 %
+     - bias cell, regulator and, through the 1.8 V rail, the ring, the CML divider and the converters' input stages
+   * - vdd
+     - 1.2 V ± 5 %
+     - detector, pump, divide-by-M, converters' outputs, output buffer and the controller
+   * - vss
+     - 0 V
+     - common ground
+   * - ref
+     - 48 MHz, 1.2 V CMOS
+     - reference, also ref_clk of the controller. Its duty cycle may lie anywhere from 40 to 60 %.
+   * - cnt_clk
+     - 288 to 384 MHz in lock
+     - ring divided by 4, made by ``pll_core``, second clock of the controller
+   * - clk_out
+     - 1.152, 1.344 or 1.536 GHz
+     - output into the clock tree
+
+The IP holds the rail's own decoupling (20 pF of cap_cmim) and the regulator's hold capacitor, but no decoupling on vdd33 or vdd. The temperature range is -40 to 85 °C.
 
 Pins of pll_core
 ----------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 10 70
 
    * - Pin
      - Direction
@@ -17,97 +56,624 @@ Pins of pll_core
      - 3.3 V, 1.2 V and ground
    * - ref
      - in
-     - 48 MHz reference, 1.2 V CMOS
+     - 48 MHz reference
    * - bias_en
      - in
      - enables the bias cell
    * - reg_en, reg_fast
      - in
-     - enable the regulator; reg_fast holds the refresh switch closed through start-up
+     - enable the regulator. While reg_fast is high the refresh switch stays closed.
    * - pump_en, rst
      - in
-     - enable the pump; reset the detector
+     - enable the pump, and hold the detector in reset
    * - force1, force0
      - in
-     - 00 releases the control voltage; 01, 10 and 11 force it to 0.35, 0.575 and 0.80 V
+     - 00 releases the control voltage. 01, 10 and 11 force it to V_lo, V_mid and V_hi (0.35, 0.575 and 0.80 V).
    * - trim4 to trim0
      - in
-     - pump current, 2.5 µA per step, codes 1 to 31
+     - pump current, 2.5 µA a step, codes 1 to 31
    * - band4 to band0
      - in
-     - ring band, code 0 is the fastest, about 0.55 pF each on the drawn ring
+     - ring band, code 0 the fastest and 31 the slowest
    * - sel1, sel0
      - in
-     - divide-by-M: 00 for 6 (N = 24), 01 for 7 (N = 28), 10 for 8 (N = 32)
+     - divide-by-M: 00 for M = 6 (N = 24), 01 for 7 (N = 28), 10 for 8 (N = 32)
    * - sync
      - in
-     - holds the divide-by-M; after it falls, the next reference edge releases it in phase
+     - holds the divide-by-M. After it falls, the next reference edge releases it in phase.
    * - out_en
      - in
-     - gates the output clock without a runt pulse
+     - gates clk_out without a runt pulse. clk_out stops low.
    * - clk_out
      - out
-     - output clock into the clock tree, 200 fF
-   * - cnt_clk, div_clk
+     - output clock, 1.2 V CMOS, for a load of 200 fF
+   * - cnt_clk
      - out
-     - ring divided by 4 and by N, for the controller's counter and detectors
+     - ring divided by 4
+   * - div_clk
+     - out
+     - ring divided by N, the detector's feedback input, for observation
    * - early, late
      - out
-     - lock window flags: early when the divider lags by more than about 0.5 ns, late when it leads
+     - lock window flags: early when the divider lags the reference by more than the window, late when it leads by more. The window is 0.25 to 0.55 ns over the corners (model bench).
    * - ref_lost
      - out
-     - high when no reference edge has come for about 20 ns; it resets the detector and stops the pump
+     - high when no reference edge has come for 16.6 to 25.5 ns over the corners (detector bench). It resets the detector and stops the pump.
    * - rail_ok
      - out
      - the ring rail is above 0.9 of its setpoint
    * - vctrl
      - analog
-     - control voltage, for observation only
+     - control voltage, for observation only. Any load on it adds to the filter's C2.
+
+Every logic pin is 1.2 V CMOS. The code pins (trim, band, sel, force) are static levels while the loop runs.
+
+Connections
+-----------
+
+You connect the two parts as follows, and bring por_n, the register bus and the status outputs of ``pll_ctrl`` to the chip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - pll_ctrl
+     - pll_core
+     - Note
+   * - ref_clk
+     - ref
+     - the same reference net
+   * - cnt_clk
+     - cnt_clk
+     -
+   * - rail_ok, early, late, ref_lost
+     - rail_ok, early, late, ref_lost
+     - synchronised inside pll_ctrl
+   * - bias_en, reg_en, reg_fast, pump_en, rst
+     - the pins of the same names
+     -
+   * - force_level[1:0]
+     - force1, force0
+     -
+   * - trim[4:0], band[4:0]
+     - trim4 to trim0, band4 to band0
+     - bit 4 is the MSB
+   * - div_sel[1:0]
+     - sel1, sel0
+     -
+   * - div_sync
+     - sync
+     -
+   * - out_en
+     - out_en
+     -
+
+Ports of pll_ctrl
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - Port
+     - Dir
+     - Function
+   * - ref_clk, cnt_clk
+     - in
+     - the two clocks (see above). cnt_clk keeps running while the reference is away.
+   * - por_n
+     - in
+     - power-on reset, active low, asynchronous. Every output is defined while por_n is low.
+   * - addr[3:0], wdata[7:0], we
+     - in
+     - register bus, sampled on the rising edge of ref_clk
+   * - rdata[7:0]
+     - out
+     - read data, combinational from addr
+   * - locked, cal_fail
+     - out
+     - lock and calibration failure, also in STATUS
+   * - to pll_core
+     - out
+     - the outputs of the table of connections
+
+For timing analysis, ref_clk and cnt_clk are asynchronous and the 12-bit count bus is a false path (Controller note, section Clock crossings).
+
+Registers
+---------
+
+The bus is synchronous to ref_clk. A write takes effect on the rising edge with we high, and you can read a register in the same cycle as you set addr. The Controller note, section Registers, gives every bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 16 10 48
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x0
+     - RATIO
+     - read, write
+     - 2
+     - bits 1:0: 0 for N = 24, 1 for N = 28, 2 for N = 32 (3 is stored as 2). Every write starts a calibration.
+   * - 0x1
+     - COMMAND
+     - write
+     - 0
+     - bit 0 written as 1 starts a calibration
+   * - 0x2
+     - GAIN
+     - read, write
+     - 185
+     - trim constant K of the pump code
+   * - 0x3
+     - STATUS
+     - read, bit 4 write 1 to clear
+     - 0
+     - bit 0 locked, 1 calibration failed, 2 rail time-out, 3 reference lost now, 4 a dropout was handled, 5 calibrating, 6 out_en
+   * - 0x4
+     - FAILURE
+     - read
+     - 0
+     - bits 4:0, the causes of the last calibration's failure
+   * - 0x5, 0x6
+     - BAND, TRIM
+     - read
+     - 16, 18
+     - band and pump code in use
+   * - 0x7
+     - PHASE
+     - read
+     - 0
+     - sequencer phase
+   * - 0x8 to 0xD
+     - BAND_COUNT, LOW_COUNT, HIGH_COUNT
+     - read
+     - 0
+     - 12-bit counts of cnt_clk: the kept band over 16 cycles, and V_lo and V_hi over 64 cycles, low byte first
+   * - 0xE, 0xF
+     -
+     - read
+     - 0
+     - read as 0
 
 Operation
 ---------
 
-You start the PLL with bias_en, reg_en and reg_fast high. The rail reaches its setpoint within about 0.7 µs, and rail_ok rises about 230 ns after reg_en. You then take reg_fast low, and the refresh pulses hold the rail from then on. You pick the band whose frequency at a control voltage of 0.575 V is nearest the output, measure the ring's gain between 0.35 and 0.80 V, and set the pump code to 185·M/ΔC, where ΔC is the difference of cnt_clk counts over 64 reference cycles at the two voltages. The loop locks when pump_en is raised. These steps are what the controller will do. The loop bench does them at each corner.
+Power-up
+^^^^^^^^
 
-Keep the reference running while the rail is in use. Without refresh pulses the follower's gate drifts by leakage, so the controller will close the refresh switch through reg_fast after about 10 µs without a reference.
+You apply both supplies and the reference with por_n low, and then release por_n. The controller holds div_sync high for 4 more cycles, because the divider's arm flop powers up at random, and then raises bias_en and reg_en with reg_fast high. The rail reaches 0.9 of its setpoint, and rail_ok rises, 0.20 to 0.30 µs later (model bench's start run at the three corners, schematics). The controller waits a further 0.5 µs and then lowers reg_fast, so that the refresh pulses hold the rail from then on. If rail_ok does not come within 256 cycles (5.3 µs), STATUS bit 2 is set and the sequence goes on. A 3.3 V supply that comes late is therefore followed by a full start once rail_ok rises.
 
-Performance
------------
+The RATIO register selects N. A write before the calibration starts is taken by it, and you can leave the reset value for N = 32.
 
-.. list-table:: Main figures (CI's ``signoff run``; schematics with estimated wire loads)
+Calibration
+^^^^^^^^^^^
+
+With vctrl forced to V_mid and the pump off, the controller counts cnt_clk over 16 reference cycles in each step of a binary search over the 32 bands, counts the neighbouring band once more, and keeps the band whose count is nearer 16·M. It then forces V_lo and V_hi, counts over 64 cycles at each, and sets the pump code to trim = round(K·M/ΔC), where ΔC is the difference of the two counts and K is the GAIN register. The code keeps Icp·Kv/N nearly constant, so the bandwidth and phase margin hold over process and temperature. The calibration takes about 6.5 µs. A count of zero is retried. A search that ends at band 0 or 31 with the output outside it, a ΔC of zero or less, or a code outside 1 to 31 sets cal_fail and a FAILURE bit, and the loop is still released with a legal code (Controller note, section Pump code).
+
+Lock
+^^^^
+
+The controller then releases vctrl from V_mid, raises pump_en, restarts the divider on a reference edge and releases the detector half a period later. locked rises after 32 reference cycles in a row inside the detector's lock window, and out_en rises on the next cycle. clk_out therefore starts only after lock and always with a whole pulse. Lock comes at most 9.042 µs after the rise of reg_en, against 12 µs (loop model, worst of the three ratios and corners).
+
+A write to RATIO or to COMMAND bit 0 starts a new calibration with out_en low, so clk_out stops until the loop has locked at the new ratio. The same happens after 1024 reference cycles out of lock, and when rail_ok falls.
+
+Dropout and relock
+^^^^^^^^^^^^^^^^^^
+
+When the reference stops, the detector raises ref_lost 16.6 to 25.5 ns after its last edge and tri-states the pump by itself. The controller, from cnt_clk, then holds the detector in reset and the divider at its preset, and every code stays as it was. out_en stays high, so clk_out runs on at the frequency that vctrl holds. The divider edge that comes in place of the first missing reference edge starts a down pulse that lasts until ref_lost stops the pump. In the loop model at tt and N = 32, vctrl falls by about 0.2 V for about 0.1 µs while the filter shares that charge, so clk_out runs up to 7 % slow for that time and then about 0.5 % slow until the reference returns (plot below).
+
+When the reference returns, ref_lost falls at its first edge, the controller restarts the divider on a reference edge and releases the detector, and the loop relocks without a calibration. After a 2 µs dropout the loop locks at most 1.708 µs after the first returning edge, against 2 µs, with no code changed (loop model, worst of the three ratios and corners). If the reference stays away for 3072 cnt_clk periods (8.0 µs at N = 32, 10.7 µs at N = 24), the controller raises reg_fast so that the bias cell holds the follower's gate, and lowers it again once the reference is back. A dropout during a calibration restarts the calibration from the band search when the reference returns.
+
+Output
+^^^^^^
+
+clk_out is a 1.2 V CMOS clock from an inverter chain sized for 200 fF of clock-tree load. It runs at N times the reference while locked and stays low while out_en is low. The note Programmable divider and output buffer gives its edges and duty cycle from a development testbench at tt.
+
+What the IP needs around it
+---------------------------
+
+* A 48 MHz reference on a 1.2 V CMOS net, with a duty cycle of 40 to 60 %. Both its edges are used: the rising edge by the detector, the falling edge for the regulator's refresh.
+* Supplies within ± 5 %, decoupled by the chip. The supply-ripple row below was measured with vdd33 fed through about 2 Ω. A source impedance higher than that has not been simulated.
+* A clock tree whose input loads clk_out with about 200 fF.
+* por_n held low until vdd is up, and the register bus on ref_clk. vdd33 may come later, because the controller waits for rail_ok.
+* No load on vctrl other than a probe for observation.
+
+Results
+-------
+
+Every figure below comes from the CI run of commit 598ce59 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``). For the PLL it ended SIGNOFF OPEN. Every measured row was met and both planted faults were caught, and the rows listed below the table are not measured yet. For the drawn ring it ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+
+The last two columns name the bench and the view of each figure:
+
+* extracted ring: the drawn ring after extraction, with the other blocks as schematics with estimated wire loads;
+* schematic: the blocks' schematics with estimated wire loads;
+* model: the C++ loop model with the Verilated controller, with parameters that the model bench measured at that corner on the extracted ring and the block schematics;
+* fitted oscillator: the settling run of the loop bench, with the bias cell, regulator, detector, pump and filter as schematics and the ring and dividers as one oscillator fitted to the extracted ring at that corner;
+* RTL: the controller's RTL around the loop model (Verilator) on the project's own parameter estimate at tt, and in Icarus for the reset test.
+
+A row that the specification judges at tt alone leaves slow and fast empty. The loop bench also prints the power at slow (19.65 mW) and fast (20.95 mW).
+
+.. list-table:: Rows of the specification
    :header-rows: 1
+   :widths: 18 27 7 7 7 11 10 13
 
-   * - Quantity
+   * - Row
+     - Figure
      - tt
      - slow
      - fast
+     - Limit
      - Bench
-   * - Ring range over all bands, 0.35 to 0.80 V
-     - 0.87 to 2.35 GHz
-     - 0.74 to 1.96 GHz
-     - 1.04 to 2.88 GHz
-     - ring, extracted layout
-   * - Lock after a 1 ns reference step, N = 32
-     - 1047 ns
-     - 1109.7 ns
-     - not met (see below)
-     - loop, settling run
-   * - Power from both supplies, locked, N = 32
-     - 24.1 mW
+     - View
+   * - ring_reach_drawn
+     - Fastest band at V_hi, ring's own configuration (MHz)
+     - 2361.5
+     - 1967.0
+     - 2897.2
+     - at least 1536
+     - ring (ring's configuration)
+     - extracted ring
+   * - output_coverage_low
+     - Slowest band at V_lo (MHz)
+     - 872.1
+     - 737.4
+     - 1037.2
+     - at most 1152
+     - ring
+     - extracted ring
+   * - output_coverage_high
+     - Fastest band at V_hi (MHz)
+     - 2350.7
+     - 1958.0
+     - 2883.9
+     - at least 1536
+     - ring
+     - extracted ring
+   * - band_overlap
+     - Smallest overlap of adjacent bands (%)
+     - 73.2
+     - 67.5
+     - 79.7
+     - at least 15
+     - ring
+     - extracted ring
+   * - lock_over_temperature
+     - Drift headroom of the picked bands from -40 to 85 °C (%)
+     - 5.64
+     - 4.20
+     - 5.73
+     - at least 0
+     - ring
+     - extracted ring
+   * - cold_lock
+     - reg_en to lock, worst of N (µs)
+     - 9.000
+     - 9.042
+     - 9.000
+     - at most 12
+     - model
+     - model
+   * - relock
+     - Relock after a 2 µs dropout, worst of N (µs)
+     - 1.667
+     - 1.708
+     - 1.667
+     - at most 2
+     - model
+     - model
+   * - relock_codes_held
+     - Codes changed from the dropout to relock
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+     - model
+   * - bandwidth_min
+     - Closed-loop bandwidth, lowest over N (MHz)
+     - 2.096
+     - 2.136
+     - 2.073
+     - at least 1.5
+     - model
+     - model
+   * - bandwidth_max
+     - Closed-loop bandwidth, highest over N (MHz)
+     - 2.170
+     - 2.244
+     - 2.106
+     - at most 3.5
+     - model
+     - model
+   * - phase_margin
+     - Phase margin, lowest over N (°)
+     - 57.07
+     - 58.27
+     - 54.64
+     - at least 50
+     - model
+     - model
+   * - supply_ripple_jitter
+     - Period jitter pk-pk, 30 mV of 10 MHz on vdd33 (ps)
+     - 0.4319
+     - 0.4110
+     - 0.5405
+     - at most 1.5
+     - supply
+     - extracted ring
+   * - power
+     - Power from both supplies, locked at N = 32 (mW)
+     - 20.63
      -
      -
+     - at most 32 at tt
      - loop, transistor run
-   * - Rail voltage
-     - 1.803 V
-     - 1.794 V
-     - 1.815 V
+     - extracted ring
+   * - lock_transistors_typical
+     - Lock from a preset with a phase error, tt (ns)
+     - 1319.7
+     -
+     -
+     - at most 1500
+     - loop, settling run
+     - fitted oscillator
+   * - lock_transistors
+     - The same at every corner (ns)
+     - 1319.7
+     - 1215.5
+     - 1340.5
+     - at most 1500
+     - loop, settling run
+     - fitted oscillator
+   * - model_agreement
+     - Model against the transistor and settling runs (%)
+     - 14.55
+     - 3.62
+     - 18.22
+     - at most 20
+     - loop
+     - model, fitted oscillator and extracted ring
+   * - logic_bench
+     - Failed checks of the controller's bench
+     - 0
+     -
+     -
+     - 0
+     - logic
+     - RTL
+   * - logic_cases
+     - Cases of the controller's bench
+     - 17
+     -
+     -
+     - at least 7
+     - logic
+     - RTL
+   * - logic_reset
+     - Outputs unknown after reset (Icarus)
+     - 0
+     -
+     -
+     - 0
+     - logic
+     - RTL
+
+The drawn ring also has a configuration of its own (``signoff/ring.toml``). In the same CI run it showed no DRC error on the kit's deck (density and antenna rules were not run), an LVS match against ``spice/pll_ring.spice``, the ring_reach_drawn row of the table above, and its planted layout fault caught by LVS.
+
+Rows of the specification not measured yet:
+
+* random_jitter (at most 8 ps rms from 10 kHz to 20 MHz, an estimate from ring and pump noise in the model) and its stretch row (6 ps): the noise runs of the ring and pump are not built yet.
+* reference_spur and reference_spur_mismatch (at most -35 dBc, including the refresh, on the detector, pump and regulator with the ring's gain): the spur bench is not built yet.
+* logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast (the controller through the kit's OpenROAD flow, no violation and no negative slack with a 5 % derate): the flow script is not written yet.
+
+The rows that the design review added are met at every corner in the same run:
+
+.. list-table:: Rows of the design review
+   :header-rows: 1
+   :widths: 18 27 7 7 7 11 10 13
+
+   * - Row
+     - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Bench
+     - View
+   * - ring_latch_free
+     - Bands that stop at vctrl 0 V or 1.2 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - ring
+     - extracted ring
+   * - ring_gain_linearity_low
+     - Local over chord gain near V_mid, lowest
+     - 0.986
+     - 0.973
+     - 0.970
+     - at least 0.9
+     - ring
+     - extracted ring
+   * - ring_gain_linearity_high
+     - Local over chord gain near V_mid, highest
+     - 1.022
+     - 1.012
+     - 1.027
+     - at most 1.1
+     - ring
+     - extracted ring
+   * - divider_count
+     - Miscounted divider edges, N = 24, 28, 32
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider
+     - extracted ring
+   * - divider_sensitivity
+     - Ring swing over the smallest swing that pll_div4 divides
+     - 2.65
+     - 3.40
+     - 2.15
+     - at least 1.5
+     - divider
+     - extracted ring
+   * - divider_restart
+     - First divider edge after a restart (cnt_clk periods)
+     - 0.602
+     - 0.273
+     - 0.582
+     - at most 1
+     - divider
+     - extracted ring
+   * - divider_lv_stress
+     - Largest voltage on a thin-oxide device of the divider (V)
+     - 1.2372
+     - 1.2387
+     - 1.2985
+     - at most 1.32
+     - divider
+     - extracted ring
+   * - detector_lock_flags
+     - Lock flags raised in lock
+     - 0
+     - 0
+     - 0
+     - 0
+     - detector
+     - schematic
+   * - detector_offset_flags
+     - Flags missed at a 1 ns lead or lag
+     - 0
+     - 0
+     - 0
+     - 0
+     - detector
+     - schematic
+   * - detector_timeout_high
+     - Reference stopped high to ref_lost (ns)
+     - 20.57
+     - 25.26
+     - 16.55
+     - at most 31.25
+     - detector
+     - schematic
+   * - detector_timeout_low
+     - Reference stopped low to ref_lost (ns)
+     - 20.72
+     - 25.50
+     - 16.68
+     - at most 31.25
+     - detector
+     - schematic
+   * - detector_timeout_duty
+     - ref_lost raised at 40/60 and 60/40 duty
+     - 0
+     - 0
+     - 0
+     - 0
+     - detector
+     - schematic
+   * - regulator_gate_headroom
+     - vdd33 less the follower's gate (V)
+     - 0.657
+     - 0.450
+     - 0.865
+     - at least 0.3
      - regulator
+     - schematic
+   * - regulator_rail_error
+     - Rail against 1.8 V (%)
+     - 0.20
+     - 0.30
+     - 0.84
+     - at most 5
+     - regulator
+     - schematic
+   * - pump_match
+     - Up and down current mismatch, 0.35 to 0.80 V (%)
+     - 0.83
+     - 1.44
+     - 0.89
+     - at most 4
+     - pump
+     - schematic
+   * - loop_transistor_count
+     - Miscounted divider edges over ten cycles
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop, transistor run
+     - extracted ring
+   * - loop_transistor_correction
+     - vctrl moves against the phase error
+     - 0
+     - 0
+     - 0
+     - 0
+     - loop, transistor run
+     - extracted ring
+   * - loop_static_error
+     - Static phase error in lock (ps)
+     - 8.8
+     - 6.0
+     - 14.4
+     - at most 30
+     - loop, settling run
+     - fitted oscillator
 
-The README's table of results lists every row that sign-off judges. At the fast corner the whole-transistor divider chain miscounts, so the loop is not yet shown to lock there on transistors.
+The calibration in the model bench of the same run picked the codes below, which you can read back from BAND and TRIM. The lock voltage is the mean of vctrl in lock. At the fast corner, 1.152 GHz lies in the slowest band.
 
-The ring is drawn, and every figure of a bench that holds it comes from its extracted layout with the other blocks as schematics with estimated wire loads. Random jitter, spurs and supply-ripple jitter have not been estimated yet, and the rows that need them are listed in ``signoff/pending``.
+.. list-table:: Codes after calibration (model bench, model)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - N
+     - tt: band, trim, vctrl
+     - slow: band, trim, vctrl
+     - fast: band, trim, vctrl
+   * - 24
+     - 21, 18, 0.555 V
+     - 14, 21, 0.578 V
+     - 31, 14, 0.572 V
+   * - 28
+     - 15, 18, 0.582 V
+     - 9, 22, 0.612 V
+     - 23, 14, 0.566 V
+   * - 32
+     - 10, 19, 0.568 V
+     - 5, 23, 0.616 V
+     - 17, 14, 0.559 V
+
+Plots
+-----
+
+.. figure:: plots/ring_tuning.png
+
+   Tuning curves of every band at tt (ring bench, extracted ring). The grey span is the control window and the dashed lines are the three outputs.
+
+.. figure:: plots/model_lock.png
+
+   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
+
+.. figure:: plots/lock_transient.png
+
+   Lock from a preset 1 % slow at N = 32 and tt (loop bench, settling run, fitted oscillator).
+
+.. figure:: plots/pll_ring_layout.png
+
+   Layout of the drawn ring (``layout/pll_ring.py``), 136.8 µm by 136.8 µm, drawn from the GDS that the CI run built (``scripts/layout_png.py``).
+
+``scripts/plots.py`` draws the first three plots from the CI run's files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). Phase noise by source and the layout of the controller are not available yet.
 
 Blocks
 ------
 
-Each block has a note of its own under ``doc/blocks``: the bias cell and regulator, the ring and V-to-I converter, the detector, pump and filter, the CML divider and converters, and the divide-by-M and output buffer.
+Each block has a note of its own under ``doc/blocks``: Bias cell and ring-rail regulator, Ring oscillator and V-to-I converter, Phase detector, charge pump and loop filter, CML divider and converters, Programmable divider and output buffer, Controller, and Loop model. The design decisions and failures met on the way are in the Design log, and the findings of the design review in Design review.
