@@ -250,9 +250,9 @@ dropout_low
    are the lowest control voltage and ring frequency from the dropout to the end of the run.
 
 trace
-   The runs of dropout, written to OUT.csv with one row a reference edge (run, time_s, vctrl_v,
-   ring_hz, error_s, band, trim, pump_en, locked, ref_lost) and a row every 20 ns while ref_lost
-   is high. The cold rows come from the lagging run up to its dropout, and the relock rows from
+   The same two runs as dropout, written to OUT.csv with one row a reference edge (run, time_s,
+   vctrl_v, ring_hz, error_s, band, trim, pump_en, locked, ref_lost) and a row every 20 ns while
+   ref_lost is high. The cold rows come from the lagging run up to its dropout, and the relock rows from
    1 µs before the dropout of the run whose relock is worse. error_s is left empty while the pump
    is off or no divider edge lies within half a period. The figures are those of cold and dropout,
    and the times ending in _at_us and _start_us are taken from the start of the run.
