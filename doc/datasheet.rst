@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-Every figure below comes from the CI run of commit 598ce59 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``). For the PLL it ended SIGNOFF OPEN. Every measured row was met and both planted faults were caught, and the rows listed below the table are not measured yet. For the drawn ring it ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+Every figure below comes from the CI run of commit fe0bf6b on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), which gave the same figures as the run of the same code at 598ce59. For the PLL it ended SIGNOFF OPEN. Every measured row was met and both planted faults were caught, and the rows listed below the table are not measured yet. For the drawn ring it ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
