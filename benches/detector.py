@@ -27,6 +27,7 @@ DUTY_CYCLES = LOCK_CYCLES // len(DUTIES)
 SAMPLE = 0.5  # flags are read half a period after each reference edge
 NEAR_EDGE = 1.0  # ns, a flag set this soon after an input edge was set by it
 TABLE = ["ref", "div", "rst", "up", "dn", "early", "late", "ref_lost"]
+INNER = {"nand": "xpfd.bothn", "clear": "xpfd.clrn"}  # reset path inside the detector
 
 
 # measure the waveforms
@@ -101,6 +102,25 @@ def overlap_widths(time, up, dn, level, start, stop):
             raise MeasureError(f"up and dn stay high from {rise:g} to the end of the run")
         widths.append(later[0] - rise)
     return numpy.array(widths)
+
+
+def reset_delays(time, nand, clear, level, start, stop):
+    """Delays from each fall of the reset NAND within [start, stop) to the next fall of the
+    flip-flops' clear. A NAND fall whose clear does not fall before the next NAND fall, or before
+    the end of the run, raises."""
+    time = numpy.asarray(time, dtype=float)
+    nand_falls = crossings(time, nand, level, "fall")
+    clear_falls = crossings(time, clear, level, "fall")
+    delays = []
+    for index, fall in enumerate(nand_falls):
+        if not start <= fall < stop:
+            continue
+        following = nand_falls[index + 1] if index + 1 < nand_falls.size else numpy.inf
+        later = clear_falls[(clear_falls > fall) & (clear_falls < following)]
+        if later.size == 0:
+            raise MeasureError(f"the clear does not fall after the reset NAND at {fall:g}")
+        delays.append(later[0] - fall)
+    return numpy.array(delays)
 
 
 def timeout_delay(time, reference, lost, level, before):
@@ -228,7 +248,7 @@ XTzero zero vdd 0 sg13g2_tielo
 .tran 0.2n {stop:.3f}n
 .control
 run
-wrdata {table} {' '.join(f'v({name})' for name in TABLE)}
+wrdata {table} {' '.join(f'v({name})' for name in [*TABLE, *INNER.values()])}
 .endc
 """
 
@@ -236,7 +256,7 @@ wrdata {table} {' '.join(f'v({name})' for name in TABLE)}
 def simulate(corner, name, reference, divider, reset, stop):
     table = f"{name}.txt"
     run(corner, name, f"* detector bench, {name}", deck_body(reference, divider, reset, stop, table))
-    data = read_table(corner.folder / table, TABLE)
+    data = read_table(corner.folder / table, [*TABLE, *INNER])
     data["time"] = data["time"] * 1e9
     return data
 
@@ -284,6 +304,14 @@ def lock_and_offset(corner, level):
         raise MeasureError(f"{widths.size} up and dn overlaps in {LOCK_CYCLES} locked cycles")
     say(BENCH, f"overlap in lock from {widths.min():.3f} to {widths.max():.3f} ns")
     figures["reset_overlap_ns"] = float(widths.mean())
+
+    # Time the reset path over the locked and offset cycles
+    delays = reset_delays(time, data["nand"], data["clear"], level,
+                          measured[SETTLE_CYCLES] - PERIOD / 4, measured[-1] + PERIOD / 4)
+    if delays.size != count - SETTLE_CYCLES:
+        raise MeasureError(f"{delays.size} resets in {count - SETTLE_CYCLES} cycles with both flip-flops set")
+    say(BENCH, f"reset NAND to clear from {delays.min() * 1e3:.1f} to {delays.max() * 1e3:.1f} ps")
+    figures["reset_delay_ps"] = float(delays.min() * 1e3)
     figures["ref_lost_high_ns"] = timeout_delay(time, data["ref"], data["ref_lost"], level, time[-1])
 
     # Check the time-out against the longer half periods

@@ -11,7 +11,7 @@ Xfup qup qupn refb one clrn vdd vss sg13g2_dfrbp_1
 Xfdn qdn qdnn divb one clrn vdd vss sg13g2_dfrbp_1
 
 * clear both flops after a delay
-* The sd2 delay gate and the and3 add about 260 ps after the NAND (about 190 ps at
+* The sd2 delay gate and the and3 add about 300 ps after the NAND (about 230 ps at
 * the fast corner), so both pump halves turn fully on before the reset and there is
 * no dead zone.
 Xboth bothn qup qdn vdd vss sg13g2_nand2_1

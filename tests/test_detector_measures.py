@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from detector import (MeasureError, crossings, duty_cycle, first_set, flags_high, flags_missed, flags_raised,  # noqa: E402
-                      glitches, level_at, overlap_widths, timeout_delay)
+                      glitches, level_at, overlap_widths, reset_delays, timeout_delay)
 
 LEVEL = 0.6
 STEP = 0.001  # ns
@@ -98,6 +98,47 @@ def test_overlap_widths_rejects_an_open_or_garbled_overlap():
         overlap_widths(time, broken, up, LEVEL, 0, 20)
     with pytest.raises(MeasureError):
         overlap_widths(time, up[:-5], up, LEVEL, 0, 20)
+
+
+def test_reset_delays_from_each_nand_fall_to_the_clear():
+    print("reset_delays: clear 0.26 ns after one NAND fall and 0.12 ns after the next")
+    time = axis(60)
+    nand = 1.2 - pulses(time, [(10.0, 10.6), (30.0, 30.4)])
+    clear = 1.2 - pulses(time, [(10.26, 10.8), (30.12, 30.6)])
+    delays = reset_delays(time, nand, clear, LEVEL, 0, 60)
+    assert delays == pytest.approx([0.26, 0.12], abs=2 * STEP)
+    assert delays.min() == pytest.approx(0.12, abs=2 * STEP)
+    assert reset_delays(time, nand, clear, LEVEL, 20, 60) == pytest.approx([0.12], abs=2 * STEP)
+
+
+def test_reset_delays_skip_a_clear_from_rst_and_take_the_lower_in_either_order():
+    print("reset_delays: clear from rst before any NAND fall, then 0.30 and 0.15 ns in both orders")
+    time = axis(60)
+    clear_rst = (2.0, 4.0)
+    nand = 1.2 - pulses(time, [(10.0, 10.6), (30.0, 30.6)])
+    first = 1.2 - pulses(time, [clear_rst, (10.30, 10.8), (30.15, 30.8)])
+    second = 1.2 - pulses(time, [clear_rst, (10.15, 10.8), (30.30, 30.8)])
+    assert reset_delays(time, nand, first, LEVEL, 0, 60) == pytest.approx([0.30, 0.15], abs=2 * STEP)
+    assert reset_delays(time, nand, second, LEVEL, 0, 60) == pytest.approx([0.15, 0.30], abs=2 * STEP)
+    assert reset_delays(time, nand, first, LEVEL, 0, 60).min() == pytest.approx(
+        reset_delays(time, nand, second, LEVEL, 0, 60).min())
+
+
+def test_reset_delays_reject_a_missing_clear_or_garbled_input():
+    print("reset_delays: clear that never falls, falls only after the next NAND fall, NaN sample, short series")
+    time = axis(60)
+    nand = 1.2 - pulses(time, [(10.0, 10.6), (30.0, 30.6)])
+    with pytest.raises(MeasureError):
+        reset_delays(time, nand, 0 * time + 1.2, LEVEL, 0, 60)
+    with pytest.raises(MeasureError):
+        reset_delays(time, nand, 1.2 - pulses(time, [(31.0, 31.5)]), LEVEL, 0, 60)
+    clear = 1.2 - pulses(time, [(10.26, 10.8), (30.26, 30.8)])
+    broken = clear.copy()
+    broken[200] = numpy.nan
+    with pytest.raises(MeasureError):
+        reset_delays(time, nand, broken, LEVEL, 0, 60)
+    with pytest.raises(MeasureError):
+        reset_delays(time, nand, clear[:-5], LEVEL, 0, 60)
 
 
 def test_timeout_delay_from_the_last_edge_stopped_high_and_low():

@@ -6,9 +6,48 @@ Phase detector, charge pump and loop filter
 Phase-frequency detector
 ------------------------
 
-The core is two kit flip-flops (sg13g2_dfrbp_1) with D tied high, clocked by the buffered ref and div. A NAND of the two outputs clears both through an sg13g2_dlygate4sd2_1 and an and3 that also takes rst and the timeout. The delay gate and the and3 add about 260 ps after the NAND at tt (about 190 ps at fast). Both pump halves are therefore fully on before the reset, and there is no dead zone. In lock, up and dn are both high for the reset overlap (see the results table).
+The core is two kit flip-flops (sg13g2_dfrbp_1) with D tied high, clocked by the buffered ref and div. A NAND of the two outputs clears both through an sg13g2_dlygate4sd2_1 and an and3 that also takes rst and the timeout. The delay gate and the and3 add about 300 ps after the NAND at tt (about 230 ps at fast, see Reset delay below). Both pump halves are therefore fully on before the reset, and there is no dead zone. In lock, up and dn are both high for the reset overlap (see the results table).
 
 The pump needs each pulse with its complement. The kit flip-flop makes Q_N one inverter ahead of Q, so up is an inverter on Q_N and upb an inverter on Q. The two then switch within one gate delay of each other.
+
+Reset delay
+^^^^^^^^^^^
+
+The architecture asks for a delay of at least 150 ps between the reset NAND and the flip-flops' clear (Blocks and ports). The delay gate and the and3 carry it. The detector bench holds it with the row ``detector_reset_delay``. Its lock run probes the NAND output (``xpfd.bothn``) and the clear (``xpfd.clrn``) and prints ``reset_delay_ps``, the shortest time from a NAND fall to the next clear fall at vdd/2 over the 20 locked and 6 offset cycles. A progress line gives the range over those cycles. The probes use the net names inside ``pll_pfd``, so if you rename either net, change ``INNER`` in ``benches/detector.py`` with it.
+
+The planted fault ``tests/faults/detector_reset_gate.patch`` leaves the delay gate out and wires the and3 to the NAND output directly, a slip under which every other row of the detector bench still passes. The row must then fail at every corner. You check it on a copy::
+
+    cp -r . /tmp/pll_fault && cd /tmp/pll_fault && rm -rf build
+    patch -p1 < tests/faults/detector_reset_gate.patch
+    signoff sim signoff/pll.toml detector --corner tt
+
+``signoff run signoff/pll.toml`` applies the patch to a copy itself and reruns the row at every corner.
+
+.. list-table:: Reset path (bench detector, signoff sim at each corner on the change that added the row, schematic with estimated wires)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - reset_delay_ps
+     - 300.7
+     - 438.1
+     - 230.1
+     - at least 150
+   * - reset_delay_ps with the fault
+     - 103.5
+     - 137.2
+     - 72.0
+     - at least 150
+   * - reset_overlap_ns with the fault
+     - 0.466
+     - 0.646
+     - 0.338
+     -
+
+With the fault, the clear follows the NAND through the and3 alone. At the slow corner that is 137.2 ps, only 13 ps under the limit, so a slower gate in the and3's place could hide the fault there. The up and dn pulses in lock still overlap at the pump's gate inputs, by 0.15 ns (fast) to 0.29 ns (slow) less than without the fault. Whether the pump's charge then shows a dead zone was not simulated, because neither the detector bench nor the pump bench drives the pump from the detector at small phase errors.
 
 Lock window
 ^^^^^^^^^^^

@@ -71,6 +71,17 @@ make test
 
 Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`) and `make layout-plot` (its picture).
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The run fails unless the named row or check then fails.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `pump_reference_mirror` | the pump's reference diode drawn with two units instead of four, which doubles Icp | `bandwidth_max`, model bench |
+| `detector_reset_gate` | the delay gate of the detector's reset left out | `detector_reset_delay`, detector bench |
+| `logic_dropout_latch` | the latch of a reference dropout during calibration left out | `logic_bench`, logic bench |
+| `ring_band_contact` | the gate contact of every bit-2 band switch left out of the drawn ring | LVS of `signoff/ring.toml` |
+
 ## Tools
 
 | Tool | Use |
