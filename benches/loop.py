@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy  # noqa: E402
 
 import detector  # noqa: E402
-from pllbench import closedloop, measure, spice  # noqa: E402
+from pllbench import closedloop, measure, noise, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
 from pllbench.ring import window_frequency  # noqa: E402
 
@@ -168,9 +168,9 @@ def pump_levels(up=0, dn=0, en=1, code=18, force=0):
     return levels
 
 
-def pump_common(levels, sources=None):
+def pump_common(levels, sources=None, load="Xfilter vctrl vc1 0 pll_filter"):
     """Bias cell with its other outputs loaded, and the pump's inputs through kit buffers. sources
-    gives a pin its own source in place of a static level."""
+    gives a pin its own source in place of a static level, and load takes the filter's place."""
     sources = sources or {}
     lines = [
         closedloop.supplies(),
@@ -185,8 +185,7 @@ def pump_common(levels, sources=None):
     for name in PUMP_INPUTS:
         source = sources.get(name, f"{{{levels[name]}*vdd}}")
         lines += [f"Vset_{name} set_{name} 0 {source}", f"Xdrive_{name} {name} set_{name} vbench 0 sg13g2_buf_1"]
-    lines += ["Xpump vdd 0 up upb dn dnb en lost trim0 trim1 trim2 trim3 trim4 force0 force1 iref_pump vctrl vc1 pll_pump",
-              "Xfilter vctrl vc1 0 pll_filter"]
+    lines += ["Xpump vdd 0 up upb dn dnb en lost trim0 trim1 trim2 trim3 trim4 force0 force1 iref_pump vctrl vc1 pll_pump", load]
     return "\n".join(lines)
 
 
@@ -321,6 +320,39 @@ def pump_pulses(corner):
     return closedloop.pulse_charges(charges, PUMP_LEVELS, offsets)
 
 
+def pump_noise(corner, vctrl):
+    """Output current noise of the pump at PULSE_CODE with up and dn both on, as in the reset overlap
+    in lock, into vctrl held at the lock voltage, and the filter's R1 into the same held node."""
+    body = "\n".join([
+        pump_common(pump_levels(up=1, dn=1, code=PULSE_CODE), load=f"Vvc1 vc1 0 {vctrl:.5f}"),
+        f"Vctrl vctrl 0 DC {vctrl:.5f} AC 1",
+        "Hsense sense 0 Vctrl 1",
+        ".control",
+        f"noise v(sense) Vctrl {noise.NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata pump_noise.txt onoise_spectrum",
+        ".endc",
+    ])
+    folder = corner.within("noise_pump")
+    spice.run(folder, "noise_pump", "* pump current noise in the reset overlap", body)
+    frequencies, pump = noise.read_density(folder.folder / "pump_noise.txt", "pump")
+    folder = corner.within("noise_filter")
+    spice.run(folder, "noise_filter", "* loop filter noise into vctrl", noise.filter_deck(vctrl))
+    filter_frequencies, resistor = noise.read_density(folder.folder / "filter_noise.txt", "filter")
+    check(numpy.allclose(frequencies, filter_frequencies, rtol=1e-6), "the pump and filter noise runs differ in frequencies")
+    spice.say(BENCH, f"pump noise at code {PULSE_CODE} with both switches on: {numpy.sqrt(pump[-1]) * 1e12:.2f} pA/rtHz at "
+                     f"{frequencies[-1] / 1e6:.1f} MHz, R1 {numpy.sqrt(resistor[0]) * 1e15:.1f} fA/rtHz at "
+                     f"{frequencies[0] / 1e3:.0f} kHz")
+    return frequencies, {"pump": pump, "r1": resistor}
+
+
+def ring_noise(corner, band, vctrl, frequency_hz):
+    """The ring's own, tail, bias and rail noise at the band and lock voltage of N = 32."""
+    pins = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
+    step = min(time_step_ps(frequency_hz * 1.1), STEP_LIMIT_PS)
+    return noise.ring_noise(corner, closedloop.drivers(pins), band, vctrl, frequency_hz, step, lambda text: spice.say(BENCH, text))
+
+
 # Detector
 
 def detector_timing(corner):
@@ -430,10 +462,11 @@ def start_timing(corner):
 class Characterisation:
     """The block measurements at the bench's corner that the model and the loop runs need."""
 
-    def __init__(self, corner, pool, check_bands=CHECK_BANDS):
+    def __init__(self, corner, pool, check_bands=CHECK_BANDS, noise_runs=False):
         self.corner = corner
         self.pool = pool
         self.check_bands = check_bands
+        self.noise_runs = noise_runs
         self.curves = {}
         self.jobs = {}
 
@@ -450,6 +483,16 @@ class Characterisation:
         self.fit = closedloop.BandFit(fitted)
         # The check bands only show the law's error, so the preset and the model share one table
         self.table = closedloop.ring_table(self.fit, fitted, TABLE_LEVELS)
+        if self.noise_runs:
+            self.submit_noise()
+
+    def submit_noise(self):
+        """Queue the noise runs at the band and lock voltage of N = 32 from the table."""
+        band, _, vlock, _, _ = preset(self.table)
+        self.noise_point = (band, vlock)
+        spice.say(BENCH, f"noise runs in band {band} at {vlock:.4f} V, N {RATIO}")
+        self.jobs["noise_ring"] = self.pool.submit(ring_noise, self.corner, band, vlock, RATIO * REFERENCE_HZ)
+        self.jobs["noise_pump"] = self.pool.submit(pump_noise, self.corner, vlock)
 
     def submit_blocks(self):
         """Queue the decks that do not need the band law."""
@@ -500,9 +543,40 @@ class Characterisation:
             "divider": {"restart_residual_s": 4 / (min(closedloop.RATIOS) * REFERENCE_HZ)},
             "start": self.jobs["start"].result(),
         }
+        if self.noise_runs:
+            # A noise run that fails leaves the jitter estimate out, so that its rows fail while the
+            # other model figures are still judged
+            try:
+                self.values["noise"] = self.noise_values(detector_values)
+            except (ValueError, spice.SimulationError) as error:
+                spice.say(BENCH, f"no random jitter estimate: {error}")
+                self.noise_runs = False
         closedloop.write_parameters(self.parameters_path, self.values)
         spice.say(BENCH, f"parameters from the {self.corner.view} at corner {self.corner.name} in {self.parameters_path}")
         return self.values
+
+    def noise_values(self, detector_values):
+        """Noise densities for the model: the ring's frequency noise of each source, and the current
+        noise into vctrl of the pump and the filter."""
+        frequencies, ring, kick, gains = self.jobs["noise_ring"].result()
+        pump_frequencies, loop_sources = self.jobs["noise_pump"].result()
+        check(numpy.allclose(frequencies, pump_frequencies, rtol=1e-6), "the ring and pump noise runs differ in frequencies")
+        band, vlock = self.noise_point
+        self.kick = kick
+        return {
+            "frequency_hz": [float(value) for value in frequencies],
+            "ring_hz": RATIO * REFERENCE_HZ,
+            "pump_code": PULSE_CODE,
+            "pump_share": detector_values["reset_overlap_s"] * REFERENCE_HZ,
+            "ring": {name: [float(value) for value in density] for name, density in ring.items()},
+            "vctrl": {name: [float(value) for value in density] for name, density in loop_sources.items()},
+            "band": band,
+            "vctrl_v": vlock,
+            "kick_sensitivity_rms_s_per_c": kick["rms"],
+            "kick_floor_s": kick["floor"],
+            "kick_sign_mismatch": kick["mismatch"],
+            "ring_gain_hz_per_v": {"tail_a": float(gains[0]), "tail_b": float(gains[1]), "rail": float(gains[2])},
+        }
 
     def report(self):
         if self.fit_error is not None:
@@ -519,6 +593,10 @@ class Characterisation:
         for name, level in zip(("lo", "hi"), (V_LO, V_HI)):
             print(f"pump_balance_{name}_ps = {self.pulses[level][2] * 1e12:.1f}")
         print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
+        if self.noise_runs:
+            print(f"kick_sensitivity_ps_per_fc = {self.kick['rms'] * 1e-3:.4f}")
+            print(f"kick_floor_fs = {self.kick['floor'] * 1e15:.1f}")
+            print(f"kick_sign_mismatch_pct = {self.kick['mismatch'] * 100:.2f}")
 
 
 # Model runs
@@ -544,8 +622,13 @@ def model_suite(corner, parameters, path):
         low = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}", ["locked"])
         gain = closedloop.run_model(MODEL, path, ["loopgain", ratio, band, trim, f"{vlock:.4f}"], corner.folder,
                                     f"model_loopgain_{ratio}", ["bandwidth_mhz", "phase_margin_deg"])
+        jitter = None
+        if "noise" in parameters:
+            jitter = without_model(closedloop.run_model, MODEL, path,
+                                   ["noise", ratio, band, trim, f"{vlock:.4f}", f"phase_noise_n{ratio}.csv"],
+                                   corner.folder, f"model_noise_{ratio}", ["random_jitter_ps"])
         spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, bandwidth {gain['bandwidth_mhz']:.2f} MHz")
-        found[ratio] = {"cold": cold, "dropout": dropout, "low": low, "gain": gain, "vlock": vlock}
+        found[ratio] = {"cold": cold, "dropout": dropout, "low": low, "gain": gain, "vlock": vlock, "noise": jitter}
     return found
 
 
@@ -593,6 +676,27 @@ def report_model(found):
         value, ratio = closedloop.worst(values, larger)
         print(f"{name} = {value:.4g}")
         print(f"{worst_name} = {ratio}")
+    if all(runs["noise"] is not None for runs in found.values()):
+        report_jitter({ratio: runs["noise"] for ratio, runs in found.items()})
+    else:
+        spice.say(BENCH, "no random jitter estimate: the noise runs or the model's noise command did not give one at every N")
+
+
+def report_jitter(runs):
+    """The random jitter estimate at every ratio, the worst with its ratio, and each source's share there."""
+    for ratio, figures in sorted(runs.items()):
+        print(f"random_jitter_n{ratio}_ps = {figures['random_jitter_ps']:.3f}")
+    value, ratio = closedloop.worst({ratio: figures["random_jitter_ps"] for ratio, figures in runs.items()})
+    shares = {name[len("share_"):-len("_pct")]: share for name, share in runs[ratio].items()
+              if name.startswith("share_") and name.endswith("_pct")}
+    if not shares or abs(sum(shares.values()) - 100) > 0.5:
+        raise LoopError(f"the shares of the noise sources at N {ratio} do not add up to 100 %")
+    spice.say(BENCH, f"random jitter estimate, 10 kHz to 20 MHz, worst at N {ratio}: {value:.3f} ps rms; shares "
+                     + ", ".join(f"{name} {share:.1f} %" for name, share in sorted(shares.items(), key=lambda item: -item[1])))
+    print(f"random_jitter_ps = {value:.3f}")
+    print(f"random_jitter_worst_n = {ratio}")
+    for name, share in sorted(shares.items()):
+        print(f"random_jitter_share_{name}_pct = {share:.2f}")
 
 
 # Loop runs
@@ -841,7 +945,7 @@ def main():
     with ThreadPoolExecutor(slots) as pool:
         if BENCH == "model":
             # Start the block decks in the third slot while the fitted bands run
-            characterisation = Characterisation(corner, pool)
+            characterisation = Characterisation(corner, pool, noise_runs=True)
             characterisation.fit_ring(blocks=True)
             characterisation.submit_rest()
             parameters = characterisation.parameters()

@@ -91,6 +91,42 @@ LoopFigures analyse(const LinearLoop& loop) {
     return figures;
 }
 
+double output_phase_density(const LinearLoop& loop, const NoiseTable& table, const NoiseSource& source, double f,
+                            double ring_hz, int trim) {
+    double density = table.at(source, f);
+    std::complex<double> gain = loop.open_loop(f);
+    double rejection = std::norm(1.0 / (1.0 + gain));
+    if (!source.at_vctrl) return density * (ring_hz / table.ring_hz) * (ring_hz / table.ring_hz) / (f * f) * rejection;
+
+    // a current into vctrl moves the ring through the filter: phase = Kv v / (j f)
+    if (source.name == "pump") density *= table.pump_share * trim / table.pump_code;
+    return density * std::norm(loop.impedance(f)) * loop.kv * loop.kv / (f * f) * rejection;
+}
+
+NoiseFigures integrate_noise(const LinearLoop& loop, const NoiseTable& table, double ring_hz, int trim, double f_low,
+                             double f_high) {
+    if (!table.present) throw std::runtime_error("the parameter file holds no noise densities");
+    if (!(f_low > 0 && f_high > f_low)) throw std::invalid_argument("the noise band must be positive and rising");
+    NoiseFigures figures;
+    const int per_decade = 200;
+    int points = static_cast<int>(std::ceil(std::log10(f_high / f_low) * per_decade));
+    for (const NoiseSource& source : table.sources) {
+        NoiseShare share{source.name, 0.0};
+        double last_f = f_low, last = output_phase_density(loop, table, source, f_low, ring_hz, trim);
+        for (int i = 1; i <= points; ++i) {
+            double f = f_low * std::pow(f_high / f_low, static_cast<double>(i) / points);
+            double value = output_phase_density(loop, table, source, f, ring_hz, trim);
+            share.variance += 0.5 * (value + last) * (f - last_f);
+            last_f = f;
+            last = value;
+        }
+        figures.variance += share.variance;
+        figures.shares.push_back(share);
+    }
+    figures.jitter_s = std::sqrt(figures.variance) / (2.0 * pi * ring_hz);
+    return figures;
+}
+
 namespace {
 
 void require_sorted(const std::vector<double>& edges, const char* name) {

@@ -28,6 +28,27 @@ struct LoopFigures {
     double bandwidth_hz = 0.0;
 };
 
+struct NoiseShare {
+    std::string name;
+    double variance = 0.0;  // rad^2 of output phase over the band
+};
+
+struct NoiseFigures {
+    double jitter_s = 0.0;  // rms over the band
+    double variance = 0.0;  // rad^2
+    std::vector<NoiseShare> shares;
+};
+
+// Output phase density (rad^2/Hz, one-sided) of one source through the closed loop. ring_hz is the
+// ring's frequency at this ratio, to which the ring's densities scale as its square; trim scales the
+// pump's density.
+double output_phase_density(const LinearLoop& loop, const NoiseTable& table, const NoiseSource& source, double f,
+                            double ring_hz, int trim);
+
+// Output phase variance over f_low to f_high, each source and the total
+NoiseFigures integrate_noise(const LinearLoop& loop, const NoiseTable& table, double ring_hz, int trim, double f_low,
+                             double f_high);
+
 LinearLoop linear_loop(const Parameters& p, int ratio, int band, int trim, double vlock);
 LoopFigures analyse(const LinearLoop& loop);
 

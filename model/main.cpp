@@ -16,6 +16,7 @@ const char* usage =
     "  dropout_low N\n"
     "  loopgain N BAND TRIM VLOCK\n"
     "  step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv\n"
+    "  noise N BAND TRIM VLOCK [OUT.csv]\n"
     "  logic\n";
 
 }  // namespace
@@ -35,6 +36,7 @@ int main(int argc, char** argv) {
         if (command == "dropout_low") return pll::run_dropout_low(p, args, std::cout);
         if (command == "loopgain") return pll::run_loopgain(p, args, std::cout);
         if (command == "step") return pll::run_step(p, args, std::cout);
+        if (command == "noise") return pll::run_noise(p, args, std::cout);
         if (command == "logic") return pll::run_logic(p, args, std::cout);
         std::cerr << "pll_model: unknown command '" << command << "'\n" << usage;
         return 2;

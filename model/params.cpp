@@ -88,6 +88,14 @@ double RingTable::slope(int band, double v) const {
     return segment(std::min(i, last));
 }
 
+double NoiseTable::at(const NoiseSource& source, double f) const {
+    if (f <= frequency.front()) return source.density.front();
+    if (f >= frequency.back()) return source.density.back();
+    size_t i = std::upper_bound(frequency.begin(), frequency.end(), f) - frequency.begin() - 1;
+    double share = std::log(f / frequency[i]) / std::log(frequency[i + 1] / frequency[i]);
+    return std::exp(std::log(source.density[i]) + share * std::log(source.density[i + 1] / source.density[i]));
+}
+
 double PumpTable::up_current(double code, double v) const {
     double current = at_code(codes, up, code, std::min(v, vctrl.back()), vctrl);
     if (v > vctrl.back()) current *= std::max(0.0, (pump_ceiling_v - v) / (pump_ceiling_v - vctrl.back()));
@@ -190,6 +198,37 @@ Parameters Parameters::parse(const std::string& text) {
         p.bias_delay = not_negative(start, "bias_delay_s", "start");
         p.rail_tau = positive(start, "rail_tau_s", "start");
         p.rail_ok_delay = not_negative(start, "rail_ok_delay_s", "start");
+
+        // read the noise densities, which only the noise command needs
+        if (root.has("noise")) {
+            const Json& noise = root.at("noise", "parameters");
+            NoiseTable& table = p.noise;
+            table.frequency = noise.at("frequency_hz", "noise").as_numbers("noise.frequency_hz");
+            require_increasing(table.frequency, "noise.frequency_hz");
+            require(table.frequency.front() > 0, "noise.frequency_hz must be positive");
+            table.ring_hz = positive(noise, "ring_hz", "noise");
+            table.pump_code = positive(noise, "pump_code", "noise");
+            table.pump_share = positive(noise, "pump_share", "noise");
+            require(table.pump_share < 1, "noise.pump_share must be below 1");
+            for (const char* group : {"ring", "vctrl"}) {
+                const Json& sources = noise.at(group, "noise");
+                require(sources.kind == Json::Kind::object, std::string("noise.") + group + " is not an object");
+                for (const auto& [name, values] : sources.members) {
+                    std::string where = std::string("noise.") + group + "." + name;
+                    NoiseSource source;
+                    source.name = name;
+                    source.at_vctrl = std::string(group) == "vctrl";
+                    source.density = values.as_numbers(where);
+                    require(source.density.size() == table.frequency.size(), where + " needs one value for each frequency");
+                    for (double value : source.density) require(std::isfinite(value) && value > 0, where + " must be positive");
+                    table.sources.push_back(source);
+                }
+            }
+            require(!table.sources.empty(), "noise lists no source");
+            require(std::any_of(table.sources.begin(), table.sources.end(), [](const NoiseSource& s) { return s.name == "pump"; }),
+                    "noise.vctrl needs the pump");
+            table.present = true;
+        }
         return p;
     } catch (const JsonError& error) {
         throw ParameterError(error.what());

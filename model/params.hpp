@@ -38,6 +38,25 @@ struct PumpTable {
     double overlap_current(double code, double v, double overlap) const;
 };
 
+// Noise densities for the jitter estimate, one-sided, on one frequency grid
+struct NoiseSource {
+    std::string name;
+    bool at_vctrl = false;         // current into vctrl (A^2/Hz), otherwise ring frequency (Hz^2/Hz)
+    std::vector<double> density;
+};
+
+struct NoiseTable {
+    bool present = false;
+    std::vector<double> frequency;  // Hz, increasing
+    double ring_hz = 0.0;           // ring frequency at which the ring's densities were taken
+    double pump_code = 0.0;         // code at which the pump's density was taken
+    double pump_share = 0.0;        // share of the reference cycle that the pump conducts in lock
+    std::vector<NoiseSource> sources;
+
+    // log-log interpolation, held at the end values
+    double at(const NoiseSource& source, double f) const;
+};
+
 struct Parameters {
     std::string source;
     std::string corner;
@@ -54,6 +73,7 @@ struct Parameters {
     double bias_delay = 0.0;
     double rail_tau = 0.0;
     double rail_ok_delay = 0.0;
+    NoiseTable noise;
 
     static Parameters parse(const std::string& text);
     static Parameters load(const std::string& path);

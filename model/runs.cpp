@@ -131,6 +131,52 @@ std::vector<StepRow> step_response(const Parameters& p, int ratio, int band, int
     return rows;
 }
 
+int run_noise(const Parameters& p, const std::vector<std::string>& args, std::ostream& out) {
+    if (args.size() != 4 && args.size() != 5) throw UsageError("noise takes N BAND TRIM VLOCK [OUT.csv]");
+    int ratio = parse_ratio(args[0]);
+    int band = parse_whole(args[1], "BAND");
+    int trim = parse_whole(args[2], "TRIM");
+    double vlock = parse_number(args[3], "VLOCK");
+    if (band < 0 || band > 31) throw UsageError("BAND must lie in 0 to 31");
+    if (trim < 1 || trim > 31) throw UsageError("TRIM must lie in 1 to 31");
+    if (vlock < p.ring.vctrl.front() || vlock > p.ring.vctrl.back()) throw UsageError("VLOCK lies outside the ring table");
+    if (!p.noise.present) throw ParameterError("the parameter file holds no noise densities");
+
+    LinearLoop loop = linear_loop(p, ratio, band, trim, vlock);
+    double ring_hz = ratio * p.reference_hz;
+    NoiseFigures figures = integrate_noise(loop, p.noise, ring_hz, trim, noise_low_hz, noise_high_hz);
+    say(out, "random jitter estimate at N " + std::to_string(ratio) + ", 10 kHz to 20 MHz, from the " + p.source +
+                 " noise densities (" + p.corner + ")");
+    print_figure(out, "random_jitter_ps", figures.jitter_s * 1e12, 3);
+    for (const NoiseShare& share : figures.shares)
+        print_figure(out, "share_" + share.name + "_pct", 100.0 * share.variance / figures.variance, 2);
+
+    // write the phase noise of each source and the total, L = S/2
+    if (args.size() == 5) {
+        std::ofstream file(args[4]);
+        if (!file) throw std::runtime_error("cannot write " + args[4]);
+        file << "frequency_hz";
+        for (const NoiseSource& source : p.noise.sources) file << "," << source.name << "_dbc_hz";
+        file << ",total_dbc_hz\n";
+        const int per_decade = 20;
+        int points = static_cast<int>(std::round(std::log10(noise_high_hz / noise_low_hz) * per_decade));
+        for (int i = 0; i <= points; ++i) {
+            double f = noise_low_hz * std::pow(noise_high_hz / noise_low_hz, static_cast<double>(i) / points);
+            double total = 0.0;
+            file << std::scientific << std::setprecision(6) << f;
+            for (const NoiseSource& source : p.noise.sources) {
+                double density = output_phase_density(loop, p.noise, source, f, ring_hz, trim);
+                total += density;
+                file << "," << std::fixed << std::setprecision(3) << 10.0 * std::log10(density / 2.0);
+            }
+            file << "," << std::fixed << std::setprecision(3) << 10.0 * std::log10(total / 2.0) << "\n";
+        }
+        if (!file) throw std::runtime_error("cannot write " + args[4]);
+        print_figure(out, "rows", points + 1, 0);
+    }
+    return 0;
+}
+
 int run_step(const Parameters& p, const std::vector<std::string>& args, std::ostream& out) {
     if (args.size() != 7) throw UsageError("step takes N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv");
     int ratio = parse_ratio(args[0]);

@@ -48,6 +48,11 @@ std::vector<StepRow> step_response(const Parameters& p, int ratio, int band, int
 
 int run_loopgain(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
 int run_step(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
+// random jitter estimate through the closed loop, and the phase noise of each source
+int run_noise(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);
+
+constexpr double noise_low_hz = 10e3;
+constexpr double noise_high_hz = 20e6;
 
 // runs with the Verilated controller
 int run_cold(const Parameters& p, const std::vector<std::string>& args, std::ostream& out);

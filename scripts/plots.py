@@ -3,6 +3,7 @@
 import argparse
 import csv
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -69,13 +70,46 @@ def lock_transient(source, target):
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {os.path.relpath(source, ROOT)}")
 
 
+def phase_noise(source, target):
+    rows = read(source)
+    names = [name[: -len("_dbc_hz")] for name in rows[0] if name.endswith("_dbc_hz")]
+    if "total" not in names or len(names) < 2:
+        raise SystemExit(f"plots: {source} holds no sources and total")
+    frequency = [float(row["frequency_hz"]) for row in rows]
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=110)
+    for name in names:
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 0.9}
+        axes.semilogx(frequency, [float(row[f"{name}_dbc_hz"]) for row in rows], label=name.replace("_", " "), **style)
+    axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 40, -180))
+    axes.set_xlabel("offset from 1.536 GHz (Hz)")
+    axes.set_ylabel("L(f), closed loop (dBc/Hz)")
+    axes.set_title("Phase noise by source, an estimate, N = 32, tt (model bench: loop model, extracted ring)", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target)
+
+    # Keep the model's output beside the plot that it makes
+    shutil.copyfile(source, target.with_suffix(".csv"))
+    print(f"plots: wrote {os.path.relpath(target, ROOT)} and its table from {os.path.relpath(source, ROOT)}")
+
+
+PLOTTERS = {
+    "ring_tuning": (tuning_curves, "*/spec/ring/tt/ring_table.csv"),
+    "lock_transient": (lock_transient, "*/spec/loop/tt/phase_errors.csv"),
+    "phase_noise": (phase_noise, "*/spec/model/tt/phase_noise_n32.csv"),
+}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=Path, default=RUNS, help="signoff's output folder (default build/signoff)")
-    runs = parser.parse_args().runs
+    parser.add_argument("--only", choices=sorted(PLOTTERS), action="append", help="make only these plots")
+    arguments = parser.parse_args()
     PLOTS.mkdir(parents=True, exist_ok=True)
-    tuning_curves(newest(runs, "*/spec/ring/tt/ring_table.csv"), PLOTS / "ring_tuning.png")
-    lock_transient(newest(runs, "*/spec/loop/tt/phase_errors.csv"), PLOTS / "lock_transient.png")
+    for name in arguments.only or PLOTTERS:
+        plotter, pattern = PLOTTERS[name]
+        plotter(newest(arguments.runs, pattern), PLOTS / f"{name}.png")
 
 
 if __name__ == "__main__":

@@ -194,6 +194,10 @@ message and a non-zero exit code.
    * - ``start.rail_tau_s``, ``start.rail_ok_delay_s``
      - rail time constant with the refresh switch closed, and reg_en to rail_ok
      - ``pll_reg`` with ``pll_bias``
+   * - ``noise`` (optional, only the noise command needs it)
+     - ``frequency_hz``, ``ring_hz``, ``pump_code``, ``pump_share``, and one density a frequency for
+       each source under ``ring`` (Hz²/Hz) and ``vctrl`` (A²/Hz), the pump among them
+     - the model bench's noise runs (see Random jitter estimate)
 
 Any other field, such as a note, is ignored. ``tests/cases/params_tt.json`` is the project's own
 estimate at tt for the logic bench and the tests. Its ring table follows the ring bench's figures
@@ -223,6 +227,9 @@ failed run exits non-zero with a message on standard error.
      - bandwidth_mhz, phase_margin_deg, crossover_mhz, kv_mhz_per_v, icp_ua
    * - ``pll_model PARAMS step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv``
      - rows, first_error_ps, final_error_ps, final_vctrl_v, and the file OUT.csv
+   * - ``pll_model PARAMS noise N BAND TRIM VLOCK [OUT.csv]``
+     - random_jitter_ps, share_SOURCE_pct for each source, and with OUT.csv the phase noise of each
+       source and the total (rows)
    * - ``pll_model PARAMS logic``
      - failures, cases
 
@@ -267,6 +274,12 @@ step
    that places that edge is found by a few short runs, because a lagging edge lets the pump move
    the ring before it comes. OUT.csv has one row per reference edge (time_s, error_s, vctrl_v),
    with the error taken to the nearest divider edge, up to half a period before STOP_S.
+
+noise
+   The random jitter estimate from 10 kHz to 20 MHz through the loop linearised as for loopgain.
+   It needs the parameter file's noise section (see Random jitter estimate). OUT.csv has one row
+   every twentieth of a decade with the phase noise L(f) = S(f)/2 of each source and of the total
+   in dBc/Hz.
 
 Lock
 ^^^^
@@ -413,10 +426,173 @@ Relock times are whole reference periods because each ends on a reference edge. 
 case the first divider edge comes 2.8 ns early, its dn pulse drops vctrl by about 50 mV on C2,
 and the lock flag waits until the error is back inside the 0.5 ns window.
 
+Random jitter estimate
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
+jitter is an estimate. It is built from simulated sensitivities and from ``.noise`` runs of the
+devices, and the model bench prints it as ``model.random_jitter_ps``, the worst over N, with the
+N that set it and each source's share. The model bench runs the noise decks at every corner, in
+the band and at the lock voltage that the table gives for N = 32. Only the model bench runs them,
+so the loop bench's CPU does not grow.
+
+Sources
+^^^^^^^
+
+Every source is held either as a frequency noise of the free-running ring, S_f in Hz²/Hz, or as a
+current noise into vctrl, S_i in A²/Hz, on the frequencies of one ``.noise`` sweep (five points a
+decade from 10 kHz to 16 MHz, held flat to 20 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Source
+     - Held as
+     - Run
+   * - ring
+     - S_f, white
+     - The ring's own devices through its impulse sensitivity (below): S_f = 8 f0² Γ² S_n, with
+       Γ the rms timing sensitivity of an output node in s/C, S_n that node's noise current
+       averaged over the cycle, and 8 single-ended outputs.
+   * - ring_tails
+     - S_f
+     - The eight tail devices of the ring. Their gate-referred noise comes from the stage deck,
+       and each moves the frequency by a quarter of the ring's gain on its tail line.
+   * - bias_vtoi
+     - S_f
+     - ``.noise`` of the bias cell, regulator, V-to-I converter and ring at their operating point,
+       output K_a v(tail_a) + K_b v(tail_b). It holds the bias cell's tail reference, the V-to-I
+       converter and whatever reaches the tail lines from the rail.
+   * - rail
+     - S_f
+     - The same run, output K_r v(vrail), the ring's own rail sensitivity. The refresh switch is
+       held closed (reg_fast high), which passes more of the bias cell's noise than the refreshed
+       hold does, so this share is an upper bound.
+   * - pump
+     - S_i
+     - ``.noise`` of the pump at code 18 with up and dn both on and vctrl held at the lock voltage.
+       In lock both switches conduct only for the detector's reset overlap, so the model scales the
+       density by that share of the reference period and by trim/18.
+   * - r1
+     - S_i
+     - ``.noise`` of the loop filter alone into vctrl held at the lock voltage.
+
+The ring's gains K_a, K_b and K_r (Hz/V) come from the kick run. After the kicks it steps a small
+current into tail_a, tail_b and the rail in turn, reads the period and the three node voltages in
+each window, and solves the three steps for the three gains.
+
+Impulse sensitivity
+^^^^^^^^^^^^^^^^^^^
+
+The kick run holds the bias cell, regulator, V-to-I converter and the extracted ring with its
+dividers and converters as loads, as the ring bench does, with vctrl at the lock voltage. Twenty
+triangular charge pulses of 16 ps base go into o1p, one every 3 1/16 cycles, so that sixteen of
+them walk through the cycle. Two more repeat the first two phases with the opposite sign, and two
+blank slots carry pulses of zero charge with the same breakpoints. Each kick's time step is read
+from the zero crossings of o1p - o1n: one line with an offset for the falling crossings and a step
+at the kick is fitted to the crossings between the kick and its neighbours, leaving out the cycle
+after each kick, while the amplitude recovers. A fit of one trend through all kicks does not serve,
+because the ring's frequency still drifts by a few parts in 10⁴ over the run and the staircase of
+steps absorbs that drift.
+
+The kick is 2 fC, about 3 % of the charge swing of an output node. The bench prints three checks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Figure
+     - Meaning
+   * - kick_sensitivity_ps_per_fc
+     - Γ, the rms over the cycle of the time step per charge
+   * - kick_floor_fs
+     - rms step of the blank slots, the numerical floor of the phase read
+   * - kick_sign_mismatch_pct
+     - the negative kicks against the positive kick nearest in phase, as a share of the largest
+       sensitivity, the check that the kick is small enough to be linear
+
+The node's noise S_n comes from the stage deck. It takes stage 1 and the band parts on its outputs
+from the ring's schematic (extraction adds only wiring capacitance, which holds no noise), holds
+the inputs, tails and rail at the levels of the kick run, and runs ``.noise`` at the ring's
+frequency with a current probe on o1p at five input differences (-A, -A/2, 0, A/2, A of the
+stage's differential amplitude). S_n is their mean weighted by the time that the ring's stage 3
+difference spends nearest each point. The same deck gives the tail devices' gate-referred noise
+over the sweep at the balanced point.
+
+The band switches are fully on nMOS in the noise path. Every density must be finite and
+positive at every frequency, or the run fails, so a model that gives a switch negative thermal
+noise can't pass unseen.
+
+Closed loop
+^^^^^^^^^^^
+
+The model linearises the loop as for loopgain at the band, trim and lock voltage of each N's cold
+start. A ring source reaches the output phase as S_f / f² times |1 / (1 + L)|², scaled by the
+square of the ratio of N · 48 MHz to the frequency of the noise runs. A vctrl source reaches it as
+S_i |Z|² Kv² / f² times |1 / (1 + L)|². The output phase density is integrated from 10 kHz to
+20 MHz, and the jitter is its square root over 2π N · 48 MHz. The reference, the detector and the
+dividers add no noise in this estimate.
+
+Results
+^^^^^^^
+
+Each figure below comes from one run of the model bench (``signoff sim signoff/pll.toml model
+--corner C``) with the extracted ring and the other blocks as schematics with estimated wires.
+Every jitter figure is an estimate from the loop model.
+
+.. list-table:: Random jitter estimate, 10 kHz to 20 MHz
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - random_jitter_ps (worst N)
+     - 10.03 (N 24)
+     - 9.96 (N 24)
+     - 11.02 (N 32)
+   * - share bias_vtoi, ring, ring_tails (%)
+     - 76.8, 17.4, 2.6
+     - 73.2, 17.3, 2.7
+     - 74.1, 16.2, 2.7
+   * - share pump, r1, rail (%)
+     - 2.3, 0.9, 0.0
+     - 2.9, 0.8, 3.2
+     - 1.6, 0.8, 4.6
+   * - kick_sensitivity_ps_per_fc
+     - 0.604
+     - 0.593
+     - 0.659
+   * - kick_floor_fs
+     - 68
+     - 184
+     - 330
+   * - kick_sign_mismatch_pct
+     - 17.4
+     - 12.0
+     - 16.2
+
+The estimate misses the specification's 8 ps at every corner, and the 6 ps stretch row with it.
+Three quarters of it is noise on the ring's tail lines (bias_vtoi). At tt the ring moves by
+2.43 GHz/V on tail_a and -3.74 GHz/V on tail_b, so the few nV/√Hz that the V-to-I converter's
+mirrors and the bias cell's ring reference leave on those lines dominate the phase noise from
+300 kHz to 3 MHz, where the loop no longer rejects them (``doc/plots/phase_noise.png``, N = 32 at
+tt, made by ``scripts/plots.py`` from the run's ``phase_noise_n32.csv``, which is kept beside it
+as ``doc/plots/phase_noise.csv``). The ring's own devices give about a sixth.
+
+The sign mismatch of 12 to 17 % is larger than the floor explains. The negative kicks fall up to a
+thirty-second of a cycle from the positive kick that they are compared with, where the sensitivity
+changes fast, so part of it is the phase offset and part may be nonlinearity of the 2 fC kick.
+It was not separated. The floor at fast (330 fs against 1.3 ps rms) adds about 3 % to the
+ring's share.
+
 What the model leaves out
 -------------------------
 
-* Noise of every kind. Jitter and spurs come from other runs.
+* Noise in the time-domain runs. Random jitter is the estimate above, and spurs come from
+  other runs.
 * The rail's ripple and droop. Above 0.9 of its setpoint the rail does not change the ring's
   frequency, and with reg_fast high or low it holds the same value.
 * The V-to-I converter's settling. The ring follows vctrl at once.

@@ -62,6 +62,8 @@ def test_step_writes_one_row_per_reference_edge(tmp_path):
     ["loopgain", 32, 11, 18, "nan"],
     ["step", 32, 11, 18, 0.6, 20e-9, 1e-6, "out.csv"],
     ["step", 32, 11, 18, 0.6, 1e-9, 1e-6],
+    ["noise", 32, 11, 18],
+    ["noise", 32, 11, 40, 0.6],
     ["unknown"],
 ])
 def test_bad_arguments_fail(args, tmp_path):
@@ -111,3 +113,44 @@ def test_dropout_low_without_a_band_in_the_forced_window_reports_no_lock(tmp_pat
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["locked"] == 0
     assert "no band reaches" in result.stdout
+
+
+def test_noise_prints_the_estimate_and_its_shares(tmp_path):
+    out = tmp_path / "noise.csv"
+    result = run(PARAMETERS, "noise", 32, 11, 18, 0.6, out)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert 0.1 < found["random_jitter_ps"] < 50
+    shares = {name: value for name, value in found.items() if name.startswith("share_")}
+    assert set(shares) == {"share_ring_pct", "share_ring_tails_pct", "share_bias_vtoi_pct", "share_rail_pct",
+                           "share_pump_pct", "share_r1_pct"}
+    assert sum(shares.values()) == pytest.approx(100, abs=0.1)
+    assert "estimate" in result.stdout
+    with open(out, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert len(rows) == int(found["rows"])
+    assert float(rows[0]["frequency_hz"]) == pytest.approx(1e4)
+    assert float(rows[-1]["frequency_hz"]) == pytest.approx(2e7)
+    assert all(float(row["total_dbc_hz"]) >= float(row["ring_dbc_hz"]) for row in rows)
+
+
+def test_noise_grows_with_the_ring_density(tmp_path):
+    data = json.loads(PARAMETERS.read_text())
+    data["noise"]["ring"]["ring"] = [4 * value for value in data["noise"]["ring"]["ring"]]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    quiet = figures(run(PARAMETERS, "noise", 32, 11, 18, 0.6).stdout)
+    loud = figures(run(path, "noise", 32, 11, 18, 0.6).stdout)
+    assert loud["random_jitter_ps"] > quiet["random_jitter_ps"]
+    assert loud["share_ring_pct"] > quiet["share_ring_pct"]
+
+
+def test_noise_without_densities_fails(tmp_path):
+    data = json.loads(PARAMETERS.read_text())
+    del data["noise"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    result = run(path, "noise", 32, 11, 18, 0.6)
+    assert result.returncode != 0
+    assert "no noise densities" in result.stderr
+    assert run(path, "loopgain", 32, 11, 18, 0.6).returncode == 0

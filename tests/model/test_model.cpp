@@ -433,6 +433,98 @@ void test_overlap_current(const Parameters& base) {
     }
 }
 
+NoiseTable white_table(double ring_density, double vctrl_density) {
+    NoiseTable table;
+    table.present = true;
+    table.frequency = {1e3, 1e6, 1e9};
+    table.ring_hz = 1.536e9;
+    table.pump_code = 18;
+    table.pump_share = 0.5;
+    table.sources.push_back({"ring", false, {ring_density, ring_density, ring_density}});
+    table.sources.push_back({"pump", true, {vctrl_density, vctrl_density, vctrl_density}});
+    table.sources.push_back({"r1", true, {vctrl_density, vctrl_density, vctrl_density}});
+    return table;
+}
+
+void test_noise_open_loop(const Parameters& p) {
+    std::cout << "model test: noise densities with the loop opened" << std::endl;
+    LinearLoop loop = linear_loop(p, 32, 11, 18, 0.6);
+    loop.icp = 1e-30;
+    NoiseTable table = white_table(1e4, 1e-24);
+
+    // ring frequency noise integrates to A (1/f1 - 1/f2)
+    double ring_hz = 1.536e9;
+    NoiseFigures figures = integrate_noise(loop, table, ring_hz, 18, 1e4, 2e7);
+    double expected = 1e4 * (1.0 / 1e4 - 1.0 / 2e7);
+    near(figures.shares[0].variance / expected, 1.0, 1e-3, "ring variance against A (1/f1 - 1/f2)");
+
+    // the pump carries its conduction share, and scales with the code
+    double f = 1e5;
+    double r1 = output_phase_density(loop, table, table.sources[2], f, ring_hz, 18);
+    double hand = 1e-24 * std::norm(loop.impedance(f)) * loop.kv * loop.kv / (f * f);
+    near(r1 / hand, 1.0, 1e-9, "R1 density through the filter and the ring");
+    double pump = output_phase_density(loop, table, table.sources[1], f, ring_hz, 18);
+    near(pump / r1, 0.5, 1e-9, "pump density times its conduction share");
+    double halved = output_phase_density(loop, table, table.sources[1], f, ring_hz, 9);
+    near(halved / pump, 0.5, 1e-9, "pump density at half the code");
+
+    // the ring's density follows the square of its frequency
+    double at_ratio = output_phase_density(loop, table, table.sources[0], f, ring_hz * 0.75, 18);
+    double at_table = output_phase_density(loop, table, table.sources[0], f, ring_hz, 18);
+    near(at_ratio / at_table, 0.5625, 1e-9, "ring density at 0.75 of the table's frequency");
+
+    // the jitter is the total phase over 2 pi f
+    double total = 0.0;
+    for (const NoiseShare& share : figures.shares) total += share.variance;
+    near(figures.variance / total, 1.0, 1e-12, "shares add up to the total");
+    near(figures.jitter_s * 2 * 3.14159265358979 * ring_hz / std::sqrt(total), 1.0, 1e-9, "jitter from the variance");
+}
+
+void test_noise_closed_loop(const Parameters& p) {
+    std::cout << "model test: the loop rejects ring noise inside its bandwidth" << std::endl;
+    LinearLoop loop = linear_loop(p, 32, 11, 18, 0.6);
+    NoiseTable table = white_table(1e4, 1e-24);
+    double open = 1e4 / (1e4 * 1e4);
+    double closed = output_phase_density(loop, table, table.sources[0], 1e4, 1.536e9, 18);
+    near(closed / (open / std::norm(loop.open_loop(1e4))), 1.0, 0.01, "ring density at 10 kHz over |L| squared");
+    double far = output_phase_density(loop, table, table.sources[0], 1e9, 1.536e9, 18);
+    near(far * 1e18 / 1e4, 1.0, 0.01, "ring density far above the bandwidth");
+
+    // a larger density gives the larger jitter, in both orders
+    NoiseTable louder = white_table(4e4, 1e-24);
+    double quiet = integrate_noise(loop, table, 1.536e9, 18, 1e4, 2e7).jitter_s;
+    double loud = integrate_noise(loop, louder, 1.536e9, 18, 1e4, 2e7).jitter_s;
+    check(loud > quiet && quiet < loud, "four times the ring density gives more jitter");
+
+    // log-log interpolation is exact for a power law
+    NoiseTable flicker = table;
+    flicker.sources[0].density = {1e10, 1e7, 1e4};
+    near(flicker.at(flicker.sources[0], 1e4) / 1e9, 1.0, 1e-9, "1/f density between the points");
+    near(flicker.at(flicker.sources[0], 1e12) / 1e4, 1.0, 1e-12, "density held beyond the last point");
+
+    NoiseTable absent;
+    throws<std::runtime_error>([&] { integrate_noise(loop, absent, 1.536e9, 18, 1e4, 2e7); }, "a file without noise");
+    throws<std::invalid_argument>([&] { integrate_noise(loop, table, 1.536e9, 18, 2e7, 1e4); }, "a falling band");
+}
+
+void test_noise_parameters(const Parameters&) {
+    std::cout << "model test: the noise section of the parameter file" << std::endl;
+    // drop the file's own noise section, the last member
+    std::string base = read_text(parameter_path);
+    size_t own = base.find(",\n  \"noise\"");
+    if (own != std::string::npos) base = base.substr(0, own) + "\n}\n";
+    std::string section =
+        "\"noise\": {\"frequency_hz\": [1e4, 1e7], \"ring_hz\": 1.536e9, \"pump_code\": 18, \"pump_share\": 0.01, "
+        "\"ring\": {\"ring\": [1e3, 1e3]}, \"vctrl\": {\"pump\": [1e-23, 1e-23], \"r1\": [1e-24, 1e-24]}}, ";
+    auto with = [&](const std::string& text) { return replaced(base, "\"source\"", text + "\"source\""); };
+    Parameters good = Parameters::parse(with(section));
+    check(good.noise.present && good.noise.sources.size() == 3, "three noise sources read");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "[1e3, 1e3]", "[1e3, -1e3]"))); }, "a negative density");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "[1e3, 1e3]", "[1e3]"))); }, "a short density row");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "\"pump\"", "\"pmup\""))); }, "no pump density");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "0.01", "1.5"))); }, "a conduction share above 1");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -451,7 +543,8 @@ int main(int argc, char** argv) {
 
     for (auto test : {test_filter_step, test_phase_integral, test_loop_gain, test_step_sign, test_detector,
                       test_divider_restart, test_rail_start, test_lock_judgement, test_worse_relock,
-                      test_garbled_parameters, test_overlap_current}) {
+                      test_garbled_parameters, test_overlap_current, test_noise_open_loop, test_noise_closed_loop,
+                      test_noise_parameters}) {
         try {
             test(p);
         } catch (const std::exception& error) {

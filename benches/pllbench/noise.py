@@ -1,0 +1,426 @@
+"""Noise decks of the jitter estimate and their measurements"""
+
+import re
+from pathlib import Path
+
+import numpy
+
+from . import closedloop, measure, spice
+from .measure import MeasureError
+
+RING_SCHEMATIC = Path(__file__).resolve().parents[2] / "spice" / "pll_ring.spice"
+BOLTZMANN = 1.380649e-23
+
+# Kicks
+# One kick every three cycles and a sixteenth, so that sixteen slots walk through the cycle. Two
+# more repeat the first two phases with the opposite sign, for linearity, and two blank slots keep
+# the same breakpoints without charge, for the floor of the phase read.
+KICK_PHASES = 16
+KICK_CHARGE_C = 2e-15
+KICK_HALF_WIDTH_S = 8e-12
+KICK_SPACING_CYCLES = 3 + 1 / KICK_PHASES
+KICK_SETTLE_CYCLES = 1.0
+LINEARITY_SLOTS = 2
+BLANK_SLOTS = 2
+FIRST_KICK_S = 6e-9
+
+# Tail and rail sensitivity steps, each held for a window after the kicks
+SENSE_STEPS = (("tail_a", 5e-6), ("tail_b", 5e-6), ("vrail", -1e-3))
+SENSE_SETTLE_S = 1.2e-9
+SENSE_READ_CYCLES = 3
+
+# Noise frequencies
+NOISE_SWEEP = "dec 5 10k 20meg"
+
+
+class NoiseError(ValueError):
+    """A noise run or measurement that cannot give a density or a sensitivity."""
+
+
+def kick_schedule(frequency_hz):
+    """Centre time and charge of every kick, and the time at which the sensitivity steps start."""
+    period = 1.0 / frequency_hz
+    shares = [1.0] * KICK_PHASES + [-1.0] * LINEARITY_SLOTS + [0.0] * BLANK_SLOTS
+    kicks = [(FIRST_KICK_S + slot * KICK_SPACING_CYCLES * period, share * KICK_CHARGE_C) for slot, share in enumerate(shares)]
+    return kicks, kicks[-1][0] + KICK_SPACING_CYCLES * period
+
+
+def pulse_points(kicks, half_width):
+    """PWL points of triangular current pulses, one per (centre, charge). A zero charge keeps its
+    breakpoints, so that a blank slot sees the same time steps as a kick."""
+    points = ["0 0"]
+    for centre, charge in kicks:
+        peak = charge / half_width
+        points += [f"{(centre - half_width) * 1e12:.4f}p 0", f"{centre * 1e12:.4f}p {peak:.6e}",
+                   f"{(centre + half_width) * 1e12:.4f}p 0"]
+    return points
+
+
+def sense_windows(start, frequency_hz):
+    """(node, current, on, read start, off) for each sensitivity step, back to back."""
+    period = 1.0 / frequency_hz
+    windows, time = [], start
+    for node, current in SENSE_STEPS:
+        read = time + SENSE_SETTLE_S
+        off = read + SENSE_READ_CYCLES * period
+        windows.append((node, current, time, read, off))
+        time = off
+    return windows, time
+
+
+def step_points(on, off, current):
+    return f"PWL(0 0 {on * 1e12:.3f}p 0 {(on + 20e-12) * 1e12:.3f}p {current:.6e} {off * 1e12:.3f}p {current:.6e} {(off + 20e-12) * 1e12:.3f}p 0)"
+
+
+# Measurements
+
+def zero_crossings(time, difference):
+    """Rising and falling zero crossings of a differential waveform, as (times, falling flags)."""
+    rises = measure.crossings(time, difference, 0.0, "rise")
+    falls = measure.crossings(time, difference, 0.0, "fall")
+    times = numpy.concatenate([rises, falls])
+    falling = numpy.concatenate([numpy.zeros(rises.size), numpy.ones(falls.size)])
+    order = numpy.argsort(times)
+    return times[order], falling[order]
+
+
+def kick_steps(times, falling, kicks, period, settle_cycles=KICK_SETTLE_CYCLES):
+    """Time step of the zero crossings at every kick. The crossings between a kick and its
+    neighbours are fitted by one line with an offset for the falling ones and a step at the kick,
+    so that a slow drift of the ring's frequency stays out of the steps.
+
+    A positive step delays the later crossings. Crossings within settle_cycles after a kick are left
+    out, since the ring's amplitude is still recovering there."""
+    times = measure.edge_list("crossing times", times)
+    falling = numpy.asarray(falling, dtype=float)
+    if falling.shape != times.shape:
+        raise MeasureError("every crossing needs a falling flag")
+    centres = measure.edge_list("kick times", [centre for centre, _ in kicks])
+    period = measure.finite_number("period", period)
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    if centres[0] < times[0] + 3 * period or centres[-1] > times[-1] - 2 * period:
+        raise MeasureError("the kicks need crossings before the first and after the last")
+    bounds = numpy.concatenate([[centres[0] - 3 * period], centres, [times[-1] + period]])
+    steps = []
+    for index, centre in enumerate(centres):
+        begin, end = bounds[index], bounds[index + 2]
+        if index > 0:
+            begin += settle_cycles * period
+        before = (times > begin) & (times < centre - 0.25 * period)
+        after = (times > centre + settle_cycles * period) & (times < end - 0.25 * period)
+        if before.sum() < 3 or after.sum() < 3:
+            raise MeasureError(f"the kick at {centre * 1e9:.3f} ns has fewer than three crossings on a side")
+        window = before | after
+        half = numpy.round((times[window] - centre) / (period / 2))
+        if numpy.unique(half).size != half.size:
+            raise MeasureError("a zero crossing is doubled")
+        matrix = numpy.column_stack([numpy.ones(half.size), half, falling[window], after[window].astype(float)])
+        solution, _, rank, _ = numpy.linalg.lstsq(matrix, times[window], rcond=None)
+        if rank < matrix.shape[1]:
+            raise MeasureError(f"the crossings around the kick at {centre * 1e9:.3f} ns do not fix its step")
+        steps.append(solution[3])
+    return numpy.array(steps)
+
+
+def kick_phases(rises, centres):
+    """Phase in cycles (0 to 1) of every kick after the rising zero crossing before it."""
+    rises = measure.edge_list("rising crossings", rises)
+    phases = []
+    for centre in centres:
+        index = numpy.searchsorted(rises, centre) - 1
+        if index < 0 or index + 1 >= rises.size:
+            raise MeasureError(f"the kick at {centre * 1e9:.3f} ns has no rising crossing on both sides")
+        phases.append((centre - rises[index]) / (rises[index + 1] - rises[index]))
+    return numpy.array(phases)
+
+
+def isf(kicks, steps, phases):
+    """Timing sensitivity of the kicked node (s/C, advance positive) at each phase of the positive
+    kicks, the worst mismatch of the paired negative kicks as a share of the largest sensitivity,
+    and the floor (rms step of the blank slots, s)."""
+    charges = numpy.array([charge for _, charge in kicks])
+    steps, phases = numpy.asarray(steps, dtype=float), numpy.asarray(phases, dtype=float)
+    if not (charges.size == steps.size == phases.size):
+        raise MeasureError("kicks, steps and phases differ in number")
+    positive, negative, blank = charges > 0, charges < 0, charges == 0
+    if positive.sum() < 8 or not negative.any() or not blank.any():
+        raise MeasureError("the kicks need positive, negative and blank slots")
+    sensitivity = -steps[positive] / charges[positive]
+    order = numpy.argsort(phases[positive])
+    largest = numpy.max(numpy.abs(sensitivity))
+    if largest == 0:
+        raise MeasureError("no kick moved the phase")
+    mismatch = 0.0
+    for phase, value in zip(phases[negative], -steps[negative] / charges[negative]):
+        distance = numpy.abs((phases[positive] - phase + 0.5) % 1.0 - 0.5)
+        nearest = int(numpy.argmin(distance))
+        mismatch = max(mismatch, abs(value - sensitivity[nearest]) / largest)
+    floor = float(numpy.sqrt(numpy.mean(steps[blank] ** 2)))
+    return phases[positive][order], sensitivity[order], mismatch, floor
+
+
+def cycle_rms(phases, values):
+    """Root mean square of a periodic function sampled at phases in 0 to 1, by the trapezoid rule
+    with the wrap from the last sample to the first."""
+    phases, values = numpy.asarray(phases, dtype=float), numpy.asarray(values, dtype=float)
+    if phases.size < 4 or phases.shape != values.shape or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError("the rms needs four or more finite samples, one per phase")
+    if numpy.any(numpy.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 1:
+        raise MeasureError("the phases must rise within one cycle")
+    closed = numpy.append(phases, phases[0] + 1.0)
+    squares = numpy.append(values ** 2, values[0] ** 2)
+    return float(numpy.sqrt(numpy.trapezoid(squares, closed) / (closed[-1] - closed[0])))
+
+
+def window_period(times, falling, start, stop):
+    """Mean period from the rising crossings between start and stop, by a straight-line fit."""
+    times = numpy.asarray(times, dtype=float)
+    rises = times[(numpy.asarray(falling) == 0) & (times >= start) & (times <= stop)]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} rising crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    slope, _ = numpy.polyfit(numpy.arange(rises.size), rises, 1)
+    return float(slope)
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"no samples between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(numpy.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def sensitivities(frequency_changes, voltage_changes):
+    """Ring frequency per volt on each node (Hz/V) from steps that each move every node a little:
+    solves frequency_changes = voltage_changes @ gains."""
+    shifts = numpy.asarray(frequency_changes, dtype=float)
+    moves = numpy.asarray(voltage_changes, dtype=float)
+    if moves.ndim != 2 or moves.shape[0] != moves.shape[1] or shifts.shape != (moves.shape[0],):
+        raise MeasureError("one frequency change and one row of node moves are needed for each step")
+    if not numpy.all(numpy.isfinite(moves)) or not numpy.all(numpy.isfinite(shifts)):
+        raise MeasureError("a step holds a value that is not finite")
+    if numpy.linalg.cond(moves) > 1e4:
+        raise MeasureError("the steps do not move the nodes independently")
+    return numpy.linalg.solve(moves, shifts)
+
+
+def positive_density(name, values):
+    """A noise density that must be finite and positive everywhere. A switch whose model gives
+    negative thermal noise makes ngspice print NaN or a negative total."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise NoiseError(f"{name}: the noise density is not finite and positive at every frequency")
+    return values
+
+
+# Decks
+
+def isf_deck(nets, band_points, kicks, windows, stop, step_ps):
+    """Bias, regulator, V-to-I and the ring with its real loads, vctrl held, kicks into o1p and the
+    sensitivity steps after them."""
+    lines = [closedloop.supplies(), nets[0], closedloop.oscillator(nets[1], band_points),
+             f"Ikick 0 o1p PWL({' '.join(pulse_points(kicks, KICK_HALF_WIDTH_S))})"]
+    for node, current, on, _, off in windows:
+        lines.append(f"Istep_{node} 0 {node} {step_points(on, off, current)}")
+
+    def body(options, scale):
+        step = step_ps * scale
+        return "\n".join(lines + [
+            f".option method=trap {options}",
+            f".tran {step:.2f}p {stop * 1e9:.3f}n 0 {step:.2f}p",
+            ".control",
+            "run",
+            "wrdata isf.txt v(o1p)-v(o1n) v(o3p)-v(o3n) v(o1p) v(o1n) v(tail_a) v(tail_b) v(vrail)",
+            ".endc",
+        ])
+    return body
+
+
+def stage_lines(rail, levels):
+    """Stage 1 of the ring and the band parts on its outputs, taken from the ring's schematic, with
+    the inputs, tails and rail on held nodes and the tail drains through ammeters."""
+    text = RING_SCHEMATIC.read_text()
+    wanted = re.compile(r"^X(Q[sx]1[pn]|Rl1[pn]|M[sx]1|C\w+_o1[pn]|M[bk]\d_o1[pn])\s", re.M)
+    nodes = {"vss": "0", "vrail": rail, "o4p": "in_p", "o4n": "in_n", "tail_a": "hold_a", "tail_b": "hold_b"}
+    nodes |= {f"band{bit}": "level_high" if levels[bit] else "0" for bit in range(5)}
+    lines = []
+    for line in text.splitlines():
+        if not wanted.match(line):
+            continue
+        words = line.split(";")[0].split()
+        name = words[0]
+        if name in ("XMs1", "XMx1"):
+            words[1] = f"drain_{name[2]}"
+        lines.append(" ".join([name] + [nodes.get(word, word) for word in words[1:]]))
+    if len(lines) < 8 + 2 * 11:
+        raise NoiseError(f"{RING_SCHEMATIC} does not hold the stage and band parts expected")
+    lines += ["Vsense_s drain_s es1 0", "Vsense_x drain_x ex1 0", "Hsense_s sense_s 0 Vsense_s 1", "Hsense_x sense_x 0 Vsense_x 1"]
+    return lines
+
+
+def stage_deck(band, rail, tail_a, tail_b, common, differences, frequency_hz):
+    """Noise current at o1p of stage 1 at each bias point, at the ring's frequency, and the tail
+    devices' gate-referred noise over the loop's band at the balanced point."""
+    levels = [band >> bit & 1 for bit in range(5)]
+    lines = [
+        "Vset_high level_high 0 {vdd}",
+        f"Vrail_hold rail_hold 0 {rail:.5f}",
+        f"Vhold_a hold_a 0 DC {tail_a:.5f} AC 1",
+        f"Vhold_b hold_b 0 DC {tail_b:.5f} AC 1",
+        f"Vin_p in_p 0 {common:.5f}",
+        f"Vin_n in_n 0 {common:.5f}",
+        "Iprobe 0 o1p DC 0 AC 1",
+        *stage_lines("rail_hold", levels),
+    ]
+    # A sweep leaves its integrated noise as the current plot, a single frequency does not
+    control = []
+    for index, difference in enumerate(differences):
+        control += [f"alter Vin_p dc={common + difference / 2:.5f}", f"alter Vin_n dc={common - difference / 2:.5f}",
+                    f"noise v(o1p) Iprobe lin 1 {frequency_hz:.6e} {frequency_hz:.6e}",
+                    f"wrdata node_{index}.txt inoise_spectrum"]
+    control += [f"alter Vin_p dc={common:.5f}", f"alter Vin_n dc={common:.5f}",
+                f"noise v(sense_s) Vhold_a {NOISE_SWEEP}", "setplot previous", "wrdata tail_s.txt inoise_spectrum",
+                f"noise v(sense_x) Vhold_b {NOISE_SWEEP}", "setplot previous", "wrdata tail_x.txt inoise_spectrum"]
+    return "\n".join(lines + [".control", *control, ".endc"])
+
+
+def bias_deck(nets, vctrl, gains):
+    """Bias, regulator, V-to-I and the ring at their operating point with vctrl from a source, the
+    ring's frequency noise from the tail lines and from the rail as two outputs."""
+    gain_a, gain_b, gain_rail = gains
+    lines = [
+        closedloop.supplies(),
+        nets[0],
+        closedloop.oscillator(nets[1], [f"0 {vctrl:.5f}"]),
+        f"Btail tail_noise 0 V={gain_a:.6e}*v(tail_a)+{gain_b:.6e}*v(tail_b)",
+        f"Brail rail_noise 0 V={gain_rail:.6e}*v(vrail)",
+    ]
+    # The noiseless hold: the bench's 180 Ohm source resistor would add vctrl noise that the
+    # loop's own filter and pump sources already carry
+    text = "\n".join(lines)
+    for old, new in ((f"Vset vset 0 PWL(0 {vctrl:.5f})", f"Vset vset 0 DC {vctrl:.5f} AC 1"),
+                     ("XRset vset vctrl 0 rppd w=4u l=2.6u b=0", "Vhold_set vset vctrl 0")):
+        if old not in text:
+            raise NoiseError(f"the oscillator deck has no line '{old}' to replace")
+        text = text.replace(old, new)
+    return "\n".join([text, ".control",
+                      f"noise v(tail_noise) Vset {NOISE_SWEEP}", "setplot previous", "wrdata bias_tail.txt onoise_spectrum",
+                      f"noise v(rail_noise) Vset {NOISE_SWEEP}", "setplot previous", "wrdata bias_rail.txt onoise_spectrum",
+                      ".endc"])
+
+
+def filter_deck(vctrl):
+    """Short-circuit noise current of the loop filter into vctrl held at the lock voltage."""
+    return "\n".join([f"Vhold vctrl 0 DC {vctrl:.5f} AC 1", "Xfilter vctrl vc1 0 pll_filter", "Hsense sense 0 Vhold 1",
+                      ".control", f"noise v(sense) Vhold {NOISE_SWEEP}", "setplot previous", "wrdata filter_noise.txt onoise_spectrum",
+                      ".endc"])
+
+
+def read_density(path, name):
+    """Frequency and the power density (the square of the ngspice spectrum) of one wrdata file."""
+    table = spice.read_table(path, ["spectrum"])
+    return table["time"], positive_density(name, table["spectrum"]) ** 2
+
+
+def thermal_check(resistance_ohm, temperature_c, density):
+    """Share by which a density differs from the thermal current noise 4kT/R."""
+    expected = 4 * BOLTZMANN * (temperature_c + 273.15) / resistance_ohm
+    return float(density / expected - 1)
+
+
+# Runs
+
+def ring_noise(corner, drivers, band, vctrl, frequency_hz, step_ps, report):
+    """Kick the ring for its timing sensitivity and its tail and rail gains, then take the noise
+    of a stage at the bias points of the cycle and of the tail lines and the rail. Returns the
+    ring's frequency noise of each source (Hz^2/Hz) on the noise sweep's frequencies and the
+    figures of the kick run."""
+    kicks, after = kick_schedule(frequency_hz)
+    windows, stop = sense_windows(after, frequency_hz)
+    folder = corner.within("noise_isf")
+    spice.run_retried(folder, "noise_isf", "* ring kicked for its impulse sensitivity",
+                      isf_deck(drivers, [f"0 {vctrl:.5f}"], kicks, windows, stop + 0.2e-9, step_ps))
+    waves = spice.read_table(folder.folder / "isf.txt", ["d1", "d3", "o1p", "o1n", "tail_a", "tail_b", "vrail"])
+    kick = read_kicks(waves, kicks, after, frequency_hz)
+    report(f"kicks: {kick['frequency'] / 1e6:.1f} MHz, sensitivity {kick['rms'] * 1e-3:.3f} ps/fC rms over the cycle, "
+           f"{kick['peak'] * 1e-3:.3f} ps/fC at most, floor {kick['floor'] * 1e15:.0f} fs against "
+           f"{KICK_CHARGE_C * kick['rms'] * 1e15:.0f} fs rms, sign mismatch {kick['mismatch'] * 100:.1f} %")
+    gains = read_gains(waves, windows, after, kick["period"])
+    report(f"ring gain {gains[0] / 1e9:.3f} GHz/V on tail_a, {gains[1] / 1e9:.3f} GHz/V on tail_b, "
+           f"{gains[2] / 1e6:.1f} MHz/V on the rail")
+
+    # Take the stage's noise at the bias points of the cycle
+    quiet = (waves["time"] > FIRST_KICK_S - 3 / frequency_hz) & (waves["time"] < after)
+    levels = {name: window_mean(waves["time"], waves[name], FIRST_KICK_S - 3 / frequency_hz, after)
+              for name in ("tail_a", "tail_b", "vrail")}
+    common = window_mean(waves["time"], 0.5 * (waves["o1p"] + waves["o1n"]), FIRST_KICK_S - 3 / frequency_hz, after)
+    amplitude = float(numpy.percentile(numpy.abs(waves["d3"][quiet]), 99))
+    points = numpy.array([-1.0, -0.5, 0.0, 0.5, 1.0]) * amplitude
+    weights = time_weights(waves["time"][quiet], waves["d3"][quiet], points)
+    folder = corner.within("noise_stage")
+    spice.run(folder, "noise_stage", "* noise of a ring stage at the bias points of the cycle",
+              stage_deck(band, levels["vrail"], levels["tail_a"], levels["tail_b"], common, points, frequency_hz))
+    node = numpy.array([read_density(folder.folder / f"node_{index}.txt", f"o1p at bias point {index}")[1][0]
+                        for index in range(points.size)])
+    frequencies, tail_s = read_density(folder.folder / "tail_s.txt", "signal tail")
+    _, tail_x = read_density(folder.folder / "tail_x.txt", "cross tail")
+    node_density = float(numpy.dot(weights, node))
+    report(f"stage: noise into o1p {numpy.sqrt(node.min()) * 1e12:.2f} to {numpy.sqrt(node.max()) * 1e12:.2f} pA/rtHz over "
+           f"the bias points, {numpy.sqrt(node_density) * 1e12:.2f} pA/rtHz over the cycle")
+
+    # Take the tail lines and the rail through the ring's gains
+    folder = corner.within("noise_bias")
+    spice.run(folder, "noise_bias", "* noise of the tail lines and the rail", bias_deck(drivers, vctrl, gains))
+    bias_frequencies, tail_lines = read_density(folder.folder / "bias_tail.txt", "tail lines")
+    _, rail = read_density(folder.folder / "bias_rail.txt", "rail")
+    if not numpy.allclose(bias_frequencies, frequencies, rtol=1e-6):
+        raise NoiseError("the stage and bias noise runs differ in frequencies")
+
+    # Add the eight outputs and the eight tail devices
+    white = 8 * frequency_hz ** 2 * kick["rms"] ** 2 * node_density
+    sources = {"ring": numpy.full(frequencies.size, white),
+               "ring_tails": (gains[0] ** 2 * tail_s + gains[1] ** 2 * tail_x) / 4,
+               "bias_vtoi": tail_lines, "rail": rail}
+    return frequencies, sources, kick, gains
+
+
+def read_kicks(waves, kicks, after, frequency_hz):
+    """Timing sensitivity of o1p over the cycle from the kick run."""
+    times, falling = zero_crossings(waves["time"], waves["d1"])
+    inside = times < after
+    period = 1.0 / frequency_hz
+    quiet = inside & (times > FIRST_KICK_S - 3 * period)
+    measured = 2 * float(numpy.median(numpy.diff(times[quiet])))
+    if abs(measured * frequency_hz - 1) > 0.05:
+        raise NoiseError(f"the ring runs at {1e-6 / measured:.1f} MHz, not near {frequency_hz / 1e6:.1f} MHz")
+    steps = kick_steps(times[inside], falling[inside], kicks, measured)
+    phases = kick_phases(times[falling == 0], [centre for centre, _ in kicks])
+    phases, sensitivity, mismatch, floor = isf(kicks, steps, phases)
+    return {"period": measured, "frequency": 1 / measured, "phases": phases, "sensitivity": sensitivity,
+            "rms": cycle_rms(phases, sensitivity), "peak": float(numpy.max(numpy.abs(sensitivity))),
+            "mismatch": mismatch, "floor": floor}
+
+
+def read_gains(waves, windows, after, period):
+    """Ring frequency per volt on tail_a, tail_b and the rail from the three steps after the kicks."""
+    time = waves["time"]
+    times, falling = zero_crossings(time, waves["d1"])
+    start = after - SENSE_READ_CYCLES * period
+    reference = window_period(times, falling, start, after)
+    names = ("tail_a", "tail_b", "vrail")
+    before = [window_mean(time, waves[name], start, after) for name in names]
+    shifts, moves = [], []
+    for _, _, _, read, off in windows:
+        shifts.append(1 / window_period(times, falling, read, off) - 1 / reference)
+        moves.append([window_mean(time, waves[name], read, off) - level for name, level in zip(names, before)])
+    return sensitivities(shifts, moves)
+
+
+def time_weights(time, difference, points):
+    """Share of the time that a differential waveform spends nearest to each bias point."""
+    time, difference = measure.waveform(time, difference, "difference")
+    points = numpy.asarray(points, dtype=float)
+    nearest = numpy.argmin(numpy.abs(difference[:, None] - points[None, :]), axis=1)
+    spans = numpy.diff(time)
+    shares = numpy.bincount(nearest[:-1], weights=spans, minlength=points.size)
+    return shares / shares.sum()
