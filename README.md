@@ -49,7 +49,7 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides | 2.65 | 3.40 | 2.16 | at least 1.5 |
 | own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) | 0.602 | 0.273 | 0.582 | at most 1 |
 | own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.239 | 1.299 | at most 1.32 |
-| random_jitter (estimate) | model: rms jitter 10 kHz to 20 MHz, worst N, estimated from the ring's impulse sensitivity and `.noise` of its devices, tail lines, rail, pump and R1 (ps); from `signoff sim` on the noise branch, not a CI run | 10.03 | 9.96 | 11.02 | at most 8 (stretch 6), not met |
+| random_jitter (estimate) | model: rms jitter 10 kHz to 20 MHz, worst N, estimated from the ring's impulse sensitivity and `.noise` of its devices, tail lines, rail, pump and R1 (ps); from `signoff sim` at each corner, not yet a CI run | 10.03 | 9.96 | 11.02 | at most 8 (stretch 6), not met |
 
 The extracted ring runs within 3 % of its schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive are unchanged, and the ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.275 V (slow) and 0.298 V (fast). The supply bench's floor, the same run without ripple, is 0.085 ps (tt), 0.109 ps (slow) and 0.078 ps (fast). Spurs are not estimated yet. The random jitter estimate misses 8 ps at every corner, three quarters of it from noise on the ring's tail lines (see the loop model's document).
 
