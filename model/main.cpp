@@ -17,6 +17,7 @@ const char* usage =
     "  trace N OUT.csv\n"
     "  loopgain N BAND TRIM VLOCK\n"
     "  step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv\n"
+    "  noise N BAND TRIM VLOCK [OUT.csv]\n"
     "  logic\n";
 
 }  // namespace
@@ -37,6 +38,7 @@ int main(int argc, char** argv) {
         if (command == "trace") return pll::run_trace(p, args, std::cout);
         if (command == "loopgain") return pll::run_loopgain(p, args, std::cout);
         if (command == "step") return pll::run_step(p, args, std::cout);
+        if (command == "noise") return pll::run_noise(p, args, std::cout);
         if (command == "logic") return pll::run_logic(p, args, std::cout);
         std::cerr << "pll_model: unknown command '" << command << "'\n" << usage;
         return 2;
