@@ -464,9 +464,10 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
 
 The drawn ring also has a configuration of its own (``signoff/ring.toml``). In the same CI run it showed no DRC error on the kit's deck (density and antenna rules were not run), an LVS match against ``spice/pll_ring.spice``, the ring_reach_drawn row of the table above, and its planted layout fault caught by LVS.
 
+Random jitter is an estimate, and it misses its limit. The model bench, run with ``signoff sim`` at each corner and not yet in a CI run, estimates 10.03 ps rms (tt, N = 24), 9.96 ps (slow, N = 24) and 11.02 ps (fast, N = 32) from 10 kHz to 20 MHz, against 8 ps (and the 6 ps stretch row). About three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The loop model's document gives each source's share, and ``doc/plots/phase_noise.png`` shows the phase noise by source at tt.
+
 Rows of the specification not measured yet:
 
-* random_jitter (at most 8 ps rms from 10 kHz to 20 MHz, an estimate from ring and pump noise in the model) and its stretch row (6 ps): the noise runs of the ring and pump are not built yet.
 * reference_spur and reference_spur_mismatch (at most -35 dBc, including the refresh, on the detector, pump and regulator with the ring's gain): the spur bench is not built yet.
 * logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast (the controller through the kit's OpenROAD flow, no violation and no negative slack with a 5 % derate): the flow script is not written yet.
 
@@ -667,11 +668,15 @@ Plots
 
    Lock from a preset 1 % slow at N = 32 and tt (loop bench, settling run, fitted oscillator).
 
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source at N = 32 and tt, an estimate from the loop model with the noise densities that the model bench measured (``signoff sim``, extracted ring). The table beside it is ``doc/plots/phase_noise.csv``.
+
 .. figure:: plots/pll_ring_layout.png
 
    Layout of the drawn ring (``layout/pll_ring.py``), 136.8 µm by 136.8 µm, drawn from the GDS that the CI run built (``scripts/layout_png.py``).
 
-``scripts/plots.py`` draws the first three plots from the CI run's files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). Phase noise by source and the layout of the controller are not available yet.
+``scripts/plots.py`` draws the first four plots from the runs' files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). The layout of the controller is not available yet.
 
 Blocks
 ------
