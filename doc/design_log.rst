@@ -340,3 +340,29 @@ Benches over their CPU plan
 The CI run on a clean clone of these cuts (598ce59) ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2984 s, with 2640 s in ``spec`` and 297 s in ``faults``. The benches took 15,457 CPU s in all, against 17,275 s in the run before (tt / slow / fast: loop 2202 / 2146 / 2508, ring 874 / 734 / 928, supply 673 / 670 / 665, divider 675 / 620 / 715, model 458 / 432 / 643, detector 107 / 111 / 122, regulator 38 / 34 / 37, pump 19 / 17 / 29). The wall time is not a clean measurement: for its first 12 minutes other simulations ran on the machine at the lowest priority, but in other login sessions, and the kernel's per-session group scheduling shared the cores between sessions whatever their priority, so the check had about half the machine until the grouping was switched off. The fast corner's loop bench started 820 s into the check, against 540 s in the run before. The 45 minutes that the plan allows are therefore still not shown to be met.
 
 The CI run on a clean clone of fe0bf6b, the same code as 598ce59, was made with every other simulation on the machine paused for its whole length. It ended with the same verdicts, SIGNOFF OPEN for the PLL with both planted faults caught and SIGNOFF PASS for the ring, in 2532 s (42.2 minutes), with 2215 s in ``spec`` and 266 s in ``faults``, within the 45 minutes that the plan allows but not the 30 it aims at. The fast corner's loop bench started 476 s into the check, and the loop benches were again the last to end. The benches took 14,980 CPU s (tt / slow / fast: loop 2076 / 1974 / 2464, ring 857 / 734 / 918, supply 672 / 666 / 694, divider 617 / 582 / 609, model 500 / 469 / 633, detector 124 / 135 / 120, regulator 27 / 26 / 29, pump 14 / 15 / 25), with one retry each in the divider bench at tt and the supply bench at fast (the operating points of the previous entry). Every figure matched the runs before within the changes that the previous entry gives. The spur bench, the noise runs, the controller's flow and a fourth fault are still to come, and each adds to this total, so each must keep to its plan.
+
+Random jitter estimate
+----------------------
+
+*Failure.* The first impulse-sensitivity runs showed phase steps of up to 0.8 ps in the blank slots, where no kick is given, and the positive and negative kicks disagreed by 60 %.
+
+*Cause.* The ring's frequency still drifts by parts in 10^4 during the run, and one trend fitted through all the kicks soaks that drift into the staircase of steps.
+
+*Fix.* Each kick's phase step is fitted only against the crossings between it and its neighbours, and the kicks are spaced 3 1/16 cycles apart so that every one has at least three crossings on each side. The blank slots now read 68, 184 and 330 fs at tt, slow and fast, and the sign mismatch is 12 to 17 %, which is left as the estimate's uncertainty: each negative kick lands up to 1/32 cycle from the positive kick that it is compared with, and phase offset and nonlinearity were not separated.
+
+*Failure.* The noise decks stopped with "no such vector onoise_spectrum", or wrote a stale spectrum, and the pump's noise run aborted because its input source had no AC value.
+
+*Cause.* After a swept ``.noise``, ngspice leaves the integrated-noise plot current, but after a single-frequency one it does not. A noise analysis also needs an AC value on its input source.
+
+*Fix.* The decks select the spectrum's plot only after sweeps, treat "simulation(s) aborted" as a failed run, and give the held sources ``AC 1``.
+
+*Unmet.* The estimate misses the specification's 8 ps at every corner (10.03, 9.96 and 11.02 ps at tt, slow and fast from ``signoff sim`` runs of the model bench, extracted ring), so ``random_jitter`` stays in ``signoff/pending``. Three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter, which the ring turns into frequency at 2.43 GHz/V on tail_a and -3.74 GHz/V on tail_b at tt, and which the loop no longer rejects above about 300 kHz. This is the first recorded attempt. The next steps are lower noise on the tail lines (filtering the bias cell's ring reference and the V-to-I's current source) or a smaller ring gain on them.
+
+Reset delay of the detector
+---------------------------
+
+*Failure.* The detector's netlist and block note gave about 260 ps (190 ps at fast) from the reset NAND to the clear of the flip-flops, but the detector bench's new ``detector_reset_delay`` row measures 300.7 ps at tt, 438.1 ps at slow and 230.1 ps at fast.
+
+*Cause.* Where the old figure came from is not recorded.
+
+*Fix.* Both texts carry the bench's figures. The row holds the delay to the architecture's 150 ps, and the planted fault that leaves the delay gate out brings it to 103.5, 137.2 and 72.0 ps, so the row catches it at every corner, by only 13 ps at slow.
