@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup test lint reset loop ring bench signoff plots clean model model-test logic layout layout-plot
+.PHONY: setup test lint reset loop ring bench signoff plots clean model model-test logic layout layout-plot crossings
 
 setup:
 	bash scripts/setup.sh
@@ -36,6 +36,10 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Block benches at the crossings of the corners, outside CI
+crossings: build/gds/pll_ring.gds
+	$(PYTHON) scripts/crossings.py $(CROSSING_ARGS)
 
 # Drawn ring from the kit's PCells
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

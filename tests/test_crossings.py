@@ -1,0 +1,140 @@
+"""Crossings script"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+
+PRINTOUT = """\
+pump slow temp=-40.0: updown_mismatch_pct=1.432, icp_ua=40.89, cpu_s=26.12, retries=0
+row pump_match, met on the schematic: 1.432 % (at most 4) at slow temp=-40.0
+Not a sign-off. Schematic of pll_bias, pll_pump, pll_filter; runs in build/crossings/slow_cold/pump/spec
+"""
+VALUES = "row,where,value,unit,netlist\npump_match,slow temp=-40.0,1.432,%,schematic\n"
+
+DIVIDER = """\
+divider: corner slow, -40 C, pll_ring extracted
+divider slow temp=-40.0: count_error=2, sensitivity_margin=1.31, cpu_s=480.5
+row divider_count, missed on the extracted layout: 2 (at most 0) at slow temp=-40.0
+row divider_sensitivity, met on the extracted layout: 1.31 (at least 1.5) at slow temp=-40.0
+"""
+
+
+def crossing(name):
+    return next(entry for entry in crossings.CROSSINGS if entry[0] == name)
+
+
+def test_reads_figures_and_row():
+    print("crossings: known pump printout")
+    figures, rows = crossings.read_run("pump", PRINTOUT, VALUES)
+    assert figures["updown_mismatch_pct"] == 1.432
+    assert figures["cpu_s"] == 26.12
+    assert rows == [{"row": "pump_match", "status": "met on the schematic", "value": 1.432, "unit": "%",
+                     "limit": "at most 4", "where": "slow temp=-40.0", "view": "schematic", "result": "pass"}]
+
+
+def test_keeps_signoff_words_not_own_judgement():
+    print("crossings: a row's result follows signoff's words, even where the figure looks met")
+    _, rows = crossings.read_run("divider", DIVIDER, "")
+    assert [(row["row"], row["result"]) for row in rows] == [("divider_count", "miss"), ("divider_sensitivity", "pass")]
+    assert rows[0]["value"] == 2
+    assert rows[1]["limit"] == "at least 1.5"
+
+
+def test_progress_lines_are_not_figures():
+    print("crossings: the bench's progress lines stay out of the figures")
+    figures, _ = crossings.read_run("divider", DIVIDER, "")
+    assert set(figures) == {"count_error", "sensitivity_margin", "cpu_s"}
+
+
+def test_a_miss_wins_in_either_order():
+    print("crossings: a miss sets the run's verdict wherever it stands")
+    passed = {"result": "pass"}
+    missed = {"result": "miss"}
+    assert crossings.verdict(0, [passed, missed]) == "miss"
+    assert crossings.verdict(0, [missed, passed]) == "miss"
+    assert crossings.verdict(0, [passed, passed]) == "pass"
+    assert crossings.verdict(1, [passed]) == "failed"
+
+
+@pytest.mark.parametrize("printout", [
+    "",
+    "pump slow: updown_mismatch_pct=1.432, cpu_s=26.1\n",
+    "row pump_match, met on the schematic: 1.432 % (at most 4) at slow\n",
+    "pump slow: updown_mismatch_pct=1.4x2\nrow pump_match, met on the schematic: 1.432 % (at most 4) at slow\n",
+    "pump slow: updown_mismatch_pct=1.4\nrow pump_match, met on the schematic: n/a % (at most 4) at slow\n",
+])
+def test_missing_or_garbled_printout_fails(printout):
+    print("crossings: a printout without its figures or rows, or with a garbled number, raises")
+    with pytest.raises(ValueError):
+        crossings.read_run("pump", printout, "")
+
+
+def test_commands_of_each_crossing():
+    print("crossings: commands carry the corner, the off-corner settings and the right configuration")
+    out = Path("build/x")
+    cold = crossings.command(crossing("slow_cold"), "pump", out)
+    assert cold[:6] == ["signoff", "sim", "signoff/pll.toml", "pump", "--corner", "slow"]
+    assert cold[6:8] == ["--at", "temp=-40"]
+    hot = crossings.command(crossing("fast_hot_low"), "divider", out)
+    assert hot[5] == "fast"
+    assert [hot[i + 1] for i, word in enumerate(hot) if word == "--at"] == ["temp=85", "vdd=1.14", "vdd33=3.135"]
+    ring = crossings.command(crossing("fast_wcs_passives"), "ring_reach", out)
+    assert ring[2] == "tests/cases/crossings_ring.toml" and ring[5] == "fast_wcs_passives" and "--at" not in ring
+    pump = crossings.command(crossing("slow_bcs_passives"), "pump", out)
+    assert pump[2] == "tests/cases/crossings.toml" and pump[5] == "slow_bcs_passives"
+
+
+def test_passive_corners_cross_passives_against_transistors():
+    print("crossings: the added corners pair fast transistors with wcs passives and slow with bcs")
+    import tomllib
+    corners = {entry["name"]: entry for entry in tomllib.loads((ROOT / "tests/cases/crossings.toml").read_text())["corner"]}
+    assert (corners["fast_wcs_passives"]["process"], corners["fast_wcs_passives"]["res"], corners["fast_wcs_passives"]["cap"],
+            corners["fast_wcs_passives"]["hbt"]) == ("ff", "wcs", "wcs", "bcs")
+    assert (corners["slow_bcs_passives"]["process"], corners["slow_bcs_passives"]["res"], corners["slow_bcs_passives"]["cap"],
+            corners["slow_bcs_passives"]["hbt"]) == ("ss", "bcs", "bcs", "wcs")
+    ring = (ROOT / "tests/cases/crossings_ring.toml").read_text()
+    assert ring.replace("signoff/ring.toml", "signoff/pll.toml").replace("drawn ring", "PLL benches") == \
+        (ROOT / "tests/cases/crossings.toml").read_text()
+
+
+def test_benches_through_includes():
+    print("crossings: bench names are read through the configuration's includes")
+    assert {"pump", "regulator", "detector", "divider", "supply"} <= set(crossings.benches_of("tests/cases/crossings.toml"))
+    assert crossings.benches_of("tests/cases/crossings_ring.toml") == ["ring"]
+    with pytest.raises(crossings.RunError):
+        crossings.benches_of("tests/cases/missing.toml")
+
+
+def test_table_keeps_failures_and_runs_not_made():
+    print("crossings: failed and not-run benches stay in the table")
+    records = [{"crossing": "slow_cold", "bench": "spur", "command": "signoff sim signoff/pll.toml spur --corner slow",
+                "verdict": "not run"},
+               {"crossing": "slow_cold", "bench": "supply", "command": "signoff sim signoff/pll.toml supply --corner slow",
+                "verdict": "failed"}]
+    text = crossings.table(records)
+    assert "- not run" in text and "- failed" in text and text.count("   * - ") == 2
+
+
+def test_ring_runs_pick_their_configuration():
+    print("crossings: the reach deck runs from the ring's configuration and the sweep from the PLL's")
+    out = Path("build/x")
+    reach = crossings.command(crossing("slow_cold"), "ring_reach", out)
+    sweep = crossings.command(crossing("slow_cold"), "ring_sweep", out)
+    assert reach[2:4] == ["signoff/ring.toml", "ring"]
+    assert sweep[2:4] == ["signoff/pll.toml", "ring"]
+
+
+def test_runs_table_takes_the_bench_cpu_first():
+    print("crossings: a bench's own cpu_s stands before the CPU of the whole command")
+    records = [{"crossing": "slow_cold", "bench": "pump", "verdict": "pass", "figures": {"cpu_s": 26.12}, "cpu_s": 40.0,
+                "wall_s": 41.5},
+               {"crossing": "slow_cold", "bench": "ring_reach", "verdict": "pass", "figures": {"f_max_mhz": 2079.7},
+                "cpu_s": 61.0, "wall_s": 70.0}]
+    text = crossings.runs_table(records)
+    assert "- 26.12" in text and "- 40" not in text and "- 61" in text

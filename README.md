@@ -71,6 +71,8 @@ make test
 
 Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`) and `make layout-plot` (its picture).
 
+`make crossings` runs each block's shortest bench once at the crossings of the corners that the specification's ranges allow (slow process at -40 °C, fast process at 85 °C with both supplies at -5 %, and passives against transistors), one bench at a time on two cores. It is not part of CI. It writes each run's figures and verdict to `build/crossings/results.json`, and `doc/crossings.rst` holds the results of its last run.
+
 ## Tools
 
 | Tool | Use |
@@ -101,5 +103,5 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 | `benches/dev/` | development decks: the loop with behavioural blocks and the swap to transistors |
 | `signoff/` | the configurations (`pll.toml` for the PLL, `ring.toml` for the drawn ring alone), the locked specification limits and the pending list |
 | `tests/` | unit tests of every measurement; `cases/`, `fixtures/` and `faults/` hold inputs the project writes, files from elsewhere and planted-fault patches |
-| `doc/` | design review, design log, block notes and plots |
+| `doc/` | design review, design log, block notes, the crossings and plots |
 | `.ci/run` | the CI script: set-up, unit tests, then `signoff run` on every configuration |
