@@ -91,6 +91,9 @@ def read_run(bench, output, values):
                      "result": "pass" if status.startswith("met") else "miss"})
     if not rows:
         raise RunError(f"{bench}: no row was printed")
+    unread = [text for text in output.splitlines() if text.startswith("row ") and not ROW.match(text)]
+    if unread:
+        raise RunError(f"{bench}: a row line can't be read: {unread[0]}")
     if not figures:
         raise RunError(f"{bench}: no figure line was printed")
     return figures, rows
@@ -150,10 +153,17 @@ def save(path, records):
     path.write_text(json.dumps(records, indent=1) + "\n")
 
 
+def in_order(records):
+    """Records in the order of the runs: bench first, then crossing."""
+    benches = [label for label, _, _ in BENCHES]
+    crossings = [crossing[0] for crossing in CROSSINGS]
+    return sorted(records, key=lambda record: (benches.index(record["bench"]), crossings.index(record["crossing"])))
+
+
 def table(records):
     """The results as the rows of a reST list-table."""
     lines = []
-    for record in records:
+    for record in in_order(records):
         cells = [record["crossing"], record["bench"]]
         if record["verdict"] in ("not run", "failed"):
             lines.append(cells + ["", "", "", record["verdict"], "", f"``{record['command']}``"])
@@ -168,7 +178,7 @@ def table(records):
 def runs_table(records):
     """Each run's verdict and cost as the rows of a reST list-table."""
     lines = []
-    for record in records:
+    for record in in_order(records):
         cpu = record.get("figures", {}).get("cpu_s", record.get("cpu_s"))
         lines.append([record["crossing"], record["bench"], record["verdict"], "" if cpu is None else f"{cpu:g}",
                       "" if "wall_s" not in record else f"{record['wall_s']:g}", record.get("reason", "")])
@@ -176,7 +186,7 @@ def runs_table(records):
 
 
 def list_rows(lines):
-    return "\n".join("   * - " + "\n     - ".join(cells) for cells in lines)
+    return "\n".join(("   * - " + "\n     - ".join(cells)).replace(" \n", "\n").rstrip() for cells in lines)
 
 
 def main():

@@ -68,6 +68,8 @@ def test_a_miss_wins_in_either_order():
     "row pump_match, met on the schematic: 1.432 % (at most 4) at slow\n",
     "pump slow: updown_mismatch_pct=1.4x2\nrow pump_match, met on the schematic: 1.432 % (at most 4) at slow\n",
     "pump slow: updown_mismatch_pct=1.4\nrow pump_match, met on the schematic: n/a % (at most 4) at slow\n",
+    "pump slow: updown_mismatch_pct=1.4\nrow pump_match, met on the schematic: 1.4 % (at most 4) at slow\n"
+    "row pump_other, not judged\n",
 ])
 def test_missing_or_garbled_printout_fails(printout):
     print("crossings: a printout without its figures or rows, or with a garbled number, raises")
@@ -113,12 +115,13 @@ def test_benches_through_includes():
 
 def test_table_keeps_failures_and_runs_not_made():
     print("crossings: failed and not-run benches stay in the table")
-    records = [{"crossing": "slow_cold", "bench": "spur", "command": "signoff sim signoff/pll.toml spur --corner slow",
-                "verdict": "not run"},
-               {"crossing": "slow_cold", "bench": "supply", "command": "signoff sim signoff/pll.toml supply --corner slow",
-                "verdict": "failed"}]
+    records = [{"crossing": "slow_cold", "bench": "supply", "command": "signoff sim signoff/pll.toml supply --corner slow",
+                "verdict": "failed"},
+               {"crossing": "slow_cold", "bench": "spur", "command": "signoff sim signoff/pll.toml spur --corner slow",
+                "verdict": "not run"}]
     text = crossings.table(records)
     assert "- not run" in text and "- failed" in text and text.count("   * - ") == 2
+    assert text.index("spur") < text.index("supply"), "rows follow the order of the runs, not of the records"
 
 
 def test_ring_runs_pick_their_configuration():
