@@ -154,10 +154,16 @@ def save(path, records):
 
 
 def in_order(records):
-    """Records in the order of the runs: bench first, then crossing."""
-    benches = [label for label, _, _ in BENCHES]
-    crossings = [crossing[0] for crossing in CROSSINGS]
-    return sorted(records, key=lambda record: (benches.index(record["bench"]), crossings.index(record["crossing"])))
+    """Every run in order, bench first, then crossing. A run with no record is entered as not run."""
+    found = {(record["bench"], record["crossing"]): record for record in records}
+    ordered = []
+    for label, _, _ in BENCHES:
+        for crossing in CROSSINGS:
+            line = command(crossing, label, "")
+            ordered.append(found.get((label, crossing[0]), {
+                "crossing": crossing[0], "bench": label, "command": " ".join(line[:line.index("-j")]),
+                "verdict": "not run", "reason": "no run has been made"}))
+    return ordered
 
 
 def table(records):

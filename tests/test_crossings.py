@@ -120,7 +120,9 @@ def test_table_keeps_failures_and_runs_not_made():
                {"crossing": "slow_cold", "bench": "spur", "command": "signoff sim signoff/pll.toml spur --corner slow",
                 "verdict": "not run"}]
     text = crossings.table(records)
-    assert "- not run" in text and "- failed" in text and text.count("   * - ") == 2
+    assert "- not run" in text and "- failed" in text
+    assert text.count("   * - ") == len(crossings.BENCHES) * len(crossings.CROSSINGS), "every run has a line"
+    assert "signoff sim tests/cases/crossings_ring.toml ring --corner slow_bcs_passives``" in text
     assert text.index("spur") < text.index("supply"), "rows follow the order of the runs, not of the records"
 
 
@@ -140,4 +142,5 @@ def test_runs_table_takes_the_bench_cpu_first():
                {"crossing": "slow_cold", "bench": "ring_reach", "verdict": "pass", "figures": {"f_max_mhz": 2079.7},
                 "cpu_s": 61.0, "wall_s": 70.0}]
     text = crossings.runs_table(records)
-    assert "- 26.12" in text and "- 40" not in text and "- 61" in text
+    assert "- 26.12" in text and "- 40\n" not in text and "- 61" in text
+    assert "no run has been made" in text
