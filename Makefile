@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: setup test lint reset loop ring bench signoff plots clean model model-test logic layout layout-plot
+.PHONY: setup test lint reset loop ring bench signoff plots clean model model-test logic layout layout-plot flow flow-plot
 
 setup:
 	bash scripts/setup.sh
@@ -49,6 +49,13 @@ build/gds/pll_ring.gds: layout/pll_ring.py
 
 layout-plot: build/gds/pll_ring.gds
 	klayout -zz -r scripts/layout_png.py
+
+# Controller through the kit's stock flow, and its picture
+flow:
+	$(PYTHON) benches/flow.py
+
+flow-plot:
+	klayout -zz -rd picture=controller -r scripts/layout_png.py
 
 # Loop model around the Verilated controller
 MODEL_DIR := build/model

@@ -19,7 +19,8 @@ done
 
 # Simulators and the sign-off command
 echo "setup: tools on the machine"
-for tool in ngspice signoff python3 verilator iverilog vvp yosys g++ klayout magic netgen; do
+for tool in ngspice signoff python3 verilator iverilog vvp yosys g++ klayout magic netgen openroad; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is missing" >&2; exit 1; }
 done
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: the stock flow is missing" >&2; exit 1; }
 echo "setup: done"

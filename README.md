@@ -69,7 +69,7 @@ make loop
 make test
 ```
 
-Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`) and `make layout-plot` (its picture).
+Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`), `make layout-plot` (its picture), `make flow` (the controller through the kit's stock flow in `build/flow`, on one core) and `make flow-plot` (its picture).
 
 ## Tools
 
@@ -85,6 +85,7 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 | signoff | the project's sign-off: it runs every bench at every corner and holds each figure to the specification |
 | KLayout with the kit's PCells | draws the ring from `layout/pll_ring.py`, and its picture |
 | Magic and netgen | extraction and LVS of the drawn ring, run by signoff |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` if unset), with its OpenROAD, Yosys and KLayout | the controller's place and route (`benches/flow.py`); its `make lvs` fails as installed and is not used |
 | matplotlib | plots only, not needed by CI |
 
 `signoff run signoff/pll.toml` ends with one line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is what this release reaches.
