@@ -9,7 +9,7 @@ through a small register bus.
 
 The logic runs on two clocks. ref_clk, the 48 MHz reference, clocks the sequencer, the band search,
 the trim, the lock detector and the registers. cnt_clk, the ring divided by 4 (up to about
-650 MHz), clocks the frequency counter, the loss-of-reference hold and the long-dropout timer.
+660 MHz, see Place and route), clocks the frequency counter, the loss-of-reference hold and the long-dropout timer.
 cnt_clk keeps running while the reference is away, whereas div_clk stops because div_sync holds
 the divider, so the controller never uses div_clk.
 
@@ -520,3 +520,148 @@ The sequences above, the dropout cases and the failing calibrations were run in 
 testbench in Icarus with a behavioural ring, outside the repository. The self-checking logic
 bench around the loop model is the project's check of them. The planted fault
 ``tests/faults/logic_dropout_latch.patch`` removes the dropout latch of the calibration.
+
+Place and route
+---------------
+
+The controller is taken from RTL to a routed layout by the kit's stock OpenROAD flow, with the
+design configuration and constraints in ``flow/``. Run it with::
+
+   python3 benches/flow.py
+
+It runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`` in ``build/flow`` (or in
+``$SIGNOFF_DIR`` when signoff runs it as the ``flow`` bench), reads the router's violation count,
+times the routed database once at each corner in its own OpenROAD session, and prints the
+figures below with its CPU seconds. It exits non-zero if the flow fails or a report it needs is
+missing or cannot be read. The flow uses one core (NUM_CORES = 1) and a fixed placement seed.
+
+Set-up
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Frontend
+     - Yosys with ``read_slang`` (SYNTH_HDL_FRONTEND = slang)
+   * - Corners
+     - CORNERS = slow fast, with the kit's ``sg13g2_stdcell_slow_1p08V_125C`` and
+       ``sg13g2_stdcell_fast_1p32V_m40C`` Liberty, so every repair sees both
+   * - Floorplan
+     - 30 % core utilisation, placement density 0.5, one free site beside every cell
+   * - Tracks
+     - 0.48 µm vertical and 0.42 µm horizontal pitch on Metal1 to Metal5, on the cells' grid
+       (``flow/make_tracks.tcl``), and a global-route layer adjustment of 0.3
+   * - Clock tree
+     - clusters of at most 8 sinks, because the Liberty limits fanout to 8
+   * - Repair margins
+     - 0.05 ns for setup and for hold
+   * - Fill
+     - fill cells only, no decap cells
+
+Clocks and constraints
+^^^^^^^^^^^^^^^^^^^^^^
+
+The constraints are in ``flow/pll_ctrl.sdc``. Every cell and net is derated by 5 %, early and
+late, and both clocks carry 50 ps of uncertainty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Clock
+     - Period
+     - Source of the figure
+   * - cnt_clk
+     - 1.515 ns (660 MHz)
+     - The band search holds vctrl at V_mid, so the fastest cnt_clk the controller sees is band
+       0 at V_mid divided by 4. The model bench's characterisation at the fast corner, on the
+       extracted ring, gives 2637.9 MHz there, which is 659.5 MHz after the ÷4.
+   * - ref_clk
+     - 20.833 ns (48 MHz)
+     - The reference, with its high phase at 40 % of the period, since the detector accepts a
+       duty cycle of 40 to 60 %. This shortens the half-cycle path into the falling-edge flop
+       that drives rst.
+
+The register bus is budgeted from ref_clk (input delay 0 to 20 % of the period). Every output
+feeds an analog block as a static level, an asynchronous reset (rst) or a synchronised strobe
+(div_sync), so the outputs only have to settle within a reference period.
+
+Each crossing of the table above is bounded by ``set_max_delay -ignore_clock_latency`` and has
+its hold check removed, so no crossing is left untimed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 48
+
+   * - Paths
+     - Bound
+     - Why
+   * - por_n, rail_ok, early, late, ref_lost into their synchronisers
+     - 1.515 ns
+     - one period of cnt_clk, the faster of the clocks that sample them
+   * - ref_clk to cnt_clk (run, acknowledge)
+     - 1.515 ns
+     - one period of the two-flop synchroniser's clock
+   * - cnt_clk to ref_clk (running, hold, count bus)
+     - 20.833 ns
+     - one ref_clk period. The count bus is read only after running has fallen through two
+       ref_clk flops, and it is still for at least 2 cnt_clk cycles before running falls
+   * - cnt_clk to rst, div_sync, locked, reg_fast
+     - 1.515 ns
+     - the dropout hold and the long-dropout flag reach these outputs while ref_clk is stopped
+
+Figures
+^^^^^^^
+
+The script times ``6_final.odb`` with the parasitics that the flow's OpenRCX extracted
+(``6_final.spef``, the kit's nominal rules) and the committed SDC, one corner in each session,
+with clocks propagated. Setup slack includes reset recovery, and hold slack includes removal.
+Its reports are in ``timing/`` of the run folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Result
+     - Limit
+     - Printed as
+   * - route violations
+     - 0
+     - 0
+     - ``route_violations``
+   * - setup slack, slow
+     - 0.2734 ns
+     - at least 0
+     - ``setup_slack_slow_ns``
+   * - hold slack, slow
+     - 0.2220 ns
+     - at least 0
+     - ``hold_slack_slow_ns``
+   * - setup slack, fast
+     - 0.9875 ns
+     - at least 0
+     - ``setup_slack_fast_ns``
+   * - hold slack, fast
+     - 0.0636 ns
+     - at least 0
+     - ``hold_slack_fast_ns``
+
+The figures come from ``signoff sim signoff/pll.toml flow`` on the configuration of this release
+(2321 cells after routing, 379 CPU seconds on one core), which judged the five rows met. An
+earlier run of the script in ``build/flow`` gave the same figures. The router ended its fourth
+iteration with no violation. The worst setup path at slow runs from the run synchroniser through
+the counter's clear to a carry register, and the worst hold path at fast is the rail_ok
+synchroniser's own pair. Both are in the reports of that run, not
+in the repository. The flow's slack is sign-off of the project's own constraints, not a check by
+signoff's timing group, which this configuration does not run.
+
+The layout picture ``doc/plots/pll_ctrl_layout.png`` shows Metal1 to Metal5 and the top metals
+of ``6_final.gds`` from the run in ``build/flow``. Make it after a flow run with ``make flow-plot``, which runs
+``scripts/layout_png.py`` in KLayout.
+
+The flow's ``make lvs`` fails as installed, and no gate-level simulation of the routed netlist
+is run. The logic bench and the reset test check the RTL.
