@@ -656,8 +656,8 @@ earlier run of the script in ``build/flow`` gave the same figures. The router en
 iteration with no violation. The worst setup path at slow runs from the run synchroniser through
 the counter's clear to a carry register, and the worst hold path at fast is the rail_ok
 synchroniser's own pair. Both are in the reports of that run, not
-in the repository. The flow's slack is sign-off of the project's own constraints, not a check by
-signoff's timing group, which this configuration does not run.
+in the repository. The slack is measured against the constraints above. The timing checks of a
+digital sign-off configuration are not run on the controller.
 
 The layout picture ``doc/plots/pll_ctrl_layout.png`` shows Metal1 to Metal5 and the top metals
 of ``6_final.gds`` from the run in ``build/flow``. Make it after a flow run with ``make flow-plot``, which runs
