@@ -466,10 +466,11 @@ The drawn ring also has a configuration of its own (``signoff/ring.toml``). In t
 
 Random jitter is an estimate, and it misses its limit. The model bench, run with ``signoff sim`` at each corner and not yet in a CI run, estimates 10.03 ps rms (tt, N = 24), 9.96 ps (slow, N = 24) and 11.02 ps (fast, N = 32) from 10 kHz to 20 MHz, against 8 ps (and the 6 ps stretch row). About three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The loop model's document gives each source's share, and ``doc/plots/phase_noise.png`` shows the phase noise by source at tt.
 
+The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). Run with ``signoff sim signoff/pll.toml flow`` and not yet in a CI run, it routed with 0 violations, with setup and hold slack of 0.2734 and 0.2220 ns at the slow corner and 0.9875 and 0.0636 ns at the fast corner, so logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast are met. The controller's block note gives its constraints.
+
 Rows of the specification not measured yet:
 
 * reference_spur and reference_spur_mismatch (at most -35 dBc, including the refresh, on the detector, pump and regulator with the ring's gain): the spur bench is not built yet.
-* logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast (the controller through the kit's OpenROAD flow, no violation and no negative slack with a 5 % derate): the flow script is not written yet.
 
 The rows that the design review added are met at every corner in the same run:
 
@@ -676,7 +677,11 @@ Plots
 
    Layout of the drawn ring (``layout/pll_ring.py``), 136.8 µm by 136.8 µm, drawn from the GDS that the CI run built (``scripts/layout_png.py``).
 
-``scripts/plots.py`` draws the first four plots from the runs' files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). The layout of the controller is not available yet.
+.. figure:: plots/pll_ctrl_layout.png
+
+   Layout of the routed controller from the kit's stock flow (``make flow-plot``, ``scripts/layout_png.py``).
+
+``scripts/plots.py`` draws the first four plots from the runs' files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). ``scripts/layout_png.py`` draws both layouts.
 
 Blocks
 ------
