@@ -366,3 +366,23 @@ Reset delay of the detector
 *Cause.* Where the old figure came from is not recorded.
 
 *Fix.* Both texts carry the bench's figures. The row holds the delay to the architecture's 150 ps, and the planted fault that leaves the delay gate out brings it to 103.5, 137.2 and 72.0 ps, so the row catches it at every corner, by only 13 ps at slow.
+
+Controller through the stock flow
+---------------------------------
+
+*Failure.* On the first floorplan (35 % utilisation, placement density 0.6) the detailed router still had 295 violations after three iterations, almost all Metal2 shorts and spacing errors.
+
+*Cause.* Inferred from the geometry and not proven: Via1 landing pads on neighbouring 0.48 µm Metal2 tracks come 0.19 µm apart, against a 0.21 µm rule, where abutting cells put their pins side by side.
+
+*Fix.* One free site beside every cell, placement density 0.5 and 30 % utilisation. The router then went from 689 violations to none in four iterations.
+
+*Failure.* With the platform's own routing tracks, pin access in global routing alone ran past 4 CPU minutes, with over 500 instance patterns against 77.
+
+*Cause.* Those tracks miss the cells' grid of 0.48 by 0.42 µm.
+
+*Fix.* Tracks on the cells' grid for Metal1 to Metal5 (``flow/make_tracks.tcl``). The flow bench then took 379 CPU s on one core.
+
+Pump leakage at a crossing
+--------------------------
+
+*Open.* At the fast-and-hot crossing (ff at 85 °C with both supplies 5 % low, ``make crossings``) the pump leaks 106.1 nA into vctrl while it is off, against 1.6 to 9.4 nA at the sign-off corners, and its up and down currents differ by 11.5 % at code 1. No row judges either figure, and no row missed at that crossing. Over a 2 µs dropout the leakage moves vctrl by about 5 mV, inside the relock budget's 15 mV, but in lock the same current would give about 45 ps of static phase error by an estimate from the pump bench alone, against the 30 ps of the static-error row. The loop bench was not run at that crossing, and the leaking device is not found yet.
