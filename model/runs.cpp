@@ -57,15 +57,31 @@ Relock worse(const Relock& a, const Relock& b) {
     return result;
 }
 
+// Loop point of the linear commands
+struct LoopPoint {
+    int ratio;
+    int band;
+    int trim;
+    double vlock;
+};
+
+static LoopPoint parse_loop_point(const Parameters& p, const std::vector<std::string>& args) {
+    LoopPoint point{parse_ratio(args[0]), parse_whole(args[1], "BAND"), parse_whole(args[2], "TRIM"),
+                    parse_number(args[3], "VLOCK")};
+    if (point.band < 0 || point.band > 31) throw UsageError("BAND must lie in 0 to 31");
+    if (point.trim < 1 || point.trim > 31) throw UsageError("TRIM must lie in 1 to 31");
+    if (point.vlock < p.ring.vctrl.front() || point.vlock > p.ring.vctrl.back())
+        throw UsageError("VLOCK lies outside the ring table");
+    return point;
+}
+
 int run_loopgain(const Parameters& p, const std::vector<std::string>& args, std::ostream& out) {
     if (args.size() != 4) throw UsageError("loopgain takes N BAND TRIM VLOCK");
-    int ratio = parse_ratio(args[0]);
-    int band = parse_whole(args[1], "BAND");
-    int trim = parse_whole(args[2], "TRIM");
-    double vlock = parse_number(args[3], "VLOCK");
-    if (band < 0 || band > 31) throw UsageError("BAND must lie in 0 to 31");
-    if (trim < 1 || trim > 31) throw UsageError("TRIM must lie in 1 to 31");
-    if (vlock < p.ring.vctrl.front() || vlock > p.ring.vctrl.back()) throw UsageError("VLOCK lies outside the ring table");
+    LoopPoint point = parse_loop_point(p, args);
+    int ratio = point.ratio;
+    int band = point.band;
+    int trim = point.trim;
+    double vlock = point.vlock;
 
     LinearLoop loop = linear_loop(p, ratio, band, trim, vlock);
     LoopFigures figures = analyse(loop);
@@ -133,13 +149,11 @@ std::vector<StepRow> step_response(const Parameters& p, int ratio, int band, int
 
 int run_noise(const Parameters& p, const std::vector<std::string>& args, std::ostream& out) {
     if (args.size() != 4 && args.size() != 5) throw UsageError("noise takes N BAND TRIM VLOCK [OUT.csv]");
-    int ratio = parse_ratio(args[0]);
-    int band = parse_whole(args[1], "BAND");
-    int trim = parse_whole(args[2], "TRIM");
-    double vlock = parse_number(args[3], "VLOCK");
-    if (band < 0 || band > 31) throw UsageError("BAND must lie in 0 to 31");
-    if (trim < 1 || trim > 31) throw UsageError("TRIM must lie in 1 to 31");
-    if (vlock < p.ring.vctrl.front() || vlock > p.ring.vctrl.back()) throw UsageError("VLOCK lies outside the ring table");
+    LoopPoint point = parse_loop_point(p, args);
+    int ratio = point.ratio;
+    int band = point.band;
+    int trim = point.trim;
+    double vlock = point.vlock;
     if (!p.noise.present) throw ParameterError("the parameter file holds no noise densities");
 
     LinearLoop loop = linear_loop(p, ratio, band, trim, vlock);
