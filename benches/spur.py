@@ -35,8 +35,8 @@ BAND_SETTLE_NS = 2.5
 CONTROL_SETTLE_NS = 5.0
 RAIL_STEP_V = 0.05
 # The rail's step response is taken to hold its value after this record. It leaves out part of
-# the V-to-I's V_mid tap, which follows the rail with about 6 ns, and the rail path stays about
-# 30 dB below the control path at tt.
+# the V-to-I's V_mid tap, which follows the rail with about 6 ns. The rail path stays 24 dB or
+# more below the control path at tt, slow and fast.
 RAIL_RECORD_NS = 4.0
 HIGHEST_MARGIN = 1.15
 
