@@ -83,7 +83,7 @@ Results
 
 The worst sideband is at 48 MHz and V_lo at every corner, and the vctrl path sets it. The rail path is 25 to 37 dB lower, so its phase moves the total by under 0.5 dB. The balance offset at V_mid (15 to 17 ps) agrees with the pump balance of 14.7 ps that the loop bench's pulse deck finds at tt.
 
-The eight mismatch samples of ``reference_spur_mismatch`` have not been run outside CI yet.
+With mismatch (``signoff sim signoff/pll.toml spur --corner tt --samples 8``, eight fixed-seed samples at tt) the figure runs from -66.71 to -60.55 dBc, the worst in sample 4, where the vctrl path alone gives -60.65 dBc and the rail path -93.76 dBc. The samples took 92 to 183 CPU s.
 
 Limits of the method
 --------------------

@@ -37,7 +37,7 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | own: loop_static_error | loop, settling run: static phase error (ps) | 8.8 | 6.0 | 14.5 | at most 30 |
 | logic_bench, logic_cases | logic: failed checks, cases | 0, 17 | | | 0, at least 7 |
 | logic_reset | logic: outputs unknown after reset (Icarus) | 0 | | | 0 |
-| reference_spur, reference_spur_mismatch | spur: worst sideband over harmonics 1 to 5 and V_lo, V_mid, V_hi (dBc), `signoff sim` runs, not yet CI; mismatch samples not run yet | -63.84 | -62.64 | -64.14 | at most -35 |
+| reference_spur, reference_spur_mismatch | spur: worst sideband over harmonics 1 to 5 and V_lo, V_mid, V_hi (dBc), from `signoff sim` runs and not yet from CI; eight mismatch samples at tt -66.71 to -60.55 | -63.84 | -62.64 | -64.14 | at most -35 |
 | own: ring_latch_free | ring: bands that stop at vctrl 0 V or 1.2 V | 0 | 0 | 0 | 0 |
 | own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.985 to 1.021 | 0.981 to 1.024 | 0.975 to 1.034 | 0.9 to 1.1 |
 | own: detector_lock_flags, detector_offset_flags | detector: wrong or missed lock-window flags | 0 | 0 | 0 | 0 |
