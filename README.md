@@ -40,6 +40,7 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | logic_route | flow: detailed-route violations of the routed controller | 0 | | | 0 |
 | logic_setup_slow, logic_hold_slow | flow: worst setup and hold slack at the slow Liberty corner, 5 % derate (ns) | | 0.2734, 0.2220 | | at least 0 |
 | logic_setup_fast, logic_hold_fast | flow: worst setup and hold slack at the fast Liberty corner, 5 % derate (ns) | | | 0.9875, 0.0636 | at least 0 |
+| reference_spur, reference_spur_mismatch | spur: worst sideband over harmonics 1 to 5 and V_lo, V_mid, V_hi (dBc), from `signoff sim` runs and not yet from CI; eight mismatch samples at tt -66.71 to -60.55 | -63.84 | -62.64 | -64.14 | at most -35 |
 | own: ring_latch_free | ring: bands that stop at vctrl 0 V or 1.2 V | 0 | 0 | 0 | 0 |
 | own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.986 to 1.022 | 0.973 to 1.012 | 0.970 to 1.027 | 0.9 to 1.1 |
 | own: detector_lock_flags, detector_offset_flags | detector: wrong or missed lock-window flags | 0 | 0 | 0 | 0 |
@@ -54,7 +55,7 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.239 | 1.299 | at most 1.32 |
 | random_jitter (estimate) | model: rms jitter 10 kHz to 20 MHz, worst N, estimated from the ring's impulse sensitivity and `.noise` of its devices, tail lines, rail, pump and R1 (ps); from `signoff sim` at each corner, not yet a CI run | 10.03 | 9.96 | 11.02 | at most 8 (stretch 6), not met |
 
-The extracted ring runs within 3 % of its schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive are unchanged, and the ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.276 V (slow) and 0.298 V (fast). The supply bench's floor, the same run without ripple, is 0.085 ps (tt), 0.109 ps (slow) and 0.078 ps (fast). The random jitter estimate misses 8 ps at every corner, three quarters of it from noise on the ring's tail lines (see the loop model's document).
+The extracted ring runs within 3 % of its schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive are unchanged, and the ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.276 V (slow) and 0.298 V (fast). The supply bench's floor, the same run without ripple, is 0.085 ps (tt), 0.109 ps (slow) and 0.078 ps (fast). The random jitter estimate misses 8 ps at every corner, three quarters of it from noise on the ring's tail lines (see the loop model's document). The reference spur is described in `doc/blocks/spur.rst`.
 
 The flow rows are not from that CI run. They come from `signoff sim signoff/pll.toml flow` on this release's configuration, which judged all five rows met: the kit's stock flow took the controller from RTL to a routed layout, and the routed database was timed with the flow's own extracted parasitics, one Liberty corner at a time, with cnt_clk at 660 MHz and ref_clk at 48 MHz (see the controller's note, section "Place and route"). The bench used 379 CPU seconds on one core. The picture of that layout is `doc/plots/pll_ctrl_layout.png`, made by `scripts/layout_png.py` (`make flow-plot`).
 
