@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-Every figure below comes from the CI run of commit fe0bf6b on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), which gave the same figures as the run of the same code at 598ce59. For the PLL it ended SIGNOFF OPEN. Every measured row was met and both planted faults were caught, and the rows listed below the table are not measured yet. For the drawn ring it ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+Every figure below comes from the CI run of commit fe0bf6b on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), which gave the same figures as the run of the same code at 598ce59. For the PLL it ended SIGNOFF OPEN. Every measured row was met and both planted faults of that release were caught. The random jitter estimate, the reference spur and the controller's flow came after that run, and the text below the table gives their figures from bench runs. For the drawn ring it ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
@@ -466,11 +466,10 @@ The drawn ring also has a configuration of its own (``signoff/ring.toml``). In t
 
 Random jitter is an estimate, and it misses its limit. The model bench, run with ``signoff sim`` at each corner and not yet in a CI run, estimates 10.03 ps rms (tt, N = 24), 9.96 ps (slow, N = 24) and 11.02 ps (fast, N = 32) from 10 kHz to 20 MHz, against 8 ps (and the 6 ps stretch row). About three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The loop model's document gives each source's share, and ``doc/plots/phase_noise.png`` shows the phase noise by source at tt.
 
+The reference spur is met. The spur bench (``doc/blocks/spur.rst``), run with ``signoff sim`` at each corner and not yet in a CI run, holds the detector, pump, filter and regulator on transistors in lock at V_lo, V_mid and V_hi, with the extracted ring's gains from a short ring run. Its worst sideband is -63.84 dBc at tt, -62.64 dBc at slow and -64.14 dBc at fast, always at 48 MHz and V_lo, against -35 dBc, and -66.71 to -60.55 dBc over eight mismatch samples at tt. The vctrl path sets it, with the rail path 24 dB or more below.
+
 The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). Run with ``signoff sim signoff/pll.toml flow`` and not yet in a CI run, it routed with 0 violations, with setup and hold slack of 0.2734 and 0.2220 ns at the slow corner and 0.9875 and 0.0636 ns at the fast corner, so logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast are met. The controller's block note gives its constraints.
 
-Rows of the specification not measured yet:
-
-* reference_spur and reference_spur_mismatch (at most -35 dBc, including the refresh, on the detector, pump and regulator with the ring's gain): the spur bench is not built yet.
 
 The rows that the design review added are met at every corner in the same run:
 
