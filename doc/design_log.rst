@@ -386,3 +386,20 @@ Pump leakage at a crossing
 --------------------------
 
 *Open.* At the fast-and-hot crossing (ff at 85 °C with both supplies 5 % low, ``make crossings``) the pump leaks 106.1 nA into vctrl while it is off, against 1.6 to 9.4 nA at the sign-off corners, and its up and down currents differ by 11.5 % at code 1. No row judges either figure, and no row missed at that crossing. Over a 2 µs dropout the leakage moves vctrl by about 5 mV, inside the relock budget's 15 mV, but in lock the same current would give about 45 ps of static phase error by an estimate from the pump bench alone, against the 30 ps of the static-error row. The loop bench was not run at that crossing, and the leaking device is not found yet.
+
+Reference spur bench
+--------------------
+
+*Failure.* The rail sensitivity from vctrl and rail steps came out anywhere from -1080 to +1190 MHz/V.
+
+*Cause.* vctrl takes about 5 ns to settle after a step, and the V-to-I's V_mid tap follows the rail over about 6 ns, so a short window mixed both.
+
+*Fix.* Each vctrl level settles for 5 ns, and the rail's transfer at each harmonic comes from a cycle-by-cycle step response.
+
+*Failure.* The probe read band 24 4 to 13 % high and picked the wrong band. *Cause.* A step from band 8 to 24 needs about 2.5 ns to settle, not 1 ns. *Fix.* The probe settles 2.5 ns.
+
+*Failure.* Stepping vctrl between the three points inside one lock deck skewed the pump's balance by up to 99 ps. *Cause.* The pump's dummy-node follower slews for about 22 ns after a 0.225 V step. *Fix.* One lock deck for each point.
+
+*Failure.* Trapezoidal integration rang in the current of the source that holds vctrl and moved a cycle's charge by about 1 fC, and the first cycle after start-up was 0.2 fC off its steady value. *Fix.* Gear integration in the lock decks, as the loop bench's pulse deck uses, and one warm-up cycle before the measured ones.
+
+*Still open.* The bench takes 104 to 174 CPU s a corner and up to 183 s in a mismatch sample, over the plan's 2 minutes at fast, and its lock decks load the rail with the settling run's resistor in place of the ring.
