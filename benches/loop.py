@@ -426,7 +426,7 @@ def start_timing(corner):
         f"Xbias vdd33 0 {nets['enable']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
         f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['enable']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
         "* ring, divider and V-to-I current on the rail",
-        f"Xrail_load vrail 0 0 rppd w=20u l={RAIL_LOAD_OHM / 260 * 20:.2f}u b=0",
+        closedloop.rail_load(RAIL_LOAD_OHM),
         "* bias currents into their consumers' input devices, the pump's through an ammeter",
         "Vsense iref_pump pump_in 0",
         "Xpump_in pump_in pump_in 0 0 sg13_lv_nmos w=2u l=1u",

@@ -253,6 +253,11 @@ def core(levels, delay_ns, first_ns=None, stop_ns=None):
     ])
 
 
+def rail_load(ohms):
+    """The ring and dividers' current on the rail as an rppd of 20 um width, about 260 ohm a square."""
+    return f"Xrail_load vrail 0 0 rppd w=20u l={ohms / 260 * 20:.2f}u b=0"
+
+
 def settling(levels, delay_ns, table, ratio, rail_load_ohm):
     """Bias, regulator, detector, pump and filter on transistors, with the ring and dividers as one
     oscillator at the divided frequency, fitted to the measured f(vctrl) of the chosen band."""
@@ -278,7 +283,7 @@ def settling(levels, delay_ns, table, ratio, rail_load_ohm):
         ".model divided_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)",
         "Xdrive_divided div_clk divided_level vbench 0 sg13g2_buf_2",
         "* ring, divider and V-to-I current on the rail, and the bias currents they take",
-        f"Xrail_load vrail 0 0 rppd w=20u l={rail_load_ohm / 260 * 20:.2f}u b=0",
+        rail_load(rail_load_ohm),
         "Xring_bias iref_ring iref_ring 0 0 sg13_lv_nmos w=4u l=1u",
         "Xdiv_bias iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
         "Xconv_bias iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
