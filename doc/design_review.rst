@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. "Pending" means the covering test comes with a part that is not built yet, and the part is listed in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed against the specification before design work started, by w
      - The static phase offset is the up and down mismatch times the reset overlap. At 10 % and 1.1 ns it exceeds the lock definition's 100 ps.
      - medium
      - Up and down currents match within 4 % over the control window at every corner.
-     - ``pump`` bench row ``pump_match`` at every corner
+     - ``pump`` bench row ``pump_match`` (DC currents) at every corner, and the pulsed currents under DR-22
    * - DR-11
      - The ring's 1.6 V common mode straight onto thin-oxide clock switches of the divider puts 1.8 V across gate and body, and leaves an off switch above threshold at -40 C.
      - medium
@@ -85,8 +85,8 @@ The plan was reviewed against the specification before design work started, by w
    * - R2-4
      - With the reference away for a long time (100 ms at 85 C), no refresh pulse arrives and the follower's hold gate drifts by leakage, so the rail can sag until the ring stops or rise until the thin-oxide devices on it are overstressed.
      - medium
-     - After about 10 us without reference, the controller's divider-clocked detector closes the refresh switch through fast, so the bias cell drives the gate until the reference returns.
-     - ``regulator`` bench prints the hold droop; ``logic`` bench case ``dropout_50us`` (reg_fast raised after about 8 us, then relock)
+     - After 3072 cnt_clk periods without reference (8.0 to 10.7 us, see DR-17), the controller's long-dropout timer closes the refresh switch through reg_fast, so the bias cell drives the gate until the reference returns.
+     - ``regulator`` bench figure ``hold_leak_mv_per_us`` (the hold's drift without reference); ``logic`` bench case ``dropout_50us`` (reg_fast raised after about 8 us, then relock)
    * - DR-12
      - At the fast corner the ring's single-ended swing was about 0.225 V (PTAT tail current, low rppd at -40 C), and ``pll_div4`` did not divide it. In the whole transistor loop the divide-by-4 output free-ran near 1134 MHz, so the ten-cycle run miscounted by 16 edges and moved vctrl the wrong way.
      - high
@@ -131,4 +131,29 @@ The plan was reviewed against the specification before design work started, by w
      - The static phase error in lock was 22 ps at fast, 52 ps at tt and 83 ps at slow, most of the lock definition's 100 ps at slow.
      - medium
      - Fixed. Three causes were found in open-loop charge-balance runs: the detector's time-out loaded the buffered reference and not the buffered divider, the pump's switch pairs handed the current over with a gap that vctrl refilled, and the regulator's one-shot put a second gate on the reference pin. The time-out now takes the delayed copies, the pump's switches and their gates were resized for equal hand-over charge, and the one-shot takes the inverted reference. The filter's C1 and C2 were then reduced, because the zero's tail kept the slow corner's lock time over 1500 ns. Static error 10.3 ps at tt, 8.0 ps at slow and 14.4 ps at fast (``signoff sim`` of the loop bench after both changes).
-     - ``loop`` bench row ``loop_static_error`` at every corner
+     - ``loop`` bench row ``loop_static_error`` at every corner, at the lock point of N = 32 near V_mid. The ends of the control window are DR-22.
+   * - DR-21
+     - With the pump off, 106 nA leaked into vctrl at fast process, 85 C and both supplies 5 % low, against 1.6 to 9.4 nA at the sign-off corners. In lock at code 14 that is about 2.2 fC a cycle, or 45 to 63 ps of static phase error, and near V_lo it adds to DR-22. No row judged the leakage.
+     - high
+     - The leak path is the force source on vc1. Its lv pMOS header and source, about 1.7 mm wide, were left at Vgs = 0 when the force was released. The source's header node is now pulled to vss on release, so the force source is reverse-biased.
+     - ``pump`` bench row ``pump_off_leakage`` (off-leakage at most 10 nA at 85 C with both supplies 5 % low, at the process of each corner)
+   * - DR-22
+     - The static phase error was judged only at the lock point of N = 32, near V_mid. In pulses from the detector, the pump's up current fell toward V_lo while the down current stayed flat (28.9, 37.5 and 42.9 uA up at V_lo, V_mid and V_hi against about 42 uA down, code 18, tt). At V_lo it was 30 to 40 % low at every corner, while the DC match row read under 1.5 %. The spur bench balanced at -66 ps (tt) and -70 ps (fast) at V_lo and at +42 ps (slow) at V_hi. Lock points move across the window with temperature after calibration, and the relock case of DR-6 sits near V_lo.
+     - high
+     - The dummy node of the current steering droops during a pulse on one side, because its 1 pF is held by a follower that sinks or sources only 10 uA. The next hand-over carries the droop into vctrl as a charge that grows with the pulse width. The dummy node gets a larger hold capacitor and a follower that tracks vctrl over the whole window at every corner. The values are in the pump's block note (Phase detector, charge pump and loop filter, section Charge pump).
+     - ``pump`` bench rows ``pump_pulsed_match`` (pulsed up and down currents within 5 % at V_lo, V_mid and V_hi) and ``pump_static_error`` (static phase error at most 30 ps at each of V_lo, V_mid and V_hi) at every corner. The DC row ``pump_match`` stays.
+   * - DR-23
+     - The random jitter estimate gave no share by device, so a redesign could not be aimed. Written out device by device (tail-line deck at tt, lock point of N = 32, integrated through the loop by hand), the tail lines' 8.6 ps came 39 % from the cross tail line's diode XMdb and 17 % from the signal line's diode XMda, both 4 x 0.5 um and mirrored 4.4 times into four tails at once. The split pair's source XMps1 gave 8 %, the bias cell 18 % and the V-to-I's reference mirror and fixed share 8 %. The estimate is taken with reg_fast high. With the follower's gate held instead, the tail lines' noise is within 5 % of that, so the figure stands, but the refresh's own sampled noise is not a source of the estimate. N = 24 and 28 reuse the band and lock voltage of N = 32.
+     - medium
+     - None yet. The noise is to be taken in the locked state, with the refresh's sampled noise and kT/C as a source of their own and each N at its own band and lock voltage, and the breakdown by device printed. The kick method is to be checked once against a seeded transient-noise run of the ring.
+     - not yet. It is the next part of the work on random jitter, and the breakdown will feed the ``model`` bench row ``random_jitter``.
+   * - DR-24
+     - The model agreed with the transistor loop within 18.2 % at the fast corner, against 20 %. The settling run overshot more than the model, and the reason was not known. The model takes the pump current as the charge slope between 0.5 and 1 ns of detector offset, while the DC current is higher (44.7 against 37.5 uA up at tt, 50.3 against 41.3 uA at fast, code 18), so longer or shorter pulses may carry a charge that differs from the circuit's.
+     - medium
+     - Cause in the design log, section "Model agreement at fast". The row will be measured again with the pump of DR-22.
+     - ``loop`` bench row ``model_agreement`` at every corner
+   * - DR-25
+     - CI is bound by its total CPU and missed the plan's 45 minutes. A run on a clean clone took 58.5 minutes, with 20,314 CPU s in the benches against 19,200 planned for everything and four retries, and the loop benches, whose rows come last, started 15 minutes in. A second run with the rows reordered to start the loop first took 72 minutes, with every bench about 27 % higher in CPU, and the order was put back. 45 minutes on 8 cores is about 21,600 CPU s for everything, so ordering can't meet it.
+     - medium
+     - None yet. The benches' CPU must come down by about a third where no figure moves, the causes of the retries must be found, and the short benches must not wait behind the long ones.
+     - not yet. CI wall time and each bench's CPU are recorded in the design log.
