@@ -1,14 +1,14 @@
 SG13G2 clock PLL datasheet
 ==========================
 
-The PLL multiplies a 48 MHz reference by N = 24, 28 or 32 to 1.152, 1.344 or 1.536 GHz for the chip's clock tree. It is an integer-N charge-pump loop with a tri-state detector, a trimmed current-steering pump and a passive second-order filter. The oscillator is a four-stage npn13G2 CML ring with 32 bands, which runs directly at the output frequency on its own 1.8 V rail. A pulse-refreshed sg13_hv source follower makes that rail from 3.3 V. The follower's gate is held on 4 pF of cap_cmim and refreshed from the ΔVbe bias cell for about 3 ns once per reference cycle, on the reference's falling edge, so between refreshes the rail sees neither the bias cell nor the 3.3 V supply through it.
+The PLL multiplies a 48 MHz reference by N = 24, 28 or 32 to 1.152, 1.344 or 1.536 GHz for the chip's clock tree. It is an integer-N charge-pump loop with a tri-state detector, a trimmed current-steering pump and a passive second-order filter. The oscillator is a four-stage npn13G2 CML ring with 32 bands, which runs directly at the output frequency on its own 1.8 V rail. A pulse-refreshed sg13_hv source follower makes that rail from 3.3 V. The follower's gate is held on 4 pF of cap_cmim and refreshed from the ΔVbe bias cell for about 3 ns once per reference cycle, on the reference's falling edge, so between refreshes the follower's gate is isolated from the bias cell and its supply.
 
 The IP has two parts, which you place side by side and connect as in the table of connections below:
 
 * ``pll_core``, the analog core (``spice/pll_core.spice`` and the block cells in ``spice/``), with the ring drawn in ``layout/pll_ring.py``;
 * ``pll_ctrl``, the controller in synthesisable SystemVerilog (``rtl/``), clocked by the reference and by the ring divided by 4. It starts the bias cell and the regulator, picks the band, trims the pump current to the measured ring gain, watches lock and the reference, and holds every code through a reference dropout.
 
-Only the ring has a layout so far. The other blocks of ``pll_core`` are schematics, and ``pll_ctrl`` has not been through the place-and-route flow yet. Every figure in this datasheet comes from the CI run named under Results, in the view named with it.
+The ring is drawn, and the other blocks of ``pll_core`` are schematics with estimated wire loads. ``pll_ctrl`` has been taken through the kit's stock OpenROAD flow to a routed layout (see Results and the Controller note, section Place and route). Each figure names its run and its view. Most come from the CI run named under Results, and those that came after it name their own runs.
 
 Supplies and clocks
 -------------------
@@ -25,7 +25,7 @@ Supplies and clocks
      - bias cell, regulator and, through the 1.8 V rail, the ring, the CML divider and the converters' input stages
    * - vdd
      - 1.2 V ± 5 %
-     - detector, pump, divide-by-M, converters' outputs, output buffer and the controller
+     - detector, pump, divide-by-M, converters' outputs, output buffer, the regulator's refresh logic and rail_ok, and the controller
    * - vss
      - 0 V
      - common ground
@@ -33,7 +33,7 @@ Supplies and clocks
      - 48 MHz, 1.2 V CMOS
      - reference, also ref_clk of the controller. Its duty cycle may lie anywhere from 40 to 60 %.
    * - cnt_clk
-     - 288 to 384 MHz in lock
+     - 288 to 384 MHz in lock, up to about 660 MHz in the band search
      - ring divided by 4, made by ``pll_core``, second clock of the controller
    * - clk_out
      - 1.152, 1.344 or 1.536 GHz
@@ -177,7 +177,7 @@ Ports of pll_ctrl
      - out
      - the outputs of the table of connections
 
-For timing analysis, ref_clk and cnt_clk are asynchronous and the 12-bit count bus is a false path (Controller note, section Clock crossings).
+For timing analysis, ref_clk and cnt_clk are asynchronous. Every crossing between them is bounded by a maximum delay without a hold check, and the 12-bit count bus may take up to one ref_clk period. The constraints of the routed controller are in ``flow/pll_ctrl.sdc``, and the Controller note, sections Clock crossings and Place and route, gives their reasons.
 
 Registers
 ---------
@@ -252,7 +252,7 @@ The RATIO register selects N. A write before the calibration starts is taken by 
 Calibration
 ^^^^^^^^^^^
 
-With vctrl forced to V_mid and the pump off, the controller counts cnt_clk over 16 reference cycles in each step of a binary search over the 32 bands, counts the neighbouring band once more, and keeps the band whose count is nearer 16·M. It then forces V_lo and V_hi, counts over 64 cycles at each, and sets the pump code to trim = round(K·M/ΔC), where ΔC is the difference of the two counts and K is the GAIN register. The code keeps Icp·Kv/N nearly constant, so the bandwidth and phase margin hold over process and temperature. The calibration takes about 6.5 µs. A count of zero is retried. A search that ends at band 0 or 31 with the output outside it, a ΔC of zero or less, or a code outside 1 to 31 sets cal_fail and a FAILURE bit, and the loop is still released with a legal code (Controller note, section Pump code).
+With vctrl forced to V_mid and the pump off, the controller counts cnt_clk over 16 reference cycles in each step of a binary search over the 32 bands, counts the neighbouring band once more, and keeps the band whose count is nearer 16·M. It then forces V_lo and V_hi, counts over 64 cycles at each, and sets the pump code to trim = round(K·M/ΔC), where ΔC is the difference of the two counts and K is the GAIN register. The code keeps Icp·Kv/N nearly constant, so the bandwidth and phase margin hold over process and temperature. The calibration takes about 6.5 µs. A count of zero is retried. A count that reads zero on all four attempts, a search that ends at band 0 or 31 with the output outside it, a ΔC of zero or less, or a code outside 1 to 31 sets cal_fail and a FAILURE bit, and the loop is still released with a legal code (Controller note, section Pump code).
 
 Lock
 ^^^^
@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-Every figure below comes from the CI run of commit fe0bf6b on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), which gave the same figures as the run of the same code at 598ce59. For the PLL it ended SIGNOFF OPEN. Every measured row was met and both planted faults of that release were caught. The random jitter estimate, the reference spur and the controller's flow came after that run, and the text below the table gives their figures from bench runs. For the drawn ring it ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+The figures in the tables below come from the CI run of commit fe0bf6b on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. For the PLL that run ended SIGNOFF OPEN. Every measured row was met and both planted faults of that release were caught. For the drawn ring it ended SIGNOFF PASS. The random jitter estimate, the reference spur, the controller's flow and the detector's reset delay came after that run, and their figures come from ``signoff sim`` runs of their benches, given below the first table and in the second. The three pump rows of the last design review will have their first figures from the next CI run. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
@@ -464,14 +464,13 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
 
 The drawn ring also has a configuration of its own (``signoff/ring.toml``). In the same CI run it showed no DRC error on the kit's deck (density and antenna rules were not run), an LVS match against ``spice/pll_ring.spice``, the ring_reach_drawn row of the table above, and its planted layout fault caught by LVS.
 
-Random jitter is an estimate, and it misses its limit. The model bench, run with ``signoff sim`` at each corner and not yet in a CI run, estimates 10.03 ps rms (tt, N = 24), 9.96 ps (slow, N = 24) and 11.02 ps (fast, N = 32) from 10 kHz to 20 MHz, against 8 ps (and the 6 ps stretch row). About three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The loop model's document gives each source's share, and ``doc/plots/phase_noise.png`` shows the phase noise by source at tt.
+Random jitter is an estimate, and it misses its limit, so the row random_jitter stands on the pending list. The model bench, run with ``signoff sim`` at each corner and not yet in a CI run, estimates 10.03 ps rms (tt, N = 24), 9.96 ps (slow, N = 24) and 11.02 ps (fast, N = 32) from 10 kHz to 20 MHz, against 8 ps (and the 6 ps stretch row). About three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The noise runs are made in the band and at the lock voltage of N = 32, and N = 24 and 28 reuse them. The Loop model note, section Random jitter estimate, gives each source's share, and the phase-noise plot under Plots shows the phase noise of each source at N = 32 and tt. A share by device is not printed yet (design review DR-23).
 
-The reference spur is met. The spur bench (``doc/blocks/spur.rst``), run with ``signoff sim`` at each corner and not yet in a CI run, holds the detector, pump, filter and regulator on transistors in lock at V_lo, V_mid and V_hi, with the extracted ring's gains from a short ring run. Its worst sideband is -63.84 dBc at tt, -62.64 dBc at slow and -64.14 dBc at fast, always at 48 MHz and V_lo, against -35 dBc, and -66.71 to -60.55 dBc over eight mismatch samples at tt. The vctrl path sets it, with the rail path 24 dB or more below.
+The reference spur is met. The spur bench (see the note Reference spur), run with ``signoff sim`` at each corner and not yet in a CI run, holds the bias cell, regulator, detector and pump on transistors in lock at V_lo, V_mid and V_hi, takes the filter and the V-to-I converter through their admittance on vctrl, and uses the extracted ring's gains from a short ring run. Its worst sideband is -63.84 dBc at tt, -62.64 dBc at slow and -64.14 dBc at fast, always at 48 MHz and V_lo, against -35 dBc, and -66.71 to -60.55 dBc over eight mismatch samples at tt. The vctrl path sets it, with the rail path 24 dB or more below.
 
-The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). Run with ``signoff sim signoff/pll.toml flow`` and not yet in a CI run, it routed with 0 violations, with setup and hold slack of 0.2734 and 0.2220 ns at the slow corner and 0.9875 and 0.0636 ns at the fast corner, so logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast are met. The controller's block note gives its constraints.
+The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). Run with ``signoff sim signoff/pll.toml flow`` and not yet in a CI run, it routed with 0 violations, with setup and hold slack of 0.2734 and 0.2220 ns at the slow corner and 0.9875 and 0.0636 ns at the fast corner, so logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast are met. These figures are from the routed layout, timed with the parasitics that the flow extracted. The Controller note, section Place and route, gives the constraints.
 
-
-The rows that the design review added are met at every corner in the same run:
+The project's own rows, most of them added by the design review, are below. Their figures come from the same CI run and meet their limits at every corner. The row detector_reset_delay came after that run, and its figures, also met, come from ``signoff sim`` runs of the detector bench at each corner on the change that added the row. The three pump rows at the end will have their first figures from the next CI run.
 
 .. list-table:: Rows of the design review
    :header-rows: 1
@@ -521,7 +520,7 @@ The rows that the design review added are met at every corner in the same run:
      - Ring swing over the smallest swing that pll_div4 divides
      - 2.65
      - 3.40
-     - 2.15
+     - 2.16
      - at least 1.5
      - divider
      - extracted ring
@@ -581,6 +580,14 @@ The rows that the design review added are met at every corner in the same run:
      - 0
      - detector
      - schematic
+   * - detector_reset_delay
+     - Reset NAND to the flip-flops' clear, shortest (ps), from ``signoff sim`` runs and not the CI run
+     - 300.7
+     - 438.1
+     - 230.1
+     - at least 150
+     - detector
+     - schematic
    * - regulator_gate_headroom
      - vdd33 less the follower's gate (V)
      - 0.657
@@ -598,7 +605,7 @@ The rows that the design review added are met at every corner in the same run:
      - regulator
      - schematic
    * - pump_match
-     - Up and down current mismatch, 0.35 to 0.80 V (%)
+     - DC up and down current mismatch, 0.35 to 0.80 V (%)
      - 0.83
      - 1.44
      - 0.89
@@ -622,13 +629,39 @@ The rows that the design review added are met at every corner in the same run:
      - loop, transistor run
      - extracted ring
    * - loop_static_error
-     - Static phase error in lock (ps)
+     - Static phase error in lock at the lock point of N = 32 (ps)
      - 8.8
      - 6.0
      - 14.4
      - at most 30
      - loop, settling run
      - fitted oscillator
+   * - pump_off_leakage
+     - Leakage into vctrl with the pump off, at 85 °C with both supplies 5 % low and the corner's process (nA)
+     - from the next CI run
+     - from the next CI run
+     - from the next CI run
+     - at most 10
+     - pump
+     - schematic
+   * - pump_pulsed_match
+     - Pulsed up and down current mismatch at V_lo, V_mid and V_hi (%)
+     - from the next CI run
+     - from the next CI run
+     - from the next CI run
+     - at most 5
+     - pump
+     - schematic
+   * - pump_static_error
+     - Static phase error at each of V_lo, V_mid and V_hi, worst (ps)
+     - from the next CI run
+     - from the next CI run
+     - from the next CI run
+     - at most 30
+     - pump
+     - schematic
+
+loop_static_error is taken at the lock point of N = 32, near V_mid. At V_lo the detector and pump of the spur bench's lock decks balanced at -65.7 ps (tt) and -69.6 ps (fast), because the pump's pulsed up current fell below its down current there (``signoff sim``, see the note Reference spur). The lock point moves across the control window with temperature after a calibration, so pump_pulsed_match and pump_static_error judge the pump at V_lo, V_mid and V_hi (design review DR-22). pump_off_leakage judges the pump's leakage at 85 °C with both supplies low. There, at the fast process, the run of ``make crossings`` on the circuits of 598ce59 measured 106.1 nA with the pump off, against 1.6 to 9.4 nA at the sign-off corners (see the page Crossings of the corners and design review DR-21).
 
 The calibration in the model bench of the same run picked the codes below, which you can read back from BAND and TRIM. The lock voltage is the mean of vctrl in lock. At the fast corner, 1.152 GHz lies in the slowest band.
 
@@ -658,15 +691,15 @@ Plots
 
 .. figure:: plots/ring_tuning.png
 
-   Tuning curves of every band at tt (ring bench, extracted ring). The grey span is the control window and the dashed lines are the three outputs.
+   Tuning curves of every band at tt (ring bench of the CI run of 598ce59, extracted ring). The grey span is the control window and the dashed lines are the three outputs.
 
 .. figure:: plots/model_lock.png
 
-   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
+   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt in the CI run of 598ce59 (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
 
 .. figure:: plots/lock_transient.png
 
-   Lock from a preset 1 % slow at N = 32 and tt (loop bench, settling run, fitted oscillator).
+   Lock from a preset 1 % slow at N = 32 and tt (loop bench of the CI run of 598ce59, settling run, fitted oscillator).
 
 .. figure:: plots/phase_noise.png
 
@@ -674,15 +707,15 @@ Plots
 
 .. figure:: plots/pll_ring_layout.png
 
-   Layout of the drawn ring (``layout/pll_ring.py``), 136.8 µm by 136.8 µm, drawn from the GDS that the CI run built (``scripts/layout_png.py``).
+   Layout of the drawn ring (``layout/pll_ring.py``), 136.8 µm by 136.8 µm, drawn from the GDS that the CI run of 598ce59 built (``scripts/layout_png.py``).
 
 .. figure:: plots/pll_ctrl_layout.png
 
-   Layout of the routed controller from the kit's stock flow (``make flow-plot``, ``scripts/layout_png.py``).
+   Layout of the routed controller from the kit's stock flow, drawn from a run of ``benches/flow.py`` in ``build/flow`` that gave the same figures as the ``signoff sim`` run above (``make flow-plot``, ``scripts/layout_png.py``).
 
-``scripts/plots.py`` draws the first four plots from the runs' files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). ``scripts/layout_png.py`` draws both layouts.
+The CI run of 598ce59 holds the same code as that of fe0bf6b. ``scripts/plots.py`` draws the first four plots from the runs' files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). ``scripts/layout_png.py`` draws both layouts.
 
 Blocks
 ------
 
-Each block has a note of its own under ``doc/blocks``: Bias cell and ring-rail regulator, Ring oscillator and V-to-I converter, Phase detector, charge pump and loop filter, CML divider and converters, Programmable divider and output buffer, Controller, and Loop model. The design decisions and failures met on the way are in the Design log, and the findings of the design review in Design review.
+Each block has a note of its own under ``doc/blocks``: Bias cell and ring-rail regulator, Ring oscillator and V-to-I converter, Phase detector, charge pump and loop filter, CML divider and converters, Programmable divider and output buffer, Controller, and Loop model. The note Reference spur describes the spur bench. The design decisions and failures met on the way are in the Design log, the findings of the design review in Design review, and the runs of each block's shortest bench outside the sign-off corners in Crossings of the corners.
