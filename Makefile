@@ -22,16 +22,19 @@ lint:
 reset:
 	$(PYTHON) benches/logic/reset.py build/reset
 
-loop:
+# The benches that hold the ring simulate its extraction, so they need the drawn ring. The loop
+# and model benches build the loop model themselves.
+
+loop: build/gds/pll_ring.gds
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-ring:
+ring: build/gds/pll_ring.gds
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
-bench:
+bench: build/gds/pll_ring.gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: build/gds/pll_ring.gds
 	signoff run $(CONFIG)
 
 plots: build/model/pll_model
