@@ -23,16 +23,18 @@ reset:
 	$(PYTHON) benches/logic/reset.py build/reset
 
 # The benches that hold the ring simulate its extraction, so they need the drawn ring. The loop
-# and model benches build the loop model themselves.
+# and model benches build the loop model themselves. signoff sim prints its figures at the end,
+# and scripts/sim.sh shows each run's log meanwhile.
+SIM := bash scripts/sim.sh
 
 loop: build/gds/pll_ring.gds
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(SIM) $(CONFIG) loop --corner $(CORNER)
 
 ring: build/gds/pll_ring.gds
-	signoff sim $(CONFIG) ring --corner $(CORNER)
+	$(SIM) $(CONFIG) ring --corner $(CORNER)
 
 bench: build/gds/pll_ring.gds
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIM) $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: build/gds/pll_ring.gds
 	signoff run $(CONFIG)
