@@ -10,7 +10,7 @@ apt-get install -y -qq make g++ >/dev/null
 
 # Python packages
 echo "setup: Python packages"
-python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore "numpy>=1.24" "pytest>=7"
+python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore "numpy>=1.24" "pytest>=7" "matplotlib>=3.5"
 
 # Logic simulators, from Debian where the machine lacks them
 for package in verilator iverilog yosys; do
