@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy  # noqa: E402
 
 import detector  # noqa: E402
-from pllbench import closedloop, measure, noise, spice  # noqa: E402
+from pllbench import closedloop, measure, noise, pulsed, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
 from pllbench.ring import window_frequency  # noqa: E402
 
@@ -52,11 +52,7 @@ WINDOW_OFFSETS_NS = tuple(round(0.2 + 0.1 * step, 2) for step in range(9))
 ALIGNED_CYCLES = 6
 STOP_WAIT_NS = 40.0
 FORCE_HOLD_NS = 200.0
-PULSE_OFFSETS_NS = (-1.0, -0.5, 0.5, 1.0)
 PULSE_CODE = 18
-PULSE_REPEATS = 2
-PULSE_BEFORE_NS = 3.0
-PULSE_AFTER_NS = 8.0
 FILTER_FREQUENCIES = "ac dec 2 100k 1meg"
 RAIL_LOAD_OHM = 280.0
 START_EDGE_NS = 10.0
@@ -253,71 +249,9 @@ def force_levels(corner):
 
 
 def pump_pulses(corner):
-    """Charge into vctrl per reference cycle with pll_pfd driving the pump at PULSE_CODE, for divider
-    offsets of +-0.5 and +-1 ns at each level. Returns the effective up and down currents (the slope
-    of charge against offset) at each level and the offset at which the charge balances."""
-    offsets = PULSE_OFFSETS_NS
-    # Repeat each offset and settle after each level step, because the pump's charge depends on the
-    # cycles before
-    shifts = [offsets[0]] + [offset for offset in offsets for _ in range(PULSE_REPEATS)]
-    start = 2.0
-    ref_rises, div_rises, measured, vctrl_points = [], [], [], []
-    for index, level in enumerate(PUMP_LEVELS):
-        first = start + index * len(shifts) * PERIOD_NS
-        vctrl_points += [(first - PERIOD_NS / 2, level)]
-        for cycle, shift in enumerate(shifts):
-            if cycle and cycle % PULSE_REPEATS == 0:
-                measured.append((level, shift, len(ref_rises)))
-            rise = first + cycle * PERIOD_NS
-            ref_rises.append(rise)
-            div_rises.append(rise + shift)
-    stop = ref_rises[-1] + PERIOD_NS
-    points = [f"0 {PUMP_LEVELS[0]}"]
-    for (time, level), (_, before) in zip(vctrl_points[1:], vctrl_points):
-        points += [f"{time:.3f}n {before}", f"{time + 0.1:.3f}n {level}"]
-    levels = {"en": 1, "force0": 0, "force1": 0, "rst": 0} | {f"trim{bit}": PULSE_CODE >> bit & 1 for bit in range(5)}
-    driver_lines, nets = closedloop.drivers(levels)
-    trims = " ".join(nets[f"trim{bit}"] for bit in range(5))
-    body = lambda options, scale: "\n".join([
-        closedloop.supplies(),
-        driver_lines,
-        "Xbias vdd33 0 level_high iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
-        "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
-        "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
-        "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
-        f"Vref_source ref_source 0 {detector.clock_pwl(detector.cycles(ref_rises), stop)}",
-        f"Vdiv_source div_source 0 {detector.clock_pwl(detector.cycles(div_rises), stop)}",
-        "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2",
-        "Xdrive_div div div_source vbench 0 sg13g2_buf_2",
-        f"Xpfd vdd 0 ref div {nets['rst']} up upb dn dnb early late ref_lost pll_pfd",
-        f"Xpump vdd 0 up upb dn dnb {nets['en']} ref_lost {trims} {nets['force0']} {nets['force1']} iref_pump vctrl vc1 pll_pump",
-        "* vctrl and vc1 held by sources, the first of them the ammeter",
-        f"Vctrl vctrl 0 PWL({' '.join(points)})",
-        f"Vvc1 vc1 0 PWL({' '.join(points)})",
-        "Xload_early early_n early vbench 0 sg13g2_inv_1",
-        "Xload_late late_n late vbench 0 sg13g2_inv_1",
-        "* Gear, because trap rings in the current of a source that holds a node. The operating point",
-        "* with the bias enabled from the start needs a larger gmin to converge.",
-        f".option method=gear gmin=1e-10 {options}",
-        f".tran 20p {stop:.3f}n 0 {200 * scale:.0f}p",
-        ".control",
-        "run",
-        "wrdata pulses.txt v(ref) i(Vctrl)",
-        ".endc",
-    ])
-    # A shunt gets this operating point through at the slow corner, where gmin alone does not
-    folder = corner.within("pulses")
-    spice.run_retried(folder, "pulses", "* pump charge per cycle from the detector", body, ("rshunt=1e11",) + spice.RETRY_OPTIONS)
-    table = spice.read_table(folder.folder / "pulses.txt", ["ref", "current"])
-    time = table["time"]
-    edges = measure.crossings(time, table["ref"], corner.vdd / 2, "rise")
-    check(edges.size == len(ref_rises), f"{edges.size} reference edges reached the detector, not {len(ref_rises)}")
-    charges = {}
-    for level, shift, index in measured:
-        window = (time >= edges[index] - PULSE_BEFORE_NS * 1e-9) & (time <= edges[index] + PULSE_AFTER_NS * 1e-9)
-        charges[(level, shift)] = float(numpy.trapezoid(table["current"][window], time[window]))
-    return closedloop.pulse_charges(charges, PUMP_LEVELS, offsets)
+    """Effective up and down currents of the pump driven by pll_pfd at PULSE_CODE, and the offset
+    at which its charge balances, at each level."""
+    return pulsed.pulsed_pump(corner, PUMP_LEVELS, PULSE_CODE)
 
 
 def pump_noise(corner, vctrl):

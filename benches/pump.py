@@ -6,6 +6,8 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pllbench import pulsed  # noqa: E402
+from pllbench.closedloop import LoopError  # noqa: E402
 from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
                             yield_to_loop)
 
@@ -13,6 +15,8 @@ BENCH = "pump"
 UNIT = 2.5e-6  # A per trim step
 WINDOW = (0.35, 0.80)  # V
 V_MID = 0.575  # V
+PULSE_LEVELS = (0.35, 0.575, 0.80)  # V
+PULSE_CODE = 18
 SWEEP_STEP = 0.025  # V
 TRIM_BITS = 5
 FORCE_LO_END = 20.0  # ns, force switches from V_lo to V_mid
@@ -48,6 +52,21 @@ def mismatch_pct(up, dn):
     if numpy.any(up <= 0) or numpy.any(dn <= 0):
         raise MeasureError("a current is zero or flows the wrong way")
     return float(numpy.max(numpy.abs(up - dn) / ((up + dn) / 2)) * 100)
+
+
+def pulsed_figures(pulses):
+    """Worst up and down mismatch in percent and worst static phase error magnitude in ps over the
+    levels of {level: (up, down, balance)}."""
+    if not pulses:
+        raise MeasureError("no pulsed levels")
+    mismatch, error = 0.0, 0.0
+    for level, (up, down, balance) in pulses.items():
+        up, down, balance = _currents(f"pulses at {level} V", [up, down, balance], 3)
+        if up <= 0 or down <= 0:
+            raise MeasureError(f"a pulsed current at {level} V is zero or flows the wrong way")
+        mismatch = max(mismatch, abs(up - down) / ((up + down) / 2) * 100)
+        error = max(error, abs(balance) * 1e12)
+    return mismatch, error
 
 
 def settle_time(time, value, start, target, tolerance):
@@ -202,7 +221,17 @@ def main():
             "lost_leak_na": max(numpy.abs(data["lostup"]).max(), numpy.abs(data["lostdn"]).max()) * 1e9,
         }
         figures.update(force_steps(corner))
-    except (SimulationError, MeasureError) as error:
+
+        say(BENCH, f"pulses from pll_pfd at code {PULSE_CODE}, one deck a level")
+        pulses = pulsed.pulsed_pump(corner, PULSE_LEVELS, PULSE_CODE)
+        for name, level in zip(("lo", "mid", "hi"), PULSE_LEVELS):
+            up, down, balance = pulses[level]
+            say(BENCH, f"at {level} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, balance {balance * 1e12:.1f} ps")
+            figures[f"pulsed_up_{name}_ua"] = up * 1e6
+            figures[f"pulsed_down_{name}_ua"] = down * 1e6
+            figures[f"static_error_{name}_ps"] = balance * 1e12
+        figures["pulsed_mismatch_pct"], figures["static_error_ps"] = pulsed_figures(pulses)
+    except (SimulationError, MeasureError, LoopError) as error:
         fail(BENCH, str(error))
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():

@@ -85,15 +85,33 @@ XMdno vctrl dng nsum vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u p
 XMdnd dmy dngn nsum vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u ; matches the output switch
 
 * hold the dummy node at vctrl
-* A follower with an nMOS pair works down to about 0.35 V because the pair runs in
-* weak inversion, and the capacitor carries the pulse charge between corrections.
-XMtail tail iref stail vss sg13_lv_nmos w=3u l=4u m=4 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 10 uA tail
-XStail stail vdd vss vss sg13_lv_nmos w=1u l=0.13u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
-XMinp bx vctrl tail vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; weak inversion for low input range
-XMinn dmy dmy tail vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u ; pair half, follower feedback
-XMlda bx bx vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; mirror load
-XMldb dmy bx vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; mirror load
-XCdmy dmy vss cap_cmim w=26u l=26u ; 1 pF holds a 78 uA pulse of 1 ns within 80 mV
+* A one-sided pulse takes the dummy's current from the hold capacitor alone, and the next
+* hand-over carries the capacitor's droop into vctrl through the charge of psum and nsum
+* (about 0.4 pF together). With 1 pF the pulsed up current read 30 % low at V_lo, so the
+* hold is 10 pF. The follower only has to restore the hold between pulses.
+XMtail tail iref stail vss sg13_lv_nmos w=3u l=4u m=16 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 40 uA tail
+XStail stail vdd vss vss sg13_lv_nmos w=1u l=0.13u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
+XMinp bx vctrl tail vss sg13_lv_nmos w=80u l=1u ad=27.2p as=27.2p pd=160.7u ps=160.7u ; weak inversion down to V_lo
+XMinn dmy dmy tail vss sg13_lv_nmos w=80u l=1u ad=27.2p as=27.2p pd=160.7u ps=160.7u ; follower feedback
+XCdmy dmy vss cap_cmim w=26u l=26u m=10 ; 10 pF, droops 4.5 mV in a 1 ns pulse of 45 uA
+
+* shift the mirror gate below its drain
+* The lv pMOS diode drops 0.68 V at the slow corner, which left the input pair in triode
+* at V_hi. The rppd drop of one unit current lifts bx by about 0.2 V at every corner,
+* because iref follows 1/rppd.
+XMlda bx lg vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u ; long for output resistance
+XMldb dmy lg vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u ; matches the diode side
+XRsh bx lg vss rppd w=0.5u l=160u b=0 ; about 80 kOhm
+XMsh lg iref ssh vss sg13_lv_nmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 2.5 uA through the shift
+XSsh ssh vdd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
+
+* centre the hand-over charge over the window
+* The switches' hand-over leaves more up charge as vctrl rises. The follower's offset falls
+* with vctrl as well (the pair's drains differ by up to 0.45 V), and each mV of dummy offset
+* moves the static phase error by 5 to 9 ps. Twice the shift current out of the dummy node
+* sets the offset so that the static phase error is centred between V_lo and V_hi.
+XMbal dmy iref sbal vss sg13_lv_nmos w=3u l=4u m=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 5 uA
+XSbal sbal vdd vss vss sg13_lv_nmos w=1u l=0.13u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
 
 * decode force
 Xf0n force0n force0 vdd vss sg13g2_inv_1
@@ -117,6 +135,13 @@ XMfd vfg vfg hfd vdd sg13_lv_pmos w=10u l=1u m=10 ad=3.4p as=3.4p pd=20.68u ps=2
 XHfs hfs forceoff vdd vdd sg13_lv_pmos w=13.3u l=0.13u m=15 ad=4.52p as=4.52p pd=27.28u ps=27.28u ; about 20 mV at 1.5 mA
 XMfs vc1 vfg hfs vdd sg13_lv_pmos w=10u l=1u m=150 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 1.5 mA, saturated down to 0.3 V
 XMfoff vfg forcing vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the source off
+
+* pull the released source's header node to vss
+* With force 00 the header and the source are both at Vgs = 0, and their 1.7 mm of lv pMOS
+* leaked 106 nA into vc1 at ff and 85 C. Pulled to vss, the source sees vc1 as its source
+* with its gate 0.35 to 0.8 V above it. The pull-down is weak, so that the forced level is
+* not pulled while vfg rises after a release.
+XNhfs hfs forceoff vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; sinks the header's leakage within 20 mV
 
 * select the forced level
 * The current flows straight into vc1 and down the string. Switches at the bottom of the

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from pump import MeasureError, code_levels, flat_level, mismatch_pct, settle_time  # noqa: E402
+from pllbench import pulsed  # noqa: E402
+from pump import MeasureError, code_levels, flat_level, mismatch_pct, pulsed_figures, settle_time  # noqa: E402
 
 
 def test_mismatch_known_value_in_both_orders():
@@ -97,3 +98,31 @@ def test_code_levels_puts_the_msb_on_trim4():
     for code in (0, 32):
         with pytest.raises(ValueError):
             code_levels(code, 1.2)
+
+
+def test_pulsed_figures_pick_the_worst_level_in_either_order():
+    print("pulsed_figures: 40 against 44 uA at one level is 9.52 %, and -35 ps beats +20 ps")
+    levels = {0.35: (40e-6, 44e-6, -35e-12), 0.575: (45e-6, 45e-6, 20e-12), 0.8: (44e-6, 42e-6, 5e-12)}
+    mismatch, error = pulsed_figures(levels)
+    assert mismatch == pytest.approx(4 / 42 * 100, rel=1e-9)
+    assert error == pytest.approx(35.0, rel=1e-9)
+    swapped = {level: (down, up, -balance) for level, (up, down, balance) in levels.items()}
+    assert pulsed_figures(swapped) == (pytest.approx(mismatch, rel=1e-9), pytest.approx(35.0, rel=1e-9))
+    reversed_order = dict(reversed(list(levels.items())))
+    assert pulsed_figures(reversed_order) == (pytest.approx(mismatch, rel=1e-9), pytest.approx(35.0, rel=1e-9))
+
+
+def test_pulsed_figures_reject_garbled_levels():
+    print("pulsed_figures: no level, NaN, zero and wrong-way currents")
+    for levels in ({}, {0.35: (math.nan, 44e-6, 0.0)}, {0.35: (0.0, 44e-6, 0.0)}, {0.35: (40e-6, -44e-6, 0.0)},
+                   {0.35: (40e-6, 44e-6, math.inf)}):
+        with pytest.raises(MeasureError):
+            pulsed_figures(levels)
+
+
+def test_pulse_schedule_measures_the_last_repeat_of_each_offset():
+    print("pulsed.schedule: a lone first cycle, then each offset twice with the second measured")
+    shifts, measured = pulsed.schedule((-1.0, -0.5, 0.5, 1.0), 2)
+    assert shifts == [-1.0, -1.0, -1.0, -0.5, -0.5, 0.5, 0.5, 1.0, 1.0]
+    assert measured == [(-1.0, 2), (-0.5, 4), (0.5, 6), (1.0, 8)]
+    assert all(shifts[cycle] == offset and shifts[cycle - 1] == offset for offset, cycle in measured)
