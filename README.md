@@ -70,13 +70,15 @@ make setup
 make loop
 ```
 
-`make loop` runs `signoff sim signoff/pll.toml loop --corner tt`. It characterises the blocks at that corner, picks the band for N = 32, computes the pump code from the measured gain, presets the control voltage so that the ring starts about 1 % slow, and runs the ten-cycle transistor loop, the settling run and the loop model from that preset. It prints the lock time, the static phase error, the power and the model's agreement with both runs. Run the tests with:
+`make loop` first draws the ring into `build/gds/pll_ring.gds` with KLayout, as `make layout` does, because the loop bench simulates its extraction. It then runs `signoff sim signoff/pll.toml loop --corner tt` through `scripts/sim.sh`. The bench builds the loop model with `make model`, characterises the blocks at that corner, picks the band for N = 32, computes the pump code from the measured gain, presets the control voltage so that the ring starts about 1 % slow, and runs the ten-cycle transistor loop, the settling run and the loop model from that preset. It takes about 15 minutes and uses two cores: from a fresh clone, `make setup` took 13 s and `make loop` 14 min 22 s on an 8-core machine that was running other simulations too, and the bench reported 1533 CPU seconds. Its progress lines show as they come, each after its bench and corner (`loop/tt | loop: ...`): `signoff sim` itself prints only at the end, so `scripts/sim.sh` shows the new lines of the bench's log every two seconds. The bench prints a line as each of its simulations ends, so the settling and transistor runs, which run side by side, leave it quiet for about 8 minutes. The bench's whole log stays in `build/signoff/pll.sim.loop/spec/loop/tt/command.log`. At the end `signoff sim` prints the lock time, the static phase error, the power and the model's agreement with both runs, then each row's verdict, and `make loop` fails if `signoff sim` fails. Run the tests with:
 
 ```
 make test
 ```
 
-Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`), `make layout-plot` (its picture), `make flow` (the controller through the kit's stock flow in `build/flow`, on one core) and `make flow-plot` (its picture).
+Other targets: `make ring` (every band of the ring), `make bench BENCH=detector` (any bench by name, at `CORNER=tt` unless you give another), `make lint` (Verilator and Yosys read the controller), `make model` (the loop model with the Verilated controller), `make logic` (the controller's self-checking bench around the model and its Icarus reset test), `make signoff` (the whole sign-off), `make plots`, `make layout` (the drawn ring's GDS in `build/gds`), `make layout-plot` (its picture), `make flow` (the controller through the kit's stock flow in `build/flow`, on one core) and `make flow-plot` (its picture). `make ring`, `make bench` and `make signoff` draw the ring first as `make loop` does, and `make ring` and `make bench` show their benches' progress lines in the same way.
+
+`make plots` draws the datasheet's plots into `doc/plots` with matplotlib, which `make setup` installs. It simulates nothing: it reads the newest runs of the ring, loop and model benches at tt under `build/signoff`, so run `make ring`, `make loop` and `make bench BENCH=model` first. It builds the loop model first, for the model's traced lock.
 
 `make crossings` runs each block's shortest bench once at the crossings of the corners that the specification's ranges allow (slow process at -40 °C, fast process at 85 °C with both supplies at -5 %, and passives against transistors), one bench at a time on two cores. It is not part of CI. It writes each run's figures and verdict to `build/crossings/results.json`, and `doc/crossings.rst` holds the results of its last run.
 
@@ -106,7 +108,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | KLayout with the kit's PCells | draws the ring from `layout/pll_ring.py`, and its picture |
 | Magic and netgen | extraction and LVS of the drawn ring, run by signoff |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow` if unset), with its OpenROAD, Yosys and KLayout | the controller's place and route (`benches/flow.py`); its `make lvs` fails as installed and is not used |
-| matplotlib | plots only, not needed by CI |
+| matplotlib | `make plots` only, not needed by CI; `make setup` installs it |
 
 `signoff run signoff/pll.toml` ends with one line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, which is what this release reaches.
 
