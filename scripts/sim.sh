@@ -1,14 +1,9 @@
 #!/usr/bin/env bash
-# signoff sim, with each bench run's log shown as it grows
+# signoff sim with progress
 #
 # signoff sim prints a bench's figures only when all its runs have ended, while each run writes
-# the bench's own output, progress lines included, to command.log in its folder as it goes. This
-# runs signoff sim in the foreground, so that Ctrl-C reaches it, and meanwhile prints the new
-# lines of every command.log of this run every two seconds, each after its bench and corner.
-# signoff sim's own output goes to a file that is shown in the same way, so that its summary
-# comes after the benches' last lines. It exits with signoff sim's exit status.
-#
-#   bash scripts/sim.sh CONFIG BENCH... [signoff sim options]
+# its own progress lines to command.log as it goes. Show those logs every two seconds, and
+# signoff sim's own output after them. Usage: bash scripts/sim.sh CONFIG BENCH... [options]
 set -uo pipefail
 
 if [ $# -lt 2 ]; then
