@@ -385,7 +385,26 @@ Controller through the stock flow
 Pump leakage at a crossing
 --------------------------
 
-*Open.* At the fast-and-hot crossing (ff at 85 °C with both supplies 5 % low, ``make crossings``) the pump leaks 106.1 nA into vctrl while it is off, against 1.6 to 9.4 nA at the sign-off corners, and its up and down currents differ by 11.5 % at code 1. No row judges either figure, and no row missed at that crossing. Over a 2 µs dropout the leakage moves vctrl by about 5 mV, inside the relock budget's 15 mV, but in lock the same current would give about 45 ps of static phase error by an estimate from the pump bench alone, against the 30 ps of the static-error row. The loop bench was not run at that crossing, and the leaking device is not found yet.
+*Failure.* At the fast-and-hot crossing (ff at 85 °C with both supplies 5 % low, ``make crossings``) the pump leaked 106.1 nA into vctrl while it was off, against 1.6 to 9.4 nA at the sign-off corners. In lock the same current would give about 45 ps of static phase error.
+
+*Cause.* A DC operating point of the pump bench's current deck at that crossing, with every device's currents printed (``show all``), put 99 nA in the channel of the force source XMfs and 5 nA in its drain junction, both into vc1. With force 00 the source's gate is pulled to vdd and its header is off, so the header and the source (1.7 mm of lv pMOS between them) both sit at Vgs = 0, and the header's own leakage held its node within 21 mV of vdd.
+
+*Fix.* A weak nMOS pulls the header node to vss while force is 00, so the source sees vc1 as its source and its gate 0.35 to 0.8 V above it. The new row ``pump_off_leakage`` takes the pump bench at 85 °C with both supplies 5 % low at each corner's process: 6.7, 6.2 and 6.8 nA at tt, slow and fast (``signoff sim``), against 10 nA. What is left is mostly the drain junction of XMfs and the isolation switch.
+
+Pulsed pump current at the ends of the window
+---------------------------------------------
+
+*Failure.* Driven by pll_pfd at code 18, the pump's up current fell with vctrl while its down current stayed flat: 29.1, 37.9 and 43.1 uA up against 42.2, 41.5 and 40.1 uA down at V_lo, V_mid and V_hi at tt, 30 to 40 % low at V_lo at every corner, while the DC match row read under 1.5 %. The offset at which the charge balanced was -27.9, 18.4 and -38.1 ps at tt (the pump bench's pulse decks, one deck a level).
+
+*Cause.* The dummy node. While a pulse steers one current to vctrl, the dummy node keeps only the other one, and 1 pF with a follower that sinks or sources 10 uA drooped about 45 mV/ns. At the next hand-over, psum or nsum moves from the drooped dummy level to vctrl and takes that charge from vctrl, so the error grows with the pulse width and reads as a smaller current. Time-resolved charge differences between a 0.5 ns and a 1 ns lag put most of the loss at the down switch's turn-on, which follows the up-only part of the pulse. With an ideal follower and 10 pF (a development run only) the pulsed currents matched within 4.4 % at every corner and level.
+
+*Fix, first attempt (bb2601c).* The hold is 10 pF, and the follower has a 40 uA tail, an 80 um input pair and pMOS loads whose gate is shifted 0.2 V below the diode's drain, because the lv pMOS diode drops 0.68 V at the slow corner and left the input pair in triode at V_hi. Pulsed mismatch 2.2, 12.4 and 2.4 % and static phase error 38.0, 26.7 and 45.5 ps at tt, slow and fast. The offset sweep below showed where the rest comes from.
+
+*Analysis.* With the ideal follower the balance fell from +73 ps at V_lo to -52 ps at V_hi at every corner, because the switches' turn-on thresholds follow vctrl in opposite directions for the pMOS up and the nMOS down switches. A dummy offset of 10 mV moved the balance by 45 to 90 ps. The follower's own offset falls with vctrl too (about +16 mV at V_lo and -1 mV at V_hi at tt), because its pair's drains differ by up to 0.45 V, and so it cancels most of the switches' slope.
+
+*Fix, second attempt (cbfd15c).* 2.5 unit currents out of the dummy node against the 1 unit of the shift branch set the follower's offset so that the balance is centred over the window. Pulsed mismatch 2.94, 12.46 and 2.46 % and static phase error 30.55, 14.35 and 39.96 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``). Both own rows still miss: ``pump_pulsed_match`` at slow V_lo (up 37.1 against 42.0 uA) and ``pump_static_error`` at V_hi at tt and fast, where the follower's offset moves with the corner because the diode side's drain does.
+
+*Third attempt, development runs.* None of these met both rows at every corner, so none was taken: down switches of 10 um (balance +57 ps at V_mid), up switches of 12 um (-68 ps at V_hi, fast), half-size dummy switches on vctrl against charge injection (within 8 ps of the second attempt), a follower with an 80 uA tail (98 ps at V_hi at slow, and 9 to 11 % mismatch at slow V_lo with a larger shift), and stronger gates with one stage more on the up side (balance span over the window halved, but -73 to -20 ps between corners). The next step is a steering whose switching thresholds do not follow vctrl, such as cascode-gate steering on the down side, or gates with the same stages on both sides.
 
 Reference spur bench
 --------------------
@@ -403,3 +422,12 @@ Reference spur bench
 *Failure.* Trapezoidal integration rang in the current of the source that holds vctrl and moved a cycle's charge by about 1 fC, and the first cycle after start-up was 0.2 fC off its steady value. *Fix.* Gear integration in the lock decks, as the loop bench's pulse deck uses, and one warm-up cycle before the measured ones.
 
 *Still open.* The bench takes 104 to 174 CPU s a corner and up to 183 s in a mismatch sample, over the plan's 2 minutes at fast, and its lock decks load the rail with the settling run's resistor in place of the ring.
+
+The README's two commands on a fresh clone
+-------------------------------------------
+
+*Failure.* On a fresh clone with an empty HOME, ``make setup`` passed and ``make loop`` stopped at once with "layout of pll_ring: there is no file build/gds/pll_ring.gds". After ``make layout`` by hand, ``make loop`` printed nothing until its last lines, and ``make plots`` needed matplotlib, which ``make setup`` did not install.
+
+*Cause.* Only ``make layout`` drew the ring, and ``.ci/run`` ran that step itself, so CI never met the gap. ``signoff sim`` prints a bench's output only when all its runs have ended.
+
+*Fix.* ``loop``, ``ring``, ``bench`` and ``signoff`` depend on the drawn ring's GDS, ``scripts/sim.sh`` shows each run's log while ``signoff sim`` runs, and ``make setup`` installs matplotlib. On a fresh clone of 05e2dc7 with an empty HOME, ``make setup`` took 13 s and ``make loop`` 14 min 22 s (1533 CPU s in the bench) on an 8-core machine that was running other simulations, with the bench's progress lines shown as they came.
