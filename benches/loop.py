@@ -53,7 +53,9 @@ ALIGNED_CYCLES = 6
 STOP_WAIT_NS = 40.0
 FORCE_HOLD_NS = 200.0
 PULSE_CODE = 18
-FILTER_FREQUENCIES = "ac dec 2 100k 1meg"
+# From under the filter zero to the loop's crossover, where the pump's own admittance keeps the
+# fit within 1 % at every corner
+FILTER_FREQUENCIES = "ac dec 2 200k 2meg"
 RAIL_LOAD_OHM = 280.0
 START_EDGE_NS = 10.0
 START_STOP_NS = 1500.0
@@ -170,11 +172,7 @@ def pump_common(levels, sources=None, load="Xfilter vctrl vc1 0 pll_filter"):
     sources = sources or {}
     lines = [
         closedloop.supplies(),
-        "Xbias vdd33 0 bias_en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
-        "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
-        "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
-        "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
+        closedloop.bias_loaded("bias_en"),
         "Vset_bias_en set_bias_en 0 {vdd}",
         "Xdrive_bias_en bias_en set_bias_en vbench 0 sg13g2_buf_1",
     ]
@@ -331,9 +329,12 @@ def detector_timing(corner):
 # Filter
 
 def filter_values(corner):
-    """R1, C1 and C2 at the corner from the impedance of pll_filter, averaged over three frequencies."""
-    body = "\n".join([f"Vdrive vctrl 0 DC {V_MID} AC 1", "Xfilter vctrl vc1 0 pll_filter", ".control", FILTER_FREQUENCIES,
-                      "wrdata filter.txt real(i(Vdrive)) imag(i(Vdrive)) real(v(vc1)) imag(v(vc1))", ".endc"])
+    """R1, C1 and C2 at the corner as the loop sees them, from the impedance of pll_filter with the
+    pump tri-stated on vctrl and vc1, averaged over three frequencies. The pump's junctions add
+    about 7 % to C1 at tt."""
+    body = "\n".join([pump_common(pump_levels(en=0, code=PULSE_CODE)), f"Vdrive vctrl 0 DC {V_MID} AC 1", ".control",
+                      FILTER_FREQUENCIES, "wrdata filter.txt real(i(Vdrive)) imag(i(Vdrive)) real(v(vc1)) imag(v(vc1))",
+                      ".endc"])
     folder = corner.within("filter")
     spice.run(folder, "filter", "* loop filter impedance", body)
     table = spice.read_table(folder.folder / "filter.txt", ["current_re", "current_im", "vc1_re", "vc1_im"])

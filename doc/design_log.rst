@@ -398,30 +398,31 @@ Pulsed pump current at the ends of the window
 
 *Cause.* The dummy node. While a pulse steers one current to vctrl, the dummy node keeps only the other one, and 1 pF with a follower that sinks or sources 10 uA drooped about 45 mV/ns. At the next hand-over, psum or nsum moves from the drooped dummy level to vctrl and takes that charge from vctrl, so the error grows with the pulse width and reads as a smaller current. Time-resolved charge differences between a 0.5 ns and a 1 ns lag put most of the loss at the down switch's turn-on, which follows the up-only part of the pulse. With an ideal follower and 10 pF (a development run only) the pulsed currents matched within 4.4 % at every corner and level.
 
-*Fix, first attempt (bb2601c).* The hold is 10 pF, and the follower has a 40 uA tail, an 80 um input pair and pMOS loads whose gate is shifted 0.2 V below the diode's drain, because the lv pMOS diode drops 0.68 V at the slow corner and left the input pair in triode at V_hi. Pulsed mismatch 2.2, 12.4 and 2.4 % and static phase error 38.0, 26.7 and 45.5 ps at tt, slow and fast. The offset sweep below showed where the rest comes from.
+*Fix, first attempt (bb2601c).* The hold is 10 pF, and the follower has a 40 uA tail, an 80 um input pair and pMOS loads whose gate is shifted 0.2 V below the diode's drain, because the lv pMOS diode drops 0.68 V at the slow corner and left the input pair in triode at V_hi. With vctrl held by a source, pulsed mismatch 2.2, 12.4 and 2.4 % and static phase error 38.0, 26.7 and 45.5 ps at tt, slow and fast.
 
-*Analysis.* With the ideal follower the balance fell from +73 ps at V_lo to -52 ps at V_hi at every corner, because the switches' turn-on thresholds follow vctrl in opposite directions for the pMOS up and the nMOS down switches. A dummy offset of 10 mV moved the balance by 45 to 90 ps. The follower's own offset falls with vctrl too (about +16 mV at V_lo and -1 mV at V_hi at tt), because its pair's drains differ by up to 0.45 V, and so it cancels most of the switches' slope.
+*Analysis.* With the ideal follower the balance fell from +73 ps at V_lo to -52 ps at V_hi at every corner, because the switches' turn-on thresholds follow vctrl in opposite directions for the pMOS up and the nMOS down switches. A dummy offset of 10 mV moved the balance by 45 to 90 ps. The follower's own offset falls with vctrl too (about +16 mV at V_lo and -1 mV at V_hi at tt), because its pair's drains differ by up to 0.45 V, so it cancels part of the switches' slope.
 
-*Fix, second attempt (cbfd15c).* 2.5 unit currents out of the dummy node against the 1 unit of the shift branch set the follower's offset so that the balance is centred over the window. Pulsed mismatch 2.94, 12.46 and 2.46 % and static phase error 30.55, 14.35 and 39.96 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``). Both own rows still miss: ``pump_pulsed_match`` at slow V_lo (up 37.1 against 42.0 uA) and ``pump_static_error`` at V_hi at tt and fast, where the follower's offset moves with the corner because the diode side's drain does.
+*Second attempt (cbfd15c).* 2.5 unit currents out of the dummy node against the shift branch's one centred the balance over the window in the held deck: 2.94, 12.46 and 2.46 % and 30.55, 14.35 and 39.96 ps. The loop bench at fast then gave a static phase error of 39.6 ps in its settling run, against 30 ps for ``loop_static_error``, and a model agreement of 20.52 %, against 20 % for ``model_agreement``. Both rows were met before.
 
-*Third attempt, development runs.* None of these met both rows at every corner, so none was taken: down switches of 10 um (balance +57 ps at V_mid), up switches of 12 um (-68 ps at V_hi, fast), half-size dummy switches on vctrl against charge injection (within 8 ps of the second attempt), a follower with an 80 uA tail (98 ps at V_hi at slow, and 9 to 11 % mismatch at slow V_lo with a larger shift), and stronger gates with one stage more on the up side (balance span over the window halved, but -73 to -20 ps between corners). The next step is a steering whose switching thresholds do not follow vctrl, such as cascode-gate steering on the down side, or gates with the same stages on both sides.
+*Cause of that.* The held deck did not show what the loop does. In the loop, vctrl moves on C2 by about 25 mV within a 1 ns pulse of 45 uA, which the switched nodes and the dummy offset turn into charge. Driven into pll_filter with only vc1 held, the same pump at fast and code 14 near the loop's lock voltage balanced at +30.6 ps against +21 ps held, and the old pump at +15.6 ps against +4.7 ps held, against 39.6 and 14.4 ps in the settling runs.
 
-Reference spur bench
---------------------
+*Third attempt.* The pulse decks drive the pump into pll_filter with vc1 held and the pump's outputs through 0 V sources, for the pump bench and the model bench alike, and the centring current is dropped, so one unit out of the dummy node balances the shift branch. Pulsed mismatch 6.1, 10.0 and 3.3 % and static phase error 54.4, 12.3 and 63.3 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``), worst at V_hi except the slow mismatch. The old pump in the same deck gave 25.3, 31.8 and 34.1 % and 53.5, 35.6 and 63.4 ps. Both own rows stay on the pending list.
 
-*Failure.* The rail sensitivity from vctrl and rail steps came out anywhere from -1080 to +1190 MHz/V.
+*Development runs that were not taken.* Down switches of 10 um (balance +57 ps at V_mid), up switches of 12 um (-68 ps at V_hi, fast), half-size dummy switches on vctrl against charge injection (within 8 ps), a follower with an 80 uA tail (98 ps at V_hi at slow), and stronger gates with one stage more on the up side (balance span over the window halved, but -73 to -20 ps between corners), all in the held deck. The next step is a steering whose switching thresholds do not follow vctrl, such as cascode-gate steering on the down side, or gates with the same stages on both sides.
 
-*Cause.* vctrl takes about 5 ns to settle after a step, and the V-to-I's V_mid tap follows the rail over about 6 ns, so a short window mixed both.
+Model agreement at fast
+-----------------------
 
-*Fix.* Each vctrl level settles for 5 ns, and the rail's transfer at each harmonic comes from a cycle-by-cycle step response.
+*Failure.* The model agreed with the settling run within 18.22 % at fast (CI run of fe0bf6b), against 20 %, and the transistor loop overshot more than the model. With the pump of cbfd15c it reached 20.52 % (loop bench, ``signoff sim`` at fast), with a peak error of 1058.5 ps in the settling run against 898.6 ps in the model.
 
-*Failure.* The probe read band 24 4 to 13 % high and picked the wrong band. *Cause.* A step from band 8 to 24 needs about 2.5 ns to settle, not 1 ns. *Fix.* The probe settles 2.5 ns.
+*Cause.* Two things that the loop has were missing from the model's parameters, and both made the model's loop faster than the circuit's:
 
-*Failure.* Stepping vctrl between the three points inside one lock deck skewed the pump's balance by up to 99 ps. *Cause.* The pump's dummy-node follower slews for about 22 ns after a 0.225 V step. *Fix.* One lock deck for each point.
+- The filter values came from an AC run of pll_filter alone. The pump's junctions and the follower's input on vc1 and vctrl add about 7 % to C1 and 10 % to C2 (at tt, C1 32.4 against 30.3 pF and C2 1.92 against 1.75 pF).
+- The pump's pulsed currents came from decks that held vctrl with a source. In the loop, vctrl moves on C2 within each pulse, and the pump delivers 4 to 6 % less charge a cycle at fast than it does into a held node.
 
-*Failure.* Trapezoidal integration rang in the current of the source that holds vctrl and moved a cycle's charge by about 1 fC, and the first cycle after start-up was 0.2 fC off its steady value. *Fix.* Gear integration in the lock decks, as the loop bench's pulse deck uses, and one warm-up cycle before the measured ones.
+A sweep of the model alone against the settling run of cbfd15c at fast showed the size of each: 5 % less pump current took the agreement from 20.52 to 15.88 %, and 8 % more C1 with 5 % more C2 to 17.98 %.
 
-*Still open.* The bench takes 104 to 174 CPU s a corner and up to 183 s in a mismatch sample, over the plan's 2 minutes at fast, and its lock decks load the rail with the settling run's resistor in place of the ring.
+*Fix.* The filter values come from pll_filter with the pump tri-stated on vctrl and vc1, fitted between 200 kHz and 2 MHz, where the fit holds within 1 % at every corner (between 100 kHz and 1 MHz the pump's admittance spread C2 by 2.1 % at slow). The pulse decks drive the pump into pll_filter with only vc1 held (see "Pulsed pump current at the ends of the window"). Loop bench, ``signoff sim``: agreement 10.01 % at tt and 9.52 % at fast, with lock times of 923.9 and 1194.7 ns and static phase errors of 4.8 and 6.1 ps. Against the same settling run at fast, the model with the filter alone gives 12.75 %, with the pump from held decks 13.68 % and with both 16.83 %. The rest is the transistor loop's higher peak, 1025.6 against 943.9 ps. A likely share of it is the detector's and pump's delay from an edge to the current, which the model leaves out. That was not checked by a run.
 
 The README's two commands on a fresh clone
 -------------------------------------------

@@ -105,15 +105,9 @@ XRsh bx lg vss rppd w=0.5u l=160u b=0 ; about 80 kOhm
 XMsh lg iref ssh vss sg13_lv_nmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 2.5 uA through the shift
 XSsh ssh vdd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
 
-* centre the hand-over charge over the window
-* The switches' hand-over leaves more up charge as vctrl rises. The follower's offset falls
-* with vctrl as well (the pair's drains differ by up to 0.45 V), and each mV of dummy offset
-* moves the static phase error by 5 to 9 ps. 2.5 times the shift current out of the dummy node
-* sets the offset so that the static phase error is centred between V_lo and V_hi.
-XMbal dmy iref sbal vss sg13_lv_nmos w=3u l=4u m=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 5 uA
-XSbal sbal vdd vss vss sg13_lv_nmos w=1u l=0.13u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
-XMbalh dmy iref sbalh vss sg13_lv_nmos w=1.5u l=4u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; half unit, 1.25 uA more
-XSbalh sbalh vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; replica switch
+* balance the shift branch's current
+XMbal dmy iref sbal vss sg13_lv_nmos w=3u l=4u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; the same unit out of the dummy node
+XSbal sbal vdd vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; replica switch
 
 * decode force
 Xf0n force0n force0 vdd vss sg13g2_inv_1

@@ -193,6 +193,17 @@ def preset(vctrl, release_ns):
     ])
 
 
+def bias_loaded(enable):
+    """pll_bias with its outputs other than the pump's into diodes like their consumers' inputs."""
+    return "\n".join([
+        f"Xbias vdd33 0 {enable} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
+        "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
+        "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
+        "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
+    ])
+
+
 def supplies():
     return "\n".join(["Vdd33 vdd33 0 {vdd33}", "Vdd vdd 0 {vdd}", "* bench drivers on their own supply", "Vbench vbench 0 {vdd}"])
 

@@ -24,7 +24,8 @@ def schedule(offsets=OFFSETS_NS, repeats=REPEATS):
 
 
 def deck(level, code, shifts):
-    """Bias cell, detector and pump at one trim code, with vctrl and vc1 held at level by sources."""
+    """Bias cell, detector and pump at one trim code into the loop filter, whose C1 plate vc1 is held
+    at level by a source, so that vctrl moves within each pulse as it does in the loop."""
     ref_rises = [START_NS + cycle * PERIOD_NS for cycle in range(len(shifts))]
     div_rises = [rise + shift for rise, shift in zip(ref_rises, shifts)]
     stop = ref_rises[-1] + PERIOD_NS
@@ -34,19 +35,17 @@ def deck(level, code, shifts):
     body = lambda options, scale: "\n".join([
         closedloop.supplies(),
         driver_lines,
-        "Xbias vdd33 0 level_high iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
-        "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
-        "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
-        "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
+        closedloop.bias_loaded("level_high"),
         f"Vref_source ref_source 0 {detector.clock_pwl(detector.cycles(ref_rises), stop)}",
         f"Vdiv_source div_source 0 {detector.clock_pwl(detector.cycles(div_rises), stop)}",
         "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2",
         "Xdrive_div div div_source vbench 0 sg13g2_buf_2",
         f"Xpfd vdd 0 ref div {nets['rst']} up upb dn dnb early late ref_lost pll_pfd",
-        f"Xpump vdd 0 up upb dn dnb {nets['en']} ref_lost {trims} {nets['force0']} {nets['force1']} iref_pump vctrl vc1 pll_pump",
-        "* vctrl and vc1 held by sources, which measure the charge",
-        f"Vctrl vctrl 0 {level}",
+        f"Xpump vdd 0 up upb dn dnb {nets['en']} ref_lost {trims} {nets['force0']} {nets['force1']} iref_pump pump_vctrl pump_vc1 pll_pump",
+        "* the pump's outputs through ammeters into the filter, with vc1 held",
+        "Vsense pump_vctrl vctrl 0",
+        "Vsense_vc1 pump_vc1 vc1 0",
+        "Xfilter vctrl vc1 0 pll_filter",
         f"Vvc1 vc1 0 {level}",
         "Xload_early early_n early vbench 0 sg13g2_inv_1",
         "Xload_late late_n late vbench 0 sg13g2_inv_1",
@@ -56,7 +55,7 @@ def deck(level, code, shifts):
         f".tran 20p {stop:.3f}n 0 {200 * scale:.0f}p",
         ".control",
         "run",
-        "wrdata pulses.txt v(ref) i(Vctrl) i(Vvc1)",
+        "wrdata pulses.txt v(ref) i(Vsense) i(Vsense_vc1)",
         ".endc",
     ])
     return body, len(ref_rises)

@@ -114,7 +114,7 @@ The up current comes from pMOS units whose diode is fed by a cascoded nMOS branc
 
 Each current is steered by a pair of minimum-length switches, either to vctrl or to a dummy node. While a pulse steers one current to vctrl, the dummy node keeps only the other one, and the next hand-over carries any droop of the dummy node into vctrl through the charge of psum and nsum (about 0.4 pF together). The droop grows with the pulse width, so it reads as a wrong pulsed current. The dummy node is therefore held on 10 pF (4.5 mV of droop in a 1 ns pulse of 45 uA), and a follower only restores it between pulses. The follower is a five-transistor amplifier with a 40 uA tail and an 80 um nMOS input pair in weak inversion, which works down to V_lo. Its pMOS mirror gate is shifted about 0.2 V below the diode's drain by one unit current through an rppd, because the lv pMOS diode drops 0.68 V at the slow corner and would leave the input pair in triode at V_hi. The shift holds over the corners because iref follows 1/rppd.
 
-Each mV of offset between the dummy node and vctrl moves the static phase error by 5 to 9 ps. The follower's offset falls with vctrl (about +16 mV at V_lo and -1 mV at V_hi at tt), because its pair's drains differ by up to 0.45 V, and the switches' hand-over leaves more up charge as vctrl rises, so the two slopes largely cancel. 2.5 unit currents are drawn out of the dummy node against the shift branch's one, which centres the static phase error over the window. During a long single pulse (frequency acquisition) the dummy node drifts by up to about 90 mV, and the first short pulses after it carry a small charge-sharing error.
+Each mV of offset between the dummy node and vctrl moves the static phase error by 5 to 9 ps. The follower's offset falls with vctrl (about +16 mV at V_lo and -1 mV at V_hi at tt), because its pair's drains differ by up to 0.45 V, and the switches' hand-over leaves more up charge as vctrl rises, so the two slopes partly cancel. One unit current out of the dummy node balances the shift branch's unit. During a long single pulse (frequency acquisition) the dummy node drifts by up to about 90 mV, and the first short pulses after it carry a small charge-sharing error.
 
 The output switches follow up and dn, and the dummy switches follow upb and dnb. en low or ref_lost high turns both output switches off and both dummy switches on, which is the tri-state. The output and dummy switches are 8 um pMOS and 6 um nMOS. Every pulse hands the current from the dummy to the output switch and back, and any charge that psum or nsum gains or loses in a hand-over is taken from vctrl. The static phase error in lock is that charge difference over Icp, so the steering is designed for equal hand-over charge on the two sides:
 
@@ -208,7 +208,7 @@ The static phase error of the settling loop is found with ``benches/dev/static_e
 
 The ``pump`` bench uses ``pll_bias`` for iref, with its other outputs loaded by diodes. The current sweeps hold vctrl with a source from 0.35 to 0.80 V in 25 mV steps, with up alone and dn alone held on through kit buffers. The force run switches from V_lo to V_mid at 20 ns and to V_hi at 250 ns with the filter attached and en low. force_settle_ns is the time from the force1 edge until vctrl stays within 5 mV of the settled V_mid. The off-leakage row takes the same current deck with en low at 85 °C and both supplies 5 % low, at each corner's process.
 
-The pulse decks drive the pump at code 18 from ``pll_pfd``, whose ref and div inputs come through sg13g2_buf_2, with vctrl and vc1 held by sources at V_lo, V_mid or V_hi, one deck a level so that no step disturbs the dummy node. Each deck runs one cycle at the first offset and then two cycles at each divider offset of -1, -0.5, +0.5 and +1 ns, and measures the second. A cycle's charge is the current into vctrl and vc1 over one reference period from 3 ns before the reference edge. The pulsed up and down currents are the slopes of charge against offset on either side of zero, and the static phase error is the offset at which the line through the two inner points crosses zero charge. The model bench takes its pulsed pump from the same decks.
+The pulse decks drive the pump at code 18 from ``pll_pfd``, whose ref and div inputs come through sg13g2_buf_2, into pll_filter, whose C1 plate vc1 is held by a source at V_lo, V_mid or V_hi, one deck a level so that no step disturbs the dummy node. vctrl is left to move on C2 within each pulse (about 25 mV in a 1 ns pulse of 45 uA), as it does in the loop. Each deck runs one cycle at the first offset and then two cycles at each divider offset of -1, -0.5, +0.5 and +1 ns, and measures the second. A cycle's charge is the pump's current out of its vctrl and vc1 ports, through 0 V sources, over one reference period from 3 ns before the reference edge. The pulsed up and down currents are the slopes of charge against offset on either side of zero, and the static phase error is the offset at which the line through the two inner points crosses zero charge. The model bench takes its pulsed pump from the same decks.
 
 Results
 -------

@@ -159,8 +159,8 @@ message and a non-zero exit code.
      - ring frequency (not divided) of all 32 bands at each vctrl, rising with vctrl
      - ``pll_ring`` with its bias cell, regulator and V-to-I converter
    * - ``pump.vctrl_v``, ``pump.codes``, ``pump.up_a``, ``pump.down_a``
-     - up and down current magnitudes at each measured code and vctrl
-     - ``pll_pump`` with ``pll_bias``
+     - up and down current magnitudes at each measured code and vctrl, the DC currents scaled at each level to the pulsed currents at code 18
+     - ``pll_pump`` with ``pll_bias``, and ``pll_pfd`` driving it into ``pll_filter``
    * - ``pump.leakage_a``
      - net current into vctrl with the pump off, positive raising vctrl
      - ``pll_pump`` with ``pll_bias``
@@ -177,8 +177,8 @@ message and a non-zero exit code.
      - last reference edge to ref_lost
      - ``pll_pfd``
    * - ``filter.r1_ohm``, ``filter.c1_f``, ``filter.c2_f``
-     - loop filter
-     - ``pll_filter``
+     - loop filter with the pump's own capacitance on vctrl and vc1
+     - ``pll_filter`` with ``pll_pump`` tri-stated
    * - ``force_v.lo``, ``force_v.mid``, ``force_v.hi``
      - forced levels V_lo, V_mid and V_hi
      - ``pll_pump`` with the filter
