@@ -406,7 +406,7 @@ Pulsed pump current at the ends of the window
 
 *Cause of that.* The held deck did not show what the loop does. In the loop, vctrl moves on C2 by about 25 mV within a 1 ns pulse of 45 uA, which the switched nodes and the dummy offset turn into charge. Driven into pll_filter with only vc1 held, the same pump at fast and code 14 near the loop's lock voltage balanced at +30.6 ps against +21 ps held, and the old pump at +15.6 ps against +4.7 ps held, against 39.6 and 14.4 ps in the settling runs.
 
-*Third attempt.* The pulse decks drive the pump into pll_filter with vc1 held and the pump's outputs through 0 V sources, for the pump bench and the model bench alike, and the centring current is dropped, so one unit out of the dummy node balances the shift branch. Pulsed mismatch 6.1, 10.0 and 3.3 % and static phase error 54.4, 12.3 and 63.3 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``), worst at V_hi except the slow mismatch. The old pump in the same deck gave 25.3, 31.8 and 34.1 % and 53.5, 35.6 and 63.4 ps. Both own rows stay on the pending list.
+*Third attempt (4a7934b).* The pulse decks drive the pump into pll_filter with vc1 held and the pump's outputs through 0 V sources, for the pump bench and the model bench alike, and the centring current is dropped, so one unit out of the dummy node balances the shift branch. Pulsed mismatch 6.1, 10.0 and 3.3 % and static phase error 54.4, 12.3 and 63.3 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``), worst at V_hi except the slow mismatch. The old pump in the same deck gave 25.3, 31.8 and 34.1 % and 53.5, 35.6 and 63.4 ps. Both own rows stay on the pending list.
 
 *Development runs that were not taken.* Down switches of 10 um (balance +57 ps at V_mid), up switches of 12 um (-68 ps at V_hi, fast), half-size dummy switches on vctrl against charge injection (within 8 ps), a follower with an 80 uA tail (98 ps at V_hi at slow), and stronger gates with one stage more on the up side (balance span over the window halved, but -73 to -20 ps between corners), all in the held deck. The next step is a steering whose switching thresholds do not follow vctrl, such as cascode-gate steering on the down side, or gates with the same stages on both sides.
 
