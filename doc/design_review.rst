@@ -140,7 +140,7 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-22
      - The static phase error was judged only at the lock point of N = 32, near V_mid. In pulses from the detector, the pump's up current fell toward V_lo while the down current stayed flat (28.9, 37.5 and 42.9 uA up at V_lo, V_mid and V_hi against about 42 uA down, code 18, tt). At V_lo it was 30 to 40 % low at every corner, while the DC match row read under 1.5 %. The spur bench balanced at -66 ps (tt) and -70 ps (fast) at V_lo and at +42 ps (slow) at V_hi. Lock points move across the window with temperature after calibration, and the relock case of DR-6 sits near V_lo.
      - high
-     - The dummy node of the current steering droops during a pulse on one side, because its 1 pF is held by a follower that sinks or sources only 10 uA. The next hand-over carries the droop into vctrl as a charge that grows with the pulse width. The dummy node gets a larger hold capacitor and a follower that tracks vctrl over the whole window at every corner. The values are in the pump's block note (Phase detector, charge pump and loop filter, section Charge pump).
+     - The dummy node of the current steering drooped during a pulse on one side, because its 1 pF was held by a follower that sinks or sources only 10 uA, and the next hand-over carried the droop into vctrl as a charge that grows with the pulse width. The dummy node now has 10 pF and a follower that tracks vctrl over the whole window at every corner (the pump's block note, section Charge pump), and the pulse decks drive the pump into the loop filter as the loop does. The pulsed mismatch at V_lo fell from 25 to 34 % to under 7 %, but both rows still miss, because the switches' turn-on thresholds follow vctrl (the design log, section Pulsed pump current at the ends of the window). Both rows are on the pending list.
      - ``pump`` bench rows ``pump_pulsed_match`` (pulsed up and down currents within 5 % at V_lo, V_mid and V_hi) and ``pump_static_error`` (static phase error at most 30 ps at each of V_lo, V_mid and V_hi) at every corner. The DC row ``pump_match`` stays.
    * - DR-23
      - The random jitter estimate gave no share by device, so a redesign could not be aimed. Written out device by device (tail-line deck at tt, lock point of N = 32, integrated through the loop by hand), the tail lines' 8.6 ps came 39 % from the cross tail line's diode XMdb and 17 % from the signal line's diode XMda, both 4 x 0.5 um and mirrored 4.4 times into four tails at once. The split pair's source XMps1 gave 8 %, the bias cell 18 % and the V-to-I's reference mirror and fixed share 8 %. The estimate is taken with reg_fast high. With the follower's gate held instead, the tail lines' noise is within 5 % of that, so the figure stands, but the refresh's own sampled noise is not a source of the estimate. N = 24 and 28 reuse the band and lock voltage of N = 32.
@@ -150,7 +150,7 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-24
      - The model agreed with the transistor loop within 18.2 % at the fast corner, against 20 %. The settling run overshot more than the model, and the reason was not known. The model takes the pump current as the charge slope between 0.5 and 1 ns of detector offset, while the DC current is higher (44.7 against 37.5 uA up at tt, 50.3 against 41.3 uA at fast, code 18), so longer or shorter pulses may carry a charge that differs from the circuit's.
      - medium
-     - Cause in the design log, section "Model agreement at fast". The row will be measured again with the pump of DR-22.
+     - The filter values for the model now include the pump's own capacitance on vctrl and vc1, and the pump's pulsed currents come from decks in which vctrl moves within each pulse as it does in the loop. Cause and figures in the design log, section Model agreement at fast.
      - ``loop`` bench row ``model_agreement`` at every corner
    * - DR-25
      - CI is bound by its total CPU and missed the plan's 45 minutes. A run on a clean clone took 58.5 minutes, with 20,314 CPU s in the benches against 19,200 planned for everything and four retries, and the loop benches, whose rows come last, started 15 minutes in. A second run with the rows reordered to start the loop first took 72 minutes, with every bench about 27 % higher in CPU, and the order was put back. 45 minutes on 8 cores is about 21,600 CPU s for everything, so ordering can't meet it.
