@@ -881,7 +881,7 @@ Cases to look at
 No row missed and no bench failed in the runs that were made. No circuit was changed for this page. The figures below have no row of their own, but they move far from the sign-off corners at a crossing, and you should look at them before the corners count as closed.
 
 Pump leakage at fast_hot_low
-   With the pump tri-stated (``en`` low, and likewise with ``ref_lost`` high), the pump bench measures 106.1 nA into vctrl (``leak_na``, 106 nA at 0.35 V falling to 97.8 nA at 0.80 V). The pump's block note gives 1.8 nA at tt, 9.4 nA at slow and 1.6 nA at fast, and the other crossings give 0.09 to 9.4 nA, which points at the leakage of fast devices at 85 °C. Which device leaks was not looked for. Over a 2 µs reference dropout this current moves vctrl by about 5 mV across C1 and C2 (42.5 pF), inside the 15 mV that the relock budget allows. If the same current reached vctrl in lock, it would give about 106 nA / 49.3 µA × 20.8 ns, or 45 ps, of static phase error, against the 30 ps of the loop bench's ``loop_static_error`` row. That is an estimate from the pump bench: the loop bench was not run at this crossing.
+   With the pump tri-stated (``en`` low, and likewise with ``ref_lost`` high), the pump bench measures 106.1 nA into vctrl (``leak_na``, 106 nA at 0.35 V falling to 97.8 nA at 0.80 V). The pump's block note gives 1.8 nA at tt, 9.4 nA at slow and 1.6 nA at fast, and the other crossings give 0.09 to 9.4 nA, which points at the leakage of fast devices at 85 °C. Which device leaks was not looked for. Over a 2 µs reference dropout this current moves vctrl by about 6.7 mV across C1 and C2 (31.75 pF), inside the 15 mV that the relock budget allows. If the same current reached vctrl in lock, it would give about 106 nA / 49.3 µA × 20.8 ns, or 45 ps, of static phase error, against the 30 ps of the loop bench's ``loop_static_error`` row. That is an estimate from the pump bench: the loop bench was not run at this crossing. The leak was later traced to the released force source and mended (design log, section Pump leakage at a crossing), and the pump bench's row ``pump_off_leakage`` now judges this case at each corner's process. That run of the pump bench gave 6.8 nA at the fast process. The crossings above were not run again with the mended pump.
 
 Pump mismatch at code 1, fast_hot_low
    At code 1 the up and down currents differ by 11.5 % (``code1_mismatch_pct``), against 1.1 to 1.5 % at the other crossings. The ``pump_match`` row judges code 18 only, where the mismatch is 1.3 %. The nominal code is 18, and the loop bench picked code 14 at the fast corner, so a code as low as 1 is far from where the trim lands.

@@ -70,7 +70,9 @@ make setup
 make loop
 ```
 
-`make loop` first draws the ring into `build/gds/pll_ring.gds` with KLayout, as `make layout` does, because the loop bench simulates its extraction. It then runs `signoff sim signoff/pll.toml loop --corner tt` through `scripts/sim.sh`. The bench builds the loop model with `make model`, characterises the blocks at that corner, picks the band for N = 32, computes the pump code from the measured gain, presets the control voltage so that the ring starts about 1 % slow, and runs the ten-cycle transistor loop, the settling run and the loop model from that preset. It takes about 15 minutes and uses two cores: from a fresh clone, `make setup` took 13 s and `make loop` 14 min 22 s on an 8-core machine that was running other simulations too, and the bench reported 1533 CPU seconds. Its progress lines show as they come, each after its bench and corner (`loop/tt | loop: ...`): `signoff sim` itself prints only at the end, so `scripts/sim.sh` shows the new lines of the bench's log every two seconds. The bench prints a line as each of its simulations ends, so the settling and transistor runs, which run side by side, leave it quiet for about 8 minutes. The bench's whole log stays in `build/signoff/pll.sim.loop/spec/loop/tt/command.log`. At the end `signoff sim` prints the lock time, the static phase error, the power and the model's agreement with both runs, then each row's verdict, and `make loop` fails if `signoff sim` fails. Run the tests with:
+`make loop` draws the ring into `build/gds/pll_ring.gds` first, because the loop bench simulates its extraction, and then runs `signoff sim signoff/pll.toml loop --corner tt` through `scripts/sim.sh`. The bench builds the loop model, characterises the blocks at that corner, picks the band for N = 32, computes the pump code from the measured gain, presets the control voltage so that the ring starts about 1 % slow, and runs the ten-cycle transistor loop, the settling run and the loop model from that preset. It ends with the lock time, the static phase error, the power and the model's agreement with both runs, then each row's verdict.
+
+Expect about 15 minutes on two cores. On a fresh clone of 05e2dc7 with an empty HOME, `make setup` took 13 s and `make loop` 14 min 22 s (1533 CPU s in the bench) on an 8-core machine that was running other simulations too. The bench's progress lines appear as they come, each after its bench and corner (`loop/tt | loop: ...`), because `signoff sim` itself prints only at the end. The settling and transistor runs leave it quiet for about 8 minutes. The whole log stays in `build/signoff/pll.sim.loop/spec/loop/tt/command.log`. Run the tests with:
 
 ```
 make test
