@@ -432,3 +432,69 @@ The README's two commands on a fresh clone
 *Cause.* Only ``make layout`` drew the ring, and ``.ci/run`` ran that step itself, so CI never met the gap. ``signoff sim`` prints a bench's output only when all its runs have ended.
 
 *Fix.* ``loop``, ``ring``, ``bench`` and ``signoff`` depend on the drawn ring's GDS, ``scripts/sim.sh`` shows each run's log while ``signoff sim`` runs, and ``make setup`` installs matplotlib. On a fresh clone of 05e2dc7 with an empty HOME, ``make setup`` took 13 s and ``make loop`` 14 min 22 s (1533 CPU s in the bench) on an 8-core machine that was running other simulations, with the bench's progress lines shown as they came.
+
+CI run with the mended pump
+---------------------------
+
+The CI run on a clean clone of 801dbc9 (empty HOME, a copy of shared beside it, nothing else simulating on the machine) took 2313 s: ``spec`` 1913 s and ``faults`` 358 s for the PLL, which ended SIGNOFF OPEN with random_jitter, pump_pulsed_match and pump_static_error open and every planted fault caught. The ring's configuration ended SIGNOFF PASS. The benches used about 13,700 CPU s, of which the pump bench's six runs (three corners and the three runs of ``pump_off_leakage``) took 573 s against about 45 s for its three runs before the pulse decks.
+
+.. list-table:: Bench CPU in the CI run of 801dbc9 (s)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Retries
+   * - loop
+     - 1555
+     - 1550
+     - 1874
+     - 0
+   * - model
+     - 508
+     - 492
+     - 620
+     - 0
+   * - ring
+     - 636
+     - 553
+     - 677
+     - 0
+   * - divider
+     - 488
+     - 445
+     - 496
+     - 1 (tt)
+   * - supply
+     - 476
+     - 488
+     - 530
+     - 1 (fast)
+   * - spur, with eight samples at tt of 82 to 155 s
+     - 78
+     - 82
+     - 101
+     - 3 (samples 4 and 7)
+   * - pump, with the hot runs of 88, 85 and 101 s
+     - 98
+     - 88
+     - 113
+     - 0
+   * - detector
+     - 87
+     - 77
+     - 88
+     - 0
+   * - regulator
+     - 26
+     - 26
+     - 27
+     - 0
+   * - flow (no corner)
+     - 301
+     -
+     -
+     -
+
+The retries are the same kind as in the earlier runs (time step too small at the operating point or early in a deck), and their causes are still open (design review DR-25).
