@@ -497,4 +497,4 @@ The CI run on a clean clone of 801dbc9 (empty HOME, a copy of shared beside it, 
      -
      -
 
-The retries are the same kind as in the earlier runs (time step too small at the operating point or early in a deck), and their causes are still open (design review DR-25).
+Every retry followed a time step too small, in the divider's swing deck at tt, the supply bench's settling deck at fast and the spur bench's lock and probe decks, and their causes are still open (design review DR-25).
