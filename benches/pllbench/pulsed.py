@@ -69,12 +69,12 @@ def level_charges(corner, level, code, offsets=OFFSETS_NS):
     # A shunt gets this operating point through at the slow corner, where gmin alone does not
     spice.run_retried(folder, "pulses", f"* pump charge per cycle from the detector at {level} V", body,
                       ("rshunt=1e11",) + spice.RETRY_OPTIONS)
-    table = spice.read_table(folder.folder / "pulses.txt", ["ref", "vctrl", "vc1"])
+    table = spice.read_table(folder.folder / "pulses.txt", ["ref", "pump_vctrl", "pump_vc1"])
     time = table["time"]
     edges = measure.crossings(time, table["ref"], corner.vdd / 2, "rise")
     if edges.size != edges_expected:
         raise LoopError(f"{edges.size} reference edges reached the detector at {level} V, not {edges_expected}")
-    current = table["vctrl"] + table["vc1"]
+    current = table["pump_vctrl"] + table["pump_vc1"]
     charges = {}
     for shift, cycle in measured:
         start = edges[cycle] - BEFORE_NS * 1e-9
