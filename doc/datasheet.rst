@@ -8,7 +8,7 @@ The IP has two parts, which you place side by side and connect as in the table o
 * ``pll_core``, the analog core (``spice/pll_core.spice`` and the block cells in ``spice/``), with the ring drawn in ``layout/pll_ring.py``;
 * ``pll_ctrl``, the controller in synthesisable SystemVerilog (``rtl/``), clocked by the reference and by the ring divided by 4. It starts the bias cell and the regulator, picks the band, trims the pump current to the measured ring gain, watches lock and the reference, and holds every code through a reference dropout.
 
-The ring is drawn, and the other blocks of ``pll_core`` are schematics with estimated wire loads. ``pll_ctrl`` has been taken through the kit's stock OpenROAD flow to a routed layout (see Results and the Controller note, section Place and route). Each figure names its run and its view. Most come from the CI run named under Results, and those that came after it name their own runs.
+The ring is drawn, and the other blocks of ``pll_core`` are schematics with estimated wire loads. ``pll_ctrl`` has been taken through the kit's stock OpenROAD flow to a routed layout (see Results and the Controller note, section Place and route). Each figure names its run and its view. Most come from the CI run named under Results, and the others name their own runs.
 
 Supplies and clocks
 -------------------
@@ -257,16 +257,16 @@ With vctrl forced to V_mid and the pump off, the controller counts cnt_clk over 
 Lock
 ^^^^
 
-The controller then releases vctrl from V_mid, raises pump_en, restarts the divider on a reference edge and releases the detector half a period later. locked rises after 32 reference cycles in a row inside the detector's lock window, and out_en rises on the next cycle. clk_out therefore starts only after lock and always with a whole pulse. Lock comes at most 9.042 µs after the rise of reg_en, against 12 µs (loop model, worst of the three ratios and corners).
+The controller then releases vctrl from V_mid, raises pump_en, restarts the divider on a reference edge and releases the detector half a period later. locked rises after 32 reference cycles in a row inside the detector's lock window, and out_en rises on the next cycle. clk_out therefore starts only after lock and always with a whole pulse. Lock comes at most 9.125 µs after the rise of reg_en, against 12 µs (loop model, worst of the three ratios and corners).
 
 A write to RATIO or to COMMAND bit 0 starts a new calibration with out_en low, so clk_out stops until the loop has locked at the new ratio. The same happens after 1024 reference cycles out of lock, and when rail_ok falls.
 
 Dropout and relock
 ^^^^^^^^^^^^^^^^^^
 
-When the reference stops, the detector raises ref_lost 16.6 to 25.5 ns after its last edge and tri-states the pump by itself. The controller, from cnt_clk, then holds the detector in reset and the divider at its preset, and every code stays as it was. out_en stays high, so clk_out runs on at the frequency that vctrl holds. The divider edge that comes in place of the first missing reference edge starts a down pulse that lasts until ref_lost stops the pump. In the loop model at tt and N = 32, vctrl falls by about 0.2 V for about 0.1 µs while the filter shares that charge, so clk_out runs up to 7 % slow for that time and then about 0.5 % slow until the reference returns (plot below).
+When the reference stops, the detector raises ref_lost 16.6 to 25.5 ns after its last edge and tri-states the pump by itself. The controller, from cnt_clk, then holds the detector in reset and the divider at its preset, and every code stays as it was. out_en stays high, so clk_out runs on at the frequency that vctrl holds. The divider edge that comes in place of the first missing reference edge starts a down pulse that lasts until ref_lost stops the pump. In the loop model at tt and N = 32 (the model's lock plot below), vctrl falls by 0.17 V and recovers within about 0.1 µs while the filter shares that charge. clk_out runs up to 6 % slow for that time and then about 0.4 % slow until the reference returns.
 
-When the reference returns, ref_lost falls at its first edge, the controller restarts the divider on a reference edge and releases the detector, and the loop relocks without a calibration. After a 2 µs dropout the loop locks at most 1.708 µs after the first returning edge, against 2 µs, with no code changed (loop model, worst of the three ratios and corners). If the reference stays away for 3072 cnt_clk periods (8.0 µs at N = 32, 10.7 µs at N = 24), the controller raises reg_fast so that the bias cell holds the follower's gate, and lowers it again once the reference is back. A dropout during a calibration restarts the calibration from the band search when the reference returns.
+When the reference returns, ref_lost falls at its first edge, the controller restarts the divider on a reference edge and releases the detector, and the loop relocks without a calibration. After a 2 µs dropout the loop locks at most 1.833 µs after the first returning edge, against 2 µs, with no code changed (loop model, worst of the three ratios and corners). If the reference stays away for 3072 cnt_clk periods (8.0 µs at N = 32, 10.7 µs at N = 24), the controller raises reg_fast so that the bias cell holds the follower's gate, and lowers it again once the reference is back. A dropout during a calibration restarts the calibration from the band search when the reference returns.
 
 Output
 ^^^^^^
@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-The figures in the tables below come from the CI run of commit fe0bf6b on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. For the PLL that run ended SIGNOFF OPEN. Every measured row was met and both planted faults of that release were caught. For the drawn ring it ended SIGNOFF PASS. The random jitter estimate, the reference spur, the controller's flow and the detector's reset delay came after that run, and their figures come from ``signoff sim`` runs of their benches, given below the first table and in the second. The three pump rows of the last design review will have their first figures from the next CI run. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+The figures in the tables below come from the CI run of 801dbc9 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 2313 s. For the PLL it ended SIGNOFF OPEN, with 45 of its 48 spec items passed and all three planted faults caught. The open items are the rows random_jitter, pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is missed too. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
@@ -293,9 +293,10 @@ The last two columns name the bench and the view of each figure:
 * schematic: the blocks' schematics with estimated wire loads;
 * model: the C++ loop model with the Verilated controller, with parameters that the model bench measured at that corner on the extracted ring and the block schematics;
 * fitted oscillator: the settling run of the loop bench, with the bias cell, regulator, detector, pump and filter as schematics and the ring and dividers as one oscillator fitted to the extracted ring at that corner;
-* RTL: the controller's RTL around the loop model (Verilator) on the project's own parameter estimate at tt, and in Icarus for the reset test.
+* RTL: the controller's RTL around the loop model (Verilator) on the project's own parameter estimate at tt, and in Icarus for the reset test;
+* routed layout: the controller after the kit's stock OpenROAD flow, timed with the parasitics that the flow extracted.
 
-A row that the specification judges at tt alone leaves slow and fast empty. The loop bench also prints the power at slow (19.65 mW) and fast (20.95 mW).
+A row that the specification judges at tt alone leaves slow and fast empty, and each slack of the flow stands under the Liberty corner that it was timed at. The loop bench also prints the power at slow (19.69 mW) and fast (21.01 mW).
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -351,17 +352,17 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
      - extracted ring
    * - cold_lock
      - reg_en to lock, worst of N (µs)
-     - 9.000
-     - 9.042
-     - 9.000
+     - 9.062
+     - 9.125
+     - 9.021
      - at most 12
      - model
      - model
    * - relock
      - Relock after a 2 µs dropout, worst of N (µs)
-     - 1.667
-     - 1.708
-     - 1.667
+     - 1.646
+     - 1.833
+     - 1.646
      - at most 2
      - model
      - model
@@ -375,26 +376,42 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
      - model
    * - bandwidth_min
      - Closed-loop bandwidth, lowest over N (MHz)
-     - 2.096
-     - 2.136
-     - 2.073
+     - 2.088
+     - 2.194
+     - 2.221
      - at least 1.5
      - model
      - model
    * - bandwidth_max
      - Closed-loop bandwidth, highest over N (MHz)
-     - 2.170
-     - 2.244
-     - 2.106
+     - 2.233
+     - 2.280
+     - 2.258
      - at most 3.5
      - model
      - model
    * - phase_margin
      - Phase margin, lowest over N (°)
-     - 57.07
-     - 58.27
-     - 54.64
+     - 57.56
+     - 58.30
+     - 55.96
      - at least 50
+     - model
+     - model
+   * - random_jitter
+     - Random jitter estimate, rms from 10 kHz to 20 MHz, worst of N (ps)
+     - 10.11
+     - 9.91
+     - 10.63
+     - at most 8, not met
+     - model
+     - model
+   * - random_jitter_stretch
+     - The same against the stretch goal (ps)
+     - 10.11
+     - 9.91
+     - 10.63
+     - at most 6, not met
      - model
      - model
    * - supply_ripple_jitter
@@ -405,9 +422,25 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
      - at most 1.5
      - supply
      - extracted ring
+   * - reference_spur
+     - Worst sideband over harmonics 1 to 5 and V_lo, V_mid and V_hi (dBc)
+     - -66.38
+     - -64.34
+     - -68.34
+     - at most -35
+     - spur
+     - extracted ring
+   * - reference_spur_mismatch
+     - The same over eight mismatch samples, worst (dBc)
+     - -65.04
+     -
+     -
+     - at most -35
+     - spur
+     - extracted ring
    * - power
      - Power from both supplies, locked at N = 32 (mW)
-     - 20.63
+     - 20.68
      -
      -
      - at most 32 at tt
@@ -415,7 +448,7 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
      - extracted ring
    * - lock_transistors_typical
      - Lock from a preset with a phase error, tt (ns)
-     - 1319.7
+     - 923.9
      -
      -
      - at most 1500
@@ -423,17 +456,17 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
      - fitted oscillator
    * - lock_transistors
      - The same at every corner (ns)
-     - 1319.7
-     - 1215.5
-     - 1340.5
+     - 923.9
+     - 1236.4
+     - 1194.7
      - at most 1500
      - loop, settling run
      - fitted oscillator
    * - model_agreement
      - Model against the transistor and settling runs (%)
-     - 14.55
-     - 3.62
-     - 18.22
+     - 10.16
+     - 6.76
+     - 9.60
      - at most 20
      - loop
      - model, fitted oscillator and extracted ring
@@ -461,16 +494,56 @@ A row that the specification judges at tt alone leaves slow and fast empty. The 
      - 0
      - logic
      - RTL
+   * - logic_route
+     - Detailed-route violations of the routed controller
+     - 0
+     -
+     -
+     - 0
+     - flow
+     - routed layout
+   * - logic_setup_slow
+     - Worst setup slack, slow Liberty corner (ns)
+     -
+     - 0.2734
+     -
+     - at least 0
+     - flow
+     - routed layout
+   * - logic_hold_slow
+     - Worst hold slack, slow Liberty corner (ns)
+     -
+     - 0.2220
+     -
+     - at least 0
+     - flow
+     - routed layout
+   * - logic_setup_fast
+     - Worst setup slack, fast Liberty corner (ns)
+     -
+     -
+     - 0.9875
+     - at least 0
+     - flow
+     - routed layout
+   * - logic_hold_fast
+     - Worst hold slack, fast Liberty corner (ns)
+     -
+     -
+     - 0.0636
+     - at least 0
+     - flow
+     - routed layout
 
 The drawn ring also has a configuration of its own (``signoff/ring.toml``). In the same CI run it showed no DRC error on the kit's deck (density and antenna rules were not run), an LVS match against ``spice/pll_ring.spice``, the ring_reach_drawn row of the table above, and its planted layout fault caught by LVS.
 
-Random jitter is an estimate, and it misses its limit, so the row random_jitter stands on the pending list. The model bench, run with ``signoff sim`` at each corner and not yet in a CI run, estimates 10.03 ps rms (tt, N = 24), 9.96 ps (slow, N = 24) and 11.02 ps (fast, N = 32) from 10 kHz to 20 MHz, against 8 ps (and the 6 ps stretch row). About three quarters of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The noise runs are made in the band and at the lock voltage of N = 32, and N = 24 and 28 reuse them. The Loop model note, section Random jitter estimate, gives each source's share, and the phase-noise plot under Plots shows the phase noise of each source at N = 32 and tt. A share by device is not printed yet (design review DR-23).
+Random jitter is an estimate, and it misses its limit, so the row random_jitter stands on the pending list. The model bench estimates it at each N, and the worst N is 24 at tt, 28 at slow and 32 at fast. Between 73 and 77 % of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The noise runs are made in the band and at the lock voltage of N = 32, and N = 24 and 28 reuse them. The Loop model note, section Random jitter estimate, gives each source's share, and the phase-noise plot under Plots shows the phase noise of each source at N = 32 and tt. A share by device is not printed yet (design review DR-23).
 
-The reference spur is met. The spur bench (see the note Reference spur), run with ``signoff sim`` at each corner and not yet in a CI run, holds the bias cell, regulator, detector and pump on transistors in lock at V_lo, V_mid and V_hi, takes the filter and the V-to-I converter through their admittance on vctrl, and uses the extracted ring's gains from a short ring run. Its worst sideband is -63.84 dBc at tt, -62.64 dBc at slow and -64.14 dBc at fast, always at 48 MHz and V_lo, against -35 dBc, and -66.71 to -60.55 dBc over eight mismatch samples at tt. The vctrl path sets it, with the rail path 24 dB or more below.
+The reference spur is met. The spur bench (see the note Reference spur) holds the bias cell, regulator, detector and pump on transistors in lock at V_lo, V_mid and V_hi, takes the filter and the V-to-I converter through their admittance on vctrl, and uses the extracted ring's gains from a short ring run. Its worst sideband lies at 48 MHz and V_lo at every corner. The vctrl path sets it, and the rail path stays 27 dB (tt), 35 dB (slow) and 20 dB (fast) below it.
 
-The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). Run with ``signoff sim signoff/pll.toml flow`` and not yet in a CI run, it routed with 0 violations, with setup and hold slack of 0.2734 and 0.2220 ns at the slow corner and 0.9875 and 0.0636 ns at the fast corner, so logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast and logic_hold_fast are met. These figures are from the routed layout, timed with the parasitics that the flow extracted. The Controller note, section Place and route, gives the constraints.
+The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). In the same CI run it routed with no violation and met setup and hold at both Liberty corners. The Controller note, section Place and route, gives the constraints.
 
-The project's own rows, most of them added by the design review, are below. Their figures come from the same CI run and meet their limits at every corner. The row detector_reset_delay came after that run, and its figures, also met, come from ``signoff sim`` runs of the detector bench at each corner on the change that added the row. The three pump rows at the end will have their first figures from the next CI run.
+The project's own rows, most of them added by the design review, are below. Their figures come from the same CI run. Every row meets its limit at every corner except pump_pulsed_match and pump_static_error, which stand on the pending list.
 
 .. list-table:: Rows of the design review
    :header-rows: 1
@@ -581,7 +654,7 @@ The project's own rows, most of them added by the design review, are below. Thei
      - detector
      - schematic
    * - detector_reset_delay
-     - Reset NAND to the flip-flops' clear, shortest (ps), from ``signoff sim`` runs and not the CI run
+     - Reset NAND to the flip-flops' clear, shortest (ps)
      - 300.7
      - 438.1
      - 230.1
@@ -606,10 +679,34 @@ The project's own rows, most of them added by the design review, are below. Thei
      - schematic
    * - pump_match
      - DC up and down current mismatch, 0.35 to 0.80 V (%)
-     - 0.83
-     - 1.44
+     - 0.84
+     - 1.45
      - 0.89
      - at most 4
+     - pump
+     - schematic
+   * - pump_off_leakage
+     - Leakage into vctrl and vc1 with the pump off, at 85 °C with both supplies 5 % low and the corner's process (nA)
+     - 6.685
+     - 6.155
+     - 6.775
+     - at most 10
+     - pump
+     - schematic
+   * - pump_pulsed_match
+     - Pulsed up and down current mismatch, worst of V_lo, V_mid and V_hi (%)
+     - 6.094
+     - 10.0
+     - 3.257
+     - at most 5, not met
+     - pump
+     - schematic
+   * - pump_static_error
+     - Static phase error, worst of V_lo, V_mid and V_hi (ps)
+     - 54.43
+     - 12.28
+     - 63.25
+     - at most 30, not met
      - pump
      - schematic
    * - loop_transistor_count
@@ -630,38 +727,43 @@ The project's own rows, most of them added by the design review, are below. Thei
      - extracted ring
    * - loop_static_error
      - Static phase error in lock at the lock point of N = 32 (ps)
-     - 8.8
-     - 6.0
-     - 14.4
+     - 4.8
+     - 5.2
+     - 6.1
      - at most 30
      - loop, settling run
      - fitted oscillator
-   * - pump_off_leakage
-     - Leakage into vctrl with the pump off, at 85 °C with both supplies 5 % low and the corner's process (nA)
-     - from the next CI run
-     - from the next CI run
-     - from the next CI run
-     - at most 10
-     - pump
-     - schematic
-   * - pump_pulsed_match
-     - Pulsed up and down current mismatch at V_lo, V_mid and V_hi (%)
-     - from the next CI run
-     - from the next CI run
-     - from the next CI run
-     - at most 5
-     - pump
-     - schematic
-   * - pump_static_error
-     - Static phase error at each of V_lo, V_mid and V_hi, worst (ps)
-     - from the next CI run
-     - from the next CI run
-     - from the next CI run
-     - at most 30
-     - pump
-     - schematic
 
-loop_static_error is taken at the lock point of N = 32, near V_mid. At V_lo the detector and pump of the spur bench's lock decks balanced at -65.7 ps (tt) and -69.6 ps (fast), because the pump's pulsed up current fell below its down current there (``signoff sim``, see the note Reference spur). The lock point moves across the control window with temperature after a calibration, so pump_pulsed_match and pump_static_error judge the pump at V_lo, V_mid and V_hi (design review DR-22). pump_off_leakage judges the pump's leakage at 85 °C with both supplies low. There, at the fast process, the run of ``make crossings`` on the circuits of 598ce59 measured 106.1 nA with the pump off, against 1.6 to 9.4 nA at the sign-off corners (see the page Crossings of the corners and design review DR-21).
+loop_static_error is taken at the lock point of N = 32, near V_mid. After a calibration the lock point moves across the control window with temperature, so pump_pulsed_match and pump_static_error judge the pump at V_lo, V_mid and V_hi (design review DR-22). Their decks drive the pump from pll_pfd into pll_filter with vc1 held at the level, so that vctrl moves on C2 within each pulse as it does in the loop. The table below gives each level.
+
+.. list-table:: Pump driven by the detector into the filter at code 18 (pump bench, schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Up and down current at V_lo (µA)
+     - 39.60, 37.26
+     - 34.18, 34.56
+     - 44.80, 44.93
+   * - Up and down current at V_mid (µA)
+     - 43.08, 41.82
+     - 38.25, 38.11
+     - 47.04, 47.67
+   * - Up and down current at V_hi (µA)
+     - 42.49, 43.87
+     - 33.92, 37.49
+     - 48.25, 49.84
+   * - Balance offset at V_lo, V_mid and V_hi (ps)
+     - 7.4, 5.2, -54.4
+     - -12.3, -3.2, -10.7
+     - 24.5, 9.3, -63.2
+
+While a pulse steers one current to vctrl, the pump's dummy node keeps the other, and any droop of that node returns to vctrl at the next hand-over. With the earlier dummy node of 1 pF the up current fell at V_lo, and in the same decks its pulsed mismatch at V_lo was 25 to 34 % (``signoff sim`` of the pump bench, Design log, section Pulsed pump current at the ends of the window). The dummy node is now held on 10 pF by a follower that works over the whole window (Phase detector, charge pump and loop filter note, section Charge pump). What is left comes from the up and down switches, whose turn-on thresholds follow vctrl in opposite directions, so the hand-over leaves more up charge as vctrl rises. The balance offset is therefore worst at V_hi at tt and fast. Both rows stay on the pending list after three recorded attempts. A deck that holds vctrl with a source does not show the loop's balance (same section of the Design log). The spur bench's lock decks hold it in that way, and in the same run they balance at -53.2 ps (tt), -35.9 ps (slow) and -44.2 ps (fast) at V_lo.
+
+pump_off_leakage judges the pump's leakage at 85 °C with both supplies 5 % low. A weak nMOS now pulls the header of the released force source to vss. Before that change, ``make crossings`` on the circuits of 598ce59 measured 106.1 nA there with the pump off at the fast process, because the header and the force source both sat at Vgs = 0 (see the page Crossings of the corners and design review DR-21). The slow corner already has those conditions. At tt and fast the pump bench of the same run gives 0.66 and 1.52 nA with the pump off.
 
 The calibration in the model bench of the same run picked the codes below, which you can read back from BAND and TRIM. The lock voltage is the mean of vctrl in lock. At the fast corner, 1.152 GHz lies in the slowest band.
 
@@ -674,15 +776,15 @@ The calibration in the model bench of the same run picked the codes below, which
      - slow: band, trim, vctrl
      - fast: band, trim, vctrl
    * - 24
-     - 21, 18, 0.555 V
-     - 14, 21, 0.578 V
+     - 21, 17, 0.555 V
+     - 14, 22, 0.578 V
      - 31, 14, 0.572 V
    * - 28
      - 15, 18, 0.582 V
      - 9, 22, 0.612 V
      - 23, 14, 0.566 V
    * - 32
-     - 10, 19, 0.568 V
+     - 10, 18, 0.568 V
      - 5, 23, 0.616 V
      - 17, 14, 0.559 V
 
@@ -691,19 +793,19 @@ Plots
 
 .. figure:: plots/ring_tuning.png
 
-   Tuning curves of every band at tt (ring bench of the CI run of 598ce59, extracted ring). The grey span is the control window and the dashed lines are the three outputs.
+   Tuning curves of every band at tt (ring bench, extracted ring). The picture was drawn from the CI run of 598ce59, and the ring bench of the CI run of 801dbc9 gives the same one. The grey span is the control window and the dashed lines are the three outputs.
 
 .. figure:: plots/model_lock.png
 
-   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt in the CI run of 598ce59 (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
+   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt in the CI run of 801dbc9 (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
 
 .. figure:: plots/lock_transient.png
 
-   Lock from a preset 1 % slow at N = 32 and tt (loop bench of the CI run of 598ce59, settling run, fitted oscillator).
+   Lock from a preset 1 % slow at N = 32 and tt (loop bench of the CI run of 801dbc9, settling run, fitted oscillator).
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at N = 32 and tt, an estimate from the loop model with the noise densities that the model bench measured (``signoff sim``, extracted ring). The table beside it is ``doc/plots/phase_noise.csv``.
+   Phase noise by source at N = 32 and tt, an estimate from the loop model with the noise densities that the model bench measured (model bench of the CI run of 801dbc9, extracted ring). The table beside it is ``doc/plots/phase_noise.csv``.
 
 .. figure:: plots/pll_ring_layout.png
 
@@ -711,9 +813,9 @@ Plots
 
 .. figure:: plots/pll_ctrl_layout.png
 
-   Layout of the routed controller from the kit's stock flow, drawn from a run of ``benches/flow.py`` in ``build/flow`` that gave the same figures as the ``signoff sim`` run above (``make flow-plot``, ``scripts/layout_png.py``).
+   Layout of the routed controller from the kit's stock flow, drawn from a run of ``benches/flow.py`` in ``build/flow`` that gave the same figures as the flow bench of the CI run of 801dbc9 (``make flow-plot``, ``scripts/layout_png.py``).
 
-The CI run of 598ce59 holds the same code as that of fe0bf6b. ``scripts/plots.py`` draws the first four plots from the runs' files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run). ``scripts/layout_png.py`` draws both layouts.
+``scripts/plots.py`` draws the first four plots from a run's files (``make plots``, or ``python3 scripts/plots.py --runs DIR`` for another run), and ``scripts/layout_png.py`` draws both layouts.
 
 Blocks
 ------
