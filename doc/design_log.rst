@@ -406,9 +406,26 @@ Pulsed pump current at the ends of the window
 
 *Cause of that.* The held deck did not show what the loop does. In the loop, vctrl moves on C2 by about 25 mV within a 1 ns pulse of 45 uA, which the switched nodes and the dummy offset turn into charge. Driven into pll_filter with only vc1 held, the same pump at fast and code 14 near the loop's lock voltage balanced at +30.6 ps against +21 ps held, and the old pump at +15.6 ps against +4.7 ps held, against 39.6 and 14.4 ps in the settling runs.
 
-*Third attempt (4a7934b).* The pulse decks drive the pump into pll_filter with vc1 held and the pump's outputs through 0 V sources, for the pump bench and the model bench alike, and the centring current is dropped, so one unit out of the dummy node balances the shift branch. Pulsed mismatch 6.1, 10.0 and 3.3 % and static phase error 54.4, 12.3 and 63.3 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``), worst at V_hi except the slow mismatch. The old pump in the same deck gave 25.3, 31.8 and 34.1 % and 53.5, 35.6 and 63.4 ps. Both own rows stay on the pending list.
+*Third attempt (4a7934b).* The pulse decks drive the pump into pll_filter with vc1 held and the pump's outputs through 0 V sources, for the pump bench and the model bench alike, and the centring current is dropped, so one unit out of the dummy node balances the shift branch. Pulsed mismatch 6.1, 10.0 and 3.3 % and static phase error 54.4, 12.3 and 63.3 ps at tt, slow and fast (``signoff sim signoff/pll.toml pump``), the mismatch worst at V_lo at tt and at V_hi at slow, and the static phase error worst at V_hi at tt and fast. The CI run of 801dbc9 gave the same figures. The old pump in the same deck gave 25.3, 31.8 and 34.1 % and 53.5, 35.6 and 63.4 ps. Both own rows stay on the pending list.
 
 *Development runs that were not taken.* Down switches of 10 um (balance +57 ps at V_mid), up switches of 12 um (-68 ps at V_hi, fast), half-size dummy switches on vctrl against charge injection (within 8 ps), a follower with an 80 uA tail (98 ps at V_hi at slow), and stronger gates with one stage more on the up side (balance span over the window halved, but -73 to -20 ps between corners), all in the held deck. The next step is a steering whose switching thresholds do not follow vctrl, such as cascode-gate steering on the down side, or gates with the same stages on both sides.
+
+Reference spur bench
+--------------------
+
+*Failure.* The rail sensitivity from vctrl and rail steps came out anywhere from -1080 to +1190 MHz/V.
+
+*Cause.* vctrl takes about 5 ns to settle after a step, and the V-to-I's V_mid tap follows the rail over about 6 ns, so a short window mixed both.
+
+*Fix.* Each vctrl level settles for 5 ns, and the rail's transfer at each harmonic comes from a cycle-by-cycle step response.
+
+*Failure.* The probe read band 24 4 to 13 % high and picked the wrong band. *Cause.* A step from band 8 to 24 needs about 2.5 ns to settle, not 1 ns. *Fix.* The probe settles 2.5 ns.
+
+*Failure.* Stepping vctrl between the three points inside one lock deck skewed the pump's balance by up to 99 ps. *Cause.* The pump's dummy-node follower slews for about 22 ns after a 0.225 V step. *Fix.* One lock deck for each point.
+
+*Failure.* Trapezoidal integration rang in the current of the source that holds vctrl and moved a cycle's charge by about 1 fC, and the first cycle after start-up was 0.2 fC off its steady value. *Fix.* Gear integration in the lock decks, as the loop bench's pulse deck uses, and one warm-up cycle before the measured ones.
+
+*Still open.* The lock decks hold vctrl with a source. In the CI run of 801dbc9 they balance at -53.2, -35.9 and -44.2 ps at V_lo (tt, slow and fast), while the pump bench, whose decks drive the filter, gives +7.4, -12.3 and +24.5 ps there. Which deck the sideband should come from was not settled by a run. In that CI run the bench took 78 to 101 CPU s a corner and 82 to 155 s a mismatch sample, so the samples that retried are over the plan's 2 minutes, and its lock decks load the rail with the settling run's resistor in place of the ring.
 
 Model agreement at fast
 -----------------------

@@ -286,7 +286,7 @@ The CPU times were taken on a shared machine and vary by about 30 % with its loa
 
 Without rst (case A) the returning reference edge is lost, because ref_lost still clears the detector when it arrives. The next divider edge then sets dn first, about 19 ns after the return, and the loop receives a dn pulse of almost a full period. With rst held until after the divider restart (case B), the first pulse is up on a reference edge, followed by dn 0.5 ns later. The controller must therefore hold rst over the return, or the first cycle after a dropout pulls vctrl down.
 
-.. list-table:: Pump results (bench pump, schematic with estimated wires, iref from pll_bias)
+.. list-table:: Pump results (bench pump in the CI run of 801dbc9, schematic with estimated wires, iref from pll_bias)
    :header-rows: 1
 
    * - Figure
@@ -294,9 +294,9 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - slow
      - fast
      - Limit
-   * - updown_mismatch_pct (code 18, 0.35 to 0.80 V)
-     - 0.83
-     - 1.44
+   * - updown_mismatch_pct (DC, code 18, 0.35 to 0.80 V)
+     - 0.84
+     - 1.45
      - 0.89
      - 4
    * - icp_ua (code 18, V_mid)
@@ -315,27 +315,62 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - 86.4
      -
    * - force_settle_ns (V_lo to V_mid, 5 mV), with C1 30 pF and C2 1.75 pF
-     - 59.4
-     - 70.6
-     - 52.2
+     - 59.2
+     - 73.1
+     - 48.9
      - 150
    * - force_lo_v, force_mid_v, force_hi_v
      - 0.350, 0.576, 0.801
-     - 0.351, 0.574, 0.796
+     - 0.351, 0.575, 0.796
      - 0.354, 0.583, 0.812
      -
    * - leak_na (en low, 0.35 to 0.80 V)
-     - 1.8
-     - 9.4
-     - 1.6
+     - 0.66
+     - 6.16
+     - 1.52
      -
+   * - leak_na at 85 °C with both supplies 5 % low (row pump_off_leakage)
+     - 6.69
+     - 6.16
+     - 6.78
+     - 10
+   * - pulsed up, down at V_lo (uA, code 18)
+     - 39.6, 37.3
+     - 34.2, 34.6
+     - 44.8, 44.9
+     -
+   * - pulsed up, down at V_mid (uA)
+     - 43.1, 41.8
+     - 38.3, 38.1
+     - 47.0, 47.7
+     -
+   * - pulsed up, down at V_hi (uA)
+     - 42.5, 43.9
+     - 33.9, 37.5
+     - 48.3, 49.8
+     -
+   * - pulsed_mismatch_pct, worst level (row pump_pulsed_match)
+     - 6.09
+     - 10.0
+     - 3.26
+     - 5, not met
+   * - static phase error at V_lo, V_mid, V_hi (ps)
+     - 7.4, 5.2, -54.4
+     - -12.3, -3.2, -10.7
+     - 24.5, 9.3, -63.3
+     -
+   * - static_error_ps, worst level (row pump_static_error)
+     - 54.4
+     - 12.3
+     - 63.3
+     - 30, not met
    * - cpu_s
-     - 15.9
-     - 17.2
-     - 31.3
+     - 98
+     - 88
+     - 113
      -
 
-Icp follows iref_pump from pll_bias (9.9 uA at tt, 8.9 uA at slow, 11.1 uA at fast), and the trim absorbs it. The leakage at slow (85 C) comes mostly from the force current source and its header while both are off. With the pump tri-stated it would move the phase by about 9.4 nA / 40 uA × 20.8 ns, or 5 ps. In lock the charge between pulses, leakage and the refresh disturbance together, is under 0.01 fC a cycle at every corner (settling runs below), which is under 0.3 ps.
+Icp follows iref_pump from pll_bias (9.9 uA at tt, 8.9 uA at slow, 11.1 uA at fast), and the trim absorbs it. At 85 °C the leakage that is left comes mostly from the force source's drain junction and the isolation switch. With the pump tri-stated it would move the phase by about 9.4 nA / 40 uA × 20.8 ns, or 5 ps. In lock the charge between pulses, leakage and the refresh disturbance together, is under 0.01 fC a cycle at every corner (settling runs below), which is under 0.3 ps.
 
 .. list-table:: Static phase error of the settling loop (benches/dev/static_error.py settle, trim 18, vctrl 0.6 V, N = 32, 100 ps steps)
    :header-rows: 1
