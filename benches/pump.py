@@ -7,7 +7,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench import pulsed  # noqa: E402
-from pllbench.closedloop import LoopError  # noqa: E402
+from pllbench.closedloop import V_HI, V_LO, LoopError  # noqa: E402
 from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
                             yield_to_loop)
 
@@ -15,7 +15,7 @@ BENCH = "pump"
 UNIT = 2.5e-6  # A per trim step
 WINDOW = (0.35, 0.80)  # V
 V_MID = 0.575  # V
-PULSE_LEVELS = (0.35, 0.575, 0.80)  # V
+PULSE_LEVELS = (V_LO, V_MID, V_HI)
 PULSE_CODE = 18
 SWEEP_STEP = 0.025  # V
 TRIM_BITS = 5
