@@ -6,8 +6,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
-                            yield_to_loop)
+from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
 
 BENCH = "detector"
 PERIOD = 1e9 / 48e6  # ns
@@ -364,7 +363,6 @@ def main():
         corner = Corner()
     except SimulationError as error:
         fail(BENCH, str(error))
-    yield_to_loop()
     level = corner.vdd / 2
     try:
         say(BENCH, f"corner {corner.name}, {corner.view}")

@@ -357,7 +357,6 @@ def judge_swing(plan, waves):
 
 def main():
     corner = spice.Corner()
-    spice.yield_to_loop()
     started = spice.cpu_seconds()
     spice.say(BENCH, f"corner {corner.name}, {corner.temp:g} C, {corner.view}, "
                      "real bias cell, regulator, V-to-I and ring")

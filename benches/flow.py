@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from pllbench import cores  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "pll_ctrl.sdc"
 TIMING = ROOT / "flow" / "timing.tcl"
@@ -65,7 +68,7 @@ def run_flow(flow_home, folder):
     say(f"running the stock flow in {folder}, log in {log_path.name}")
     seen = set()
     started = time.monotonic()
-    with open(log_path, "w") as log:
+    with open(log_path, "w") as log, cores.core():
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             log.write(line)

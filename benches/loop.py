@@ -12,16 +12,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy  # noqa: E402
 
 import detector  # noqa: E402
-from pllbench import closedloop, measure, noise, pulsed, spice  # noqa: E402
+from pllbench import closedloop, cores, measure, noise, pulsed, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
 from pllbench.ring import window_frequency  # noqa: E402
 
 # PLL_MODEL points at another build of the model
 MODEL = Path(os.environ.get("PLL_MODEL", ROOT / "build" / "model" / "pll_model"))
-# The transistor run holds one slot and every other deck fits in the other within its time
-SLOTS = 2
-# The model bench spreads its decks wider, because its end frees a slot for the loop benches
-MODEL_SLOTS = 3
+# Decks side by side: the transistor run, the settling run and the block decks; the model bench
+# runs its fitted bands, check bands and block decks at once, because its end frees a slot for the loop benches
+SLOTS = 3
+MODEL_SLOTS = 5
 PERIOD_NS = 1e9 / REFERENCE_HZ
 STEPS_PER_CYCLE = 50
 
@@ -866,10 +866,7 @@ def main():
     corner = spice.Corner()
     spice.say(BENCH, f"corner {corner.name}, {corner.view}")
 
-    # Leave the cores to the loop bench at the cold corner, whose transistor run is the longest, and
-    # to the model bench, which signoff starts before the loop bench and whose end frees its slot.
-    if BENCH == "loop" and corner.temp >= 0:
-        spice.yield_to_loop()
+    cores.rank = cores.LOOP if BENCH == "loop" else cores.MODEL
     slots = MODEL_SLOTS if BENCH == "model" else SLOTS
     if "PLL_MODEL" not in os.environ:
         spice.say(BENCH, "building the model and the Verilated controller")

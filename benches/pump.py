@@ -8,8 +8,7 @@ import numpy
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench import pulsed  # noqa: E402
 from pllbench.closedloop import V_HI, V_LO, LoopError  # noqa: E402
-from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
-                            yield_to_loop)
+from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
 
 BENCH = "pump"
 UNIT = 2.5e-6  # A per trim step
@@ -197,11 +196,13 @@ def force_steps(corner):
 
 
 def main():
+    if len(sys.argv) > 2 or sys.argv[1:] not in ([], ["leakage"]):
+        fail(BENCH, "usage: python3 benches/pump.py [leakage]")
+    leakage_only = sys.argv[1:] == ["leakage"]
     try:
         corner = Corner()
     except SimulationError as error:
         fail(BENCH, str(error))
-    yield_to_loop()
     try:
         say(BENCH, f"corner {corner.name}, {corner.view}, bias from pll_bias")
         data = currents(corner)
@@ -220,22 +221,30 @@ def main():
             "leak_na": max(numpy.abs(data["offup"]).max(), numpy.abs(data["offdn"]).max()) * 1e9,
             "lost_leak_na": max(numpy.abs(data["lostup"]).max(), numpy.abs(data["lostdn"]).max()) * 1e9,
         }
-        figures.update(force_steps(corner))
 
-        say(BENCH, f"pulses from pll_pfd at code {PULSE_CODE}, one deck a level")
-        pulses = pulsed.pulsed_pump(corner, PULSE_LEVELS, PULSE_CODE)
-        for name, level in zip(("lo", "mid", "hi"), PULSE_LEVELS):
-            up, down, balance = pulses[level]
-            say(BENCH, f"at {level} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, balance {balance * 1e12:.1f} ps")
-            figures[f"pulsed_up_{name}_ua"] = up * 1e6
-            figures[f"pulsed_down_{name}_ua"] = down * 1e6
-            figures[f"static_error_{name}_ps"] = balance * 1e12
-        figures["pulsed_mismatch_pct"], figures["static_error_ps"] = pulsed_figures(pulses)
+        # Stop after the sweeps for the leakage row, whose hot runs need nothing else
+        if not leakage_only:
+            figures.update(force_steps(corner))
+            figures.update(pulse_figures(corner))
     except (SimulationError, MeasureError, LoopError) as error:
         fail(BENCH, str(error))
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+
+def pulse_figures(corner):
+    say(BENCH, f"pulses from pll_pfd at code {PULSE_CODE}, one deck a level")
+    pulses = pulsed.pulsed_pump(corner, PULSE_LEVELS, PULSE_CODE)
+    figures = {}
+    for name, level in zip(("lo", "mid", "hi"), PULSE_LEVELS):
+        up, down, balance = pulses[level]
+        say(BENCH, f"at {level} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, balance {balance * 1e12:.1f} ps")
+        figures[f"pulsed_up_{name}_ua"] = up * 1e6
+        figures[f"pulsed_down_{name}_ua"] = down * 1e6
+        figures[f"static_error_{name}_ps"] = balance * 1e12
+    figures["pulsed_mismatch_pct"], figures["static_error_ps"] = pulsed_figures(pulses)
+    return figures
 
 
 if __name__ == "__main__":

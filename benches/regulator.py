@@ -7,8 +7,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench.measure import MeasureError, crossings, edge_list, finite_number, waveform  # noqa: E402
-from pllbench.spice import (Corner, SimulationError, cpu_seconds, fail, read_table, run, say,  # noqa: E402
-                            yield_to_loop)
+from pllbench.spice import Corner, SimulationError, cpu_seconds, fail, read_table, run, say  # noqa: E402
 
 BENCH = "regulator"
 PERIOD = 1e9 / 48e6  # ns
@@ -232,7 +231,6 @@ def rail_error_pct(rail, setpoint):
 
 def main():
     corner = Corner()
-    yield_to_loop()
     say(BENCH, f"corner {corner.name}, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, {corner.temp} C")
     run(corner, BENCH, "* regulator bench", deck_body())
     data = read_table(corner.folder / "regulator.dat", TABLE)

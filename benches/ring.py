@@ -13,7 +13,7 @@ from pllbench.ring import (V_HI, V_LO, V_MID, band_beyond, band_settle, chord_ga
                            local_chord_ratios, nearest_band, overlap_min_pct, smallest_swing, window_frequency,
                            window_swing)
 from pllbench.spice import (CPU_SECONDS, Corner, SimulationError, cpu_seconds, fail, read_table,  # noqa: E402
-                            report_retries, run_retried, say, yield_to_loop)
+                            report_retries, run_retried, say)
 
 BENCH = "ring"
 BANDS = 32
@@ -25,7 +25,7 @@ SLOPE_STEP = 0.025
 SLOPE_CENTRES = (V_MID - 0.1, V_MID, V_MID + 0.1)
 GROUPS = (range(0, 8), range(8, 16), range(16, 24), range(24, 32))
 TEMPERATURE_SHIFT = 0.08
-PROCESSES = 2
+PROCESSES = 4
 
 # Time steps and windows
 # The step is capped for the divider in every deck, whose latches switch faster than the slowest bands cycle.
@@ -290,7 +290,6 @@ def merge(results):
 
 def main():
     corner = Corner()
-    yield_to_loop()
     say(BENCH, f"corner {corner.name}, {corner.temp:g} C, vdd33 {corner.vdd33} V, vdd {corner.vdd} V, "
                f"{corner.view}")
 

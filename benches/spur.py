@@ -1,6 +1,7 @@
 """Reference-spur bench"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -289,9 +290,12 @@ def main():
     trim = closedloop.trim_code(RATIO, closedloop.gain_count(frequencies["lo"]), closedloop.gain_count(frequencies["hi"]))
 
     # run the detector, pump and regulator in lock
-    admittance = admittances(corner, trim)
     spice.say(BENCH, f"lock runs at trim code {trim}, {lock_schedule()[-1]:.1f} ns each")
-    runs = {name: lock_run(corner, name, trim) for name in POINTS}
+    with ThreadPoolExecutor(len(POINTS) + 1) as pool:
+        admittance_job = pool.submit(admittances, corner, trim)
+        jobs = {name: pool.submit(lock_run, corner, name, trim) for name in POINTS}
+        runs = {name: job.result() for name, job in jobs.items()}
+        admittance = admittance_job.result()
 
     # combine the two paths at each harmonic
     totals, control_paths, rail_paths = {}, {}, {}

@@ -9,6 +9,8 @@ import sys
 import threading
 from pathlib import Path
 
+from pllbench import cores
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"interrupted due to error|Unable to open input file|no such command|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
@@ -23,10 +25,6 @@ RETRIES = 0
 _RETRY_LOCK = threading.Lock()
 _REPORTED = []
 _REGISTERED = []
-
-
-# Priority step of the benches off CI's critical path
-OFF_CRITICAL_PATH_NICE = 10
 
 
 class SimulationError(RuntimeError):
@@ -82,16 +80,6 @@ class Corner:
                            body.strip(), ".end", ""])
 
 
-def yield_to_loop():
-    """Lower this bench's priority and its simulators', so that the loop bench at the cold corner,
-    whose transistor run at the shortest step is CI's critical path, gets a core first while
-    signoff runs every bench side by side. The model and supply benches keep their priority:
-    signoff starts the ring, model and supply benches first, in the order of their rows in the
-    limits file, so they fill the first eight slots, and the loop benches start when the model and
-    supply benches end. The CPU seconds that a bench reports do not change."""
-    os.nice(OFF_CRITICAL_PATH_NICE)
-
-
 def say(bench, text):
     """Report progress without a name = value pair, which signoff would read as a figure."""
     sys.stdout.write(f"{bench}: {text.replace('=', ' is ')}\n")
@@ -108,7 +96,7 @@ def run(corner, name, title, body, measures=()):
         _REGISTERED.append(atexit.register(report_retries))
 
     deck.write_text(corner.deck(title, body))
-    with open(log, "w") as stream:
+    with open(log, "w") as stream, cores.core():
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime

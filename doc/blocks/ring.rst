@@ -193,7 +193,7 @@ rppd, and the band code through kit buffers. Run it with::
 
     signoff sim signoff/pll.toml ring --corner tt
 
-The bench runs independent decks as separate ngspice processes, two at a time, each in its own
+The bench runs independent decks as separate ngspice processes, up to four at a time, each in its own
 folder below the run folder. Every deck takes its time step as 1/50 of the shortest ring period
 it holds, and never more than 15 ps, because the divider's latches switch faster than the
 slowest bands cycle.
