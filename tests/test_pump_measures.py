@@ -1,6 +1,7 @@
 """Tests of the pump bench measurements"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -126,3 +127,11 @@ def test_pulse_schedule_measures_the_last_repeat_of_each_offset():
     assert shifts == [-1.0, -1.0, -1.0, -0.5, -0.5, 0.5, 0.5, 1.0, 1.0]
     assert measured == [(-1.0, 2), (-0.5, 4), (0.5, 6), (1.0, 8)]
     assert all(shifts[cycle] == offset and shifts[cycle - 1] == offset for offset, cycle in measured)
+
+
+@pytest.mark.parametrize("arguments", [["leak"], ["leakage", "extra"]])
+def test_unknown_arguments_fail(arguments):
+    bench = Path(__file__).resolve().parents[1] / "benches" / "pump.py"
+    result = subprocess.run([sys.executable, str(bench), *arguments], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
