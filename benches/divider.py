@@ -22,7 +22,8 @@ JUDGED = ("pll_div4", "pll_cml2cmos")
 END_BANDS = (0, 31)
 FASTEST_HZ = 3.0e9  # band 0 at V_mid, above every corner, for the step of the first deck
 START_NS = 2.0  # the ring reaches full swing within 1.5 ns of the operating point
-BAND_SETTLE_NS = 0.5
+# A step from band 15 to 16 takes about 2 ns to settle, and a reading before that moves with round-off
+BAND_SETTLE_NS = 2.5
 BAND_CYCLES = 2.5
 
 # count runs
@@ -68,6 +69,7 @@ def chain(levels, vctrl_steps, extra=(), divm=False):
         driver_lines,
         closedloop.oscillator(nets, points, div4_rail="rail_div4"),
         *extra,
+        closedloop.held_levels(),
     ])
 
 

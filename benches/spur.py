@@ -52,7 +52,10 @@ OFFSETS_NS = (0.0, 0.1)
 WINDOW_LEAD_NS = 3.0
 # The rail's window starts after the regulator has left its fast mode
 RAIL_START_NS = 9.0
-LOCK_STEP_PS = 500.0
+# A 500 ps step could cross the end of the regulator's refresh pulse in one go. A Newton iterate
+# there took the kit and2's PSP model to a square root of a negative number, and ngspice restarted
+# every shorter step from the NaN.
+LOCK_STEP_PS = 250.0
 
 
 # Ring
@@ -65,6 +68,7 @@ def ring_body(levels, points, rail_points, stop_ns, step_ps, output):
             closedloop.supplies(),
             driver_lines,
             closedloop.oscillator(nets, points, rail_points=rail_points),
+            closedloop.held_levels(),
             f".option method=trap {options}",
             ".control",
             "save v(o1p) v(o1n) v(vrail)",

@@ -154,11 +154,16 @@ def probe(corner):
 def settle_body(band, setpoint, step_ps, options):
     # Keep fast low from the start and begin with the hold at the setpoint. Releasing fast kicks the
     # hold by about 1.6 mV, which the refresh takes some microseconds to remove.
+    # The one-shot's delay node is held at vdd, where ref low leaves it, because with fast low gmin
+    # stepping pulls it through its buffer's threshold and flips the refresh level shifter inside the
+    # homotopy, where the operating point stalled at the fast corner.
     return "\n".join([
         supplies(0.0),
         front_end(running_levels(band), REFERENCE_NS),
         "* hold node at the setpoint",
         f".ic v(xreg.hold)={setpoint:.6f}",
+        "* one-shot delay node with ref low",
+        ".ic v(xreg.rcd)={vdd}",
         f".option method=trap {options}",
         ".control",
         "* wrnodev writes every node from the circuit's state, whatever the save line holds",

@@ -155,5 +155,5 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-25
      - CI is bound by its total CPU and missed the plan's 45 minutes. A run on a clean clone took 58.5 minutes, with 20,314 CPU s in the benches against 19,200 planned for everything and four retries, and the loop benches, whose rows come last, started 15 minutes in. A second run with the rows reordered to start the loop first took 72 minutes, with every bench about 27 % higher in CPU, and the order was put back. 45 minutes on 8 cores is about 21,600 CPU s for everything, so ordering can't meet it.
      - medium
-     - None yet. The benches' CPU must come down by about a third where no figure moves, the causes of the retries must be found, and the short benches must not wait behind the long ones.
-     - not yet. CI wall time and each bench's CPU are recorded in the design log.
+     - Every simulator run of every bench takes one of the machine's cores from a shared set of lock files before it starts (``benches/pllbench/cores.py``), so the benches that signoff starts side by side never run more simulators than there are cores. The loop bench's runs go first, then the model bench's, then every other run in the order it asked. The pump's hot leakage row runs the pump's DC sweeps alone (bench ``pump_leakage``), and the decks that needed a retry start from mended operating points.
+     - The CI run recorded in the design log, section "CI within its budget", with each bench's CPU at each corner before and after, the time each loop run started, and every figure compared.

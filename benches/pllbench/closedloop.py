@@ -153,6 +153,15 @@ def drivers(levels):
     return "\n".join(lines), nets
 
 
+def held_levels():
+    """The .ic line that holds the shared driver nets at their levels through the operating point.
+
+    gmin stepping loads the inner nodes of every gate on these nets, and they sag through the logic
+    thresholds, so the regulator's level shifters flip inside the homotopy, where dynamic gmin
+    stepping can stall. The nets carry these levels in the operating point anyway."""
+    return ".ic v(level_high)={vdd} v(level_low)=0"
+
+
 def reference(delay_ns, first_ns=None, stop_ns=None):
     """48 MHz reference with real edges through a kit buffer.
 
