@@ -28,7 +28,8 @@ ORDERS = (1, 2, 3, 4, 5)
 # Ring run
 PROBE_BANDS = (8, 24)
 PROBE_START_NS = 2.0
-PROBE_WINDOW_NS = 1.5
+# Band 24 runs at about 0.93 GHz at the cold crossings, and a window must hold three zero crossings
+PROBE_WINDOW_NS = 2.5
 RING_START_NS = 5.0
 RING_WINDOW_NS = 1.5
 # A step from band 8 to 24 settles within about 2.5 ns at tt

@@ -47,7 +47,7 @@ The ``--at`` option of ``signoff sim`` sets the temperature, vdd and any paramet
 Running the crossings
 ---------------------
 
-Build the drawn ring first, since the ring, divider and supply benches simulate its extraction, then run the target::
+Build the drawn ring first, since the ring, spur, divider and supply benches simulate its extraction, then run the target::
 
     make layout
     make crossings
@@ -56,9 +56,17 @@ To run a part, pass the script's options, for example::
 
     make crossings CROSSING_ARGS="--bench pump,regulator --crossing slow_cold"
 
-``scripts/crossings.py`` runs every bench at every crossing with ``signoff sim``, shortest bench first and one bench at a time, so a bench that runs two or three decks side by side has the two cores to itself. It prints each bench's printout as the bench ends, then the bench's verdict. After every run it writes ``build/crossings/results.json`` with the command, the exit code, the CPU and wall seconds, every figure that the bench printed and every row with its limit, view and signoff's verdict, and it keeps the run folder and printout under ``build/crossings/CROSSING/``. A row passes where signoff prints it as met and misses otherwise. A run that prints no row or no figure, or exits non-zero without a missed row, is entered as failed, never skipped. A later run of the same bench at the same crossing replaces its entry. The tables below come from ``python3 scripts/crossings.py --table rows`` and ``--table runs``.
+``scripts/crossings.py`` runs every bench at every crossing with ``signoff sim``, in the order of the table below and one bench at a time, so a bench that runs two or three decks side by side has the two cores to itself. It prints each bench's printout as the bench ends, then the bench's verdict. After every run it writes ``build/crossings/results.json`` with the command, the exit code, the CPU and wall seconds, every figure that the bench printed and every row with its limit, view and signoff's verdict, and it keeps the run folder and printout under ``build/crossings/CROSSING/``. A row passes where signoff prints it as met and misses otherwise. A run that prints no row or no figure, prints a row as not measured, or exits non-zero without a missed row, is entered as failed, never skipped. A later run of the same bench at the same crossing replaces its entry. The tables below come from ``python3 scripts/crossings.py --table rows`` and ``--table runs``.
 
-The make target is not part of CI. On two cores of a quiet machine a crossing takes about 25 minutes and the whole target about 100, most of it in the divider (about 5 minutes a crossing), the supply bench and the ring sweep (about 7 and 9 minutes, from their CPU seconds in CI).
+To run crossings side by side, give each instance its own results file, then merge the files into ``build/crossings/results.json`` before you print the tables. An instance runs up to three decks at once (the divider), so two instances need five free cores::
+
+    make crossings CROSSING_ARGS="--crossing slow_cold --results build/crossings/results_slow_cold.json"
+    make crossings CROSSING_ARGS="--crossing fast_hot_low --results build/crossings/results_fast_hot_low.json"
+    python3 scripts/crossings.py --merge build/crossings/results_slow_cold.json build/crossings/results_fast_hot_low.json
+
+A later file's run replaces an earlier one's. After a change to how the script reads a printout, ``python3 scripts/crossings.py --reread`` reads every run of the results file again from its printout and run folder under ``build/crossings/``, without running anything.
+
+The make target is not part of CI. In the runs below a crossing took 19 to 26 minutes of wall time on a shared machine, most of it in the spur bench (390 to 548 s, with its eight mismatch samples), the supply bench (219 to 367 s), the ring sweep (242 to 286 s) and the divider (199 to 242 s).
 
 Benches
 -------
@@ -85,7 +93,7 @@ Benches
    * - spur
      - spur of ``signoff/pll.toml``
      - detector, pump, filter and regulator in lock
-     - not built yet
+     - extracted ring, other blocks schematic
    * - detector
      - detector of ``signoff/pll.toml``
      - detector
@@ -98,25 +106,27 @@ Benches
      - supply of ``signoff/pll.toml``
      - bias cell, regulator, V-to-I, ring, CML divider, converter, with 30 mV of 10 MHz on vdd33
      - extracted ring, other blocks schematic
-   * - noise
-     - the noise run of the ring and pump
-     - ring, pump, bias cell
-     - not built yet
    * - ring_sweep
      - ring of ``signoff/pll.toml``, every band
      - bias cell, regulator, V-to-I, ring, its loads
      - extracted ring, other blocks schematic
 
-The spur bench and the noise run are being built. The script already holds their places and enters them as not run until ``signoff/pll.toml`` lists a bench of that name. The ring sweep is the PLL's long ring bench (coverage, band overlap, drift headroom), which the drawn ring's own short bench does not judge. It runs last because it costs the most.
+The script enters a run as not run where its configuration lists no bench of that name. The ring sweep is the PLL's long ring bench (coverage, band overlap, drift headroom), which the drawn ring's own short bench does not judge. It runs last, after the block benches.
 
-The loop and model benches are not run at the crossings. They judge the closed loop and the model rather than a block, and the loop bench alone takes 2000 to 3000 CPU seconds a corner. The logic bench has no corners, and the controller's flow uses the standard cells' own corners. ``pll_outbuf`` has no bench of its own and is held only by the loop bench, so it is not covered here.
+The loop and model benches are not run at the crossings. They judge the closed loop and the model rather than a block, and the loop bench alone takes 2000 to 3000 CPU seconds a corner. The logic bench has no corners, and the controller's flow uses the standard cells' own corners. ``pll_outbuf`` has no bench of its own and is held only by the loop bench, so it is not covered here. The noise estimate is part of the model bench, and so it is not run at the crossings either.
 
 Results
 -------
 
-Every figure below comes from one run of ``scripts/crossings.py`` on the circuits of commit 598ce59, with the ring extracted from ``build/gds/pll_ring.gds`` and every other block simulated as its schematic with estimated wire loads. The pump, regulator, ring reach and detector benches ran at the lowest priority beside a CI run, so their wall seconds are long (the detector at slow_cold took 1488 s for 135 CPU seconds). The divider ran alone on two cores at three crossings. The runs entered as not run (the divider at slow_bcs_passives, the supply bench and the ring sweep at every crossing) were left out for time, and the spur bench and the noise run wait for their benches. A row's result is signoff's verdict on the limit of the specification's row.
+Every figure below comes from one run of each bench at each crossing on the circuits of commit 3bf9681, with the ring extracted from ``build/gds/pll_ring.gds`` (``make layout`` at that commit) and every other block simulated as its schematic with estimated wire loads. The View column gives the view of each row. A row's result is signoff's verdict on the limit of the specification's row.
 
-.. list-table:: Rows at the crossings (signoff sim, one run each)
+Three instances of the script ran, never more than two at a time, each with its own results file. The first ran the divider at the four crossings. The second ran the other seven benches at slow_cold and then at fast_hot_low, and the third, started after the first had ended, the same seven at fast_wcs_passives and then at slow_bcs_passives. Every instance ran one bench at a time with ``-j 2``, and the divider runs three decks side by side, so up to five ngspice processes of these runs were active at once, on an eight-core machine that carried other work as well (load average 4 to 7). The wall seconds are therefore those of a shared machine, and the CPU seconds, which cover the whole ``signoff sim`` command with every deck it ran, are the figures to compare. The three results files were merged with ``--merge``. The tables are the output of ``--table rows`` and ``--table runs`` on the merged file.
+
+The spur run at fast_hot_low was first entered as failed, because the script could not read the mismatch summary in signoff's printout (``f_lo_mhz=1416.2..1455.1(sigma 14.8)``). The script now keeps such a figure as text, and ``--reread`` read every run again from its kept printout. That changed this run alone, to pass with the rows that signoff had printed. The run itself was not repeated.
+
+Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four runs failed: the spur bench at slow_cold, fast_wcs_passives and slow_bcs_passives, and the divider at slow_bcs_passives. None of these failures is a row that the circuit missed. They are described under Cases to look at.
+
+.. list-table:: Rows at the crossings (signoff sim, one run each, commit 3bf9681)
    :header-rows: 1
 
    * - Crossing
@@ -130,32 +140,128 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
    * - slow_cold
      - pump
      - pump_match
-     - 1.432 %
+     - 1.447 %
      - at most 4
      - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_off_leakage
+     - 0.086 nA
+     - at most 10
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_pulsed_match
+     - 12.39 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_static_error
+     - 66.2 ps
+     - at most 30
+     - miss
      - schematic
      - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
    * - fast_hot_low
      - pump
      - pump_match
-     - 1.31 %
+     - 1.231 %
      - at most 4
      - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_off_leakage
+     - 6.775 nA
+     - at most 10
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_pulsed_match
+     - 12.18 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_static_error
+     - 62.07 ps
+     - at most 30
+     - miss
      - schematic
      - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - pump
      - pump_match
-     - 1.071 %
+     - 1.074 %
      - at most 4
      - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_off_leakage
+     - 6.781 nA
+     - at most 10
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_pulsed_match
+     - 4.597 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_static_error
+     - 80.92 ps
+     - at most 30
+     - miss
      - schematic
      - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
    * - slow_bcs_passives
      - pump
      - pump_match
-     - 1.874 %
+     - 1.887 %
      - at most 4
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_off_leakage
+     - 6.155 nA
+     - at most 10
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_pulsed_match
+     - 19.37 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_static_error
+     - 25.26 ps
+     - at most 30
      - pass
      - schematic
      - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
@@ -260,23 +366,31 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      -
      -
      -
-     - not run
+     - failed
      -
      - ``signoff sim signoff/pll.toml spur --corner slow --at temp=-40``
    * - fast_hot_low
      - spur
-     -
-     -
-     -
-     - not run
-     -
+     - reference_spur
+     - -67.01 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - spur
+     - reference_spur_mismatch
+     - -65.83 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - spur
      -
      -
      -
-     - not run
+     - failed
      -
      - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
    * - slow_bcs_passives
@@ -284,7 +398,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      -
      -
      -
-     - not run
+     - failed
      -
      - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
    * - slow_cold
@@ -324,6 +438,14 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - detector_timeout_duty
      - 0
      - at most 0
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml detector --corner slow --at temp=-40``
+   * - slow_cold
+     - detector
+     - detector_reset_delay
+     - 423.7 ps
+     - at least 150
      - pass
      - schematic
      - ``signoff sim signoff/pll.toml detector --corner slow --at temp=-40``
@@ -367,6 +489,14 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - pass
      - schematic
      - ``signoff sim signoff/pll.toml detector --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - detector
+     - detector_reset_delay
+     - 283.1 ps
+     - at least 150
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml detector --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - detector
      - detector_lock_flags
@@ -404,6 +534,14 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - detector_timeout_duty
      - 0
      - at most 0
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml detector --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - detector
+     - detector_reset_delay
+     - 230.1 ps
+     - at least 150
      - pass
      - schematic
      - ``signoff sim tests/cases/crossings.toml detector --corner fast_wcs_passives``
@@ -447,13 +585,21 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - pass
      - schematic
      - ``signoff sim tests/cases/crossings.toml detector --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - detector
+     - detector_reset_delay
+     - 416.8 ps
+     - at least 150
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml detector --corner slow_bcs_passives``
    * - slow_cold
      - divider
      - divider_lv_stress
      - 1.1868 V
      - at most 1.32
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
    * - slow_cold
      - divider
@@ -461,7 +607,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 0
      - at most 0
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
    * - slow_cold
      - divider
@@ -469,7 +615,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 2.935
      - at least 1.5
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
    * - slow_cold
      - divider
@@ -477,7 +623,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 0.713
      - at most 1
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
    * - fast_hot_low
      - divider
@@ -485,7 +631,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 1.2656 V
      - at most 1.32
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_hot_low
      - divider
@@ -493,7 +639,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 0
      - at most 0
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_hot_low
      - divider
@@ -501,7 +647,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 2.261
      - at least 1.5
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_hot_low
      - divider
@@ -509,7 +655,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 0.518
      - at most 1
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - divider
@@ -517,7 +663,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 1.2959 V
      - at most 1.32
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
    * - fast_wcs_passives
      - divider
@@ -525,7 +671,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 0
      - at most 0
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
    * - fast_wcs_passives
      - divider
@@ -533,7 +679,7 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 2.471
      - at least 1.5
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
    * - fast_wcs_passives
      - divider
@@ -541,114 +687,274 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - 0.264
      - at most 1
      - pass
-     - schematic
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
    * - slow_bcs_passives
      - divider
      -
      -
      -
-     - not run
+     - failed
      -
      - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
    * - slow_cold
      - supply
-     -
-     -
-     -
-     - not run
-     -
+     - supply_ripple_jitter
+     - 0.5874 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml supply --corner slow --at temp=-40``
    * - fast_hot_low
      - supply
-     -
-     -
-     -
-     - not run
-     -
+     - supply_ripple_jitter
+     - 0.3697 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml supply --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - supply
-     -
-     -
-     -
-     - not run
-     -
+     - supply_ripple_jitter
+     - 0.5225 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml supply --corner fast_wcs_passives``
    * - slow_bcs_passives
      - supply
-     -
-     -
-     -
-     - not run
-     -
+     - supply_ripple_jitter
+     - 0.4213 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml supply --corner slow_bcs_passives``
    * - slow_cold
-     - noise
-     -
-     -
-     -
-     - not run
-     -
-     - ``signoff sim signoff/pll.toml noise --corner slow --at temp=-40``
-   * - fast_hot_low
-     - noise
-     -
-     -
-     -
-     - not run
-     -
-     - ``signoff sim signoff/pll.toml noise --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
-   * - fast_wcs_passives
-     - noise
-     -
-     -
-     -
-     - not run
-     -
-     - ``signoff sim tests/cases/crossings.toml noise --corner fast_wcs_passives``
-   * - slow_bcs_passives
-     - noise
-     -
-     -
-     -
-     - not run
-     -
-     - ``signoff sim tests/cases/crossings.toml noise --corner slow_bcs_passives``
+     - ring_sweep
+     - output_coverage_low
+     - 713.2 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
    * - slow_cold
      - ring_sweep
-     -
-     -
-     -
-     - not run
-     -
+     - output_coverage_high
+     - 2066.8 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - band_overlap
+     - 79.1 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - lock_over_temperature
+     - 4.23 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.982
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.027
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
    * - fast_hot_low
      - ring_sweep
-     -
-     -
-     -
-     - not run
-     -
+     - output_coverage_low
+     - 1077.6 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - output_coverage_high
+     - 2737.5 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - band_overlap
+     - 68.1 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - lock_over_temperature
+     - 3.93 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.986
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.009
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - ring_sweep
-     -
-     -
-     -
-     - not run
-     -
+     - output_coverage_low
+     - 721.2 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - output_coverage_high
+     - 2165 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - band_overlap
+     - 78.9 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - lock_over_temperature
+     - 5.01 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.972
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.028
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
    * - slow_bcs_passives
      - ring_sweep
-     -
-     -
-     -
-     - not run
-     -
+     - output_coverage_low
+     - 1054.8 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - output_coverage_high
+     - 2591.2 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - band_overlap
+     - 68.8 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - lock_over_temperature
+     - 5.49 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.978
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.03
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
 
-.. list-table:: Runs, with each bench's own CPU seconds (the whole command's where the bench prints none)
+.. list-table:: Runs, with the CPU seconds of the whole signoff sim command (commit 3bf9681)
    :header-rows: 1
 
    * - Crossing
@@ -657,237 +963,465 @@ Every figure below comes from one run of ``scripts/crossings.py`` on the circuit
      - CPU (s)
      - Wall (s)
      - Reason
-
    * - slow_cold
      - pump
-     - pass
-     - 26.12
-     - 27.7
+     - miss
+     - 181.6
+     - 91.7
      -
    * - fast_hot_low
      - pump
-     - pass
-     - 9.81
-     - 10.9
+     - miss
+     - 68.7
+     - 68.3
      -
    * - fast_wcs_passives
      - pump
-     - pass
-     - 18.87
-     - 20.3
+     - miss
+     - 154.3
+     - 84.4
      -
    * - slow_bcs_passives
      - pump
-     - pass
-     - 14.52
-     - 17.5
+     - miss
+     - 150
+     - 75
      -
    * - slow_cold
      - regulator
      - pass
-     - 35
-     - 36.5
+     - 21
+     - 20.7
      -
    * - fast_hot_low
      - regulator
      - pass
-     - 39.9
-     - 41.9
+     - 19.6
+     - 19.2
      -
    * - fast_wcs_passives
      - regulator
      - pass
-     - 38.2
-     - 39.8
+     - 18.7
+     - 18.3
      -
    * - slow_bcs_passives
      - regulator
      - pass
-     - 35.1
-     - 36.6
+     - 19.4
+     - 18.9
      -
    * - slow_cold
      - ring_reach
      - pass
-     -
-     - 82.6
+     - 41.1
+     - 41.1
      -
    * - fast_hot_low
      - ring_reach
      - pass
-     -
-     - 65
+     - 40.7
+     - 40.4
      -
    * - fast_wcs_passives
      - ring_reach
      - pass
-     -
-     - 86
+     - 39
+     - 38.6
      -
    * - slow_bcs_passives
      - ring_reach
      - pass
-     -
-     - 58.6
+     - 32.9
+     - 32.8
      -
    * - slow_cold
      - spur
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench spur yet
+     - failed
+     - 995.1
+     - 516.1
+     - spur: no row was printed; exit code 1; see ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0/command.log``, ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_1/command.log``
    * - fast_hot_low
      - spur
-     - not run
+     - pass
+     - 971.3
+     - 548.3
      -
-     -
-     - signoff/pll.toml has no bench spur yet
    * - fast_wcs_passives
      - spur
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench spur yet
+     - failed
+     - 921.3
+     - 471.6
+     - spur: no row was printed; exit code 1; see ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives/command.log``, ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives_sample_2/command.log``
    * - slow_bcs_passives
      - spur
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench spur yet
+     - failed
+     - 713.2
+     - 390.7
+     - spur: a row line can't be read: row reference_spur_mismatch, not measured: 1 of 8 runs gave no value: at slow_bcs_passives sample 1, the command of bench spur exited with 1: retries = 5; see ``build/crossings/slow_bcs_passives/spur/spec/spur/slow_bcs_passives_sample_1/command.log``; exit code 1
    * - slow_cold
      - detector
      - pass
-     - 135
-     - 1487.8
+     - 68
+     - 67.6
      -
    * - fast_hot_low
      - detector
      - pass
-     - 81.72
-     - 85.5
+     - 101.4
+     - 101.1
      -
    * - fast_wcs_passives
      - detector
      - pass
-     - 126.3
-     - 129.3
+     - 105.7
+     - 105.6
      -
    * - slow_bcs_passives
      - detector
      - pass
-     - 112
-     - 113.8
+     - 60.8
+     - 60
      -
    * - slow_cold
      - divider
      - pass
-     - 734.4
-     - 289.3
+     - 542.2
+     - 207.5
      -
    * - fast_hot_low
      - divider
      - pass
-     - 835.3
-     - 403
+     - 509
+     - 242.4
      -
    * - fast_wcs_passives
      - divider
      - pass
-     - 636.6
-     - 270.1
+     - 486
+     - 198.6
      -
    * - slow_bcs_passives
      - divider
-     - not run
-     -
-     -
-     - no run has been made
+     - failed
+     - 138.1
+     - 114.4
+     - divider: no row was printed; exit code 1; see ``build/crossings/slow_bcs_passives/divider/spec/divider/slow_bcs_passives/command.log``
    * - slow_cold
      - supply
-     - not run
+     - pass
+     - 424.3
+     - 239
      -
-     -
-     - no run has been made
    * - fast_hot_low
      - supply
-     - not run
+     - pass
+     - 407.7
+     - 225.8
      -
-     -
-     - no run has been made
    * - fast_wcs_passives
      - supply
-     - not run
+     - pass
+     - 553.4
+     - 366.7
      -
-     -
-     - no run has been made
    * - slow_bcs_passives
      - supply
-     - not run
+     - pass
+     - 401.4
+     - 219.2
      -
-     -
-     - no run has been made
-   * - slow_cold
-     - noise
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench noise yet
-   * - fast_hot_low
-     - noise
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench noise yet
-   * - fast_wcs_passives
-     - noise
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench noise yet
-   * - slow_bcs_passives
-     - noise
-     - not run
-     -
-     -
-     - signoff/pll.toml has no bench noise yet
    * - slow_cold
      - ring_sweep
-     - not run
+     - pass
+     - 513.5
+     - 286
      -
-     -
-     - no run has been made
    * - fast_hot_low
      - ring_sweep
-     - not run
+     - pass
+     - 484.5
+     - 267.9
      -
-     -
-     - no run has been made
    * - fast_wcs_passives
      - ring_sweep
-     - not run
+     - pass
+     - 514.7
+     - 284.9
      -
-     -
-     - no run has been made
    * - slow_bcs_passives
      - ring_sweep
-     - not run
+     - pass
+     - 444.1
+     - 242.1
      -
-     -
-     - no run has been made
 
 Cases to look at
 ----------------
 
-No row missed and no bench failed in the runs that were made. No circuit was changed for this page. The figures below have no row of their own, but they move far from the sign-off corners at a crossing, and you should look at them before the corners count as closed.
+No circuit was changed for this page. The table below sets the judged figures of the crossings beside those of the sign-off corners in the CI run of 3bf9681 (``signoff run`` of ``signoff/pll.toml``, and of ``signoff/ring.toml`` for ring_reach_drawn). In that CI run, too, the ring, spur, divider and supply benches simulate the extracted ring, and the pump, regulator and detector benches the schematic. Each crossing's figure comes from that crossing's run of the row's bench in the tables above. The mismatch row gives the worst sample, and note that the CI run draws its eight samples at tt while the crossings draw them at the crossing. The flag rows (detector_lock_flags, detector_offset_flags, detector_timeout_duty, divider_count and ring_latch_free) read 0 everywhere and are left out.
 
-Pump leakage at fast_hot_low
-   With the pump tri-stated (``en`` low, and likewise with ``ref_lost`` high), the pump bench measures 106.1 nA into vctrl (``leak_na``, 106 nA at 0.35 V falling to 97.8 nA at 0.80 V). The pump's block note gives 1.8 nA at tt, 9.4 nA at slow and 1.6 nA at fast, and the other crossings give 0.09 to 9.4 nA, which points at the leakage of fast devices at 85 °C. Which device leaks was not looked for. Over a 2 µs reference dropout this current moves vctrl by about 6.7 mV across C1 and C2 (31.75 pF), inside the 15 mV that the relock budget allows. If the same current reached vctrl in lock, it would give about 106 nA / 49.3 µA × 20.8 ns, or 45 ps, of static phase error, against the 30 ps of the loop bench's ``loop_static_error`` row. That is an estimate from the pump bench: the loop bench was not run at this crossing. The leak was later traced to the released force source and mended (design log, section Pump leakage at a crossing), and the pump bench's row ``pump_off_leakage`` now judges this case at each corner's process. That run of the pump bench gave 6.8 nA at the fast process. The crossings above were not run again with the mended pump.
+Four cells come from the logs of failed spur runs: reference_spur at slow_bcs_passives, where the nominal run met the row, and reference_spur_mismatch at slow_cold, fast_wcs_passives and slow_bcs_passives, the worst of the samples that finished (7, 6 and 7 of 8). A blank cell has no figure. pump_off_leakage is taken at 85 °C with both supplies 5 % low, except at slow_cold, where the crossing's -40 °C replaces the row's temperature. At fast_hot_low the pump bench runs exactly the condition in which the CI run judges pump_off_leakage at fast, and its figures equal the CI run's there.
 
-Pump mismatch at code 1, fast_hot_low
-   At code 1 the up and down currents differ by 11.5 % (``code1_mismatch_pct``), against 1.1 to 1.5 % at the other crossings. The ``pump_match`` row judges code 18 only, where the mismatch is 1.3 %. The nominal code is 18, and the loop bench picked code 14 at the fast corner, so a code as low as 1 is far from where the trim lands.
+.. list-table:: Judged figures at the sign-off corners (CI run of 3bf9681) and at the crossings (runs above)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs_passives
+     - slow_bcs_passives
+   * - pump_match
+     - at most 4 %
+     - schematic
+     - 0.8379
+     - 1.451
+     - 0.893
+     - 1.447
+     - 1.231
+     - 1.074
+     - 1.887
+   * - pump_off_leakage
+     - at most 10 nA
+     - schematic
+     - 6.685
+     - 6.155
+     - 6.775
+     - 0.086
+     - 6.775
+     - 6.781
+     - 6.155
+   * - pump_pulsed_match
+     - at most 5 %
+     - schematic
+     - 6.094
+     - 10
+     - 3.257
+     - 12.39
+     - 12.18
+     - 4.597
+     - 19.37
+   * - pump_static_error
+     - at most 30 ps
+     - schematic
+     - 54.43
+     - 12.28
+     - 63.25
+     - 66.2
+     - 62.07
+     - 80.92
+     - 25.26
+   * - regulator_gate_headroom
+     - at least 0.3 V
+     - schematic
+     - 0.6573
+     - 0.450049
+     - 0.86477
+     - 0.416356
+     - 0.572102
+     - 0.886943
+     - 0.415683
+   * - regulator_rail_error
+     - at most 5 %
+     - schematic
+     - 0.196932
+     - 0.295864
+     - 0.835443
+     - 0.0402926
+     - 0.270433
+     - 0.788958
+     - 0.00149381
+   * - ring_reach_drawn
+     - at least 1536 MHz
+     - extracted ring
+     - 2361.47
+     - 1966.99
+     - 2897.24
+     - 2079.74
+     - 2747.66
+     - 2178.26
+     - 2601.16
+   * - reference_spur
+     - at most -35 dBc
+     - extracted ring
+     - -66.38
+     - -64.34
+     - -68.34
+     -
+     - -67.01
+     -
+     - -62.73
+   * - reference_spur_mismatch
+     - at most -35 dBc
+     - extracted ring
+     - -65.04
+     -
+     -
+     - -63.11
+     - -65.83
+     - -67.77
+     - -60.79
+   * - detector_timeout_high
+     - at most 31.25 ns
+     - schematic
+     - 20.57
+     - 25.26
+     - 16.55
+     - 25.23
+     - 17.21
+     - 23.89
+     - 17.79
+   * - detector_timeout_low
+     - at most 31.25 ns
+     - schematic
+     - 20.72
+     - 25.5
+     - 16.68
+     - 25.64
+     - 17.33
+     - 24.05
+     - 18
+   * - detector_reset_delay
+     - at least 150 ps
+     - schematic
+     - 300.7
+     - 438.1
+     - 230.1
+     - 423.7
+     - 283.1
+     - 230.1
+     - 416.8
+   * - divider_lv_stress
+     - at most 1.32 V
+     - extracted ring
+     - 1.2372
+     - 1.2387
+     - 1.2985
+     - 1.1868
+     - 1.2656
+     - 1.2959
+     -
+   * - divider_sensitivity
+     - at least 1.5
+     - extracted ring
+     - 2.646
+     - 3.397
+     - 2.155
+     - 2.935
+     - 2.261
+     - 2.471
+     -
+   * - divider_restart
+     - at most 1
+     - extracted ring
+     - 0.602
+     - 0.273
+     - 0.582
+     - 0.713
+     - 0.518
+     - 0.264
+     -
+   * - supply_ripple_jitter
+     - at most 1.5 ps
+     - extracted ring
+     - 0.4319
+     - 0.411
+     - 0.5405
+     - 0.5874
+     - 0.3697
+     - 0.5225
+     - 0.4213
+   * - output_coverage_low
+     - at most 1152 MHz
+     - extracted ring
+     - 872.1
+     - 737.4
+     - 1037.2
+     - 713.2
+     - 1077.6
+     - 721.2
+     - 1054.8
+   * - output_coverage_high
+     - at least 1536 MHz
+     - extracted ring
+     - 2350.7
+     - 1958
+     - 2883.9
+     - 2066.8
+     - 2737.5
+     - 2165
+     - 2591.2
+   * - band_overlap
+     - at least 15 %
+     - extracted ring
+     - 73.2
+     - 67.5
+     - 79.7
+     - 79.1
+     - 68.1
+     - 78.9
+     - 68.8
+   * - lock_over_temperature
+     - at least 0 %
+     - extracted ring
+     - 5.64
+     - 4.2
+     - 5.73
+     - 4.23
+     - 3.93
+     - 5.01
+     - 5.49
+   * - ring_gain_linearity_low
+     - at least 0.9
+     - extracted ring
+     - 0.986
+     - 0.973
+     - 0.97
+     - 0.982
+     - 0.986
+     - 0.972
+     - 0.978
+   * - ring_gain_linearity_high
+     - at most 1.1
+     - extracted ring
+     - 1.022
+     - 1.012
+     - 1.027
+     - 1.027
+     - 1.009
+     - 1.028
+     - 1.03
+
+The pump leakage that the run of 598ce59 found at fast_hot_low (106.1 nA) is gone with the mended pump: pump_off_leakage reads 6.775 nA there and 0.086 to 6.781 nA at the other crossings, against 10 nA.
+
+Pump driven by the detector
+   From the pump runs, on the schematic. pump_pulsed_match misses at slow_cold (12.39 %), fast_hot_low (12.18 %) and slow_bcs_passives (19.37 %), each at V_hi, and pump_static_error misses at slow_cold (66.2 ps at V_lo), fast_hot_low (62.07 ps at V_lo) and fast_wcs_passives (80.92 ps at V_hi). Both rows are on the pending list already, with 10.0 % at slow and 63.25 ps at fast in the CI run. Two crossings go well past those figures. At slow_bcs_passives the down current at V_hi is 46.72 µA against 38.47 µA up, and at fast_wcs_passives the balance moves from +6.67 ps at V_lo to -80.92 ps at V_hi. At slow_cold it runs from +66.2 ps at V_lo to -47.45 ps at V_hi, which is the slope over the window that the design log traces to the switches' turn-on thresholds (section Pulsed pump current at the ends of the window). A new steering should be judged at slow_bcs_passives and fast_wcs_passives as well as at the sign-off corners.
+
+Pump mismatch at code 1
+   From the pump runs, on the schematic. At code 1 the up and down currents differ by 4.457 % at fast_hot_low and by 5.25 % at fast_wcs_passives under the leakage row's condition (85 °C, both supplies 5 % low), against 1.33 to 1.49 % in the other conditions of the crossings' pump runs. The pump_match row judges code 18 only (1.07 to 1.89 % in these runs). The run of 598ce59 gave 11.5 % at fast_hot_low. The nominal code is 18, and the loop bench picked code 14 at fast in the CI run, so a code as low as 1 is far from where the trim lands.
+
+Spur bench probe at the cold crossings
+   From the spur runs at slow_cold and fast_wcs_passives, extracted ring. Both runs stopped in the bench's probe, before any spur was computed (``spur: 2 zero crossings between 6.00 and 7.50 ns``). The probe switches the ring from band 8 to band 24 at V_mid and needs three zero crossings of the output in a 1.5 ns window. At both crossings band 24 runs at about 0.93 GHz (half periods of 0.54 ns in the probe's waveform), so the window holds two or three crossings, depending on the phase of the wave. In the mismatch samples that passed the probe at these two crossings, band 24 read 900.5 to 947.9 MHz. The ring oscillated, and the failure lies in the probe's window, not in the circuit. The samples that finished gave reference spurs of -63.11 dBc and below at slow_cold and -67.77 dBc and below at fast_wcs_passives. The logs are ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0/command.log`` and ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives/command.log``, with the waveform in ``probe/probe.txt`` beside each.
+
+Operating point at the passives crossings
+   Three decks stopped in ngspice at the initial time point (``Timestep too small``) through all five option sets of the bench's retries, although every deck carries ``pivrel=1e-5``:
+
+   - The divider at slow_bcs_passives (extracted ring), in its band-search deck ``bands_28_3``, with trouble in the deep n-well diode of the bias cell's replica (``xbias.xirep.xdnwpsub``). The divider has no figure at this crossing. Log: ``build/crossings/slow_bcs_passives/divider/spec/divider/slow_bcs_passives/bands_28_3.log``.
+   - The spur bench at slow_bcs_passives (extracted ring), mismatch sample 1, in its ring deck, with trouble in the same diode. The nominal run met reference_spur at -62.73 dBc and the other seven samples gave -65.43 to -60.79 dBc, but a row that is not measured enters the run as failed. Log: ``build/crossings/slow_bcs_passives/spur/spec/spur/slow_bcs_passives_sample_1/ring/ring.log``.
+   - The spur bench at fast_wcs_passives (extracted ring), mismatch sample 7, in its probe deck, with trouble in the ring's npn13G2 ``xring.xqs1p``. Log: ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives_sample_7/probe/probe.log``.
+
+   The diode of ``xbias.xirep`` is the one of the design log's section Operating point with the bias enabled from the start, which the section Drawn ring traced to the sparse solver's pivot threshold. These are simulator failures, not rows that missed, and they were not run again. What would carry these decks through was not looked for.
 
 Divider thin-oxide stress
-   The largest voltage on a thin-oxide device of the CML divider is 1.2959 V at fast_wcs_passives and 1.2656 V at fast_hot_low, against 1.299 V at the fast corner and the row's 1.32 V. It was not run at slow_bcs_passives.
+   From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2959 V at fast_wcs_passives and 1.2656 V at fast_hot_low, against 1.2985 V at fast in the CI run and the row's 1.32 V. There is no figure at slow_bcs_passives (previous case).
 
 Regulator headroom
-   The follower's gate headroom is lowest at slow_cold (0.416 V) and slow_bcs_passives (0.416 V), against 0.450 V at the slow corner and the row's 0.3 V.
+   From the regulator runs, on the schematic. The follower's gate headroom is lowest at slow_bcs_passives (0.4157 V) and slow_cold (0.4164 V), against 0.4500 V at slow in the CI run and the row's 0.3 V.
+
+Ring sweep at fast_hot_low
+   From the ring sweep runs, extracted ring. Every row holds, with margins near the CI run's. The lowest output reaches down only to 1077.6 MHz at fast_hot_low, against the row's 1152 MHz and 1037.2 MHz at fast in the CI run, and the drift headroom (lock_over_temperature) is smallest there, 3.93 % against 4.2 % at slow.

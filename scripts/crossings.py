@@ -30,17 +30,18 @@ CROSSINGS = [
      "slow_bcs_passives", []),
 ]
 
-# Runs, shortest first: label, bench and the configuration that holds it (0 PLL, 1 ring). The spur
-# bench and the noise run are still being built, and run here once signoff/pll.toml lists them.
-# The ring sweep is the PLL's long ring bench, after the block benches because it costs the most.
+# Runs in order: label, bench and the configuration that holds it (0 PLL, 1 ring).
+# The ring sweep is the PLL's long ring bench, after the block benches.
 BENCHES = [("pump", "pump", 0), ("regulator", "regulator", 0), ("ring_reach", "ring", 1), ("spur", "spur", 0),
-           ("detector", "detector", 0), ("divider", "divider", 0), ("supply", "supply", 0), ("noise", "noise", 0),
+           ("detector", "detector", 0), ("divider", "divider", 0), ("supply", "supply", 0),
            ("ring_sweep", "ring", 0)]
 
 # Views as values.csv names them. The ring is the only drawn block.
 VIEWS = {"schematic": "schematic", "layout": "extracted ring, other blocks schematic"}
 
 FIGURES = re.compile(r"^(\w+) ([^:]+): (\w+=.*)$", re.M)
+SPREAD = re.compile(r"-?[\d.e+]+\.\.-?[\d.e+]+\(sigma [\d.e+-]+\)")
+DRAWN = re.compile(r"\b(pll_\w+(?:, pll_\w+)*) extracted, other blocks schematic")
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+)\s*(.*?) \(([^()]*)\) at (.+)$", re.M)
 
 
@@ -75,19 +76,39 @@ def benches_of(config):
     return names
 
 
-def read_run(bench, output, values):
-    """Figures and rows of one signoff sim run, from its printout and its values.csv."""
+def drawn_blocks(folder):
+    """Blocks that a command bench says it simulated from their extraction, from its runs' logs."""
+    blocks = set()
+    for log in sorted(folder.glob("spec/*/*/command.log")):
+        for match in DRAWN.finditer(log.read_text(errors="replace")):
+            blocks.update(match.group(1).split(", "))
+    return sorted(blocks)
+
+
+def number_or_text(text):
+    """A figure as a number. A mismatch summary (1416.2..1455.1(sigma 14.8)) stays text."""
+    if SPREAD.fullmatch(text):
+        return text
+    return float(text)
+
+
+def read_run(bench, output, values, drawn=()):
+    """Figures of each condition and the rows of one signoff sim run, from its printout and its values.csv."""
     figures = {}
     for match in FIGURES.finditer(output):
         if match.group(1) == bench:
+            condition = figures.setdefault(match.group(2), {})
             for pair in match.group(3).split(", "):
                 key, _, number = pair.partition("=")
-                figures[key] = float(number)
+                condition[key] = number_or_text(number)
     views = {row["row"]: row["netlist"] for row in csv.DictReader(values.splitlines())} if values else {}
+
+    # Take the view from the bench's own logs where it names an extracted block. values.csv gives
+    # schematic for every bench of signoff/pll.toml, also those that simulate the drawn ring.
     rows = []
     for name, status, value, unit, limit, where in ROW.findall(output):
         rows.append({"row": name, "status": status, "value": float(value), "unit": unit, "limit": limit,
-                     "where": where, "view": views.get(name, ""),
+                     "where": where, "view": "layout" if drawn else views.get(name, ""),
                      "result": "pass" if status.startswith("met") else "miss"})
     if not rows:
         raise RunError(f"{bench}: no row was printed")
@@ -128,17 +149,24 @@ def run_one(crossing, label, available):
         process.returncode = code = os.waitstatus_to_exitcode(status)
     record.update(code=code, wall_s=round(time.time() - started, 1), cpu_s=round(usage.ru_utime + usage.ru_stime, 1),
                   log=str(log.relative_to(ROOT)))
+    return judge(record)
 
-    # read its figures and rows
-    output = log.read_text(errors="replace")
+
+def judge(record):
+    """Figures, rows and verdict of a run, from its kept printout and run folder."""
+    bench, _ = bench_of(record["bench"])
+    out = ROOT / "build" / "crossings" / record["crossing"] / record["bench"]
+    output = (ROOT / record["log"]).read_text(errors="replace")
     values = out / "spec" / "values.csv"
+    for key in ("figures", "rows", "reason"):
+        record.pop(key, None)
     try:
-        figures, rows = read_run(bench, output, values.read_text() if values.is_file() else "")
+        figures, rows = read_run(bench, output, values.read_text() if values.is_file() else "", drawn_blocks(out))
     except ValueError as error:
         tail = [text for text in output.splitlines() if text.strip()][-3:]
-        record.update(verdict="failed", reason=f"{error}; exit code {code}; last lines: {' | '.join(tail)}")
+        record.update(verdict="failed", reason=f"{error}; exit code {record['code']}; last lines: {' | '.join(tail)}")
         return record
-    record.update(figures=figures, rows=rows, verdict=verdict(code, rows))
+    record.update(figures=figures, rows=rows, verdict=verdict(record["code"], rows))
     return record
 
 
@@ -151,6 +179,17 @@ def load(path):
 def save(path, records):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(records, indent=1) + "\n")
+
+
+def merged(paths):
+    """The records of several results files. A later file's run replaces an earlier one's."""
+    found = {}
+    for path in paths:
+        if not path.is_file():
+            raise RunError(f"{path} does not exist")
+        for record in load(path):
+            found[(record["crossing"], record["bench"])] = record
+    return list(found.values())
 
 
 def in_order(records):
@@ -181,13 +220,21 @@ def table(records):
     return list_rows(lines)
 
 
+def short_reason(reason):
+    """A failed run's reason for the table: the error and the logs that signoff names, without its printout."""
+    error, _, printout = reason.partition("; last lines: ")
+    logs = [log for log in dict.fromkeys(re.findall(r"see (\S+command\.log)", printout)) if log not in error]
+    text = error + (f"; see {', '.join(logs)}" if logs else "")
+    return re.sub(r"(build/\S+?\.log)", r"``\1``", text)
+
+
 def runs_table(records):
     """Each run's verdict and cost as the rows of a reST list-table."""
     lines = []
     for record in in_order(records):
-        cpu = record.get("figures", {}).get("cpu_s", record.get("cpu_s"))
+        cpu = record.get("cpu_s")
         lines.append([record["crossing"], record["bench"], record["verdict"], "" if cpu is None else f"{cpu:g}",
-                      "" if "wall_s" not in record else f"{record['wall_s']:g}", record.get("reason", "")])
+                      "" if "wall_s" not in record else f"{record['wall_s']:g}", short_reason(record.get("reason", ""))])
     return list_rows(lines)
 
 
@@ -201,7 +248,34 @@ def main():
     parser.add_argument("--bench", help="these benches, with commas between them")
     parser.add_argument("--results", type=Path, default=RESULTS)
     parser.add_argument("--table", choices=["rows", "runs"], help="print the results as list-table rows and stop")
+    parser.add_argument("--merge", type=Path, nargs="+", metavar="FILE",
+                        help="write the runs of these results files into --results and stop")
+    parser.add_argument("--reread", action="store_true",
+                        help="read every run of --results again from its printout and run folder, and stop")
     arguments = parser.parse_args()
+
+    # gather the results of separate instances
+    if arguments.merge:
+        try:
+            records = merged(arguments.merge)
+        except RunError as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+        save(arguments.results, records)
+        print(f"crossings: {len(records)} runs from {len(arguments.merge)} files in {arguments.results}")
+        return 0
+
+    # read the kept printouts again after a change to the reading, without running anything
+    if arguments.reread:
+        records = load(arguments.results)
+        for record in records:
+            if "log" not in record:
+                continue
+            before = record["verdict"]
+            judge(record)
+            print(f"crossings: {record['bench']} at {record['crossing']}: {before} -> {record['verdict']}")
+        save(arguments.results, records)
+        return 0
 
     records = load(arguments.results)
     if arguments.table:

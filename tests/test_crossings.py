@@ -32,8 +32,8 @@ def crossing(name):
 def test_reads_figures_and_row():
     print("crossings: known pump printout")
     figures, rows = crossings.read_run("pump", PRINTOUT, VALUES)
-    assert figures["updown_mismatch_pct"] == 1.432
-    assert figures["cpu_s"] == 26.12
+    assert figures["slow temp=-40.0"]["updown_mismatch_pct"] == 1.432
+    assert figures["slow temp=-40.0"]["cpu_s"] == 26.12
     assert rows == [{"row": "pump_match", "status": "met on the schematic", "value": 1.432, "unit": "%",
                      "limit": "at most 4", "where": "slow temp=-40.0", "view": "schematic", "result": "pass"}]
 
@@ -49,7 +49,41 @@ def test_keeps_signoff_words_not_own_judgement():
 def test_progress_lines_are_not_figures():
     print("crossings: the bench's progress lines stay out of the figures")
     figures, _ = crossings.read_run("divider", DIVIDER, "")
-    assert set(figures) == {"count_error", "sensitivity_margin", "cpu_s"}
+    assert set(figures["slow temp=-40.0"]) == {"count_error", "sensitivity_margin", "cpu_s"}
+
+
+def test_conditions_and_mismatch_summary():
+    print("crossings: each condition keeps its own figures, and a mismatch summary stays text")
+    printout = ("spur fast temp=85.0: f_lo_mhz=1439.3, cpu_s=120\n"
+                "spur fast temp=85.0 mismatch: f_lo_mhz=1416.2..1455.1(sigma 14.8), spur_lo_dbc=-68.68..-65.83(sigma 1.01)\n"
+                "row reference_spur, met on the schematic: -67.01 dBc (at most -35) at fast temp=85.0\n")
+    figures, rows = crossings.read_run("spur", printout, "")
+    assert figures["fast temp=85.0"] == {"f_lo_mhz": 1439.3, "cpu_s": 120}
+    assert figures["fast temp=85.0 mismatch"]["spur_lo_dbc"] == "-68.68..-65.83(sigma 1.01)"
+    assert rows[0]["value"] == -67.01
+
+
+def test_view_from_the_bench_logs(tmp_path):
+    print("crossings: a bench that says it simulated the drawn ring is entered as extracted, whatever values.csv says")
+    log = tmp_path / "spec" / "divider" / "slow"
+    log.mkdir(parents=True)
+    (log / "command.log").write_text("divider: corner slow, 85 C, pll_ring extracted, other blocks schematic with estimated wires\n")
+    assert crossings.drawn_blocks(tmp_path) == ["pll_ring"]
+    _, rows = crossings.read_run("divider", DIVIDER, "row,where,value,unit,netlist\n", crossings.drawn_blocks(tmp_path))
+    assert {row["view"] for row in rows} == {"layout"}
+    assert crossings.drawn_blocks(tmp_path / "none") == []
+
+
+def test_merge_keeps_the_later_run(tmp_path):
+    print("crossings: merged files keep every run once, the later file's where both hold it")
+    first, second = tmp_path / "first.json", tmp_path / "second.json"
+    crossings.save(first, [{"crossing": "slow_cold", "bench": "pump", "verdict": "failed"},
+                           {"crossing": "slow_cold", "bench": "regulator", "verdict": "pass"}])
+    crossings.save(second, [{"crossing": "slow_cold", "bench": "pump", "verdict": "miss"}])
+    records = crossings.merged([first, second])
+    assert sorted((record["bench"], record["verdict"]) for record in records) == [("pump", "miss"), ("regulator", "pass")]
+    with pytest.raises(crossings.RunError):
+        crossings.merged([tmp_path / "missing.json"])
 
 
 def test_a_miss_wins_in_either_order():
@@ -135,12 +169,22 @@ def test_ring_runs_pick_their_configuration():
     assert sweep[2:4] == ["signoff/pll.toml", "ring"]
 
 
-def test_runs_table_takes_the_bench_cpu_first():
-    print("crossings: a bench's own cpu_s stands before the CPU of the whole command")
-    records = [{"crossing": "slow_cold", "bench": "pump", "verdict": "pass", "figures": {"cpu_s": 26.12}, "cpu_s": 40.0,
-                "wall_s": 41.5},
-               {"crossing": "slow_cold", "bench": "ring_reach", "verdict": "pass", "figures": {"f_max_mhz": 2079.7},
+def test_runs_table_takes_the_command_cpu():
+    print("crossings: the CPU column is the whole command's, over every condition and sample")
+    records = [{"crossing": "slow_cold", "bench": "pump", "verdict": "pass",
+                "figures": {"slow temp=-40.0": {"cpu_s": 26.12}, "slow temp=-40.0 vdd=1.14": {"cpu_s": 12.0}},
+                "cpu_s": 40.0, "wall_s": 41.5},
+               {"crossing": "slow_cold", "bench": "ring_reach", "verdict": "pass", "figures": {"slow temp=-40.0": {"f_max_mhz": 2079.7}},
                 "cpu_s": 61.0, "wall_s": 70.0}]
     text = crossings.runs_table(records)
-    assert "- 26.12" in text and "- 40\n" not in text and "- 61" in text
+    assert "- 40\n" in text and "- 26.12" not in text and "- 61" in text
     assert "no run has been made" in text
+
+
+def test_failed_reason_is_short_in_the_table():
+    print("crossings: a failed run's reason drops signoff's printout but keeps the logs it names")
+    reason = ("spur: no row was printed; exit code 1; last lines: row reference_spur, not measured: 1 of 1 runs gave no value: "
+              "at slow, the command of bench spur exited with 1: retries = 0; see build/crossings/slow_cold/spur/spec/spur/slow/command.log")
+    assert crossings.short_reason(reason) == \
+        "spur: no row was printed; exit code 1; see ``build/crossings/slow_cold/spur/spec/spur/slow/command.log``"
+    assert crossings.short_reason("") == ""
