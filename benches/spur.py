@@ -266,7 +266,6 @@ def admittances(corner, trim):
         bias_and_rail(nets),
         pump(nets),
         f"Vdrive vctrl 0 DC {V_MID} AC 1",
-        closedloop.held_levels(),
         "* The operating point with the bias enabled from the start needs a larger gmin to converge.",
         ".option gmin=1e-10",
         ".control",

@@ -118,15 +118,15 @@ The loop and model benches are not run at the crossings. They judge the closed l
 Results
 -------
 
-Every figure below comes from one run of each bench at each crossing on the circuits of commit 3bf9681, with the ring extracted from ``build/gds/pll_ring.gds`` (``make layout`` at that commit) and every other block simulated as its schematic with estimated wire loads. The View column gives the view of each row. A row's result is signoff's verdict on the limit of the specification's row.
+Every figure below comes from one run of each bench at each crossing on the circuits of commit 3bf9681, with the ring extracted from ``build/gds/pll_ring.gds`` and every other block simulated as its schematic with estimated wire loads. The circuits did not change after that commit. The pump, regulator, ring reach, detector and ring sweep runs used the benches of 3bf9681. The spur, divider and supply runs used the benches of abbf801, whose decks start from mended operating points, whose divider waits 2.5 ns after a band step and whose spur probe reads 2.5 ns windows (design log, section Operating points that stalled in gmin stepping). The View column gives the view of each row. A row's result is signoff's verdict on the limit of the specification's row.
 
-Three instances of the script ran, never more than two at a time, each with its own results file. The first ran the divider at the four crossings. The second ran the other seven benches at slow_cold and then at fast_hot_low, and the third, started after the first had ended, the same seven at fast_wcs_passives and then at slow_bcs_passives. Every instance ran one bench at a time with ``-j 2``, and the divider runs three decks side by side, so up to five ngspice processes of these runs were active at once, on an eight-core machine that carried other work as well (load average 4 to 7). The wall seconds are therefore those of a shared machine, and the CPU seconds, which cover the whole ``signoff sim`` command with every deck it ran, are the figures to compare. The three results files were merged with ``--merge``. The tables are the output of ``--table rows`` and ``--table runs`` on the merged file.
+The runs on the benches of 3bf9681 were made by three instances of the script, never more than two at a time, each with its own results file and up to five ngspice processes in all, on a machine that carried other work as well (load average 4 to 7). The runs on the benches of abbf801 were made by four instances at once, one a crossing, with every simulator run taking one of the machine's eight cores from the benches' shared set. The wall seconds are therefore those of a shared machine, and the CPU seconds, which cover the whole ``signoff sim`` command with every deck it ran, are the figures to compare. The results files were merged with ``--merge``, the later runs replacing the earlier ones of the same bench and crossing, and the tables are the output of ``--table rows`` and ``--table runs`` on the merged file.
 
-The spur run at fast_hot_low was first entered as failed, because the script could not read the mismatch summary in signoff's printout (``f_lo_mhz=1416.2..1455.1(sigma 14.8)``). The script now keeps such a figure as text, and ``--reread`` read every run again from its kept printout. That changed this run alone, to pass with the rows that signoff had printed. The run itself was not repeated.
+The spur run at fast_hot_low on the benches of 3bf9681 was first entered as failed, because the script could not read the mismatch summary in signoff's printout (``f_lo_mhz=1416.2..1455.1(sigma 14.8)``). The script now keeps such a figure as text. That run has since been replaced by the run on the benches of abbf801.
 
-Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four runs failed: the spur bench at slow_cold, fast_wcs_passives and slow_bcs_passives, and the divider at slow_bcs_passives. None of these failures is a row that the circuit missed. They are described under Cases to look at.
+Of the 32 runs, 27 pass and the pump bench misses rows at every crossing. One run failed: the spur bench at slow_cold, where mismatch sample 6 gave no value. No failure is a row that the circuit missed. Both are described under Cases to look at.
 
-.. list-table:: Rows at the crossings (signoff sim, one run each, commit 3bf9681)
+.. list-table:: Rows at the crossings (signoff sim, one run each)
    :header-rows: 1
 
    * - Crossing
@@ -372,7 +372,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_hot_low
      - spur
      - reference_spur
-     - -67.01 dBc
+     - -67.16 dBc
      - at most -35
      - pass
      - extracted ring, other blocks schematic
@@ -380,26 +380,42 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_hot_low
      - spur
      - reference_spur_mismatch
-     - -65.83 dBc
+     - -65.85 dBc
      - at most -35
      - pass
      - extracted ring, other blocks schematic
      - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
    * - fast_wcs_passives
      - spur
-     -
-     -
-     -
-     - failed
-     -
+     - reference_spur
+     - -69.17 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - spur
+     - reference_spur_mismatch
+     - -67.31 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
    * - slow_bcs_passives
      - spur
-     -
-     -
-     -
-     - failed
-     -
+     - reference_spur
+     - -62.56 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - spur
+     - reference_spur_mismatch
+     - -61.45 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
    * - slow_cold
      - detector
@@ -596,7 +612,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - slow_cold
      - divider
      - divider_lv_stress
-     - 1.1868 V
+     - 1.1873 V
      - at most 1.32
      - pass
      - extracted ring, other blocks schematic
@@ -612,7 +628,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - slow_cold
      - divider
      - divider_sensitivity
-     - 2.935
+     - 3.022
      - at least 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -620,7 +636,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - slow_cold
      - divider
      - divider_restart
-     - 0.713
+     - 0.655
      - at most 1
      - pass
      - extracted ring, other blocks schematic
@@ -628,7 +644,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_hot_low
      - divider
      - divider_lv_stress
-     - 1.2656 V
+     - 1.2597 V
      - at most 1.32
      - pass
      - extracted ring, other blocks schematic
@@ -644,7 +660,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_hot_low
      - divider
      - divider_sensitivity
-     - 2.261
+     - 2.348
      - at least 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -652,7 +668,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_hot_low
      - divider
      - divider_restart
-     - 0.518
+     - 0.47
      - at most 1
      - pass
      - extracted ring, other blocks schematic
@@ -660,7 +676,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_wcs_passives
      - divider
      - divider_lv_stress
-     - 1.2959 V
+     - 1.2962 V
      - at most 1.32
      - pass
      - extracted ring, other blocks schematic
@@ -676,7 +692,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_wcs_passives
      - divider
      - divider_sensitivity
-     - 2.471
+     - 2.439
      - at least 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -684,23 +700,47 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_wcs_passives
      - divider
      - divider_restart
-     - 0.264
+     - 0.54
      - at most 1
      - pass
      - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
    * - slow_bcs_passives
      - divider
-     -
-     -
-     -
-     - failed
-     -
+     - divider_lv_stress
+     - 1.2562 V
+     - at most 1.32
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_count
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_sensitivity
+     - 2.634
+     - at least 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_restart
+     - 0.299
+     - at most 1
+     - pass
+     - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
    * - slow_cold
      - supply
      - supply_ripple_jitter
-     - 0.5874 ps
+     - 0.5863 ps
      - at most 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -708,7 +748,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_hot_low
      - supply
      - supply_ripple_jitter
-     - 0.3697 ps
+     - 0.3641 ps
      - at most 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -716,7 +756,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - fast_wcs_passives
      - supply
      - supply_ripple_jitter
-     - 0.5225 ps
+     - 0.5085 ps
      - at most 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -724,7 +764,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - slow_bcs_passives
      - supply
      - supply_ripple_jitter
-     - 0.4213 ps
+     - 0.4245 ps
      - at most 1.5
      - pass
      - extracted ring, other blocks schematic
@@ -954,7 +994,7 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
      - extracted ring, other blocks schematic
      - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
 
-.. list-table:: Runs, with the CPU seconds of the whole signoff sim command (commit 3bf9681)
+.. list-table:: Runs, with the CPU seconds of the whole signoff sim command
    :header-rows: 1
 
    * - Crossing
@@ -1038,27 +1078,27 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - slow_cold
      - spur
      - failed
-     - 995.1
-     - 516.1
-     - spur: no row was printed; exit code 1; see ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0/command.log``, ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_1/command.log``
+     - 1196.8
+     - 553.9
+     - spur: a row line can't be read: row reference_spur_mismatch, not measured: 1 of 8 runs gave no value: at slow temp=-40.0 sample 6, the command of bench spur exited with 1: retries = 1; see ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_6/command.log``; exit code 1
    * - fast_hot_low
      - spur
      - pass
-     - 971.3
-     - 548.3
+     - 740.5
+     - 423.2
      -
    * - fast_wcs_passives
      - spur
-     - failed
-     - 921.3
-     - 471.6
-     - spur: no row was printed; exit code 1; see ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives/command.log``, ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives_sample_2/command.log``
+     - pass
+     - 873.3
+     - 437.2
+     -
    * - slow_bcs_passives
      - spur
-     - failed
-     - 713.2
-     - 390.7
-     - spur: a row line can't be read: row reference_spur_mismatch, not measured: 1 of 8 runs gave no value: at slow_bcs_passives sample 1, the command of bench spur exited with 1: retries = 5; see ``build/crossings/slow_bcs_passives/spur/spec/spur/slow_bcs_passives_sample_1/command.log``; exit code 1
+     - pass
+     - 774.6
+     - 410
+     -
    * - slow_cold
      - detector
      - pass
@@ -1086,50 +1126,50 @@ Of the 32 runs, 24 pass and the pump bench misses rows at every crossing. Four r
    * - slow_cold
      - divider
      - pass
-     - 542.2
-     - 207.5
+     - 665.3
+     - 254.7
      -
    * - fast_hot_low
      - divider
      - pass
-     - 509
-     - 242.4
+     - 348
+     - 161
      -
    * - fast_wcs_passives
      - divider
      - pass
-     - 486
-     - 198.6
+     - 521.1
+     - 327.1
      -
    * - slow_bcs_passives
      - divider
-     - failed
-     - 138.1
-     - 114.4
-     - divider: no row was printed; exit code 1; see ``build/crossings/slow_bcs_passives/divider/spec/divider/slow_bcs_passives/command.log``
+     - pass
+     - 365.9
+     - 169.9
+     -
    * - slow_cold
      - supply
      - pass
-     - 424.3
-     - 239
+     - 447.7
+     - 247.5
      -
    * - fast_hot_low
      - supply
      - pass
-     - 407.7
-     - 225.8
+     - 460.5
+     - 288
      -
    * - fast_wcs_passives
      - supply
      - pass
-     - 553.4
-     - 366.7
+     - 474.2
+     - 264.5
      -
    * - slow_bcs_passives
      - supply
      - pass
-     - 401.4
-     - 219.2
+     - 487.1
+     - 269
      -
    * - slow_cold
      - ring_sweep
@@ -1252,20 +1292,20 @@ Four cells come from the logs of failed spur runs: reference_spur at slow_bcs_pa
      - -66.38
      - -64.34
      - -68.34
-     -
-     - -67.01
-     -
-     - -62.73
+     - -66.27
+     - -67.16
+     - -69.17
+     - -62.56
    * - reference_spur_mismatch
      - at most -35 dBc
      - extracted ring
      - -65.04
      -
      -
-     - -63.11
-     - -65.83
-     - -67.77
-     - -60.79
+     - -63.12
+     - -65.85
+     - -67.31
+     - -61.45
    * - detector_timeout_high
      - at most 31.25 ns
      - schematic
@@ -1302,40 +1342,40 @@ Four cells come from the logs of failed spur runs: reference_spur at slow_bcs_pa
      - 1.2372
      - 1.2387
      - 1.2985
-     - 1.1868
-     - 1.2656
-     - 1.2959
-     -
+     - 1.1873
+     - 1.2597
+     - 1.2962
+     - 1.2562
    * - divider_sensitivity
      - at least 1.5
      - extracted ring
      - 2.646
      - 3.397
      - 2.155
-     - 2.935
-     - 2.261
-     - 2.471
-     -
+     - 3.022
+     - 2.348
+     - 2.439
+     - 2.634
    * - divider_restart
      - at most 1
      - extracted ring
      - 0.602
      - 0.273
      - 0.582
-     - 0.713
-     - 0.518
-     - 0.264
-     -
+     - 0.655
+     - 0.47
+     - 0.54
+     - 0.299
    * - supply_ripple_jitter
      - at most 1.5 ps
      - extracted ring
      - 0.4319
      - 0.411
      - 0.5405
-     - 0.5874
-     - 0.3697
-     - 0.5225
-     - 0.4213
+     - 0.5863
+     - 0.3641
+     - 0.5085
+     - 0.4245
    * - output_coverage_low
      - at most 1152 MHz
      - extracted ring
@@ -1406,19 +1446,13 @@ Pump mismatch at code 1
    From the pump runs, on the schematic. At code 1 the up and down currents differ by 4.457 % at fast_hot_low and by 5.25 % at fast_wcs_passives under the leakage row's condition (85 °C, both supplies 5 % low), against 1.33 to 1.49 % in the other conditions of the crossings' pump runs. The pump_match row judges code 18 only (1.07 to 1.89 % in these runs). The run of 598ce59 gave 11.5 % at fast_hot_low. The nominal code is 18, and the loop bench picked code 14 at fast in the CI run, so a code as low as 1 is far from where the trim lands.
 
 Spur bench probe at the cold crossings
-   From the spur runs at slow_cold and fast_wcs_passives, extracted ring. Both runs stopped in the bench's probe, before any spur was computed (``spur: 2 zero crossings between 6.00 and 7.50 ns``). The probe switches the ring from band 8 to band 24 at V_mid and needs three zero crossings of the output in a 1.5 ns window. At both crossings band 24 runs at about 0.93 GHz (half periods of 0.54 ns in the probe's waveform), so the window holds two or three crossings, depending on the phase of the wave. In the mismatch samples that passed the probe at these two crossings, band 24 read 900.5 to 947.9 MHz. The ring oscillated, and the failure lies in the probe's window, not in the circuit. The samples that finished gave reference spurs of -63.11 dBc and below at slow_cold and -67.77 dBc and below at fast_wcs_passives. The logs are ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0/command.log`` and ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives/command.log``, with the waveform in ``probe/probe.txt`` beside each.
+   On the benches of 3bf9681 the spur runs at slow_cold and fast_wcs_passives stopped in the bench's probe, before any spur was computed (``spur: 2 zero crossings between 6.00 and 7.50 ns``). The probe switches the ring from band 8 to band 24 at V_mid and needs three zero crossings of the output in its window. At both crossings band 24 runs at about 0.93 GHz, so a 1.5 ns window held two or three crossings, depending on the phase of the wave. The ring oscillated, and the failure lay in the probe's window, not in the circuit. The probe now reads 2.5 ns windows, and the runs on the later benches read band 24 at 889 to 948 MHz at these two crossings, mismatch samples included.
 
-Operating point at the passives crossings
-   Three decks stopped in ngspice at the initial time point (``Timestep too small``) through all five option sets of the bench's retries, although every deck carries ``pivrel=1e-5``:
-
-   - The divider at slow_bcs_passives (extracted ring), in its band-search deck ``bands_28_3``, with trouble in the deep n-well diode of the bias cell's replica (``xbias.xirep.xdnwpsub``). The divider has no figure at this crossing. Log: ``build/crossings/slow_bcs_passives/divider/spec/divider/slow_bcs_passives/bands_28_3.log``.
-   - The spur bench at slow_bcs_passives (extracted ring), mismatch sample 1, in its ring deck, with trouble in the same diode. The nominal run met reference_spur at -62.73 dBc and the other seven samples gave -65.43 to -60.79 dBc, but a row that is not measured enters the run as failed. Log: ``build/crossings/slow_bcs_passives/spur/spec/spur/slow_bcs_passives_sample_1/ring/ring.log``.
-   - The spur bench at fast_wcs_passives (extracted ring), mismatch sample 7, in its probe deck, with trouble in the ring's npn13G2 ``xring.xqs1p``. Log: ``build/crossings/fast_wcs_passives/spur/spec/spur/fast_wcs_passives_sample_7/probe/probe.log``.
-
-   The diode of ``xbias.xirep`` is the one of the design log's section Operating point with the bias enabled from the start, which the section Drawn ring traced to the sparse solver's pivot threshold. These are simulator failures, not rows that missed, and they were not run again. What would carry these decks through was not looked for.
+Operating points at the crossings
+   On the benches of 3bf9681 three decks stopped in ngspice at the initial time point (``Timestep too small``) through all five option sets of the bench's retries: the divider's band-search deck ``bands_28_3`` at slow_bcs_passives, the ring deck of the spur bench's mismatch sample 1 at slow_bcs_passives and the probe deck of sample 7 at fast_wcs_passives. ngspice named the bias cell's deep n-well diode and a ring HBT, which are only the first nodes to turn NaN once the operating point has failed. The benches now hold the shared driver nets at their levels through the operating point, which the design log traces in the section Operating points that stalled in gmin stepping, and the divider and spur runs at these crossings passed with the later benches.
 
 Divider thin-oxide stress
-   From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2959 V at fast_wcs_passives and 1.2656 V at fast_hot_low, against 1.2985 V at fast in the CI run and the row's 1.32 V. There is no figure at slow_bcs_passives (previous case).
+   From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2962 V at fast_wcs_passives, 1.2597 V at fast_hot_low and 1.2562 V at slow_bcs_passives, against FASTSTRESS V at fast in the CI run and the row's 1.32 V.
 
 Regulator headroom
    From the regulator runs, on the schematic. The follower's gate headroom is lowest at slow_bcs_passives (0.4157 V) and slow_cold (0.4164 V), against 0.4500 V at slow in the CI run and the row's 0.3 V.
