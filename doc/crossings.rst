@@ -118,13 +118,11 @@ The loop and model benches are not run at the crossings. They judge the closed l
 Results
 -------
 
-Every figure below comes from one run of each bench at each crossing on the circuits of commit 3bf9681, with the ring extracted from ``build/gds/pll_ring.gds`` and every other block simulated as its schematic with estimated wire loads. The circuits did not change after that commit. The pump, regulator, ring reach, detector and ring sweep runs used the benches of 3bf9681. The spur, divider and supply runs used the benches of abbf801, whose decks start from mended operating points, whose divider waits 2.5 ns after a band step and whose spur probe reads 2.5 ns windows (design log, section Operating points that stalled in gmin stepping). The View column gives the view of each row. A row's result is signoff's verdict on the limit of the specification's row.
+Every figure below comes from one run of each bench at each crossing on the circuits of commit 3bf9681, with the ring extracted from ``build/gds/pll_ring.gds`` and every other block simulated as its schematic with estimated wire loads. The circuits did not change after that commit. The pump, regulator, ring reach, detector and ring sweep runs used the benches of 3bf9681. The spur, divider and supply runs used the benches of 5a0e865 (the divider and supply runs were made on abbf801, whose divider and supply benches are the same), whose decks start from mended operating points, whose divider waits 2.5 ns after a band step and whose spur probe reads 2.5 ns windows (design log, section Operating points that stalled in gmin stepping). The View column gives the view of each row. A row's result is signoff's verdict on the limit of the specification's row.
 
-The runs on the benches of 3bf9681 were made by three instances of the script, never more than two at a time, each with its own results file and up to five ngspice processes in all, on a machine that carried other work as well (load average 4 to 7). The runs on the benches of abbf801 were made by four instances at once, one a crossing, with every simulator run taking one of the machine's eight cores from the benches' shared set. The wall seconds are therefore those of a shared machine, and the CPU seconds, which cover the whole ``signoff sim`` command with every deck it ran, are the figures to compare. The results files were merged with ``--merge``, the later runs replacing the earlier ones of the same bench and crossing, and the tables are the output of ``--table rows`` and ``--table runs`` on the merged file.
+The runs on the benches of 3bf9681 were made by three instances of the script, never more than two at a time, each with its own results file and up to five ngspice processes in all, on a machine that carried other work as well (load average 4 to 7). The later runs were made by four instances at once, one a crossing, with every simulator run taking one of the machine's eight cores from the benches' shared set. The wall seconds are therefore those of a shared machine, and the CPU seconds, which cover the whole ``signoff sim`` command with every deck it ran, are the figures to compare. The results files were merged with ``--merge``, each later run replacing the earlier one of the same bench and crossing, and the tables are the output of ``--table rows`` and ``--table runs`` on the merged file.
 
-The spur run at fast_hot_low on the benches of 3bf9681 was first entered as failed, because the script could not read the mismatch summary in signoff's printout (``f_lo_mhz=1416.2..1455.1(sigma 14.8)``). The script now keeps such a figure as text. That run has since been replaced by the run on the benches of abbf801.
-
-Of the 32 runs, 27 pass and the pump bench misses rows at every crossing. One run failed: the spur bench at slow_cold, where mismatch sample 6 gave no value. No failure is a row that the circuit missed. Both are described under Cases to look at.
+Of the 32 runs, 27 pass, the pump bench misses rows at every crossing, and the spur bench at slow_cold failed because its mismatch sample 6 gave no value. No failure is a row that the circuit missed. Both are described under Cases to look at.
 
 .. list-table:: Rows at the crossings (signoff sim, one run each)
    :header-rows: 1
@@ -1078,26 +1076,26 @@ Of the 32 runs, 27 pass and the pump bench misses rows at every crossing. One ru
    * - slow_cold
      - spur
      - failed
-     - 1196.8
-     - 553.9
+     - 1323.5
+     - 862.3
      - spur: a row line can't be read: row reference_spur_mismatch, not measured: 1 of 8 runs gave no value: at slow temp=-40.0 sample 6, the command of bench spur exited with 1: retries = 1; see ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_6/command.log``; exit code 1
    * - fast_hot_low
      - spur
      - pass
-     - 740.5
-     - 423.2
+     - 965.4
+     - 780
      -
    * - fast_wcs_passives
      - spur
      - pass
-     - 873.3
-     - 437.2
+     - 1073.7
+     - 810.1
      -
    * - slow_bcs_passives
      - spur
      - pass
-     - 774.6
-     - 410
+     - 971.2
+     - 784.7
      -
    * - slow_cold
      - detector
@@ -1199,11 +1197,11 @@ Of the 32 runs, 27 pass and the pump bench misses rows at every crossing. One ru
 Cases to look at
 ----------------
 
-No circuit was changed for this page. The table below sets the judged figures of the crossings beside those of the sign-off corners in the CI run of 3bf9681 (``signoff run`` of ``signoff/pll.toml``, and of ``signoff/ring.toml`` for ring_reach_drawn). In that CI run, too, the ring, spur, divider and supply benches simulate the extracted ring, and the pump, regulator and detector benches the schematic. Each crossing's figure comes from that crossing's run of the row's bench in the tables above. The mismatch row gives the worst sample, and note that the CI run draws its eight samples at tt while the crossings draw them at the crossing. The flag rows (detector_lock_flags, detector_offset_flags, detector_timeout_duty, divider_count and ring_latch_free) read 0 everywhere and are left out.
+No circuit was changed for this page. The table below sets the judged figures of the crossings beside those of the sign-off corners in the CI run of 5a0e865 (``signoff run`` of ``signoff/pll.toml``, and of ``signoff/ring.toml`` for ring_reach_drawn). In that CI run, too, the ring, spur, divider and supply benches simulate the extracted ring, and the pump, regulator and detector benches the schematic. Each crossing's figure comes from that crossing's run of the row's bench in the tables above. The mismatch row gives the worst sample, and note that the CI run draws its eight samples at tt while the crossings draw them at the crossing. The flag rows (detector_lock_flags, detector_offset_flags, detector_timeout_duty, divider_count and ring_latch_free) read 0 everywhere and are left out.
 
-Four cells come from the logs of failed spur runs: reference_spur at slow_bcs_passives, where the nominal run met the row, and reference_spur_mismatch at slow_cold, fast_wcs_passives and slow_bcs_passives, the worst of the samples that finished (7, 6 and 7 of 8). A blank cell has no figure. pump_off_leakage is taken at 85 °C with both supplies 5 % low, except at slow_cold, where the crossing's -40 °C replaces the row's temperature. At fast_hot_low the pump bench runs exactly the condition in which the CI run judges pump_off_leakage at fast, and its figures equal the CI run's there.
+Two cells come from the kept logs of the failed spur run at slow_cold: reference_spur, which its nominal run met, and reference_spur_mismatch, the worst of the seven samples that finished. A blank cell has no figure. pump_off_leakage is taken at 85 °C with both supplies 5 % low, except at slow_cold, where the crossing's -40 °C replaces the row's temperature. At fast_hot_low the pump bench runs exactly the condition in which the CI run judges pump_off_leakage at fast, and its figures equal the CI run's there.
 
-.. list-table:: Judged figures at the sign-off corners (CI run of 3bf9681) and at the crossings (runs above)
+.. list-table:: Judged figures at the sign-off corners (CI run of 5a0e865) and at the crossings (runs above)
    :header-rows: 1
 
    * - Row
@@ -1292,7 +1290,7 @@ Four cells come from the logs of failed spur runs: reference_spur at slow_bcs_pa
      - -66.38
      - -64.34
      - -68.34
-     - -66.27
+     - -66.21
      - -67.16
      - -69.17
      - -62.56
@@ -1302,7 +1300,7 @@ Four cells come from the logs of failed spur runs: reference_spur at slow_bcs_pa
      - -65.04
      -
      -
-     - -63.12
+     - -63.08
      - -65.85
      - -67.31
      - -61.45
@@ -1450,6 +1448,9 @@ Spur bench probe at the cold crossings
 
 Operating points at the crossings
    On the benches of 3bf9681 three decks stopped in ngspice at the initial time point (``Timestep too small``) through all five option sets of the bench's retries: the divider's band-search deck ``bands_28_3`` at slow_bcs_passives, the ring deck of the spur bench's mismatch sample 1 at slow_bcs_passives and the probe deck of sample 7 at fast_wcs_passives. ngspice named the bias cell's deep n-well diode and a ring HBT, which are only the first nodes to turn NaN once the operating point has failed. The benches now hold the shared driver nets at their levels through the operating point, which the design log traces in the section Operating points that stalled in gmin stepping, and the divider and spur runs at these crossings passed with the later benches.
+
+Spur bench at slow_cold
+   From the spur run at slow_cold, extracted ring. The nominal run met reference_spur at -66.21 dBc and seven mismatch samples gave -66.88 to -63.08 dBc, but sample 6 gave no value, so the run is entered as failed. Its probe's first attempt stopped with a time step too small, and the retry's operating point held the regulator's rail at 2 uV, so the ring never ran and the probe found no zero crossing. In six other samples the lock decks needed one to three retries each before they ran. The sign-off corners ran every spur deck without a retry in the CI run. The design log gives what is known of these operating points (section Operating points that stalled in gmin stepping). Log: ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_6/command.log``.
 
 Divider thin-oxide stress
    From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2962 V at fast_wcs_passives, 1.2597 V at fast_hot_low and 1.2562 V at slow_bcs_passives, against FASTSTRESS V at fast in the CI run and the row's 1.32 V.
