@@ -360,11 +360,11 @@ Run: the supply bench in the CI run of the commit named in the README (fbeca60),
      - 647
      - 480 planned
 
-The row is met at every corner on the extracted ring, and the worst figure (fast) is about a third of the limit. The bench is over the plan's 8 CPU minutes at every corner in CI, where it shares the machine with every other bench. Three earlier hand runs on the schematic ring at each corner, one at a time while other jobs shared the machine, took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast. The retry at fast in CI was the settling run's operating point, which passed on its second option set.
+The row is met at every corner on the extracted ring, and the worst figure (fast) is about a third of the limit. The bench is over the plan's 8 CPU minutes at every corner in CI, where it shares the machine with every other bench. Three earlier hand runs on the schematic ring at each corner, one at a time while other jobs shared the machine, took 241 to 426 s of CPU at tt, 403 to 521 s at slow and 344 to 467 s at fast.
 
 Most of the bench's CPU is in its two jitter runs, and their cost follows from the window and the step. In an 11 ns hand-run copy of the tt floor deck every time point was accepted (2584 points, none rejected) at 3.0 Newton iterations each, and 85 % of the time went into loading the devices. Setting reltol, vntol, abstol or bypass left the iteration count as it was. Each jitter run holds about 23,700 time points, so the two take about 2 × 260 CPU s at tt, more than the plan's 480 s for the whole bench, as long as the bench holds this content at 200 steps a ring cycle. Run by ``signoff sim`` while other jobs shared the machine, the bench took 642 CPU s at tt without the save lines and 589 s with them, with identical figures. With the save lines it took 564 s at slow and 683 s at fast, with the figures of the table above.
 
-The retry at fast is a defect that has not been removed. In hand runs of the fast settling deck the operating point fails whenever the regulator's ``fast`` input is low: at a 15.7 ps and a 15 ps step, with the hold's ``.ic``, with a ``.nodeset`` instead and with neither. The first iteration hands NaN to the npn13G2 temperature limiting, and ngspice names the bias cell's Q1. With ``fast`` high the same deck passes its operating point. The failed attempt costs about 20 CPU s, and the retried settling run takes a 13.4 ps step.
+The retry at fast came from the operating point. With ``fast`` low the refresh switch follows the one-shot, whose delay node hangs on 50 kOhm, and ngspice's gmin stepping pulled that node through its buffer's threshold, flipped the refresh level shifter part-way through the homotopy and stalled. The settling deck now holds the delay node at vdd through the operating point (``.ic v(xreg.rcd)``), where ref low leaves it, and the deck passes its first attempt (design log, section Operating points that stalled in gmin stepping).
 
 Limitations
 -----------

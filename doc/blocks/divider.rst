@@ -93,7 +93,7 @@ Testbench
 
 You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's ring deck: the refresh switch held closed, the control voltage through a 180 Ohm rppd onto the filter's C2 (1.75 pF), the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
 
-The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band.
+The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band. Each band is read 2.5 ns after its code steps, because a step from band 15 to 16 needs about 2 ns to settle and an earlier reading moved with the ring's start. Every deck holds the shared driver nets at their levels through the operating point (``.ic``), because gmin stepping otherwise pulls them through the regulator's logic thresholds and can stall (design log, section Operating points that stalled in gmin stepping).
 
 Three count decks follow, one for each ratio, with ``pll_divm`` set to M = N/4 on cnt_clk and a kit flip-flop on its output as the detector's input. sync falls at 6.5 ns and the reference, through an sg13g2_buf_2, rises at 7.5 ns, 3 ns after cnt_clk has started. The control voltage is held at one end of the window through the restart and steps to the other end just after the first divider edge, so the first whole divider period covers both ends. N = 32 starts at 0.35 V and the others at 0.80 V. The step time is scheduled for the latest first divider edge that the frequency estimate allows. The deck then ends at the first cnt_clk fall after the second divider edge, through an ngspice ``stop when`` line. That line arms once the high phase of div_clk after the latest possible first edge is over, and then waits for div_clk high and cnt_clk low, so it can't fire on the first edge. It only watches the run, but ngspice places a time point at the arm time, so every time point up to the arm time is the one the full transient would take, and later points lie on a grid shifted by that one point. A run that ends neither at the halt nor at its scheduled end fails. Without a halt the deck runs to its scheduled end, as before. Two swing decks, one at the lowest frequency picked (N = 24 at 0.35 V) and one at the highest (N = 32 at 0.80 V), let ``pll_div4`` divide while the ring's current falls. A kit nMOS steals current from ``iref_ring`` before the V-to-I converter. Its gate is driven through an rppd and rises from 0.5 V to 0.85 V over 24 ns, which takes the ring swing from about 0.3 V to below 0.1 V. Up to three decks run side by side. Every deck keeps only the vectors that the bench reads, through a ``save`` line, because storing every node at each time point costs CPU.
 

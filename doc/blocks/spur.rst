@@ -10,14 +10,14 @@ where V_k and R_k are the complex amplitudes of the vctrl and rail ripple on one
 Running the bench
 -----------------
 
-You run it from the repository root with ``signoff sim signoff/pll.toml spur --corner tt --samples 0`` (``--samples 8`` at tt adds the mismatch row). The measurement functions are in ``benches/pllbench/spur.py`` and are tested with ``python3 -m pytest tests/test_spur_measures.py -q``. One run is four decks, one after the other in a single process:
+You run it from the repository root with ``signoff sim signoff/pll.toml spur --corner tt --samples 0`` (``--samples 8`` at tt adds the mismatch row). The measurement functions are in ``benches/pllbench/spur.py`` and are tested with ``python3 -m pytest tests/test_spur_measures.py -q``. One run is four decks. The probe and the ring deck run one after the other, and the admittance and the three lock decks then run side by side:
 
-- Probe. Bias cell, regulator, V-to-I and the extracted ring with div4 and both converters as loads, vctrl at V_mid through the filter's C2, band 8 and then band 24. The band law through them (1/f linear in the code) picks the band nearest 1.536 GHz, as the controller's search would.
+- Probe. Bias cell, regulator, V-to-I and the extracted ring with div4 and both converters as loads, vctrl at V_mid through the filter's C2, band 8 and then band 24, each read over 2.5 ns, because band 24 runs at about 0.93 GHz at the cold crossings. The band law through them (1/f linear in the code) picks the band nearest 1.536 GHz, as the controller's search would.
 - Ring. The same deck in the picked band with vctrl at V_lo, V_mid and V_hi (5 ns settling and a 1.5 ns window each), then a 50 mV step on the rail that the regulator feeds, in series with its output, recorded for 4 ns. Kv at each point is the slope of the parabola through the three frequencies. K_rail at each harmonic is the sum of the step response's increments, cycle by cycle, each delayed by its time. The bias cell does not see the step, so K_rail is the ring and V-to-I alone. The trim code follows from the gain of the picked band as the controller computes it.
 - Admittance. An AC run of vctrl at each point with the filter, the V-to-I and the idle pump on it.
 - Lock, one deck for each point. Bias cell, regulator, detector and pump on transistors at the trim code, the regulator refreshed from the reference and its rail loaded with the V-to-I and the settling run's 280 Ohm rppd in place of the ring and dividers. vctrl is held at the point by a source, so the source takes the current of every block on vctrl (the pump and the V-to-I's coupling from the rail), and V_k is that current over the admittance. Reference and divider come through kit buffers. A warm-up cycle is followed by one cycle with the divider at 0 ps and one at 100 ps late. The net charge of a cycle is linear in the offset, so the line through the two cycles at each harmonic, taken where the mean current is zero, is the lock. The offset found there is printed as ``balance_offset_*_ps``. R_k comes from two cycles of the rail after the regulator leaves its fast mode.
 
-Gear integration is used in the lock decks, because trap rings in the current of a source that holds a node, and the ringing moved the charge of a cycle by about 1 fC. The rail figures still hold the hold capacitor's recovery from the release of ``fast`` (about 1.6 mV, which the refresh takes some microseconds to remove), so R_k is on the high side.
+Gear integration is used in the lock decks, because trap rings in the current of a source that holds a node, and the ringing moved the charge of a cycle by about 1 fC. Their step limit is 250 ps, because a 500 ps step across the end of the refresh pulse once took a transistor model of the regulator to NaN. The probe, ring and lock decks hold the shared driver nets at their levels through the operating point (``.ic``), because gmin stepping otherwise pulls them through the regulator's logic thresholds and can stall (design log, section Operating points that stalled in gmin stepping). The rail figures still hold the hold capacitor's recovery from the release of ``fast`` (about 1.6 mV, which the refresh takes some microseconds to remove), so R_k is on the high side.
 
 Results
 -------
