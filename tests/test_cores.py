@@ -49,41 +49,30 @@ def test_no_more_runs_than_cores(pool):
     assert not list(pool.glob("wait-*"))
 
 
-def test_better_rank_goes_first(pool):
+def queue_behind_blockers(first_rank, second_rank):
+    """Fill both cores, queue two runs of the given ranks in that order, and return the order they started in."""
     log = []
     blockers = [threading.Thread(target=hold, args=(0.3, log, f"blocker{index}")) for index in range(2)]
     for thread in blockers:
         thread.start()
     time.sleep(0.05)
-
-    # queue an early ticket of the other rank, then a later one of the loop's rank
-    early = threading.Thread(target=hold, args=(0.05, log, "other"))
-    early.start()
-    time.sleep(0.05)
-    cores.rank = cores.LOOP
-    late = threading.Thread(target=hold, args=(0.05, log, "loop"))
-    late.start()
-    for thread in blockers + [early, late]:
+    waiters = []
+    for name, rank in (("first", first_rank), ("second", second_rank)):
+        cores.rank = rank
+        waiters.append(threading.Thread(target=hold, args=(0.05, log, name)))
+        waiters[-1].start()
+        time.sleep(0.05)
+    for thread in blockers + waiters:
         thread.join()
-    starts = [name for kind, name, _ in sorted(log, key=lambda entry: entry[2]) if kind == "start"]
-    assert starts.index("loop") < starts.index("other")
+    return [name for kind, name, _ in sorted(log, key=lambda entry: entry[2]) if kind == "start" and "blocker" not in name]
+
+
+def test_better_rank_goes_first(pool):
+    assert queue_behind_blockers(cores.OTHER, cores.LOOP) == ["second", "first"]
 
 
 def test_same_rank_keeps_its_order(pool):
-    log = []
-    blockers = [threading.Thread(target=hold, args=(0.3, log, f"blocker{index}")) for index in range(2)]
-    for thread in blockers:
-        thread.start()
-    time.sleep(0.05)
-    first = threading.Thread(target=hold, args=(0.3, log, "first"))
-    first.start()
-    time.sleep(0.05)
-    second = threading.Thread(target=hold, args=(0.3, log, "second"))
-    second.start()
-    for thread in blockers + [first, second]:
-        thread.join()
-    starts = [name for kind, name, _ in sorted(log, key=lambda entry: entry[2]) if kind == "start"]
-    assert starts.index("first") < starts.index("second")
+    assert queue_behind_blockers(cores.OTHER, cores.OTHER) == ["first", "second"]
 
 
 def test_ticket_of_an_ended_process_is_dropped(pool):
