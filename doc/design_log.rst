@@ -515,3 +515,116 @@ The CI run on a clean clone of 801dbc9 (empty HOME, a copy of shared beside it, 
      -
 
 Every retry followed a time step too small, in the divider's swing deck at tt, the supply bench's settling deck at fast and the spur bench's lock and probe decks, and their causes are still open (design review DR-25).
+
+Operating points that stalled in gmin stepping
+----------------------------------------------
+
+*Failure.* The CI run of 3bf9681 ran five decks again after a time step too small: the divider's swing deck at N = 24 at tt, the supply bench's settling deck at fast, the probe deck of the spur bench's mismatch sample 7 (twice) and the lock deck at V_hi of sample 4. A retry shortens the step and changes the solver's options, so a retried deck's figures are not those of the deck as written. At the crossings, on the benches of the same commit, three decks failed through every option set.
+
+*Cause.* Each failing deck was rebuilt as its first attempt and failed as in CI. In every deck of these benches the plain Newton iteration fails at the first time point, and the operating point comes from ngspice's dynamic gmin stepping. That homotopy puts a conductance from every node to ground, and in three of the decks it took a latch of the regulator's level shifters through its threshold part-way, where the homotopy folds and every later fallback failed too:
+
+- In the divider's and the spur bench's ring decks, the shared driver net ``level_high`` (one kit buffer for every static high pin) sagged to between 0.42 and 0.71 V under the conductance on the inner nodes of the gates it drives, and the ``fast`` level shifter flipped at a gmin of about 1.2e-5 S. With vctrl stepped in 1 mV steps, 6 of 12 operating points of the divider's swing deck and 5 of 6 of sample 7's probe failed.
+- In the supply bench's settling deck ``fast`` is low, so the refresh switch follows the one-shot. Its delay node, behind 50 kOhm, was pulled through its buffer's threshold, and the refresh switch's level shifter flipped at 4.5e-6 S (4 of 6 operating points failed).
+- The lock deck at V_hi failed in its transient, 38.35 ns in, where a 500 ps step crossed the end of the refresh pulse. A Newton iterate in that step took the PSP model of a pMOS in the regulator's and2 to a square root of a negative number (found with floating-point traps in a debugger), and ngspice tried every shorter step from the NaN it had left.
+
+The devices that ngspice names in these logs (the bias cell's well diode and Q1) are only the first of the NaN nodes. Every deck also prints a NaN from a VBIC thermal node in the failed plain iteration, where Q2's temperature, limited to 100 K a step with no floor, falls towards 0 K. That happens in passing decks too and does not decide the failures.
+
+*Fix.* ``.ic`` lines hold the driver nets at vdd and 0 V (``closedloop.held_levels``, in the divider's decks and the spur bench's probe, ring and lock decks) and the one-shot's delay node at vdd (the supply bench's settling deck), where their operating points lie anyway. Without ``uic`` an ``.ic`` holds a node only through the operating point. With vctrl stepped as above no operating point failed (0 of 12, 0 of 6 and 0 of 6), and the swing deck's operating point took 2.1 CPU s instead of 12.6. The spur bench's lock decks take a 250 ps step limit instead of 500 ps, which costs 2 % more Newton iterations. These were development runs of the rebuilt decks, one at a time. The same hold on the spur bench's admittance deck made its operating point fail in one mismatch sample at fast_hot_low that had passed without it, so that deck was left as it was.
+
+*Still open.* At slow_cold, with these fixes, the spur bench's nominal run needed no retry, but six of its eight mismatch samples needed one to three retries, most of them in the lock decks, and in sample 6 the probe's first operating point failed and its retry settled with the rail at 0 V, so the ring never ran and the run gave no figure (``doc/crossings.rst``). Holding more nodes moves the fold rather than removing it. A start-up that the benches take from a powered-down state, as the chip does, would avoid the homotopy, but it costs a transient of several microseconds in every deck and was not tried.
+
+*Figures that move with round-off.* The ring in these decks starts from its operating point, which is converged only to the simulator's tolerance, and some readings follow the start. With no change but 1 uV on a control source, the divider's restart error at N = 28 moved from 0.485 to 0.075 periods and its band 31 reading from 955.2 to 972.5 MHz, and 100 nV on an idle net moved the spur bench's Kv at V_lo from 578.8 to 473.6 MHz/V. The restart error (a phase), the smallest dividing swing and the spur bench's rail step response are the most exposed, and part of the spread between mismatch samples is this rather than mismatch (the spur bench's settled rail gain ranged from -195 to +36 MHz/V over the samples). The fixes above move these figures by about that spread. The rail path stays more than 20 dB below the control path in every sample, so the spur rows do not depend on it. Readings averaged over whole cycles once the ring has settled would make these figures repeatable, and that is not done yet.
+
+The divider's band readings waited 0.5 ns after a band step, and a step from band 15 to 16 needs about 2 ns, so its band 31 reading moved with the start. It now waits 2.5 ns, and at tt it picks band 21 for N = 24 (1158.0 MHz at V_mid), as the ring bench does, where it picked band 22 before. The spur bench's probe reads 2.5 ns windows instead of 1.5 ns, because band 24 runs at about 0.93 GHz at the cold crossings and a 1.5 ns window held too few crossings there.
+
+CI within its budget
+--------------------
+
+*Failure.* The CI run on a clean clone of 3bf9681 took 2392 s, with 2081 s in the PLL's ``spec`` check and 270 s in its ``faults``. Its benches used 14,971 CPU s and ran five decks twice after a time step too small (previous entry). The loop benches started 619, 624 and 625 s into ``spec`` (tt, slow and fast) and the one at tt, the last to end, ended at 2080 s.
+
+*Cause.* signoff runs eight bench runs side by side, and each ran two to four decks as separate ngspice processes, so about twenty simulators shared eight cores. Past eight, each takes more CPU for the same work. Copies of a 16 ns piece of the transistor loop deck took 52.6 CPU s alone, 61.0 s each as eight copies and 72.7 s each as sixteen (a development run). The ring bench at tt took 493 CPU s in a ``signoff sim`` run on a machine with four other simulators, against 782 s in that CI run. The pump's hot leakage row also ran the whole pump bench three more times, pulse decks included, for a figure that its DC sweeps give (305 CPU s).
+
+*Fix.*
+
+- Every simulator run takes one of the machine's cores from a shared set of lock files before it starts, and gives it back when it ends (``benches/pllbench/cores.py``). The loop bench's runs are served first, then the model bench's, then every other run in the order it asked. A lock is held by the waiting bench's own process, so a bench that dies frees its cores. The flow bench's OpenROAD run takes a core in the same way. The benches' lowered priority, which this replaces, is gone.
+- With the load held at eight, a bench can run more decks at once without costing CPU: the loop bench three (the transistor run, the settling run and the block decks), the model bench five, the ring bench four, and the spur bench runs its admittance and lock decks side by side.
+- The row ``pump_off_leakage`` takes a bench entry of its own, ``pump_leakage`` (``benches/pump.py leakage``), which runs the current sweeps alone, 6.6 to 6.9 CPU s a run.
+- Each bench's time-out is 60 minutes, or 100 where it was longer, because a run now waits for a core.
+
+The CI run on a clean clone of 5a0e865 (empty HOME, a copy of shared beside it, nothing else on the machine) took 2120 s, with 1789 s in ``spec`` and 279 s in ``faults``. signoff ended SIGNOFF OPEN for the PLL, with 45 of 48 spec items passed and the same three rows open (random_jitter, pump_pulsed_match and pump_static_error), and all three planted faults caught. The ring's configuration ended SIGNOFF PASS, with its DRC in 114 s and its spec check in 448 s beside the PLL's. No deck needed a retry, in ``spec`` or in ``faults``. The loop benches started 663, 672 and 678 s into ``spec`` (tt, slow and fast) and ended at 1481, 1463 and 1788 s, so the loop bench at fast was the last to end. The benches used 12,222 CPU s, 18 % less than before, and the fault runs 1455 CPU s against 1260 s before.
+
+.. list-table:: Bench CPU seconds in the CI runs of 3bf9681 (before) and 5a0e865 (after), as before / after
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Other runs
+     - Retries
+   * - loop
+     - 1728 / 1431
+     - 1655 / 1392
+     - 2185 / 1777
+     -
+     - 0 / 0
+   * - model
+     - 473 / 425
+     - 462 / 369
+     - 635 / 568
+     -
+     - 0 / 0
+   * - ring
+     - 782 / 628
+     - 691 / 475
+     - 816 / 588
+     -
+     - 0 / 0
+   * - supply
+     - 540 / 470
+     - 555 / 437
+     - 584 / 524
+     -
+     - 1 / 0
+   * - divider
+     - 398 / 412
+     - 360 / 405
+     - 429 / 443
+     -
+     - 1 / 0
+   * - spur
+     - 109 / 92
+     - 111 / 101
+     - 116 / 123
+     - eight samples at tt: 871 / 744
+     - 3 / 0
+   * - pump
+     - 114 / 85
+     - 108 / 80
+     - 130 / 95
+     - hot leakage runs: 305 / 20 (``pump_leakage``)
+     - 0 / 0
+   * - detector
+     - 118 / 66
+     - 106 / 58
+     - 89 / 62
+     -
+     - 0 / 0
+   * - regulator
+     - 25 / 20
+     - 24 / 19
+     - 24 / 21
+     -
+     - 0 / 0
+   * - flow (no corner)
+     - 428 / 292
+     -
+     -
+     -
+     -
+
+*Figures compared.* Every ``name = value`` line that the benches printed in the two CI runs was compared, at every corner and sample. The loop, model, ring, pump, detector, regulator, flow and logic benches printed the same figures to the last digit. The figures that moved are those of the decks whose operating points and windows changed (previous entry):
+
+- Divider. The band picks now match the ring bench's output bands at every corner: band 21 instead of 22 for N = 24 at tt, and band 17 instead of 18 for N = 32 at fast. Sensitivity margin 2.646, 3.397 and 2.155 before, 2.587, 3.417 and 1.914 after (tt, slow and fast, limit 1.5). The margin at fast fell because band 17 runs faster at 0.8 V than band 18, so the smallest dividing swing rose from 0.138 to 0.156 V. Restart error 0.602, 0.273 and 0.582 before, 0.809, 0.730 and 0.567 after (limit 1), within the spread of the ring's start. Thin-oxide stress and the swings moved by under 1 mV, and no count failed.
+- Spur. Worst sideband -66.38, -64.34 and -68.34 dBc before, -66.44, -64.29 and -68.45 dBc after, and the worst mismatch sample -65.04 before and -65.53 dBc after (sample 4 both times). The trim code of three samples moved by one, and the rail path's figures moved by up to 10 dB with the ring's start, 19 dB or more under the vctrl path.
+- Supply. Period jitter 0.4319, 0.4110 and 0.5405 ps before, 0.4308, 0.4074 and 0.5404 ps after (limit 1.5), from the settling deck's mended operating point.
