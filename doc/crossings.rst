@@ -1287,9 +1287,9 @@ Two cells come from the kept logs of the failed spur run at slow_cold: reference
    * - reference_spur
      - at most -35 dBc
      - extracted ring
-     - -66.38
-     - -64.34
-     - -68.34
+     - -66.44
+     - -64.29
+     - -68.45
      - -66.21
      - -67.16
      - -69.17
@@ -1297,7 +1297,7 @@ Two cells come from the kept logs of the failed spur run at slow_cold: reference
    * - reference_spur_mismatch
      - at most -35 dBc
      - extracted ring
-     - -65.04
+     - -65.53
      -
      -
      - -63.08
@@ -1337,9 +1337,9 @@ Two cells come from the kept logs of the failed spur run at slow_cold: reference
    * - divider_lv_stress
      - at most 1.32 V
      - extracted ring
-     - 1.2372
-     - 1.2387
-     - 1.2985
+     - 1.2365
+     - 1.2391
+     - 1.2988
      - 1.1873
      - 1.2597
      - 1.2962
@@ -1347,9 +1347,9 @@ Two cells come from the kept logs of the failed spur run at slow_cold: reference
    * - divider_sensitivity
      - at least 1.5
      - extracted ring
-     - 2.646
-     - 3.397
-     - 2.155
+     - 2.587
+     - 3.417
+     - 1.914
      - 3.022
      - 2.348
      - 2.439
@@ -1357,9 +1357,9 @@ Two cells come from the kept logs of the failed spur run at slow_cold: reference
    * - divider_restart
      - at most 1
      - extracted ring
-     - 0.602
-     - 0.273
-     - 0.582
+     - 0.809
+     - 0.73
+     - 0.567
      - 0.655
      - 0.47
      - 0.54
@@ -1367,9 +1367,9 @@ Two cells come from the kept logs of the failed spur run at slow_cold: reference
    * - supply_ripple_jitter
      - at most 1.5 ps
      - extracted ring
-     - 0.4319
-     - 0.411
-     - 0.5405
+     - 0.4308
+     - 0.4074
+     - 0.5404
      - 0.5863
      - 0.3641
      - 0.5085
@@ -1453,7 +1453,7 @@ Spur bench at slow_cold
    From the spur run at slow_cold, extracted ring. The nominal run met reference_spur at -66.21 dBc and seven mismatch samples gave -66.88 to -63.08 dBc, but sample 6 gave no value, so the run is entered as failed. Its probe's first attempt stopped with a time step too small, and the retry's operating point held the regulator's rail at 2 uV, so the ring never ran and the probe found no zero crossing. In six other samples the lock decks needed one to three retries each before they ran. The sign-off corners ran every spur deck without a retry in the CI run. The design log gives what is known of these operating points (section Operating points that stalled in gmin stepping). Log: ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_6/command.log``.
 
 Divider thin-oxide stress
-   From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2962 V at fast_wcs_passives, 1.2597 V at fast_hot_low and 1.2562 V at slow_bcs_passives, against FASTSTRESS V at fast in the CI run and the row's 1.32 V.
+   From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2962 V at fast_wcs_passives, 1.2597 V at fast_hot_low and 1.2562 V at slow_bcs_passives, against 1.2988 V at fast in the CI run and the row's 1.32 V.
 
 Regulator headroom
    From the regulator runs, on the schematic. The follower's gate headroom is lowest at slow_bcs_passives (0.4157 V) and slow_cold (0.4164 V), against 0.4500 V at slow in the CI run and the row's 0.3 V.
