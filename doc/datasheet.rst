@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-The figures in the tables below come from the CI run of 801dbc9 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 2313 s. For the PLL it ended SIGNOFF OPEN, with 45 of its 48 spec items passed and all three planted faults caught. The open items are the rows random_jitter, pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is missed too. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+The figures in the tables below come from the CI run of 5a0e865 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 2120 s, and no deck in it had to run twice. For the PLL it ended SIGNOFF OPEN, with 45 of its 48 spec items passed and all three planted faults caught. The open items are the rows random_jitter, pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is missed too. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
@@ -416,23 +416,23 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
      - model
    * - supply_ripple_jitter
      - Period jitter pk-pk, 30 mV of 10 MHz on vdd33 (ps)
-     - 0.4319
-     - 0.4110
-     - 0.5405
+     - 0.4308
+     - 0.4074
+     - 0.5404
      - at most 1.5
      - supply
      - extracted ring
    * - reference_spur
      - Worst sideband over harmonics 1 to 5 and V_lo, V_mid and V_hi (dBc)
-     - -66.38
-     - -64.34
-     - -68.34
+     - -66.44
+     - -64.29
+     - -68.45
      - at most -35
      - spur
      - extracted ring
    * - reference_spur_mismatch
      - The same over eight mismatch samples, worst (dBc)
-     - -65.04
+     - -65.53
      -
      -
      - at most -35
@@ -539,7 +539,7 @@ The drawn ring also has a configuration of its own (``signoff/ring.toml``). In t
 
 Random jitter is an estimate, and it misses its limit, so the row random_jitter stands on the pending list. The model bench estimates it at each N, and the worst N is 24 at tt, 28 at slow and 32 at fast. Between 73 and 77 % of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The noise runs are made in the band and at the lock voltage of N = 32, and N = 24 and 28 reuse them. The Loop model note, section Random jitter estimate, gives each source's share, and the phase-noise plot under Plots shows the phase noise of each source at N = 32 and tt. A share by device is not printed yet (design review DR-23).
 
-The reference spur is met. The spur bench (see the note Reference spur) holds the bias cell, regulator, detector and pump on transistors in lock at V_lo, V_mid and V_hi, takes the filter and the V-to-I converter through their admittance on vctrl, and uses the extracted ring's gains from a short ring run. Its worst sideband lies at 48 MHz and V_lo at every corner. The vctrl path sets it, and the rail path stays 27 dB (tt), 35 dB (slow) and 20 dB (fast) below it.
+The reference spur is met. The spur bench (see the note Reference spur) holds the bias cell, regulator, detector and pump on transistors in lock at V_lo, V_mid and V_hi, takes the filter and the V-to-I converter through their admittance on vctrl, and uses the extracted ring's gains from a short ring run. Its worst sideband lies at 48 MHz and V_lo at every corner. The vctrl path sets it, and the rail path stays 25 dB (tt), 34 dB (slow) and 19 dB (fast) below it.
 
 The controller goes through the kit's stock OpenROAD flow (``benches/flow.py``, slow and fast Liberty corners, 5 % derate, cnt_clk constrained at 660 MHz). In the same CI run it routed with no violation and met setup and hold at both Liberty corners. The Controller note, section Place and route, gives the constraints.
 
@@ -591,25 +591,25 @@ The project's own rows, most of them added by the design review, are below. Thei
      - extracted ring
    * - divider_sensitivity
      - Ring swing over the smallest swing that pll_div4 divides
-     - 2.65
-     - 3.40
-     - 2.16
+     - 2.59
+     - 3.42
+     - 1.91
      - at least 1.5
      - divider
      - extracted ring
    * - divider_restart
      - First divider edge after a restart (cnt_clk periods)
-     - 0.602
-     - 0.273
-     - 0.582
+     - 0.809
+     - 0.730
+     - 0.567
      - at most 1
      - divider
      - extracted ring
    * - divider_lv_stress
      - Largest voltage on a thin-oxide device of the divider (V)
-     - 1.2372
-     - 1.2387
-     - 1.2985
+     - 1.2365
+     - 1.2391
+     - 1.2988
      - at most 1.32
      - divider
      - extracted ring
@@ -691,7 +691,7 @@ The project's own rows, most of them added by the design review, are below. Thei
      - 6.155
      - 6.775
      - at most 10
-     - pump
+     - pump_leakage
      - schematic
    * - pump_pulsed_match
      - Pulsed up and down current mismatch, worst of V_lo, V_mid and V_hi (%)
@@ -761,7 +761,7 @@ loop_static_error is taken at the lock point of N = 32, near V_mid. After a cali
      - -12.3, -3.2, -10.7
      - 24.5, 9.3, -63.2
 
-While a pulse steers one current to vctrl, the pump's dummy node keeps the other, and any droop of that node returns to vctrl at the next hand-over. With the earlier dummy node of 1 pF the up current fell at V_lo, and in the same decks its pulsed mismatch at V_lo was 25 to 34 % (``signoff sim`` of the pump bench, Design log, section Pulsed pump current at the ends of the window). The dummy node is now held on 10 pF by a follower that works over the whole window (Phase detector, charge pump and loop filter note, section Charge pump). What is left comes from the up and down switches, whose turn-on thresholds follow vctrl in opposite directions, so the hand-over leaves more up charge as vctrl rises. The balance offset is therefore worst at V_hi at tt and fast. Both rows stay on the pending list after three recorded attempts. A deck that holds vctrl with a source does not show the loop's balance (same section of the Design log). The spur bench's lock decks hold it in that way, and in the same run they balance at -53.2 ps (tt), -35.9 ps (slow) and -44.2 ps (fast) at V_lo.
+While a pulse steers one current to vctrl, the pump's dummy node keeps the other, and any droop of that node returns to vctrl at the next hand-over. With the earlier dummy node of 1 pF the up current fell at V_lo, and in the same decks its pulsed mismatch at V_lo was 25 to 34 % (``signoff sim`` of the pump bench, Design log, section Pulsed pump current at the ends of the window). The dummy node is now held on 10 pF by a follower that works over the whole window (Phase detector, charge pump and loop filter note, section Charge pump). What is left comes from the up and down switches, whose turn-on thresholds follow vctrl in opposite directions, so the hand-over leaves more up charge as vctrl rises. The balance offset is therefore worst at V_hi at tt and fast. Both rows stay on the pending list after three recorded attempts. A deck that holds vctrl with a source does not show the loop's balance (same section of the Design log). The spur bench's lock decks hold it in that way, and in the same run they balance at -53.1 ps (tt), -35.9 ps (slow) and -44.2 ps (fast) at V_lo.
 
 pump_off_leakage judges the pump's leakage at 85 °C with both supplies 5 % low. A weak nMOS now pulls the header of the released force source to vss. Before that change, ``make crossings`` on the circuits of 598ce59 measured 106.1 nA there with the pump off at the fast process, because the header and the force source both sat at Vgs = 0 (see the page Crossings of the corners and design review DR-21). The slow corner already has those conditions. At tt and fast the pump bench of the same run gives 0.66 and 1.52 nA with the pump off.
 

@@ -22,7 +22,7 @@ Gear integration is used in the lock decks, because trap rings in the current of
 Results
 -------
 
-.. list-table:: Reference spur (bench spur, ``signoff sim`` with ``--samples 0``; ring extracted, other blocks schematic with estimated wires)
+.. list-table:: Reference spur (bench spur in the CI run of 5a0e865; ring extracted, other blocks schematic with estimated wires)
    :header-rows: 1
 
    * - Figure
@@ -31,19 +31,19 @@ Results
      - fast
      - Limit
    * - reference_spur_dbc
-     - -63.84
-     - -62.64
-     - -64.14
+     - -66.44
+     - -64.29
+     - -68.45
      - at most -35
    * - reference_spur_vctrl_dbc (vctrl path alone)
-     - -64.02
-     - -62.74
-     - -64.35
+     - -66.65
+     - -64.43
+     - -68.72
      -
    * - reference_spur_rail_dbc (rail path alone)
-     - -93.38
-     - -99.55
-     - -88.05
+     - -91.82
+     - -97.94
+     - -88.03
      -
    * - band, trim_code
      - 10, 18
@@ -51,39 +51,39 @@ Results
      - 17, 14
      -
    * - kv_lo, kv_mid, kv_hi (MHz/V)
-     - 521, 544, 568
-     - 423, 447, 471
-     - 667, 708, 749
+     - 520.3, 544.6, 568.8
+     - 424.4, 446.9, 469.3
+     - 663.3, 707.9, 752.4
      -
    * - vctrl_ripple_lo, _mid, _hi at 48 MHz (uV)
-     - 116.0, 58.6, 6.2
-     - 165.5, 110.7, 38.9
-     - 87.2, 31.2, 4.8
+     - 85.812, 44.827, 8.823
+     - 135.867, 88.087, 35.264
+     - 53.031, 21.816, 5.264
      -
    * - rail_ripple at 48 MHz, lo (uV)
-     - 23.3
-     - 19.8
-     - 25.6
+     - 24.580
+     - 20.560
+     - 25.026
      -
    * - rail_gain_48mhz (MHz/V, magnitude)
-     - 88.2
-     - 51.0
-     - 146.4
+     - 99.4
+     - 59.2
+     - 152.3
      -
    * - balance_offset_lo, _mid, _hi (ps)
-     - -65.7, 17.3, -5.4
-     - -32.3, 16.1, 41.8
-     - -69.6, 14.8, -32.6
+     - -53.1, 3.3, -29.5
+     - -35.9, 2.7, 4.8
+     - -44.2, 7.4, -52.5
      -
    * - cpu_s
-     - 112
-     - 104
-     - 174
+     - 92
+     - 101
+     - 123
      - 120 (plan)
 
-The worst sideband is at 48 MHz and V_lo at every corner, and the vctrl path sets it. The rail path is 25 to 37 dB lower, so its phase moves the total by under 0.5 dB. The balance offset at V_mid (15 to 17 ps) agrees with the pump balance of 14.7 ps that the loop bench's pulse deck finds at tt.
+The worst sideband is at 48 MHz and V_lo at every corner, and the vctrl path sets it. The rail path is 19 to 34 dB lower, so even in phase it would raise the total by under 0.9 dB. The balance offset at V_mid (2.7 to 7.4 ps) is near the pump balance of 5.2 ps that the loop bench's pulse deck finds at tt in the same run.
 
-With mismatch (``signoff sim signoff/pll.toml spur --corner tt --samples 8``, eight fixed-seed samples at tt) the figure runs from -66.71 to -60.55 dBc, the worst in sample 4, where the vctrl path alone gives -60.65 dBc and the rail path -93.76 dBc. The samples took 92 to 183 CPU s.
+With mismatch (eight fixed-seed samples at tt, the row reference_spur_mismatch in the same CI run) the figure runs from -68.17 to -65.53 dBc, the worst in sample 4, where the vctrl path alone gives -65.75 dBc and the rail path -91.53 dBc. The samples took 82 to 100 CPU s.
 
 Limits of the method
 --------------------
@@ -91,4 +91,4 @@ Limits of the method
 - The rail's step response is taken to hold its value after a 4 ns record, which leaves out part of the V-to-I's V_mid tap (about 6 ns). With the rail path 25 dB or more under the vctrl path, this does not move the figure.
 - Kv is the ring's static gain. The V-to-I's response to vctrl above 48 MHz is not checked.
 - The ring is a resistor on the rail in the lock decks, so the rail ripple does not include the ring's own current.
-- The run costs 104 to 174 CPU s, over the 60 s aimed at and, at fast, over the plan's 2 minutes. Most of it is the probe and ring decks (about 55 s at tt) and the three lock decks (about 20 s each).
+- The run costs 92 to 123 CPU s (CI run of 5a0e865), over the 60 s aimed at and, at fast, just over the plan's 2 minutes. Most of it is the probe and ring decks and the three lock decks.
