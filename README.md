@@ -90,7 +90,7 @@ Other targets: `make ring` (every band of the ring), `make bench BENCH=detector`
 
 `make plots` draws the datasheet's plots into `doc/plots` with matplotlib, which `make setup` installs. It simulates nothing: it reads the newest runs of the ring, loop and model benches at tt under `build/signoff`, so run `make ring`, `make loop` and `make bench BENCH=model` first. It builds the loop model first, for the model's traced lock.
 
-`make crossings` runs each block's shortest bench once at the crossings of the corners that the specification's ranges allow (slow process at -40 °C, fast process at 85 °C with both supplies at -5 %, and passives against transistors), one bench at a time on two cores. It is not part of CI. It writes each run's figures and verdict to `build/crossings/results.json`, and `doc/crossings.rst` holds the results of its last run.
+`make crossings` runs each block's shortest bench once at the crossings of the corners that the specification's ranges allow (slow process at -40 °C, fast process at 85 °C with both supplies at -5 %, and passives against transistors), one bench at a time. It is not part of CI. Every simulator run of the benches takes one of the machine's cores from a shared set (`benches/pllbench/cores.py`), so you can run several instances side by side, as `doc/crossings.rst` shows, without loading the machine past its cores. It writes each run's figures and verdict to `build/crossings/results.json`, and `doc/crossings.rst` holds the results of its last run.
 
 ## Planted faults
 
