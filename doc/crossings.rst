@@ -56,9 +56,9 @@ To run a part, pass the script's options, for example::
 
     make crossings CROSSING_ARGS="--bench pump,regulator --crossing slow_cold"
 
-``scripts/crossings.py`` runs every bench at every crossing with ``signoff sim``, in the order of the table below and one bench at a time, so a bench that runs two or three decks side by side has the two cores to itself. It prints each bench's printout as the bench ends, then the bench's verdict. After every run it writes ``build/crossings/results.json`` with the command, the exit code, the CPU and wall seconds, every figure that the bench printed and every row with its limit, view and signoff's verdict, and it keeps the run folder and printout under ``build/crossings/CROSSING/``. A row passes where signoff prints it as met and misses otherwise. A run that prints no row or no figure, prints a row as not measured, or exits non-zero without a missed row, is entered as failed, never skipped. A later run of the same bench at the same crossing replaces its entry. The tables below come from ``python3 scripts/crossings.py --table rows`` and ``--table runs``.
+``scripts/crossings.py`` runs every bench at every crossing with ``signoff sim``, in the order of the table below and one bench at a time. It prints each bench's printout as the bench ends, then the bench's verdict. After every run it writes ``build/crossings/results.json`` with the command, the exit code, the CPU and wall seconds, every figure that the bench printed and every row with its limit, view and signoff's verdict, and it keeps the run folder and printout under ``build/crossings/CROSSING/``. A row passes where signoff prints it as met and misses otherwise. A run that prints no row or no figure, prints a row as not measured, or exits non-zero without a missed row, is entered as failed, never skipped. A later run of the same bench at the same crossing replaces its entry. The tables below come from ``python3 scripts/crossings.py --table rows`` and ``--table runs``.
 
-To run crossings side by side, give each instance its own results file, then merge the files into ``build/crossings/results.json`` before you print the tables. An instance runs up to three decks at once (the divider), so two instances need five free cores::
+To run crossings side by side, give each instance its own results file, then merge the files into ``build/crossings/results.json`` before you print the tables. Every simulator run of the benches takes one of the machine's cores from a shared set (``benches/pllbench/cores.py``) and waits while none is free, so instances side by side never load the machine past its cores::
 
     make crossings CROSSING_ARGS="--crossing slow_cold --results build/crossings/results_slow_cold.json"
     make crossings CROSSING_ARGS="--crossing fast_hot_low --results build/crossings/results_fast_hot_low.json"
