@@ -551,7 +551,9 @@ CI within its budget
 - The row ``pump_off_leakage`` takes a bench entry of its own, ``pump_leakage`` (``benches/pump.py leakage``), which runs the current sweeps alone, 6.6 to 6.9 CPU s a run.
 - Each bench's time-out is 60 minutes, or 100 where it was longer, because a run now waits for a core.
 
-The CI run on a clean clone of 5a0e865 (empty HOME, a copy of shared beside it, nothing else on the machine) took 2120 s, with 1789 s in ``spec`` and 279 s in ``faults``. signoff ended SIGNOFF OPEN for the PLL, with 45 of 48 spec items passed and the same three rows open (random_jitter, pump_pulsed_match and pump_static_error), and all three planted faults caught. The ring's configuration ended SIGNOFF PASS, with its DRC in 114 s and its spec check in 448 s beside the PLL's. No deck needed a retry, in ``spec`` or in ``faults``. The loop benches started 663, 672 and 678 s into ``spec`` (tt, slow and fast) and ended at 1481, 1463 and 1788 s, so the loop bench at fast was the last to end. The benches used 12,222 CPU s, 18 % less than before, and the fault runs 1455 CPU s against 1260 s before.
+The CI run on a clean clone of 5a0e865 (empty HOME, a copy of shared beside it, nothing else on the machine) took 2120 s, with 1789 s in ``spec`` and 279 s in ``faults``. signoff ended SIGNOFF OPEN for the PLL, with 45 of 48 spec items passed and the same three rows open (random_jitter, pump_pulsed_match and pump_static_error), and all three planted faults caught. The ring's configuration ended SIGNOFF PASS, with its DRC in 114 s and its spec check in 448 s beside the PLL's. No deck needed a retry, in ``spec`` or in ``faults``. The loop benches started 663, 672 and 678 s into ``spec`` (tt, slow and fast) and ended at 1481, 1463 and 1788 s, so the loop bench at fast was the last to end. The benches used 12,222 CPU s, 18 % less than before and 40 % less than the 20,314 CPU s of the run that design review DR-25 records, and the fault runs 1455 CPU s against 1260 s before.
+
+The loop benches can't start before signoff has run the model, ring, supply and spur benches, whose rows come first. Those used about 5,300 CPU s in this run, which is 663 s of eight cores, the time at which the loop benches started, and the loop bench at fast then needs about 1100 s for its band fit and its transistor run. A shorter CI therefore needs less CPU in those four benches or a shorter transistor run at fast, and neither can come from scheduling alone.
 
 .. list-table:: Bench CPU seconds in the CI runs of 3bf9681 (before) and 5a0e865 (after), as before / after
    :header-rows: 1
