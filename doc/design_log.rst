@@ -448,7 +448,7 @@ The README's two commands on a fresh clone
 
 *Cause.* Only ``make layout`` drew the ring, and ``.ci/run`` ran that step itself, so CI never met the gap. ``signoff sim`` prints a bench's output only when all its runs have ended.
 
-*Fix.* ``loop``, ``ring``, ``bench`` and ``signoff`` depend on the drawn ring's GDS, ``scripts/sim.sh`` shows each run's log while ``signoff sim`` runs, and ``make setup`` installs matplotlib. On a fresh clone of 05e2dc7 with an empty HOME, ``make setup`` took 13 s and ``make loop`` 14 min 22 s (1533 CPU s in the bench) on an 8-core machine that was running other simulations, with the bench's progress lines shown as they came. On a fresh clone of 2132f0c, with the mended pump and nothing else simulating, ``make loop`` took 14 min 19 s (1581 CPU s).
+*Fix.* ``loop``, ``ring``, ``bench`` and ``signoff`` depend on the drawn ring's GDS, ``scripts/sim.sh`` shows each run's log while ``signoff sim`` runs, and ``make setup`` installs matplotlib. On a fresh clone of 05e2dc7 with an empty HOME, ``make setup`` took 13 s and ``make loop`` 14 min 22 s (1533 CPU s in the bench) on an 8-core machine that was running other simulations, with the bench's progress lines shown as they came. On a fresh clone of 2132f0c, with the mended pump and nothing else simulating, ``make loop`` took 14 min 19 s (1581 CPU s). On a fresh clone of 80de3dd, with the benches' shared cores and three decks side by side, it took 12 min 49 s (1431 CPU s) with the same figures.
 
 CI run with the mended pump
 ---------------------------
