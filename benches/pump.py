@@ -196,7 +196,7 @@ def force_steps(corner):
 
 
 def main():
-    if len(sys.argv) > 2 or sys.argv[1:] not in ([], ["leakage"]):
+    if sys.argv[1:] not in ([], ["leakage"]):
         fail(BENCH, "usage: python3 benches/pump.py [leakage]")
     leakage_only = sys.argv[1:] == ["leakage"]
     try:
