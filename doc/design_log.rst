@@ -555,6 +555,8 @@ The CI run on a clean clone of 5a0e865 (empty HOME, a copy of shared beside it, 
 
 The loop benches can't start before signoff has run the model, ring, supply and spur benches, whose rows come first. Those used about 5,300 CPU s in this run, which is 663 s of eight cores, the time at which the loop benches started, and the loop bench at fast then needs about 1100 s for its band fit and its transistor run. A shorter CI therefore needs less CPU in those four benches or a shorter transistor run at fast, and neither can come from scheduling alone.
 
+A second CI run on a clean clone, of d3381cd (5a0e865 with documents, a test refactor and two simplifications that change no deck), printed the same figures to the last digit at every corner and sample, again with no retry, and took 1874 s, with 1550 s in ``spec`` and 288 s in ``faults``. The loop benches started 539, 547 and 558 s into ``spec`` and the one at fast ended last, at 1550 s. The benches used 10,955 CPU s against 12,222 s in the run of 5a0e865 for the same decks (the ring bench 477, 399 and 482 s against 628, 475 and 588 s, the loop bench 1423, 1342 and 1664 s against 1431, 1392 and 1777 s), so the machine's speed varies by about 10 % from one run to the next, and the comparison above carries that spread.
+
 .. list-table:: Bench CPU seconds in the CI runs of 3bf9681 (before) and 5a0e865 (after), as before / after
    :header-rows: 1
 
