@@ -254,35 +254,46 @@ def pump_pulses(corner):
 
 def pump_noise(corner, vctrl):
     """Output current noise of the pump at PULSE_CODE with up and dn both on, as in the reset overlap
-    in lock, into vctrl held at the lock voltage, and the filter's R1 into the same held node."""
+    in lock, into vctrl held at the lock voltage, and the filter's R1 into the same held node, each by
+    device. The pump's devices, its bias among them, reach vctrl only while the pump conducts."""
     body = "\n".join([
         pump_common(pump_levels(up=1, dn=1, code=PULSE_CODE), load=f"Vvc1 vc1 0 {vctrl:.5f}"),
         f"Vctrl vctrl 0 DC {vctrl:.5f} AC 1",
         "Hsense sense 0 Vctrl 1",
         ".control",
-        f"noise v(sense) Vctrl {noise.NOISE_SWEEP}",
+        "set filetype=ascii",
+        f"noise v(sense) Vctrl {noise.NOISE_SWEEP} 1",
         "setplot previous",
-        "wrdata pump_noise.txt onoise_spectrum",
+        "write pump_noise.txt all",
         ".endc",
     ])
     folder = corner.within("noise_pump")
     spice.run(folder, "noise_pump", "* pump current noise in the reset overlap", body)
-    frequencies, pump = noise.read_density(folder.folder / "pump_noise.txt", "pump")
+    frequencies, vectors = noise.read_noise_plot(folder.folder / "pump_noise.txt")
+    pump = noise.device_densities(vectors, 2)
     folder = corner.within("noise_filter")
     spice.run(folder, "noise_filter", "* loop filter noise into vctrl", noise.filter_deck(vctrl))
-    filter_frequencies, resistor = noise.read_density(folder.folder / "filter_noise.txt", "filter")
+    filter_frequencies, vectors = noise.read_noise_plot(folder.folder / "filter_noise.txt")
+    resistor = noise.device_densities(vectors, 2)
     check(numpy.allclose(frequencies, filter_frequencies, rtol=1e-6), "the pump and filter noise runs differ in frequencies")
-    spice.say(BENCH, f"pump noise at code {PULSE_CODE} with both switches on: {numpy.sqrt(pump[-1]) * 1e12:.2f} pA/rtHz at "
-                     f"{frequencies[-1] / 1e6:.1f} MHz, R1 {numpy.sqrt(resistor[0]) * 1e15:.1f} fA/rtHz at "
+    groups = {device: "pump" if device.startswith("xpump.") else "bias_cell" if device.startswith("xbias.") else "other"
+              for device in pump}
+    groups |= {device: "r1" for device in resistor}
+    total_pump, total_filter = sum(pump.values()), sum(resistor.values())
+    spice.say(BENCH, f"pump noise at code {PULSE_CODE} with both switches on: {numpy.sqrt(total_pump[-1]) * 1e12:.2f} pA/rtHz at "
+                     f"{frequencies[-1] / 1e6:.1f} MHz, R1 {numpy.sqrt(total_filter[0]) * 1e15:.1f} fA/rtHz at "
                      f"{frequencies[0] / 1e3:.0f} kHz")
-    return frequencies, {"pump": pump, "r1": resistor}
+    return frequencies, pump, resistor, groups
 
 
 def ring_noise(corner, band, vctrl, frequency_hz):
-    """The ring's own, tail, bias and rail noise at the band and lock voltage of N = 32."""
-    pins = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
+    """The ring's own, tail, bias and rail noise at a ratio's band and lock voltage."""
     step = min(time_step_ps(frequency_hz * 1.1), STEP_LIMIT_PS)
-    return noise.ring_noise(corner, closedloop.drivers(pins), band, vctrl, frequency_hz, step, lambda text: spice.say(BENCH, text))
+    return noise.ring_noise(corner, band, vctrl, frequency_hz, step, lambda text: spice.say(BENCH, text))
+
+
+def refresh_noise(corner):
+    return noise.refresh_run(corner, closedloop.rail_load(RAIL_LOAD_OHM), REFERENCE_HZ, lambda text: spice.say(BENCH, text))
 
 
 # Detector
@@ -422,12 +433,16 @@ class Characterisation:
             self.submit_noise()
 
     def submit_noise(self):
-        """Queue the noise runs at the band and lock voltage of N = 32 from the table."""
-        band, _, vlock, _, _ = preset(self.table)
-        self.noise_point = (band, vlock)
-        spice.say(BENCH, f"noise runs in band {band} at {vlock:.4f} V, N {RATIO}")
-        self.jobs["noise_ring"] = self.pool.submit(ring_noise, self.corner, band, vlock, RATIO * REFERENCE_HZ)
-        self.jobs["noise_pump"] = self.pool.submit(pump_noise, self.corner, vlock)
+        """Queue the noise runs at each ratio's band and lock voltage from the table, and the refresh run."""
+        self.noise_points = {}
+        self.jobs["noise_refresh"] = self.pool.submit(refresh_noise, self.corner)
+        for ratio in closedloop.RATIOS:
+            band, _, vlock, _, _ = preset(self.table, ratio)
+            self.noise_points[ratio] = (band, vlock)
+            spice.say(BENCH, f"noise runs for N {ratio} in band {band} at {vlock:.4f} V")
+            folder = self.corner.within(f"noise_n{ratio}")
+            self.jobs[f"noise_ring_{ratio}"] = self.pool.submit(ring_noise, folder, band, vlock, ratio * REFERENCE_HZ)
+            self.jobs[f"noise_pump_{ratio}"] = self.pool.submit(pump_noise, folder, vlock)
 
     def submit_blocks(self):
         """Queue the decks that do not need the band law."""
@@ -491,27 +506,42 @@ class Characterisation:
         return self.values
 
     def noise_values(self, detector_values):
-        """Noise densities for the model: the ring's frequency noise of each source, and the current
-        noise into vctrl of the pump and the filter."""
-        frequencies, ring, kick, gains = self.jobs["noise_ring"].result()
-        pump_frequencies, loop_sources = self.jobs["noise_pump"].result()
-        check(numpy.allclose(frequencies, pump_frequencies, rtol=1e-6), "the ring and pump noise runs differ in frequencies")
-        band, vlock = self.noise_point
-        self.kick = kick
-        return {
-            "frequency_hz": [float(value) for value in frequencies],
-            "ring_hz": RATIO * REFERENCE_HZ,
-            "pump_code": PULSE_CODE,
-            "pump_share": detector_values["reset_overlap_s"] * REFERENCE_HZ,
-            "ring": {name: [float(value) for value in density] for name, density in ring.items()},
-            "vctrl": {name: [float(value) for value in density] for name, density in loop_sources.items()},
-            "band": band,
-            "vctrl_v": vlock,
-            "kick_sensitivity_rms_s_per_c": kick["rms"],
-            "kick_floor_s": kick["floor"],
-            "kick_sign_mismatch": kick["mismatch"],
-            "ring_gain_hz_per_v": {"tail_a": float(gains[0]), "tail_b": float(gains[1]), "rail": float(gains[2])},
-        }
+        """Noise densities for the model at each ratio: the ring's frequency noise and the current
+        noise into vctrl of every device that matters, each with its group."""
+        refresh = self.jobs["noise_refresh"].result()
+        self.kicks, tables = {}, {}
+        for ratio in closedloop.RATIOS:
+            frequencies, ring, groups, kick, gains, locked = self.jobs[f"noise_ring_{ratio}"].result()
+            ring["xreg.hold.sampled"] = noise.sampled_gate(locked, frequencies, refresh, self.corner.temp)
+            groups["xreg.hold.sampled"] = "sampled_gate"
+            pump_frequencies, pumped, filtered, loop_groups = self.jobs[f"noise_pump_{ratio}"].result()
+            check(numpy.allclose(frequencies, pump_frequencies, rtol=1e-6), "the ring and pump noise runs differ in frequencies")
+            sides = [noise.grouped_sources(ring, groups, sum(ring.values())),
+                     noise.grouped_sources(pumped, loop_groups, sum(pumped.values())),
+                     noise.grouped_sources(filtered, loop_groups, sum(filtered.values()))]
+            named = {}
+            for _, owners in sides:
+                for name, group in owners.items():
+                    check(named.setdefault(name, group) == group, f"{name} stands in two groups")
+            band, vlock = self.noise_points[ratio]
+            self.kicks[ratio] = kick
+            tables[str(ratio)] = {
+                "frequency_hz": [float(value) for value in frequencies],
+                "ring_hz": ratio * REFERENCE_HZ,
+                "pump_code": PULSE_CODE,
+                "pump_share": detector_values["reset_overlap_s"] * REFERENCE_HZ,
+                "band": band,
+                "vctrl_v": vlock,
+                **{side: {name: [float(value) for value in density] for name, density in sources.items()}
+                   for side, (sources, _) in zip(("ring", "pump", "vctrl"), sides)},
+                "groups": named,
+                "kick_sensitivity_rms_s_per_c": kick["rms"],
+                "kick_floor_s": kick["floor"],
+                "kick_sign_mismatch": kick["mismatch"],
+                "ring_gain_hz_per_v": {"tail_a": float(gains[0]), "tail_b": float(gains[1]), "rail": float(gains[2])},
+                "refresh": {"update": refresh[0], "pulse_s": refresh[1], "hold_f": float(refresh[2])},
+            }
+        return tables
 
     def report(self):
         if self.fit_error is not None:
@@ -529,9 +559,10 @@ class Characterisation:
             print(f"pump_balance_{name}_ps = {self.pulses[level][2] * 1e12:.1f}")
         print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
         if self.noise_runs:
-            print(f"kick_sensitivity_ps_per_fc = {self.kick['rms'] * 1e-3:.4f}")
-            print(f"kick_floor_fs = {self.kick['floor'] * 1e15:.1f}")
-            print(f"kick_sign_mismatch_pct = {self.kick['mismatch'] * 100:.2f}")
+            for ratio, kick in self.kicks.items():
+                print(f"kick_sensitivity_n{ratio}_ps_per_fc = {kick['rms'] * 1e-3:.4f}")
+                print(f"kick_floor_n{ratio}_fs = {kick['floor'] * 1e15:.1f}")
+                print(f"kick_sign_mismatch_n{ratio}_pct = {kick['mismatch'] * 100:.2f}")
 
 
 # Model runs
@@ -618,20 +649,35 @@ def report_model(found):
 
 
 def report_jitter(runs):
-    """The random jitter estimate at every ratio, the worst with its ratio, and each source's share there."""
+    """The random jitter estimate at every ratio, the worst with its ratio, and there the share and
+    phase noise of each group and the largest devices."""
     for ratio, figures in sorted(runs.items()):
         print(f"random_jitter_n{ratio}_ps = {figures['random_jitter_ps']:.3f}")
     value, ratio = closedloop.worst({ratio: figures["random_jitter_ps"] for ratio, figures in runs.items()})
-    shares = {name[len("share_"):-len("_pct")]: share for name, share in runs[ratio].items()
+    worst = runs[ratio]
+    shares = {name[len("share_"):-len("_pct")]: share for name, share in worst.items()
               if name.startswith("share_") and name.endswith("_pct")}
     if not shares or abs(sum(shares.values()) - 100) > 0.5:
-        raise LoopError(f"the shares of the noise sources at N {ratio} do not add up to 100 %")
-    spice.say(BENCH, f"random jitter estimate, 10 kHz to 20 MHz, worst at N {ratio}: {value:.3f} ps rms; shares "
-                     + ", ".join(f"{name} {share:.1f} %" for name, share in sorted(shares.items(), key=lambda item: -item[1])))
+        raise LoopError(f"the shares of the noise groups at N {ratio} do not add up to 100 %")
+    unknown = set(shares) - set(noise.GROUPS)
+    if unknown:
+        raise LoopError(f"the model prints shares of unknown groups: {', '.join(sorted(unknown))}")
+    devices = [(worst.get(f"device_{rank}"), worst.get(f"device_{rank}_pct")) for rank in range(1, 6)]
+    if any(not isinstance(name, str) or not isinstance(share, float) for name, share in devices):
+        raise LoopError(f"the model does not name the five largest devices at N {ratio}")
+    spice.say(BENCH, f"random jitter estimate, 10 kHz to 20 MHz, worst at N {ratio}: {value:.3f} ps rms")
+    spice.say(BENCH, "group: share of the variance, phase noise at 100 kHz and 1 MHz")
+    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+        spice.say(BENCH, f"  {name}: {share:.1f} %, {worst[f'dbc_100khz_{name}']:.1f} and {worst[f'dbc_1mhz_{name}']:.1f} dBc/Hz")
+    spice.say(BENCH, "largest devices: " + ", ".join(f"{name} {share:.1f} %" for name, share in devices))
     print(f"random_jitter_ps = {value:.3f}")
     print(f"random_jitter_worst_n = {ratio}")
     for name, share in sorted(shares.items()):
         print(f"random_jitter_share_{name}_pct = {share:.2f}")
+        print(f"random_jitter_{name}_dbc_100khz = {worst[f'dbc_100khz_{name}']:.2f}")
+        print(f"random_jitter_{name}_dbc_1mhz = {worst[f'dbc_1mhz_{name}']:.2f}")
+    for rank, (_, share) in enumerate(devices, start=1):
+        print(f"random_jitter_device_{rank}_pct = {share:.2f}")
 
 
 # Loop runs
@@ -751,13 +797,13 @@ def model_step(corner, path, band, trim, vctrl, error, stop_ns, name):
     return errors
 
 
-def preset(table):
-    """Band, trim code and lock voltage for N = 32 as the controller would pick them, and the preset
+def preset(table, ratio=RATIO):
+    """Band, trim code and lock voltage for a ratio as the controller would pick them, and the preset
     that starts the loop runs off lock."""
-    target = RATIO * REFERENCE_HZ
+    target = ratio * REFERENCE_HZ
     band = closedloop.nearest_band(table, TABLE_LEVELS, target)
     frequencies = [float(table[band][TABLE_LEVELS.index(level)]) for level in WINDOW_LEVELS]
-    trim = closedloop.trim_code(RATIO, closedloop.gain_count(frequencies[0]), closedloop.gain_count(frequencies[-1]))
+    trim = closedloop.trim_code(ratio, closedloop.gain_count(frequencies[0]), closedloop.gain_count(frequencies[-1]))
     vlock = closedloop.lock_voltage(WINDOW_LEVELS, frequencies, target)
     vctrl = closedloop.lock_voltage(WINDOW_LEVELS, frequencies, target * (1 + PRESET_OFFSET))
     gain_sign = int(numpy.sign(frequencies[-1] - frequencies[0]))

@@ -99,7 +99,7 @@ double output_phase_density(const LinearLoop& loop, const NoiseTable& table, con
     if (!source.at_vctrl) return density * (ring_hz / table.ring_hz) * (ring_hz / table.ring_hz) / (f * f) * rejection;
 
     // a current into vctrl moves the ring through the filter: phase = Kv v / (j f)
-    if (source.name == "pump") density *= table.pump_share * trim / table.pump_code;
+    if (source.pumped) density *= table.pump_share * trim / table.pump_code;
     return density * std::norm(loop.impedance(f)) * loop.kv * loop.kv / (f * f) * rejection;
 }
 

@@ -121,6 +121,51 @@ double PumpTable::overlap_current(double code, double v, double overlap) const {
     return up_current(code, v) - down_current(code, v) + switching;
 }
 
+namespace {
+
+NoiseTable noise_table(const Json& noise, const std::string& where) {
+    NoiseTable table;
+    table.frequency = noise.at("frequency_hz", where).as_numbers(where + ".frequency_hz");
+    require_increasing(table.frequency, where + ".frequency_hz");
+    require(table.frequency.front() > 0, where + ".frequency_hz must be positive");
+    table.ring_hz = positive(noise, "ring_hz", where);
+    table.pump_code = positive(noise, "pump_code", where);
+    table.pump_share = positive(noise, "pump_share", where);
+    require(table.pump_share < 1, where + ".pump_share must be below 1");
+    double band = noise.at("band", where).as_number(where + ".band");
+    require(band >= 0 && band <= 31 && band == std::floor(band), where + ".band must be a band from 0 to 31");
+    table.band = static_cast<int>(band);
+    table.vctrl = positive(noise, "vctrl_v", where);
+
+    // every source names its group
+    const Json& groups = noise.at("groups", where);
+    require(groups.kind == Json::Kind::object, where + ".groups is not an object");
+    for (const char* side : {"ring", "pump", "vctrl"}) {
+        const Json& sources = noise.at(side, where);
+        require(sources.kind == Json::Kind::object, where + "." + side + " is not an object");
+        for (const auto& [name, values] : sources.members) {
+            std::string place = where + "." + side + "." + name;
+            NoiseSource source;
+            source.name = name;
+            require(groups.has(name), where + ".groups has no group for " + name);
+            source.group = groups.at(name, where + ".groups").as_string(where + ".groups." + name);
+            source.at_vctrl = std::string(side) != "ring";
+            source.pumped = std::string(side) == "pump";
+            source.density = values.as_numbers(place);
+            require(source.density.size() == table.frequency.size(), place + " needs one value for each frequency");
+            for (double value : source.density) require(std::isfinite(value) && value > 0, place + " must be positive");
+            table.sources.push_back(source);
+        }
+    }
+    require(!table.sources.empty(), where + " lists no source");
+    require(std::any_of(table.sources.begin(), table.sources.end(), [](const NoiseSource& s) { return s.pumped; }),
+            where + ".pump lists no source");
+    table.present = true;
+    return table;
+}
+
+}  // namespace
+
 Parameters Parameters::parse(const std::string& text) {
     Json root;
     try {
@@ -202,32 +247,18 @@ Parameters Parameters::parse(const std::string& text) {
         // read the noise densities, which only the noise command needs
         if (root.has("noise")) {
             const Json& noise = root.at("noise", "parameters");
-            NoiseTable& table = p.noise;
-            table.frequency = noise.at("frequency_hz", "noise").as_numbers("noise.frequency_hz");
-            require_increasing(table.frequency, "noise.frequency_hz");
-            require(table.frequency.front() > 0, "noise.frequency_hz must be positive");
-            table.ring_hz = positive(noise, "ring_hz", "noise");
-            table.pump_code = positive(noise, "pump_code", "noise");
-            table.pump_share = positive(noise, "pump_share", "noise");
-            require(table.pump_share < 1, "noise.pump_share must be below 1");
-            for (const char* group : {"ring", "vctrl"}) {
-                const Json& sources = noise.at(group, "noise");
-                require(sources.kind == Json::Kind::object, std::string("noise.") + group + " is not an object");
-                for (const auto& [name, values] : sources.members) {
-                    std::string where = std::string("noise.") + group + "." + name;
-                    NoiseSource source;
-                    source.name = name;
-                    source.at_vctrl = std::string(group) == "vctrl";
-                    source.density = values.as_numbers(where);
-                    require(source.density.size() == table.frequency.size(), where + " needs one value for each frequency");
-                    for (double value : source.density) require(std::isfinite(value) && value > 0, where + " must be positive");
-                    table.sources.push_back(source);
+            require(noise.kind == Json::Kind::object && !noise.members.empty(), "noise holds no ratio");
+            for (const auto& [key, table] : noise.members) {
+                int ratio = 0;
+                try {
+                    size_t used = 0;
+                    ratio = std::stoi(key, &used);
+                    require(used == key.size(), "noise." + key + " is not a ratio");
+                } catch (const std::logic_error&) {
+                    throw ParameterError("noise." + key + " is not a ratio");
                 }
+                p.noise[ratio] = noise_table(table, "noise." + key);
             }
-            require(!table.sources.empty(), "noise lists no source");
-            require(std::any_of(table.sources.begin(), table.sources.end(), [](const NoiseSource& s) { return s.name == "pump"; }),
-                    "noise.vctrl needs the pump");
-            table.present = true;
         }
         return p;
     } catch (const JsonError& error) {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <stdexcept>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -41,12 +42,17 @@ struct PumpTable {
 // Noise densities for the jitter estimate, one-sided, on one frequency grid
 struct NoiseSource {
     std::string name;
+    std::string group;             // group of the breakdown
     bool at_vctrl = false;         // current into vctrl (A^2/Hz), otherwise ring frequency (Hz^2/Hz)
+    bool pumped = false;           // flows only while the pump conducts
     std::vector<double> density;
 };
 
+// One table for each ratio, taken at that ratio's band and lock voltage
 struct NoiseTable {
     bool present = false;
+    int band = -1;
+    double vctrl = 0.0;
     std::vector<double> frequency;  // Hz, increasing
     double ring_hz = 0.0;           // ring frequency at which the ring's densities were taken
     double pump_code = 0.0;         // code at which the pump's density was taken
@@ -73,7 +79,7 @@ struct Parameters {
     double bias_delay = 0.0;
     double rail_tau = 0.0;
     double rail_ok_delay = 0.0;
-    NoiseTable noise;
+    std::map<int, NoiseTable> noise;  // by ratio
 
     static Parameters parse(const std::string& text);
     static Parameters load(const std::string& path);

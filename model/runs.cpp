@@ -154,34 +154,79 @@ int run_noise(const Parameters& p, const std::vector<std::string>& args, std::os
     int band = point.band;
     int trim = point.trim;
     double vlock = point.vlock;
-    if (!p.noise.present) throw ParameterError("the parameter file holds no noise densities");
+    if (p.noise.empty()) throw ParameterError("the parameter file holds no noise densities");
+    auto found = p.noise.find(ratio);
+    if (found == p.noise.end()) throw ParameterError("the parameter file holds no noise densities for N " + std::to_string(ratio));
+    const NoiseTable& table = found->second;
+    if (table.band != band)
+        throw ParameterError("the noise densities of N " + std::to_string(ratio) + " were taken in band " +
+                             std::to_string(table.band) + ", not in band " + std::to_string(band));
 
     LinearLoop loop = linear_loop(p, ratio, band, trim, vlock);
     double ring_hz = ratio * p.reference_hz;
-    NoiseFigures figures = integrate_noise(loop, p.noise, ring_hz, trim, noise_low_hz, noise_high_hz);
+    NoiseFigures figures = integrate_noise(loop, table, ring_hz, trim, noise_low_hz, noise_high_hz);
     say(out, "random jitter estimate at N " + std::to_string(ratio) + ", 10 kHz to 20 MHz, from the " + p.source +
-                 " noise densities (" + p.corner + ")");
+                 " noise densities (" + p.corner + ") taken in band " + std::to_string(table.band) + " at " +
+                 std::to_string(table.vctrl).substr(0, 6) + " V");
     print_figure(out, "random_jitter_ps", figures.jitter_s * 1e12, 3);
-    for (const NoiseShare& share : figures.shares)
-        print_figure(out, "share_" + share.name + "_pct", 100.0 * share.variance / figures.variance, 2);
 
-    // write the phase noise of each source and the total, L = S/2
+    // add up the groups, in the order they first appear
+    std::vector<std::string> groups;
+    std::vector<double> group_variance;
+    for (size_t i = 0; i < table.sources.size(); ++i) {
+        const std::string& group = table.sources[i].group;
+        size_t at = std::find(groups.begin(), groups.end(), group) - groups.begin();
+        if (at == groups.size()) {
+            groups.push_back(group);
+            group_variance.push_back(0.0);
+        }
+        group_variance[at] += figures.shares[i].variance;
+    }
+    for (size_t g = 0; g < groups.size(); ++g) {
+        print_figure(out, "share_" + groups[g] + "_pct", 100.0 * group_variance[g] / figures.variance, 2);
+        for (auto [label, f] : {std::pair<const char*, double>{"100khz", 1e5}, {"1mhz", 1e6}}) {
+            double density = 0.0;
+            for (const NoiseSource& source : table.sources)
+                if (source.group == groups[g]) density += output_phase_density(loop, table, source, f, ring_hz, trim);
+            print_figure(out, "dbc_" + std::string(label) + "_" + groups[g], 10.0 * std::log10(density / 2.0), 2);
+        }
+    }
+
+    // rank the devices, a device that feeds both the ring and vctrl once; a group's rest is no device
+    std::vector<std::pair<std::string, double>> devices;
+    for (const NoiseShare& share : figures.shares) {
+        if (share.name.size() > 5 && share.name.compare(share.name.size() - 5, 5, ".rest") == 0) continue;
+        auto same = std::find_if(devices.begin(), devices.end(), [&](const auto& d) { return d.first == share.name; });
+        if (same == devices.end()) devices.emplace_back(share.name, share.variance);
+        else same->second += share.variance;
+    }
+    std::sort(devices.begin(), devices.end(), [](const auto& a, const auto& b) { return a.second > b.second; });
+    for (size_t i = 0; i < std::min<size_t>(5, devices.size()); ++i) {
+        out << "device_" << i + 1 << " = " << devices[i].first << "\n";
+        print_figure(out, "device_" + std::to_string(i + 1) + "_pct", 100.0 * devices[i].second / figures.variance, 2);
+    }
+
+    // write the phase noise of each group and the total, L = S/2
     if (args.size() == 5) {
         std::ofstream file(args[4]);
         if (!file) throw std::runtime_error("cannot write " + args[4]);
         file << "frequency_hz";
-        for (const NoiseSource& source : p.noise.sources) file << "," << source.name << "_dbc_hz";
+        for (const std::string& group : groups) file << "," << group << "_dbc_hz";
         file << ",total_dbc_hz\n";
         const int per_decade = 20;
         int points = static_cast<int>(std::round(std::log10(noise_high_hz / noise_low_hz) * per_decade));
         for (int i = 0; i <= points; ++i) {
             double f = noise_low_hz * std::pow(noise_high_hz / noise_low_hz, static_cast<double>(i) / points);
+            std::vector<double> density(groups.size(), 0.0);
+            for (const NoiseSource& source : table.sources) {
+                size_t at = std::find(groups.begin(), groups.end(), source.group) - groups.begin();
+                density[at] += output_phase_density(loop, table, source, f, ring_hz, trim);
+            }
             double total = 0.0;
             file << std::scientific << std::setprecision(6) << f;
-            for (const NoiseSource& source : p.noise.sources) {
-                double density = output_phase_density(loop, p.noise, source, f, ring_hz, trim);
-                total += density;
-                file << "," << std::fixed << std::setprecision(3) << 10.0 * std::log10(density / 2.0);
+            for (double value : density) {
+                total += value;
+                file << "," << std::fixed << std::setprecision(3) << 10.0 * std::log10(value / 2.0);
             }
             file << "," << std::fixed << std::setprecision(3) << 10.0 * std::log10(total / 2.0) << "\n";
         }

@@ -134,28 +134,52 @@ def model_lock(model, parameters, target):
     figure.savefig(target)
     print(f"plots: wrote {os.path.relpath(target, ROOT)} from {parameters}")
 
+def noise_breakdown(log):
+    """Share and phase noise of each group and the five largest devices from the model's noise log."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = value.strip()
+    groups = [name[len("share_"):-len("_pct")] for name in figures if name.startswith("share_") and name.endswith("_pct")]
+    devices = [(figures[f"device_{rank}"], float(figures[f"device_{rank}_pct"])) for rank in range(1, 6) if f"device_{rank}" in figures]
+    if not groups or len(devices) < 5:
+        raise SystemExit(f"plots: {log} holds no shares or names fewer than five devices")
+    shares = {group: (float(figures[f"share_{group}_pct"]), float(figures[f"dbc_100khz_{group}"]),
+                      float(figures[f"dbc_1mhz_{group}"])) for group in groups}
+    return float(figures["random_jitter_ps"]), shares, devices
+
+
 def phase_noise(source, target):
     rows = read(source)
     names = [name[: -len("_dbc_hz")] for name in rows[0] if name.endswith("_dbc_hz")]
     if "total" not in names or len(names) < 2:
-        raise SystemExit(f"plots: {source} holds no sources and total")
+        raise SystemExit(f"plots: {source} holds no groups and total")
+    jitter, shares, devices = noise_breakdown(Path(source).with_name("model_noise_32.log"))
     frequency = [float(row["frequency_hz"]) for row in rows]
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=110)
-    for name in names:
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.4), dpi=110)
+    for name in sorted(names, key=lambda name: -shares.get(name, (101.0,))[0]):
         style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 0.9}
-        axes.semilogx(frequency, [float(row[f"{name}_dbc_hz"]) for row in rows], label=name.replace("_", " "), **style)
+        label = f"total, {jitter:.2f} ps" if name == "total" else f"{name.replace('_', ' ')} {shares[name][0]:.1f} %"
+        axes.semilogx(frequency, [float(row[f"{name}_dbc_hz"]) for row in rows], label=label, **style)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 40, -180))
     axes.set_xlabel("offset from 1.536 GHz (Hz)")
     axes.set_ylabel("L(f), closed loop (dBc/Hz)")
-    axes.set_title("Phase noise by source, an estimate, N = 32, tt (model bench: loop model, extracted ring)", fontsize=8)
+    axes.set_title("Phase noise by group, an estimate, N = 32, tt (model bench: loop model, extracted ring)", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(target)
 
-    # Keep the model's output beside the plot that it makes
+    # Keep the model's output beside the plot that it makes, with the shares and largest devices
     shutil.copyfile(source, target.with_suffix(".csv"))
-    print(f"plots: wrote {os.path.relpath(target, ROOT)} and its table from {os.path.relpath(source, ROOT)}")
+    with open(target.with_name(target.stem + "_shares.csv"), "w") as stream:
+        stream.write("kind,name,share_pct,dbc_hz_at_100khz,dbc_hz_at_1mhz\n")
+        for group, (share, low, high) in sorted(shares.items(), key=lambda item: -item[1][0]):
+            stream.write(f"group,{group},{share:.2f},{low:.2f},{high:.2f}\n")
+        for name, share in devices:
+            stream.write(f"device,{name},{share:.2f},,\n")
+    print(f"plots: wrote {os.path.relpath(target, ROOT)} and its tables from {os.path.relpath(source, ROOT)}")
 
 
 PLOTTERS = {

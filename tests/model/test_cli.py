@@ -21,7 +21,14 @@ def run(*args):
 
 
 def figures(text):
-    return {name: float(value) for name, value in FIGURE.findall(text)}
+    """The name = value lines, numbers as floats and names as text."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = value
+    return found
 
 
 def test_loopgain_prints_its_figures():
@@ -157,34 +164,55 @@ def test_dropout_low_without_a_band_in_the_forced_window_reports_no_lock(tmp_pat
     assert "no band reaches" in result.stdout
 
 
-def test_noise_prints_the_estimate_and_its_shares(tmp_path):
+GROUPS = {"tail_diodes", "ring_tails", "ring_stages", "split_pair", "reference_mirror", "bias_cell", "sampled_gate",
+          "rail", "pump", "r1", "other"}
+
+
+def test_noise_prints_the_estimate_and_its_groups(tmp_path):
     out = tmp_path / "noise.csv"
     result = run(PARAMETERS, "noise", 32, 11, 18, 0.6, out)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert 0.1 < found["random_jitter_ps"] < 50
-    shares = {name: value for name, value in found.items() if name.startswith("share_")}
-    assert set(shares) == {"share_ring_pct", "share_ring_tails_pct", "share_bias_vtoi_pct", "share_rail_pct",
-                           "share_pump_pct", "share_r1_pct"}
+    shares = {name[len("share_"):-len("_pct")]: value for name, value in found.items() if name.startswith("share_")}
+    assert set(shares) <= GROUPS and {"ring_stages", "tail_diodes", "pump", "r1"} <= set(shares)
     assert sum(shares.values()) == pytest.approx(100, abs=0.1)
+    assert all(f"dbc_1mhz_{group}" in found and f"dbc_100khz_{group}" in found for group in shares)
+    devices = [found[f"device_{rank}_pct"] for rank in range(1, 6)]
+    assert devices == sorted(devices, reverse=True) and all(isinstance(found[f"device_{rank}"], str) for rank in range(1, 6))
     assert "estimate" in result.stdout
     with open(out, newline="") as stream:
         rows = list(csv.DictReader(stream))
     assert len(rows) == int(found["rows"])
     assert float(rows[0]["frequency_hz"]) == pytest.approx(1e4)
     assert float(rows[-1]["frequency_hz"]) == pytest.approx(2e7)
-    assert all(float(row["total_dbc_hz"]) >= float(row["ring_dbc_hz"]) for row in rows)
+    assert all(float(row["total_dbc_hz"]) >= float(row["ring_stages_dbc_hz"]) for row in rows)
 
 
 def test_noise_grows_with_the_ring_density(tmp_path):
     data = json.loads(PARAMETERS.read_text())
-    data["noise"]["ring"]["ring"] = [4 * value for value in data["noise"]["ring"]["ring"]]
+    table = data["noise"]["32"]
+    table["ring"] = {name: [4 * value for value in values] for name, values in table["ring"].items()}
     path = tmp_path / "params.json"
     path.write_text(json.dumps(data))
     quiet = figures(run(PARAMETERS, "noise", 32, 11, 18, 0.6).stdout)
     loud = figures(run(path, "noise", 32, 11, 18, 0.6).stdout)
     assert loud["random_jitter_ps"] > quiet["random_jitter_ps"]
-    assert loud["share_ring_pct"] > quiet["share_ring_pct"]
+    assert loud["share_ring_stages_pct"] > quiet["share_ring_stages_pct"]
+    assert loud["share_pump_pct"] < quiet["share_pump_pct"]
+
+
+def test_noise_taken_in_another_band_or_missing_fails(tmp_path):
+    result = run(PARAMETERS, "noise", 32, 12, 18, 0.6)
+    assert result.returncode != 0
+    assert "taken in band 11" in result.stderr
+    data = json.loads(PARAMETERS.read_text())
+    del data["noise"]["28"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    result = run(path, "noise", 28, 15, 18, 0.6)
+    assert result.returncode != 0
+    assert "no noise densities for N 28" in result.stderr
 
 
 def test_noise_without_densities_fails(tmp_path):

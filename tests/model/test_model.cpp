@@ -440,9 +440,11 @@ NoiseTable white_table(double ring_density, double vctrl_density) {
     table.ring_hz = 1.536e9;
     table.pump_code = 18;
     table.pump_share = 0.5;
-    table.sources.push_back({"ring", false, {ring_density, ring_density, ring_density}});
-    table.sources.push_back({"pump", true, {vctrl_density, vctrl_density, vctrl_density}});
-    table.sources.push_back({"r1", true, {vctrl_density, vctrl_density, vctrl_density}});
+    table.band = 11;
+    table.vctrl = 0.6;
+    table.sources.push_back({"ring", "ring_stages", false, false, {ring_density, ring_density, ring_density}});
+    table.sources.push_back({"pump", "pump", true, true, {vctrl_density, vctrl_density, vctrl_density}});
+    table.sources.push_back({"r1", "r1", true, false, {vctrl_density, vctrl_density, vctrl_density}});
     return table;
 }
 
@@ -514,15 +516,24 @@ void test_noise_parameters(const Parameters&) {
     size_t own = base.find(",\n  \"noise\"");
     if (own != std::string::npos) base = base.substr(0, own) + "\n}\n";
     std::string section =
-        "\"noise\": {\"frequency_hz\": [1e4, 1e7], \"ring_hz\": 1.536e9, \"pump_code\": 18, \"pump_share\": 0.01, "
-        "\"ring\": {\"ring\": [1e3, 1e3]}, \"vctrl\": {\"pump\": [1e-23, 1e-23], \"r1\": [1e-24, 1e-24]}}, ";
+        "\"noise\": {\"32\": {\"frequency_hz\": [1e4, 1e7], \"ring_hz\": 1.536e9, \"pump_code\": 18, \"pump_share\": 0.01, "
+        "\"band\": 11, \"vctrl_v\": 0.6, \"ring\": {\"xvtoi.xmdb\": [1e3, 1e3]}, "
+        "\"pump\": {\"xpump.xm1\": [1e-23, 1e-23]}, \"vctrl\": {\"xfilter.xr1\": [1e-24, 1e-24]}, "
+        "\"groups\": {\"xvtoi.xmdb\": \"tail_diodes\", \"xpump.xm1\": \"pump\", \"xfilter.xr1\": \"r1\"}}}, ";
     auto with = [&](const std::string& text) { return replaced(base, "\"source\"", text + "\"source\""); };
     Parameters good = Parameters::parse(with(section));
-    check(good.noise.present && good.noise.sources.size() == 3, "three noise sources read");
+    check(good.noise.count(32) == 1 && good.noise.at(32).sources.size() == 3, "three noise sources read at N 32");
+    check(good.noise.at(32).band == 11 && good.noise.at(32).sources[0].group == "tail_diodes", "band and group read");
     throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "[1e3, 1e3]", "[1e3, -1e3]"))); }, "a negative density");
     throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "[1e3, 1e3]", "[1e3]"))); }, "a short density row");
-    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "\"pump\"", "\"pmup\""))); }, "no pump density");
+    check(good.noise.at(32).sources[1].pumped && !good.noise.at(32).sources[2].pumped, "only the pump's sources are pumped");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "\"pump\": {\"xpump.xm1\": [1e-23, 1e-23]}, ", ""))); },
+                           "no pump density");
     throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "0.01", "1.5"))); }, "a conduction share above 1");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "\"xfilter.xr1\": \"r1\"", "\"other\": \"r1\""))); },
+                           "a source without a group");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "\"32\"", "\"thirty\""))); }, "a ratio that is no number");
+    throws<ParameterError>([&] { Parameters::parse(with(replaced(section, "\"band\": 11", "\"band\": 11.5"))); }, "a band between two");
 }
 
 }  // namespace
