@@ -56,7 +56,9 @@ PULSE_CODE = 18
 # From under the filter zero to the loop's crossover, where the pump's own admittance keeps the
 # fit within 1 % at every corner
 FILTER_FREQUENCIES = "ac dec 2 200k 2meg"
-RAIL_LOAD_OHM = 280.0
+# Rail loads: the ring and dividers (6.2 mA), and with them the V-to-I (8.2 mA)
+RING_LOAD_OHM = 291.0
+RAIL_LOAD_OHM = 220.0
 START_EDGE_NS = 10.0
 START_STOP_NS = 1500.0
 SETTLED_SHARE = 0.01
@@ -341,8 +343,8 @@ def detector_timing(corner):
 
 def filter_values(corner):
     """R1, C1 and C2 at the corner as the loop sees them, from the impedance of pll_filter with the
-    pump tri-stated on vctrl and vc1, averaged over three frequencies. The pump's junctions add
-    about 7 % to C1 at tt."""
+    pump tri-stated on vctrl and vc1, averaged over three frequencies, and the V-to-I's input added
+    to C2. The pump's junctions add about 7 % to C1 at tt."""
     body = "\n".join([pump_common(pump_levels(en=0, code=PULSE_CODE)), f"Vdrive vctrl 0 DC {V_MID} AC 1", ".control",
                       FILTER_FREQUENCIES, "wrdata filter.txt real(i(Vdrive)) imag(i(Vdrive)) real(v(vc1)) imag(v(vc1))",
                       ".endc"])
@@ -356,8 +358,30 @@ def filter_values(corner):
     spread = numpy.ptp(values, axis=0) / values.mean(axis=0)
     check(numpy.all(spread < 0.02), "R1, C1 and C2 differ by over 2 % between frequencies")
     r1, c1, c2 = values.mean(axis=0)
-    spice.say(BENCH, f"filter: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF from an AC run")
-    return {"r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2)}
+    gate = vtoi_input(corner)
+    spice.say(BENCH, f"filter: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF from an AC run, "
+                     f"and {gate * 1e12:.3f} pF of the V-to-I's input on vctrl")
+    return {"r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2 + gate)}
+
+
+def vtoi_input(corner):
+    """Capacitance that the V-to-I's input pair puts on vctrl at V_mid, from an AC run of the bias
+    cell, regulator, V-to-I and ring at their operating point with vctrl on a source."""
+    pins = {f"band{bit}": 16 >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
+    driver_lines, nets = closedloop.drivers(pins)
+    text = "\n".join([closedloop.supplies(), driver_lines, closedloop.oscillator(nets, [f"0 {V_MID}"])])
+    for old, new in ((f"Vset vset 0 PWL(0 {V_MID})", f"Vset vset 0 DC {V_MID} AC 1"),
+                     ("XRset vset vctrl 0 rppd w=4u l=2.6u b=0", "Vhold_set vset vctrl 0"),
+                     ("XCset vctrl 0 cap_cmim w=34.1u l=34.1u", "")):
+        check(old in text, f"the oscillator deck has no line '{old}' to replace")
+        text = text.replace(old, new)
+    body = "\n".join([text, ".control", "ac lin 1 1meg 1meg", "wrdata vtoi_input.txt imag(i(Vhold_set))", ".endc"])
+    folder = corner.within("vtoi_input")
+    spice.run(folder, "vtoi_input", "* input capacitance of the V-to-I", body)
+    table = spice.read_table(folder.folder / "vtoi_input.txt", ["current"])
+    capacitance = abs(float(table["current"][0])) / (2 * numpy.pi * float(table["time"][0]))
+    check(0 < capacitance < 5e-12, f"the V-to-I puts {capacitance * 1e12:.3f} pF on vctrl")
+    return capacitance
 
 
 # Bias and rail start
@@ -430,19 +454,29 @@ class Characterisation:
         # The check bands only show the law's error, so the preset and the model share one table
         self.table = closedloop.ring_table(self.fit, fitted, TABLE_LEVELS)
         if self.noise_runs:
-            self.submit_noise()
+            self.jobs["noise_refresh"] = self.pool.submit(refresh_noise, self.corner)
 
-    def submit_noise(self):
-        """Queue the noise runs at each ratio's band and lock voltage from the table, and the refresh run."""
-        self.noise_points = {}
-        self.jobs["noise_refresh"] = self.pool.submit(refresh_noise, self.corner)
-        for ratio in closedloop.RATIOS:
-            band, _, vlock, _, _ = preset(self.table, ratio)
-            self.noise_points[ratio] = (band, vlock)
+    def submit_noise(self, points):
+        """Queue the noise runs at each ratio's (band, lock voltage) from the model's cold start."""
+        self.noise_points = dict(points)
+        for ratio, (band, vlock) in self.noise_points.items():
             spice.say(BENCH, f"noise runs for N {ratio} in band {band} at {vlock:.4f} V")
             folder = self.corner.within(f"noise_n{ratio}")
             self.jobs[f"noise_ring_{ratio}"] = self.pool.submit(ring_noise, folder, band, vlock, ratio * REFERENCE_HZ)
             self.jobs[f"noise_pump_{ratio}"] = self.pool.submit(pump_noise, folder, vlock)
+
+    def add_noise(self):
+        """Wait for the noise runs and write their densities into the parameter file. A noise run
+        that fails leaves the jitter estimate out, so that its rows fail while the other model
+        figures are still judged. Returns whether the file holds the densities."""
+        try:
+            self.values["noise"] = self.noise_values(self.jobs["detector"].result())
+        except (ValueError, spice.SimulationError) as error:
+            spice.say(BENCH, f"no random jitter estimate: {error}")
+            self.noise_runs = False
+            return False
+        closedloop.write_parameters(self.parameters_path, self.values)
+        return True
 
     def submit_blocks(self):
         """Queue the decks that do not need the band law."""
@@ -493,14 +527,6 @@ class Characterisation:
             "divider": {"restart_residual_s": 4 / (min(closedloop.RATIOS) * REFERENCE_HZ)},
             "start": self.jobs["start"].result(),
         }
-        if self.noise_runs:
-            # A noise run that fails leaves the jitter estimate out, so that its rows fail while the
-            # other model figures are still judged
-            try:
-                self.values["noise"] = self.noise_values(detector_values)
-            except (ValueError, spice.SimulationError) as error:
-                spice.say(BENCH, f"no random jitter estimate: {error}")
-                self.noise_runs = False
         closedloop.write_parameters(self.parameters_path, self.values)
         spice.say(BENCH, f"parameters from the {self.corner.view} at corner {self.corner.name} in {self.parameters_path}")
         return self.values
@@ -574,9 +600,10 @@ def lock_voltage(parameters, band, ratio):
                                    ratio * REFERENCE_HZ)
 
 
-def model_suite(corner, parameters, path):
-    """Cold start, both dropouts and the loop gain at every ratio. A run that does not lock leaves
-    out its time and may leave out its code changes."""
+def model_suite(corner, parameters, path, characterisation=None):
+    """Cold start, both dropouts and the loop gain at every ratio, and with a characterisation that
+    takes noise runs, the random jitter estimate at each ratio's band, trim and lock voltage from
+    its cold start. A run that does not lock leaves out its time and may leave out its code changes."""
     spice.say(BENCH, f"loop model {MODEL}")
     found = {}
     for ratio in closedloop.RATIOS:
@@ -584,17 +611,26 @@ def model_suite(corner, parameters, path):
                                     ["band", "trim", "cal_fail", "locked"])
         band, trim = int(cold["band"]), int(cold["trim"])
         vlock = cold["vlock_v"] if isinstance(cold.get("vlock_v"), float) else lock_voltage(parameters, band, ratio)
-        dropout = closedloop.run_model(MODEL, path, ["dropout", ratio], corner.folder, f"model_dropout_{ratio}", ["locked"])
-        low = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}", ["locked"])
-        gain = closedloop.run_model(MODEL, path, ["loopgain", ratio, band, trim, f"{vlock:.4f}"], corner.folder,
-                                    f"model_loopgain_{ratio}", ["bandwidth_mhz", "phase_margin_deg"])
-        jitter = None
-        if "noise" in parameters:
-            jitter = without_model(closedloop.run_model, MODEL, path,
-                                   ["noise", ratio, band, trim, f"{vlock:.4f}", f"phase_noise_n{ratio}.csv"],
-                                   corner.folder, f"model_noise_{ratio}", ["random_jitter_ps"])
-        spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, bandwidth {gain['bandwidth_mhz']:.2f} MHz")
-        found[ratio] = {"cold": cold, "dropout": dropout, "low": low, "gain": gain, "vlock": vlock, "noise": jitter}
+        found[ratio] = {"cold": cold, "band": band, "trim": trim, "vlock": vlock, "noise": None}
+    noise_runs = characterisation is not None and characterisation.noise_runs
+    if noise_runs:
+        characterisation.submit_noise({ratio: (runs["band"], runs["vlock"]) for ratio, runs in found.items()})
+
+    for ratio, runs in found.items():
+        band, trim, vlock = runs["band"], runs["trim"], runs["vlock"]
+        runs["dropout"] = closedloop.run_model(MODEL, path, ["dropout", ratio], corner.folder, f"model_dropout_{ratio}", ["locked"])
+        runs["low"] = closedloop.run_model(MODEL, path, ["dropout_low", ratio], corner.folder, f"model_dropout_low_{ratio}",
+                                           ["locked"])
+        runs["gain"] = closedloop.run_model(MODEL, path, ["loopgain", ratio, band, trim, f"{vlock:.4f}"], corner.folder,
+                                            f"model_loopgain_{ratio}", ["bandwidth_mhz", "phase_margin_deg"])
+        spice.say(BENCH, f"N {ratio}: band {band}, trim {trim}, lock at {vlock:.3f} V, bandwidth {runs['gain']['bandwidth_mhz']:.2f} MHz")
+
+    if noise_runs and characterisation.add_noise():
+        for ratio, runs in found.items():
+            runs["noise"] = without_model(closedloop.run_model, MODEL, path,
+                                          ["noise", ratio, runs["band"], runs["trim"], f"{runs['vlock']:.4f}",
+                                           f"phase_noise_n{ratio}.csv"],
+                                          corner.folder, f"model_noise_{ratio}", ["random_jitter_ps"])
     return found
 
 
@@ -797,13 +833,13 @@ def model_step(corner, path, band, trim, vctrl, error, stop_ns, name):
     return errors
 
 
-def preset(table, ratio=RATIO):
-    """Band, trim code and lock voltage for a ratio as the controller would pick them, and the preset
+def preset(table):
+    """Band, trim code and lock voltage for N = 32 as the controller would pick them, and the preset
     that starts the loop runs off lock."""
-    target = ratio * REFERENCE_HZ
+    target = RATIO * REFERENCE_HZ
     band = closedloop.nearest_band(table, TABLE_LEVELS, target)
     frequencies = [float(table[band][TABLE_LEVELS.index(level)]) for level in WINDOW_LEVELS]
-    trim = closedloop.trim_code(ratio, closedloop.gain_count(frequencies[0]), closedloop.gain_count(frequencies[-1]))
+    trim = closedloop.trim_code(RATIO, closedloop.gain_count(frequencies[0]), closedloop.gain_count(frequencies[-1]))
     vlock = closedloop.lock_voltage(WINDOW_LEVELS, frequencies, target)
     vctrl = closedloop.lock_voltage(WINDOW_LEVELS, frequencies, target * (1 + PRESET_OFFSET))
     gain_sign = int(numpy.sign(frequencies[-1] - frequencies[0]))
@@ -927,7 +963,7 @@ def main():
             characterisation.fit_ring(blocks=True)
             characterisation.submit_rest()
             parameters = characterisation.parameters()
-            found = model_suite(corner, parameters, characterisation.parameters_path)
+            found = model_suite(corner, parameters, characterisation.parameters_path, characterisation)
             spice.say(BENCH, f"figures from the loop model with parameters from the {corner.view} at corner {corner.name}")
             characterisation.report()
             report_model(found)

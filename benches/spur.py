@@ -174,7 +174,7 @@ def bias_and_rail(nets):
         "Xfilter vctrl vc1 0 pll_filter",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
         "* ring and divider current on the rail, and the bias currents they take",
-        closedloop.rail_load(loop.RAIL_LOAD_OHM),
+        closedloop.rail_load(loop.RING_LOAD_OHM),
         "Xdiv_bias iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
         "Xconv_bias iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
         "Xoutconv_bias iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",

@@ -9,8 +9,8 @@ XQx1p o1n o1p ex1 vss npn13G2 Nx=1 ; cross pair, same size as the signal pair
 XQx1n o1p o1n ex1 vss npn13G2 Nx=1
 XRl1p vrail o1p vss rppd w=2u l=2.9u b=0 ; 400 ohm, 0.4 V swing at 1 mA
 XRl1n vrail o1n vss rppd w=2u l=2.9u b=0
-XMs1 es1 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 1:4 of the V-to-I diode, long for flicker noise
-XMx1 ex1 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 1:4 of the V-to-I diode
+XMs1 es1 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 0.55 of the V-to-I diode, long for flicker noise
+XMx1 ex1 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 0.55 of the V-to-I diode
 
 * stage 2
 XQs2p o2n o1p es2 vss npn13G2 Nx=1 ; signal pair, 1 mA near peak fT
@@ -19,8 +19,8 @@ XQx2p o2n o2p ex2 vss npn13G2 Nx=1 ; cross pair, same size as the signal pair
 XQx2n o2p o2n ex2 vss npn13G2 Nx=1
 XRl2p vrail o2p vss rppd w=2u l=2.9u b=0 ; 400 ohm, 0.4 V swing at 1 mA
 XRl2n vrail o2n vss rppd w=2u l=2.9u b=0
-XMs2 es2 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 1:4 of the V-to-I diode, long for flicker noise
-XMx2 ex2 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 1:4 of the V-to-I diode
+XMs2 es2 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 0.55 of the V-to-I diode, long for flicker noise
+XMx2 ex2 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 0.55 of the V-to-I diode
 
 * stage 3
 XQs3p o3n o2p es3 vss npn13G2 Nx=1 ; signal pair, 1 mA near peak fT
@@ -29,8 +29,8 @@ XQx3p o3n o3p ex3 vss npn13G2 Nx=1 ; cross pair, same size as the signal pair
 XQx3n o3p o3n ex3 vss npn13G2 Nx=1
 XRl3p vrail o3p vss rppd w=2u l=2.9u b=0 ; 400 ohm, 0.4 V swing at 1 mA
 XRl3n vrail o3n vss rppd w=2u l=2.9u b=0
-XMs3 es3 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 1:4 of the V-to-I diode, long for flicker noise
-XMx3 ex3 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 1:4 of the V-to-I diode
+XMs3 es3 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 0.55 of the V-to-I diode, long for flicker noise
+XMx3 ex3 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 0.55 of the V-to-I diode
 
 * stage 4
 XQs4p o4n o3p es4 vss npn13G2 Nx=1 ; signal pair, 1 mA near peak fT
@@ -39,8 +39,8 @@ XQx4p o4n o4p ex4 vss npn13G2 Nx=1 ; cross pair, same size as the signal pair
 XQx4n o4p o4n ex4 vss npn13G2 Nx=1
 XRl4p vrail o4p vss rppd w=2u l=2.9u b=0 ; 400 ohm, 0.4 V swing at 1 mA
 XRl4n vrail o4n vss rppd w=2u l=2.9u b=0
-XMs4 es4 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 1:4 of the V-to-I diode, long for flicker noise
-XMx4 ex4 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 1:4 of the V-to-I diode
+XMs4 es4 tail_a vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; signal tail, 0.55 of the V-to-I diode, long for flicker noise
+XMx4 ex4 tail_b vss vss sg13_lv_nmos w=17.6u l=0.5u ng=4 ad=5.984p as=5.984p pd=37.92u ps=37.92u ; cross tail, 0.55 of the V-to-I diode
 
 * bands on every output
 XCf_o1p o1p vss cap_cmim w=9u l=6.4u ; fixed load, centres the bands on the drawn ring

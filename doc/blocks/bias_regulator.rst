@@ -44,6 +44,18 @@ In this model the Vbe of the core changes by only about −0.55 mV/K, because th
 
 ``iref_ring`` stays PTAT, although the ring's swing then falls by about a third from 85 °C to −40 °C at every corner, to about 0.31 V at the fast corner. The ring runs faster with more tail current, and the PTAT rise offsets the ring's own slowing when hot. A ring tail in the pump's ratio held the product of ``iref_ring`` and a ring load resistor within 3 % from −40 to 85 °C at tt, slow and fast (DC sweep of the bias cell alone), but band 14 at the slow corner then drifted by 4.6 % at V_mid from 85 °C to −40 °C, against 1.0 % with the PTAT tail. That would use up the drift headroom of nearest-band selection. The small swing at −40 °C is met by the sensitivity of ``pll_div4`` instead (design review DR-12, and Divide-by-4 in the note on the CML divider and converters).
 
+The mirror that makes ``iref_ring`` takes its gate from ``pg`` through a 1 MOhm rhigh resistor,
+with 2 pF of cap_cmim from its gate to ``vdd33``. The core's noise on ``pg`` reaches all four ring
+tails in phase, and before this filter it was about a fifth of the random jitter estimate (the
+core's R1, MP2, Q1 and Q2 first among it). The pole at about 66 kHz lies far below the loop
+bandwidth, where the loop rejects what the resistor adds. The capacitor sits on ``vdd33`` so that
+supply ripple moves the gate with the mirror's source, as ``pg`` itself does. An hv pMOS bypass
+across the resistor holds the gate on ``pg`` while a timer runs out after enable: a 1.5 µA pull-up
+charges 1 pF, and the bypass opens as the timer passes about 1.5 V, about 1 µs after enable, long
+after the core has settled. Disabling empties the timer. The filter's 2 pF is small because ``pg``
+charges it through the bypass at start. With 10 pF the core took 963 ns to settle at tt against
+159 ns without a filter, and with 2 pF it takes 456 ns.
+
 The rail setpoint is made by the same zero-TC sum. It flows through a replica follower into an 11 kOhm rppd. The replica is an sg13_hv nMOS of two 10 µm fingers in its own isolbox with its body on its source, at the follower's 8.1 µA/µm. Its source sits at about 1.78 V and its gate, which is ``vgate_ref``, at the setpoint plus the follower's Vgs. The replica lives in ``pll_bias`` because the setpoint current is there. A 2 pF cap_cmim on ``vgate_ref`` supplies the charge of each refresh pulse. The setpoint current is 162 µA so that the output resistance of ``vgate_ref`` is about 11 kOhm. The first cut ran at 50 µA, and ``vgate_ref`` then took over 1 µs to recharge the hold capacitor at start-up.
 
 ``en`` is level-shifted inside the cell by an hv nMOS against a 1.5 µA hv pMOS pull-up, because the cell has no 1.2 V supply. With ``en`` low both mirrors are switched off and ``vgate_ref`` is pulled to vss. A start-up device pulls the mirror gate down while a 5 µA copy of the core current is weaker than a 1.5 µA pull-up, so the core cannot stay at zero current. It releases once the core has reached about a third of its current.

@@ -195,8 +195,10 @@ message and a non-zero exit code.
      - rail time constant with the refresh switch closed, and reg_en to rail_ok
      - ``pll_reg`` with ``pll_bias``
    * - ``noise`` (optional, only the noise command needs it)
-     - ``frequency_hz``, ``ring_hz``, ``pump_code``, ``pump_share``, and one density a frequency for
-       each source under ``ring`` (Hz²/Hz) and ``vctrl`` (A²/Hz), the pump among them
+     - one table for each N (``"24"``, ``"28"``, ``"32"``) with ``frequency_hz``, ``ring_hz``,
+       ``pump_code``, ``pump_share``, ``band``, ``vctrl_v``, one density a frequency for each
+       source under ``ring`` (Hz²/Hz), ``pump`` (A²/Hz while the pump conducts) and ``vctrl``
+       (A²/Hz), and ``groups`` with the group of every source
      - the model bench's noise runs (see Random jitter estimate)
 
 Any other field, such as a note, is ignored. ``tests/cases/params_tt.json`` is the project's own
@@ -231,8 +233,9 @@ failed run exits non-zero with a message on standard error.
    * - ``pll_model PARAMS step N BAND TRIM VCTRL0 ERROR0_S STOP_S OUT.csv``
      - rows, first_error_ps, final_error_ps, final_vctrl_v, and the file OUT.csv
    * - ``pll_model PARAMS noise N BAND TRIM VLOCK [OUT.csv]``
-     - random_jitter_ps, share_SOURCE_pct for each source, and with OUT.csv the phase noise of each
-       source and the total (rows)
+     - random_jitter_ps, share_GROUP_pct, dbc_100khz_GROUP and dbc_1mhz_GROUP for each group,
+       device_1 to device_5 with their device_K_pct, and with OUT.csv the phase noise of each group
+       and the total (rows)
    * - ``pll_model PARAMS logic``
      - failures, cases
 
@@ -289,9 +292,9 @@ step
 
 noise
    The random jitter estimate from 10 kHz to 20 MHz through the loop linearised as for loopgain.
-   It needs the parameter file's noise section (see Random jitter estimate). OUT.csv has one row
-   every twentieth of a decade with the phase noise L(f) = S(f)/2 of each source and of the total
-   in dBc/Hz.
+   It needs the parameter file's noise table for N, taken in BAND (see Random jitter estimate).
+   OUT.csv has one row every twentieth of a decade with the phase noise L(f) = S(f)/2 of each
+   group and of the total in dBc/Hz.
 
 Lock
 ^^^^
@@ -444,55 +447,106 @@ Random jitter estimate
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random
 jitter is an estimate. It is built from simulated sensitivities and from ``.noise`` runs of the
 devices, and the model bench prints it as ``model.random_jitter_ps``, the worst over N, with the
-N that set it and each source's share. The model bench runs the noise decks at every corner, in
-the band and at the lock voltage that the table gives for N = 32. Only the model bench runs them,
-so the loop bench's CPU does not grow.
+N that set it, each group's share and the five largest devices. The model bench runs the noise
+decks at every corner and for every N, in the band and at the lock voltage that the ring table
+gives for that N. The model checks that this band is the one its cold start picks, and fails the
+estimate if not. Only the model bench runs the noise decks, so the loop bench's CPU does not grow.
+
+Every noise run takes the loop as it is in lock: reg_fast low and the follower's gate held between
+refreshes. In the operating point and in ``.noise`` the gate is tied to ``vgate_ref`` through
+1e12 H, a short at DC and open at every noise frequency. The refresh's own noise on the hold is a
+source of its own (below).
 
 Sources
 ^^^^^^^
 
-Every source is held either as a frequency noise of the free-running ring, S_f in Hz²/Hz, or as a
-current noise into vctrl, S_i in A²/Hz, on the frequencies of one ``.noise`` sweep (five points a
-decade from 10 kHz to 16 MHz, held flat to 20 MHz).
+Every device is a source of its own, held either as a frequency noise of the free-running ring,
+S_f in Hz²/Hz, or as a current noise into vctrl, S_i in A²/Hz, on the frequencies of one
+``.noise`` sweep (five points a decade from 10 kHz to 16 MHz, held flat to 20 MHz). ngspice gives
+each device's contribution with the points-per-summary field of the noise command, and the bench
+checks that the devices add up to the total within 0.1 %. A device that stays below 10⁻⁴ of the
+total at every frequency is summed into one source for its group, named ``GROUP.rest``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 70
+   :widths: 18 12 70
 
-   * - Source
+   * - Group
      - Held as
-     - Run
-   * - ring
+     - Devices and run
+   * - ring_stages
      - S_f, white
-     - The ring's own devices through its impulse sensitivity (below): S_f = 8 f0² Γ² S_n, with
-       Γ the rms timing sensitivity of an output node in s/C, S_n that node's noise current
-       averaged over the cycle, and 8 single-ended outputs.
+     - The pairs, loads and band parts of a ring stage through the ring's impulse sensitivity
+       (below): S_f = 8 f0² Γ² S_n, with Γ the rms timing sensitivity of an output node in s/C,
+       S_n the device's noise current into that node averaged over the cycle, and 8 single-ended
+       outputs.
    * - ring_tails
      - S_f
-     - The eight tail devices of the ring. Their gate-referred noise comes from the stage deck,
-       and each moves the frequency by a quarter of the ring's gain on its tail line.
-   * - bias_vtoi
+     - The ring's eight tail devices. Their gate-referred noise comes from the stage deck, and each
+       moves the frequency by a quarter of the ring's gain on its tail line.
+   * - tail_diodes
      - S_f
-     - ``.noise`` of the bias cell, regulator, V-to-I converter and ring at their operating point,
-       output K_a v(tail_a) + K_b v(tail_b). It holds the bias cell's tail reference, the V-to-I
-       converter and whatever reaches the tail lines from the rail.
+     - The V-to-I converter's two tail-line diodes (``XMda``, ``XMdb``), from the locked deck: the
+       bias cell, regulator, V-to-I converter and ring at their operating point with the output
+       K_a v(tail_a) + K_b v(tail_b) + K_r v(vrail).
+   * - split_pair
+     - S_f
+     - The split pair's sources, input devices and degeneration, and the V_mid tap, from the
+       locked deck.
+   * - reference_mirror
+     - S_f
+     - The rest of the V-to-I converter: its reference mirror and the fixed share.
+   * - bias_cell
+     - S_f or S_i
+     - The bias cell, through the ring's reference in the locked deck and through the pump's
+       reference in the pump deck.
    * - rail
      - S_f
-     - The same run, output K_r v(vrail), the ring's own rail sensitivity. The refresh switch is
-       held closed (reg_fast high), which passes more of the bias cell's noise than the refreshed
-       hold does, so this share is an upper bound.
+     - The regulator's devices, from the locked deck. The rail reaches the ring directly and
+       through the tail lines.
+   * - sampled_gate
+     - S_f
+     - The refresh's sampled noise on the follower's gate (below).
    * - pump
      - S_i
      - ``.noise`` of the pump at code 18 with up and dn both on and vctrl held at the lock voltage.
-       In lock both switches conduct only for the detector's reset overlap, so the model scales the
-       density by that share of the reference period and by trim/18.
+       In lock both switches conduct only for the detector's reset overlap, so the model scales
+       every device of this run by that share of the reference period and by trim/18.
    * - r1
      - S_i
      - ``.noise`` of the loop filter alone into vctrl held at the lock voltage.
+   * - other
+     - S_f
+     - Everything else in the locked deck: the dividers, the converters and the bench's loads.
 
 The ring's gains K_a, K_b and K_r (Hz/V) come from the kick run. After the kicks it steps a small
 current into tail_a, tail_b and the rail in turn, reads the period and the three node voltages in
 each window, and solves the three steps for the three gains.
+
+Sampled gate noise
+^^^^^^^^^^^^^^^^^^
+
+Each falling reference edge closes the refresh switch for a pulse of length T, and the hold moves
+by a share a of the gap between it and the setpoint averaged over the pulse. The sequence on the
+hold is h[n] = (1 - a) h[n - 1] + a u[n], held between refreshes. The average over the pulse is a
+window of T, sampled at f_s = 48 MHz, so every alias of the setpoint's noise S_g folds in with the
+window's sinc², and the switch path's white noise 4kTR folds to 4kTR / (f_s T). The one-sided
+density on the hold is then
+
+.. math::
+
+   S_h(f) = \left| \frac{a}{1 - (1 - a) e^{-j 2 \pi f / f_s}} \right|^2
+            \operatorname{sinc}^2\!\left(\frac{f}{f_s}\right)
+            \left[ \sum_k S_g(|f - k f_s|) \operatorname{sinc}^2\big((f - k f_s) T\big)
+            + \frac{4 k T_K R}{f_s T} \right]
+
+with R = -T / (C_h ln(1 - a)), and it integrates to kT/C_h for the switch path alone. A short
+transient of the bias cell and regulator, with the reference running and a 40 fC step put on the
+hold between two refreshes, gives a from the hold's decay over the next 24 refreshes, T from the
+switch's gate and C_h from the step. At tt the refresh takes 2.46 % of the gap a cycle with a
+2.97 ns pulse and a 4.35 pF hold. S_g is the noise of ``vgate_ref`` from a second ``.noise`` run of
+the locked deck up to 5 GHz, and an AC run of the same deck with a current into the hold gives the
+hold's gain to the ring's frequency.
 
 Impulse sensitivity
 ^^^^^^^^^^^^^^^^^^^
@@ -504,23 +558,32 @@ them walk through the cycle. Two more repeat the first two phases with the oppos
 blank slots carry pulses of zero charge with the same breakpoints. Each kick's time step is read
 from the zero crossings of o1p - o1n: one line with an offset for the falling crossings and a step
 at the kick is fitted to the crossings between the kick and its neighbours, leaving out the cycle
-after each kick, while the amplitude recovers. A fit of one trend through all kicks does not serve,
-because the ring's frequency still drifts by a few parts in 10⁴ over the run and the staircase of
-steps absorbs that drift.
+after each kick, while the amplitude recovers. Half periods are counted from the first crossing of
+each fit, not from the kick, because a kick midway between two crossings would leave every count
+a rounding away from the next. A fit of one trend through all kicks does not serve, because the
+ring's frequency still drifts by a few parts in 10⁴ over the run and the staircase of steps
+absorbs that drift.
 
-The kick is 2 fC, about 3 % of the charge swing of an output node. The bench prints three checks:
+The kick run is the one noise run that holds the follower's gate on the regulator's bypass
+(reg_fast high). With the gate on the hold alone, the rail kept settling through the whole run
+after the ring started, and the blank slots read 140 to 540 fs against 39 fs on the bypass (N = 24
+at tt). The gate's state changes the rail's source impedance at low frequency, not the ring's
+sensitivities that this run measures.
+
+The kick is 2 fC, about 3 % of the charge swing of an output node. The bench prints three checks
+for every N:
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 68
+   :widths: 36 64
 
    * - Figure
      - Meaning
-   * - kick_sensitivity_ps_per_fc
+   * - kick_sensitivity_nN_ps_per_fc
      - Γ, the rms over the cycle of the time step per charge
-   * - kick_floor_fs
+   * - kick_floor_nN_fs
      - rms step of the blank slots, the numerical floor of the phase read
-   * - kick_sign_mismatch_pct
+   * - kick_sign_mismatch_nN_pct
      - the negative kicks against the positive kick nearest in phase, as a share of the largest
        sensitivity, the check that the kick is small enough to be linear
 
@@ -528,9 +591,9 @@ The node's noise S_n comes from the stage deck. It takes stage 1 and the band pa
 from the ring's schematic (extraction adds only wiring capacitance, which holds no noise), holds
 the inputs, tails and rail at the levels of the kick run, and runs ``.noise`` at the ring's
 frequency with a current probe on o1p at five input differences (-A, -A/2, 0, A/2, A of the
-stage's differential amplitude). S_n is their mean weighted by the time that the ring's stage 3
-difference spends nearest each point. The same deck gives the tail devices' gate-referred noise
-over the sweep at the balanced point.
+stage's differential amplitude). Each device's S_n is its mean over these points weighted by the
+time that the ring's stage 3 difference spends nearest each point. The same deck gives the tail
+devices' gate-referred noise over the sweep at the balanced point.
 
 The band switches are fully on nMOS in the noise path. Every density must be finite and
 positive at every frequency, or the run fails, so a model that gives a switch negative thermal
@@ -540,11 +603,12 @@ Closed loop
 ^^^^^^^^^^^
 
 The model linearises the loop as for loopgain at the band, trim and lock voltage of each N's cold
-start. A ring source reaches the output phase as S_f / f² times |1 / (1 + L)|², scaled by the
-square of the ratio of N · 48 MHz to the frequency of the noise runs. A vctrl source reaches it as
-S_i |Z|² Kv² / f² times |1 / (1 + L)|². The output phase density is integrated from 10 kHz to
-20 MHz, and the jitter is its square root over 2π N · 48 MHz. The reference, the detector and the
-dividers add no noise in this estimate.
+start. A ring source reaches the output phase as S_f / f² times |1 / (1 + L)|². A vctrl source
+reaches it as S_i |Z|² Kv² / f² times |1 / (1 + L)|². The output phase density is integrated from
+10 kHz to 20 MHz, and the jitter is its square root over 2π N · 48 MHz. The model adds the
+devices' variances into their groups, and ranks the devices by variance with a device that feeds
+both the ring and vctrl counted once. The reference, the detector and the dividers add no noise in
+this estimate.
 
 Results
 ^^^^^^^

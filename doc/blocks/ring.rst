@@ -44,19 +44,33 @@ V-to-I converter
 ----------------
 
 The converter takes ``iref`` (50 uA from ``pll_bias``) into a diode-connected lv nMOS and
-mirrors it into an hv pMOS reference on the rail. From there it makes 200 uA in all:
+mirrors it 1:8 into an hv pMOS reference on the rail. From there it makes 1.6 mA in all:
 
-* 140 uA goes straight into the ``tail_a`` diode and is the clamp;
-* two 30 uA sources feed an hv pMOS pair with a 14 kOhm rppd between its sources. The pair
-  compares ``vctrl`` with 0.575 V from an rppd divider on the rail, and steers its 60 uA between
+* 1.12 mA goes straight into the ``tail_a`` diode and is the clamp;
+* two 240 uA sources feed an hv pMOS pair with a 1.8 kOhm rppd between its sources. The pair
+  compares ``vctrl`` with 0.575 V from an rppd divider on the rail, and steers its 480 uA between
   ``tail_a`` (rising ``vctrl``) and ``tail_b`` (falling ``vctrl``).
+
+The tail lines end in lv nMOS diodes of 32/0.5 um (eight fingers), and every ring tail (17.6/0.5
+um) mirrors its line at 0.55. The currents follow from the noise. Every device between ``iref``
+and the tails adds its current noise to a line, and a line's diode turns it into a voltage that
+all four tails on that line mirror in phase. At a fixed current density, the noise power that one
+line's devices put into the tails falls with the ratio of the tail to the diode. The first design
+ran the lines at 200 uA into 4/0.5 um diodes (1:4.4), and its two diodes and split pair then gave
+more than half of the random jitter estimate (see the design log, Random jitter in lock). Every
+device after the reference diode is now eight times its first size at the same current density,
+so the tuning is the same and the converter's own share has an eighth of the power. This costs
+1.4 mA more from the rail, about 4.6 mW at 3.3 V.
 
 The input pair is thick-oxide because ``vctrl`` can be 0 V while its sources sit near 1.3 V and
 its wells at the rail. The sum of the two lines is constant, so the rail current does not move
 with ``vctrl`` (within 3 % over the window). Because the pair can at most steer all of its
-60 uA, the signal pairs keep at least 70 % of the stage current for any ``vctrl`` from 0 to
+480 uA, the signal pairs keep at least 70 % of the stage current for any ``vctrl`` from 0 to
 1.2 V, well above the 30 % that design review DR-6 asks for and above the 50 % at which a
 stage would latch.
+
+The 0.575 V tap carries 10 pF of cap_cmim. The divider's two rppd give about 10 kOhm, so the tap's
+own noise falls from 1.6 MHz, where the loop stops rejecting the ring's noise.
 
 .. list-table:: Ports of ``pll_vtoi``
    :header-rows: 1
@@ -66,7 +80,7 @@ stage would latch.
      - Meaning
    * - ``vrail``
      - supply
-     - 1.8 V ring rail, about 0.3 mA
+     - 1.8 V ring rail, about 2.0 mA
    * - ``vss``
      - supply
      - ground
@@ -78,10 +92,10 @@ stage would latch.
      - 50 uA into a diode-connected lv nMOS, about 0.51 V
    * - ``tail_a``
      - out
-     - gate line of the signal-pair tails, 140 to 200 uA into a 4/0.5 um lv nMOS diode
+     - gate line of the signal-pair tails, 1.12 to 1.6 mA into a 32/0.5 um lv nMOS diode
    * - ``tail_b``
      - out
-     - gate line of the cross-pair tails, 60 to 0 uA into a 4/0.5 um lv nMOS diode
+     - gate line of the cross-pair tails, 480 to 0 uA into a 32/0.5 um lv nMOS diode
 
 .. list-table:: Ports of ``pll_ring``
    :header-rows: 1
@@ -97,7 +111,7 @@ stage would latch.
      - ground
    * - ``tail_a``, ``tail_b``
      - in
-     - gate lines from ``pll_vtoi``, each stage mirrors them 1:4
+     - gate lines from ``pll_vtoi``, each stage mirrors them at 0.55
    * - ``band0`` to ``band4``
      - in
      - band code, 1.2 V CMOS, ``band4`` the MSB, code 0 the fastest
@@ -117,7 +131,7 @@ the gain is about 0.36 times the frequency per volt (490 MHz/V at 1.344 GHz). Ad
 are about 3 to 4 % apart, which leaves a large overlap and keeps the lock point after
 nearest-band selection within about 2 % of a band centre.
 
-Note that the ``vctrl`` input adds about 0.2 pF of hv gate capacitance to the loop filter's C2.
+Note that the ``vctrl`` input adds about 0.59 pF of hv gate capacitance to the loop filter's C2. The model bench measures it at every corner and adds it to the C2 that the loop model takes.
 
 Layout
 ------
