@@ -366,19 +366,36 @@ def filter_values(corner):
 
 def vtoi_input(corner):
     """Capacitance that the V-to-I's input pair puts on vctrl at V_mid, from an AC run of the bias
-    cell, regulator, V-to-I and ring at their operating point with vctrl on a source."""
+    cell, regulator, V-to-I and ring at their operating point with vctrl on a source. The run also
+    reads V_lo and V_hi, to show how far the capacitance moves over the window."""
     pins = {f"band{bit}": 16 >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
     driver_lines, nets = closedloop.drivers(pins)
-    text = "\n".join([closedloop.supplies(), driver_lines, closedloop.oscillator(nets, [f"0 {V_MID}"])])
+    text = "\n".join([closedloop.supplies(), driver_lines, closedloop.oscillator(nets, [f"0 {V_MID}"]),
+                      closedloop.held_levels()])
     for old, new in ((f"Vset vset 0 PWL(0 {V_MID})", f"Vset vset 0 DC {V_MID} AC 1"),
                      ("XRset vset vctrl 0 rppd w=4u l=2.6u b=0", "Vhold_set vset vctrl 0"),
-                     ("XCset vctrl 0 cap_cmim w=34.1u l=34.1u", "")):
+                     ("XCset vctrl 0 cap_cmim w=28.7u l=28.7u", "")):
         check(old in text, f"the oscillator deck has no line '{old}' to replace")
         text = text.replace(old, new)
-    body = "\n".join([text, ".control", "ac lin 1 1meg 1meg", "wrdata vtoi_input.txt imag(i(Vhold_set))", ".endc"])
+    control = []
+    for index, level in enumerate((V_MID, V_LO, V_HI)):
+        control += [f"alter Vset dc={level}", "ac lin 1 1meg 1meg", f"wrdata vtoi_input_{index}.txt imag(i(Vhold_set))"]
+
+    def body(options, _):
+        return "\n".join([text, f".option {options}" if options else "", ".control", *control, ".endc"])
+
     folder = corner.within("vtoi_input")
-    spice.run(folder, "vtoi_input", "* input capacitance of the V-to-I", body)
-    table = spice.read_table(folder.folder / "vtoi_input.txt", ["current"])
+    spice.run_retried(folder, "vtoi_input", "* input capacitance of the V-to-I", body)
+    values = [input_capacitance(folder.folder / f"vtoi_input_{index}.txt") for index in range(3)]
+    spice.say(BENCH, f"V-to-I input: {values[0] * 1e12:.3f} pF at V_mid, {values[1] * 1e12:.3f} pF at V_lo, "
+                     f"{values[2] * 1e12:.3f} pF at V_hi")
+    return values[0]
+
+
+def input_capacitance(path):
+    """Capacitance from one AC point of wrdata: the imaginary current into a 1 V AC source over 2 pi f."""
+    table = spice.read_table(path, ["current"])
+    check(table["time"].size == 1 and table["time"][0] > 0, f"{path} does not hold one AC point")
     capacitance = abs(float(table["current"][0])) / (2 * numpy.pi * float(table["time"][0]))
     check(0 < capacitance < 5e-12, f"the V-to-I puts {capacitance * 1e12:.3f} pF on vctrl")
     return capacitance
@@ -387,7 +404,8 @@ def vtoi_input(corner):
 # Bias and rail start
 
 def start_timing(corner):
-    """bias_en and reg_en raised together with the refresh switch closed, the rail loaded like the ring."""
+    """bias_en and reg_en raised together with the refresh switch closed, the rail loaded like the ring.
+    The bias counts as settled when both the pump's and the ring's references have."""
     levels = {"enable": [(0.0, 0), (START_EDGE_NS, 1)], "reg_fast": 1, "ref_idle": 0}
     driver_lines, nets = closedloop.drivers(levels)
     body = "\n".join([
@@ -400,7 +418,8 @@ def start_timing(corner):
         "* bias currents into their consumers' input devices, the pump's through an ammeter",
         "Vsense iref_pump pump_in 0",
         "Xpump_in pump_in pump_in 0 0 sg13_lv_nmos w=2u l=1u",
-        "Xring_in iref_ring iref_ring 0 0 sg13_lv_nmos w=4u l=1u",
+        "Vsense_ring iref_ring ring_in 0",
+        "Xring_in ring_in ring_in 0 0 sg13_lv_nmos w=4u l=1u",
         "Xdiv_in iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
         "Xconv_in iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
         "Xoutconv_in iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",
@@ -410,19 +429,22 @@ def start_timing(corner):
         f".tran 0.5n {START_STOP_NS}n 0 1n",
         ".control",
         "run",
-        "wrdata start.txt i(Vsense) v(vrail) v(rail_ok)",
+        "wrdata start.txt i(Vsense) v(vrail) v(rail_ok) i(Vsense_ring)",
         ".endc",
     ])
     folder = corner.within("start")
     spice.run(folder, "start", "* bias and rail start", body)
-    table = spice.read_table(folder.folder / "start.txt", ["current", "rail", "ok"])
+    table = spice.read_table(folder.folder / "start.txt", ["current", "rail", "ok", "ring"])
     edge = (START_EDGE_NS + 0.05) * 1e-9
-    bias = closedloop.settle_delay(table["time"], table["current"], edge, SETTLED_SHARE)
+    pump = closedloop.settle_delay(table["time"], table["current"], edge, SETTLED_SHARE)
+    ring = closedloop.settle_delay(table["time"], table["ring"], edge, SETTLED_SHARE)
+    bias = max(pump, ring)
     tau, rail = closedloop.rise_constant(table["time"], table["rail"], edge)
     rises = measure.crossings(table["time"], table["ok"], corner.vdd / 2, "rise")
     rises = rises[rises > edge]
     check(rises.size > 0, "rail_ok never rises")
-    spice.say(BENCH, f"start: bias settled {bias * 1e9:.0f} ns, rail to {rail:.3f} V with {tau * 1e9:.0f} ns, "
+    spice.say(BENCH, f"start: bias settled {bias * 1e9:.0f} ns (pump reference {pump * 1e9:.0f} ns, ring reference "
+                     f"{ring * 1e9:.0f} ns), rail to {rail:.3f} V with {tau * 1e9:.0f} ns, "
                      f"rail_ok {(rises[0] - edge) * 1e9:.0f} ns after the enables")
     return {"bias_delay_s": bias, "rail_tau_s": tau, "rail_ok_delay_s": float(rises[0] - edge)}
 
@@ -795,7 +817,7 @@ def settling_run(corner, band, trim, vctrl, curve):
     edge = (index + 0.5) * period_ns
     delay = (edge - SETTLING_ERROR_NS - 0.05) % PERIOD_NS
     setting = closedloop.Setting(RATIO, band, trim, vctrl, pump_on_ns=pump_on)
-    netlist = closedloop.settling(setting.levels(), delay, curve, RATIO, RAIL_LOAD_OHM)
+    netlist = closedloop.settling(setting.levels(), delay, curve, RATIO, RING_LOAD_OHM)
     stop = pump_on + SETTLE_NS
     probes = ["v(ref)", "v(div_clk)", "v(vctrl)"]
     spice.say(BENCH, f"settling run: {stop:.0f} ns, reference delay {delay:.3f} ns")

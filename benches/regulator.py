@@ -57,9 +57,9 @@ XBfast fast_b fast_s vdd 0 sg13g2_buf_2
 Xbias vdd33 0 en_b ip ir id ic io vgate_ref pll_bias
 Xreg vdd33 vdd 0 ref_b en_b fast_b vgate_ref vrail rail_ok pll_reg
 
-* ring and divider stand-in, 277 Ohm of rppd draws 6.5 mA at 1.8 V
+* ring, divider and V-to-I stand-in, 220 Ohm of rppd draws 8.2 mA at 1.8 V
 Vload vrail load 0
-XRload load 0 0 rppd w=20u l=21.2u b=0
+XRload load 0 0 rppd w=20u l=16.8u b=0
 
 * rail_ok into one gate of the controller
 XLok ok_load rail_ok vdd 0 sg13g2_inv_1

@@ -100,7 +100,7 @@ XLout out_load clk_int vdd 0 sg13g2_inv_4
 * vctrl held through a 180 Ohm source and the filter's C2
 Vset vset 0 {V_MID}
 XRset vset vctrl 0 rppd w=4u l=2.6u b=0
-XCset vctrl 0 cap_cmim w=34.1u l=34.1u
+XCset vctrl 0 cap_cmim w=28.7u l=28.7u
 """
 
 

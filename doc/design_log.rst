@@ -632,3 +632,112 @@ A second CI run on a clean clone, of d3381cd (5a0e865 with documents, a test ref
 - Divider. The band picks now match the ring bench's output bands at every corner: band 21 instead of 22 for N = 24 at tt, and band 17 instead of 18 for N = 32 at fast. Sensitivity margin 2.646, 3.397 and 2.155 before, 2.587, 3.417 and 1.914 after (tt, slow and fast, limit 1.5). The margin at fast fell because band 17 runs faster at 0.8 V than band 18, so the smallest dividing swing rose from 0.138 to 0.156 V. Restart error 0.602, 0.273 and 0.582 before, 0.809, 0.730 and 0.567 after (limit 1), within the spread of the ring's start. Thin-oxide stress and the swings moved by under 1 mV, and no count failed.
 - Spur. Worst sideband -66.38, -64.34 and -68.34 dBc before, -66.44, -64.29 and -68.45 dBc after, and the worst mismatch sample -65.04 before and -65.53 dBc after (sample 4 both times). The trim code of three samples moved by one, and the rail path's figures moved by up to 10 dB with the ring's start, 19 dB or more under the vctrl path.
 - Supply. Period jitter 0.4319, 0.4110 and 0.5405 ps before, 0.4308, 0.4074 and 0.5404 ps after (limit 1.5), from the settling deck's mended operating point.
+
+Random jitter in lock, and the low-noise tail lines
+---------------------------------------------------
+
+The estimate now comes from the loop as it is in lock, for each N at its own band, trim and lock voltage, and device by device (design review DR-23). The Loop model note, section Random jitter estimate, gives the method. Every figure in this entry is an estimate from the loop model with densities that the model bench measured (``signoff sim signoff/pll.toml model --corner C``, extracted ring, other blocks schematic with estimated wires), worst N first.
+
+*Before the redesign.* With the first V-to-I converter and bias cell, the estimate was 11.14 ps at tt (N = 24), 10.10 ps at slow (N = 24) and 10.60 ps at fast (N = 32). The tt run was made before the pump's devices got a side of their own in the parameter file, and the model was run again on its densities. The slow and fast runs are of 0f35c7a.
+
+.. list-table:: Share of the variance at the worst N before the redesign (%)
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - slow
+     - fast
+   * - tail_diodes
+     - 36.7
+     - 39.3
+     - 45.5
+   * - ring_stages
+     - 22.8
+     - 15.7
+     - 16.5
+   * - bias_cell
+     - 18.9
+     - 20.2
+     - 13.5
+   * - split_pair
+     - 8.7
+     - 10.2
+     - 11.7
+   * - reference_mirror
+     - 6.4
+     - 7.0
+     - 5.3
+   * - ring_tails, sampled_gate, pump, r1
+     - 2.2, 2.0, 1.6, 0.7
+     - 2.4, 1.9, 2.5, 0.7
+     - 2.7, 2.6, 1.4, 0.8
+   * - largest devices
+     - XMdb 25.3, XMda 11.4, bias R1 8.4, ring load Rl1p 6.6, XMps1 5.2
+     - XMdb 27.1, XMda 12.2, bias R1 8.8, XMps1 6.2, bias MP2 5.3
+     - XMdb 33.4, XMda 12.0, XMps1 7.0, bias R1 6.2, ring load Rl1p 4.4
+
+Thermal noise gave about 60 % of XMdb's share and flicker the rest, so longer diodes alone could not remove it. The cross tail line carries the least current, so its diode has the lowest gm and turns the noise of every source on that line into the largest voltage, which four tails mirror in phase.
+
+.. list-table:: Design attempts, worst N (ps)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - slow
+     - fast
+   * - 1
+     - V-to-I at four times its current, every device after the reference diode four times its size, diodes 16/0.5 um (1:1.1 into the tails)
+     - 7.48 (N 24)
+     - 7.48 (N 24)
+     - 8.10 (N 32)
+   * - 2
+     - attempt 1, and the ring mirror's gate behind 200 kOhm rppd and 10 pF, with a timed bypass
+     - 6.49 (N 24)
+     - 6.58 (N 24)
+     - no estimate
+   * - 3
+     - V-to-I at eight times its current (diodes 32/0.5 um, 1:0.55), 10 pF on the 0.575 V tap, the ring mirror's gate behind 1 MOhm rhigh and 2 pF
+     - 6.02 (N 24)
+     - 5.88 (N 24)
+     - 6.22 (N 24)
+
+Attempt 1's tt figure comes from a run made before the pump's devices got a side of their own, with the model run again on its densities. In attempt 2 at fast, the kick runs needed three retries for a time step too small, and the one of N = 28 then read the ring at 449 MHz, so that corner gave no estimate. Attempt 3 is the design. It meets 8 ps with more than 20 % margin at every corner and meets the stretch row's 6 ps at slow only.
+
+*Failure.* Attempt 2 slowed the start. The bias cell's currents settled 963 ns after enable at tt and 1291 ns at slow, against 159 and 195 ns before, and the model's cold lock grew from 9.06 to 10.17 us at tt and to 10.75 us at slow.
+
+*Cause.* The bypass holds the filter's 10 pF on ``pg`` while the core starts, so the core's 10 uA diode must pull about 10 pC through a volt.
+
+*Fix.* The filter's capacitor is 2 pF and its resistor 1 MOhm of rhigh, for about the same pole. The bias settles in 456, 630 and 306 ns at tt, slow and fast, and the cold lock is at most 9.42, 9.69 and 8.98 us.
+
+*Failure.* A first version of attempt 3 also doubled the diodes' length (64/1 um, for flicker) and kept the input pair at 320 um. Its bands tuned less: band 8 moved by 13 % over the window against 17 % before, and band 31 sat 4.6 % higher at V_lo. The band overlap and the drift headroom depend on that tuning.
+
+*Cause.* The pair at twice its current density and the diodes at a different length from the tails changed both the split and the mirror ratio.
+
+*Fix.* Every device after the reference diode is scaled at the same current density and length, so the tuning stays as it was. The input pair then puts 0.59 pF on vctrl instead of 0.08 pF, and the model bench now measures that capacitance at every corner and adds it to C2 (phase margin 54.8, 55.6 and 53.1 degrees at tt, slow and fast, against 50).
+
+*Failure.* The first runs in lock held the follower's gate through 1e12 H in the kick run too. At N = 24 and tt the transient failed at its first time point after the operating point (the npn13G2 thermal node), and with 1e3 H it ran but its blank slots read 140 to 540 fs.
+
+*Cause.* Between refreshes the gate floats on the hold, so the rail kept settling through the whole run after the ring started. The inductor's companion conductance at 1e12 H also left the hold's row nearly empty in the transient's matrix.
+
+*Fix.* The kick run alone holds the gate on the regulator's bypass (reg_fast high), as before. It measures the ring's sensitivities, which the gate's state does not change. Every ``.noise`` run takes the locked state.
+
+*Failure.* In the same runs the kick at N = 32 read 42 ps/fC, seventy times the usual figure.
+
+*Cause.* Each kick's fit counted half periods from the kick's own time. One kick fell almost exactly midway between two crossings, the crossings before it rounded one way and those after it the other, and the fit took half a period into that kick's step.
+
+*Fix.* The half periods are counted from the first crossing of each fit. A test places a kick just off the midpoint with a step that carries the crossings across it, and fails on the old count.
+
+*Failure.* The pump's share rose from about 2 % to 35 % when the pump's run was split by device.
+
+*Cause.* The model scaled only the source named ``pump`` by the pump's conduction share in lock. The devices of the pump's run carry their own names.
+
+*Fix.* The parameter file holds the pump's run as a side of its own (``pump``), and the model scales every source of that side.
+
+*Failure.* The first runs took each N's band from the ring table's nearest band. At tt, after attempt 3, the table gave band 22 for N = 24 where the controller picks band 21, and the model refused the densities.
+
+*Fix.* The model bench runs the model's cold start at every N first and takes the noise runs at the band, trim and lock voltage that it ends in. The model checks that the densities were taken in the band that it is given.
+
+*Kick method against a transient.* A development run checked the kick method once against a seeded transient of the free-running extracted ring at tt (band 10, vctrl 0.5678 V, 1540 MHz), with ``benches/dev/kick_check.py`` on the model bench's decks of the CI run of d3381cd, before the redesign, which left the ring as it was (``python3 benches/dev/kick_check.py RUN WORK --seeds 9``, where RUN is the model bench's tt folder). The stage's noise at its balanced point comes 99.7 % from eight devices (the signal pair 72 %, the loads 13 %, the cross pair 10 %, the tails 4 %), and each of the eight outputs took an independent ``trrandom`` current of 21 pA/rtHz. Nine seeds of 250 cycles each gave a timing variance of 2.75e-25 s^2 per cycle against the kick method's 3.90e-25 s^2 for the same sources (with the kick run at a 2.96 ps step and one kicked node in each stage). Over the first ten cycles the transient gives 0.90 of the kick method's variance, and a fit over 1 to 84 cycles gives 0.71 +- 0.09, which falls with the range. A single 2 fC kick with no noise kept its phase step within 2 fs for 58 cycles, so the fall at long range is most likely statistical. The kick method may therefore overstate the ring's own share by 10 to 30 % in variance. The run took 9061 CPU s. The same run found that the model bench's kick deck, at 11.84 ps, reads 0.604 ps/fC where a 2.96 ps step reads 0.587 ps/fC (6 % less in variance), with a floor of 9 fs against 68 fs.
+
+*What remains.* Half the variance is now the ring's own stages (47 to 51 %): its load resistors, signal pairs and tails. The tail diodes give 17 to 19 %. More margin would need more ring current or a wider loop, and neither was tried. The V-to-I takes 1.75 mA more from the rail, about 5.8 mW at 3.3 V, and the rail sits about 25 to 35 mV lower with the larger load (the follower's 19 mV a milliampere).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
+The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. A review of the low-noise change (commit 520cf6b: the V-to-I at eight times its current and the filtered ring reference), by reading its netlists, benches and notes against the specification and the plan, without simulating, added DR-26 to DR-29. It was made after the change and before the change's CI run was judged. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-23
      - The random jitter estimate gave no share by device, so a redesign could not be aimed. Written out device by device (tail-line deck at tt, lock point of N = 32, integrated through the loop by hand), the tail lines' 8.6 ps came 39 % from the cross tail line's diode XMdb and 17 % from the signal line's diode XMda, both 4 x 0.5 um and mirrored 4.4 times into four tails at once. The split pair's source XMps1 gave 8 %, the bias cell 18 % and the V-to-I's reference mirror and fixed share 8 %. The estimate is taken with reg_fast high. With the follower's gate held instead, the tail lines' noise is within 5 % of that, so the figure stands, but the refresh's own sampled noise is not a source of the estimate. N = 24 and 28 reuse the band and lock voltage of N = 32.
      - medium
-     - None yet. The noise is to be taken in the locked state, with the refresh's sampled noise and kT/C as a source of their own and each N at its own band and lock voltage, and the breakdown by device printed. The kick method is to be checked once against a seeded transient-noise run of the ring.
-     - not yet. It is the next part of the work on random jitter, and the breakdown will feed the ``model`` bench row ``random_jitter``.
+     - Every ``.noise`` run now takes the locked state (reg_fast low, the follower's gate held through 1e12 H), the refresh's sampled noise on the hold is a source of its own (kT/C and the setpoint's noise folded by the 48 MHz sampling, with the update, pulse and hold measured at each corner), and each N takes its own band, trim and lock voltage from the model's cold start. The model bench prints each group's share and phase noise at 100 kHz and 1 MHz and the five largest devices. The kick method was checked once against a seeded transient of the ring (development run): the transient gives 0.90 of the kick method's variance over ten cycles and 0.71 +- 0.09 over 84. The breakdown led to the low-noise tail lines. The kick run alone still holds the gate on the bypass, for the reason in the design log, section Random jitter in lock.
+     - ``model`` bench row ``random_jitter`` with its breakdown at every corner; the transient check as a recorded development run (``benches/dev/kick_check.py``)
    * - DR-24
      - The model agreed with the transistor loop within 18.2 % at the fast corner, against 20 %. The settling run overshot more than the model, and the reason was not known. The model takes the pump current as the charge slope between 0.5 and 1 ns of detector offset, while the DC current is higher (44.7 against 37.5 uA up at tt, 50.3 against 41.3 uA at fast, code 18), so longer or shorter pulses may carry a charge that differs from the circuit's.
      - medium
@@ -157,3 +157,23 @@ The plan was reviewed against the specification before design work started, by w
      - medium
      - Every simulator run of every bench takes one of the machine's cores from a shared set of lock files before it starts (``benches/pllbench/cores.py``), so the benches that signoff starts side by side never run more simulators than there are cores. The loop bench's runs go first, then the model bench's, then every other run in the order it asked. The pump's hot leakage row runs the pump's DC sweeps alone (bench ``pump_leakage``), and the decks that needed a retry start from mended operating points.
      - The CI run recorded in the design log, section "CI within its budget", with each bench's CPU at each corner before and after, the time each loop run started, and every figure compared.
+   * - DR-26
+     - The filter on the ring mirror's gate had its bypass timed from enable alone. With a slow 3.3 V ramp while ``bias_en`` is already high, or a core that restarts without ``bias_en`` toggling, the timer is charged and the gate follows ``pg`` only through 1 MOhm and 2 pF (about 2.4 us), so the ring current could still be settling during the band search.
+     - medium
+     - The timer is also emptied while the core's start-up kick is high, so the bypass closes whenever the core starts. The model bench's start deck reads the ring's reference as well as the pump's, and the bias counts as settled when both are.
+     - ``model`` bench start figures (``start.bias_delay_s``) and the cold-lock rows at every corner. A slow 3.3 V ramp and a short ``bias_en`` pulse are not simulated.
+   * - DR-27
+     - The split pair's degeneration, one 4/13 um rppd with a bend, came to about 2.0 kOhm instead of an eighth of the first 13.9 kOhm, because a bend's resistance grows with the strip's width. The tuning fell by about 11 % (the CI run of 520cf6b read 493 against 550 MHz/V at 1.536 GHz and tt) and the drift headroom with it (2.88 % against 5.64 % at tt).
+     - medium
+     - Eight of the first 0.5/13 um resistor in parallel (``m=8``), 1.73 kOhm.
+     - ``ring`` bench rows ``band_overlap`` and ``lock_over_temperature`` at every corner
+   * - DR-28
+     - The larger input pair puts about 0.59 pF on vctrl. The model now added it to C2, but the loop bench's settling run, which the model is compared with, had no V-to-I on vctrl, and the phase margin fell to 53.1 degrees at fast against the plan's 54.
+     - medium
+     - The filter's C2 is 1.24 pF, so vctrl carries about the same capacitance as with the first V-to-I. The settling run holds the real V-to-I, with the rail's stand-in load for the ring and dividers alone. The model bench prints the input's capacitance at V_lo and V_hi beside the V_mid value that it adds to C2.
+     - ``model`` bench row ``phase_margin`` and ``loop`` bench row ``model_agreement`` at every corner
+   * - DR-29
+     - The rail now carries about 8.2 mA, while the regulator bench still loaded it with 6.5 mA, so its rail accuracy row judged a load that the PLL no longer draws.
+     - medium
+     - The regulator bench's stand-in load is 220 Ohm (8.2 mA at 1.8 V). The replica still sets the gate for 6.5 mA, so the rail sits about 33 mV lower at tt, and the design log says so.
+     - ``regulator`` bench rows at every corner

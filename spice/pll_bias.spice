@@ -43,14 +43,15 @@ XMring iref_ring rg vdd33 vdd33 sg13_hv_pmos w=4u l=2u m=10 ad=1.36p as=1.36p pd
 
 * ring reference filter
 * The core's noise on pg reaches all four ring tails in phase, so the ring mirror's gate sits behind a
-* pole far below the loop bandwidth. A bypass holds it on pg for about 1 us after enable, and the
-* filter does not slow the start.
+* pole far below the loop bandwidth. A bypass holds it on pg for about 1 us after the core starts,
+* and the filter does not slow the start.
 XRrf pg rg vss rhigh w=0.5u l=368u b=0 $ 1 MOhm, a 66 kHz pole with Crf and the mirror's gates
 XCrf rg vdd33 cap_cmim w=36.5u l=36.5u $ 2 pF to vdd33, so supply ripple leaves the gate-source voltage alone; small, as pg charges it at start
 XMrfb pg tmr rg vdd33 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ bypass while the timer is low
 XMtp tmr enb33 vdd33 vdd33 sg13_hv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 1.5 uA into the timer while enabled
 XMtn tmr enb33 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ empties the timer while disabled
-XCt tmr vss cap_cmim w=26u l=26u $ 1 pF, the bypass opens about 1 us after enable
+XMtk tmr kick vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ empties the timer while the core starts, so a slow vdd33 ramp or a restart also closes the bypass
+XCt tmr vss cap_cmim w=26u l=26u $ 1 pF, the bypass opens about 1 us after the core starts
 
 * divider tails, PTAT plus CTAT
 * This follows 1/R of rppd at every temperature, like the pump current, so the latch swing holds.

@@ -18,12 +18,12 @@ XMps1 s1 pd vrail vrail sg13_hv_pmos w=384u l=1u ng=48 ad=130.56p as=130.56p pd=
 XMps2 s2 pd vrail vrail sg13_hv_pmos w=384u l=1u ng=48 ad=130.56p as=130.56p pd=800.64u ps=800.64u ; 240 uA
 XMp1 tail_b vctrl s1 vrail sg13_hv_pmos w=640u l=0.5u ng=64 ad=217.60p as=217.60p pd=1323.52u ps=1323.52u ; wide for low Vsg at V_hi, about 0.6 pF on vctrl
 XMp2 tail_a vref s2 vrail sg13_hv_pmos w=640u l=0.5u ng=64 ad=217.60p as=217.60p pd=1323.52u ps=1323.52u
-XRs s1 s2 vss rppd w=4u l=13u b=1 ; about 1.8 kOhm, sets Kv
+XRs s1 s2 vss rppd w=0.5u l=13u b=1 m=8 ; 1.73 kOhm, sets Kv; eight of the first resistor, as the bend of one wide strip adds more than an eighth
 
 * V_mid from the rail
 XRt vrail vref vss rppd w=0.5u l=60u b=1 ; 0.575 V tap
 XRb vref vss vss rppd w=0.5u l=28u b=1
-XCref vref vss cap_cmim w=81.6u l=81.6u ; 10 pF, a 1.6 MHz pole on the divider's noise
+XCref vref vss cap_cmim w=51.6u l=51.6u ; 4 pF, a 2 MHz pole on the divider's 20 kOhm, settles within 0.4 us of the rail
 
 * diode ends of the tail lines
 XMda tail_a tail_a vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u ; 1:0.55 into the ring tails

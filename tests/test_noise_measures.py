@@ -12,6 +12,7 @@ import loop  # noqa: E402
 from pllbench import noise  # noqa: E402
 from pllbench.closedloop import LoopError  # noqa: E402
 from pllbench.measure import MeasureError  # noqa: E402
+from pllbench.spice import SimulationError  # noqa: E402
 
 PERIOD = 650e-12
 
@@ -387,3 +388,27 @@ def test_refresh_update_refuses_short_or_flat_runs():
     flat = 2.64 + numpy.where(index > 24, 0.01, 0.0)
     with pytest.raises(MeasureError):
         noise.refresh_update(flat, 24, 0.01)
+
+
+# Input capacitance of the V-to-I
+
+def test_input_capacitance_from_one_ac_point(tmp_path):
+    print("input capacitance: 0.59 pF from the current at 1 MHz, whichever sign the current has")
+    for sign in (-1.0, 1.0):
+        path = tmp_path / f"point{sign:+.0f}.txt"
+        path.write_text(f" 1.000000e+06 {sign * 2 * numpy.pi * 1e6 * 0.59e-12:.6e}\n")
+        assert loop.input_capacitance(path) == pytest.approx(0.59e-12, rel=1e-5)
+
+
+def test_input_capacitance_refuses_bad_files(tmp_path):
+    print("input capacitance: a missing file, two points or an absurd value fail")
+    with pytest.raises(SimulationError):
+        loop.input_capacitance(tmp_path / "absent.txt")
+    two = tmp_path / "two.txt"
+    two.write_text(" 1.0e6 3.7e-6\n 2.0e6 7.4e-6\n")
+    with pytest.raises(LoopError):
+        loop.input_capacitance(two)
+    large = tmp_path / "large.txt"
+    large.write_text(f" 1.0e6 {2 * numpy.pi * 1e6 * 1e-9:.6e}\n")
+    with pytest.raises(LoopError):
+        loop.input_capacitance(large)

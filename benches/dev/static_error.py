@@ -18,7 +18,7 @@ from pllbench import closedloop, measure, spice  # noqa: E402
 NAME = "static"
 CELLS = ["pll_bias", "pll_reg", "pll_pfd", "pll_pump", "pll_filter"]
 RATIO = 32
-RAIL_LOAD_OHM = 280.0
+RAIL_LOAD_OHM = 220.0
 GAIN_HZ_PER_V = 480e6
 START_NS = 150.0
 PRESET_LEAD_NS = 2.0

@@ -231,7 +231,7 @@ def oscillator(nets, points, div4_rail="vrail", rail_points=None):
         "* control voltage through a 180 Ohm source and the filter's C2",
         f"Vset vset 0 PWL({' '.join(points)})",
         "XRset vset vctrl 0 rppd w=4u l=2.6u b=0",
-        "XCset vctrl 0 cap_cmim w=34.1u l=34.1u",
+        "XCset vctrl 0 cap_cmim w=28.7u l=28.7u",
         f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
         f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref {output} rail_ok pll_reg",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
@@ -279,8 +279,9 @@ def rail_load(ohms):
 
 
 def settling(levels, delay_ns, table, ratio, rail_load_ohm):
-    """Bias, regulator, detector, pump and filter on transistors, with the ring and dividers as one
-    oscillator at the divided frequency, fitted to the measured f(vctrl) of the chosen band."""
+    """Bias, regulator, detector, pump, filter and V-to-I on transistors, with the ring and dividers
+    as one oscillator at the divided frequency, fitted to the measured f(vctrl) of the chosen band.
+    rail_load_ohm stands for the ring and dividers alone."""
     driver_lines, nets = drivers(levels)
     controls = " ".join(f"{volts:.4f}" for volts, _ in table)
     divided = " ".join(f"{hertz / ratio:.6e}" for _, hertz in table)
@@ -302,9 +303,9 @@ def settling(levels, delay_ns, table, ratio, rail_load_ohm):
         "Adivided [divided_digital] [divided_level] divided_bridge",
         ".model divided_bridge dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)",
         "Xdrive_divided div_clk divided_level vbench 0 sg13g2_buf_2",
-        "* ring, divider and V-to-I current on the rail, and the bias currents they take",
+        "* the V-to-I, whose input loads vctrl, and the ring and divider current on the rail",
+        "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
         rail_load(rail_load_ohm),
-        "Xring_bias iref_ring iref_ring 0 0 sg13_lv_nmos w=4u l=1u",
         "Xdiv_bias iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
         "Xconv_bias iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
         "Xoutconv_bias iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",

@@ -180,7 +180,7 @@ Because pll_bias makes iref nearly inversely proportional to rppd, the levels do
 Loop filter
 -----------
 
-``pll_filter`` holds R1 (12 kOhm rppd, w = 1 um) from vctrl to vc1, C1 (30 pF, three 10 pF cap_cmim) from vc1 to vss and C2 (1.75 pF cap_cmim) from vctrl to vss. The C1 units may be split further when the cell is drawn.
+``pll_filter`` holds R1 (12 kOhm rppd, w = 1 um) from vctrl to vc1, C1 (30 pF, three 10 pF cap_cmim) from vc1 to vss and C2 (1.24 pF cap_cmim) from vctrl to vss. The V-to-I's input adds about 0.59 pF to C2, so vctrl carries about 1.8 pF in all, as it did with the first V-to-I and a 1.75 pF C2. The C1 units may be split further when the cell is drawn.
 
 The plan gave C1 40 pF and C2 2.5 pF. With those, the loop's slowest pole sits near the filter zero 1/(R1 C1), and R1 and C1 both grow at the slow corner (13.3 kOhm and 44 pF, filter AC run of the loop bench), so the phase error's last tail decayed with about 540 ns there. The settling run at slow then met the lock definition's 25 ps band only 1528 ns after the pump started, over the 1500 ns of ``lock_transistors``. C1 and C2 were scaled together, which keeps the pole 18 times above the zero and the phase margin near its optimum. In the loop model on the characterisation of each corner (N = 32, the loop bench's preset), C1 at 0.75 and C2 at 0.7 of the plan's values moved the lock time from 1583 to 1271 ns at slow, 1396 to 979 ns at tt and 1063 to 1229 ns at fast, with the phase margin at or above 54.7 degrees and the bandwidth within 2 % of before. The smaller C1 also takes less area.
 
@@ -314,7 +314,7 @@ Without rst (case A) the returning reference edge is lost, because ref_lost stil
      - 69.2
      - 86.4
      -
-   * - force_settle_ns (V_lo to V_mid, 5 mV), with C1 30 pF and C2 1.75 pF
+   * - force_settle_ns (V_lo to V_mid, 5 mV), with C1 30 pF and C2 1.75 pF (before C2 became 1.24 pF)
      - 59.2
      - 73.1
      - 48.9

@@ -91,7 +91,7 @@ The input capacitance is about 2 fF at each input of either cell, from an AC run
 Testbench
 ---------
 
-You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's ring deck: the refresh switch held closed, the control voltage through a 180 Ohm rppd onto the filter's C2 (1.75 pF), the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
+You run the ``divider`` bench with ``signoff sim signoff/pll.toml divider --corner tt``. Every deck holds the real ``pll_bias``, ``pll_reg``, ``pll_vtoi`` and ``pll_ring``, instantiated as in the loop bench's ring deck: the refresh switch held closed, the control voltage through a 180 Ohm rppd onto the filter's C2 (1.24 pF), the pump's reference input, a kit flip-flop on cnt_clk and an sg13g2_inv_4 for the input of ``pll_outbuf``. Ring stage 1 drives ``pll_div4`` and ring stage 3 the output converter. No ideal source stands in for a block. Every deck starts from its operating point, where the ring reaches its full swing within 1.5 ns, and runs with trap integration at 50 steps of the highest ring frequency in that deck.
 
 The bench first picks the bands as nearest-band selection would at its corner. One deck holds bands 0 and 31 in turn at V_mid. From these two the period is taken as linear in the band code, and for each of N = 24, 28 and 32 the two neighbouring bands expected to enclose the target are run, one deck per ratio. If they do not enclose it, the pair moves by one code and runs again. The band picked is the nearest at V_mid of all bands run. A target beyond the end bands takes the end band. Each band is read 2.5 ns after its code steps, because a step from band 15 to 16 needs about 2 ns to settle and an earlier reading moved with the ring's start. Every deck holds the shared driver nets at their levels through the operating point (``.ic``), because gmin stepping otherwise pulls them through the regulator's logic thresholds and can stall (design log, section Operating points that stalled in gmin stepping).
 

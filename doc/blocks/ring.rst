@@ -47,7 +47,7 @@ The converter takes ``iref`` (50 uA from ``pll_bias``) into a diode-connected lv
 mirrors it 1:8 into an hv pMOS reference on the rail. From there it makes 1.6 mA in all:
 
 * 1.12 mA goes straight into the ``tail_a`` diode and is the clamp;
-* two 240 uA sources feed an hv pMOS pair with a 1.8 kOhm rppd between its sources. The pair
+* two 240 uA sources feed an hv pMOS pair with a 1.73 kOhm rppd between its sources. The pair
   compares ``vctrl`` with 0.575 V from an rppd divider on the rail, and steers its 480 uA between
   ``tail_a`` (rising ``vctrl``) and ``tail_b`` (falling ``vctrl``).
 
@@ -59,8 +59,10 @@ line's devices put into the tails falls with the ratio of the tail to the diode.
 ran the lines at 200 uA into 4/0.5 um diodes (1:4.4), and its two diodes and split pair then gave
 more than half of the random jitter estimate (see the design log, Random jitter in lock). Every
 device after the reference diode is now eight times its first size at the same current density,
-so the tuning is the same and the converter's own share has an eighth of the power. This costs
-1.4 mA more from the rail, about 4.6 mW at 3.3 V.
+so the tuning is the same and the converter's own share has an eighth of the power. The
+degeneration is eight of the first design's 0.5/13 um rppd in parallel, because one strip eight
+times as wide would carry a bend resistance more than eight times as large. The converter takes
+1.75 mA more from the rail than before, about 5.8 mW at 3.3 V.
 
 The input pair is thick-oxide because ``vctrl`` can be 0 V while its sources sit near 1.3 V and
 its wells at the rail. The sum of the two lines is constant, so the rail current does not move
@@ -69,8 +71,9 @@ with ``vctrl`` (within 3 % over the window). Because the pair can at most steer 
 1.2 V, well above the 30 % that design review DR-6 asks for and above the 50 % at which a
 stage would latch.
 
-The 0.575 V tap carries 10 pF of cap_cmim. The divider's two rppd give about 10 kOhm, so the tap's
-own noise falls from 1.6 MHz, where the loop stops rejecting the ring's noise.
+The 0.575 V tap carries 4 pF of cap_cmim. The divider's two rppd give about 20 kOhm, so the tap's
+own noise falls from about 2 MHz, near the loop bandwidth, and the tap follows the rail within
+0.4 us at start.
 
 .. list-table:: Ports of ``pll_vtoi``
    :header-rows: 1
