@@ -734,7 +734,7 @@ The project's own rows, most of them added by the design review, are below. Thei
      - loop, settling run
      - fitted oscillator
 
-loop_static_error is taken at the lock point of N = 32, near V_mid. After a calibration the lock point moves across the control window with temperature, so pump_pulsed_match and pump_static_error judge the pump at V_lo, V_mid and V_hi (design review DR-22). Their decks drive the pump from pll_pfd into pll_filter with vc1 held at the level, so that vctrl moves on C2 within each pulse as it does in the loop. The table below gives each level.
+loop_static_error is taken at the lock point of N = 32, near V_mid. After a calibration the lock point moves across the control window with temperature, so pump_pulsed_match and pump_static_error judge the pump at V_lo, V_mid and V_hi (design review DR-22). Their decks drive the pump from pll_pfd into pll_filter and the V-to-I's input with vc1 held at the level, so that vctrl moves on C2 within each pulse as it does in the loop. The table below gives each level.
 
 .. list-table:: Pump driven by the detector into the filter at code 18 (pump bench, schematic)
    :header-rows: 1

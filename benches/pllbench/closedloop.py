@@ -202,14 +202,26 @@ def preset(vctrl, release_ns):
     ])
 
 
-def bias_loaded(enable):
-    """pll_bias with its outputs other than the pump's into diodes like their consumers' inputs."""
+def bias_loaded(enable, ring=True):
+    """pll_bias with its outputs other than the pump's into diodes like their consumers' inputs. With
+    ring False, iref_ring is left for the real V-to-I (vctrl_load)."""
     return "\n".join([
         f"Xbias vdd33 0 {enable} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u",
+        "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u" if ring else "",
         "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
         "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
         "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
+    ])
+
+
+def vctrl_load():
+    """The V-to-I on vctrl, as the loop loads it, on its rail from pll_reg with the refresh
+    switch held closed. It takes iref_ring and vgate_ref from bias_loaded(..., ring=False) and the
+    shared driver nets of drivers()."""
+    return "\n".join([
+        "Xreg vdd33 vdd 0 level_low level_high level_high vgate_ref vrail rail_ok pll_reg",
+        "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
+        "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
     ])
 
 

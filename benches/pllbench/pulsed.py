@@ -24,8 +24,9 @@ def schedule(offsets=OFFSETS_NS, repeats=REPEATS):
 
 
 def deck(level, code, shifts):
-    """Bias cell, detector and pump at one trim code into the loop filter, whose C1 plate vc1 is held
-    at level by a source, so that vctrl moves within each pulse as it does in the loop."""
+    """Bias cell, detector and pump at one trim code into the loop filter and the V-to-I's input, with
+    the filter's C1 plate vc1 held at level by a source, so that vctrl moves within each pulse as it
+    does in the loop."""
     ref_rises = [START_NS + cycle * PERIOD_NS for cycle in range(len(shifts))]
     div_rises = [rise + shift for rise, shift in zip(ref_rises, shifts)]
     stop = ref_rises[-1] + PERIOD_NS
@@ -35,7 +36,9 @@ def deck(level, code, shifts):
     body = lambda options, scale: "\n".join([
         closedloop.supplies(),
         driver_lines,
-        closedloop.bias_loaded("level_high"),
+        closedloop.bias_loaded("level_high", ring=False),
+        closedloop.vctrl_load(),
+        closedloop.held_levels(),
         f"Vref_source ref_source 0 {detector.clock_pwl(detector.cycles(ref_rises), stop)}",
         f"Vdiv_source div_source 0 {detector.clock_pwl(detector.cycles(div_rises), stop)}",
         "Xdrive_ref ref ref_source vbench 0 sg13g2_buf_2",

@@ -208,7 +208,7 @@ The static phase error of the settling loop is found with ``benches/dev/static_e
 
 The ``pump`` bench uses ``pll_bias`` for iref, with its other outputs loaded by diodes. The current sweeps hold vctrl with a source from 0.35 to 0.80 V in 25 mV steps, with up alone and dn alone held on through kit buffers. The force run switches from V_lo to V_mid at 20 ns and to V_hi at 250 ns with the filter attached and en low. force_settle_ns is the time from the force1 edge until vctrl stays within 5 mV of the settled V_mid. The off-leakage row takes the same current deck with en low at 85 °C and both supplies 5 % low, at each corner's process, from a bench entry of its own (``pump_leakage``, which runs ``benches/pump.py leakage``). That entry runs the current sweeps alone, so the row's three hot runs cost about 5 CPU s each instead of a whole pump bench with its pulse decks.
 
-The pulse decks drive the pump at code 18 from ``pll_pfd``, whose ref and div inputs come through sg13g2_buf_2, into pll_filter, whose C1 plate vc1 is held by a source at V_lo, V_mid or V_hi, one deck a level so that no step disturbs the dummy node. vctrl is left to move on C2 within each pulse (about 25 mV in a 1 ns pulse of 45 uA), as it does in the loop. Each deck runs one cycle at the first offset and then two cycles at each divider offset of -1, -0.5, +0.5 and +1 ns, and measures the second. A cycle's charge is the pump's current out of its vctrl and vc1 ports, through 0 V sources, over one reference period from 3 ns before the reference edge. The pulsed up and down currents are the slopes of charge against offset on either side of zero, and the static phase error is the offset at which the line through the two inner points crosses zero charge. The model bench takes its pulsed pump from the same decks.
+The pulse decks drive the pump at code 18 from ``pll_pfd``, whose ref and div inputs come through sg13g2_buf_2, into pll_filter and the V-to-I's input (``pll_vtoi`` on its rail from ``pll_reg``), with the filter's C1 plate vc1 held by a source at V_lo, V_mid or V_hi, one deck a level so that no step disturbs the dummy node. vctrl is left to move on C2 and the V-to-I's input within each pulse (about 25 mV in a 1 ns pulse of 45 uA), as it does in the loop. Each deck runs one cycle at the first offset and then two cycles at each divider offset of -1, -0.5, +0.5 and +1 ns, and measures the second. A cycle's charge is the pump's current out of its vctrl and vc1 ports, through 0 V sources, over one reference period from 3 ns before the reference edge. The pulsed up and down currents are the slopes of charge against offset on either side of zero, and the static phase error is the offset at which the line through the two inner points crosses zero charge. The model bench takes its pulsed pump from the same decks.
 
 Results
 -------
