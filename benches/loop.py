@@ -126,6 +126,7 @@ def ring_deck(band, levels, step_ps):
             closedloop.supplies(),
             driver_lines,
             closedloop.oscillator(nets, points),
+            closedloop.held_levels(),
             f".option method=trap {options}",
             f".tran {step:.2f}p {stop:.3f}n 0 {step:.2f}p",
             ".control",

@@ -247,7 +247,7 @@ def positive_density(name, values):
 def isf_deck(nets, band_points, kicks, windows, stop, step_ps):
     """Bias, regulator, V-to-I and the ring with its real loads, vctrl held, kicks into o1p and the
     sensitivity steps after them."""
-    lines = [closedloop.supplies(), nets[0], closedloop.oscillator(nets[1], band_points),
+    lines = [closedloop.supplies(), nets[0], closedloop.oscillator(nets[1], band_points), closedloop.held_levels(),
              f"Ikick 0 o1p PWL({' '.join(pulse_points(kicks, KICK_HALF_WIDTH_S))})"]
     for node, current, on, _, off in windows:
         lines.append(f"Istep_{node} 0 {node} {step_points(on, off, current)}")
