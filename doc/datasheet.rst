@@ -257,16 +257,16 @@ With vctrl forced to V_mid and the pump off, the controller counts cnt_clk over 
 Lock
 ^^^^
 
-The controller then releases vctrl from V_mid, raises pump_en, restarts the divider on a reference edge and releases the detector half a period later. locked rises after 32 reference cycles in a row inside the detector's lock window, and out_en rises on the next cycle. clk_out therefore starts only after lock and always with a whole pulse. Lock comes at most 9.125 µs after the rise of reg_en, against 12 µs (loop model, worst of the three ratios and corners).
+The controller then releases vctrl from V_mid, raises pump_en, restarts the divider on a reference edge and releases the detector half a period later. locked rises after 32 reference cycles in a row inside the detector's lock window, and out_en rises on the next cycle. clk_out therefore starts only after lock and always with a whole pulse. Lock comes at most 9.812 µs after the rise of reg_en, against 12 µs (loop model, worst of the three ratios and corners).
 
 A write to RATIO or to COMMAND bit 0 starts a new calibration with out_en low, so clk_out stops until the loop has locked at the new ratio. The same happens after 1024 reference cycles out of lock, and when rail_ok falls.
 
 Dropout and relock
 ^^^^^^^^^^^^^^^^^^
 
-When the reference stops, the detector raises ref_lost 16.6 to 25.5 ns after its last edge and tri-states the pump by itself. The controller, from cnt_clk, then holds the detector in reset and the divider at its preset, and every code stays as it was. out_en stays high, so clk_out runs on at the frequency that vctrl holds. The divider edge that comes in place of the first missing reference edge starts a down pulse that lasts until ref_lost stops the pump. In the loop model at tt and N = 32 (the model's lock plot below), vctrl falls by 0.17 V and recovers within about 0.1 µs while the filter shares that charge. clk_out runs up to 6 % slow for that time and then about 0.4 % slow until the reference returns.
+When the reference stops, the detector raises ref_lost 16.6 to 25.5 ns after its last edge and tri-states the pump by itself. The controller, from cnt_clk, then holds the detector in reset and the divider at its preset, and every code stays as it was. out_en stays high, so clk_out runs on at the frequency that vctrl holds. The divider edge that comes in place of the first missing reference edge starts a down pulse that lasts until ref_lost stops the pump. In the loop model at tt and N = 32 (the model's lock plot below), vctrl falls by 0.16 V and recovers within about 0.1 µs while the filter shares that charge. clk_out runs up to 6 % slow for that time and then about 0.4 % slow until the reference returns.
 
-When the reference returns, ref_lost falls at its first edge, the controller restarts the divider on a reference edge and releases the detector, and the loop relocks without a calibration. After a 2 µs dropout the loop locks at most 1.833 µs after the first returning edge, against 2 µs, with no code changed (loop model, worst of the three ratios and corners). If the reference stays away for 3072 cnt_clk periods (8.0 µs at N = 32, 10.7 µs at N = 24), the controller raises reg_fast so that the bias cell holds the follower's gate, and lowers it again once the reference is back. A dropout during a calibration restarts the calibration from the band search when the reference returns.
+When the reference returns, ref_lost falls at its first edge, the controller restarts the divider on a reference edge and releases the detector, and the loop relocks without a calibration. After a 2 µs dropout the loop locks at most 1.812 µs after the first returning edge, against 2 µs, with no code changed (loop model, worst of the three ratios and corners). If the reference stays away for 3072 cnt_clk periods (8.0 µs at N = 32, 10.7 µs at N = 24), the controller raises reg_fast so that the bias cell holds the follower's gate, and lowers it again once the reference is back. A dropout during a calibration restarts the calibration from the band search when the reference returns.
 
 Output
 ^^^^^^
@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-The figures in the tables below come from the CI run of 5a0e865 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 2120 s, and no deck in it had to run twice. For the PLL it ended SIGNOFF OPEN, with 45 of its 48 spec items passed and all three planted faults caught. The open items are the rows random_jitter, pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is missed too. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+The figures in the tables below come from the CI run of b542f71 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 1577 s, and one deck in it had to run twice (the supply bench's probe at slow, after a time step too small). For the PLL it ended SIGNOFF OPEN, with 46 of its 48 spec items passed and all three planted faults caught. The open items are the rows pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is met at slow only. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
@@ -296,7 +296,7 @@ The last two columns name the bench and the view of each figure:
 * RTL: the controller's RTL around the loop model (Verilator) on the project's own parameter estimate at tt, and in Icarus for the reset test;
 * routed layout: the controller after the kit's stock OpenROAD flow, timed with the parasitics that the flow extracted.
 
-A row that the specification judges at tt alone leaves slow and fast empty, and each slack of the flow stands under the Liberty corner that it was timed at. The loop bench also prints the power at slow (19.69 mW) and fast (21.01 mW).
+A row that the specification judges at tt alone leaves slow and fast empty, and each slack of the flow stands under the Liberty corner that it was timed at. The loop bench also prints the power at slow (25.73 mW) and fast (26.80 mW).
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -320,49 +320,49 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
      - extracted ring
    * - output_coverage_low
      - Slowest band at V_lo (MHz)
-     - 872.1
-     - 737.4
-     - 1037.2
+     - 876.6
+     - 740.9
+     - 1042.7
      - at most 1152
      - ring
      - extracted ring
    * - output_coverage_high
      - Fastest band at V_hi (MHz)
-     - 2350.7
-     - 1958.0
-     - 2883.9
+     - 2365.0
+     - 1973.0
+     - 2899.7
      - at least 1536
      - ring
      - extracted ring
    * - band_overlap
      - Smallest overlap of adjacent bands (%)
-     - 73.2
-     - 67.5
-     - 79.7
+     - 72.4
+     - 67.2
+     - 79.3
      - at least 15
      - ring
      - extracted ring
    * - lock_over_temperature
      - Drift headroom of the picked bands from -40 to 85 °C (%)
-     - 5.64
-     - 4.20
-     - 5.73
+     - 4.41
+     - 4.78
+     - 4.16
      - at least 0
      - ring
      - extracted ring
    * - cold_lock
      - reg_en to lock, worst of N (µs)
-     - 9.062
-     - 9.125
-     - 9.021
+     - 9.500
+     - 9.812
+     - 9.167
      - at most 12
      - model
      - model
    * - relock
      - Relock after a 2 µs dropout, worst of N (µs)
      - 1.646
-     - 1.833
-     - 1.646
+     - 1.812
+     - 1.667
      - at most 2
      - model
      - model
@@ -376,63 +376,63 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
      - model
    * - bandwidth_min
      - Closed-loop bandwidth, lowest over N (MHz)
-     - 2.088
-     - 2.194
-     - 2.221
+     - 2.081
+     - 2.121
+     - 2.092
      - at least 1.5
      - model
      - model
    * - bandwidth_max
      - Closed-loop bandwidth, highest over N (MHz)
-     - 2.233
-     - 2.280
-     - 2.258
+     - 2.188
+     - 2.241
+     - 2.252
      - at most 3.5
      - model
      - model
    * - phase_margin
      - Phase margin, lowest over N (°)
-     - 57.56
-     - 58.30
-     - 55.96
+     - 57.16
+     - 58.22
+     - 55.00
      - at least 50
      - model
      - model
    * - random_jitter
      - Random jitter estimate, rms from 10 kHz to 20 MHz, worst of N (ps)
-     - 10.11
-     - 9.91
-     - 10.63
+     - 6.08
+     - 5.85
+     - 6.16
      - at most 8, not met
      - model
      - model
    * - random_jitter_stretch
      - The same against the stretch goal (ps)
-     - 10.11
-     - 9.91
-     - 10.63
+     - 6.08
+     - 5.85
+     - 6.16
      - at most 6, not met
      - model
      - model
    * - supply_ripple_jitter
      - Period jitter pk-pk, 30 mV of 10 MHz on vdd33 (ps)
-     - 0.4308
-     - 0.4074
-     - 0.5404
+     - 0.1773
+     - 0.1540
+     - 0.2294
      - at most 1.5
      - supply
      - extracted ring
    * - reference_spur
      - Worst sideband over harmonics 1 to 5 and V_lo, V_mid and V_hi (dBc)
-     - -66.44
-     - -64.29
-     - -68.45
+     - -66.56
+     - -64.50
+     - -69.12
      - at most -35
      - spur
      - extracted ring
    * - reference_spur_mismatch
      - The same over eight mismatch samples, worst (dBc)
-     - -65.53
+     - -65.88
      -
      -
      - at most -35
@@ -440,7 +440,7 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
      - extracted ring
    * - power
      - Power from both supplies, locked at N = 32 (mW)
-     - 20.68
+     - 26.77
      -
      -
      - at most 32 at tt
@@ -464,9 +464,9 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
      - fitted oscillator
    * - model_agreement
      - Model against the transistor and settling runs (%)
-     - 10.16
-     - 6.76
-     - 9.60
+     - 9.82
+     - 5.12
+     - 9.25
      - at most 20
      - loop
      - model, fitted oscillator and extracted ring
@@ -537,7 +537,7 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
 
 The drawn ring also has a configuration of its own (``signoff/ring.toml``). In the same CI run it showed no DRC error on the kit's deck (density and antenna rules were not run), an LVS match against ``spice/pll_ring.spice``, the ring_reach_drawn row of the table above, and its planted layout fault caught by LVS.
 
-Random jitter is an estimate, and it misses its limit, so the row random_jitter stands on the pending list. The model bench estimates it at each N, and the worst N is 24 at tt, 28 at slow and 32 at fast. Between 73 and 77 % of it is noise on the ring's tail lines from the bias cell and the V-to-I converter. The noise runs are made in the band and at the lock voltage of N = 32, and N = 24 and 28 reuse them. The Loop model note, section Random jitter estimate, gives each source's share, and the phase-noise plot under Plots shows the phase noise of each source at N = 32 and tt. A share by device is not printed yet (design review DR-23).
+Random jitter is an estimate. The model bench takes it with every noise run in lock (reg_fast low and the follower's gate held), each N at the band, trim and lock voltage of the model's cold start, and the worst N is 24 at every corner. It meets 8 ps with more than 20 % margin at every corner, and the stretch row's 6 ps at slow only. About half of it is the ring's own stages (load resistors, signal pairs and tails), a sixth the V-to-I converter's tail-line diodes, and the rest the ring's tail devices, the split pair, the reference mirror, the pump, the refresh's sampled noise on the hold, the bias cell and R1. The Loop model note, section Random jitter estimate, gives the method, and the phase-noise plot under Plots shows each group at N = 24 and tt. ``doc/plots/phase_noise_shares.csv`` gives each group's share and phase noise at 100 kHz and 1 MHz and the five largest devices. The design log, section Random jitter in lock, gives the breakdown by device before the low-noise tail lines and the three design attempts that led to them.
 
 The reference spur is met. The spur bench (see the note Reference spur) holds the bias cell, regulator, detector and pump on transistors in lock at V_lo, V_mid and V_hi, takes the filter and the V-to-I converter through their admittance on vctrl, and uses the extracted ring's gains from a short ring run. Its worst sideband lies at 48 MHz and V_lo at every corner. The vctrl path sets it, and the rail path stays 25 dB (tt), 34 dB (slow) and 19 dB (fast) below it.
 
@@ -567,17 +567,17 @@ The project's own rows, most of them added by the design review, are below. Thei
      - extracted ring
    * - ring_gain_linearity_low
      - Local over chord gain near V_mid, lowest
-     - 0.986
-     - 0.973
-     - 0.970
+     - 0.969
+     - 0.949
+     - 0.962
      - at least 0.9
      - ring
      - extracted ring
    * - ring_gain_linearity_high
      - Local over chord gain near V_mid, highest
-     - 1.022
-     - 1.012
-     - 1.027
+     - 1.021
+     - 1.023
+     - 1.034
      - at most 1.1
      - ring
      - extracted ring
@@ -591,25 +591,25 @@ The project's own rows, most of them added by the design review, are below. Thei
      - extracted ring
    * - divider_sensitivity
      - Ring swing over the smallest swing that pll_div4 divides
-     - 2.59
-     - 3.42
-     - 1.91
+     - 2.58
+     - 3.37
+     - 2.03
      - at least 1.5
      - divider
      - extracted ring
    * - divider_restart
      - First divider edge after a restart (cnt_clk periods)
-     - 0.809
-     - 0.730
-     - 0.567
+     - 0.175
+     - 0.329
+     - 0.828
      - at most 1
      - divider
      - extracted ring
    * - divider_lv_stress
      - Largest voltage on a thin-oxide device of the divider (V)
-     - 1.2365
-     - 1.2391
-     - 1.2988
+     - 1.2373
+     - 1.2262
+     - 1.2985
      - at most 1.32
      - divider
      - extracted ring
@@ -663,17 +663,17 @@ The project's own rows, most of them added by the design review, are below. Thei
      - schematic
    * - regulator_gate_headroom
      - vdd33 less the follower's gate (V)
-     - 0.657
-     - 0.450
+     - 0.659
+     - 0.458
      - 0.865
      - at least 0.3
      - regulator
      - schematic
    * - regulator_rail_error
      - Rail against 1.8 V (%)
-     - 0.20
-     - 0.30
-     - 0.84
+     - 1.39
+     - 2.36
+     - 0.54
      - at most 5
      - regulator
      - schematic
@@ -695,17 +695,17 @@ The project's own rows, most of them added by the design review, are below. Thei
      - schematic
    * - pump_pulsed_match
      - Pulsed up and down current mismatch, worst of V_lo, V_mid and V_hi (%)
-     - 6.094
-     - 10.0
-     - 3.257
+     - 6.288
+     - 9.8
+     - 2.207
      - at most 5, not met
      - pump
      - schematic
    * - pump_static_error
      - Static phase error, worst of V_lo, V_mid and V_hi (ps)
-     - 54.43
-     - 12.28
-     - 63.25
+     - 54.90
+     - 11.67
+     - 61.07
      - at most 30, not met
      - pump
      - schematic
@@ -727,9 +727,9 @@ The project's own rows, most of them added by the design review, are below. Thei
      - extracted ring
    * - loop_static_error
      - Static phase error in lock at the lock point of N = 32 (ps)
-     - 4.8
-     - 5.2
-     - 6.1
+     - 2.4
+     - 2.3
+     - 7.4
      - at most 30
      - loop, settling run
      - fitted oscillator
@@ -745,23 +745,23 @@ loop_static_error is taken at the lock point of N = 32, near V_mid. After a cali
      - slow
      - fast
    * - Up and down current at V_lo (µA)
-     - 39.60, 37.26
-     - 34.18, 34.56
-     - 44.80, 44.93
+     - 39.70, 37.28
+     - 34.21, 34.56
+     - 45.13, 44.88
    * - Up and down current at V_mid (µA)
-     - 43.08, 41.82
-     - 38.25, 38.11
-     - 47.04, 47.67
+     - 43.15, 41.75
+     - 38.26, 38.09
+     - 47.33, 47.48
    * - Up and down current at V_hi (µA)
-     - 42.49, 43.87
-     - 33.92, 37.49
-     - 48.25, 49.84
+     - 42.31, 43.74
+     - 33.96, 37.48
+     - 48.47, 49.56
    * - Balance offset at V_lo, V_mid and V_hi (ps)
-     - 7.4, 5.2, -54.4
-     - -12.3, -3.2, -10.7
-     - 24.5, 9.3, -63.2
+     - 7.4, 5.7, -54.9
+     - -11.7, -3.1, -10.7
+     - 24.5, 10.5, -61.1
 
-While a pulse steers one current to vctrl, the pump's dummy node keeps the other, and any droop of that node returns to vctrl at the next hand-over. With the earlier dummy node of 1 pF the up current fell at V_lo, and in the same decks its pulsed mismatch at V_lo was 25 to 34 % (``signoff sim`` of the pump bench, Design log, section Pulsed pump current at the ends of the window). The dummy node is now held on 10 pF by a follower that works over the whole window (Phase detector, charge pump and loop filter note, section Charge pump). What is left comes from the up and down switches, whose turn-on thresholds follow vctrl in opposite directions, so the hand-over leaves more up charge as vctrl rises. The balance offset is therefore worst at V_hi at tt and fast. Both rows stay on the pending list after three recorded attempts. A deck that holds vctrl with a source does not show the loop's balance (same section of the Design log). The spur bench's lock decks hold it in that way, and in the same run they balance at -53.1 ps (tt), -35.9 ps (slow) and -44.2 ps (fast) at V_lo.
+While a pulse steers one current to vctrl, the pump's dummy node keeps the other, and any droop of that node returns to vctrl at the next hand-over. With the earlier dummy node of 1 pF the up current fell at V_lo, and in the same decks its pulsed mismatch at V_lo was 25 to 34 % (``signoff sim`` of the pump bench, Design log, section Pulsed pump current at the ends of the window). The dummy node is now held on 10 pF by a follower that works over the whole window (Phase detector, charge pump and loop filter note, section Charge pump). What is left comes from the up and down switches, whose turn-on thresholds follow vctrl in opposite directions, so the hand-over leaves more up charge as vctrl rises. The balance offset is therefore worst at V_hi at tt and fast. Both rows stay on the pending list after three recorded attempts. A deck that holds vctrl with a source does not show the loop's balance (same section of the Design log). The spur bench's lock decks hold it in that way, and in the same run they balance at -52.3 ps (tt), -37.2 ps (slow) and -43.4 ps (fast) at V_lo.
 
 pump_off_leakage judges the pump's leakage at 85 °C with both supplies 5 % low. A weak nMOS now pulls the header of the released force source to vss. Before that change, ``make crossings`` on the circuits of 598ce59 measured 106.1 nA there with the pump off at the fast process, because the header and the force source both sat at Vgs = 0 (see the page Crossings of the corners and design review DR-21). The slow corner already has those conditions. At tt and fast the pump bench of the same run gives 0.66 and 1.52 nA with the pump off.
 
@@ -776,36 +776,36 @@ The calibration in the model bench of the same run picked the codes below, which
      - slow: band, trim, vctrl
      - fast: band, trim, vctrl
    * - 24
-     - 21, 17, 0.555 V
-     - 14, 22, 0.578 V
-     - 31, 14, 0.572 V
+     - 21, 17, 0.546 V
+     - 14, 21, 0.564 V
+     - 31, 13, 0.567 V
    * - 28
-     - 15, 18, 0.582 V
-     - 9, 22, 0.612 V
-     - 23, 14, 0.566 V
+     - 15, 18, 0.573 V
+     - 9, 22, 0.598 V
+     - 23, 14, 0.560 V
    * - 32
-     - 10, 18, 0.568 V
-     - 5, 23, 0.616 V
-     - 17, 14, 0.559 V
+     - 10, 18, 0.558 V
+     - 5, 22, 0.602 V
+     - 18, 14, 0.607 V
 
 Plots
 -----
 
 .. figure:: plots/ring_tuning.png
 
-   Tuning curves of every band at tt (ring bench, extracted ring). The picture was drawn from the CI run of 598ce59, and the ring bench of the CI run of 801dbc9 gives the same one. The grey span is the control window and the dashed lines are the three outputs.
+   Tuning curves of every band at tt (ring bench, extracted ring). The picture was drawn from the CI run of b542f71. The grey span is the control window and the dashed lines are the three outputs.
 
 .. figure:: plots/model_lock.png
 
-   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt in the CI run of 801dbc9 (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
+   Cold lock and relock after a 2 µs dropout (shaded) at N = 32 and tt, from the loop model with the parameters that the model bench measured at tt in the CI run of b542f71 (``pll_model PARAMS trace 32``). The ring frequency, vctrl and the phase error of each reference edge (divider late positive) are plotted, the phase error only while the pump runs. The green lines mark lock. The relock is the worse of the model's two cases, here with the divider's restart error leading.
 
 .. figure:: plots/lock_transient.png
 
-   Lock from a preset 1 % slow at N = 32 and tt (loop bench of the CI run of 801dbc9, settling run, fitted oscillator).
+   Lock from a preset 1 % slow at N = 32 and tt (loop bench of the CI run of b542f71, settling run, fitted oscillator).
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at N = 32 and tt, an estimate from the loop model with the noise densities that the model bench measured (model bench of the CI run of 801dbc9, extracted ring). The table beside it is ``doc/plots/phase_noise.csv``.
+   Phase noise by group at N = 24 and tt, the worst ratio, an estimate from the loop model with the noise densities that the model bench measured (model bench of the CI run of b542f71, extracted ring). The tables beside it are ``doc/plots/phase_noise.csv`` and ``doc/plots/phase_noise_shares.csv``, which ``scripts/plots.py`` writes with the plot.
 
 .. figure:: plots/pll_ring_layout.png
 

@@ -741,3 +741,13 @@ Attempt 1's tt figure comes from a run made before the pump's devices got a side
 *Kick method against a transient.* A development run checked the kick method once against a seeded transient of the free-running extracted ring at tt (band 10, vctrl 0.5678 V, 1540 MHz), with ``benches/dev/kick_check.py`` on the model bench's decks of the CI run of d3381cd, before the redesign, which left the ring as it was (``python3 benches/dev/kick_check.py RUN WORK --seeds 9``, where RUN is the model bench's tt folder). The stage's noise at its balanced point comes 99.7 % from eight devices (the signal pair 72 %, the loads 13 %, the cross pair 10 %, the tails 4 %), and each of the eight outputs took an independent ``trrandom`` current of 21 pA/rtHz. Nine seeds of 250 cycles each gave a timing variance of 2.75e-25 s^2 per cycle against the kick method's 3.90e-25 s^2 for the same sources (with the kick run at a 2.96 ps step and one kicked node in each stage). Over the first ten cycles the transient gives 0.90 of the kick method's variance, and a fit over 1 to 84 cycles gives 0.71 +- 0.09, which falls with the range. A single 2 fC kick with no noise kept its phase step within 2 fs for 58 cycles, so the fall at long range is most likely statistical. The kick method may therefore overstate the ring's own share by 10 to 30 % in variance. The run took 9061 CPU s. The same run found that the model bench's kick deck, at 11.84 ps, reads 0.604 ps/fC where a 2.96 ps step reads 0.587 ps/fC (6 % less in variance), with a floor of 9 fs against 68 fs.
 
 *What remains.* Half the variance is now the ring's own stages (47 to 51 %): its load resistors, signal pairs and tails. The tail diodes give 17 to 19 %. More margin would need more ring current or a wider loop, and neither was tried. The V-to-I takes 1.75 mA more from the rail, about 5.8 mW at 3.3 V, and the rail sits about 25 to 35 mV lower with the larger load (the follower's 19 mV a milliampere).
+
+*After the review.* The review of the change (design review DR-26 to DR-29) corrected attempt 3 without changing its aim: the split pair's degeneration is eight of the first 0.5/13 um rppd (1.73 kOhm, where one 4/13 um strip came to 2.0 kOhm and cut the tuning by about 11 %), the filter's C2 is 1.24 pF so that vctrl carries about 2 pF with the V-to-I's input as before, the 0.575 V tap carries 4 pF instead of 10 pF so that it follows the rail within 0.4 us at start, and the bias cell's timer is also emptied by the core's start-up kick. The benches that put the filter on vctrl now hold the real V-to-I there too (the loop bench's settling run and the pump's pulse decks), and the regulator bench loads the rail with the 8.2 mA that the PLL draws.
+
+*Failure.* The CI run of ef477bf, the design with these corrections, failed at slow: the model and loop benches' deck for band 31 stopped in every retry, in gmin stepping and then in source stepping, with the driver nets at NaN.
+
+*Cause.* The same stall in gmin stepping that the entry "Operating points that stalled in gmin stepping" describes. The ring band decks did not hold the driver nets, and with this design the stall reached them at slow.
+
+*Fix.* The ring band decks and the kick run hold the shared driver nets at vdd and 0 V through the operating point (``closedloop.held_levels``), as the divider and spur decks do. The failing deck then ran.
+
+*Final figures.* The CI run on a clean clone of b542f71 (empty HOME, a copy of shared beside it) took 1577 s and ended SIGNOFF OPEN for the PLL, with 46 of its 48 spec items passed in 1250 s and all three planted faults caught in 298 s, and SIGNOFF PASS for the ring. The two open rows are pump_pulsed_match and pump_static_error. One deck ran twice (the supply bench's probe at slow, after a time step too small), and the benches took 8992 CPU s. The random jitter estimate is 6.08 ps at tt, 5.85 ps at slow and 6.16 ps at fast, each at N = 24, so ``random_jitter`` is met with more than 20 % margin at every corner and the stretch row at slow only. The phase margin is 57.16, 58.22 and 55.00 degrees, the cold lock 9.50, 9.81 and 9.17 us, the power 26.77 mW at tt (20.68 mW before), and the drift headroom 4.41, 4.78 and 4.16 % (5.64, 4.20 and 5.73 % before). The supply bench's period jitter fell from 0.43, 0.41 and 0.54 ps to 0.18, 0.15 and 0.23 ps, and the regulator's rail error rose to 1.39, 2.36 and 0.54 % with the larger load (limit 5 %). Every row met before is still met, and the datasheet and README give every figure of the run.

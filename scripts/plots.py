@@ -150,12 +150,18 @@ def noise_breakdown(log):
     return float(figures["random_jitter_ps"]), shares, devices
 
 
-def phase_noise(source, target):
+def phase_noise(log, target):
+    """The phase noise by group at the worst N of the model bench's tt run, from its log."""
+    found = re.findall(r"^random_jitter_worst_n = (\d+)$", Path(log).read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"plots: {log} names no single worst N for the random jitter")
+    ratio = int(found[0])
+    source = Path(log).with_name(f"phase_noise_n{ratio}.csv")
     rows = read(source)
     names = [name[: -len("_dbc_hz")] for name in rows[0] if name.endswith("_dbc_hz")]
     if "total" not in names or len(names) < 2:
         raise SystemExit(f"plots: {source} holds no groups and total")
-    jitter, shares, devices = noise_breakdown(Path(source).with_name("model_noise_32.log"))
+    jitter, shares, devices = noise_breakdown(Path(log).with_name(f"model_noise_{ratio}.log"))
     frequency = [float(row["frequency_hz"]) for row in rows]
     figure, axes = pyplot.subplots(figsize=(6.4, 4.4), dpi=110)
     for name in sorted(names, key=lambda name: -shares.get(name, (101.0,))[0]):
@@ -163,9 +169,9 @@ def phase_noise(source, target):
         label = f"total, {jitter:.2f} ps" if name == "total" else f"{name.replace('_', ' ')} {shares[name][0]:.1f} %"
         axes.semilogx(frequency, [float(row[f"{name}_dbc_hz"]) for row in rows], label=label, **style)
     axes.set_ylim(bottom=max(min(float(row["total_dbc_hz"]) for row in rows) - 40, -180))
-    axes.set_xlabel("offset from 1.536 GHz (Hz)")
+    axes.set_xlabel(f"offset from {ratio * 0.048:.3f} GHz (Hz)")
     axes.set_ylabel("L(f), closed loop (dBc/Hz)")
-    axes.set_title("Phase noise by group, an estimate, N = 32, tt (model bench: loop model, extracted ring)", fontsize=8)
+    axes.set_title(f"Phase noise by group, an estimate, N = {ratio}, tt (model bench: loop model, extracted ring)", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -185,7 +191,7 @@ def phase_noise(source, target):
 PLOTTERS = {
     "ring_tuning": (tuning_curves, "*/spec/ring/tt/ring_table.csv"),
     "lock_transient": (lock_transient, "*/spec/loop/tt/phase_errors.csv"),
-    "phase_noise": (phase_noise, "*/spec/model/tt/phase_noise_n32.csv"),
+    "phase_noise": (phase_noise, "*/spec/model/tt/command.log"),
     "model_lock": (lambda source, target: model_lock(MODEL, source, target), "*/spec/model/tt/params.json"),
 }
 

@@ -613,9 +613,9 @@ this estimate.
 Results
 ^^^^^^^
 
-Each figure below comes from one run of the model bench (``signoff sim signoff/pll.toml model
---corner C``) with the extracted ring and the other blocks as schematics with estimated wires.
-Every jitter figure is an estimate from the loop model.
+Each figure below comes from the model bench of the CI run of b542f71 on a clean clone, with the
+extracted ring and the other blocks as schematics with estimated wires. Every jitter figure is an
+estimate from the loop model.
 
 .. list-table:: Random jitter estimate, 10 kHz to 20 MHz
    :header-rows: 1
@@ -625,44 +625,52 @@ Every jitter figure is an estimate from the loop model.
      - tt
      - slow
      - fast
-   * - random_jitter_ps (worst N)
-     - 10.03 (N 24)
-     - 9.96 (N 24)
-     - 11.02 (N 32)
-   * - share bias_vtoi, ring, ring_tails (%)
-     - 76.8, 17.4, 2.6
-     - 73.2, 17.3, 2.7
-     - 74.1, 16.2, 2.7
-   * - share pump, r1, rail (%)
-     - 2.3, 0.9, 0.0
-     - 2.9, 0.8, 3.2
-     - 1.6, 0.8, 4.6
-   * - kick_sensitivity_ps_per_fc
-     - 0.604
-     - 0.593
-     - 0.659
-   * - kick_floor_fs
-     - 68
-     - 184
-     - 330
-   * - kick_sign_mismatch_pct
-     - 17.4
-     - 12.0
-     - 16.2
+   * - random_jitter_ps (worst N, 24 at every corner)
+     - 6.08
+     - 5.85
+     - 6.16
+   * - N = 28, N = 32 (ps)
+     - 5.69, 5.87
+     - 5.61, 5.75
+     - 6.08, 5.81
+   * - share ring_stages, tail_diodes, ring_tails (%)
+     - 46.6, 17.0, 8.2
+     - 46.2, 16.5, 8.1
+     - 46.7, 17.7, 8.4
+   * - share split_pair, reference_mirror, pump (%)
+     - 6.8, 6.3, 5.5
+     - 6.6, 6.6, 7.4
+     - 7.9, 4.5, 4.4
+   * - share sampled_gate, bias_cell, r1, rail and other (%)
+     - 3.9, 3.4, 2.3, 0.0
+     - 3.0, 3.4, 2.2, 0.0
+     - 5.5, 2.4, 2.6, 0.0
+   * - refresh: update a cycle, pulse, hold
+     - 2.46 %, 2.97 ns, 4.34 pF
+     - 2.26 %, 3.50 ns, 4.78 pF
+     - 2.63 %, 2.48 ns, 3.91 pF
+   * - kick_sensitivity_n24_ps_per_fc
+     - 0.597
+     - 0.563
+     - 0.633
+   * - kick_floor_n24_fs, kick_sign_mismatch_n24_pct
+     - 187, 10.0
+     - 112, 5.2
+     - 169, 13.9
 
-The estimate misses the specification's 8 ps at every corner, and the 6 ps stretch row with it.
-Three quarters of it is noise on the ring's tail lines (bias_vtoi). At tt the ring moves by
-2.43 GHz/V on tail_a and -3.74 GHz/V on tail_b, so the few nV/√Hz that the V-to-I converter's
-mirrors and the bias cell's ring reference leave on those lines dominate the phase noise from
-300 kHz to 3 MHz, where the loop no longer rejects them (``doc/plots/phase_noise.png``, N = 32 at
-tt, made by ``scripts/plots.py`` from the run's ``phase_noise_n32.csv``, which is kept beside it
-as ``doc/plots/phase_noise.csv``). The ring's own devices give about a sixth.
+The five largest devices at tt are the stage's load resistor Rl1p (13.7 %), the V-to-I's cross
+tail-line diode XMdb (12.2 %), the signal tail XMs1 through the stage (8.9 %) and the signal
+pair Qs1n and Qs1p (8.3 and 8.2 %). The ring's stage devices stand for their copies in all four
+stages and on both sides. ``doc/plots/phase_noise.png`` shows each group's phase noise at N = 24
+and tt, and ``doc/plots/phase_noise_shares.csv`` gives each group's share, its phase noise at
+100 kHz and 1 MHz, and the five largest devices, as ``scripts/plots.py`` writes them from the
+run's model log.
 
-The sign mismatch of 12 to 17 % is larger than the floor explains. The negative kicks fall up to a
-thirty-second of a cycle from the positive kick that they are compared with, where the sensitivity
-changes fast, so part of it is the phase offset and part may be nonlinearity of the 2 fC kick.
-It was not separated. The floor at fast (330 fs against 1.3 ps rms) adds about 3 % to the
-ring's share.
+The kick floor reads 110 to 270 fs at the model bench's step, against the 1.1 to 1.3 ps rms that a
+kick moves the crossings, and the sign mismatch 5 to 28 %. The development run with ``benches/dev/kick_check.py`` found that a
+step of a quarter of the bench's lowers the floor to 9 fs and the sensitivity by 6 % in variance,
+and that a seeded transient of the ring gives 0.71 to 0.90 of the kick method's variance for the
+same sources. The ring's share may therefore be overstated by up to about a quarter.
 
 What the model leaves out
 -------------------------

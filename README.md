@@ -14,60 +14,60 @@ The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the r
 
 ## Results
 
-The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of 5a0e865 (`.ci/run` on a clean clone with an empty HOME), which took 2120 s with no deck run twice. A later CI run of d3381cd gave the same figures in 1874 s. In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 45 of its 48 spec items passed in 1789 s and all three planted faults caught in 279 s. The three open rows are random_jitter, pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of b542f71 (`.ci/run` on a clean clone with an empty HOME), which took 1577 s, with one deck run twice (the supply bench's probe at slow, after a time step too small). In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 46 of its 48 spec items passed in 1250 s and all three planted faults caught in 298 s. The two open rows are pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | ring_reach_drawn (ring's configuration) | ring alone: fastest band at 0.80 V, extracted (MHz) | 2361.5 | 1967.0 | 2897.2 | at least 1536 |
 | DRC, LVS (ring's configuration) | kit's DRC deck; Magic and netgen against `spice/pll_ring.spice` | 0 errors, match | | | |
-| output_coverage_low | ring: slowest band at 0.35 V (MHz) | 872.1 | 737.4 | 1037.2 | at most 1152 |
-| output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2350.7 | 1958.0 | 2883.9 | at least 1536 |
-| band_overlap | ring: smallest overlap of adjacent bands (%) | 73.2 | 67.5 | 79.7 | at least 15 |
-| lock_over_temperature | ring: drift headroom (%) | 5.64 | 4.20 | 5.73 | at least 0 |
-| supply_ripple_jitter | supply: period jitter, peak-to-peak, 30 mV of 10 MHz on vdd33 (ps) | 0.431 | 0.407 | 0.540 | at most 1.5 |
-| cold_lock | model: regulator start to lock, worst N (us) | 9.062 | 9.125 | 9.021 | at most 12 |
-| relock | model: relock after a 2 us dropout, worst N, the DR-6 case near V_lo included (us) | 1.646 | 1.833 | 1.646 | at most 2 |
+| output_coverage_low | ring: slowest band at 0.35 V (MHz) | 876.6 | 740.9 | 1042.7 | at most 1152 |
+| output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2365.0 | 1973.0 | 2899.7 | at least 1536 |
+| band_overlap | ring: smallest overlap of adjacent bands (%) | 72.4 | 67.2 | 79.3 | at least 15 |
+| lock_over_temperature | ring: drift headroom (%) | 4.41 | 4.78 | 4.16 | at least 0 |
+| supply_ripple_jitter | supply: period jitter, peak-to-peak, 30 mV of 10 MHz on vdd33 (ps) | 0.177 | 0.154 | 0.229 | at most 1.5 |
+| cold_lock | model: regulator start to lock, worst N (us) | 9.500 | 9.812 | 9.167 | at most 12 |
+| relock | model: relock after a 2 us dropout, worst N, the DR-6 case near V_lo included (us) | 1.646 | 1.812 | 1.667 | at most 2 |
 | relock_codes_held | model: codes changed over the dropout | 0 | 0 | 0 | 0 |
-| bandwidth_min, bandwidth_max | model: closed-loop bandwidth over N (MHz) | 2.088 to 2.233 | 2.194 to 2.280 | 2.221 to 2.258 | 1.5 to 3.5 |
-| phase_margin | model: lowest over N (deg) | 57.56 | 58.30 | 55.96 | at least 50 |
-| random_jitter (estimate) | model: rms jitter 10 kHz to 20 MHz, worst N, estimated from the ring's impulse sensitivity and `.noise` of its devices, tail lines, rail, pump and R1 (ps) | 10.11 | 9.91 | 10.63 | at most 8 (stretch 6), not met |
-| reference_spur, reference_spur_mismatch | spur: worst sideband over harmonics 1 to 5 and V_lo, V_mid, V_hi (dBc); eight mismatch samples at tt -68.17 to -65.53 | -66.44 | -64.29 | -68.45 | at most -35 |
+| bandwidth_min, bandwidth_max | model: closed-loop bandwidth over N (MHz) | 2.081 to 2.188 | 2.121 to 2.241 | 2.092 to 2.252 | 1.5 to 3.5 |
+| phase_margin | model: lowest over N (deg) | 57.16 | 58.22 | 55.00 | at least 50 |
+| random_jitter (estimate) | model: rms jitter 10 kHz to 20 MHz, worst N, estimated in lock from the ring's impulse sensitivity and `.noise` of every device, each N at its own band (ps) | 6.08 | 5.85 | 6.16 | at most 8 (stretch 6, met at slow only) |
+| reference_spur, reference_spur_mismatch | spur: worst sideband over harmonics 1 to 5 and V_lo, V_mid, V_hi (dBc); eight mismatch samples at tt -68.55 to -65.88 | -66.56 | -64.50 | -69.12 | at most -35 |
 | lock_transistors_typical, lock_transistors | loop, settling run: lock time from the preset (ns) | 923.9 | 1236.4 | 1194.7 | at most 1500 |
 | own: loop_transistor_count, loop_transistor_correction | loop, transistor run: miscounted edges, moves against the error | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| model_agreement | loop: model against the transistor and settling runs (%) | 10.16 | 6.76 | 9.60 | at most 20 |
-| power | loop, transistor run: both supplies, N = 32 (mW) | 20.68 | | | at most 32 (tt) |
-| own: loop_static_error | loop, settling run: static phase error at the lock point of N = 32 (ps) | 4.8 | 5.2 | 6.1 | at most 30 |
+| model_agreement | loop: model against the transistor and settling runs (%) | 9.82 | 5.12 | 9.25 | at most 20 |
+| power | loop, transistor run: both supplies, N = 32 (mW) | 26.77 | | | at most 32 (tt) |
+| own: loop_static_error | loop, settling run: static phase error at the lock point of N = 32 (ps) | 2.4 | 2.3 | 7.4 | at most 30 |
 | logic_bench, logic_cases | logic: failed checks, cases | 0, 17 | | | 0, at least 7 |
 | logic_reset | logic: outputs unknown after reset (Icarus) | 0 | | | 0 |
 | logic_route | flow: detailed-route violations of the routed controller | 0 | | | 0 |
 | logic_setup_slow, logic_hold_slow | flow: worst setup and hold slack at the slow Liberty corner, 5 % derate (ns) | | 0.2734, 0.2220 | | at least 0 |
 | logic_setup_fast, logic_hold_fast | flow: worst setup and hold slack at the fast Liberty corner, 5 % derate (ns) | | | 0.9875, 0.0636 | at least 0 |
 | own: ring_latch_free | ring: bands that stop at vctrl 0 V or 1.2 V | 0 | 0 | 0 | 0 |
-| own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.986 to 1.022 | 0.973 to 1.012 | 0.970 to 1.027 | 0.9 to 1.1 |
+| own: ring_gain_linearity | ring: local over chord gain near V_mid | 0.969 to 1.021 | 0.949 to 1.023 | 0.962 to 1.034 | 0.9 to 1.1 |
 | own: detector_lock_flags, detector_offset_flags | detector: wrong or missed lock-window flags | 0 | 0 | 0 | 0 |
 | own: detector_timeout_high, _low | detector: reference stopped to ref_lost (ns) | 20.57, 20.72 | 25.26, 25.50 | 16.55, 16.68 | at most 31.25 |
 | own: detector_timeout_duty | detector: ref_lost rises with a running reference at 40/60 and 60/40 duty | 0 | 0 | 0 | 0 |
 | own: detector_reset_delay | detector: reset NAND to the flip-flops' clear, shortest (ps) | 300.7 | 438.1 | 230.1 | at least 150 |
-| own: regulator_gate_headroom | regulator: vdd33 less the follower gate (V) | 0.657 | 0.450 | 0.865 | at least 0.3 |
-| own: regulator_rail_error | regulator: rail against 1.8 V (%) | 0.20 | 0.30 | 0.84 | at most 5 |
+| own: regulator_gate_headroom | regulator: vdd33 less the follower gate (V) | 0.659 | 0.458 | 0.865 | at least 0.3 |
+| own: regulator_rail_error | regulator: rail against 1.8 V (%) | 1.39 | 2.36 | 0.54 | at most 5 |
 | own: pump_match | pump: DC up and down mismatch over 0.35 to 0.80 V (%) | 0.84 | 1.45 | 0.89 | at most 4 |
 | own: pump_off_leakage | pump_leakage: leakage into vctrl and vc1 with the pump off, 85 °C and both supplies 5 % low at the corner's process (nA) | 6.685 | 6.155 | 6.775 | at most 10 |
-| own: pump_pulsed_match | pump driven by pll_pfd into the filter: up and down mismatch, worst of V_lo, V_mid, V_hi (%) | 6.094 | 10.0 | 3.257 | at most 5, not met |
-| own: pump_static_error | pump driven by pll_pfd into the filter: offset at which the charge balances, worst of V_lo, V_mid, V_hi (ps) | 54.43 | 12.28 | 63.25 | at most 30, not met |
+| own: pump_pulsed_match | pump driven by pll_pfd into the filter: up and down mismatch, worst of V_lo, V_mid, V_hi (%) | 6.288 | 9.8 | 2.207 | at most 5, not met |
+| own: pump_static_error | pump driven by pll_pfd into the filter: offset at which the charge balances, worst of V_lo, V_mid, V_hi (ps) | 54.90 | 11.67 | 61.07 | at most 30, not met |
 | own: divider_count | divider: miscounted edges over N = 24, 28, 32 at both window ends | 0 | 0 | 0 | 0 |
-| own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides | 2.59 | 3.42 | 1.91 | at least 1.5 |
-| own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) | 0.809 | 0.730 | 0.567 | at most 1 |
-| own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.239 | 1.299 | at most 1.32 |
+| own: divider_sensitivity | divider: ring swing over the smallest swing that div4 divides | 2.58 | 3.37 | 2.03 | at least 1.5 |
+| own: divider_restart | divider: restart error over M = 6, 7, 8 (cnt_clk periods) | 0.175 | 0.329 | 0.828 | at most 1 |
+| own: divider_lv_stress | divider: largest voltage on a thin-oxide device (V) | 1.237 | 1.226 | 1.298 | at most 1.32 |
 
-The ring's smallest single-ended swing in the bands that selection can pick is 0.287 V (tt), 0.276 V (slow) and 0.298 V (fast), and the supply bench's floor, the same run without ripple, is 0.085 ps (tt), 0.109 ps (slow) and 0.078 ps (fast). The note Ring oscillator and V-to-I converter, section Results, compares the extracted ring with its schematic in `signoff sim` runs made when the ring was drawn. There the extracted ring ran within 3 % of the schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive were left unchanged.
+The ring's smallest single-ended swing in the bands that selection can pick is 0.283 V (tt), 0.271 V (slow) and 0.294 V (fast), and the supply bench's floor, the same run without ripple, is 0.108 ps (tt), 0.132 ps (slow) and 0.123 ps (fast). The note Ring oscillator and V-to-I converter, section Results, compares the extracted ring with its schematic in `signoff sim` runs made when the ring was drawn. There the extracted ring ran within 3 % of the schematic at every corner, because the fixed load on each output was cut from 97 to 88 fF to make room for the 20 fF of wiring that the drawing adds. The band set, the tail current and the divider's drive were left unchanged.
 
-The random jitter estimate misses 8 ps at every corner. Its worst ratio is N = 24 at tt, 28 at slow and 32 at fast, and 73 to 77 % of it is noise on the ring's tail lines from the bias cell and the V-to-I converter (see the note Loop model). The reference spur is worst at V_lo and the first harmonic at every corner, and the note Reference spur describes its bench.
+The random jitter estimate meets 8 ps with more than 20 % margin at every corner, and the stretch row's 6 ps at slow only. It is taken in lock, each N at its own band, trim and lock voltage, and its worst ratio is N = 24 at every corner. About half of it is now the ring's own stages and a sixth the V-to-I converter's tail-line diodes. Before the low-noise tail lines it was 10 to 11 ps, with the tail lines' diodes, the split pair and the bias cell's ring reference first (see the design log, Random jitter in lock, and the note Loop model). The reference spur is worst at V_lo and the first harmonic at every corner, and the note Reference spur describes its bench.
 
 The pump's leakage is met because the released force source's header is now pulled to vss. Before that change, `make crossings` on the circuits of 598ce59 measured 106.1 nA with the pump off at the fast process, 85 °C and both supplies 5 % low. The pulse decks drive the pump from pll_pfd into the loop filter at V_lo, V_mid and V_hi. The worst mismatch is at V_lo at tt and at V_hi at slow and fast, and the worst balance offset is at V_hi at tt and fast and at V_lo at slow. Both come from the up and down switches, whose turn-on thresholds follow vctrl in opposite directions. The two rows stay open after three recorded attempts (Design log, section "Pulsed pump current at the ends of the window").
 
 The flow rows come from the flow bench of the same run. The kit's stock flow took the controller from RTL to a routed layout, and the routed database was timed with the parasitics that OpenRCX extracted, one Liberty corner at a time, with cnt_clk at 660 MHz and ref_clk at 48 MHz (see the note Controller, section "Place and route"). The bench used 292 CPU seconds. The picture of the routed layout is `doc/plots/pll_ctrl_layout.png`, drawn by `scripts/layout_png.py` (`make flow-plot`) from an earlier run of the flow that gave the same figures.
 
-Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt), `doc/plots/lock_transient.png` (phase error per reference cycle and control voltage of the settling run at tt), `doc/plots/model_lock.png` (cold lock and relock after a 2 us dropout in the loop model at tt, N = 32) and `doc/plots/phase_noise.png` (phase noise by source, an estimate, N = 32 at tt, from the model bench, with its table `doc/plots/phase_noise.csv`). `scripts/plots.py` draws them from a run's files. The last three were drawn from the CI run of 801dbc9. The tuning curves were drawn from the CI run of 598ce59, and the CI run of 801dbc9 gives the same picture. The ring, model and loop rows of the CI run of 5a0e865 hold the same figures as those of 801dbc9, so the pictures stand for it too. The SG13G2 clock PLL datasheet is the user guide for integrating the IP.
+Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt), `doc/plots/lock_transient.png` (phase error per reference cycle and control voltage of the settling run at tt), `doc/plots/model_lock.png` (cold lock and relock after a 2 us dropout in the loop model at tt, N = 32) and `doc/plots/phase_noise.png` (phase noise by group, an estimate, at the worst N at tt, from the model bench, with its tables `doc/plots/phase_noise.csv` and `doc/plots/phase_noise_shares.csv`, the latter with each group's share and phase noise at 100 kHz and 1 MHz and the five largest devices). `scripts/plots.py` draws them from a run's files, and all four were drawn from the CI run of b542f71. The SG13G2 clock PLL datasheet is the user guide for integrating the IP.
 
 ## Running it
 
