@@ -80,7 +80,7 @@ make loop
 
 `make loop` draws the ring into `build/gds/pll_ring.gds` first, because the loop bench simulates its extraction, and then runs `signoff sim signoff/pll.toml loop --corner tt` through `scripts/sim.sh`. The bench builds the loop model, characterises the blocks at that corner, picks the band for N = 32, computes the pump code from the measured gain, presets the control voltage so that the ring starts about 1 % slow, and runs the ten-cycle transistor loop, the settling run and the loop model from that preset. It ends with the lock time, the static phase error, the power and the model's agreement with both runs, then each row's verdict.
 
-Expect about 13 minutes on three cores. On a fresh clone of 80de3dd with an empty HOME, on an 8-core machine with nothing else simulating, `make loop` took 12 min 49 s (1431 CPU s in the bench). `make setup` took 4 s there because the machine had its packages already; on a new machine it installs them first. The bench's progress lines appear as they come, each after its bench and corner (`loop/tt | loop: ...`), because `signoff sim` itself prints only at the end. The settling and transistor runs leave it quiet for about 7 minutes. The whole log stays in `build/signoff/pll.sim.loop/spec/loop/tt/command.log`. Run the tests with:
+Expect about 11 to 13 minutes on three cores. On a fresh clone of b542f71 with an empty HOME, on an 8-core machine that also ran a whole signoff run of the PLL at the time, `make loop` took 10 min 24 s (1118 CPU s in the bench). `make setup` took 5 s there because the machine had its packages already; on a new machine it installs them first. The bench's progress lines appear as they come, each after its bench and corner (`loop/tt | loop: ...`), because `signoff sim` itself prints only at the end. The settling and transistor runs leave it quiet for about 7 minutes. The whole log stays in `build/signoff/pll.sim.loop/spec/loop/tt/command.log`. Run the tests with:
 
 ```
 make test
