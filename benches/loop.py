@@ -371,16 +371,11 @@ def vtoi_input(corner):
     reads V_lo and V_hi, to show how far the capacitance moves over the window."""
     pins = {f"band{bit}": 16 >> bit & 1 for bit in range(5)} | {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0}
     driver_lines, nets = closedloop.drivers(pins)
-    text = "\n".join([closedloop.supplies(), driver_lines, closedloop.oscillator(nets, [f"0 {V_MID}"]),
+    text = "\n".join([closedloop.supplies(), driver_lines, closedloop.oscillator(nets, [], held=V_MID),
                       closedloop.held_levels()])
-    for old, new in ((f"Vset vset 0 PWL(0 {V_MID})", f"Vset vset 0 DC {V_MID} AC 1"),
-                     ("XRset vset vctrl 0 rppd w=4u l=2.6u b=0", "Vhold_set vset vctrl 0"),
-                     ("XCset vctrl 0 cap_cmim w=28.7u l=28.7u", "")):
-        check(old in text, f"the oscillator deck has no line '{old}' to replace")
-        text = text.replace(old, new)
     control = []
     for index, level in enumerate((V_MID, V_LO, V_HI)):
-        control += [f"alter Vset dc={level}", "ac lin 1 1meg 1meg", f"wrdata vtoi_input_{index}.txt imag(i(Vhold_set))"]
+        control += [f"alter Vset dc={level}", "ac lin 1 1meg 1meg", f"wrdata vtoi_input_{index}.txt imag(i(Vset))"]
 
     def body(options, _):
         return "\n".join([text, f".option {options}" if options else "", ".control", *control, ".endc"])

@@ -229,21 +229,27 @@ def supplies():
     return "\n".join(["Vdd33 vdd33 0 {vdd33}", "Vdd vdd 0 {vdd}", "* bench drivers on their own supply", "Vbench vbench 0 {vdd}"])
 
 
-def oscillator(nets, points, div4_rail="vrail", rail_points=None):
+def oscillator(nets, points, div4_rail="vrail", rail_points=None, held=None):
     """Bias, regulator, V-to-I and ring with the converters, their next stages as loads, and vctrl
     from a PWL of points through the filter's C2. nets come from drivers(). With rail_points, a PWL
-    source in series with the regulator's output steps the rail of every block that it feeds."""
+    source in series with the regulator's output steps the rail of every block that it feeds. With
+    held, vctrl sits on a noiseless source Vset at that voltage with AC 1, in place of the PWL."""
     bits = " ".join(nets[f"band{bit}"] for bit in range(5))
     probe = [] if div4_rail == "vrail" else [f"Vprobe_div4 vrail {div4_rail} 0"]
     output = "vrail"
     if rail_points is not None:
         output = "vrail_reg"
         probe.append(f"Vrail_step vrail vrail_reg PWL({' '.join(rail_points)})")
-    return "\n".join([
+    control = [
         "* control voltage through a 180 Ohm source and the filter's C2",
         f"Vset vset 0 PWL({' '.join(points)})",
         "XRset vset vctrl 0 rppd w=4u l=2.6u b=0",
         "XCset vctrl 0 cap_cmim w=28.7u l=28.7u",
+    ]
+    if held is not None:
+        control = ["* control voltage on a noiseless source", f"Vset vctrl 0 DC {held:.5f} AC 1"]
+    return "\n".join([
+        *control,
         f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
         f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref {output} rail_ok pll_reg",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",

@@ -322,20 +322,14 @@ def locked_deck(nets, vctrl, gains):
     lines = [
         closedloop.supplies(),
         nets[0],
-        closedloop.oscillator(nets[1], [f"0 {vctrl:.5f}"]),
+        # The noiseless hold: the bench's 180 Ohm source resistor would add vctrl noise that the
+        # loop's own filter and pump sources already carry
+        closedloop.oscillator(nets[1], [], held=vctrl),
         HOLD_LINE,
         "Iprobe_hold 0 xreg.hold DC 0 AC 0",
         f"Bfrequency frequency_noise 0 V={gain_a:.6e}*v(tail_a)+{gain_b:.6e}*v(tail_b)+{gain_rail:.6e}*v(vrail)",
     ]
-    # The noiseless hold: the bench's 180 Ohm source resistor would add vctrl noise that the
-    # loop's own filter and pump sources already carry
-    text = "\n".join(lines)
-    for old, new in ((f"Vset vset 0 PWL(0 {vctrl:.5f})", f"Vset vset 0 DC {vctrl:.5f} AC 1"),
-                     ("XRset vset vctrl 0 rppd w=4u l=2.6u b=0", "Vhold_set vset vctrl 0")):
-        if old not in text:
-            raise NoiseError(f"the oscillator deck has no line '{old}' to replace")
-        text = text.replace(old, new)
-    return "\n".join([text, ".control", "set filetype=ascii",
+    return "\n".join(lines + [".control", "set filetype=ascii",
                       f"noise v(frequency_noise) Vset {NOISE_SWEEP} 1", "setplot previous", "write locked.txt all",
                       f"noise v(vgate_ref) Vset {GATE_SWEEP}", "setplot previous", "wrdata setpoint.txt onoise_spectrum",
                       "alter @vset[acmag]=0", "alter @iprobe_hold[acmag]=1", f"ac {NOISE_SWEEP}",
