@@ -117,6 +117,7 @@ def probe_body(schedule, stop_ns, step_ps, options):
     return "\n".join([
         supplies(0.0),
         front_end(levels),
+        closedloop.held_levels(),
         f".option method=trap {options}",
         ".control",
         save_line(["o3p", "o3n", "vgate_ref"]),
