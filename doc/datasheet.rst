@@ -285,7 +285,7 @@ What the IP needs around it
 Results
 -------
 
-The figures in the tables below come from the CI run of b542f71 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 1577 s, and one deck in it had to run twice (the supply bench's probe at slow, after a time step too small). For the PLL it ended SIGNOFF OPEN, with 46 of its 48 spec items passed and all three planted faults caught. The open items are the rows pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is met at slow only. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
+The figures in the tables below come from the CI run of 8384f33 on a clean clone (``.ci/run``, which builds everything and runs ``signoff run`` on each configuration in ``signoff/``), unless a row names another run. The run took 1573 s, and no deck in it had to run twice. The run of b542f71 before it gave the same figures except the supply bench's, whose probe deck now holds the driver levels through its operating point. For the PLL it ended SIGNOFF OPEN, with 46 of its 48 spec items passed and all three planted faults caught. The open items are the rows pump_pulsed_match and pump_static_error, and each stands on the pending list (``signoff/pending``). The stretch row random_jitter_stretch is reported beside them and is met at slow only. For the drawn ring the run ended SIGNOFF PASS. The corners are tt (27 °C, 1.2 and 3.3 V), slow (ss, 85 °C, 1.14 and 3.135 V) and fast (ff, -40 °C, 1.26 and 3.465 V), with the kit's worst-case resistor, capacitor and HBT corners at slow and its best-case ones at fast.
 
 The last two columns name the bench and the view of each figure:
 
@@ -416,9 +416,9 @@ A row that the specification judges at tt alone leaves slow and fast empty, and 
      - model
    * - supply_ripple_jitter
      - Period jitter pk-pk, 30 mV of 10 MHz on vdd33 (ps)
-     - 0.1773
-     - 0.1540
-     - 0.2294
+     - 0.1727
+     - 0.1513
+     - 0.2263
      - at most 1.5
      - supply
      - extracted ring

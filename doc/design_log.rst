@@ -753,3 +753,5 @@ Attempt 1's tt figure comes from a run made before the pump's devices got a side
 *Final figures.* The CI run on a clean clone of b542f71 (empty HOME, a copy of shared beside it) took 1577 s and ended SIGNOFF OPEN for the PLL, with 46 of its 48 spec items passed in 1250 s and all three planted faults caught in 298 s, and SIGNOFF PASS for the ring. The two open rows are pump_pulsed_match and pump_static_error. One deck ran twice (the supply bench's probe at slow, after a time step too small), and the benches took 8992 CPU s. The random jitter estimate is 6.08 ps at tt, 5.85 ps at slow and 6.16 ps at fast, each at N = 24, so ``random_jitter`` is met with more than 20 % margin at every corner and the stretch row at slow only. The phase margin is 57.16, 58.22 and 55.00 degrees, the cold lock 9.50, 9.81 and 9.17 us, the power 26.77 mW at tt (20.68 mW before), and the drift headroom 4.41, 4.78 and 4.16 % (5.64, 4.20 and 5.73 % before). The supply bench's period jitter fell from 0.43, 0.41 and 0.54 ps to 0.18, 0.15 and 0.23 ps, and the regulator's rail error rose to 1.39, 2.36 and 0.54 % with the larger load (limit 5 %). Every row met before is still met, and the datasheet and README give every figure of the run.
 
 *Release check.* ``signoff run signoff/ring.toml --release`` on b542f71 ended SIGNOFF PASS. ``signoff run signoff/pll.toml --release`` on the same commit ended SIGNOFF FAIL: 46 of the 48 spec items passed, with the same figures as the CI run (random jitter 6.08, 5.85 and 6.16 ps), and the planted faults were all caught, but a release allows nothing open, and pump_pulsed_match (9.84 % at slow against 5 %) and pump_static_error (61.07 ps at fast against 30 ps) are unmet. Both rows have three recorded attempts (section Pulsed pump current at the ends of the window). What stands in the way of a release is therefore the pump's switch hand-over at V_hi, or, failing a fourth design, the out_of_reach record of these two rows, which is set in the specification's limits outside the project. No other row or check stands in the way.
+
+*Last CI run.* The supply bench's probe deck at slow stopped at its first time point in every CI run of this design and passed only on its retry. It now holds the driver levels through its operating point, like the other decks. The CI run on a clean clone of 8384f33 took 1573 s with no deck run twice (8984 CPU s in the benches) and ended as the run of b542f71: SIGNOFF OPEN for the PLL with 46 of 48 spec items passed and all planted faults caught, SIGNOFF PASS for the ring. Every figure was the same except the supply bench's period jitter, 0.173, 0.151 and 0.226 ps at tt, slow and fast.

@@ -14,7 +14,7 @@ The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the r
 
 ## Results
 
-The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of b542f71 (`.ci/run` on a clean clone with an empty HOME), which took 1577 s, with one deck run twice (the supply bench's probe at slow, after a time step too small). In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 46 of its 48 spec items passed in 1250 s and all three planted faults caught in 298 s. The two open rows are pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of 8384f33 (`.ci/run` on a clean clone with an empty HOME), which took 1573 s with no deck run twice. In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 46 of its 48 spec items passed in 1242 s and all three planted faults caught in 302 s. The two open rows are pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulate
 | output_coverage_high | ring: fastest band at 0.80 V (MHz) | 2365.0 | 1973.0 | 2899.7 | at least 1536 |
 | band_overlap | ring: smallest overlap of adjacent bands (%) | 72.4 | 67.2 | 79.3 | at least 15 |
 | lock_over_temperature | ring: drift headroom (%) | 4.41 | 4.78 | 4.16 | at least 0 |
-| supply_ripple_jitter | supply: period jitter, peak-to-peak, 30 mV of 10 MHz on vdd33 (ps) | 0.177 | 0.154 | 0.229 | at most 1.5 |
+| supply_ripple_jitter | supply: period jitter, peak-to-peak, 30 mV of 10 MHz on vdd33 (ps) | 0.173 | 0.151 | 0.226 | at most 1.5 |
 | cold_lock | model: regulator start to lock, worst N (us) | 9.500 | 9.812 | 9.167 | at most 12 |
 | relock | model: relock after a 2 us dropout, worst N, the DR-6 case near V_lo included (us) | 1.646 | 1.812 | 1.667 | at most 2 |
 | relock_codes_held | model: codes changed over the dropout | 0 | 0 | 0 | 0 |
@@ -67,7 +67,7 @@ The pump's leakage is met because the released force source's header is now pull
 
 The flow rows come from the flow bench of the same run. The kit's stock flow took the controller from RTL to a routed layout, and the routed database was timed with the parasitics that OpenRCX extracted, one Liberty corner at a time, with cnt_clk at 660 MHz and ref_clk at 48 MHz (see the note Controller, section "Place and route"). The bench used 292 CPU seconds. The picture of the routed layout is `doc/plots/pll_ctrl_layout.png`, drawn by `scripts/layout_png.py` (`make flow-plot`) from an earlier run of the flow that gave the same figures.
 
-Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt), `doc/plots/lock_transient.png` (phase error per reference cycle and control voltage of the settling run at tt), `doc/plots/model_lock.png` (cold lock and relock after a 2 us dropout in the loop model at tt, N = 32) and `doc/plots/phase_noise.png` (phase noise by group, an estimate, at the worst N at tt, from the model bench, with its tables `doc/plots/phase_noise.csv` and `doc/plots/phase_noise_shares.csv`, the latter with each group's share and phase noise at 100 kHz and 1 MHz and the five largest devices). `scripts/plots.py` draws them from a run's files, and all four were drawn from the CI run of b542f71. The SG13G2 clock PLL datasheet is the user guide for integrating the IP.
+Plots: `doc/plots/ring_tuning.png` (tuning curves of every band at tt), `doc/plots/lock_transient.png` (phase error per reference cycle and control voltage of the settling run at tt), `doc/plots/model_lock.png` (cold lock and relock after a 2 us dropout in the loop model at tt, N = 32) and `doc/plots/phase_noise.png` (phase noise by group, an estimate, at the worst N at tt, from the model bench, with its tables `doc/plots/phase_noise.csv` and `doc/plots/phase_noise_shares.csv`, the latter with each group's share and phase noise at 100 kHz and 1 MHz and the five largest devices). `scripts/plots.py` draws them from a run's files, and all four were drawn from the CI run of b542f71, which gave the same ring, loop and model figures as that of 8384f33. The SG13G2 clock PLL datasheet is the user guide for integrating the IP.
 
 ## Running it
 
