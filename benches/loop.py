@@ -11,8 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy  # noqa: E402
 
-import detector  # noqa: E402
-from pllbench import closedloop, cores, measure, noise, pulsed, spice  # noqa: E402
+from pllbench import closedloop, cores, detector, measure, noise, pulsed, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
 from pllbench.ring import window_frequency  # noqa: E402
 

@@ -8,9 +8,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import detector  # noqa: E402
 import loop  # noqa: E402
-from pllbench import closedloop, spice  # noqa: E402
+from pllbench import closedloop, detector, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID  # noqa: E402
 from pllbench.measure import MeasureError, crossings  # noqa: E402
 from pllbench.ring import window_frequency  # noqa: E402

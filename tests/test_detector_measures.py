@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from detector import (MeasureError, crossings, duty_cycle, first_set, flags_high, flags_missed, flags_raised,  # noqa: E402
-                      glitches, level_at, overlap_widths, reset_delays, timeout_delay)
+from detector import duty_cycle, first_set, flags_high, flags_missed, flags_raised, glitches, reset_delays  # noqa: E402
+from pllbench.detector import MeasureError, crossings, level_at, overlap_widths, timeout_delay  # noqa: E402
 
 LEVEL = 0.6
 STEP = 0.001  # ns

@@ -2,8 +2,7 @@
 
 import numpy
 
-import detector
-from . import closedloop, measure, spice
+from . import closedloop, detector, measure, spice
 from .closedloop import REFERENCE_HZ, LoopError
 
 PERIOD_NS = 1e9 / REFERENCE_HZ

@@ -13,7 +13,7 @@ The pump needs each pulse with its complement. The kit flip-flop makes Q_N one i
 Reset delay
 ^^^^^^^^^^^
 
-The architecture asks for a delay of at least 150 ps between the reset NAND and the flip-flops' clear (Blocks and ports). The delay gate and the and3 carry it. The detector bench holds it with the row ``detector_reset_delay``. Its lock run probes the NAND output (``xpfd.bothn``) and the clear (``xpfd.clrn``) and prints ``reset_delay_ps``, the shortest time from a NAND fall to the next clear fall at vdd/2 over the 20 locked and 6 offset cycles. A progress line gives the range over those cycles. The probes use the net names inside ``pll_pfd``, so if you rename either net, change ``INNER`` in ``benches/detector.py`` with it.
+The architecture asks for a delay of at least 150 ps between the reset NAND and the flip-flops' clear (Blocks and ports). The delay gate and the and3 carry it. The detector bench holds it with the row ``detector_reset_delay``. Its lock run probes the NAND output (``xpfd.bothn``) and the clear (``xpfd.clrn``) and prints ``reset_delay_ps``, the shortest time from a NAND fall to the next clear fall at vdd/2 over the 20 locked and 6 offset cycles. A progress line gives the range over those cycles. The probes use the net names inside ``pll_pfd``, so if you rename either net, change ``INNER`` in ``benches/pllbench/detector.py`` with it.
 
 The planted fault ``tests/faults/detector_reset_gate.patch`` leaves the delay gate out and wires the and3 to the NAND output directly, a slip under which every other row of the detector bench still passes. The row must then fail at every corner. You check it on a copy::
 
