@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy  # noqa: E402
 
 from pllbench import closedloop, cores, detector, measure, noise, pulsed, spice  # noqa: E402
-from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID, LoopError  # noqa: E402
+from pllbench.closedloop import (RAIL_LOAD_OHM, REFERENCE_HZ, RING_LOAD_OHM, STEP_LIMIT_PS, V_HI, V_LO, V_MID,  # noqa: E402
+                                 LoopError, prior_highest, time_step_ps)
 from pllbench.ring import window_frequency  # noqa: E402
 
 # PLL_MODEL points at another build of the model
@@ -22,7 +23,6 @@ MODEL = Path(os.environ.get("PLL_MODEL", ROOT / "build" / "model" / "pll_model")
 SLOTS = 3
 MODEL_SLOTS = 5
 PERIOD_NS = 1e9 / REFERENCE_HZ
-STEPS_PER_CYCLE = 50
 
 # Ring characterisation
 FIT_BANDS = (0, 31)
@@ -35,12 +35,6 @@ LEVEL_SETTLE_NS = 4.5
 WIDE_SETTLE_NS = 6.0
 TOP_SETTLE_NS = 10.0
 WINDOW_NS = 3.0
-# Fastest band at V_hi, above every corner, for the step of the first decks
-FASTEST_HZ = 3.1e9
-PRIOR_SLOPE = 0.04
-# The kit's npn13G2 stopped decks with the ring on a time step too small above about 13 ps, so
-# these decks keep under that at every corner (see the design log on the cold step).
-STEP_LIMIT_PS = 12.0
 
 # Pump, detector and start
 PUMP_CODES = (1, 2, 4, 8, 16, 18, 31)
@@ -55,9 +49,6 @@ PULSE_CODE = 18
 # From under the filter zero to the loop's crossover, where the pump's own admittance keeps the
 # fit within 1 % at every corner
 FILTER_FREQUENCIES = "ac dec 2 200k 2meg"
-# Rail loads: the ring and dividers (6.2 mA), and with them the V-to-I (8.2 mA)
-RING_LOAD_OHM = 291.0
-RAIL_LOAD_OHM = 220.0
 START_EDGE_NS = 10.0
 START_STOP_NS = 1500.0
 SETTLED_SHARE = 0.01
@@ -76,10 +67,6 @@ SETTLING_STEP_PS = 200.0
 SETTLING_ERROR_NS = 0.5
 SETTLE_NS = 2000.0
 HOLD_CYCLES = 20
-
-
-def time_step_ps(highest_hz):
-    return 1e12 / (STEPS_PER_CYCLE * highest_hz)
 
 
 def check(condition, message):
@@ -146,11 +133,6 @@ def ring_band(corner, band, levels, highest_hz):
              for level, start, stop in windows}
     spice.say(BENCH, f"band {band}: " + ", ".join(f"{hertz / 1e6:.1f}" for hertz in curve.values()) + " MHz")
     return curve
-
-
-def prior_highest(band, levels):
-    """Highest frequency expected in a band before any is measured, with margin for every corner."""
-    return FASTEST_HZ / (1 + PRIOR_SLOPE * band) * (1.2 if max(levels) > V_HI else 1.0)
 
 
 def band_levels(band):

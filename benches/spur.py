@@ -8,7 +8,6 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import loop  # noqa: E402
 from pllbench import closedloop, detector, spice  # noqa: E402
 from pllbench.closedloop import REFERENCE_HZ, V_HI, V_LO, V_MID  # noqa: E402
 from pllbench.measure import MeasureError, crossings  # noqa: E402
@@ -90,7 +89,7 @@ def probe(corner):
     for bit in range(5):
         steps = [(0.0, first >> bit & 1), (switch, second >> bit & 1)]
         levels[f"band{bit}"] = steps if steps[0][1] != steps[1][1] else steps[0][1]
-    step = min(loop.time_step_ps(loop.prior_highest(first, (V_MID,))), loop.STEP_LIMIT_PS)
+    step = min(closedloop.time_step_ps(closedloop.prior_highest(first, (V_MID,))), closedloop.STEP_LIMIT_PS)
     spice.say(BENCH, f"probe: bands {first} and {second} at V_mid, {stop:.1f} ns at {step:.2f} ps")
     folder = corner.within("probe")
     spice.run_retried(folder, "probe", "* spur bench, probe bands at V_mid",
@@ -127,7 +126,7 @@ def ring_gains(corner, band, estimate):
     windows, rail_time, points, stop = ring_schedule()
     rail_points = ["0 0", f"{rail_time:.3f}n 0", f"{rail_time + 0.05:.3f}n {RAIL_STEP_V}"]
     levels = {"bias_en": 1, "reg_en": 1, "reg_fast": 1, "ref_idle": 0} | {f"band{bit}": band >> bit & 1 for bit in range(5)}
-    step = min(loop.time_step_ps(HIGHEST_MARGIN * estimate), loop.STEP_LIMIT_PS)
+    step = min(closedloop.time_step_ps(HIGHEST_MARGIN * estimate), closedloop.STEP_LIMIT_PS)
     spice.say(BENCH, f"ring: band {band} at V_lo, V_mid and V_hi, then a {RAIL_STEP_V * 1e3:g} mV rail step, "
                      f"{stop:.1f} ns at {step:.2f} ps")
     folder = corner.within("ring")
@@ -173,7 +172,7 @@ def bias_and_rail(nets):
         "Xfilter vctrl vc1 0 pll_filter",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
         "* ring and divider current on the rail, and the bias currents they take",
-        closedloop.rail_load(loop.RING_LOAD_OHM),
+        closedloop.rail_load(closedloop.RING_LOAD_OHM),
         "Xdiv_bias iref_div iref_div 0 0 sg13_lv_nmos w=2u l=1u",
         "Xconv_bias iref_conv iref_conv 0 0 sg13_lv_nmos w=2u l=1u",
         "Xoutconv_bias iref_outconv iref_outconv 0 0 sg13_lv_nmos w=2u l=1u",

@@ -19,6 +19,18 @@ RATIOS = (24, 28, 32)
 LEAST_FREQUENCY_ERROR = 0.005
 LEAST_PHASE_ERROR_S = 0.5e-9
 
+# Time steps and rail loads of the decks with the ring
+STEPS_PER_CYCLE = 50
+# Fastest band at V_hi, above every corner, for the step of the first decks
+FASTEST_HZ = 3.1e9
+PRIOR_SLOPE = 0.04
+# The kit's npn13G2 stopped decks with the ring on a time step too small above about 13 ps, so
+# these decks keep under that at every corner (see the design log on the cold step).
+STEP_LIMIT_PS = 12.0
+# Rail loads: the ring and dividers (6.2 mA), and with them the V-to-I (8.2 mA)
+RING_LOAD_OHM = 291.0
+RAIL_LOAD_OHM = 220.0
+
 
 class LoopError(ValueError):
     """Characterisation results, a run's waveform or model output that cannot give the figure asked for."""
@@ -289,6 +301,15 @@ def core(levels, delay_ns, first_ns=None, stop_ns=None):
         f"Xcore vdd33 vdd 0 ref {' '.join(nets[pin] for pin in PINS)} {' '.join(OUTPUTS)} pll_core",
         loads(),
     ])
+
+
+def time_step_ps(highest_hz):
+    return 1e12 / (STEPS_PER_CYCLE * highest_hz)
+
+
+def prior_highest(band, levels):
+    """Highest frequency expected in a band before any is measured, with margin for every corner."""
+    return FASTEST_HZ / (1 + PRIOR_SLOPE * band) * (1.2 if max(levels) > V_HI else 1.0)
 
 
 def rail_load(ohms):
