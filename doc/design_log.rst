@@ -410,6 +410,39 @@ Pulsed pump current at the ends of the window
 
 *Development runs that were not taken.* Down switches of 10 um (balance +57 ps at V_mid), up switches of 12 um (-68 ps at V_hi, fast), half-size dummy switches on vctrl against charge injection (within 8 ps), a follower with an 80 uA tail (98 ps at V_hi at slow), and stronger gates with one stage more on the up side (balance span over the window halved, but -73 to -20 ps between corners), all in the held deck. The next step is a steering whose switching thresholds do not follow vctrl, such as cascode-gate steering on the down side, or gates with the same stages on both sides.
 
+Fourth pump design: steering that does not follow vctrl
+--------------------------------------------------------
+
+*Aim.* Design review DR-33 asks for a steering whose switching instants do not follow vctrl. The candidate tried here replaces the minimum-length switches with saturated steering cascodes, one pair a trim unit: an nMOS pair on each down mirror's drain and a pMOS pair on each up source's drain, their gates driven between a rail and a bias line. Each line's on level comes from a steering unit used as a diode over an rppd drop of one unit current, so every source sits about 0.2 V from its supply, and the reference and the pMOS feed carry the same units, so the DC ratio is kept. The circuit is not taken into ``spice/pll_pump.spice``, which still holds the third design.
+
+*What works.* With ideal current sources in place of the mirrors and an ideal dummy follower (development runs of the pump bench's pulse decks, code 18), the balance offset was -29.2, -27.8 and -25.5 ps at V_lo, V_mid and V_hi at tt and +8.0, +13.8 and +24.2 ps at slow. The hand-over of a saturated pair is therefore set by its gate lines against its own source and hardly moves with vctrl, which is the aim.
+
+*What fails.* With the real mirrors the balance slopes again. The best two variants, measured with ``signoff sim signoff/pll.toml pump`` and the candidate copied over the pump's netlist:
+
+.. list-table:: Fourth pump design, pump bench (schematic with estimated wires)
+   :header-rows: 1
+
+   * - Variant
+     - tt: mismatch, static error
+     - slow
+     - fast
+   * - Third design (the product, CI run of 6350ba5)
+     - 6.29 %, 54.9 ps
+     - 9.8 %, 11.7 ps
+     - 2.2 %, 61.1 ps
+   * - Cascode steering, dummy off one buffer late (two on the down side)
+     - 2.27 %, 28.4 ps
+     - 12.62 %, 94.8 ps
+     - 2.74 %, 21.0 ps
+   * - Cascode steering, no delay on either dummy
+     - 3.77 %, 47.0 ps
+     - 4.99 %, 66.8 ps
+     - 7.52 %, 44.9 ps
+
+Both variants raise the DC mismatch to 3.2 to 3.7 % (limit 4 %) and the mismatch at code 1 to 11 to 15 %. Earlier rounds, all at tt unless named, gave 1165 ps (up lines too slow to reach their on level), 195 ps (wide single-finger drivers, which are weak in this kit), -23 to +42 ps (real follower) and -59 to -21 ps at tt with -142 to -63 ps at slow (follower input on vc1). Longer steering units (0.2 or 0.26 um), wider steering units (2 um) and longer or wider mirrors made the slope larger, and 10 pF on iref and vbp changed nothing.
+
+*Analysis.* A saturated pair needs about 0.15 V across it where a switch in triode needed about 0.05 V. At slow (vdd 1.14 V) only 0.34 V lies between vdd and V_hi for the up source and its steering unit, whose knees are about 0.17 and 0.15 V there, and the down side has 0.35 V at V_lo for the mirror and its unit. A DC sweep at slow gives the up current 3 % low at V_hi and the down current 3.8 % low at V_lo, and the detector's reset overlap of about 0.93 ns at slow turns that mismatch into tens of picoseconds at the ends of the window. The DIBL of the minimum-length units moves each source's drain by 20 to 30 mV over the window, which moves the mirrors' current with vctrl as well. The pulsed up current at slow also reads about 10 % under its DC value, because the gate lines settle over about 0.5 ns. A steering of this kind needs more headroom than the 1.2 V pump has at the low supply, or a narrower control window, and neither is a change of the pump alone. Both pump rows therefore stay open with the third design's figures.
+
 Reference spur bench
 --------------------
 
