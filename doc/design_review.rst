@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. A review of the low-noise change (commit 520cf6b: the V-to-I at eight times its current and the filtered ring reference), by reading its netlists, benches and notes against the specification and the plan, without simulating, added DR-26 to DR-29. It was made after the change and before the change's CI run was judged. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
+The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. A review of the low-noise change (commit 520cf6b: the V-to-I at eight times its current and the filtered ring reference), by reading its netlists, benches and notes against the specification and the plan, without simulating, added DR-26 to DR-29. It was made after the change and before the change's CI run was judged. A review of the low-noise design and the mended pump, against a whole CI run on a clean clone, added DR-30 to DR-33. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,23 @@ The plan was reviewed against the specification before design work started, by w
      - medium
      - The regulator bench's stand-in load is 220 Ohm (8.2 mA at 1.8 V). The replica still sets the gate for 6.5 mA, so the rail sits about 33 mV lower at tt, and the design log says so.
      - ``regulator`` bench rows at every corner
+   * - DR-30
+     - rail_ok compares the rail with a replica of vgate_ref, whose mirrors on vdd33 drop out below about 3.0 V. With vdd33 ramped from 0 over 50 us, rail_ok rises for good with the rail at 0.27 to 0.45 V, and at tt and slow it is high for 1 to 3 us with the rail at 0 V, so the controller can calibrate on a starved rail.
+     - high
+     - not yet: rail_ok against the setpoint in absolute terms, and the model ramping vdd33
+     - not yet: a regulator bench row with vdd33 ramped, and a logic bench case with a 200 us ramp
+   * - DR-31
+     - A recalibration lowers out_en and sets band 16 on the same reference edge, so the last output periods can run in the new band, up to 17 % short.
+     - medium
+     - not yet: out_en first, codes two reference cycles later
+     - not yet: a logic bench assertion and a short transistor deck of ring, converter and buffer
+   * - DR-32
+     - The crossings were last run on the circuits of 3bf9681, before the low-noise change.
+     - medium
+     - not yet: the crossings again for every changed bench
+     - not yet: the crossings page
+   * - DR-33
+     - The pump's pulsed mismatch (9.8 % against 5) and static error (61 ps against 30) stay unmet after three attempts within one steering, because the switches' turn-on thresholds follow vctrl in opposite directions.
+     - medium
+     - A fourth design with saturated cascode steering was measured and not taken: its hand-over no longer follows vctrl with ideal sources, but with the real sources it lacks headroom at the low supply (94.8 ps at slow for its best variant). The design log, section "Fourth pump design: steering that does not follow vctrl", gives its figures.
+     - ``pump`` bench rows ``pump_pulsed_match`` and ``pump_static_error``, both on the pending list
