@@ -14,7 +14,7 @@ The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the r
 
 ## Results
 
-The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of 8384f33 (`.ci/run` on a clean clone with an empty HOME), which took 1573 s with no deck run twice. In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 46 of its 48 spec items passed in 1242 s and all three planted faults caught in 302 s. The two open rows are pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`.
+The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of 8384f33 (`.ci/run` on a clean clone with an empty HOME), which took 1573 s with no deck run twice. In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 46 of its 48 spec items passed in 1242 s and all three planted faults caught in 302 s. The two open rows are pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. A later CI run on a clean clone of 6350ba5, whose benches share their library but write the same decks, took 2298 s beside other simulations on the machine and ended with the same verdicts and the same pump figures. A fourth pump design was measured and not taken (Design log, section "Fourth pump design: steering that does not follow vctrl"). The release checks were not run on it.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
