@@ -439,7 +439,7 @@ Fourth pump design: steering that does not follow vctrl
      - 4.99 %, 66.8 ps
      - 7.52 %, 44.9 ps
 
-Both variants raise the DC mismatch to 3.2 to 3.7 % (limit 4 %) and the mismatch at code 1 to 11 to 15 %. Earlier rounds, all at tt unless named, gave 1165 ps (up lines too slow to reach their on level), 195 ps (wide single-finger drivers, which are weak in this kit), -23 to +42 ps (real follower) and -59 to -21 ps at tt with -142 to -63 ps at slow (follower input on vc1). Longer steering units (0.2 or 0.26 um), wider steering units (2 um) and longer or wider mirrors made the slope larger, and 10 pF on iref and vbp changed nothing.
+Both variants raise the DC mismatch to 3.2 to 3.7 % (limit 4 %) and the mismatch at code 1 to 11 to 15 %. Judged by its worst corner, the variant without delays is the better one in both rows. Earlier rounds, all at tt unless named, gave a balance of 1165 ps (the first drivers never brought the up lines to their on level), 195 ps (up lines still slow), -23 to +42 ps (with the real follower), -59 to -21 ps at tt with -142 to -63 ps at slow (follower input on vc1), and -110 to -31 ps at slow once the wide single-finger drivers were split into 2 um fingers, which are stronger in this kit. Longer steering units (0.2 or 0.26 um), wider steering units (2 um) and longer or wider mirrors made the slope larger, and 10 pF on iref and vbp changed nothing.
 
 *Analysis.* A saturated pair needs about 0.15 V across it where a switch in triode needed about 0.05 V. At slow (vdd 1.14 V) only 0.34 V lies between vdd and V_hi for the up source and its steering unit, whose knees are about 0.17 and 0.15 V there, and the down side has 0.35 V at V_lo for the mirror and its unit. A DC sweep at slow gives the up current 3 % low at V_hi and the down current 3.8 % low at V_lo, and the detector's reset overlap of about 0.93 ns at slow turns that mismatch into tens of picoseconds at the ends of the window. The DIBL of the minimum-length units moves each source's drain by 20 to 30 mV over the window, which moves the mirrors' current with vctrl as well. The pulsed up current at slow also reads about 10 % under its DC value, because the gate lines settle over about 0.5 ns. A steering of this kind needs more headroom than the 1.2 V pump has at the low supply, or a narrower control window, and neither is a change of the pump alone. Both pump rows therefore stay open with the third design's figures.
 

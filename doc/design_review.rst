@@ -195,5 +195,5 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-33
      - The pump's pulsed mismatch (9.8 % against 5) and static error (61 ps against 30) stay unmet after three attempts within one steering, because the switches' turn-on thresholds follow vctrl in opposite directions.
      - medium
-     - A fourth design with saturated cascode steering was measured and not taken: its hand-over no longer follows vctrl with ideal sources, but with the real sources it lacks headroom at the low supply (94.8 ps at slow for its best variant). The design log, section "Fourth pump design: steering that does not follow vctrl", gives its figures.
+     - A fourth design with saturated cascode steering was measured and not taken: its hand-over no longer follows vctrl with ideal sources, but with the real sources it lacks headroom at the low supply (at worst 7.5 % and 66.8 ps for its best variant). The design log, section "Fourth pump design: steering that does not follow vctrl", gives its figures.
      - ``pump`` bench rows ``pump_pulsed_match`` and ``pump_static_error``, both on the pending list
