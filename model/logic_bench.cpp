@@ -29,6 +29,13 @@ public:
     }
 
     void note(const std::string& text) { notes_.push_back(text); }
+
+    // keep a loop for the checks that every case gets
+    Loop& keep(std::unique_ptr<Loop> loop) {
+        loops_.push_back(std::move(loop));
+        return *loops_.back();
+    }
+    const std::vector<std::unique_ptr<Loop>>& loops() const { return loops_; }
     const std::string& name() const { return name_; }
     int checks() const { return checks_; }
     const std::vector<std::string>& failed() const { return failed_; }
@@ -39,6 +46,7 @@ private:
     int checks_ = 0;
     std::vector<std::string> failed_;
     std::vector<std::string> notes_;
+    std::vector<std::unique_ptr<Loop>> loops_;
 };
 
 std::string microseconds(double seconds) {
@@ -97,14 +105,14 @@ char first_event_after_release(const Loop& loop, double after) {
 }
 
 struct Started {
-    std::unique_ptr<Loop> loop;
+    Loop* loop = nullptr;
     double regulator_start = never;
     LockResult lock;
 };
 
-Started start(const Parameters& p, int ratio, const std::function<void(Loop&)>& prepare = {}) {
+Started start(Case& c, const Parameters& p, int ratio, const std::function<void(Loop&)>& prepare = {}) {
     Started run;
-    run.loop = powered_loop(p, ratio);
+    run.loop = &c.keep(powered_loop(p, ratio));
     if (prepare) prepare(*run.loop);
     run.loop->run_until(lock_limit, [](const Loop& l) { return l.outputs().reg_en; });
     run.regulator_start = run.loop->now();
@@ -126,10 +134,51 @@ void check_lock(Case& c, const LockResult& lock, const std::string& what) {
     c.check(lock.locked, what + (lock.locked ? "" : " (" + lock.judgement.reason + ")"));
 }
 
+bool codes_moved(const ControllerOutputs& before, const ControllerOutputs& after) {
+    return after.band != before.band || after.force_level != before.force_level || after.div_sel != before.div_sel;
+}
+
+// The output must be off for two reference cycles before band, force_level or div_sel moves, and
+// must stay off for the cycle after. Cycles are counted as reference rises, which also holds
+// across a dropout.
+void check_output_gating(Case& c) {
+    int early_moves = 0, early_enables = 0;
+    for (const auto& loop : c.loops()) {
+        const std::vector<double>& rises = loop->trace.ref_rises;
+        auto rises_between = [&rises](double from, double to) {
+            return std::upper_bound(rises.begin(), rises.end(), to) - std::upper_bound(rises.begin(), rises.end(), from);
+        };
+
+        // collect the falls and rises of out_en and the code moves
+        std::vector<double> falls, enables, moves;
+        const auto& outputs = loop->trace.outputs;
+        for (size_t i = 1; i < outputs.size(); ++i) {
+            const ControllerOutputs& before = outputs[i - 1].second;
+            const ControllerOutputs& after = outputs[i].second;
+            double when = outputs[i].first;
+            if (before.out_en && !after.out_en) falls.push_back(when);
+            if (!before.out_en && after.out_en) enables.push_back(when);
+            if (codes_moved(before, after)) moves.push_back(when);
+        }
+
+        // count the moves and enables that come too soon
+        for (double move : moves) {
+            for (double fall : falls)
+                if (move >= fall && rises_between(fall, move) < 2) ++early_moves;
+            for (double enable : enables)
+                if (enable >= move && rises_between(move, enable) < 2) ++early_enables;
+        }
+    }
+    c.check(early_moves == 0, "no code moves within two reference cycles after out_en falls" +
+                                  (early_moves ? " (" + std::to_string(early_moves) + " do)" : std::string()));
+    c.check(early_enables == 0, "out_en never rises within a reference cycle after a code moves" +
+                                    (early_enables ? " (" + std::to_string(early_enables) + " do)" : std::string()));
+}
+
 // cases
 
 void cold(Case& c, const Parameters& p, int ratio) {
-    Started run = start(p, ratio);
+    Started run = start(c, p, ratio);
     Loop& loop = *run.loop;
     check_lock(c, run.lock, "locks after the cold start");
     if (run.lock.locked) {
@@ -162,7 +211,7 @@ void cold(Case& c, const Parameters& p, int ratio) {
 }
 
 void rail_late(Case& c, const Parameters& p, double arrival) {
-    Started run = start(p, 32, [arrival](Loop& loop) { loop.set_vdd33_absent(0.0, arrival); });
+    Started run = start(c, p, 32, [arrival](Loop& loop) { loop.set_vdd33_absent(0.0, arrival); });
     Loop& loop = *run.loop;
     double rail_ok = never;
     for (const auto& [when, level] : loop.trace.rail_ok)
@@ -188,22 +237,22 @@ void rail_late(Case& c, const Parameters& p, double arrival) {
 // 3.3 V so late that the rail phase times out: flagged, and a full start once it comes
 void rail_timeout(Case& c, const Parameters& p) {
     const double arrival = 8e-6;
-    auto loop = powered_loop(p, 32);
-    loop->set_vdd33_absent(0.0, arrival);
-    loop->run_until(arrival - 0.2e-6);
-    unsigned status = read_register(*loop, register_status);
+    Loop& loop = c.keep(powered_loop(p, 32));
+    loop.set_vdd33_absent(0.0, arrival);
+    loop.run_until(arrival - 0.2e-6);
+    unsigned status = read_register(loop, register_status);
     c.check(status & status_rail_timeout, "rail time-out flagged while 3.3 V is missing");
-    c.check(!loop->outputs().out_en && !loop->outputs().locked, "output disabled without the rail");
-    LockResult lock = run_to_lock(*loop, arrival, arrival + lock_limit);
+    c.check(!loop.outputs().out_en && !loop.outputs().locked, "output disabled without the rail");
+    LockResult lock = run_to_lock(loop, arrival, arrival + lock_limit);
     check_lock(c, lock, "locks once 3.3 V arrives");
-    check_calibration(c, p, *loop, 32);
-    c.check(first_time(*loop, arrival, forced) < never, "calibration again once the rail comes");
-    c.check(!(read_register(*loop, register_status) & status_rail_timeout), "time-out flag cleared by the new start");
+    check_calibration(c, p, loop, 32);
+    c.check(first_time(loop, arrival, forced) < never, "calibration again once the rail comes");
+    c.check(!(read_register(loop, register_status) & status_rail_timeout), "time-out flag cleared by the new start");
 }
 
 // 3.3 V drops out after lock, rail_ok falls, and the start is repeated
 void rail_dip(Case& c, const Parameters& p) {
-    Started run = start(p, 32);
+    Started run = start(c, p, 32);
     Loop& loop = *run.loop;
     check_lock(c, run.lock, "locks before the dip");
     double dip = loop.now() + 0.1e-6;
@@ -227,48 +276,51 @@ void rail_dip(Case& c, const Parameters& p) {
 
 // the ring gives no edges for the whole first count of the band search
 void zero_count(Case& c, const Parameters& p) {
-    auto loop = powered_loop(p, 32);
-    loop->set_ring_dead(true);
-    loop->run_until(lock_limit, [](const Loop& l) { return l.outputs().force_level == 2; });
-    double search = loop->now();
-    double period = loop->reference_period();
-    loop->at(search + 28 * period, [](Loop& l) { l.set_ring_dead(false); });
-    LockResult lock = run_to_lock(*loop, search, search + lock_limit);
+    Loop& loop = c.keep(powered_loop(p, 32));
+    loop.set_ring_dead(true);
+    loop.run_until(lock_limit, [](const Loop& l) { return l.outputs().force_level == 2; });
+    double search = loop.now();
+    double period = loop.reference_period();
+    loop.at(search + 28 * period, [](Loop& l) { l.set_ring_dead(false); });
+    LockResult lock = run_to_lock(loop, search, search + lock_limit);
     check_lock(c, lock, "locks after the zero count");
-    check_calibration(c, p, *loop, 32);
-    unsigned band_count_low = read_register(*loop, 0x8), band_count_high = read_register(*loop, 0x9);
+    check_calibration(c, p, loop, 32);
+    unsigned band_count_low = read_register(loop, 0x8), band_count_high = read_register(loop, 0x9);
     c.check(band_count_low + 256 * band_count_high > 0, "the kept band count is not zero");
 }
 
 // every band too slow, or every band too fast: flagged, nearest legal code, loop running
 void impossible(Case& c, const Parameters& p, double scale) {
-    auto loop = powered_loop(p, 32);
-    loop->scale_frequency(scale);
-    loop->run_until(lock_limit, [](const Loop& l) { return l.outputs().pump_en; });
-    double release = loop->now();
-    loop->run_until(release + 2e-6);
-    const ControllerOutputs& out = loop->outputs();
+    Loop& loop = c.keep(powered_loop(p, 32));
+    loop.scale_frequency(scale);
+    loop.run_until(lock_limit, [](const Loop& l) { return l.outputs().pump_en; });
+    double release = loop.now();
+    loop.run_until(release + 2e-6);
+    const ControllerOutputs& out = loop.outputs();
     unsigned end = scale < 1 ? 0 : 31;
     c.check(out.cal_fail, "calibration failure flagged");
     c.check(out.band == end, "band " + std::to_string(out.band) + " at the nearest end " + std::to_string(end));
     c.check(out.trim >= 1 && out.trim <= 31, "legal pump code");
-    c.check(read_register(*loop, 0x4) & 0x2, "failure cause: target outside the end band");
+    c.check(read_register(loop, 0x4) & 0x2, "failure cause: target outside the end band");
     c.check(out.pump_en && !out.rst && out.force_level == 0, "loop still runs");
     c.check(!out.out_en && !out.locked, "output stays disabled");
-    double v = loop->vctrl();
+    double v = loop.vctrl();
     c.check(scale < 1 ? v > p.force_hi : v < p.force_lo, "vctrl driven towards the target");
 }
 
 // a write to RATIO, or the recalibrate bit, starts a calibration with out_en low
 void rewrite(Case& c, const Parameters& p, int from, unsigned addr, unsigned data, int to) {
-    Started run = start(p, from);
+    Started run = start(c, p, from);
     Loop& loop = *run.loop;
     check_lock(c, run.lock, "locks before the write");
     double write = loop.next_reference_rise(loop.now() + 0.1e-6);
     loop.write_register(write - 1e-12, addr, data);
-    loop.run_until(write + 3 * loop.reference_period());
-    c.check(!loop.outputs().out_en, "out_en low after the write");
-    c.check(first_time(loop, write, forced) <= write + 2 * loop.reference_period(), "calibration starts on the write");
+    double period = loop.reference_period();
+    loop.run_until(write + 5 * period);
+    double off = first_time(loop, write, [](const ControllerOutputs& o) { return !o.out_en; });
+    double search = first_time(loop, write, forced);
+    c.check(off < write + 2.5 * period, "out_en falls on the write");
+    c.check(std::fabs(search - off - 2 * period) < 0.5 * period, "calibration starts two cycles after out_en falls");
     LockResult lock = run_to_lock(loop, write, write + lock_limit);
     check_lock(c, lock, "locks again after the write");
     check_calibration(c, p, loop, to);
@@ -277,7 +329,7 @@ void rewrite(Case& c, const Parameters& p, int from, unsigned addr, unsigned dat
 
 // the ring drifts out of its fine range: 1024 cycles out of lock, then a new calibration
 void drift(Case& c, const Parameters& p) {
-    Started run = start(p, 32);
+    Started run = start(c, p, 32);
     Loop& loop = *run.loop;
     check_lock(c, run.lock, "locks before the drift");
     unsigned band = loop.outputs().band;
@@ -303,30 +355,30 @@ void drift(Case& c, const Parameters& p) {
 
 // the reference stops low for a while after lock, and comes back on its own grid
 void dropout(Case& c, const Parameters& p, double length, bool in_gain) {
-    auto loop = powered_loop(p, 32);
-    double period = loop->reference_period();
+    Loop& loop = c.keep(powered_loop(p, 32));
+    double period = loop.reference_period();
     if (in_gain) {
-        loop->run_until(lock_limit, [](const Loop& l) { return l.outputs().force_level == 3; });
-        loop->run_until(loop->now() + 30 * period);
+        loop.run_until(lock_limit, [](const Loop& l) { return l.outputs().force_level == 3; });
+        loop.run_until(loop.now() + 30 * period);
     } else {
-        loop->run_until(lock_limit, [](const Loop& l) { return l.outputs().reg_en; });
-        LockResult lock = run_to_lock(*loop, loop->now(), lock_limit);
+        loop.run_until(lock_limit, [](const Loop& l) { return l.outputs().reg_en; });
+        LockResult lock = run_to_lock(loop, loop.now(), lock_limit);
         check_lock(c, lock, "locks before the dropout");
     }
-    unsigned band = loop->outputs().band, trim = loop->outputs().trim;
-    double start = loop->next_reference_rise(loop->now() + period) - 0.25 * period;
+    unsigned band = loop.outputs().band, trim = loop.outputs().trim;
+    double start = loop.next_reference_rise(loop.now() + period) - 0.25 * period;
     double last_edge = start - 0.25 * period;
-    loop->add_dropout(start, start + length);
-    double back = loop->next_reference_rise(start + length);
-    loop->run_until(start);
-    double v_start = loop->vctrl();
-    loop->extremes = Extremes();
+    loop.add_dropout(start, start + length);
+    double back = loop.next_reference_rise(start + length);
+    loop.run_until(start);
+    double v_start = loop.vctrl();
+    loop.extremes = Extremes();
 
     // check the hold while away
-    loop->run_until(start + 0.5 * length);
-    ControllerOutputs away = loop->outputs();
+    loop.run_until(start + 0.5 * length);
+    ControllerOutputs away = loop.outputs();
     double lost = never;
-    for (const auto& [when, level] : loop->trace.ref_lost)
+    for (const auto& [when, level] : loop.trace.ref_lost)
         if (level && when >= last_edge) {
             lost = when;
             break;
@@ -334,41 +386,41 @@ void dropout(Case& c, const Parameters& p, double length, bool in_gain) {
     c.check(lost - last_edge <= 1.2 * period, "ref_lost within 1.2 reference periods");
     c.check(away.rst && away.div_sync, "rst and div_sync held while away");
     if (!in_gain) c.check(!away.locked, "lock flag low while away");
-    loop->run_until(back - 1e-12);
-    c.check(std::fabs(loop->vctrl() - v_start) < 15e-3, "vctrl moves under 15 mV while away");
+    loop.run_until(back - 1e-12);
+    c.check(std::fabs(loop.vctrl() - v_start) < 15e-3, "vctrl moves under 15 mV while away");
 
     // check the return
-    LockResult lock = run_to_lock(*loop, back, back + lock_limit);
+    LockResult lock = run_to_lock(loop, back, back + lock_limit);
     check_lock(c, lock, "locks after the reference returns");
-    double rise = first_time(*loop, start, [](const ControllerOutputs& o) { return o.reg_fast; });
-    double cnt_period = 4.0 / (loop->ratio_m() * 4 * p.reference_hz);
+    double rise = first_time(loop, start, [](const ControllerOutputs& o) { return o.reg_fast; });
+    double cnt_period = 4.0 / (loop.ratio_m() * 4 * p.reference_hz);
     if (length > 20e-6) {
         c.check(rise < back, "reg_fast raised while away");
         c.check(rise - lost <= 3840 * cnt_period, "reg_fast within 3840 cnt_clk periods");
         c.check(rise - lost >= 2e-6, "reg_fast not raised by a short absence");
-        c.check(first_time(*loop, back, [](const ControllerOutputs& o) { return !o.reg_fast; }) <= back + 4 * period,
+        c.check(first_time(loop, back, [](const ControllerOutputs& o) { return !o.reg_fast; }) <= back + 4 * period,
                 "reg_fast released once the reference is back");
         if (rise < never) c.note("reg_fast " + microseconds(rise - lost) + " after ref_lost");
     } else {
         c.check(rise == never, "reg_fast stays low");
     }
-    c.check(loop->extremes.ring_min_hz > 0, "the ring never stops");
+    c.check(loop.extremes.ring_min_hz > 0, "the ring never stops");
 
     if (in_gain) {
         // the spoiled count is dropped and the calibration starts again
-        double search = first_time(*loop, back, [](const ControllerOutputs& o) { return o.force_level == 2; });
-        double low = first_time(*loop, search, [](const ControllerOutputs& o) { return o.force_level == 1; });
-        double release = first_time(*loop, back, [](const ControllerOutputs& o) { return o.pump_en; });
+        double search = first_time(loop, back, [](const ControllerOutputs& o) { return o.force_level == 2; });
+        double low = first_time(loop, search, [](const ControllerOutputs& o) { return o.force_level == 1; });
+        double release = first_time(loop, back, [](const ControllerOutputs& o) { return o.pump_en; });
         c.check(search < low && low < release, "calibration restarted from the band search");
-        check_calibration(c, p, *loop, 32);
+        check_calibration(c, p, loop, 32);
         return;
     }
-    c.check(code_changes(*loop, start, band, trim) == 0, "band and pump code held");
-    c.check(never_during(*loop, start, loop->now(), forced), "no calibration");
-    c.check(loop->outputs().out_en, "out_en held");
-    c.check(first_event_after_release(*loop, back) == 'u', "detector released on a reference edge");
-    double sync = first_time(*loop, back, [](const ControllerOutputs& o) { return !o.div_sync; });
-    double release = first_time(*loop, sync, [](const ControllerOutputs& o) { return !o.rst; });
+    c.check(code_changes(loop, start, band, trim) == 0, "band and pump code held");
+    c.check(never_during(loop, start, loop.now(), forced), "no calibration");
+    c.check(loop.outputs().out_en, "out_en held");
+    c.check(first_event_after_release(loop, back) == 'u', "detector released on a reference edge");
+    double sync = first_time(loop, back, [](const ControllerOutputs& o) { return !o.div_sync; });
+    double release = first_time(loop, sync, [](const ControllerOutputs& o) { return !o.rst; });
     c.check(release - sync > period, "rst released after the divider restarts");
     if (lock.locked) {
         c.note("relock " + microseconds(lock.instant - back));
@@ -378,7 +430,7 @@ void dropout(Case& c, const Parameters& p, double length, bool in_gain) {
 
 // write and read back every register that can be written, and read the status
 void registers(Case& c, const Parameters& p) {
-    Started run = start(p, 32);
+    Started run = start(c, p, 32);
     Loop& loop = *run.loop;
     check_lock(c, run.lock, "locks before the register accesses");
     const ControllerOutputs out = loop.outputs();
@@ -427,8 +479,8 @@ void registers(Case& c, const Parameters& p) {
 
 // three runs whose logic starts from zeros, ones and random values must agree from reset on
 void reset_values(Case& c, const Parameters& p) {
-    std::vector<std::unique_ptr<Loop>> loops;
-    for (int values : {0, 1, 2}) loops.push_back(powered_loop(p, 32, values, 7));
+    std::vector<Loop*> loops;
+    for (int values : {0, 1, 2}) loops.push_back(&c.keep(powered_loop(p, 32, values, 7)));
     double period = loops[0]->reference_period();
     std::vector<std::string> differing;
     auto compare = [&](double time) {
@@ -485,6 +537,7 @@ int run_logic(const Parameters& p, const std::vector<std::string>& args, std::os
         Case c(name);
         try {
             body(c);
+            check_output_gating(c);
         } catch (const std::exception& error) {
             c.check(false, std::string("runs without error: ") + error.what());
         }

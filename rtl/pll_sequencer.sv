@@ -5,6 +5,7 @@ module pll_sequencer #(
     parameter int RAIL_TIMEOUT  = 256,
     parameter int RAIL_SETTLE   = 24,
     parameter int CENTRE_SETTLE = 8,
+    parameter int GATE_CYCLES   = 2,
     parameter int UNLOCK_LIMIT  = 1024
 ) (
     input  logic        ref_clk,
@@ -58,7 +59,8 @@ module pll_sequencer #(
         GAIN_HIGH = 4'd6,
         CENTRE    = 4'd7,
         RUN       = 4'd8,
-        PAUSE     = 4'd9
+        PAUSE     = 4'd9,
+        GATE      = 4'd10
     } phase_t;
 
     localparam logic [1:0] FORCE_OFF  = 2'b00;
@@ -98,6 +100,7 @@ module pll_sequencer #(
     logic        rail_rose;
     logic        go_rail;
     logic        go_pause;
+    logic        go_gate;
     logic        go_calibrate;
     logic        cal_state;
 
@@ -152,6 +155,7 @@ module pll_sequencer #(
     always_comb begin
         go_rail      = 1'b0;
         go_pause     = 1'b0;
+        go_gate      = 1'b0;
         go_calibrate = 1'b0;
         if (state != START && state != RAIL) begin
             // restart the rail when it falls, or when it comes late after a time-out
@@ -164,10 +168,13 @@ module pll_sequencer #(
                 go_calibrate = !dropout && !return_busy;
             end else if (state == SETTLE) begin
                 go_calibrate = timer == 9'(RAIL_SETTLE - 1);
-            end else if (cal_state || state == RUN) begin
-                go_calibrate = recalibrate
-                               || (state == RUN && live && !locked
-                                   && unlocked_cycles == 10'(UNLOCK_LIMIT - 1));
+            end else if (state == GATE) begin
+                go_calibrate = timer == 9'(GATE_CYCLES - 1);
+            end else if (state == RUN) begin
+                go_gate = recalibrate
+                          || (live && !locked && unlocked_cycles == 10'(UNLOCK_LIMIT - 1));
+            end else if (cal_state) begin
+                go_calibrate = recalibrate;
             end
         end
     end
@@ -229,6 +236,13 @@ module pll_sequencer #(
                 rail_timeout <= 1'b0;
             end else if (go_pause) begin
                 state <= PAUSE;
+            end else if (go_gate) begin
+                // Lower out_en and keep every code for GATE_CYCLES, so that the output buffer
+                // has stopped before the ring leaves the band it was locked in.
+                state       <= GATE;
+                timer       <= '0;
+                out_en      <= 1'b0;
+                calibrating <= 1'b1;
             end else if (go_calibrate) begin
                 // open the loop and search from the middle band at V_mid
                 state        <= SEARCH;
@@ -385,6 +399,7 @@ module pll_sequencer #(
                         end
                         if (trim_ready && timer == 9'(CENTRE_SETTLE - 1)) begin
                             state       <= RUN;
+                            timer       <= '0;
                             force_level <= FORCE_OFF;
                             pump_en     <= 1'b1;
                             loop_closed <= 1'b1;
@@ -394,11 +409,18 @@ module pll_sequencer #(
                         end
                     end
 
-                    // enable the output at the first lock, and time any loss of lock
+                    // Enable the output at the first lock, and time any loss of lock. out_en
+                    // waits a cycle after force_level is released, however early the lock.
                     RUN: begin
-                        if (locked) out_en <= 1'b1;
+                        if (timer == '0)  timer  <= 9'd1;
+                        else if (locked) out_en <= 1'b1;
                         if (live && !locked) unlocked_cycles <= unlocked_cycles + 10'd1;
                         else                 unlocked_cycles <= '0;
+                    end
+
+                    // output off, codes held
+                    GATE: begin
+                        timer <= timer + 9'd1;
                     end
 
                     // wait for the reference, then calibrate again from the start
@@ -408,7 +430,7 @@ module pll_sequencer #(
                 endcase
             end
 
-            if (state != RUN || go_calibrate || go_rail) unlocked_cycles <= '0;
+            if (state != RUN || go_gate || go_calibrate || go_rail) unlocked_cycles <= '0;
         end
     end
 
