@@ -91,6 +91,20 @@ bool never_during(const Loop& loop, double from, double to, const std::function<
 
 bool forced(const ControllerOutputs& out) { return out.force_level != 0; }
 
+// start of the last band search, where vctrl is forced to V_mid from the loop or from rest
+double last_search(const Loop& loop) {
+    double search = never;
+    for (const auto& [when, out] : loop.trace.outputs)
+        if (out.force_level == 2 && !forced(outputs_at(loop, when - 1e-12))) search = when;
+    return search;
+}
+
+double first_rail_ok(const Loop& loop) {
+    for (const auto& [when, level] : loop.trace.rail_ok)
+        if (level) return when;
+    return never;
+}
+
 // First detector event after rst last fell at or after the given time
 char first_event_after_release(const Loop& loop, double after) {
     double release = never;
@@ -189,12 +203,7 @@ void cold(Case& c, const Parameters& p, int ratio) {
     check_calibration(c, p, loop, ratio);
 
     // check the start-up sequence
-    double rail_ok = never;
-    for (const auto& [when, level] : loop.trace.rail_ok)
-        if (level) {
-            rail_ok = when;
-            break;
-        }
+    double rail_ok = first_rail_ok(loop);
     double period = loop.reference_period();
     double search = first_time(loop, 0.0, forced);
     c.check(outputs_at(loop, por_release + 1e-12).div_sync, "div_sync high from reset");
@@ -213,12 +222,7 @@ void cold(Case& c, const Parameters& p, int ratio) {
 void rail_late(Case& c, const Parameters& p, double arrival) {
     Started run = start(c, p, 32, [arrival](Loop& loop) { loop.set_vdd33_absent(0.0, arrival); });
     Loop& loop = *run.loop;
-    double rail_ok = never;
-    for (const auto& [when, level] : loop.trace.rail_ok)
-        if (level) {
-            rail_ok = when;
-            break;
-        }
+    double rail_ok = first_rail_ok(loop);
     c.check(rail_ok >= arrival, "rail_ok only after 3.3 V arrives");
     double last_rail = rail_ok;
     check_lock(c, run.lock, "locks after the late supply");
@@ -227,10 +231,7 @@ void rail_late(Case& c, const Parameters& p, double arrival) {
     c.check(enabled >= rail_ok, "out_en low until the rail is up");
 
     // the search that leads to lock starts after the rail, with its settling time
-    double search = never;
-    for (const auto& [when, out] : loop.trace.outputs)
-        if (out.force_level == 2 && !forced(outputs_at(loop, when - 1e-12))) search = when;
-    c.check(search >= last_rail + 0.5e-6, "the last calibration starts 0.5 us after rail_ok");
+    c.check(last_search(loop) >= last_rail + 0.5e-6, "the last calibration starts 0.5 us after rail_ok");
     c.check(!(read_register(loop, register_status) & status_rail_timeout), "no rail time-out when the rail comes in time");
 }
 
@@ -248,6 +249,51 @@ void rail_timeout(Case& c, const Parameters& p) {
     check_calibration(c, p, loop, 32);
     c.check(first_time(loop, arrival, forced) < never, "calibration again once the rail comes");
     c.check(!(read_register(loop, register_status) & status_rail_timeout), "time-out flag cleared by the new start");
+}
+
+// vdd33 ramps from 0 over 200 us with the controller running. The rail phase times out long
+// before the rail is up, and the start that rail_ok's rise begins must end as a step start does.
+void supply_ramp(Case& c, const Parameters& p, double ramp) {
+    Started step = start(c, p, 32);
+    check_lock(c, step.lock, "the step start locks");
+
+    Loop& loop = c.keep(powered_loop(p, 32));
+    loop.set_vdd33({{0.0, 0.0}, {ramp, p.supply.vdd33}});
+    loop.run_until(ramp + lock_limit, [](const Loop& l) { return l.inputs().rail_ok; });
+    double rail_ok = loop.now();
+    double vdd33 = loop.vdd33_at(rail_ok);
+    const SupplyParameters& s = p.supply;
+    c.check(rail_ok < ramp + lock_limit, "rail_ok rises");
+    c.check(vdd33 >= s.rail_ok_share * s.setpoint + s.headroom, "rail_ok rises with the rail at its threshold");
+    c.check(read_register(loop, register_status) & status_rail_timeout, "rail time-out flagged while vdd33 ramps");
+    int searches = 0;
+    for (const auto& [when, out] : loop.trace.outputs)
+        if (out.force_level == 2 && !forced(outputs_at(loop, when - 1e-12))) ++searches;
+    std::ostringstream text;
+    text.precision(3);
+    text << std::fixed << "rail_ok at " << rail_ok * 1e6 << " us and " << vdd33 << " V after " << searches
+         << " calibrations";
+    c.note(text.str());
+
+    LockResult lock = run_to_lock(loop, rail_ok, rail_ok + lock_limit);
+    check_lock(c, lock, "locks after rail_ok");
+    if (lock.locked) {
+        double time = lock.instant - rail_ok;
+        c.note("cold lock " + microseconds(time) + " from rail_ok");
+        c.check(time <= cold_lock_max, "cold lock within 12 us of rail_ok");
+    }
+    int rises = 0;
+    for (const auto& [when, level] : loop.trace.rail_ok) rises += level ? 1 : 0;
+    c.check(rises == 1, "rail_ok rises once");
+    check_calibration(c, p, loop, 32);
+    c.check(last_search(loop) >= rail_ok + 0.5e-6, "the last calibration starts 0.5 us after rail_ok");
+    c.check(!(read_register(loop, register_status) & status_rail_timeout), "time-out flag cleared by the new start");
+    const ControllerOutputs& ramped = loop.outputs();
+    const ControllerOutputs& stepped = step.loop->outputs();
+    c.check(ramped.band == stepped.band && ramped.trim == stepped.trim,
+            "band " + std::to_string(ramped.band) + " and code " + std::to_string(ramped.trim) + " as after a step, " +
+                std::to_string(stepped.band) + " and " + std::to_string(stepped.trim));
+    c.check(ramped.out_en, "out_en high at the end");
 }
 
 // 3.3 V drops out after lock, rail_ok falls, and the start is repeated
@@ -519,6 +565,7 @@ int run_logic(const Parameters& p, const std::vector<std::string>& args, std::os
         {"supply_late", [&](Case& c) { rail_late(c, p, 3e-6); }},
         {"supply_timeout", [&](Case& c) { rail_timeout(c, p); }},
         {"supply_dip", [&](Case& c) { rail_dip(c, p); }},
+        {"supply_ramp_200us", [&](Case& c) { supply_ramp(c, p, 200e-6); }},
         {"zero_count", [&](Case& c) { zero_count(c, p); }},
         {"target_above_bands", [&](Case& c) { impossible(c, p, 0.5); }},
         {"target_below_bands", [&](Case& c) { impossible(c, p, 2.0); }},

@@ -12,7 +12,6 @@ namespace {
 
 // Longest time the pump current is held at one vctrl while a pulse is on
 constexpr double pump_step = 0.2e-9;
-constexpr double rail_ok_share = 0.9;
 
 }  // namespace
 
@@ -28,6 +27,9 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Controller> controller)
     at_.fill(never);
     period_ = 1.0 / p_.reference_hz;
     first_rise_ = 0.25 * period_;
+    vdd33_points_ = {{0.0, p_.supply.vdd33}};
+    rail_.tau = p_.rail_tau;
+    update_supply();
 
     // start the divider at an arbitrary phase
     div_target_ = 2.0 * ratio_m();
@@ -51,17 +53,22 @@ void Loop::add_dropout(double from, double to) {
     schedule_reference();
 }
 
+void Loop::set_vdd33(const std::vector<std::pair<double, double>>& points) {
+    if (points.empty()) throw std::invalid_argument("vdd33 needs at least one point");
+    for (size_t i = 0; i < points.size(); ++i) {
+        if (!(points[i].second >= 0) || !std::isfinite(points[i].second)) throw std::invalid_argument("vdd33 must be a voltage of 0 or more");
+        if (i > 0 && !(points[i].first >= points[i - 1].first)) throw std::invalid_argument("vdd33 points must not go back in time");
+    }
+    vdd33_points_ = points;
+    update_supply();
+    settle();
+}
+
 void Loop::set_vdd33_absent(double from, double to) {
-    at(from, [](Loop& loop) {
-        loop.vdd33_ = false;
-        loop.update_bias();
-        loop.settle();
-    });
-    at(to, [](Loop& loop) {
-        loop.vdd33_ = true;
-        loop.update_bias();
-        loop.settle();
-    });
+    if (!(to > from)) throw std::invalid_argument("vdd33 must be absent for a positive time");
+    vdd33_gaps_.push_back({from, to});
+    update_supply();
+    settle();
 }
 
 void Loop::at(double time, std::function<void(Loop&)> event) {
@@ -112,15 +119,17 @@ void Loop::hold_codes(const ControllerOutputs& outputs) {
 
 // Supplies up, reference running, filter charged to v0, divider edge placed
 void Loop::start_running(double v0, double cycles_to_divider) {
-    vdd33_ = true;
-    bias_ready_ = true;
-    at_[bias_ready] = never;
-    rail_value_ = 1.0;
-    rail_target_ = 1.0;
+    vdd33_points_ = {{now_, p_.supply.vdd33}};
+    vdd33_gaps_.clear();
+    bias_supplied_ = bias_ready_ = true;
+    at_[bias_ready] = at_[rail_drive] = never;
+    reg_start_ = std::min(reg_start_, now_);
+    rail_.a = p_.supply.setpoint;
+    rail_.b = rail_.c = 0.0;
     rail_time_ = now_;
-    rail_up_ = true;
+    rail_up_ = rail_high_ = true;
     in_.rail_ok = out_.reg_en;
-    at_[rail_cross] = never;
+    update_supply();
     set_ref_lost(false);
     at_[timeout] = now_ + p_.timeout;
     forced_ = false;
@@ -258,17 +267,22 @@ void Loop::handle(Event event) {
         case pump_refresh: break;
         case bias_ready:
             bias_ready_ = true;
-            update_rail();
+            update_supply();
             settle();
             break;
         case rail_drive:
-            update_rail();
+        case supply_step:
+            update_supply();
             settle();
             break;
         case rail_cross:
-            rail_up_ = rail_target_ > 0.5;
-            in_.rail_ok = rail_up_ && out_.reg_en;
-            trace.rail_ok.push_back({now_, in_.rail_ok});
+            if (ring_cross_ <= now_) rail_up_ = !rail_up_;
+            if (comparator_cross_ <= now_) rail_high_ = !rail_high_;
+            update_supply();
+            settle();
+            break;
+        case rail_ok_rise:
+            update_rail_ok(true);
             settle();
             break;
         case action: {
@@ -395,18 +409,20 @@ bool Loop::apply(const ControllerOutputs& next) {
         at_[reset_end] = at_[sample_early] = at_[sample_late] = never;
     }
 
-    if (next.bias_en != last.bias_en) update_bias();
+    // The rail starts after a dead time that puts rail_ok rail_ok_delay after reg_en, when the
+    // bias cell has settled and vdd33 is up.
     if (next.reg_en != last.reg_en) {
         if (next.reg_en) {
+            const SupplyParameters& s = p_.supply;
             reg_start_ = now_;
-            double dead = std::max(0.0, p_.rail_ok_delay - p_.rail_tau * std::log(1.0 / (1.0 - rail_ok_share)));
-            at_[rail_drive] = now_ + dead;
+            double charge = p_.rail_tau * std::log(1.0 / (1.0 - s.rail_ok_share));
+            at_[rail_drive] = now_ + std::max(0.0, p_.rail_ok_delay - charge - s.rail_ok_rise);
         } else {
             reg_start_ = never;
             at_[rail_drive] = never;
         }
-        update_rail();
     }
+    if (next.bias_en != last.bias_en || next.reg_en != last.reg_en) update_supply();
 
     // forcing ties vctrl to vc1, which shares their charge at once
     if (next.force_level != last.force_level) {
@@ -427,37 +443,118 @@ bool Loop::apply(const ControllerOutputs& next) {
 
 // supplies
 
+double Loop::vdd33_at(double time) const {
+    for (const auto& gap : vdd33_gaps_)
+        if (time >= gap.first && time < gap.second) return 0.0;
+    const auto& points = vdd33_points_;
+    for (size_t i = points.size(); i-- > 0;) {
+        if (time < points[i].first) continue;
+        if (i + 1 == points.size()) return points[i].second;
+        double share = (time - points[i].first) / (points[i + 1].first - points[i].first);
+        return points[i].second + share * (points[i + 1].second - points[i].second);
+    }
+    return points.front().second;
+}
+
+double Loop::vdd33_slope(double time) const {
+    for (const auto& gap : vdd33_gaps_)
+        if (time >= gap.first && time < gap.second) return 0.0;
+    const auto& points = vdd33_points_;
+    for (size_t i = 0; i + 1 < points.size(); ++i)
+        if (time >= points[i].first && time < points[i + 1].first)
+            return (points[i + 1].second - points[i].second) / (points[i + 1].first - points[i].first);
+    return 0.0;
+}
+
+// Next time after the given one at which vdd33 bends or steps, or crosses the bias cell's level or
+// an end of the rail's target
+double Loop::next_supply_break(double after) const {
+    double next = never;
+    auto consider = [&next, after](double time) {
+        if (time > after && time < next) next = time;
+    };
+    for (const auto& point : vdd33_points_) consider(point.first);
+    for (const auto& gap : vdd33_gaps_) {
+        consider(gap.first);
+        consider(gap.second);
+    }
+    for (const auto& gap : vdd33_gaps_)
+        if (after >= gap.first && after < gap.second) return next;
+
+    // cross the levels on the piece that holds the given time
+    const SupplyParameters& s = p_.supply;
+    const auto& points = vdd33_points_;
+    for (size_t i = 0; i + 1 < points.size(); ++i) {
+        double t0 = points[i].first, t1 = points[i + 1].first;
+        if (!(after >= t0 && after < t1)) continue;
+        double slope = (points[i + 1].second - points[i].second) / (t1 - t0);
+        if (slope != 0.0)
+            for (double level : {s.bias_vdd33, s.headroom, s.headroom + s.setpoint})
+                consider(t0 + (level - points[i].second) / slope);
+    }
+    return next;
+}
+
 void Loop::update_bias() {
-    bool wanted = out_.bias_en && vdd33_;
+    bool wanted = out_.bias_en && bias_supplied_;
     if (!wanted) {
         bias_ready_ = false;
         at_[bias_ready] = never;
     } else if (!bias_ready_ && at_[bias_ready] == never) {
         at_[bias_ready] = now_ + p_.bias_delay;
     }
-    update_rail();
 }
 
-double Loop::rail_now() const {
-    return rail_target_ + (rail_value_ - rail_target_) * std::exp(-(now_ - rail_time_) / p_.rail_tau);
-}
+// The rail follows min(setpoint, vdd33 less the headroom) through the rail's time constant while
+// the regulator drives it, and relaxes to zero otherwise. Every change restarts the waveform from
+// the rail's present value, up to the next break of vdd33.
+void Loop::update_supply() {
+    const SupplyParameters& s = p_.supply;
+    double value = rail();
+    double end = next_supply_break(now_);
+    double middle = end < never ? 0.5 * (now_ + end) : now_ + 1.0;
 
-// The rail relaxes towards its setpoint or zero, and rail_ok follows its crossing of 0.9
-void Loop::update_rail() {
-    bool driven = out_.reg_en && bias_ready_ && vdd33_ && now_ >= reg_start_ && at_[rail_drive] == never;
-    double target = driven ? 1.0 : 0.0;
-    if (target != rail_target_) {
-        rail_value_ = rail_now();
-        rail_time_ = now_;
-        rail_target_ = target;
-        at_[rail_cross] = never;
-        if (target > 0.5 && rail_value_ < rail_ok_share) {
-            at_[rail_cross] = now_ + p_.rail_tau * std::log((1.0 - rail_value_) / (1.0 - rail_ok_share));
-        } else if (target < 0.5 && rail_value_ >= rail_ok_share) {
-            at_[rail_cross] = now_ + p_.rail_tau * std::log(rail_value_ / rail_ok_share);
-        }
+    // bias cell
+    bias_supplied_ = vdd33_at(middle) >= s.bias_vdd33;
+    update_bias();
+
+    // target now and its slope up to the next break, from the middle of the piece
+    bool driven = out_.reg_en && bias_ready_ && now_ >= reg_start_ && at_[rail_drive] == never;
+    double target = 0.0, slope = 0.0;
+    double above_headroom = vdd33_at(middle) - s.headroom;
+    if (driven && above_headroom >= s.setpoint) {
+        target = s.setpoint;
+    } else if (driven && above_headroom > 0) {
+        slope = vdd33_slope(middle);
+        target = above_headroom - slope * (middle - now_);
     }
-    bool ok = rail_up_ && out_.reg_en;
+    rail_.a = target - slope * p_.rail_tau;
+    rail_.b = slope;
+    rail_.c = value - rail_.a;
+    rail_.tau = p_.rail_tau;
+    rail_time_ = now_;
+
+    // the next crossings of the ring's and the comparator's levels
+    double horizon = end - now_, x = 0.0;
+    ring_cross_ = rail_.reach_level(s.ring_share * s.setpoint, rail_up_, horizon, x) ? now_ + x : never;
+    comparator_cross_ = rail_.reach_level(s.rail_ok_share * s.setpoint, rail_high_, horizon, x) ? now_ + x : never;
+    at_[rail_cross] = std::min(ring_cross_, comparator_cross_);
+    at_[supply_step] = end;
+    update_rail_ok();
+}
+
+// rail_ok falls at once and rises the rise delay after the comparator does
+void Loop::update_rail_ok(bool delay_over) {
+    bool comparator = out_.reg_en && bias_ready_ && rail_high_;
+    bool ok = in_.rail_ok;
+    if (!comparator) {
+        ok = false;
+        at_[rail_ok_rise] = never;
+    } else if (!ok && (delay_over || p_.supply.rail_ok_rise <= 0)) {
+        ok = true;
+    } else if (!ok && at_[rail_ok_rise] == never) {
+        at_[rail_ok_rise] = now_ + p_.supply.rail_ok_rise;
+    }
     if (ok != in_.rail_ok) {
         in_.rail_ok = ok;
         trace.rail_ok.push_back({now_, ok});

@@ -42,6 +42,8 @@ public:
     // stimulus
     void set_reference_start(double first_rise);
     void add_dropout(double from, double to);
+    // vdd33 piecewise linear through the given points (time, volts), held at the end values
+    void set_vdd33(const std::vector<std::pair<double, double>>& points);
     void set_vdd33_absent(double from, double to);
     void set_ring_dead(bool dead) { dead_ = dead; }
     void at(double time, std::function<void(Loop&)> action);
@@ -75,6 +77,9 @@ public:
     bool up() const { return up_; }
     bool dn() const { return dn_; }
     bool rail_up() const { return rail_up_; }
+    bool bias_running() const { return bias_ready_; }
+    double rail() const { return rail_.value(now_ - rail_time_); }
+    double vdd33_at(double time) const;
     const ControllerOutputs& outputs() const { return out_; }
     const ControllerInputs& inputs() const { return in_; }
     const Parameters& parameters() const { return p_; }
@@ -92,7 +97,9 @@ private:
         pump_refresh,
         bias_ready,
         rail_drive,
+        supply_step,
         rail_cross,
+        rail_ok_rise,
         action,
         stop,
         event_count
@@ -139,11 +146,16 @@ private:
     bool ref_lost_ = true;
 
     // supplies, bias and rail
-    bool vdd33_ = true;
+    std::vector<std::pair<double, double>> vdd33_points_;
+    std::vector<std::pair<double, double>> vdd33_gaps_;
+    bool bias_supplied_ = true;
     bool bias_ready_ = false;
     double reg_start_ = never;
-    double rail_value_ = 0.0, rail_time_ = 0.0, rail_target_ = 0.0;
-    bool rail_up_ = false;
+    Waveform rail_;
+    double rail_time_ = 0.0;
+    bool rail_up_ = false;    // above the ring's share, so the ring runs
+    bool rail_high_ = false;  // above rail_ok's share
+    double ring_cross_ = never, comparator_cross_ = never;
 
     double reference_edge_time(long index) const;
     bool in_dropout(double time) const;
@@ -166,9 +178,11 @@ private:
 
     void settle();
     bool apply(const ControllerOutputs& next);
+    double vdd33_slope(double time) const;
+    double next_supply_break(double after) const;
     void update_bias();
-    void update_rail();
-    double rail_now() const;
+    void update_supply();
+    void update_rail_ok(bool delay_over = false);
 };
 
 }  // namespace pll

@@ -244,6 +244,28 @@ Parameters Parameters::parse(const std::string& text) {
         p.rail_tau = positive(start, "rail_tau_s", "start");
         p.rail_ok_delay = not_negative(start, "rail_ok_delay_s", "start");
 
+        // read the supply and rail_ok, each field optional
+        SupplyParameters& supply = p.supply;
+        supply.rail_ok_rise = p.rail_ok_delay;
+        if (root.has("supply")) {
+            const Json& section = root.at("supply", "parameters");
+            require(section.kind == Json::Kind::object, "supply is not an object");
+            auto take = [&section](const char* key, double& value, bool zero_allowed) {
+                if (!section.has(key)) return;
+                value = zero_allowed ? not_negative(section, key, "supply") : positive(section, key, "supply");
+            };
+            take("vdd33_v", supply.vdd33, false);
+            take("setpoint_v", supply.setpoint, false);
+            take("headroom_v", supply.headroom, true);
+            take("bias_vdd33_v", supply.bias_vdd33, false);
+            take("ring_share", supply.ring_share, false);
+            take("rail_ok_share", supply.rail_ok_share, false);
+            take("rail_ok_rise_s", supply.rail_ok_rise, true);
+            require(supply.ring_share < 1 && supply.rail_ok_share < 1, "supply shares must lie below 1");
+            require(supply.bias_vdd33 < supply.vdd33 && supply.setpoint + supply.headroom <= supply.vdd33,
+                    "supply.vdd33_v must run the bias cell and reach the setpoint");
+        }
+
         // read the noise densities, which only the noise command needs
         if (root.has("noise")) {
             const Json& noise = root.at("noise", "parameters");

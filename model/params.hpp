@@ -63,6 +63,18 @@ struct NoiseTable {
     double at(const NoiseSource& source, double f) const;
 };
 
+// 3.3 V supply, ring rail and rail_ok. Every field can be given in the parameter file's "supply"
+// section, and the defaults stand until the regulator's figures replace them.
+struct SupplyParameters {
+    double vdd33 = 3.3;            // V, the level of a present supply
+    double setpoint = 1.8;         // V, the rail's setpoint
+    double headroom = 1.2;         // V, the follower's gate headroom and the setpoint mirrors' saturation
+    double bias_vdd33 = 2.0;       // V, lowest vdd33 at which the bias cell runs
+    double ring_share = 0.9;       // share of the setpoint from which the ring runs
+    double rail_ok_share = 0.965;  // share of the setpoint at which rail_ok's comparator trips
+    double rail_ok_rise = 0.0;     // s, rise delay of rail_ok, start.rail_ok_delay_s unless given
+};
+
 struct Parameters {
     std::string source;
     std::string corner;
@@ -79,6 +91,7 @@ struct Parameters {
     double bias_delay = 0.0;
     double rail_tau = 0.0;
     double rail_ok_delay = 0.0;
+    SupplyParameters supply;
     std::map<int, NoiseTable> noise;  // by ratio
 
     static Parameters parse(const std::string& text);

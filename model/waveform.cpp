@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <stdexcept>
 
 namespace pll {
 
@@ -14,6 +15,50 @@ double Waveform::slope(double x) const { return b - (c == 0.0 ? 0.0 : c / tau * 
 
 double Waveform::integral(double x) const {
     return a * x + 0.5 * b * x * x + (c == 0.0 ? 0.0 : -c * tau * std::expm1(-x / tau));
+}
+
+bool Waveform::reach_level(double level, bool above, double horizon, double& x) const {
+    // Without the ramp term only a waveform that settles past the level reaches it, and the time
+    // has a closed form. A start already past it counts as reached at once.
+    if (b == 0.0) {
+        double beyond = above ? level - a : a - level;
+        if (!(beyond > 0)) return false;
+        double ratio = c == 0.0 ? 0.0 : (level - a) / c;
+        x = ratio > 0 && ratio < 1 ? -tau * std::log(ratio) : 0.0;
+        return x <= horizon;
+    }
+    if (!std::isfinite(horizon)) throw std::logic_error("a ramp needs a finite horizon");
+
+    // Pass the level by a small margin, so that a start on the level after a crossing is not
+    // taken for a crossing back.
+    const double margin = 1e-12;
+    auto passed = [&](double at) { return above ? value(at) < level - margin : value(at) > level + margin; };
+    if (passed(0.0)) {
+        x = 0.0;
+        return true;
+    }
+
+    // split at the one extremum, then bisect the first part that passes the level
+    std::vector<double> turns{0.0};
+    if (c != 0.0) {
+        double ratio = b * tau / c;
+        if (ratio > 0 && ratio < 1) {
+            double extremum = -tau * std::log(ratio);
+            if (extremum > 0 && extremum < horizon) turns.push_back(extremum);
+        }
+    }
+    turns.push_back(horizon);
+    for (size_t k = 0; k + 1 < turns.size(); ++k) {
+        double low = turns[k], high = turns[k + 1];
+        if (!passed(high)) continue;
+        for (int i = 0; i < 200 && high - low > 1e-18 + 1e-15 * high; ++i) {
+            double middle = 0.5 * (low + high);
+            (passed(middle) ? high : low) = middle;
+        }
+        x = high;
+        return true;
+    }
+    return false;
 }
 
 Filter::Filter(double r1, double c1, double c2)

@@ -14,6 +14,8 @@ struct Waveform {
     double value(double x) const;
     double slope(double x) const;
     double integral(double x) const;
+    // first x in [0, horizon] at which v has passed level, starting on the side given by above
+    bool reach_level(double level, bool above, double horizon, double& x) const;
 };
 
 // R1 in series with C1, C2 across, both from vctrl to ground

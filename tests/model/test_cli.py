@@ -224,3 +224,41 @@ def test_noise_without_densities_fails(tmp_path):
     assert result.returncode != 0
     assert "no noise densities" in result.stderr
     assert run(path, "loopgain", 32, 11, 18, 0.6).returncode == 0
+
+
+def test_step_supply_keeps_the_old_figures(tmp_path):
+    """A vdd33 step with rail_ok at 0.9 of the setpoint and no rise delay, as the model had before
+    the supply ramp, gives the figures of that model (cold 32 and dropout 32 on this file)."""
+    data = json.loads(PARAMETERS.read_text())
+    data["supply"] = {"rail_ok_share": 0.9, "rail_ok_rise_s": 0.0}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    cold = figures(run(path, "cold", 32).stdout)
+    assert (cold["cold_lock_us"], cold["band"], cold["trim"], cold["vlock_v"]) == (8.479, 11, 18, 0.6054)
+    dropout = figures(run(path, "dropout", 32).stdout)
+    assert (dropout["relock_lagging_us"], dropout["relock_leading_us"], dropout["relock_code_changes"]) == (1.5, 1.75, 0)
+
+
+def test_later_rail_ok_delays_the_cold_start(tmp_path):
+    data = json.loads(PARAMETERS.read_text())
+    data["supply"] = {"rail_ok_share": 0.9, "rail_ok_rise_s": 0.0}
+    early = tmp_path / "early.json"
+    early.write_text(json.dumps(data))
+    data["supply"]["rail_ok_rise_s"] = 2e-6
+    late = tmp_path / "late.json"
+    late.write_text(json.dumps(data))
+    first = figures(run(early, "cold", 32).stdout)
+    second = figures(run(late, "cold", 32).stdout)
+    assert second["cold_lock_us"] == pytest.approx(first["cold_lock_us"] + 2.0, abs=0.06)
+    assert (second["band"], second["trim"]) == (first["band"], first["trim"])
+
+
+@pytest.mark.parametrize("supply", [{"rail_ok_share": 1.5}, {"rail_ok_rise_s": "slow"}, {"vdd33_v": 2.0}, [3.3]])
+def test_garbled_supply_section_fails(supply, tmp_path):
+    data = json.loads(PARAMETERS.read_text())
+    data["supply"] = supply
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    result = run(path, "cold", 32)
+    assert result.returncode != 0
+    assert "supply" in result.stderr

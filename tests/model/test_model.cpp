@@ -306,18 +306,192 @@ void test_divider_restart(const Parameters& base) {
     }
 }
 
-void test_rail_start(const Parameters& p) {
-    std::cout << "model test: rail_ok at 0.9 of the setpoint" << std::endl;
-    Loop loop(p, nullptr);
+// Loop without a controller, bias cell and regulator enabled at the given time
+std::unique_ptr<Loop> enabled_loop(const Parameters& p, double at = 0.0) {
+    auto loop = std::make_unique<Loop>(p, nullptr);
+    loop->run_until(at);
     ControllerOutputs codes;
     codes.bias_en = codes.reg_en = true;
-    loop.hold_codes(codes);
-    loop.run_until(5e-6);
-    check(loop.trace.rail_ok.size() == 1 && loop.trace.rail_ok[0].second, "rail_ok rises once");
+    loop->hold_codes(codes);
+    return loop;
+}
+
+double first_rise(const std::vector<std::pair<double, bool>>& levels) {
+    for (const auto& [when, level] : levels)
+        if (level) return when;
+    return never;
+}
+
+void test_rail_start(const Parameters& base) {
+    std::cout << "model test: rail_ok after a vdd33 step, at 0.9 of the setpoint and without a rise delay as before"
+              << std::endl;
+    Parameters p = base;
+    p.supply.rail_ok_share = 0.9;
+    p.supply.rail_ok_rise = 0.0;
+    auto loop = enabled_loop(p);
+    loop->run_until(5e-6);
+    check(loop->trace.rail_ok.size() == 1 && loop->trace.rail_ok[0].second, "rail_ok rises once");
     double dead = std::max(0.0, p.rail_ok_delay - p.rail_tau * std::log(10.0));
     double expected = std::max(dead, p.bias_delay) + p.rail_tau * std::log(10.0);
-    if (!loop.trace.rail_ok.empty()) near(loop.trace.rail_ok[0].first, expected, 1e-15, "rail_ok time");
-    check(loop.ring_frequency() > 0, "the ring runs once the rail is up");
+    if (!loop->trace.rail_ok.empty()) near(loop->trace.rail_ok[0].first, expected, 1e-15, "rail_ok time");
+    check(loop->ring_frequency() > 0, "the ring runs once the rail is up");
+
+    std::cout << "model test: rail_ok at its own share of the setpoint, after its rise delay" << std::endl;
+    const SupplyParameters& s = base.supply;
+    near(s.rail_ok_share, 0.965, 0, "default share");
+    near(s.rail_ok_rise, base.rail_ok_delay, 0, "default rise delay");
+    loop = enabled_loop(base, 1e-6);
+    loop->run_until(6e-6);
+    double charge = base.rail_tau * std::log(1.0 / (1.0 - s.rail_ok_share));
+    dead = std::max(0.0, base.rail_ok_delay - charge - s.rail_ok_rise);
+    double comparator = 1e-6 + std::max(dead, base.bias_delay) + charge;
+    check(loop->trace.rail_ok.size() == 1, "rail_ok rises once");
+    near(first_rise(loop->trace.rail_ok), comparator + s.rail_ok_rise, 1e-15, "rail_ok time");
+    near(loop->rail(), s.setpoint, 1e-9, "rail at its setpoint");
+
+    // the ring starts at 0.9 of the setpoint, before rail_ok
+    double ring = 1e-6 + std::max(dead, base.bias_delay) + base.rail_tau * std::log(10.0);
+    loop = enabled_loop(base, 1e-6);
+    loop->run_until(ring - 1e-9);
+    check(loop->ring_frequency() == 0, "no ring edges below 0.9 of the setpoint");
+    loop->run_until(ring + 1e-9);
+    check(loop->ring_frequency() > 0, "the ring runs from 0.9 of the setpoint");
+    check(!loop->inputs().rail_ok, "rail_ok still low");
+}
+
+// vdd33 ramped from 0 to 3.3 V over 200 us with the bias cell and regulator enabled
+void test_rail_ramp(const Parameters& base) {
+    std::cout << "model test: the rail follows a vdd33 ramp less the headroom, and rail_ok its threshold" << std::endl;
+    Parameters p = base;
+    const SupplyParameters& s = p.supply;
+    double slope = 3.3 / 200e-6, tau = p.rail_tau;
+    auto loop = std::make_unique<Loop>(p, nullptr);
+    loop->set_vdd33({{0.0, 0.0}, {200e-6, 3.3}});
+    ControllerOutputs codes;
+    codes.bias_en = codes.reg_en = true;
+    loop->hold_codes(codes);
+
+    // bias cell from 2 V
+    double bias = s.bias_vdd33 / slope;
+    loop->run_until(bias - 1e-9);
+    check(!loop->bias_running() && loop->rail() == 0.0, "no bias and no rail below 2 V");
+    near(loop->vdd33_at(loop->now()), s.bias_vdd33 - slope * 1e-9, 1e-12, "vdd33 on the ramp");
+    loop->run_until(bias + p.bias_delay - 1e-9);
+    check(!loop->bias_running(), "bias still settling");
+    loop->run_until(bias + p.bias_delay + 1e-9);
+    check(loop->bias_running(), "bias running once settled");
+
+    // rail on the ramp, late by the time constant
+    loop->run_until(150e-6);
+    near(loop->rail(), slope * 150e-6 - s.headroom - slope * tau, 1e-9, "rail at 150 us");
+    check(loop->ring_frequency() == 0 && !loop->inputs().rail_ok, "no ring and no rail_ok at 1.27 V");
+
+    // ring from 0.9 of the setpoint, rail_ok from its share after the rise delay
+    double ring = (s.ring_share * s.setpoint + s.headroom) / slope + tau;
+    double comparator = (s.rail_ok_share * s.setpoint + s.headroom) / slope + tau;
+    loop->run_until(ring - 1e-9);
+    check(loop->ring_frequency() == 0, "no ring just below 0.9 of the setpoint");
+    loop->run_until(ring + 1e-9);
+    check(loop->ring_frequency() > 0, "the ring runs just above 0.9 of the setpoint");
+    loop->run_until(250e-6);
+    check(loop->trace.rail_ok.size() == 1, "rail_ok rises once");
+    near(first_rise(loop->trace.rail_ok), comparator + s.rail_ok_rise, 1e-12, "rail_ok time");
+    near(loop->rail(), s.setpoint, 1e-9, "rail at its setpoint once vdd33 is up");
+
+    // a supply short of the setpoint plus the headroom leaves rail_ok low
+    loop = std::make_unique<Loop>(p, nullptr);
+    loop->set_vdd33({{0.0, 0.0}, {10e-6, 2.9}});
+    loop->hold_codes(codes);
+    loop->run_until(30e-6);
+    near(loop->rail(), 2.9 - s.headroom, 1e-9, "rail at 2.9 V less the headroom");
+    check(loop->trace.rail_ok.empty(), "rail_ok never rises at 2.9 V");
+    check(loop->ring_frequency() > 0, "the ring runs on 1.7 V");
+}
+
+// rail_ok falls at once with the regulator, the bias cell or the supply
+void test_rail_ok_falls(const Parameters& p) {
+    std::cout << "model test: rail_ok falls with reg_en, bias_en and vdd33 before the rail does" << std::endl;
+    const SupplyParameters& s = p.supply;
+    for (int cause = 0; cause < 3; ++cause) {
+        auto loop = enabled_loop(p);
+        loop->run_until(3e-6);
+        check(loop->inputs().rail_ok, "rail_ok up before the fall");
+        double fall = 3.5e-6;
+        if (cause == 2) {
+            loop->set_vdd33_absent(fall, fall + 1e-6);
+            loop->run_until(fall);
+        } else {
+            loop->run_until(fall);
+            ControllerOutputs codes = loop->outputs();
+            (cause == 0 ? codes.reg_en : codes.bias_en) = false;
+            loop->hold_codes(codes);
+        }
+        std::string name = cause == 0 ? "reg_en" : cause == 1 ? "bias_en" : "vdd33";
+        check(!loop->inputs().rail_ok, "rail_ok low at once without " + name);
+        check(!loop->trace.rail_ok.empty() && loop->trace.rail_ok.back().first == fall, "rail_ok falls at the " + name + " step");
+        near(loop->rail(), s.setpoint, 1e-9, "rail still up at the " + name + " step");
+        loop->run_until(fall + 1e-9);
+        near(loop->rail(), s.setpoint * std::exp(-1e-9 / p.rail_tau), 1e-9, "rail relaxes after the " + name + " step");
+    }
+
+    // back after the dip, from the bias cell's start
+    auto loop = enabled_loop(p);
+    loop->set_vdd33_absent(3e-6, 4e-6);
+    loop->run_until(10e-6);
+    check(loop->trace.rail_ok.size() == 3, "rail_ok rises, falls and rises again");
+    if (loop->trace.rail_ok.size() == 3) {
+        double low = p.supply.setpoint * std::exp(-(1e-6 + p.bias_delay) / p.rail_tau);
+        double charge = p.rail_tau * std::log((s.setpoint - low) / (s.setpoint * (1 - s.rail_ok_share)));
+        near(loop->trace.rail_ok[2].first, 4e-6 + p.bias_delay + charge + s.rail_ok_rise, 1e-15, "rail_ok back");
+    }
+}
+
+void test_supply_shape(const Parameters& p) {
+    std::cout << "model test: vdd33 piecewise linear with a step and a gap, and bad shapes" << std::endl;
+    Loop loop(p, nullptr);
+    loop.set_vdd33({{1e-6, 0.0}, {2e-6, 3.3}, {2e-6, 1.0}, {3e-6, 1.0}});
+    loop.set_vdd33_absent(2.5e-6, 2.7e-6);
+    near(loop.vdd33_at(0.0), 0.0, 0, "held at the first point");
+    near(loop.vdd33_at(1.5e-6), 1.65, 1e-12, "halfway up the ramp");
+    near(loop.vdd33_at(2e-6), 1.0, 0, "after the step");
+    near(loop.vdd33_at(2.6e-6), 0.0, 0, "inside the gap");
+    near(loop.vdd33_at(2.7e-6), 1.0, 0, "at the gap's end");
+    near(loop.vdd33_at(1e-3), 1.0, 0, "held at the last point");
+    throws<std::invalid_argument>([&] { loop.set_vdd33({}); }, "no vdd33 point");
+    throws<std::invalid_argument>([&] { loop.set_vdd33({{2e-6, 1.0}, {1e-6, 3.3}}); }, "vdd33 going back in time");
+    throws<std::invalid_argument>([&] { loop.set_vdd33({{0.0, -0.1}}); }, "a negative vdd33");
+    throws<std::invalid_argument>([&] { loop.set_vdd33_absent(2e-6, 2e-6); }, "a gap of no length");
+}
+
+void test_level_crossing(const Parameters&) {
+    std::cout << "model test: first crossing of a level by a settling and a ramped waveform" << std::endl;
+    double tau = 1e-7, x = 0.0;
+    Waveform rising{1.8, 0.0, -1.8, tau};
+    check(rising.reach_level(1.737, false, 1e-6, x), "a rising rail reaches 1.737 V");
+    near(x, tau * std::log(1.8 / 0.063), 1e-20, "rising crossing");
+    check(!rising.reach_level(1.737, false, 0.3e-6, x), "not within a shorter horizon");
+    check(!rising.reach_level(1.737, true, 1e-6, x), "a rising rail never falls below 1.737 V");
+    Waveform falling{0.0, 0.0, 1.8, tau};
+    check(falling.reach_level(1.737, true, 1e-6, x), "a falling rail passes 1.737 V");
+    near(x, tau * std::log(1.8 / 1.737), 1e-20, "falling crossing");
+    Waveform short_of{1.7, 0.0, -1.7, tau};
+    check(!short_of.reach_level(1.737, false, never, x), "a rail settling at 1.7 V never reaches 1.737 V");
+    Waveform on_level{1.8, 0.0, 1.737 - 1.8, tau};
+    check(!on_level.reach_level(1.737, true, never, x), "no crossing back after a crossing");
+    check(on_level.reach_level(1.0, false, never, x) && x == 0.0, "a level passed at the start is reached at once");
+
+    // a ramp that first falls and then rises through the level
+    Waveform dip{0.0, 1e6, 2.0, 1e-6};
+    double turn = 1e-6 * std::log(2.0);
+    check(!dip.reach_level(1.6, true, 10e-6, x), "the dip stays above its minimum of 1.693 V");
+    check(dip.reach_level(2.5, false, 10e-6, x), "the ramp reaches 2.5 V");
+    near(dip.value(x), 2.5, 1e-9, "value at the rising crossing");
+    check(x > turn, "crossing after the turn");
+    check(!dip.reach_level(2.5, false, 2e-6, x), "not within 2 us");
+    Waveform drop{2.0, -1e6, -1.0, 1e-6};
+    check(drop.reach_level(0.5, true, 10e-6, x), "the falling ramp reaches 0.5 V");
+    near(drop.value(x), 0.5, 1e-9, "value at the falling crossing");
+    throws<std::logic_error>([&] { dip.reach_level(2.5, false, never, x); }, "a ramp without a horizon");
 }
 
 void test_lock_judgement(const Parameters&) {
@@ -396,6 +570,27 @@ void test_garbled_parameters(const Parameters&) {
                            "a pump balance for two of three levels");
     throws<ParameterError>([&] { Parameters::parse(replaced(text, "\"balance_s\": [0.0, 0.0, 0.0]", "\"balance_s\": [0.0, 2e-9, 0.0]")); },
                            "a pump balance beyond 1 ns");
+}
+
+void test_supply_parameters(const Parameters&) {
+    std::cout << "model test: the supply section of the parameter file" << std::endl;
+    std::string text = read_text(parameter_path);
+    std::string start = "\"start\": {\"bias_delay_s\": 0.05e-6, \"rail_tau_s\": 0.1e-6, \"rail_ok_delay_s\": 0.234e-6},";
+    auto with = [&](const std::string& section) { return replaced(text, start, start + " \"supply\": " + section + ","); };
+    Parameters p = Parameters::parse(text);
+    near(p.supply.rail_ok_rise, 0.234e-6, 0, "rise delay from the start's rail_ok_delay_s");
+    near(p.supply.setpoint + p.supply.headroom, 3.0, 1e-12, "setpoint and headroom");
+    p = Parameters::parse(with("{\"rail_ok_share\": 0.95, \"rail_ok_rise_s\": 0.1e-6, \"headroom_v\": 1.1, \"bias_vdd33_v\": 1.9}"));
+    near(p.supply.rail_ok_share, 0.95, 0, "share read");
+    near(p.supply.rail_ok_rise, 0.1e-6, 0, "rise delay read");
+    near(p.supply.headroom, 1.1, 0, "headroom read");
+    near(p.supply.bias_vdd33, 1.9, 0, "bias level read");
+    near(p.supply.ring_share, 0.9, 0, "ring share left at its default");
+    throws<ParameterError>([&] { Parameters::parse(with("{\"rail_ok_share\": 1.2}")); }, "a share above 1");
+    throws<ParameterError>([&] { Parameters::parse(with("{\"rail_ok_share\": \"high\"}")); }, "a share given as text");
+    throws<ParameterError>([&] { Parameters::parse(with("{\"rail_ok_rise_s\": -1e-9}")); }, "a negative rise delay");
+    throws<ParameterError>([&] { Parameters::parse(with("{\"vdd33_v\": 2.5}")); }, "a supply short of the setpoint");
+    throws<ParameterError>([&] { Parameters::parse(with("3.3")); }, "a supply section that is a number");
 }
 
 void test_overlap_current(const Parameters& base) {
@@ -553,8 +748,9 @@ int main(int argc, char** argv) {
     }
 
     for (auto test : {test_filter_step, test_phase_integral, test_loop_gain, test_step_sign, test_detector,
-                      test_divider_restart, test_rail_start, test_lock_judgement, test_worse_relock,
-                      test_garbled_parameters, test_overlap_current, test_noise_open_loop, test_noise_closed_loop,
+                      test_divider_restart, test_rail_start, test_rail_ramp, test_rail_ok_falls, test_supply_shape,
+                      test_level_crossing, test_lock_judgement, test_worse_relock, test_garbled_parameters,
+                      test_supply_parameters, test_overlap_current, test_noise_open_loop, test_noise_closed_loop,
                       test_noise_parameters}) {
         try {
             test(p);
