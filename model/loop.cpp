@@ -56,6 +56,7 @@ void Loop::add_dropout(double from, double to) {
 void Loop::set_vdd33(const std::vector<std::pair<double, double>>& points) {
     if (points.empty()) throw std::invalid_argument("vdd33 needs at least one point");
     for (size_t i = 0; i < points.size(); ++i) {
+        if (!std::isfinite(points[i].first)) throw std::invalid_argument("vdd33 points need finite times");
         if (!(points[i].second >= 0) || !std::isfinite(points[i].second)) throw std::invalid_argument("vdd33 must be a voltage of 0 or more");
         if (i > 0 && !(points[i].first >= points[i - 1].first)) throw std::invalid_argument("vdd33 points must not go back in time");
     }

@@ -141,7 +141,15 @@ PHASE register. Cycles are ref_clk cycles.
    * - 8
      - run
      - force_level 00 and pump_en high, then the divider is restarted and the detector released
-       (see below). out_en rises on the cycle after the first lock.
+       (see below). out_en rises on the cycle after the first lock, and never in the first cycle
+       of this phase.
+   * - 9
+     - pause
+     - A calibration stopped by a reference dropout waits here for the reference (see Reference
+       dropout).
+   * - 10
+     - gate
+     - out_en low with every code held for 2 cycles before a recalibration (see Recalibration).
 
 The calibration (phases 3 to 7) takes six band counts of 24 to 25 cycles, two gain counts of
 76 to 77 cycles and 9 cycles of centring, about 313 cycles (6.5 µs). Each count needs 3 to 4
@@ -224,22 +232,54 @@ edge within about one cnt_clk period of it.
 The lock detector takes one sample of early and late a cycle, through two flops each, and only
 while the detector is released. locked rises after 32 samples in a row with neither flag set and
 falls after 8 samples in a row with a flag set. out_en rises once at the first lock after a
-calibration and stays high until the next calibration. A later loss of lock clears locked but not
-out_en.
+calibration and stays high until the next calibration or a loss of rail_ok. A later loss of lock
+clears locked but not out_en.
+
+The lock detector declares lock 36 cycles after the release at the earliest, but the sequencer
+does not rely on that. It holds out_en low in the first cycle of phase 8, in which force_level has just been
+released, so out_en never rises in the cycle after a code has moved.
 
 Recalibration
 -------------
 
-A new calibration starts from the band search, with out_en, pump_en and locked low, when:
+A new calibration is requested when:
 
-* the RATIO register is written (div_sel takes the new ratio at this point),
+* the RATIO register is written,
 * bit 0 of COMMAND is written as 1,
 * the loop has been released and out of lock for 1024 cycles in a row with the detector running.
   This includes a loop that never locked after its calibration.
 
-If rail_ok falls after the rail phase, the sequence goes back to phase 1 with reg_fast high and
-the loop open. It does the same when rail_ok rises after a rail time-out, so a late 3.3 V supply
-is followed by a full calibration.
+out_en falls before any code moves. A request in phase 8 lowers out_en and enters phase 10 (gate),
+where band, force_level, div_sel, the pump and the detector stay as they were for 2 cycles. The
+output buffer has therefore stopped before the ring leaves the band it was locked in, and no
+output period runs in the new band, where it could be up to 17 % short. The calibration then
+starts from the band search, and div_sel takes the ratio that the RATIO register holds at that
+point. A request in the gate phase is covered by the calibration that follows it. A request during
+a calibration (phases 3 to 7) starts the band search again at once, since out_en is already low
+there.
+
+.. list-table:: Recalibration after a write to RATIO
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Rising edge
+     - Action
+   * - W
+     - the register bus takes the write
+   * - W + 1
+     - out_en falls, phase 10, STATUS shows calibrating
+   * - W + 3
+     - band 16, force_level V_mid, div_sel from RATIO, pump_en low, phase 3
+   * - W + 4
+     - locked falls, and rst rises on the falling edge after it
+
+A recalibration after 1024 cycles out of lock follows the same order from the cycle that ends the
+count.
+
+If rail_ok falls after the rail phase, the sequence goes back to phase 1 with out_en low, reg_fast
+high and the loop open. It does the same when rail_ok rises after a rail time-out, so a late 3.3 V
+supply is followed by a full calibration. Here too no code moves within 2 cycles of out_en falling,
+because the rail phase and the 24 cycles of rail settling come first.
 
 Reference dropout
 -----------------
@@ -261,11 +301,12 @@ If the reference stays away for 3072 cnt_clk periods, the cnt_clk side raises re
 bias cell drives the follower's gate. This is 8.0 µs at N = 32, 9.1 µs at N = 28 and 10.7 µs at
 N = 24. reg_fast falls on the third cnt_clk edge after ref_lost falls.
 
-A dropout during the calibration (phases 3 to 7) invalidates the count in progress, because the
-counter keeps counting while the window's end, counted on ref_clk, is delayed. When the ref_clk
-side sees the hold during a calibration, it latches the dropout, stops the calibration in
-phase 9 (pause) until the hold is released, and then starts the calibration again from the band
-search. No count taken before the dropout is used.
+A dropout during the calibration (phases 3 to 7 and 10) invalidates the count in progress,
+because the counter keeps counting while the window's end, counted on ref_clk, is delayed. When
+the ref_clk side sees the hold during a calibration, it latches the dropout, stops the calibration
+in phase 9 (pause) until the hold is released, and then starts the calibration again from the band
+search. No count taken before the dropout is used. A dropout in phase 10 holds the codes through the
+pause, so the codes still move at least 2 cycles after out_en.
 
 Registers
 ---------
@@ -361,7 +402,7 @@ combinational from addr, so you can read a register in the same cycle as you set
    * - 4
      - a dropout was handled since this bit was last cleared. Write 1 to clear it.
    * - 5
-     - calibrating (phases 3 to 7 and 9)
+     - calibrating (phases 3 to 7, 9 and 10)
    * - 6
      - out_en
    * - 7
@@ -392,6 +433,8 @@ Timing constants
      - at most 16 cycles
    * - V_mid before release
      - 8 cycles
+   * - out_en low before a recalibration moves a code
+     - 2 cycles
    * - div_sync high before release
      - 2 cycles
    * - lock
@@ -515,10 +558,15 @@ them removes the reset of out_en in a copy of the RTL and expects 2 unknown bits
      - no warning
    * - ``reset.py``, seeds 1 and 5
      - ``reset_unknown_outputs = 0``
+   * - ``python3 benches/logic.py``
+     - ``failures = 0`` in 18 cases
 
 The sequences above, the dropout cases and the failing calibrations were run in a development
 testbench in Icarus with a behavioural ring, outside the repository. The self-checking logic
-bench around the loop model is the project's check of them. The planted fault
+bench around the loop model is the project's check of them. Every one of its cases ends with the
+same check on its traces: no change of band, force_level or div_sel within 2 reference cycles
+after out_en falls, and no rise of out_en in the cycle after such a change (see the loop model's
+note, section Logic bench). The planted fault
 ``tests/faults/logic_dropout_latch.patch`` removes the dropout latch of the calibration.
 
 Place and route

@@ -117,11 +117,34 @@ and is itself lost to the detector, as in the circuit. rst holds the detector cl
 Bias and rail
 ^^^^^^^^^^^^^
 
-The bias currents settle ``start.bias_delay_s`` after bias_en, provided 3.3 V is present. The
-rail then relaxes towards its setpoint with ``start.rail_tau_s``, after a turn-on delay chosen so
-that rail_ok rises ``start.rail_ok_delay_s`` after reg_en when the bias is already settled. rail_ok
-is high while the rail is at 0.9 of the setpoint or above and reg_en is high. Without 3.3 V or with
-reg_en low, the rail relaxes to zero with the same time constant.
+vdd33 is piecewise linear in time and can be absent for a while, which is a step to 0 V and back.
+It is 3.3 V unless a run shapes it. The bias cell runs while vdd33 is at 2 V or above, and its
+currents settle ``start.bias_delay_s`` after both that and bias_en hold. While reg_en is high and
+the bias cell runs, the rail follows
+
+.. math::
+
+   v_\mathrm{target}(t) = \min\bigl(V_\mathrm{set},\; v_{dd33}(t) - V_\mathrm{head}\bigr)
+
+through the time constant ``start.rail_tau_s``, and otherwise it relaxes to zero with the same
+time constant. The headroom V_head (1.2 V) is the follower's gate headroom together with the
+saturation of the setpoint's mirrors. Between two breaks of vdd33 (a corner of its shape, a step,
+or a crossing of 2 V, of V_head or of V_set + V_head) the target is linear in time, so the rail has
+the form a + b t + c exp(-t/τ), and its crossings are found as those of vctrl are.
+
+rail_ok is high only while reg_en is high, the bias cell runs (it biases the comparator) and the
+rail is above ``rail_ok_share`` of the setpoint. It falls at once when one of these ends, and rises
+``rail_ok_rise_s`` after all three hold. The rail starts after a turn-on delay chosen so that
+rail_ok rises ``start.rail_ok_delay_s`` after reg_en when the bias has already settled. The delay
+is zero when the rail's charge to the threshold and the rise delay take longer than that, as they
+do with the defaults.
+
+These supply figures are named parameters of the ``supply`` section (see Parameters). With the
+defaults and the project's tt file, rail_ok rises 0.619 µs after reg_en: the bias cell's 0.05 µs,
+0.335 µs for the rail to reach 0.965 of 1.8 V, and the rise delay of 0.234 µs. With
+``rail_ok_share`` at 0.9 and no rise delay, a vdd33 step gives exactly the figures of the model
+before the supply ramp, where rail_ok rose at 0.9 of the setpoint (0.280 µs after reg_en on the
+same file).
 
 Controller
 ^^^^^^^^^^
@@ -194,6 +217,9 @@ message and a non-zero exit code.
    * - ``start.rail_tau_s``, ``start.rail_ok_delay_s``
      - rail time constant with the refresh switch closed, and reg_en to rail_ok
      - ``pll_reg`` with ``pll_bias``
+   * - ``supply`` (optional, each field with a default)
+     - the supply and rail_ok, in the table below
+     - not yet, the defaults are the design's targets
    * - ``noise`` (optional, only the noise command needs it)
      - one table for each N (``"24"``, ``"28"``, ``"32"``) with ``frequency_hz``, ``ring_hz``,
        ``pump_code``, ``pump_share``, ``band``, ``vctrl_v``, one density a frequency for each
@@ -201,7 +227,37 @@ message and a non-zero exit code.
        (A²/Hz), and ``groups`` with the group of every source
      - the model bench's noise runs (see Random jitter estimate)
 
-Any other field, such as a note, is ignored. ``tests/cases/params_tt.json`` is the project's own
+.. list-table:: Fields of ``supply``
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Field
+     - Default
+     - Meaning
+   * - ``vdd33_v``
+     - 3.3
+     - vdd33 while present (V)
+   * - ``setpoint_v``
+     - 1.8
+     - rail setpoint V_set (V)
+   * - ``headroom_v``
+     - 1.2
+     - V_head, vdd33 less the highest rail it can carry (V)
+   * - ``bias_vdd33_v``
+     - 2.0
+     - lowest vdd33 at which the bias cell runs (V)
+   * - ``ring_share``
+     - 0.9
+     - share of V_set from which the ring runs
+   * - ``rail_ok_share``
+     - 0.965
+     - share of V_set above which rail_ok's comparator reads high
+   * - ``rail_ok_rise_s``
+     - ``start.rail_ok_delay_s``
+     - rise delay of rail_ok (s)
+
+The shares must lie below 1, and vdd33_v must reach V_set + V_head. Any other field, such as a note,
+is ignored. ``tests/cases/params_tt.json`` is the project's own
 estimate at tt for the logic bench and the tests. Its ring table follows the ring bench's figures
 at tt, its pump, detector and start-up figures follow the pump, detector and regulator benches,
 and its source is ``estimate``. It is not a characterisation.
@@ -319,6 +375,11 @@ the figures failures, cases, reset_unknown_outputs and cpu_s. You can run it wit
 Each case prints one progress line, and each failed check a line of its own. A case that fails
 stays in the bench and counts its failed checks in failures.
 
+After its own checks, every case checks the output gating on the traces of each loop it ran. No
+change of band, force_level or div_sel may come within 2 reference cycles after a fall of out_en,
+and out_en may not rise within a reference cycle after such a change. Cycles are counted as rising
+reference edges, so the rule also holds across a dropout. These are two more checks in every case.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 76
@@ -339,6 +400,11 @@ stays in the bench and counts its failed checks in failures.
    * - supply_dip
      - 3.3 V away for 1 µs after lock: out_en falls within 4 cycles of rail_ok, then a new
        calibration and lock
+   * - supply_ramp_200us
+     - vdd33 ramped from 0 to 3.3 V over 200 µs with the controller out of reset: rail_ok rises
+       once, with vdd33 at or above the level that puts the rail at its threshold, the rail
+       time-out flagged until then and cleared by the new start, the last calibration 0.5 µs after
+       rail_ok, lock within 12 µs of rail_ok, and the band and code of a step start at N = 32 (DR-30)
    * - zero_count
      - the ring gives no edges over the first count: the count is retried, not taken, and the
        calibration ends with the right codes
@@ -346,8 +412,8 @@ stays in the bench and counts its failed checks in failures.
      - the ring at half or twice its table frequency: failure flagged with its cause, band 0 or 31,
        a legal code, the loop released and vctrl driven towards the target, out_en low
    * - ratio_write, recalibrate_bit
-     - a write to RATIO (N 32 to 24) or to the recalibrate bit: out_en low, calibration at once,
-       lock with the codes of the new ratio
+     - a write to RATIO (N 32 to 24) or to the recalibrate bit: out_en falls on the next cycle,
+       the calibration starts 2 cycles later (DR-31), lock with the codes of the new ratio
    * - drift_out_of_lock
      - the ring slows by 10 % after lock: the flag falls, a new calibration starts between 1022
        and 1032 cycles later and locks in a faster band (DR-4)
@@ -394,31 +460,31 @@ characterisation). The loop gain is taken at the band, code and vlock_v of the c
      - N = 28
      - N = 32
    * - cold_lock_us
-     - 9.271
-     - 9.208
-     - 8.479
+     - 8.750
+     - 9.542
+     - 8.812
    * - band, trim
-     - 21, 18
+     - 22, 18
      - 15, 18
      - 11, 18
    * - vlock_v
-     - 0.5326
+     - 0.5984
      - 0.5442
      - 0.6054
    * - bandwidth_mhz
-     - 2.327
+     - 2.266
      - 2.318
      - 2.260
    * - phase_margin_deg
-     - 57.59
+     - 57.70
      - 57.61
      - 57.71
    * - crossover_mhz
-     - 1.372
+     - 1.342
      - 1.367
      - 1.339
    * - relock_us (lagging, leading)
-     - 1.750 (1.479, 1.750)
+     - 1.750 (1.500, 1.750)
      - 1.750 (1.479, 1.750)
      - 1.750 (1.500, 1.750)
    * - relock_code_changes
@@ -434,8 +500,20 @@ characterisation). The loop gain is taken at the band, code and vlock_v of the c
      - 0.979, 0.198, 1285
      - 0.979, 0.177, 1487
 
-The logic bench passes all 17 cases (failures 0), and the Icarus reset test finds no unknown
-output or register bit. Both run in under a second of CPU.
+The figures come from ``pll_model tests/cases/params_tt.json cold N``, ``dropout N``,
+``dropout_low N`` and ``loopgain N BAND TRIM VLOCK``, with the defaults of the supply section. The
+later rail_ok of those defaults shifts the reference's phase at the release, which moves the lock
+times by up to half a microsecond either way. At N = 24 it also tips the band search from band 21 to
+band 22. Against a target of 96, band 21 counts 97 or 98 and band 22 counts 95 or 96, so the pick
+depends on where the count windows fall, and both are nearest bands within the count's resolution. With ``rail_ok_share`` 0.9 and ``rail_ok_rise_s`` 0, every figure of the
+table is that of the model before the supply ramp (N = 24: 9.271 µs, band 21, 0.5326 V, 2.327 MHz,
+57.59°, 1.372 MHz, relock 1.479 µs lagging; N = 28: 9.208 µs; N = 32: 8.479 µs).
+
+``python3 benches/logic.py`` passes all 18 cases (failures 0), and the Icarus reset test finds no
+unknown output or register bit. The two together take 0.72 CPU seconds. In supply_ramp_200us,
+rail_ok rises at 178.334 µs with vdd33 at 2.943 V, after 7 calibrations that the rail time-out
+started on a ring without a rail. The loop then locks 8.213 µs after rail_ok in band 11 with code
+18, as after a step.
 
 Relock times are whole reference periods because each ends on a reference edge. In the leading
 case the first divider edge comes 2.8 ns early, its dn pulse drops vctrl by about 50 mV on C2,
@@ -684,7 +762,7 @@ What the model leaves out
   ``pump.balance_s``, and the pump current's change with vctrl inside 0.2 ns.
 * Clock-to-output delays of the detector, the dividers and the controller, and metastability.
   The divider latency is common to every divider edge and drops out of the phase error.
-* Temperature and supply changes within a run. The logic bench imitates a drift by scaling the
-  ring's frequency.
+* Temperature changes within a run, and any effect of vdd33 beyond the bias cell and the rail's
+  target. The logic bench imitates a drift by scaling the ring's frequency.
 * The restart residual as a spread. The model takes its worst value, once lagging and once
   leading.
