@@ -682,34 +682,35 @@ Its reports are in ``timing/`` of the run folder.
      - 0
      - ``route_violations``
    * - setup slack, slow
-     - 0.2734 ns
+     - 0.2534 ns
      - at least 0
      - ``setup_slack_slow_ns``
    * - hold slack, slow
-     - 0.2220 ns
+     - 0.2223 ns
      - at least 0
      - ``hold_slack_slow_ns``
    * - setup slack, fast
-     - 0.9875 ns
+     - 0.9746 ns
      - at least 0
      - ``setup_slack_fast_ns``
    * - hold slack, fast
-     - 0.0636 ns
+     - 0.0643 ns
      - at least 0
      - ``hold_slack_fast_ns``
 
-The figures come from ``signoff sim signoff/pll.toml flow`` on the configuration of this release
-(2321 cells after routing, 379 CPU seconds on one core), which judged the five rows met. An
-earlier run of the script in ``build/flow`` gave the same figures. The router ended its fourth
-iteration with no violation. The worst setup path at slow runs from the run synchroniser through
-the counter's clear to a carry register, and the worst hold path at fast is the rail_ok
-synchroniser's own pair. Both are in the reports of that run, not
-in the repository. The slack is measured against the constraints above. The timing checks of a
-digital sign-off configuration are not run on the controller.
+The figures come from ``signoff sim signoff/pll.toml flow`` on the RTL with the gate phase
+(2430 cells after routing besides the fill, 385 CPU seconds on one core), which judged the five
+rows met. The detailed routing took 306 s of that, because a single violation stood from the
+router's iteration 3 until it cleared in iteration 19 (counted from 0). The worst setup path at
+slow runs from the run synchroniser through the counter's clear to a carry register, and the worst
+hold path at fast is the pair of the ref_lost synchroniser in the cnt_clk domain. Both are in the
+reports of that run, not in the repository. The slack is measured against the constraints above.
+The timing checks of a digital sign-off configuration are not run on the controller.
 
 The layout picture ``doc/plots/pll_ctrl_layout.png`` shows Metal1 to Metal5 and the top metals
-of ``6_final.gds`` from the run in ``build/flow``. Make it after a flow run with ``make flow-plot``, which runs
-``scripts/layout_png.py`` in KLayout.
+of ``6_final.gds`` from that run. Make it after a flow run with ``make flow-plot``, which runs
+``scripts/layout_png.py`` in KLayout on ``build/flow``, or on the file that ``CONTROLLER_GDS``
+names.
 
 The flow's ``make lvs`` fails as installed, and no gate-level simulation of the routed netlist
 is run. The logic bench and the reset test check the RTL.
