@@ -91,12 +91,17 @@ bool never_during(const Loop& loop, double from, double to, const std::function<
 
 bool forced(const ControllerOutputs& out) { return out.force_level != 0; }
 
-// start of the last band search, where vctrl is forced to V_mid from the loop or from rest
-double last_search(const Loop& loop) {
-    double search = never;
+// starts of the band searches, where vctrl is forced to V_mid from the loop or from rest
+std::vector<double> search_starts(const Loop& loop) {
+    std::vector<double> starts;
     for (const auto& [when, out] : loop.trace.outputs)
-        if (out.force_level == 2 && !forced(outputs_at(loop, when - 1e-12))) search = when;
-    return search;
+        if (out.force_level == 2 && !forced(outputs_at(loop, when - 1e-12))) starts.push_back(when);
+    return starts;
+}
+
+double last_search(const Loop& loop) {
+    std::vector<double> starts = search_starts(loop);
+    return starts.empty() ? never : starts.back();
 }
 
 double first_rail_ok(const Loop& loop) {
@@ -266,13 +271,10 @@ void supply_ramp(Case& c, const Parameters& p, double ramp) {
     c.check(rail_ok < ramp + lock_limit, "rail_ok rises");
     c.check(vdd33 >= s.rail_ok_share * s.setpoint + s.headroom, "rail_ok rises with the rail at its threshold");
     c.check(read_register(loop, register_status) & status_rail_timeout, "rail time-out flagged while vdd33 ramps");
-    int searches = 0;
-    for (const auto& [when, out] : loop.trace.outputs)
-        if (out.force_level == 2 && !forced(outputs_at(loop, when - 1e-12))) ++searches;
     std::ostringstream text;
     text.precision(3);
-    text << std::fixed << "rail_ok at " << rail_ok * 1e6 << " us and " << vdd33 << " V after " << searches
-         << " calibrations";
+    text << std::fixed << "rail_ok at " << rail_ok * 1e6 << " us and " << vdd33 << " V after "
+         << search_starts(loop).size() << " calibrations";
     c.note(text.str());
 
     LockResult lock = run_to_lock(loop, rail_ok, rail_ok + lock_limit);
