@@ -1194,6 +1194,235 @@ Of the 32 runs, 27 pass, the pump bench misses rows at every crossing, and the s
      - 242.1
      -
 
+Pump and spur on the circuits of 306bb10
+----------------------------------------
+
+The pump and spur benches were run again at the four crossings on the circuits and benches of 306bb10, whose pump is the product's third design. Every other bench above was run on the circuits of 3bf9681. One instance of the script ran the eight runs in turn, with the machine's eight cores shared with other simulations (load average 9 to 11), so compare the CPU seconds rather than the wall seconds. These runs replace none of the rows above, which belong to the older circuits.
+
+Of the 8 runs, 3 pass. The pump bench misses rows at every crossing, and the spur bench at slow_cold failed again because two of its mismatch samples gave no value. Both are described under Cases to look at.
+
+.. list-table:: Pump and spur rows at the crossings, circuits of 306bb10 (signoff sim, one run each)
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Row
+     - Figure
+     - Limit
+     - Result
+     - View
+     - Command
+   * - slow_cold
+     - pump
+     - pump_match
+     - 1.447 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_pulsed_match
+     - 12.2 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_static_error
+     - 66.76 ps
+     - at most 30
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - fast_hot_low
+     - pump
+     - pump_match
+     - 1.231 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_pulsed_match
+     - 10.91 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_static_error
+     - 62.62 ps
+     - at most 30
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - pump
+     - pump_match
+     - 1.074 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_pulsed_match
+     - 4.356 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_static_error
+     - 80.44 ps
+     - at most 30
+     - miss
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_match
+     - 1.887 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_pulsed_match
+     - 18.04 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_static_error
+     - 25.79 ps
+     - at most 30
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_cold
+     - spur
+     -
+     -
+     -
+     - failed
+     -
+     - ``signoff sim signoff/pll.toml spur --corner slow --at temp=-40``
+   * - fast_hot_low
+     - spur
+     - reference_spur
+     - -67.73 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - spur
+     - reference_spur_mismatch
+     - -66.35 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - spur
+     - reference_spur
+     - -69 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - spur
+     - reference_spur_mismatch
+     - -68.11 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - spur
+     - reference_spur
+     - -63.24 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - spur
+     - reference_spur_mismatch
+     - -61.74 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
+
+.. list-table:: Pump and spur runs at the crossings, circuits of 306bb10
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Verdict
+     - CPU (s)
+     - Wall (s)
+     - Reason
+   * - slow_cold
+     - pump
+     - miss
+     - 87.7
+     - 86.9
+     -
+   * - fast_hot_low
+     - pump
+     - miss
+     - 99.5
+     - 525.1
+     -
+   * - fast_wcs_passives
+     - pump
+     - miss
+     - 112.7
+     - 465
+     -
+   * - slow_bcs_passives
+     - pump
+     - miss
+     - 97.4
+     - 628.3
+     -
+   * - slow_cold
+     - spur
+     - failed
+     - 1075.2
+     - 964.1
+     - spur: a row line can't be read: row reference_spur_mismatch, not measured: 2 of 8 runs gave no value: at slow temp=-40.0 sample 1, the command of bench spur exited with 1: retries = 0; see ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_1/command.log``; exit code 1
+   * - fast_hot_low
+     - spur
+     - pass
+     - 684.7
+     - 331.2
+     -
+   * - fast_wcs_passives
+     - spur
+     - pass
+     - 780.1
+     - 297.2
+     -
+   * - slow_bcs_passives
+     - spur
+     - pass
+     - 781.3
+     - 274
+     -
+
 Cases to look at
 ----------------
 
@@ -1451,6 +1680,12 @@ Operating points at the crossings
 
 Spur bench at slow_cold
    From the spur run at slow_cold, extracted ring. The nominal run met reference_spur at -66.21 dBc and seven mismatch samples gave -66.88 to -63.08 dBc, but sample 6 gave no value, so the run is entered as failed. Its probe's first attempt stopped with a time step too small, and the retry's operating point held the regulator's rail at 2 uV, so the ring never ran and the probe found no zero crossing. In six other samples the lock decks needed one to three retries each before they ran. The sign-off corners ran every spur deck without a retry in the CI run. The design log gives what is known of these operating points (section Operating points that stalled in gmin stepping). Log: ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_6/command.log``.
+
+Pump on the circuits of 306bb10
+   From the pump runs of 306bb10, on the schematic. pump_pulsed_match misses at slow_cold (12.2 %), fast_hot_low (10.91 %) and slow_bcs_passives (18.04 %) and passes at fast_wcs_passives (4.356 %). pump_static_error misses at slow_cold (66.76 ps), fast_hot_low (62.62 ps) and fast_wcs_passives (80.44 ps) and passes at slow_bcs_passives (25.79 ps). These are close to the figures of 3bf9681 above, and the same two crossings, slow_bcs_passives for the match and fast_wcs_passives for the balance, lie furthest past the sign-off corners. pump_match (1.07 to 1.89 %) and pump_off_leakage hold at every crossing.
+
+Spur bench at slow_cold, circuits of 306bb10
+   From the spur run of 306bb10 at slow_cold, extracted ring. The nominal run met reference_spur at -66.16 dBc, but mismatch samples 1 and 5 gave no value, so the run is entered as failed. In both, the admittance deck (an AC run of vctrl with the pump idle at V_lo, V_mid and V_hi) lost its operating point at V_hi: dynamic and true gmin stepping and source stepping all failed, after the kit's HBT model had reported a NaN to its temperature function. The bench runs that deck once, without the retries of its transient decks. In a development run of the kept deck of sample 1, the deck's gmin of 1e-10 lowered to 1e-11 converged at all three points, but the same change left sample 5 failing, so the bench was not changed. The sign-off corners ran the admittance deck without a failure in the CI runs. Logs: ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_1/admittance/admittance.log`` and the same under ``sample_5``.
 
 Divider thin-oxide stress
    From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2962 V at fast_wcs_passives, 1.2597 V at fast_hot_low and 1.2562 V at slow_bcs_passives, against 1.2988 V at fast in the CI run and the row's 1.32 V.

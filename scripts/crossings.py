@@ -192,11 +192,13 @@ def merged(paths):
     return list(found.values())
 
 
-def in_order(records):
+def in_order(records, labels=None):
     """Every run in order, bench first, then crossing. A run with no record is entered as not run."""
     found = {(record["bench"], record["crossing"]): record for record in records}
     ordered = []
     for label, _, _ in BENCHES:
+        if labels and label not in labels:
+            continue
         for crossing in CROSSINGS:
             line = command(crossing, label, "")
             ordered.append(found.get((label, crossing[0]), {
@@ -205,10 +207,10 @@ def in_order(records):
     return ordered
 
 
-def table(records):
+def table(records, labels=None):
     """The results as the rows of a reST list-table."""
     lines = []
-    for record in in_order(records):
+    for record in in_order(records, labels):
         cells = [record["crossing"], record["bench"]]
         if record["verdict"] in ("not run", "failed"):
             lines.append(cells + ["", "", "", record["verdict"], "", f"``{record['command']}``"])
@@ -228,10 +230,10 @@ def short_reason(reason):
     return re.sub(r"(build/\S+?\.log)", r"``\1``", text)
 
 
-def runs_table(records):
+def runs_table(records, labels=None):
     """Each run's verdict and cost as the rows of a reST list-table."""
     lines = []
-    for record in in_order(records):
+    for record in in_order(records, labels):
         cpu = record.get("cpu_s")
         lines.append([record["crossing"], record["bench"], record["verdict"], "" if cpu is None else f"{cpu:g}",
                       "" if "wall_s" not in record else f"{record['wall_s']:g}", short_reason(record.get("reason", ""))])
@@ -277,9 +279,15 @@ def main():
         save(arguments.results, records)
         return 0
 
+    # print the tables, of some benches where --bench names them
     records = load(arguments.results)
     if arguments.table:
-        print(table(records) if arguments.table == "rows" else runs_table(records))
+        labels = arguments.bench.split(",") if arguments.bench else None
+        unknown = [label for label in labels or [] if label not in [name for name, _, _ in BENCHES]]
+        if unknown:
+            print(f"crossings: no bench {', '.join(unknown)}", file=sys.stderr)
+            return 1
+        print(table(records, labels) if arguments.table == "rows" else runs_table(records, labels))
         return 0
 
     # pick the runs

@@ -160,6 +160,17 @@ def test_table_keeps_failures_and_runs_not_made():
     assert text.index("spur") < text.index("supply"), "rows follow the order of the runs, not of the records"
 
 
+def test_table_of_some_benches():
+    print("crossings: a table of named benches holds their runs alone, in the order of the runs")
+    records = [{"crossing": "slow_cold", "bench": "supply", "command": "signoff sim signoff/pll.toml supply --corner slow",
+                "verdict": "failed"}]
+    text = crossings.table(records, ["spur", "supply"])
+    assert text.count("   * - ") == 2 * len(crossings.CROSSINGS)
+    assert "pump" not in text and text.index("spur") < text.index("supply")
+    runs = crossings.runs_table(records, ["supply"])
+    assert runs.count("   * - ") == len(crossings.CROSSINGS) and "- failed" in runs
+
+
 def test_ring_runs_pick_their_configuration():
     print("crossings: the reach deck runs from the ring's configuration and the sweep from the PLL's")
     out = Path("build/x")
