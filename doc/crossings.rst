@@ -1685,7 +1685,7 @@ Pump on the circuits of 306bb10
    From the pump runs of 306bb10, on the schematic. pump_pulsed_match misses at slow_cold (12.2 %), fast_hot_low (10.91 %) and slow_bcs_passives (18.04 %) and passes at fast_wcs_passives (4.356 %). pump_static_error misses at slow_cold (66.76 ps), fast_hot_low (62.62 ps) and fast_wcs_passives (80.44 ps) and passes at slow_bcs_passives (25.79 ps). These are close to the figures of 3bf9681 above, and the same two crossings, slow_bcs_passives for the match and fast_wcs_passives for the balance, lie furthest past the sign-off corners. pump_match (1.07 to 1.89 %) and pump_off_leakage hold at every crossing.
 
 Spur bench at slow_cold, circuits of 306bb10
-   From the spur run of 306bb10 at slow_cold, extracted ring. The nominal run met reference_spur at -66.16 dBc, but mismatch samples 1 and 5 gave no value, so the run is entered as failed. In both, the admittance deck (an AC run of vctrl with the pump idle at V_lo, V_mid and V_hi) lost its operating point at V_hi: dynamic and true gmin stepping and source stepping all failed, after the kit's HBT model had reported a NaN to its temperature function. The bench runs that deck once, without the retries of its transient decks. In a development run of the kept deck of sample 1, the deck's gmin of 1e-10 lowered to 1e-11 converged at all three points, but the same change left sample 5 failing, so the bench was not changed. The sign-off corners ran the admittance deck without a failure in the CI runs. Logs: ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_1/admittance/admittance.log`` and the same under ``sample_5``.
+   From the spur run of 306bb10 at slow_cold, extracted ring. The nominal run met reference_spur at -66.16 dBc, but mismatch samples 1 and 5 gave no value, so the run is entered as failed. In both, the admittance deck (an AC run of vctrl with the pump idle at V_lo, V_mid and V_hi) lost its operating point at V_hi: dynamic and true gmin stepping and source stepping all failed, after ngspice reported a NaN in a device model's temperature limiting function. The bench runs that deck once, without the retries of its transient decks. In a development run of the kept deck of sample 1, the deck's gmin of 1e-10 lowered to 1e-11 converged at all three points, but the same change left sample 5 failing, so the bench was not changed. The sign-off corners ran the admittance deck without a failure in the CI runs. Logs: ``build/crossings/slow_cold/spur/spec/spur/slow_temp_-40.0_sample_1/admittance/admittance.log`` and the same under ``sample_5``.
 
 Divider thin-oxide stress
    From the divider runs, extracted ring. The largest voltage on a thin-oxide device of the CML divider is 1.2962 V at fast_wcs_passives, 1.2597 V at fast_hot_low and 1.2562 V at slow_bcs_passives, against 1.2988 V at fast in the CI run and the row's 1.32 V.
