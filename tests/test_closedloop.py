@@ -203,6 +203,25 @@ def test_setting_codes_reach_their_pins():
     assert (levels["sel1"], levels["sel0"]) == (0, 1)
 
 
+# oscillator deck
+
+def test_oscillator_loads_the_output_converter_with_an_inverter():
+    nets = {"bias_en": "level_high", "reg_en": "level_high", "reg_fast": "level_high", "ref_idle": "level_low"}
+    nets |= {f"band{bit}": "level_low" for bit in range(5)}
+    text = closedloop.oscillator(nets, [], held=0.575)
+    assert "Xload_out out_n clk_int vdd 0 sg13g2_inv_4" in text
+    assert "pll_outbuf" not in text and "clk_out" not in text
+
+
+def test_oscillator_with_enable_drives_the_output_buffer_into_the_tree():
+    nets = {"bias_en": "level_high", "reg_en": "level_high", "reg_fast": "level_high", "ref_idle": "level_low"}
+    nets |= {f"band{bit}": "level_low" for bit in range(5)}
+    text = closedloop.oscillator(nets, [], held=0.575, enable="out_en")
+    assert "Xoutbuf vdd 0 clk_int out_en clk_out pll_outbuf" in text
+    assert "Cload_tree clk_out 0 200f" in text
+    assert "Xload_out" not in text
+
+
 # band law
 
 LEVELS = [0.35, 0.4625, 0.575, 0.6875, 0.8]

@@ -241,11 +241,13 @@ def supplies():
     return "\n".join(["Vdd33 vdd33 0 {vdd33}", "Vdd vdd 0 {vdd}", "* bench drivers on their own supply", "Vbench vbench 0 {vdd}"])
 
 
-def oscillator(nets, points, div4_rail="vrail", rail_points=None, held=None):
+def oscillator(nets, points, div4_rail="vrail", rail_points=None, held=None, enable=None):
     """Bias, regulator, V-to-I and ring with the converters, their next stages as loads, and vctrl
     from a PWL of points through the filter's C2. nets come from drivers(). With rail_points, a PWL
     source in series with the regulator's output steps the rail of every block that it feeds. With
-    held, vctrl sits on a noiseless source Vset at that voltage with AC 1, in place of the PWL."""
+    held, vctrl sits on a noiseless source Vset at that voltage with AC 1, in place of the PWL. With
+    enable, the output converter drives pll_outbuf, enabled by that net, into the clock tree's
+    200 fF on clk_out, in place of the inverter that stands for its input."""
     bits = " ".join(nets[f"band{bit}"] for bit in range(5))
     probe = [] if div4_rail == "vrail" else [f"Vprobe_div4 vrail {div4_rail} 0"]
     output = "vrail"
@@ -260,6 +262,9 @@ def oscillator(nets, points, div4_rail="vrail", rail_points=None, held=None):
     ]
     if held is not None:
         control = ["* control voltage on a noiseless source", f"Vset vctrl 0 DC {held:.5f} AC 1"]
+    output_path = ["Xload_out out_n clk_int vdd 0 sg13g2_inv_4"]
+    if enable is not None:
+        output_path = [f"Xoutbuf vdd 0 clk_int {enable} clk_out pll_outbuf", "Cload_tree clk_out 0 200f"]
     return "\n".join([
         *control,
         f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
@@ -273,7 +278,7 @@ def oscillator(nets, points, div4_rail="vrail", rail_points=None, held=None):
         "* pump input, divide-by-M flop and output buffer as loads",
         "Xload_pump iref_pump iref_pump 0 0 sg13_lv_nmos w=2u l=1u",
         "Xload_count count_q count_qn cnt_clk vbench vbench vbench 0 sg13g2_dfrbp_1",
-        "Xload_out out_n clk_int vdd 0 sg13g2_inv_4",
+        *output_path,
     ])
 
 
