@@ -187,6 +187,183 @@ corner changed.
 The cell narrows the duty cycle by about 2 % because its rising path is 14 ps slower than its
 falling path.
 
+Gating at a band change
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A recalibration lowers out_en and sets band 16. If the band moved on the same reference edge as
+out_en, the last pulses that the gate still passes could run in the new band (design review DR-31).
+The controller therefore lowers out_en first and moves band, force and div_sel two reference cycles
+(41.7 ns) later. The testbench ``benches/gating.py`` (bench ``gating``) measures what reaches
+clk_out in both orders. It holds the drawn ring, so you run ``make layout`` first and then
+``signoff sim signoff/pll.toml gating --corner tt -j 2``, or ``make bench BENCH=gating``, which does
+both.
+
+The deck holds the bias cell, the regulator with reg_fast high, the V-to-I with vctrl on a source
+at the lock point, and the extracted ring, driven as in the other ring benches. The output
+converter on o3p/o3n drives pll_outbuf into 200 fF. The ring's o1p/o1n drive pll_div4 and its
+converter as in pll_core, and cnt_clk drives a kit flop as in the ring bench. out_en and the band
+bits come from sources through sg13g2_buf_1 cells, as the controller's outputs. Each corner runs
+the decks below, two at a time.
+
+.. list-table:: Decks of the gating testbench
+   :header-rows: 1
+
+   * - Deck
+     - Conditions
+     - Used for
+   * - ``probe_350``, ``probe_575``, ``probe_800``
+     - band 8, then band 24 after 2.5 ns, with vctrl held at V_lo, V_mid or V_hi
+     - lock band and lock voltage
+   * - ``lead_24``, ``lead_32``
+     - lock band with out_en high, up to 6.5 periods after the 3 ns start
+     - phase of the event
+   * - ``controller_24``, ``controller_32``
+     - out_en falls, band 16 two reference cycles later, 3 ns beyond it
+     - ``output_gate_period``
+   * - ``same_edge_24``, ``same_edge_32``
+     - out_en falls and band 16 is set on the same edge
+     - same-edge figures
+
+The lock band and voltage are picked as the loop bench picks them. The band law (1/f linear in the
+code at each level) through bands 8 and 24 gives every band at V_lo, V_mid and V_hi, the band
+nearest N × 48 MHz at V_mid is taken, and vctrl is set where that band's curve meets the target.
+At tt for N = 24 and at fast for N = 32 the law picks one band above the band that the ring bench's
+nearest-band selection picks, because the target lies near the middle of two bands there (bands 21
+and 22 at 1167.2 and 1141.6 MHz by the law at tt). Both bands reach the target inside the control
+window.
+
+out_en falls 20 ps after a falling edge of clk_int, which is the edge on which the gate's flop
+samples en, and at least five output periods after the start. The flop misses the fall on that
+edge, so the gate passes one more pulse half a period later. Of all phases, this one leaves a band
+step on the same edge the most time to reach a pulse that the gate still passes. The deck holds no
+reference, and in lock the phase of the reference edge against clk_int depends on the divider's
+latency and the controller's clock-to-output delay. Note that the ring starts from its balanced
+operating point, so its phase at a given time is known only from a run of the same deck. The lead
+run is that deck with its source steps past its end, and each event run must keep its clk_int edges
+within 1 ps of the lead run's up to the event, or the bench fails.
+
+The figure of a run is the shortest clk_out period, between rising edges at vdd/2, from the end of
+the start until clk_out stops, over the mean period before out_en falls. The mean of the run is
+used rather than 1/(N × 48 MHz), because vctrl comes from the band law and holds the ring within
+0.3 % of the target. The run's own period stands for the period that the loop holds in lock, and
+the ratio then shows only what the gate lets through. A run fails the bench if fewer than four
+whole periods come before out_en falls, if clk_out does not rise after it, or if clk_out does not
+end low and stay low for three periods to the end of the run while clk_int runs on.
+
+.. list-table:: Figures of the gating testbench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``period_ratio_min``
+     - controller's order, worst of N = 24 and 32
+     - ``output_gate_period``, at least 0.95
+   * - ``same_edge_period_ratio_min``
+     - band step on the same edge, worst of N = 24 and 32
+     -
+   * - ``period_ratio_nN``, ``same_edge_period_ratio_nN``
+     - each ratio in each order
+     -
+   * - ``edges_after_nN``, ``same_edge_edges_after_nN``
+     - clk_out rising edges after out_en's source falls
+     -
+   * - ``clk_int_ratio_nN``, ``clk_int_ratio_min``
+     - shortest clk_int period after the band step over the same mean, which the gate must keep off
+       clk_out
+     -
+   * - ``band_nN``, ``vctrl_nN_v``, ``frequency_error_nN_pct``
+     - lock band, vctrl, and the mean period before the event against N × 48 MHz
+     -
+   * - ``cpu_s``, ``retries``
+     - CPU seconds of the bench, runs tried again after a time step too small
+     -
+
+The measurements are in ``benches/pllbench/gating.py`` and their tests in
+``tests/test_gating_measures.py``. The figures below come from ``signoff sim signoff/pll.toml
+gating --corner C -j 2`` at commit bf0f3d0, with the extracted ring and the other blocks as
+schematics with estimated wires. No run was tried again.
+
+.. list-table:: Gating testbench at each corner, N = 24 and 32
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - ``period_ratio_min``
+     - 0.9995
+     - 0.9995
+     - 0.9996
+     - at least 0.95
+   * - ``period_ratio_n24``, ``_n32``
+     - 0.9997, 0.9995
+     - 0.9996, 0.9995
+     - 0.9996, 0.9997
+     -
+   * - ``same_edge_period_ratio_min``
+     - 0.9995
+     - 0.9995
+     - 0.9984
+     -
+   * - ``same_edge_period_ratio_n24``, ``_n32``
+     - 0.9998, 0.9995
+     - 0.9996, 0.9995
+     - 0.9984, 0.9997
+     -
+   * - clk_out edges after out_en falls, N = 24 and 32, both orders
+     - 1, 1
+     - 1, 2
+     - 1, 1
+     -
+   * - ``clk_int_ratio_n24``, ``_n32``
+     - 0.8615, 0.6701
+     - 0.5695, 0.7993
+     - 0.7225, 0.9501
+     -
+   * - lock bands, N = 24 and 32
+     - 22, 10
+     - 14, 5
+     - 31, 18
+     -
+   * - ``vctrl_n24_v``, ``_n32_v``
+     - 0.5991, 0.5498
+     - 0.5516, 0.5906
+     - 0.5568, 0.5967
+     -
+   * - ``frequency_error_n24_pct``, ``_n32_pct``
+     - −0.149, −0.070
+     - 0.267, 0.220
+     - −0.092, 0.019
+     -
+   * - ``cpu_s``
+     - 178.4
+     - 180.0
+     - 230.0
+     - about 200
+
+In both orders the gate passed one more clk_int pulse after out_en fell, at every corner and ratio,
+and every clk_out period stayed within 0.2 % of the mean before the event. The second clk_out edge
+at slow for N = 32 came from a pulse that was already in the buffer (376 ps from clk_int to
+clk_out) when out_en fell.
+
+A band step is not a clean change of frequency. When bits move both ways (band 14 to 16 at slow)
+the ring runs up to 1.75 times fast for about 2.5 ns before it settles, slower, in band 16, and the
+gate kept every one of those periods off clk_out. A comparison of the clk_int edges of the two runs of each ratio, which is not a figure of
+the bench, shows why. The last clk_int rise that the gate passed came 308 to 418 ps after out_en's
+source fell and lay at most 1.1 ps from its place in the controller's-order run (fast, N = 24,
+which gives the 0.9984). The next edges moved by up to 59 ps, and the ones after by hundreds of
+picoseconds. With the band on the same edge, the gate's sampling flop alone closes about half a
+clock period before the band step reaches clk_int, and the controller's order adds two reference
+cycles to that.
+
+The bench is over its CPU plan at fast (230 s against about 200 s). The two controller's-order runs
+take 129 s of it, because they simulate the 41.7 ns up to the band step. Ending them once clk_out
+has stopped would save about 100 s and give the same figure, but would no longer show clk_out low
+through the band step. The deck holds no skew between out_en and the band bits and no controller
+clock-to-output delay, and a band step that comes before out_en falls was not run.
+
 Waveform measurements
 ---------------------
 
