@@ -129,6 +129,7 @@ class Plan:
         self.period_ns = 1e9 / (ratio * REFERENCE_HZ)
         self.lead_ns = START_NS + (LEAD_PERIODS + 2.5) * self.period_ns
         self.event_ns = None
+        self.attempt = 0
         hertz = [float(numpy.interp(vctrl, PROBE_LEVELS, table[code])) for code in (band, NEW_BAND)]
         self.step_ps = min(closedloop.time_step_ps(HIGHEST_MARGIN * max(hertz)), STEP_LIMIT_PS)
 
@@ -148,10 +149,18 @@ class Plan:
         return lambda options, scale: transient(deck, self.step_ps * scale, stop_ns, options, "waves.txt", SIGNALS)
 
 
-def simulate(corner, name, title, body):
+def simulate(corner, name, title, body, first=0):
+    """Run a deck with the retry options from index first on, at the step that they carry. Returns
+    the waves and the index of the options that ran."""
     folder = corner.within(name)
-    spice.run_retried(folder, name, title, body)
-    return spice.read_table(folder.folder / "waves.txt", SIGNALS)
+    tried = []
+
+    def retried(options, scale):
+        tried.append(options)
+        return body(options, scale * spice.RETRY_STEP ** first)
+
+    spice.run_retried(folder, name, title, retried, spice.RETRY_OPTIONS[first:])
+    return spice.read_table(folder.folder / "waves.txt", SIGNALS), first + len(tried) - 1
 
 
 def lead_run(corner, plan):
@@ -162,8 +171,8 @@ def lead_run(corner, plan):
     their steps past its end. Returns the falling edges of clk_int."""
     name = f"lead_{plan.ratio}"
     spice.say(BENCH, f"{name}: band {plan.band} at {plan.vctrl:.4f} V, {plan.lead_ns:.2f} ns at {plan.step_ps:.2f} ps")
-    waves = simulate(corner, name, f"* gating bench, N = {plan.ratio} in its lock band",
-                     plan.body(UNUSED_NS, UNUSED_NS, plan.lead_ns))
+    waves, plan.attempt = simulate(corner, name, f"* gating bench, N = {plan.ratio} in its lock band",
+                                   plan.body(UNUSED_NS, UNUSED_NS, plan.lead_ns))
     falls = crossings(waves["time"], waves["clk_int"], corner.vdd / 2, "fall")
     earliest = START_NS + (LEAD_PERIODS + 1) * plan.period_ns
     plan.event_ns = 1e9 * event_after(falls, earliest * 1e-9, EVENT_DELAY_NS * 1e-9)
@@ -179,8 +188,10 @@ def event_run(corner, plan, order, lead_falls):
     band_ns, stop_ns = plan.band_ns(order), plan.stop_ns(order)
     spice.say(BENCH, f"{name}: out_en falls at {plan.event_ns:.3f} ns, band {NEW_BAND} at {band_ns:.3f} ns, "
                      f"{stop_ns:.1f} ns at {plan.step_ps:.2f} ps")
-    waves = simulate(corner, name, f"* gating bench, N = {plan.ratio}, band step {ORDERS[order]} reference cycles "
-                                   "after out_en falls", plan.body(plan.event_ns, band_ns, stop_ns))
+    # Start from the lead run's options and step, so that the deck stays the lead run's up to the
+    # event. A retry beyond them moves the phase, and the check below then fails the bench.
+    waves, _ = simulate(corner, name, f"* gating bench, N = {plan.ratio}, band step {ORDERS[order]} reference "
+                                      "cycles after out_en falls", plan.body(plan.event_ns, band_ns, stop_ns), plan.attempt)
     time, level = waves["time"], corner.vdd / 2
 
     # check the phase against the lead run

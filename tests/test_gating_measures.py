@@ -192,7 +192,8 @@ def test_event_follows_the_first_fall_at_or_after_earliest():
 
 @pytest.mark.parametrize("falls, earliest, delay", [([5e-9, 6e-9], 7e-9, 0.0), ([5e-9, 8e-9], 7e-9, -1e-12),
                                                    ([5e-9, math.nan], 4e-9, 0.0), (None, 4e-9, 0.0),
-                                                   ([5e-9], "soon", 0.0), ([[5e-9]], 4e-9, 0.0)])
+                                                   ([5e-9], "soon", 0.0), ([[5e-9]], 4e-9, 0.0),
+                                                   (["late"], 4e-9, 0.0), ([6e-9, 5e-9], 4e-9, 0.0)])
 def test_event_after_refuses_garbled_input(falls, earliest, delay):
     print(f"event_after: refuses {falls}, {earliest}, {delay}")
     with pytest.raises(MeasureError):
@@ -212,7 +213,7 @@ def test_edge_offset_is_the_largest_difference_up_to_until():
 
 @pytest.mark.parametrize("lead, run, until", [([1e-9, 2e-9], [1e-9], 3e-9), ([1e-9], [1e-9], 0.5e-9),
                                               ([1e-9, math.nan], [1e-9, 2e-9], 3e-9), (None, [1e-9], 3e-9),
-                                              ([1e-9], [1e-9], None)])
+                                              ([1e-9], [1e-9], None), (["early"], [1e-9], 3e-9)])
 def test_edge_offset_refuses_unequal_or_garbled_edges(lead, run, until):
     print(f"edge_offset: refuses {lead}, {run}, {until}")
     with pytest.raises(MeasureError):
@@ -231,7 +232,8 @@ def test_shortest_after_in_either_order(periods):
 
 @pytest.mark.parametrize("edges, after, nominal", [([1e-9, 2e-9, 3e-9], 1.5e-9, 1e-9), ([1e-9, 2e-9, 3e-9], 0.0, 0.0),
                                                    ([1e-9, 3e-9, 2e-9], 0.0, 1e-9), ([1e-9, math.nan, 3e-9], 0.0, 1e-9),
-                                                   (None, 0.0, 1e-9), ([1e-9, 2e-9, 3e-9], None, 1e-9)])
+                                                   (None, 0.0, 1e-9), ([1e-9, 2e-9, 3e-9], None, 1e-9),
+                                                   (["soon", 2e-9, 3e-9], 0.0, 1e-9)])
 def test_shortest_after_refuses_few_or_garbled_edges(edges, after, nominal):
     print(f"shortest_after: refuses {edges}, {after}, {nominal}")
     with pytest.raises(MeasureError):

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy
 
-from .measure import MeasureError, crossings, finite_number, waveform
+from .measure import MeasureError, crossings, edge_list, finite_number, waveform
 
 
 class Gate(NamedTuple):
@@ -71,10 +71,8 @@ def gate_periods(time, output, clock, level, start, event, lead=4, quiet=3):
 def event_after(falls, earliest, delay):
     """The first falling edge of the gate's clock at or after earliest, plus delay: an enable that
     falls then misses that sampling edge by delay and is taken one clock period later."""
-    falls = numpy.asarray(falls, dtype=float)
+    falls = edge_list("falling edges", falls)
     earliest, delay = finite_number("earliest", earliest), finite_number("delay", delay)
-    if falls.ndim != 1 or not numpy.all(numpy.isfinite(falls)):
-        raise MeasureError("the falling edges must be one row of finite times")
     if delay < 0:
         raise MeasureError("delay must not be negative")
     later = falls[falls >= earliest]
@@ -87,9 +85,7 @@ def edge_offset(lead, run, until):
     """Largest difference between the edges of a lead run and of a run that must follow it exactly
     up to until. Both must hold the same number of edges there, at least one."""
     until = finite_number("until", until)
-    lead, run = (numpy.asarray(edges, dtype=float) for edges in (lead, run))
-    if lead.ndim != 1 or run.ndim != 1 or not numpy.all(numpy.isfinite(lead)) or not numpy.all(numpy.isfinite(run)):
-        raise MeasureError("the edges must be rows of finite times")
+    lead, run = edge_list("lead edges", lead), edge_list("run edges", run)
     lead, run = lead[lead <= until], run[run <= until]
     if lead.size == 0 or lead.size != run.size:
         raise MeasureError(f"the runs hold {lead.size} and {run.size} edges up to {until:g} s")
@@ -99,10 +95,8 @@ def edge_offset(lead, run, until):
 def shortest_after(edges, after, nominal, least=3):
     """Shortest period between rising edges at or after a time, over a nominal period. At least
     least edges must follow, so a clock that stops yields no figure."""
-    edges = numpy.asarray(edges, dtype=float)
+    edges = edge_list("edges", edges)
     after, nominal = finite_number("after", after), finite_number("nominal", nominal)
-    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)) or numpy.any(numpy.diff(edges) <= 0):
-        raise MeasureError("the edges must be one row of rising finite times")
     if nominal <= 0:
         raise MeasureError("the nominal period must be positive")
     later = edges[edges >= after]

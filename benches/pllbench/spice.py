@@ -113,6 +113,7 @@ def run(corner, name, title, body, measures=()):
 
 RETRY_OPTIONS = ("", "rshunt=1e12", "rshunt=1e12 gmin=1e-11 itl1=500 itl6=200", "rshunt=1e11",
                  "rshunt=1e11 gmin=1e-9 itl1=1000 itl6=500", "rshunt=1e10 itl4=50")
+RETRY_STEP = 0.85
 
 
 def run_retried(corner, name, title, body, options=RETRY_OPTIONS):
@@ -125,7 +126,7 @@ def run_retried(corner, name, title, body, options=RETRY_OPTIONS):
     global RETRIES
     for attempt, extra in enumerate(options):
         try:
-            return run(corner, name, title, body(extra, 0.85 ** attempt))
+            return run(corner, name, title, body(extra, RETRY_STEP ** attempt))
         except SimulationError:
             text = (corner.folder / f"{name}.log").read_text(errors="replace")
             if not re.search(r"(?i)timestep too small", text) or attempt == len(options) - 1:

@@ -240,7 +240,9 @@ reference, and in lock the phase of the reference edge against clk_int depends o
 latency and the controller's clock-to-output delay. Note that the ring starts from its balanced
 operating point, so its phase at a given time is known only from a run of the same deck. The lead
 run is that deck with its source steps past its end, and each event run must keep its clk_int edges
-within 1 ps of the lead run's up to the event, or the bench fails.
+within 1 ps of the lead run's up to the event, or the bench fails. The event runs therefore start
+from the options and step with which the lead run ran. An event run that has to be tried again
+after a time step too small no longer follows the lead run, and the bench then fails.
 
 The figure of a run is the shortest clk_out period, between rising edges at vdd/2, from the end of
 the start until clk_out stops, over the mean period before out_en falls. The mean of the run is
