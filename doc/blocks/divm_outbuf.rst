@@ -283,8 +283,9 @@ end low and stay low for three periods to the end of the run while clk_int runs 
 
 The measurements are in ``benches/pllbench/gating.py`` and their tests in
 ``tests/test_gating_measures.py``. The figures below come from ``signoff sim signoff/pll.toml
-gating --corner C -j 2`` at commit bf0f3d0, with the extracted ring and the other blocks as
-schematics with estimated wires. No run was tried again.
+gating --corner C -j 2`` at commit a7946d4, with the extracted ring and the other blocks as
+schematics with estimated wires. No run was tried again. The same runs at commit bf0f3d0, whose
+decks are the same, gave every figure to the last digit but the CPU time, which is given for both.
 
 .. list-table:: Gating testbench at each corner, N = 24 and 32
    :header-rows: 1
@@ -339,10 +340,10 @@ schematics with estimated wires. No run was tried again.
      - 0.267, 0.220
      - −0.092, 0.019
      -
-   * - ``cpu_s``
-     - 178.4
-     - 180.0
-     - 230.0
+   * - ``cpu_s``, at a7946d4 and at bf0f3d0
+     - 230.5, 178.4
+     - 188.6, 180.0
+     - 278.3, 230.0
      - about 200
 
 In both orders the gate passed one more clk_int pulse after out_en fell, at every corner and ratio,
@@ -360,11 +361,14 @@ picoseconds. With the band on the same edge, the gate's sampling flop alone clos
 clock period before the band step reaches clk_int, and the controller's order adds two reference
 cycles to that.
 
-The bench is over its CPU plan at fast (230 s against about 200 s). The two controller's-order runs
-take 129 s of it, because they simulate the 41.7 ns up to the band step. Ending them once clk_out
-has stopped would save about 100 s and give the same figure, but would no longer show clk_out low
-through the band step. The deck holds no skew between out_en and the band bits and no controller
-clock-to-output delay, and a band step that comes before out_en falls was not run.
+The bench is over its CPU plan of about 200 s at fast, and at tt in one of the two runs. The same
+decks took up to 30 % more CPU from one run to the next on the same machine. The two
+controller's-order runs take 100 to 155 s of it, because they simulate the 41.7 ns up to the band
+step. Ending them once clk_out has stopped would save 75 to 115 s and give the same figure, but
+would no longer show clk_out low through the band step.
+
+The deck holds no skew between out_en and the band bits and no controller clock-to-output delay,
+and a band step that comes before out_en falls was not run.
 
 Waveform measurements
 ---------------------
