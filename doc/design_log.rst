@@ -788,3 +788,28 @@ Attempt 1's tt figure comes from a run made before the pump's devices got a side
 *Release check.* ``signoff run signoff/ring.toml --release`` on b542f71 ended SIGNOFF PASS. ``signoff run signoff/pll.toml --release`` on the same commit ended SIGNOFF FAIL: 46 of the 48 spec items passed, with the same figures as the CI run (random jitter 6.08, 5.85 and 6.16 ps), and the planted faults were all caught, but a release allows nothing open, and pump_pulsed_match (9.84 % at slow against 5 %) and pump_static_error (61.07 ps at fast against 30 ps) are unmet. Both rows have three recorded attempts (section Pulsed pump current at the ends of the window). What stands in the way of a release is therefore the pump's switch hand-over at V_hi, or, failing a fourth design, the out_of_reach record of these two rows, which is set in the specification's limits outside the project. No other row or check stands in the way.
 
 *Last CI run.* The supply bench's probe deck at slow stopped at its first time point in every CI run of this design and passed only on its retry. It now holds the driver levels through its operating point, like the other decks. The CI run on a clean clone of 8384f33 took 1573 s with no deck run twice (8984 CPU s in the benches) and ended as the run of b542f71: SIGNOFF OPEN for the PLL with 46 of 48 spec items passed and all planted faults caught, SIGNOFF PASS for the ring. Every figure was the same except the supply bench's period jitter, 0.173, 0.151 and 0.226 ps at tt, slow and fast.
+
+Output gated before a code moves
+--------------------------------
+
+A recalibration by register, a ratio write or 1024 reference cycles out of lock lowered out_en and set band 16, V_mid and the new div_sel on the same reference edge. The review held that the last clk_out periods could then run in the new band, up to 17 % short (design review DR-31). The sequencer now has a gate phase: out_en falls first, and band, force and div_sel move two reference cycles later. out_en also waits one cycle in the run phase, so it never rises in the cycle after a code change. A check after every logic bench case asserts both rules from the traces. The old sequencer failed it in four cases (ratio_write, recalibrate_bit, drift_out_of_lock and registers), and so did a gate of one cycle. The ratio-write and recalibration cases used to require the search to start within two periods of the write, which the gate phase moves by design. They now check that out_en falls on the write and that the search starts two cycles later.
+
+The gating bench (``signoff sim signoff/pll.toml gating --corner C``, extracted ring, pll_outbuf into 200 fF) ran both orders at N = 24 and 32 at tt, slow and fast on commit a7946d4. out_en falls 20 ps after the falling edge of clk_int on which the gate's flop samples it, which gives a same-edge band step the most chance to shorten a passed pulse. The shortest clk_out period over the mean period before the event was:
+
+.. list-table:: Shortest clk_out period over the nominal, worst of N = 24 and 32 (gating bench, a7946d4)
+   :header-rows: 1
+
+   * - Order
+     - tt
+     - slow
+     - fast
+   * - band step on the same edge as out_en's fall
+     - 0.9995
+     - 0.9995
+     - 0.9984
+   * - band step two reference cycles later (the controller's order, row output_gate_period)
+     - 0.9995
+     - 0.9995
+     - 0.9996
+
+The short periods that the review expected do exist at clk_int, and they are deeper: where band bits move both ways (band 14 to 16 at slow) the ring runs up to 1.75 times fast for about 2.5 ns (shortest clk_int period 0.57 of nominal). They did not reach clk_out in either order, because the clk_int edge of the last pulse that the gate passes came 308 to 418 ps after the band step and moved by at most 1.1 ps. The step moves clk_int edges by more than a few picoseconds only from about 0.8 to 1.5 clock periods after it, and by then the gate is closed. The same-edge margin therefore holds only while out_en and the band bits leave the controller together. A band step ahead of out_en was not run, and the controller's order keeps two reference cycles between them.

@@ -185,8 +185,8 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-31
      - A recalibration lowers out_en and sets band 16 on the same reference edge, so the last output periods can run in the new band, up to 17 % short.
      - medium
-     - not yet: out_en first, codes two reference cycles later
-     - not yet: a logic bench assertion and a short transistor deck of ring, converter and buffer
+     - The sequencer lowers out_en first and moves band, force and div_sel two reference cycles later, and out_en never rises in the cycle after a code change. The gating bench found that the output gate's flop closes the gate before a same-edge band step reaches clk_int, so the short periods stayed off clk_out in both orders (design log, section "Output gated before a code moves").
+     - ``logic`` bench check run after every case; ``gating`` bench row ``output_gate_period`` at every corner, on the extracted ring
    * - DR-32
      - The crossings were last run on the circuits of 3bf9681, before the low-noise change.
      - medium
