@@ -259,7 +259,7 @@ Lock
 
 The controller then releases vctrl from V_mid, raises pump_en, restarts the divider on a reference edge and releases the detector half a period later. locked rises after 32 reference cycles in a row inside the detector's lock window, and out_en rises on the next cycle. clk_out therefore starts only after lock and always with a whole pulse. Lock comes at most 9.812 µs after the rise of reg_en, against 12 µs (loop model, worst of the three ratios and corners).
 
-A write to RATIO or to COMMAND bit 0 starts a new calibration with out_en low, so clk_out stops until the loop has locked at the new ratio. The same happens after 1024 reference cycles out of lock, and when rail_ok falls.
+A write to RATIO or to COMMAND bit 0 starts a new calibration with out_en low, so clk_out stops until the loop has locked at the new ratio. The same happens after 1024 reference cycles out of lock, and when rail_ok falls. out_en falls on the reference edge after the request, and band, force and div_sel move two reference cycles later, so that the output gate has closed before the ring leaves its band. In the gating bench (extracted ring, pll_outbuf into 200 fF, N = 24 and 32), the shortest clk_out period around such a stop was at least 0.9995 of the period before it at every corner (row output_gate_period).
 
 Dropout and relock
 ^^^^^^^^^^^^^^^^^^
