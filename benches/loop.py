@@ -388,8 +388,8 @@ def start_timing(corner):
     body = "\n".join([
         closedloop.supplies(),
         driver_lines,
-        f"Xbias vdd33 0 {nets['enable']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['enable']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        f"Xbias vdd33 0 {nets['enable']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias",
+        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['enable']} {nets['reg_fast']} vgate_ref iref_ok vrail rail_ok pll_reg",
         "* ring, divider and V-to-I current on the rail",
         closedloop.rail_load(RAIL_LOAD_OHM),
         "* bias currents into their consumers' input devices, the pump's through an ammeter",

@@ -115,9 +115,10 @@ def common(levels, sources):
     lines = [f'.include "{stdcells}"', ".option method=trap", "",
              "* supplies", "Vdd33 vdd33 0 {vdd33}", "Vdd vdd 0 {vdd}", "",
              "* bias cell, other outputs into diodes like their consumers'",
-             "Xbias vdd33 0 bias_en iref ir id ic io vgate_ref pll_bias",
+             "Xbias vdd33 0 bias_en iref ir id ic io vgate_ref iok pll_bias",
              "XDring ir ir 0 0 sg13_lv_nmos w=10u l=1u", "XDdiv id id 0 0 sg13_lv_nmos w=5u l=1u",
              "XDconv ic ic 0 0 sg13_lv_nmos w=5u l=1u", "XDout io io 0 0 sg13_lv_nmos w=5u l=1u",
+             "XRok iok 0 0 rppd w=1u l=404u b=0",
              "Cgate vgate_ref 0 4p", "Vbias_en bias_en_s 0 {vdd}", "XBbias_en bias_en bias_en_s vdd 0 sg13g2_buf_1", "",
              "* pump inputs through kit buffers"]
     for name in INPUTS:

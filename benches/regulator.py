@@ -54,8 +54,8 @@ XBen en_b en_s vdd 0 sg13g2_buf_2
 XBfast fast_b fast_s vdd 0 sg13g2_buf_2
 
 * cells under test
-Xbias vdd33 0 en_b ip ir id ic io vgate_ref pll_bias
-Xreg vdd33 vdd 0 ref_b en_b fast_b vgate_ref vrail rail_ok pll_reg
+Xbias vdd33 0 en_b ip ir id ic io vgate_ref iref_ok pll_bias
+Xreg vdd33 vdd 0 ref_b en_b fast_b vgate_ref iref_ok vrail rail_ok pll_reg
 
 * ring, divider and V-to-I stand-in, 220 Ohm of rppd draws 8.2 mA at 1.8 V
 Vload vrail load 0

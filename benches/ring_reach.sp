@@ -22,8 +22,8 @@ Vref_s ref_s 0 PULSE(0 {vdd} 5n 100p 100p 10.317n 20.833n)
 XBref ref ref_s vdd 0 sg13g2_buf_2
 
 * bias and rail
-Xbias vdd33 0 en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias
-Xreg vdd33 vdd 0 ref en fast vgate_ref vrail rail_ok pll_reg
+Xbias vdd33 0 en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias
+Xreg vdd33 vdd 0 ref en fast vgate_ref iref_ok vrail rail_ok pll_reg
 XMpump iref_pump iref_pump 0 0 sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * oscillator in its fastest band, code 0

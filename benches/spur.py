@@ -167,8 +167,8 @@ def bias_and_rail(nets):
     """Bias cell and regulator, the rail loaded as in the loop bench's settling run with the V-to-I on
     it, the filter on vctrl, and the bias outputs that the ring and dividers would take."""
     return "\n".join([
-        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        f"Xreg vdd33 vdd 0 {nets['ref']} {nets['reg_en']} {nets['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias",
+        f"Xreg vdd33 vdd 0 {nets['ref']} {nets['reg_en']} {nets['reg_fast']} vgate_ref iref_ok vrail rail_ok pll_reg",
         "Xfilter vctrl vc1 0 pll_filter",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
         "* ring and divider current on the rail, and the bias currents they take",

@@ -1,5 +1,5 @@
 * Delta-Vbe bias cell
-.subckt pll_bias vdd33 vss en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref
+.subckt pll_bias vdd33 vss en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok
 * Junction areas and perimeters of multi-finger devices are totals: w*0.34u and 2*(w+ng*0.34u).
 
 * level-shift en
@@ -74,6 +74,12 @@ XIrep vset vdd33 vss isolbox w=16u l=10u $ well around the replica
 XRset vset vss vss rppd w=2u l=83.6u b=0 $ 1.8 V at 162 uA, low enough to recharge the hold within 100 ns
 XCref vgate_ref vss cap_cmim w=36.5u l=36.5u $ 2 pF, feeds the refresh pulses
 
+* rail_ok threshold current, PTAT plus CTAT
+* A tenth of the setpoint current in the setpoint's PTAT to CTAT ratio, so the threshold that pll_reg makes
+* from it in rppd tracks the setpoint and needs only about 2 V of vdd33, where vgate_ref needs 2.9 V.
+XMokp iref_ok pg vdd33 vdd33 sg13_hv_pmos w=2.34u l=2u ad=0.7956p as=0.7956p pd=5.36u ps=5.36u $ 2.9 uA PTAT share
+XMokc iref_ok pc vdd33 vdd33 sg13_hv_pmos w=5.33u l=2u m=2 ad=1.8122p as=1.8122p pd=11.34u ps=11.34u $ 13.3 uA CTAT share
+
 * estimated wires
 Cwire_vgate_ref vgate_ref vss 30f
 Cwire_iref_pump iref_pump vss 30f
@@ -81,6 +87,7 @@ Cwire_iref_ring iref_ring vss 30f
 Cwire_iref_div iref_div vss 30f
 Cwire_iref_conv iref_conv vss 30f
 Cwire_iref_outconv iref_outconv vss 30f
+Cwire_iref_ok iref_ok vss 30f
 Cwire_en en vss 5f
 
 * start the isolated wells at 0 V

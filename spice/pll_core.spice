@@ -4,8 +4,8 @@
 + sel0 sel1 sync out_en clk_out cnt_clk div_clk early late ref_lost rail_ok vctrl
 
 * bias and rail
-Xbias vdd33 vss bias_en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias
-Xreg vdd33 vdd vss ref reg_en reg_fast vgate_ref vrail rail_ok pll_reg
+Xbias vdd33 vss bias_en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias
+Xreg vdd33 vdd vss ref reg_en reg_fast vgate_ref iref_ok vrail rail_ok pll_reg
 
 * detector, pump, filter
 Xpfd vdd vss ref div_clk rst up upb dn dnb early late ref_lost pll_pfd

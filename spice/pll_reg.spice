@@ -1,5 +1,5 @@
 * Pulse-refreshed rail regulator
-.subckt pll_reg vdd33 vdd vss ref en fast vgate_ref vrail rail_ok
+.subckt pll_reg vdd33 vdd vss ref en fast vgate_ref iref_ok vrail rail_ok
 * Junction areas and perimeters of multi-finger devices are totals: w*0.34u and 2*(w+ng*0.34u).
 
 * follower and hold
@@ -61,23 +61,42 @@ XMf1n fsab fsa vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2
 XMf2p fgb fsab vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the bypass gate
 XMf2n fgb fsab vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the bypass gate
 
-* setpoint sense for rail_ok
-* A small replica follower copies the rail setpoint without loading vgate_ref.
-XMref vdd33 vgate_ref sense sense sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ follower density at 16 uA
-XIref sense vdd33 vss isolbox w=8u l=8u $ well around the sense replica
-XRs1 sense tap vss rppd w=0.5u l=21.2u b=0 $ top 10 % of 111 kOhm
-XRs2 tap vss vss rppd w=0.5u l=191.6u b=0 $ tap at 0.9 of the setpoint
+* rail_ok threshold
+* iref_ok is a tenth of the setpoint current, so the threshold holds at its value down to about 2 V of
+* vdd33, where the rail is still far below it. Without the current the threshold falls to 0 V and
+* no_threshold forces rail_ok low and restarts the delay.
+XRthr iref_ok vss vss rppd w=1u l=404u b=0 $ 104 kOhm, the threshold at about 0.97 of the settled rail
+XMthp no_threshold vss vdd33 vdd33 sg13_hv_pmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3 uA pull-up
+XMthn no_threshold iref_ok vss vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ beats the pull-up above about 0.8 V of threshold
 
-* comparator
-XMca cmo vrail tail vss sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input pair
-XMcb cmd tap tail vss sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input pair
+* comparator, cmo high while the rail is above the threshold
+XMca cmo iref_ok tail vss sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input pair
+XMcb cmd vrail tail vss sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ input pair
 XMla cmo cmd vdd33 vdd33 sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load
 XMlb cmd cmd vdd33 vdd33 sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load
 XRtail tail vss vss rppd w=0.5u l=115u b=0 $ about 10 uA of tail
+XMi1p low_rail cmo vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores full swing
+XMi1n low_rail cmo vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ restores full swing
+
+* delay the rise, not the fall
+* A threshold from the bias cell's current ramps with the core after a restart while the held rail
+* sits above it, so the rail must stay above the threshold for longer than the core takes to settle.
+XMdlp delay low_rail vdd33 vdd33 sg13_hv_pmos w=0.3u l=20u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 1.5 uA, with Crise about 0.5 us at tt
+XMdln delay low_rail vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ empties Crise in a few ns
+XMdlk delay no_threshold vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ empties Crise in a few ns
+XCrise delay vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, about twice the core's settling from a third of its current
+XMi2p delay_b delay vdd33 vdd33 sg13_hv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long, so the slow ramp draws a few uA through both
+XMi2n delay_b delay vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, so the slow ramp draws a few uA through both
+
+* ok33 high only with the delay run out and the threshold present
+XMo1p ok33_mid delay_b vdd33 vdd33 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, twice the width
+XMo2p ok33 no_threshold ok33_mid vdd33 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, twice the width
+XMo1n ok33 delay_b vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+XMo2n ok33 no_threshold vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 
 * level-shift rail_ok to 1.2 V
-XMi3p ok33 cmo vdd33 vdd33 sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ restores full swing
-XMi3n ok33 cmo vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ restores full swing
+* ok33 reads high only when driven so, because a vdd33 too low to bias the comparator leaves
+* no_threshold at vdd33 and ok33 at 0 V.
 XMdnp okb ok33 vdd vdd sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ thick oxide takes 3.3 V of gate on the 1.2 V side
 XMdnn okb ok33 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one gate
 XIok rail_ok okb enb vdd vss sg13g2_nor2_1
@@ -85,6 +104,7 @@ XIok rail_ok okb enb vdd vss sg13g2_nor2_1
 * estimated wires
 Cwire_vrail vrail vss 60f
 Cwire_vgate_ref vgate_ref vss 30f
+Cwire_iref_ok iref_ok vss 30f
 Cwire_hold hold vss 15f
 Cwire_rail_ok rail_ok vss 10f
 Cwire_ref ref vss 5f
@@ -94,5 +114,5 @@ Cwire_fast fast vss 5f
 * start the isolated wells at 0 V
 * Without a hint the kit's isolbox diodes can send the operating point to a false solution
 * several volts below ground, and the first time step then fails.
-.nodeset v(vrail)=0 v(sense)=0
+.nodeset v(vrail)=0
 .ends pll_reg

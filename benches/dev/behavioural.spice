@@ -1,18 +1,19 @@
 * Behavioural stand-ins for loop development
 
 * bias: ideal currents and gate reference
-.subckt pll_bias vdd33 vss en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref
+.subckt pll_bias vdd33 vss en iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok
 Ipump vdd33 iref_pump 10u
 Iring vdd33 iref_ring 50u
 Idiv vdd33 iref_div 25u
 Iconv vdd33 iref_conv 25u
 Ioutconv vdd33 iref_outconv 25u
+Iok vdd33 iref_ok 16.2u
 Vgate vgate_ref vss 2.75
 Ren en vss 1meg
 .ends pll_bias
 
 * regulator: ideal rail
-.subckt pll_reg vdd33 vdd vss ref en fast vgate_ref vrail rail_ok
+.subckt pll_reg vdd33 vdd vss ref en fast vgate_ref iref_ok vrail rail_ok
 Vrail vrail_ideal vss 1.8
 Rrail vrail_ideal vrail 1
 Eok rail_ok vss vdd vss 1
@@ -20,6 +21,7 @@ Rref ref vss 1meg
 Ren en vss 1meg
 Rfast fast vss 1meg
 Rgate vgate_ref vss 275k
+Rok iref_ok vss 104k
 .ends pll_reg
 
 * detector: tri-state flip-flops with reset delay

@@ -214,12 +214,14 @@ def preset(vctrl, release_ns):
     ])
 
 
-def bias_loaded(enable, ring=True):
+def bias_loaded(enable, ring=True, threshold=True):
     """pll_bias with its outputs other than the pump's into diodes like their consumers' inputs. With
-    ring False, iref_ring is left for the real V-to-I (vctrl_load)."""
+    ring False, iref_ring is left for the real V-to-I (vctrl_load). With threshold False, iref_ok is
+    left for pll_reg, and otherwise it flows into the rail_ok threshold's rppd."""
     return "\n".join([
-        f"Xbias vdd33 0 {enable} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
+        f"Xbias vdd33 0 {enable} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias",
         "Xload_ring iref_ring iref_ring 0 0 sg13_lv_nmos w=10u l=1u" if ring else "",
+        "Xload_threshold iref_ok 0 0 rppd w=1u l=404u b=0" if threshold else "",
         "Xload_div iref_div iref_div 0 0 sg13_lv_nmos w=5u l=1u",
         "Xload_conv iref_conv iref_conv 0 0 sg13_lv_nmos w=5u l=1u",
         "Xload_outconv iref_outconv iref_outconv 0 0 sg13_lv_nmos w=5u l=1u",
@@ -228,10 +230,10 @@ def bias_loaded(enable, ring=True):
 
 def vctrl_load():
     """The V-to-I on vctrl, as the loop loads it, on its rail from pll_reg with the refresh
-    switch held closed. It takes iref_ring and vgate_ref from bias_loaded(..., ring=False) and the
-    shared driver nets of drivers()."""
+    switch held closed. It takes iref_ring, vgate_ref and iref_ok from bias_loaded(..., ring=False,
+    threshold=False) and the shared driver nets of drivers()."""
     return "\n".join([
-        "Xreg vdd33 vdd 0 level_low level_high level_high vgate_ref vrail rail_ok pll_reg",
+        "Xreg vdd33 vdd 0 level_low level_high level_high vgate_ref iref_ok vrail rail_ok pll_reg",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
         "Xload_ok ok_n rail_ok vbench 0 sg13g2_inv_1",
     ])
@@ -262,8 +264,9 @@ def oscillator(nets, points, div4_rail="vrail", rail_points=None, held=None):
         control = ["* control voltage on a noiseless source", f"Vset vctrl 0 DC {held:.5f} AC 1"]
     return "\n".join([
         *control,
-        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref {output} rail_ok pll_reg",
+        f"Xbias vdd33 0 {nets['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias",
+        f"Xreg vdd33 vdd 0 {nets['ref_idle']} {nets['reg_en']} {nets['reg_fast']} vgate_ref iref_ok {output} rail_ok "
+        "pll_reg",
         "Xvtoi vrail 0 vctrl iref_ring tail_a tail_b pll_vtoi",
         f"Xring vrail 0 tail_a tail_b {bits} o1p o1n o3p o3n pll_ring",
         *probe,
@@ -329,8 +332,8 @@ def settling(levels, delay_ns, table, ratio, rail_load_ohm):
         supplies(),
         driver_lines,
         reference(delay_ns),
-        f"Xbias vdd33 0 {pin['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref pll_bias",
-        f"Xreg vdd33 vdd 0 ref {pin['reg_en']} {pin['reg_fast']} vgate_ref vrail rail_ok pll_reg",
+        f"Xbias vdd33 0 {pin['bias_en']} iref_pump iref_ring iref_div iref_conv iref_outconv vgate_ref iref_ok pll_bias",
+        f"Xreg vdd33 vdd 0 ref {pin['reg_en']} {pin['reg_fast']} vgate_ref iref_ok vrail rail_ok pll_reg",
         f"Xpfd vdd 0 ref div_clk {pin['rst']} up upb dn dnb early late ref_lost pll_pfd",
         f"Xpump vdd 0 up upb dn dnb {pin['pump_en']} ref_lost {' '.join(pin[f'trim{bit}'] for bit in range(5))} "
         f"{pin['force0']} {pin['force1']} iref_pump vctrl vc1 pll_pump",

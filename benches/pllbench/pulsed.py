@@ -35,7 +35,7 @@ def deck(level, code, shifts):
     body = lambda options, scale: "\n".join([
         closedloop.supplies(),
         driver_lines,
-        closedloop.bias_loaded("level_high", ring=False),
+        closedloop.bias_loaded("level_high", ring=False, threshold=False),
         closedloop.vctrl_load(),
         closedloop.held_levels(),
         f"Vref_source ref_source 0 {detector.clock_pwl(detector.cycles(ref_rises), stop)}",
