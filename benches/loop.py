@@ -50,7 +50,7 @@ PULSE_CODE = 18
 # fit within 1 % at every corner
 FILTER_FREQUENCIES = "ac dec 2 200k 2meg"
 START_EDGE_NS = 10.0
-START_STOP_NS = 1500.0
+START_STOP_NS = 3000.0
 SETTLED_SHARE = 0.01
 
 # Loop runs
@@ -406,12 +406,12 @@ def start_timing(corner):
         f".tran 0.5n {START_STOP_NS}n 0 1n",
         ".control",
         "run",
-        "wrdata start.txt i(Vsense) v(vrail) v(rail_ok) i(Vsense_ring)",
+        "wrdata start.txt i(Vsense) v(vrail) v(rail_ok) i(Vsense_ring) v(iref_ok)",
         ".endc",
     ])
     folder = corner.within("start")
     spice.run(folder, "start", "* bias and rail start", body)
-    table = spice.read_table(folder.folder / "start.txt", ["current", "rail", "ok", "ring"])
+    table = spice.read_table(folder.folder / "start.txt", ["current", "rail", "ok", "ring", "threshold"])
     edge = (START_EDGE_NS + 0.05) * 1e-9
     pump = closedloop.settle_delay(table["time"], table["current"], edge, SETTLED_SHARE)
     ring = closedloop.settle_delay(table["time"], table["ring"], edge, SETTLED_SHARE)
@@ -420,10 +420,14 @@ def start_timing(corner):
     rises = measure.crossings(table["time"], table["ok"], corner.vdd / 2, "rise")
     rises = rises[rises > edge]
     check(rises.size > 0, "rail_ok never rises")
+    share, rise = closedloop.rail_ok_timing(table["time"], table["rail"], table["threshold"], table["ok"], edge,
+                                            corner.vdd / 2)
     spice.say(BENCH, f"start: bias settled {bias * 1e9:.0f} ns (pump reference {pump * 1e9:.0f} ns, ring reference "
                      f"{ring * 1e9:.0f} ns), rail to {rail:.3f} V with {tau * 1e9:.0f} ns, "
-                     f"rail_ok {(rises[0] - edge) * 1e9:.0f} ns after the enables")
-    return {"bias_delay_s": bias, "rail_tau_s": tau, "rail_ok_delay_s": float(rises[0] - edge)}
+                     f"rail_ok {(rises[0] - edge) * 1e9:.0f} ns after the enables, threshold at {share:.4f} of the rail, "
+                     f"rail_ok {rise * 1e9:.0f} ns after the rail passes it")
+    start = {"bias_delay_s": bias, "rail_tau_s": tau, "rail_ok_delay_s": float(rises[0] - edge)}
+    return start, {"rail_ok_share": share, "rail_ok_rise_s": rise}
 
 
 # Characterisation
@@ -524,7 +528,9 @@ class Characterisation:
             "force_v": self.jobs["force"].result(),
             # One cnt_clk period at the lowest ratio, the bound of the restart in the divider's design
             "divider": {"restart_residual_s": 4 / (min(closedloop.RATIOS) * REFERENCE_HZ)},
-            "start": self.jobs["start"].result(),
+            "start": self.jobs["start"].result()[0],
+            # rail_ok as the circuit makes it, for the model's supply
+            "supply": self.jobs["start"].result()[1],
         }
         closedloop.write_parameters(self.parameters_path, self.values)
         spice.say(BENCH, f"parameters from the {self.corner.view} at corner {self.corner.name} in {self.parameters_path}")
@@ -583,6 +589,8 @@ class Characterisation:
         for name, level in zip(("lo", "hi"), (V_LO, V_HI)):
             print(f"pump_balance_{name}_ps = {self.pulses[level][2] * 1e12:.1f}")
         print(f"rail_ok_delay_ns = {self.values['start']['rail_ok_delay_s'] * 1e9:.1f}")
+        print(f"rail_ok_rise_ns = {self.values['supply']['rail_ok_rise_s'] * 1e9:.1f}")
+        print(f"rail_ok_share = {self.values['supply']['rail_ok_share']:.4f}")
         if self.noise_runs:
             for ratio, kick in self.kicks.items():
                 print(f"kick_sensitivity_n{ratio}_ps_per_fc = {kick['rms'] * 1e-3:.4f}")

@@ -395,6 +395,48 @@ def test_rise_constant_of_an_exponential():
     assert final == pytest.approx(1.8, rel=1e-6)
 
 
+def _start_run(ok_delay):
+    time = numpy.linspace(0, 3e-6, 30001)
+    rail = numpy.where(time < 0.2e-6, 0.0, 1.8 * (1 - numpy.exp(-(time - 0.2e-6) / 0.1e-6)))
+    threshold = numpy.full(time.size, 0.965 * 1.8)
+    crossing = 0.2e-6 + 0.1e-6 * math.log(1 / (1 - 0.965))
+    ok = numpy.where(time < crossing + ok_delay, 0.0, 1.2)
+    return time, rail, threshold, ok, crossing
+
+
+def test_rail_ok_timing_of_a_delayed_comparator():
+    print("closedloop: rail_ok's share and rise delay from a rail with a known crossing")
+    time, rail, threshold, ok, _ = _start_run(0.5e-6)
+    share, rise = closedloop.rail_ok_timing(time, rail, threshold, ok, 0.2e-6, 0.6)
+    assert share == pytest.approx(0.965, rel=1e-4)
+    assert rise == pytest.approx(0.5e-6, abs=2e-9)
+    _, short = closedloop.rail_ok_timing(time, rail, threshold, numpy.where(time < 1.0e-6, 0.0, 1.2), 0.2e-6, 0.6)
+    assert short < rise
+
+
+def test_rail_ok_timing_refuses_an_early_rail_ok():
+    print("closedloop: a rail_ok that rises before the rail reaches its threshold fails")
+    time, rail, threshold, _, crossing = _start_run(0.0)
+    early = numpy.where(time < crossing - 50e-9, 0.0, 1.2)
+    with pytest.raises(ValueError, match="before the rail"):
+        closedloop.rail_ok_timing(time, rail, threshold, early, 0.2e-6, 0.6)
+
+
+def test_rail_ok_timing_refuses_garbled_runs():
+    print("closedloop: no rise, a threshold above the rail, NaN or short inputs fail")
+    time, rail, threshold, ok, _ = _start_run(0.5e-6)
+    with pytest.raises(ValueError, match="never rises"):
+        closedloop.rail_ok_timing(time, rail, threshold, numpy.zeros(time.size), 0.2e-6, 0.6)
+    with pytest.raises(ValueError, match="threshold ends"):
+        closedloop.rail_ok_timing(time, rail, threshold * 1.1, ok, 0.2e-6, 0.6)
+    broken = rail.copy()
+    broken[100] = numpy.nan
+    with pytest.raises(ValueError):
+        closedloop.rail_ok_timing(time, broken, threshold, ok, 0.2e-6, 0.6)
+    with pytest.raises(ValueError):
+        closedloop.rail_ok_timing(time, rail[:-1], threshold, ok, 0.2e-6, 0.6)
+
+
 def test_rise_constant_refuses_a_falling_value():
     time = numpy.linspace(0, 1e-6, 101)
     with pytest.raises(ValueError):
@@ -445,6 +487,9 @@ def test_parameters_survive_writing_and_reading(tmp_path):
     path = tmp_path / "params.json"
     closedloop.write_parameters(path, parameters())
     assert closedloop.read_parameters(path) == parameters()
+    values = parameters() | {"supply": {"rail_ok_share": 0.962, "rail_ok_rise_s": 0.55e-6}}
+    closedloop.write_parameters(path, values)
+    assert closedloop.read_parameters(path) == values
 
 
 def garble(change):
@@ -473,6 +518,10 @@ GARBLED_PARAMETERS = {
     "balance short": lambda p: p["pump"].update(balance_s=[0.0, 0.0]),
     "balance nan": lambda p: p["pump"]["balance_s"].__setitem__(1, math.nan),
     "balance beyond 1 ns": lambda p: p["pump"]["balance_s"].__setitem__(1, 2e-9),
+    "supply share above 1": lambda p: p.update(supply={"rail_ok_share": 1.2, "rail_ok_rise_s": 0.5e-6}),
+    "supply negative rise": lambda p: p.update(supply={"rail_ok_share": 0.96, "rail_ok_rise_s": -1e-9}),
+    "supply text": lambda p: p.update(supply={"rail_ok_share": "0.96"}),
+    "supply not a section": lambda p: p.update(supply=[0.96]),
 }
 
 

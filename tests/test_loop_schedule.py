@@ -108,7 +108,8 @@ def test_loop_bench_prints_no_band_law_error(recorder, capsys):
     characterisation = loop.Characterisation(None, None, check_bands=())
     characterisation.fit_error = None
     characterisation.values = {"pump": {"leakage_a": 1e-9}, "detector": {"reset_overlap_s": 6e-10, "window_s": 3e-10},
-                               "start": {"rail_ok_delay_s": 2.5e-7}}
+                               "start": {"rail_ok_delay_s": 2.5e-7},
+                               "supply": {"rail_ok_share": 0.962, "rail_ok_rise_s": 5.5e-7}}
     characterisation.idle_leakage = 1e-9
     characterisation.pulses = {level: (40e-6, 42e-6, 1e-11) for level in (loop.V_LO, loop.V_MID, loop.V_HI)}
     characterisation.report()

@@ -610,6 +610,43 @@ def rise_constant(time, value, start):
     return float((times[1] - times[0]) / math.log(9)), final
 
 
+def rail_ok_timing(time, rail, threshold, ok, start, level):
+    """rail_ok's comparator share and rise delay from a start run: the threshold over the rail at the
+    end of the run, and the time from the rail's crossing of that share of its final value to the
+    first rise of ok through level after start."""
+    time = _finite_array("time", time, 2)
+    rail = _finite_array("rail", rail, 2)
+    threshold = _finite_array("threshold", threshold, 2)
+    ok = _finite_array("rail_ok", ok, 2)
+    if not rail.size == threshold.size == ok.size == time.size:
+        raise LoopError("rail, threshold and rail_ok must match the time axis")
+    final = float(rail[-1])
+    if final <= 0 or not 0 < threshold[-1] < final:
+        raise LoopError(f"the threshold ends at {threshold[-1]:.4g} V against a rail of {final:.4g} V")
+    share = float(threshold[-1]) / final
+
+    # first rise of rail_ok, and the rail's crossing of the threshold before it
+    after = time >= start
+    rises = [when for when in _rising_edges(time[after], ok[after], level)]
+    if not rises:
+        raise LoopError("rail_ok never rises after the start")
+    crossed = _rising_edges(time[after], rail[after], share * final)
+    if not crossed:
+        raise LoopError("the rail never reaches its threshold")
+    rise = rises[0] - crossed[0]
+    if rise < -2e-9:
+        raise LoopError(f"rail_ok rises {-rise * 1e9:.1f} ns before the rail reaches its threshold")
+    return share, max(0.0, rise)
+
+
+def _rising_edges(time, value, level):
+    """Times at which value rises through level, interpolated between samples."""
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = numpy.nonzero(below & above)[0]
+    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])) for i in index]
+
+
 def settle_delay(time, value, start, share):
     """Time from start after which value stays within share of its final value. The value must stay
     within that share over the last tenth of the run, or it is still moving."""
@@ -708,6 +745,14 @@ def check_parameters(parameters):
     start = _section(parameters, "start", ("bias_delay_s", "rail_tau_s", "rail_ok_delay_s"))
     for key in ("bias_delay_s", "rail_tau_s", "rail_ok_delay_s"):
         _number(f"start {key}", start[key], positive=True)
+
+    # the supply section is optional, and the model bench writes rail_ok's share and rise delay
+    if "supply" in parameters:
+        supply = _section(parameters, "supply", ())
+        if "rail_ok_share" in supply and not 0 < _number("supply rail_ok_share", supply["rail_ok_share"]) < 1:
+            raise LoopError("supply rail_ok_share must lie between 0 and 1")
+        if "rail_ok_rise_s" in supply and _number("supply rail_ok_rise_s", supply["rail_ok_rise_s"]) < 0:
+            raise LoopError("supply rail_ok_rise_s must not be negative")
     return parameters
 
 
