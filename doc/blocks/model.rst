@@ -139,7 +139,7 @@ rail_ok rises ``start.rail_ok_delay_s`` after reg_en when the bias has already s
 is zero when the rail's charge to the threshold and the rise delay take longer than that, as they
 do with the defaults.
 
-These supply figures are named parameters of the ``supply`` section (see Parameters). With the
+These supply figures are named parameters of the ``supply`` section (see Parameters). The model bench writes two of them from its start run at each corner, so that the model's rail_ok is the circuit's: ``rail_ok_share`` is the comparator's threshold (the voltage of ``iref_ok`` on its resistor in ``pll_reg``) over the settled rail, and ``rail_ok_rise_s`` is the time from the rail's crossing of that share to the rise of rail_ok. In development runs of that start deck on the circuits of 02d07fc they were 0.9668 and 0.488 µs at tt, 0.9759 and 0.741 µs at slow and 0.9599 and 0.304 µs at fast, with rail_ok 1.004, 1.449 and 0.675 µs after the enables. The defaults below serve the project's tt file, which has no such section. With the
 defaults and the project's tt file, rail_ok rises 0.619 µs after reg_en: the bias cell's 0.05 µs,
 0.335 µs for the rail to reach 0.965 of 1.8 V, and the rise delay of 0.234 µs. With
 ``rail_ok_share`` at 0.9 and no rise delay, a vdd33 step gives exactly the figures of the model
