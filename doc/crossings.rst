@@ -1423,6 +1423,843 @@ Of the 8 runs, 3 pass. The pump bench misses rows at every crossing, and the spu
      - 274
      -
 
+Runs on the circuits of 93a08a8
+-------------------------------
+
+The pump, regulator, ring reach, spur, divider, supply and ring sweep benches were run again at the four crossings on commit 93a08a8, whose regulator compares the rail with a copy of the setpoint current (the note Bias cell and ring-rail regulator, section Regulator) and whose bias cell has the output ``iref_ok`` for it. These are the benches whose blocks changed since 3bf9681. The detector did not change and was not run again. The powerup and gating benches are new and are not part of ``make crossings``. Four instances of the script ran at once, one a crossing, with every simulator run taking one of the machine's eight cores from the shared set, and each crossing took 27 to 30 minutes of wall time and 2,370 to 2,900 CPU seconds.
+
+Of the 28 runs, 24 pass. The pump bench misses pump_pulsed_match or pump_static_error at every crossing, as on 306bb10 and with the same figures to within 0.05 ps, because the pump and its drive did not change. Every other row holds at every crossing. The spur bench at slow_cold, which failed on 306bb10, ran all eight mismatch samples this time, and its admittance decks converged at every level.
+
+.. list-table:: Rows at the crossings, circuits of 93a08a8 (signoff sim, one run each)
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Row
+     - Figure
+     - Limit
+     - Result
+     - View
+     - Command
+   * - slow_cold
+     - pump
+     - pump_match
+     - 1.447 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_pulsed_match
+     - 12.2 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - slow_cold
+     - pump
+     - pump_static_error
+     - 66.72 ps
+     - at most 30
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner slow --at temp=-40``
+   * - fast_hot_low
+     - pump
+     - pump_match
+     - 1.231 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_pulsed_match
+     - 10.91 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - pump
+     - pump_static_error
+     - 62.62 ps
+     - at most 30
+     - miss
+     - schematic
+     - ``signoff sim signoff/pll.toml pump --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - pump
+     - pump_match
+     - 1.074 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_pulsed_match
+     - 4.356 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - pump
+     - pump_static_error
+     - 80.44 ps
+     - at most 30
+     - miss
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_match
+     - 1.887 %
+     - at most 4
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_pulsed_match
+     - 18.04 %
+     - at most 5
+     - miss
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - pump
+     - pump_static_error
+     - 25.79 ps
+     - at most 30
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml pump --corner slow_bcs_passives``
+   * - slow_cold
+     - regulator
+     - regulator_gate_headroom
+     - 0.418018 V
+     - at least 0.3
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml regulator --corner slow --at temp=-40``
+   * - slow_cold
+     - regulator
+     - regulator_rail_error
+     - 1.46114 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml regulator --corner slow --at temp=-40``
+   * - fast_hot_low
+     - regulator
+     - regulator_gate_headroom
+     - 0.572949 V
+     - at least 0.3
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml regulator --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - regulator
+     - regulator_rail_error
+     - 2.03199 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim signoff/pll.toml regulator --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - regulator
+     - regulator_gate_headroom
+     - 0.88814 V
+     - at least 0.3
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml regulator --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - regulator
+     - regulator_rail_error
+     - 0.542677 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml regulator --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - regulator
+     - regulator_gate_headroom
+     - 0.416679 V
+     - at least 0.3
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml regulator --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - regulator
+     - regulator_rail_error
+     - 1.84559 %
+     - at most 5
+     - pass
+     - schematic
+     - ``signoff sim tests/cases/crossings.toml regulator --corner slow_bcs_passives``
+   * - slow_cold
+     - ring_reach
+     - ring_reach_drawn
+     - 2087.38 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/ring.toml ring --corner slow --at temp=-40``
+   * - fast_hot_low
+     - ring_reach
+     - ring_reach_drawn
+     - 2758.46 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/ring.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - ring_reach
+     - ring_reach_drawn
+     - 2185.79 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings_ring.toml ring --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - ring_reach
+     - ring_reach_drawn
+     - 2615.75 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings_ring.toml ring --corner slow_bcs_passives``
+   * - slow_cold
+     - spur
+     - reference_spur
+     - -66.19 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner slow --at temp=-40``
+   * - slow_cold
+     - spur
+     - reference_spur_mismatch
+     - -63.27 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner slow --at temp=-40``
+   * - fast_hot_low
+     - spur
+     - reference_spur
+     - -67.73 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - spur
+     - reference_spur_mismatch
+     - -65.33 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml spur --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - spur
+     - reference_spur
+     - -69 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - spur
+     - reference_spur_mismatch
+     - -67.82 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - spur
+     - reference_spur
+     - -63.23 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - spur
+     - reference_spur_mismatch
+     - -62.3 dBc
+     - at most -35
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml spur --corner slow_bcs_passives``
+   * - slow_cold
+     - divider
+     - divider_lv_stress
+     - 1.1888 V
+     - at most 1.32
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
+   * - slow_cold
+     - divider
+     - divider_count
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
+   * - slow_cold
+     - divider
+     - divider_sensitivity
+     - 3.099
+     - at least 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
+   * - slow_cold
+     - divider
+     - divider_restart
+     - 0.673
+     - at most 1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner slow --at temp=-40``
+   * - fast_hot_low
+     - divider
+     - divider_lv_stress
+     - 1.2497 V
+     - at most 1.32
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - divider
+     - divider_count
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - divider
+     - divider_sensitivity
+     - 2.315
+     - at least 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - divider
+     - divider_restart
+     - 0.49
+     - at most 1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml divider --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - divider
+     - divider_lv_stress
+     - 1.2955 V
+     - at most 1.32
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - divider
+     - divider_count
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - divider
+     - divider_sensitivity
+     - 2.36
+     - at least 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - divider
+     - divider_restart
+     - 0.567
+     - at most 1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_lv_stress
+     - 1.2389 V
+     - at most 1.32
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_count
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_sensitivity
+     - 2.945
+     - at least 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - divider
+     - divider_restart
+     - 0.643
+     - at most 1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml divider --corner slow_bcs_passives``
+   * - slow_cold
+     - supply
+     - supply_ripple_jitter
+     - 0.2099 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml supply --corner slow --at temp=-40``
+   * - fast_hot_low
+     - supply
+     - supply_ripple_jitter
+     - 0.1577 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml supply --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - supply
+     - supply_ripple_jitter
+     - 0.1809 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml supply --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - supply
+     - supply_ripple_jitter
+     - 0.1542 ps
+     - at most 1.5
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml supply --corner slow_bcs_passives``
+   * - slow_cold
+     - ring_sweep
+     - output_coverage_low
+     - 716.6 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - output_coverage_high
+     - 2082.2 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - band_overlap
+     - 78.7 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - lock_over_temperature
+     - 4.82 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.968
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - slow_cold
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.031
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner slow --at temp=-40``
+   * - fast_hot_low
+     - ring_sweep
+     - output_coverage_low
+     - 1082.9 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - output_coverage_high
+     - 2753.2 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - band_overlap
+     - 67.9 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - lock_over_temperature
+     - 4.64 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.972
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_hot_low
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.017
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim signoff/pll.toml ring --corner fast --at temp=85 --at vdd=1.14 --at vdd33=3.135``
+   * - fast_wcs_passives
+     - ring_sweep
+     - output_coverage_low
+     - 724.8 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - output_coverage_high
+     - 2180.4 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - band_overlap
+     - 78.7 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - lock_over_temperature
+     - 3.83 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.964
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - fast_wcs_passives
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.032
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner fast_wcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - output_coverage_low
+     - 1059.9 MHz
+     - at most 1152
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - output_coverage_high
+     - 2610.2 MHz
+     - at least 1536
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - band_overlap
+     - 68.9 %
+     - at least 15
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - lock_over_temperature
+     - 5.51 %
+     - at least 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - ring_latch_free
+     - 0
+     - at most 0
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - ring_gain_linearity_low
+     - 0.935
+     - at least 0.9
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+   * - slow_bcs_passives
+     - ring_sweep
+     - ring_gain_linearity_high
+     - 1.028
+     - at most 1.1
+     - pass
+     - extracted ring, other blocks schematic
+     - ``signoff sim tests/cases/crossings.toml ring --corner slow_bcs_passives``
+
+.. list-table:: Runs at the crossings, circuits of 93a08a8
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Verdict
+     - CPU (s)
+     - Wall (s)
+     - Reason
+   * - slow_cold
+     - pump
+     - miss
+     - 169.4
+     - 174.3
+     -
+   * - fast_hot_low
+     - pump
+     - miss
+     - 151.2
+     - 155.1
+     -
+   * - fast_wcs_passives
+     - pump
+     - miss
+     - 169.2
+     - 173.3
+     -
+   * - slow_bcs_passives
+     - pump
+     - miss
+     - 157.5
+     - 162
+     -
+   * - slow_cold
+     - regulator
+     - pass
+     - 35.1
+     - 34.8
+     -
+   * - fast_hot_low
+     - regulator
+     - pass
+     - 27
+     - 26.5
+     -
+   * - fast_wcs_passives
+     - regulator
+     - pass
+     - 33.5
+     - 33.2
+     -
+   * - slow_bcs_passives
+     - regulator
+     - pass
+     - 27.1
+     - 26.7
+     -
+   * - slow_cold
+     - ring_reach
+     - pass
+     - 75.4
+     - 110.8
+     -
+   * - fast_hot_low
+     - ring_reach
+     - pass
+     - 60.2
+     - 63
+     -
+   * - fast_wcs_passives
+     - ring_reach
+     - pass
+     - 67.6
+     - 91.4
+     -
+   * - slow_bcs_passives
+     - ring_reach
+     - pass
+     - 54.4
+     - 58.1
+     -
+   * - slow_cold
+     - spur
+     - pass
+     - 1301
+     - 896.7
+     -
+   * - fast_hot_low
+     - spur
+     - pass
+     - 1045
+     - 745.9
+     -
+   * - fast_wcs_passives
+     - spur
+     - pass
+     - 1080.7
+     - 716.1
+     -
+   * - slow_bcs_passives
+     - spur
+     - pass
+     - 975.5
+     - 754.1
+     -
+   * - slow_cold
+     - divider
+     - pass
+     - 543.2
+     - 227.3
+     -
+   * - fast_hot_low
+     - divider
+     - pass
+     - 392.4
+     - 244.6
+     -
+   * - fast_wcs_passives
+     - divider
+     - pass
+     - 475.4
+     - 239.6
+     -
+   * - slow_bcs_passives
+     - divider
+     - pass
+     - 355.9
+     - 239.2
+     -
+   * - slow_cold
+     - supply
+     - pass
+     - 360.9
+     - 204.3
+     -
+   * - fast_hot_low
+     - supply
+     - pass
+     - 381.7
+     - 211.8
+     -
+   * - fast_wcs_passives
+     - supply
+     - pass
+     - 385.2
+     - 293.7
+     -
+   * - slow_bcs_passives
+     - supply
+     - pass
+     - 390.1
+     - 221.3
+     -
+   * - slow_cold
+     - ring_sweep
+     - pass
+     - 417.6
+     - 154.8
+     -
+   * - fast_hot_low
+     - ring_sweep
+     - pass
+     - 427.4
+     - 172.3
+     -
+   * - fast_wcs_passives
+     - ring_sweep
+     - pass
+     - 427.5
+     - 166.8
+     -
+   * - slow_bcs_passives
+     - ring_sweep
+     - pass
+     - 409.1
+     - 218.7
+     -
+
 Cases to look at
 ----------------
 
