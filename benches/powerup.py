@@ -8,8 +8,8 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from pllbench.measure import MeasureError, crossings, finite_number, waveform  # noqa: E402
-from pllbench.spice import (CPU_SECONDS, Corner, SimulationError, cpu_seconds, fail, measures,  # noqa: E402
-                             read_table, run_retried, say)
+from pllbench.spice import (CPU_SECONDS, Corner, SimulationError, cpu_seconds, fail, read_table,  # noqa: E402
+                             run_retried, say)
 
 BENCH = "powerup"
 PERIOD = 1e9 / 48e6  # ns
@@ -29,12 +29,11 @@ SETTLED_WINDOW = 200.0
 SETTLED_SPAN = 1000.0
 SETTLED_TOLERANCE = 0.003
 
-# Saved vectors of each run. Saving the devices' thresholds at every point costs about a third more
-# CPU, so the bias pulse run prints them at its end, when the core has settled again.
+# Saved vectors of each run, with the thresholds of the start-up device and the bypass where the core starts
 RAIL = {"vdd33": "v(vdd33)", "vrail": "v(vrail)", "rail_ok": "v(rail_ok)", "vgate_ref": "v(vgate_ref)"}
 CORE = {"kick": "v(xbias.kick)", "pg": "v(xbias.pg)", "rg": "v(xbias.rg)", "tmr": "v(xbias.tmr)"}
 THRESHOLDS = {"kick_vth": "@n.xbias.xmsu.nsg13_hv_nmos[vth]", "bypass_vth": "@n.xbias.xmrfb.nsg13_hv_pmos[vth]"}
-SAVED = {"ramp": RAIL | CORE | THRESHOLDS, "bias": RAIL | CORE, "reg": RAIL}
+SAVED = {"ramp": RAIL | CORE | THRESHOLDS, "bias": RAIL | CORE | THRESHOLDS, "reg": RAIL}
 TITLES = {"ramp": "vdd33 ramped from 0", "bias": "bias_en pulsed low", "reg": "reg_en pulsed low"}
 
 
@@ -82,12 +81,11 @@ def deck_body(run_name, setpoint=None, options="", scale=1.0):
     else:
         analysis = f"tran {50 * scale:.4g}p {PULSE_STOP}n 0 {0.5 * scale:.4g}n"
     vectors = " ".join(SAVED[run_name].values())
-    thresholds = ""
-    if run_name == "bias":
-        thresholds = "\n".join([f"let {name} = {vector}" for name, vector in THRESHOLDS.items()]
-                                + [f"print {' '.join(THRESHOLDS)}"])
+    # Gear, because trap rings on the logic nodes at these steps. With trap the rail's recovery after a
+    # pulse moved by up to 40 mV between steps of 0.1 and 0.5 ns, and some runs stopped on a time step
+    # too small. At 0.5 ns gear stays within 8 mV of trap at 0.05 ns 700 ns into the recovery.
     return f"""
-.option method=trap {options}
+.option method=gear {options}
 
 * supplies and sources
 {sources(run_name, setpoint)}
@@ -119,7 +117,6 @@ XNoutconv io io 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 save {vectors}
 {analysis}
 wrdata {run_name}.dat {vectors}
-{thresholds}
 .endc
 """
 
@@ -212,16 +209,11 @@ def bypass_after_kick(data):
 
 
 def simulate(corner, run_name, setpoint=None):
-    text = run_retried(corner, run_name, f"* power-up bench, {TITLES[run_name]}",
-                       lambda options, scale: deck_body(run_name, setpoint, options, scale))
+    run_retried(corner, run_name, f"* power-up bench, {TITLES[run_name]}",
+                lambda options, scale: deck_body(run_name, setpoint, options, scale))
     say(BENCH, f"{run_name}: {CPU_SECONDS[run_name]:.0f} s of CPU")
     data = read_table(corner.folder / f"{run_name}.dat", list(SAVED[run_name]))
     data["time"] = data["time"] * 1e9
-
-    # thresholds at the end of the run, held over the run
-    if run_name == "bias":
-        for name, value in measures(text, list(THRESHOLDS)).items():
-            data[name] = numpy.full(data["time"].size, value)
     return data
 
 
