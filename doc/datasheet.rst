@@ -101,7 +101,7 @@ Pins of pll_core
      - high when no reference edge has come for 16.6 to 25.5 ns over the corners (detector bench). It resets the detector and stops the pump.
    * - rail_ok
      - out
-     - the ring rail is above 0.9 of its setpoint
+     - the ring rail is within 5 % of its setpoint
    * - vctrl
      - analog
      - control voltage, for observation only. Any load on it adds to the filter's C2.
@@ -245,7 +245,7 @@ Operation
 Power-up
 ^^^^^^^^
 
-You apply both supplies and the reference with por_n low, and then release por_n. The controller holds div_sync high for 4 more cycles, because the divider's arm flop powers up at random, and then raises bias_en and reg_en with reg_fast high. The rail reaches 0.9 of its setpoint, and rail_ok rises, 0.20 to 0.30 µs later (model bench's start run at the three corners, schematics). The controller waits a further 0.5 µs and then lowers reg_fast, so that the refresh pulses hold the rail from then on. If rail_ok does not come within 256 cycles (5.3 µs), STATUS bit 2 is set and the sequence goes on. A 3.3 V supply that comes late is therefore followed by a full start once rail_ok rises.
+You apply both supplies and the reference with por_n low, and then release por_n. The controller holds div_sync high for 4 more cycles, because the divider's arm flop powers up at random, and then raises bias_en and reg_en with reg_fast high. rail_ok rises once the rail has stayed above about 0.97 of its setpoint for about 0.5 µs, 0.67 to 1.45 µs after reg_en (regulator bench at the three corners, schematics). The controller waits a further 0.5 µs and then lowers reg_fast, so that the refresh pulses hold the rail from then on. If rail_ok does not come within 256 cycles (5.3 µs), STATUS bit 2 is set and the sequence goes on. A 3.3 V supply that comes late is therefore followed by a full start once rail_ok rises.
 
 The RATIO register selects N. A write before the calibration starts is taken by it, and you can leave the reset value for N = 32.
 

@@ -161,7 +161,7 @@ The plan was reviewed against the specification before design work started, by w
      - The filter on the ring mirror's gate had its bypass timed from enable alone. With a slow 3.3 V ramp while ``bias_en`` is already high, or a core that restarts without ``bias_en`` toggling, the timer is charged and the gate follows ``pg`` only through 1 MOhm and 2 pF (about 2.4 us), so the ring current could still be settling during the band search.
      - medium
      - The timer is also emptied while the core's start-up kick is high, so the bypass closes whenever the core starts. The model bench's start deck reads the ring's reference as well as the pump's, and the bias counts as settled when both are.
-     - ``model`` bench start figures (``start.bias_delay_s``) and the cold-lock rows at every corner. A slow 3.3 V ramp and a short ``bias_en`` pulse are not simulated.
+     - ``model`` bench start figures (``start.bias_delay_s``) and the cold-lock rows at every corner. The ``powerup`` bench prints the bypass's opening against the kick's end in a 50 µs ramp and after a 100 ns ``bias_en`` pulse, without a row. In the ramp the bypass opens before the core starts, and at slow it stays open after the pulse (bias and regulator note, section Power-up bench).
    * - DR-27
      - The split pair's degeneration, one 4/13 um rppd with a bend, came to about 2.0 kOhm instead of an eighth of the first 13.9 kOhm, because a bend's resistance grows with the strip's width. The tuning fell by about 11 % (the CI run of 520cf6b read 493 against 550 MHz/V at 1.536 GHz and tt) and the drift headroom with it (2.88 % against 5.64 % at tt).
      - medium
@@ -180,8 +180,8 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-30
      - rail_ok compares the rail with a replica of vgate_ref, whose mirrors on vdd33 drop out below about 3.0 V. With vdd33 ramped from 0 over 50 us, rail_ok rises for good with the rail at 0.27 to 0.45 V, and at tt and slow it is high for 1 to 3 us with the rail at 0 V, so the controller can calibrate on a starved rail.
      - high
-     - not yet: rail_ok against the setpoint in absolute terms, and the model ramping vdd33
-     - not yet: a regulator bench row with vdd33 ramped, and a logic bench case with a 200 us ramp
+     - rail_ok compares the rail with a copy of the setpoint current in rppd, at 0.96 to 0.98 of the settled rail, which needs only about 2 V of vdd33. Without that current rail_ok is held low, and it rises only after the rail has stayed above the threshold for about 0.5 µs, so a core that restarts under a held rail has settled first. Not yet: the model ramping vdd33.
+     - ``powerup`` bench rows ``rail_ok_supply_ramp``, ``rail_ok_bias_restart`` and ``rail_ok_reg_restart`` at every corner. Not yet: a logic bench case with a 200 µs ramp
    * - DR-31
      - A recalibration lowers out_en and sets band 16 on the same reference edge, so the last output periods can run in the new band, up to 17 % short.
      - medium

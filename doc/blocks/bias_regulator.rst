@@ -37,6 +37,10 @@ A third hv nMOS of the same size takes its gate from the cascode line and runs a
      - 29 µA
      - 133 µA
      - vgate_ref
+   * - iref_ok
+     - 2.9 µA
+     - 13.3 µA
+     - ``rail_ok`` threshold in ``pll_reg``
 
 In this model the Vbe of the core changes by only about −0.55 mV/K, because the core current is PTAT. The CTAT current then falls by about 750 ppm/K while the PTAT current rises by 3300 ppm/K, so a flat sum needs a CTAT share of about 82 %, not the 58 % that the textbook slope of −1.8 mV/K would suggest. Both currents are set by rppd, as is R1 of the loop filter, so Icp·R1 follows the sum of a ΔVbe and a Vbe and is free of the sheet resistance.
 
@@ -71,7 +75,20 @@ The switch puts about 0.3 mV of charge injection on the hold node at every turn-
 
 While ``fast`` is high the switch stays closed and a 4 µm hv pMOS bypasses the 20 kOhm resistor, because the refresh time constant through the resistor is about 1 µs. The bypass has its own level shifter. With ``en`` low the switch opens and an hv nMOS discharges the hold node.
 
-``rail_ok`` compares ``vrail`` with 0.9 of the output of a small replica follower (2 µm, 16 µA into a 111 kOhm rppd divider) whose gate is on ``vgate_ref``. It does not load ``vgate_ref``. The comparator is an hv nMOS pair with an hv pMOS mirror, followed by an hv inverter on 3.3 V and an hv inverter on the 1.2 V supply, which shifts the level down. A kit NOR gate forces ``rail_ok`` low while ``en`` is low.
+rail_ok
+~~~~~~~
+
+``rail_ok`` compares ``vrail`` with a threshold of its own, made from the bias cell's setpoint current and not from ``vgate_ref``. ``pll_bias`` sources ``iref_ok``, a tenth of the setpoint current, from two more hv pMOS on ``pg`` and ``pc`` in the setpoint's PTAT to CTAT ratio. In ``pll_reg`` it flows into a 104 kOhm rppd. The threshold is 1.716 V at tt, 0.967 of the settled rail, and 0.976 at slow and 0.960 at fast (hand-run deck of the regulator bench's cells with ``fast`` held high). It follows the setpoint over temperature and the rppd corner as the setpoint does, and it needs only about 2 V of vdd33, while ``vgate_ref`` needs about 2.9 V. Between those supplies the rail lies well below the threshold. The first design tapped 0.9 of a small replica on ``vgate_ref``, which fell with vdd33 together with the rail (design review DR-30).
+
+The comparator is an hv nMOS pair with an hv pMOS mirror, whose output ``cmo`` is high while the rail is above the threshold. An hv inverter on 3.3 V follows it. The 1.2 V side reads the node ``ok33`` through an hv inverter on ``vdd``, and a kit NOR gate forces ``rail_ok`` low while ``en`` is low.
+
+Three things keep ``rail_ok`` low while the rail is not in regulation:
+
+- Without ``iref_ok`` the threshold falls to 0 V. A second hv inverter, an nMOS on the threshold against a 3 µA pull-up, raises ``no_threshold`` below about 0.8 V of threshold (DC sweep, 0.795 to 0.805 V over the corners). It pulls ``ok33`` low through a NOR gate within nanoseconds and empties the delay capacitor. This covers ``bias_en`` low and a vdd33 too low to run the core.
+- ``ok33`` is high only while that NOR gate drives it high. While vdd33 is too low to bias the comparator, ``no_threshold`` sits at vdd33 and holds ``ok33`` at 0 V, and below an hv threshold of vdd33 nothing can drive it up. This matters because the 1.2 V inverter switches at 0.59 to 0.60 V of input (DC sweep at the three corners), which a starved 3.3 V gate can reach.
+- The rail must stay above the threshold for about 0.5 µs at tt (0.3 µs at fast, 0.8 µs at slow) before ``rail_ok`` rises. A 1.5 µA pMOS charges 0.5 pF, and any moment below the threshold empties it, so ``rail_ok`` falls at once. After a ``bias_en`` restart the threshold ramps with the core while the held rail sits above it. With the capacitor cut to 6 fF, the power-up bench's bias pulse run raised ``rail_ok`` 113 ns after ``bias_en`` came back with the rail at 0.907 of its settled value at tt, and 83 ns after with the rail at 0.918 at fast. The threshold takes about 270 ns at tt, 390 ns at slow and 180 ns at fast to climb from half to 98 % of its value after enable (hand-run start deck with ``fast`` high), so the delay allows about twice that.
+
+The delay makes ``rail_ok`` come later at start-up, about 1.0 µs after ``en`` at tt against 0.3 µs before (regulator bench). The figures of the power-up bench are in the section Power-up bench.
 
 .. list-table:: pll_reg ports
    :header-rows: 1
@@ -94,12 +111,15 @@ While ``fast`` is high the switch stays closed and a 4 µm hv pMOS bypasses the 
    * - vgate_ref
      - input
      - gate setpoint from ``pll_bias``
+   * - iref_ok
+     - input
+     - ``rail_ok`` threshold current from ``pll_bias``, about 16.5 µA into the threshold's rppd
    * - vrail
      - output
      - 1.8 V ring rail, about 19 Ohm open-loop output resistance at 6.5 mA
    * - rail_ok
      - output
-     - 1.2 V CMOS, high when ``vrail`` is above 0.9 of the setpoint and ``en`` is high
+     - 1.2 V CMOS, high when ``vrail`` has been above the threshold, 0.96 to 0.98 of the settled rail, for about 0.5 µs, ``iref_ok`` is present and ``en`` is high
 
 .. list-table:: pll_bias ports
    :header-rows: 1
@@ -119,11 +139,14 @@ While ``fast`` is high the switch stays closed and a 4 µm hv pMOS bypasses the 
    * - vgate_ref
      - output
      - gate setpoint, 2.64 V at 27 °C, about 11 kOhm with 2 pF
+   * - iref_ok
+     - output
+     - a tenth of the setpoint current, sourced from hv pMOS mirrors into the ``rail_ok`` threshold of ``pll_reg``
 
 Using the blocks
 ----------------
 
-You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``rail_ok`` rises about 240 ns after ``en``, and ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``. You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
+You start the rail by raising ``en`` with ``fast`` high. The bias core runs within about 20 ns, ``vgate_ref`` and the rail settle to within about 1 mV some 700 ns after ``en``, and ``rail_ok`` rises about 1.0 µs after ``en`` (0.67 µs at fast, 1.45 µs at slow). You then take ``fast`` low and the refresh pulses take over. If ``fast`` falls earlier, the hold keeps the setpoint that it had reached, and the refresh closes the rest with a time constant of about 1.3 µs.
 
 The rail moves by about 19 mV for each milliampere of load change, because the replica sets the gate for 6.5 mA. Over 4 to 9 mA the rail runs from 1.86 to 1.76 V (follower alone with its gate held at 2.642 V, tt, 27 °C).
 
@@ -132,7 +155,7 @@ When the reference stays away, no pulses come and the hold gate drifts by leakag
 Results
 -------
 
-Figures from the regulator bench, schematic with estimated wires. The bench feeds ``ref``, ``en`` and ``fast`` through sg13g2_buf_2, ramps both supplies in 5 ns, raises ``en`` at 20 ns, and takes ``fast`` low at 900 ns. The rail is loaded by a 277 Ohm rppd that stands for the ring and divider (6.5 mA), and ``rail_ok`` drives an sg13g2_inv_1. The bias currents flow into diode-connected lv nMOS loads of the consumers' sizes. Rail, gate and currents are averaged over ten reference cycles from 1.0 µs.
+Figures from the regulator bench, schematic with estimated wires. The bench feeds ``ref``, ``en`` and ``fast`` through sg13g2_buf_2, ramps both supplies in 5 ns, raises ``en`` at 20 ns, and takes ``fast`` low at 900 ns. The rail is loaded by a 220 Ohm rppd that stands for the ring and divider (8.2 mA at 1.8 V), and ``rail_ok`` drives an sg13g2_inv_1. The bias currents flow into diode-connected lv nMOS loads of the consumers' sizes. Rail, gate and currents are averaged over ten reference cycles from 1.0 µs.
 
 .. list-table:: Regulator bench
    :header-rows: 1
@@ -144,29 +167,29 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - slow at −40 °C
      - fast at 85 °C, 3.135 V
    * - gate_headroom_v (at least 0.3)
-     - 0.658
-     - 0.450
+     - 0.659
+     - 0.458
      - 0.865
-     - 0.417
-     - 0.573
+     - 0.418
+     - 0.575
    * - rail_error_pct (at most 5)
-     - 0.15
-     - 0.31
-     - 0.83
-     - 0.10
-     - 0.30
+     - 1.39
+     - 2.37
+     - 0.54
+     - 1.46
+     - 2.13
    * - rail_v
-     - 1.803
-     - 1.794
-     - 1.815
-     - 1.798
-     - 1.795
+     - 1.775
+     - 1.757
+     - 1.790
+     - 1.774
+     - 1.762
    * - vgate_v
-     - 2.642
-     - 2.685
+     - 2.641
+     - 2.677
      - 2.600
-     - 2.718
-     - 2.562
+     - 2.717
+     - 2.560
    * - refresh_pulses over 10 cycles
      - 10
      - 10
@@ -174,57 +197,57 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - 10
      - 10
    * - refresh_width_ns
-     - 3.07
-     - 3.80
-     - 2.51
-     - 3.98
-     - 2.56
+     - 2.94
+     - 3.53
+     - 2.48
+     - 3.99
+     - 2.47
    * - refresh_droop_mv
-     - −0.0008
-     - 0.0002
-     - −0.00002
-     - −0.0006
      - 0.0004
+     - 0.0010
+     - −0.0004
+     - 0.0002
+     - −0.0007
    * - rail_ref_tone_mv (48 MHz amplitude)
-     - 0.013
-     - 0.011
+     - 0.019
+     - 0.059
      - 0.020
-     - 0.023
-     - 0.022
+     - 0.024
+     - 0.042
    * - rail_ok_ns
-     - 242
-     - 292
-     - 198
-     - 270
-     - 213
+     - 999
+     - 1445
+     - 670
+     - 1061
+     - 989
    * - i_load_ma
-     - 6.46
-     - 5.79
-     - 7.28
-     - 5.92
-     - 7.07
+     - 8.00
+     - 7.14
+     - 9.03
+     - 7.34
+     - 8.72
    * - i_vdd33_ma, with the load
-     - 6.85
-     - 6.16
-     - 7.69
-     - 6.24
+     - 8.40
      - 7.51
+     - 9.43
+     - 7.68
+     - 9.18
    * - iref_pump_ua
      - 9.88
-     - 8.92
+     - 8.91
      - 11.09
      - 9.10
      - 10.84
    * - iref_ring_ua
-     - 50.1
-     - 54.1
-     - 43.2
-     - 35.3
+     - 49.9
+     - 53.9
+     - 43.0
+     - 34.9
      - 66.2
    * - iref_div_ua
      - 25.1
      - 22.6
-     - 28.3
+     - 28.2
      - 23.2
      - 27.5
    * - iref_conv_ua, iref_outconv_ua
@@ -234,15 +257,104 @@ Figures from the regulator bench, schematic with estimated wires. The bench feed
      - 17.7
      - 33.1
 
-The last two columns are single runs outside the signoff corners (``--at temp=-40`` and ``--at temp=85 --at vdd33=3.135``). The load is a resistor, so its current follows the rppd corner. Each run takes about 40 s of CPU time.
-
-The five runs were made again after ``iref_div`` became PTAT plus CTAT. Only ``iref_div_ua``, ``rail_ok_ns`` and ``i_vdd33_ma`` (by 0.01 mA) changed. ``rail_ok`` now comes about 8 ns later, probably because the CTAT mirror drives 16 µm more of pMOS gate while it starts.
+The last two columns are single runs outside the signoff corners (``--at temp=-40`` and ``--at temp=85 --at vdd33=3.135``). The load is a resistor, so its current follows the rppd corner. Each run takes 21 to 27 s of CPU time. The table comes from ``signoff sim`` runs of the regulator bench at each column, made after ``rail_ok`` got its own threshold (section rail_ok). Against runs of the same bench before that change, at tt, slow and fast, ``rail_ok_ns`` rose from 304, 397 and 231 ns, while ``rail_error_pct`` moved by at most 0.02 and ``i_vdd33_ma`` by at most 0.01 mA.
 
 The pump current moves with the rppd sheet resistance at slow and fast, while iref_pump times the rppd sheet resistance stays within 2 %. A DC sweep of ``pll_bias`` alone at tt gave iref_pump times an rppd resistor constant within ±0.1 % from −40 to 85 °C, and the setpoint source between 1.784 and 1.789 V.
 
 A hand-run copy of the regulator bench deck at tt, with 30 mV amplitude of 10 MHz added to vdd33 from 1.0 µs, gave 1.9 mV amplitude on ``vrail``, 1.4 mV on the hold node and 4.0 mV on ``vgate_ref`` (schematic with estimated wires). The ripple reaches the hold both through the follower's Cgd and through the refresh pulses from ``vgate_ref``. The supply bench below measures the same ripple under the real ring and its loads.
 
-The bias cell and the regulator draw about 0.38 mA from the 3.3 V supply besides the rail load, including the five bias currents (tt). That is 1.3 mW, against the 0.8 mW of the power budget, mostly because of the 162 µA setpoint current.
+The bias cell and the regulator draw about 0.39 mA from the 3.3 V supply besides the rail load, including the five bias currents and ``iref_ok`` (tt). That is 1.3 mW, against the 0.8 mW of the power budget, mostly because of the 162 µA setpoint current.
+
+Power-up bench
+--------------
+
+The ``powerup`` bench (``benches/powerup.py``) holds ``pll_bias`` and ``pll_reg`` with the regulator bench's drivers and loads: ``en`` of each cell, ``fast`` and ``ref`` through sg13g2_buf_2, the 220 Ohm rppd on the rail and an sg13g2_inv_1 on ``rail_ok``. Run it with::
+
+    signoff sim signoff/pll.toml powerup --corner tt
+
+It makes three runs at each corner:
+
+.. list-table:: Runs of the power-up bench
+   :header-rows: 1
+
+   * - Run
+     - Conditions
+   * - ``ramp``
+     - vdd33 ramped from 0 to the corner's value over 50 µs with vdd up and both enables and ``fast`` high from the start, then held to 54 µs
+   * - ``bias``
+     - the locked state (``fast`` low, ``ref`` at 48 MHz), a 100 ns low pulse on the bias cell's ``en`` at 200 ns, then held to 5 µs
+   * - ``reg``
+     - the same with the pulse on the regulator's ``en``
+
+The two pulse runs start from the operating point with the hold at the ``vgate_ref`` that the ramp settles to (``.ic``), as the supply bench does. Each figure is the lowest ratio of the rail to its settled value over every instant at which ``rail_ok`` is high, from the start of the ramp or from the pulse on, including the instants before ``rail_ok`` falls. The settled value is the rail's mean over the last 200 ns, and the run fails if it moved by more than 0.3 % since the same window 1 µs earlier. A run also fails when ``rail_ok`` never rises in it (after the pulse in the pulse runs), or when ``rail_ok`` is low as the pulse starts.
+
+The runs use Gear integration at 0.5 ns steps at most. With trap the rail's recovery after a pulse moved by up to 40 mV between steps of 0.1 and 0.5 ns, and two of four reg runs at tt stopped on a time step too small. At 0.5 ns Gear stays within 8 mV of trap at 0.05 ns 700 ns into the recovery.
+
+.. list-table:: Power-up bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow at −40 °C
+     - fast at 85 °C, 3.135 V
+   * - ``ramp_rail_ratio_min`` (at least 0.95)
+     - 0.969
+     - 0.983
+     - 0.956
+     - 0.974
+     - 0.973
+   * - ``bias_restart_rail_ratio_min`` (at least 0.95)
+     - 0.981
+     - 0.988
+     - 0.972
+     - 0.984
+     - 0.985
+   * - ``reg_restart_rail_ratio_min`` (at least 0.95)
+     - 0.981
+     - 0.990
+     - 0.972
+     - 0.983
+     - 0.985
+   * - ``ramp_rail_ok_vdd33_v``
+     - 2.889
+     - 2.993
+     - 2.790
+     - 2.928
+     - 2.857
+   * - ``bias_restart_rail_ok_ns``, ``reg_restart_rail_ok_ns``, from the pulse's end
+     - 1689, 1706
+     - 1736, 1751
+     - 1055, 1774
+     - 1786, 1472
+     - 1722, 2002
+   * - ``bias_restart_bypass_after_kick_ns``
+     - 835
+     - −12
+     - 620
+     - 658
+     - 655
+   * - ``ramp_bypass_after_kick_ns``
+     - −7661
+     - −6174
+     - −9600
+     - −10967
+     - −5110
+   * - ``cpu_s``
+     - 198
+     - 239
+     - 266
+     - 165
+     - 214
+
+Run: ``signoff sim`` of the bench at each column, schematics with estimated wires, no retries. The rows are ``rail_ok_supply_ramp``, ``rail_ok_bias_restart`` and ``rail_ok_reg_restart``.
+
+The ramp figure is the rail at the moment ``rail_ok`` rises, so it carries the threshold's spread over the corners, and fast has the least margin. There the threshold is also about 0.7 % below its settled value while vdd33 is at 2.8 V, because the copy mirror's output current still rises with vdd33. In the pulse runs ``rail_ok`` falls 63 to 113 ns after ``bias_en`` (fast, slow), once the bias cell has switched its mirrors off, while the refresh pulses have taken only 12 to 26 mV off the rail. With the regulator's ``en`` it falls within 0.3 ns. It rises again once the rail has recovered above the threshold, which takes 1 to 2 µs because the refresh closes only about a thirtieth of the error each cycle.
+
+The bypass figures give the time from the end of the core's start-up kick (the start-up device's gate falling through its threshold for the last time) to the opening of the ring reference's bypass (its gate coming within a threshold of its source for the last time), with the devices' thresholds at each time point. In the ramp the bypass stops conducting at about 0.8 V of vdd33, long before the kick's last pulse, because the timer follows vdd33 through its pull-up while the kick is too weak to hold it. At slow after the 100 ns ``bias_en`` pulse the timer is emptied only to about 2.1 V, because ``enb33`` rises slowly through its 1.5 µA pull-up, and the short kick takes it only to about 1.2 V. The bypass then stays open, and the ring mirror's gate settles through 1 MOhm and 2 pF alone. The filter and timer are unchanged by the ``rail_ok`` work.
+
+The bench's measurements are in ``benches/powerup.py`` and their tests in ``tests/test_powerup_measures.py``. The pulse runs carry about 25,000 time points each, about 100 a reference cycle, and they make up nearly all of the CPU time. Their length is set by the refresh's recovery, about 5 µs to settle within the tolerance at every corner. The CPU times above were taken while other jobs shared the machine, and they vary by up to a third between runs of the same deck.
 
 Supply ripple
 -------------
@@ -385,6 +497,10 @@ Limitations
 - The rail's dependence on the ring's load current (about 19 mV/mA) is not regulated out. The ring bench must use the real rail.
 - The hold drift without a reference is at the resolution of the run and does not show the real leakage.
 - Only one run per corner and two crossings have been made. No mismatch run has been made.
+- The ``rail_ok`` threshold has no mismatch run. The copy mirror, the comparator pair and its mirror together give an estimated sigma of about 1 % of the threshold, more than the 0.6 % margin of the ramp figure at fast.
+- After a 100 ns ``bias_en`` pulse at slow the ring reference's bypass does not close again (section Power-up bench).
+- The loop model still takes ``rail_ok`` at 0.9 of the rail. It reproduces the measured ``rail_ok`` delay by delaying its rail, so its rail starts later than the real one.
+- The power-up bench takes 165 to 266 s of CPU per corner here, over the 150 s planned.
 - The rail tone at 48 MHz has been measured only with a resistor load, not under the ring.
 - The supply bench runs one operating point (1.152 GHz at V_mid) and one ripple frequency. Its figures carry the drift of a hold that has not reached its equilibrium.
 - The ring's own rail sensitivity comes from a hand-run copy at tt only. The spur bench needs its own run with a clean supply.
@@ -403,6 +519,9 @@ Bias core stuck at zero current.
 
 False operating point of the isolbox.
   With its p-well weakly driven, the kit's isolbox model let the operating point settle several volts below ground, and at the fast corner the first time step failed. Each cell now carries a ``.nodeset`` of 0 V on its isolated wells. It only guides the operating point.
+
+rail_ok on a starved supply.
+  ``rail_ok`` compared the rail with 0.9 of a replica on ``vgate_ref``. With vdd33 ramped from 0 over 50 µs, a hand-run deck of the regulator bench's cells raised ``rail_ok`` for good at vdd33 of 1.18, 1.09 and 1.25 V with the rail at 0.36, 0.27 and 0.45 V (tt, slow, fast), and at tt and slow for a while at 0.86 and 0.79 V with no rail at all (design review DR-30). The threshold is now a copy of the setpoint current in rppd, ``no_threshold`` holds ``rail_ok`` low without it, and the rise waits about 0.5 µs. The first cut of the threshold resistor (400 µm) put ``rail_ok`` at 0.947 of the rail in the ramp at fast, and it was lengthened by 1 %.
 
 Simulation time.
   Eight kit delay cells in the one-shot doubled the regulator bench's CPU time. They were replaced by an rppd and cap_cmim delay, and the bench now runs in about 40 s.
