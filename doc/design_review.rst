@@ -180,8 +180,8 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-30
      - rail_ok compares the rail with a replica of vgate_ref, whose mirrors on vdd33 drop out below about 3.0 V. With vdd33 ramped from 0 over 50 us, rail_ok rises for good with the rail at 0.27 to 0.45 V, and at tt and slow it is high for 1 to 3 us with the rail at 0 V, so the controller can calibrate on a starved rail.
      - high
-     - rail_ok compares the rail with a copy of the setpoint current in rppd, at 0.96 to 0.98 of the settled rail, which needs only about 2 V of vdd33. Without that current rail_ok is held low, and it rises only after the rail has stayed above the threshold for about 0.5 µs, so a core that restarts under a held rail has settled first. Not yet: the model ramping vdd33.
-     - ``powerup`` bench rows ``rail_ok_supply_ramp``, ``rail_ok_bias_restart`` and ``rail_ok_reg_restart`` at every corner. Not yet: a logic bench case with a 200 µs ramp
+     - rail_ok compares the rail with a copy of the setpoint current in rppd, at 0.96 to 0.98 of the settled rail, which needs only about 2 V of vdd33. Without that current rail_ok is held low, and it rises only after the rail has stayed above the threshold for about 0.5 µs, so a core that restarts under a held rail has settled first. The loop model ramps vdd33 and takes rail_ok's threshold share and rise delay from the model bench's start run at each corner.
+     - ``powerup`` bench rows ``rail_ok_supply_ramp``, ``rail_ok_bias_restart`` and ``rail_ok_reg_restart`` at every corner; ``logic`` bench case ``supply_ramp_200us``
    * - DR-31
      - A recalibration lowers out_en and sets band 16 on the same reference edge, so the last output periods can run in the new band, up to 17 % short.
      - medium
@@ -190,8 +190,8 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-32
      - The crossings were last run on the circuits of 3bf9681, before the low-noise change.
      - medium
-     - not yet: the crossings again for every changed bench
-     - not yet: the crossings page
+     - The pump, regulator, ring reach, spur, divider, supply and ring sweep benches were run again at the four crossings on the circuits of 93a08a8. Every row holds there except the pump's two open rows.
+     - the crossings page, section "Runs on the circuits of 93a08a8"
    * - DR-33
      - The pump's pulsed mismatch (9.8 % against 5) and static error (61 ps against 30) stay unmet after three attempts within one steering, because the switches' turn-on thresholds follow vctrl in opposite directions.
      - medium
