@@ -249,6 +249,39 @@ You apply both supplies and the reference with por_n low, and then release por_n
 
 The RATIO register selects N. A write before the calibration starts is taken by it, and you can leave the reset value for N = 32.
 
+Supply ramps and orders
+^^^^^^^^^^^^^^^^^^^^^^^
+
+rail_ok means that the rail is within about 3 % of its setpoint. Its threshold is a copy of the setpoint current in an rppd resistor, which holds its value down to about 2 V of vdd33, while the rail needs about 2.9 V. Without that current, or without enough vdd33 to bias the comparator, rail_ok reads low. The table gives the ramps and orders that the IP accepts and the run that shows each.
+
+.. list-table:: Supply ramps and orders
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Behaviour
+     - Run
+   * - vdd and the reference up, then vdd33 as a step
+     - full start from rail_ok, which comes 0.67 to 1.45 µs after reg_en
+     - regulator and model benches at the three corners; logic bench case ``cold_32``
+   * - vdd33 ramped from 0 over 50 µs, vdd up, bias_en, reg_en and reg_fast high
+     - rail_ok rises at vdd33 = 2.79 to 2.99 V, with the rail at 0.956 or more of its settled value while rail_ok is high
+     - ``powerup`` bench row ``rail_ok_supply_ramp`` at every corner, schematics
+   * - vdd33 ramped from 0 to 3.3 V over 200 µs with the controller out of reset
+     - the rail time-out starts calibrations on a dead ring, and a full start follows rail_ok's rise, ending in the band and trim of a step start
+     - logic bench case ``supply_ramp_200us`` (loop model at tt)
+   * - vdd33 later than the rail time-out of 5.3 µs
+     - STATUS bit 2 is set, and a full start follows rail_ok
+     - logic bench cases ``supply_late`` and ``supply_timeout``
+   * - vdd33 dropping out after lock
+     - rail_ok falls, out_en falls, and the start is repeated
+     - logic bench case ``supply_dip``
+   * - a 100 ns low pulse on bias_en or reg_en with the rail up
+     - rail_ok stays low until the rail is back within 5 %
+     - ``powerup`` bench rows ``rail_ok_bias_restart`` and ``rail_ok_reg_restart`` at every corner, schematics
+
+vdd must be up before por_n is released. A vdd33 ramp slower than 200 µs and a vdd that ramps while the controller runs have not been simulated. After a bias_en pulse at the slow corner, the bias cell's ring-reference filter stays unbypassed, so the ring's tail current settles through its 2.4 µs filter (see the pending list).
+
 Calibration
 ^^^^^^^^^^^
 
