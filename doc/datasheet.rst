@@ -252,7 +252,7 @@ The RATIO register selects N. A write before the calibration starts is taken by 
 Supply ramps and orders
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-rail_ok means that the rail is within about 3 % of its setpoint. Its threshold is a copy of the setpoint current in an rppd resistor, which holds its value down to about 2 V of vdd33, while the rail needs about 2.9 V. Without that current, or without enough vdd33 to bias the comparator, rail_ok reads low. The table gives the ramps and orders that the IP accepts and the run that shows each.
+rail_ok means that the rail is within 4 % of its setpoint (its threshold lies at 0.960 to 0.976 of the settled rail over the corners). The threshold is a copy of the setpoint current in an rppd resistor, which holds its value down to about 2 V of vdd33, while the rail needs about 2.9 V. Without that current, or without enough vdd33 to bias the comparator, rail_ok reads low. The table gives the ramps and orders that the IP accepts and the run that shows each.
 
 .. list-table:: Supply ramps and orders
    :header-rows: 1
