@@ -443,6 +443,38 @@ Both variants raise the DC mismatch to 3.2 to 3.7 % (limit 4 %) and the mismatch
 
 *Analysis.* A saturated pair needs about 0.15 V across it where a switch in triode needed about 0.05 V. At slow (vdd 1.14 V) only 0.34 V lies between vdd and V_hi for the up source and its steering unit, whose knees are about 0.17 and 0.15 V there, and the down side has 0.35 V at V_lo for the mirror and its unit. A DC sweep at slow gives the up current 3 % low at V_hi and the down current 3.8 % low at V_lo, and the detector's reset overlap of about 0.93 ns at slow turns that mismatch into tens of picoseconds at the ends of the window. The DIBL of the minimum-length units moves each source's drain by 20 to 30 mV over the window, which moves the mirrors' current with vctrl as well. The pulsed up current at slow also reads about 10 % under its DC value, because the gate lines settle over about 0.5 ns. A steering of this kind needs more headroom than the 1.2 V pump has at the low supply, or a narrower control window, and neither is a change of the pump alone. Both pump rows therefore stay open with the third design's figures.
 
+*Fifth candidate: the same switch type for both directions.* The second candidate steers both currents with complementary transmission gates (nMOS and pMOS in parallel) as output and dummy switch, each pair driven by true and complement lines from matched gate paths, so that any dependence of the switching instant on vctrl is common to up and down. Sources, trim, force ladder and tri-state are those of the product. Each variant was copied over the pump's netlist and run with ``signoff sim signoff/pll.toml pump --corner C`` at tt, slow and fast (schematic with estimated wires). The netlists were kept outside the project.
+
+.. list-table:: Fifth candidate, pump bench (schematic with estimated wires): pulsed mismatch, static error
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - slow
+     - fast
+   * - 01: TGs of 4 um nMOS and 8 um pMOS, nor2 and nand2 drive pairs
+     - 10.77 %, 230.9 ps
+     - not run
+     - not run
+   * - 02: the same TGs, drive pairs aligned by a weak cross-coupled pair and equal inv_4 drivers
+     - 10.62 %, 70.5 ps
+     - 9.94 %, 113.7 ps
+     - 6.78 %, 57.4 ps
+   * - 03: variant 02 with a folded-cascode follower on a 4 pF hold
+     - failed (force run)
+     - failed (force run)
+     - 9.17 %, 19.9 ps
+   * - 04: TGs of 4 um nMOS and 16 um pMOS, folded follower with a tail bias isolated from iref
+     - 10.73 %, 16.9 ps
+     - 12.88 %, 25.4 ps
+     - 6.28 %, 24.1 ps
+
+Variant 04 meets pump_static_error at every corner (worst 25.4 ps at slow) and misses pump_pulsed_match (worst 12.9 % at slow, V_lo). The DC match stays at 1.08 to 1.65 % and the force levels settle in 54 to 70 ns. The hot leakage row was not run for it. Variant 03 failed its force run at tt and slow: its follower's tail hung on iref, and the tail's drain swung 0.2 V when vctrl was forced, which kicked iref and with it the 1.5 mA force current, so vc1 overshot to 0.585 V and drifted back over 150 ns. Variant 04 mirrors its tail from a local diode to remove that path.
+
+*Analysis of the fifth candidate.* With the same switch type on both sides, the balance no longer runs from one end of the window to the other. It follows the dummy node's offset from vctrl instead (about +16 mV at V_lo with the product follower, less with the folded one). The pulsed mismatch is another matter: in every variant the down current reads 6 to 13 % under the up current while the DC currents match within 2 %. A decomposition of the charge per cycle (0 V sources in series with each switch) found three terms besides the sources: the charge that psum and nsum exchange with vctrl at each hand-over, their capacitance (0.13 to 0.33 pF, largest for nsum at V_lo and slow) times the slope of vctrl during a one-sided pulse, and the current into the follower's input. During a down-only pulse at V_lo and tt the down array delivered 41.7 µA into nsum against 44.4 µA parked. The pulsed mismatch is therefore set by the switched nodes' capacitance and the follower, which both candidates and the product share, and not by the steering alone. The product keeps the third design, because no candidate met both rows and variant 04's pulsed mismatch at slow is worse than the third design's 9.8 %.
+
+*Release check of 306bb10.* On a clean clone of 306bb10 with an empty HOME and a copy of shared beside it, ``signoff run signoff/ring.toml --release`` ended ``SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals``, and ``signoff run signoff/pll.toml --release`` ended ``SIGNOFF FAIL pll (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. The spec check passed 46 of its 48 items, and the two that failed are the pump rows: pump_pulsed_match 9.839 % at slow and pump_static_error 61.07 ps at fast. The planted faults were all caught (3 of 3). Both checks together took 2806 s beside other simulations on the machine.
+
 Reference spur bench
 --------------------
 
