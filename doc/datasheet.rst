@@ -245,14 +245,14 @@ Operation
 Power-up
 ^^^^^^^^
 
-You apply both supplies and the reference with por_n low, and then release por_n. The controller holds div_sync high for 4 more cycles, because the divider's arm flop powers up at random, and then raises bias_en and reg_en with reg_fast high. rail_ok rises once the rail has stayed above about 0.97 of its setpoint for about 0.5 µs, 0.67 to 1.45 µs after reg_en (regulator bench at the three corners, schematics). The controller waits a further 0.5 µs and then lowers reg_fast, so that the refresh pulses hold the rail from then on. If rail_ok does not come within 256 cycles (5.3 µs), STATUS bit 2 is set and the sequence goes on. A 3.3 V supply that comes late is therefore followed by a full start once rail_ok rises.
+You apply both supplies and the reference with por_n low, and then release por_n. The controller holds div_sync high for 4 more cycles, because the divider's arm flop powers up at random, and then raises bias_en and reg_en with reg_fast high. rail_ok rises once the rail has stayed above about 1.716 V for about 0.5 µs, 0.67 to 1.45 µs after reg_en (regulator bench at the three corners, schematics). The controller waits a further 0.5 µs and then lowers reg_fast, so that the refresh pulses hold the rail from then on. If rail_ok does not come within 256 cycles (5.3 µs), STATUS bit 2 is set and the sequence goes on. A 3.3 V supply that comes late is therefore followed by a full start once rail_ok rises.
 
 The RATIO register selects N. A write before the calibration starts is taken by it, and you can leave the reset value for N = 32.
 
 Supply ramps and orders
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-rail_ok means that the rail is within 4 % of its setpoint (its threshold lies at 0.960 to 0.976 of the settled rail over the corners). The threshold is a copy of the setpoint current in an rppd resistor, which holds its value down to about 2 V of vdd33, while the rail needs about 2.9 V. Without that current, or without enough vdd33 to bias the comparator, rail_ok reads low. The table gives the ramps and orders that the IP accepts and the run that shows each.
+rail_ok means that the rail is above a threshold of about 1.716 V, which is 0.953 of the 1.8 V setpoint and 0.960 to 0.976 of the settled rail over the corners (hand-run deck of the regulator bench's cells). The threshold is a copy of the setpoint current in an rppd resistor, which holds its value down to about 2 V of vdd33, while the rail needs about 2.9 V. Without that current, or without enough vdd33 to bias the comparator, rail_ok reads low. The table gives the ramps and orders that the IP accepts and the run that shows each.
 
 .. list-table:: Supply ramps and orders
    :header-rows: 1

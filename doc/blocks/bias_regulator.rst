@@ -499,7 +499,7 @@ Limitations
 - Only one run per corner and two crossings have been made. No mismatch run has been made.
 - The ``rail_ok`` threshold has no mismatch run. The copy mirror, the comparator pair and its mirror together give an estimated sigma of about 1 % of the threshold, more than the 0.6 % margin of the ramp figure at fast.
 - After a 100 ns ``bias_en`` pulse at slow the ring reference's bypass does not close again (section Power-up bench).
-- The loop model still takes ``rail_ok`` at 0.9 of the rail. It reproduces the measured ``rail_ok`` delay by delaying its rail, so its rail starts later than the real one.
+- The threshold sits 2.4 % under the settled rail at slow (1.716 V against 1.757 V with the 8.2 mA load), and about 1 % of mismatch is estimated on it. No bench judges that margin yet, and a heavier ring load or mismatch could keep ``rail_ok`` low, so that the controller goes on only after its 5.3 µs time-out.
 - The power-up bench takes 165 to 266 s of CPU per corner here, over the 150 s planned.
 - The rail tone at 48 MHz has been measured only with a resistor load, not under the ring.
 - The supply bench runs one operating point (1.152 GHz at V_mid) and one ripple frequency. Its figures carry the drift of a hold that has not reached its equilibrium.
