@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. A review of the low-noise change (commit 520cf6b: the V-to-I at eight times its current and the filtered ring reference), by reading its netlists, benches and notes against the specification and the plan, without simulating, added DR-26 to DR-29. It was made after the change and before the change's CI run was judged. A review of the low-noise design and the mended pump, against a whole CI run on a clean clone, added DR-30 to DR-33. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
+The plan was reviewed against the specification before design work started, by working concrete cases through it at the worst corner. A second reading of the plan added the cases R2-1 to R2-4. A review of the first transistor loop, by reading its netlists and the waveforms of a whole CI run, added DR-12 to DR-20. A review of the controller, the loop model, the drawn ring and the noise and spur work, which read the netlists, the benches and the figures of a whole CI run on a clean clone and ran the loop gain and the noise of the ring's tail lines again, added DR-21 to DR-25. A review of the low-noise change (commit 520cf6b: the V-to-I at eight times its current and the filtered ring reference), by reading its netlists, benches and notes against the specification and the plan, without simulating, added DR-26 to DR-29. It was made after the change and before the change's CI run was judged. A review of the low-noise design and the mended pump, against a whole CI run on a clean clone, added DR-30 to DR-33. A review of the power-up change (the port ``iref_ok`` between ``pll_bias`` and ``pll_reg``, rail_ok against it, the sequencer's gate phase and the model's supply ramp), made by reading the specification, the architecture, the netlists' and the sequencer's diffs and the notes, without simulating, and before the change's CI run was judged, added DR-34 to DR-41. Each row gives the failing case, its severity, the fix that was taken, and the test or run that covers it. Where no test covers a case yet, the row says "not yet" and names the row or record that will.
 
 .. list-table::
    :header-rows: 1
@@ -195,5 +195,45 @@ The plan was reviewed against the specification before design work started, by w
    * - DR-33
      - The pump's pulsed mismatch (9.8 % against 5) and static error (61 ps against 30) stay unmet after three attempts within one steering, because the switches' turn-on thresholds follow vctrl in opposite directions.
      - medium
-     - A fourth design with saturated cascode steering was measured and not taken: its hand-over no longer follows vctrl with ideal sources, but with the real sources it lacks headroom at the low supply (at worst 7.5 % and 66.8 ps for its best variant). The design log, section "Fourth pump design: steering that does not follow vctrl", gives its figures.
+     - A fourth design with saturated cascode steering, and a fifth with transmission gates on both sides, were measured and not taken. The fourth: its hand-over no longer follows vctrl with ideal sources, but with the real sources it lacks headroom at the low supply (at worst 7.5 % and 66.8 ps for its best variant). The design log, section "Fourth pump design: steering that does not follow vctrl", gives its figures.
      - ``pump`` bench rows ``pump_pulsed_match`` and ``pump_static_error``, both on the pending list
+   * - DR-34
+     - rail_ok's threshold is about 1.716 V at every corner, while the rail settles at 1.757 V at slow with the 8.2 mA load, 2.4 % higher. With about 1 % of estimated mismatch on the threshold, or a heavier ring load, rail_ok may never rise, and the controller then goes on only after its 5.3 µs time-out, which would put cold lock near 14 µs against 12. The rail accuracy row allows the rail down to 1.71 V, under the threshold.
+     - high
+     - not yet: a threshold budgeted from both sides (the lowest working rail and the 0.95 rows)
+     - not yet: a figure of the threshold over the lowest working rail at every corner and a mismatch run on the threshold devices; on the pending list
+   * - DR-35
+     - rail_ok falls at once and its comparator has no hysteresis, and any fall in lock restarts the whole sequence. No bench with the real ring load watches rail_ok through load steps, band steps or supply ripple.
+     - medium
+     - not yet: about 1 % of hysteresis
+     - not yet: rail_ok held high through the supply bench's ripple run and the gating bench's band step
+   * - DR-36
+     - rail_ok now comes 0.67 to 1.45 µs after enable, against 0.23 to 0.40 µs before, and the sequencer still waits a further 0.5 µs after it, which the rise delay duplicates.
+     - medium
+     - The cold lock is recorded at every corner with the new start; the sequencer's wait is kept.
+     - ``model`` bench row ``cold_lock`` at every corner
+   * - DR-37
+     - The datasheet gave rail_ok's threshold as a share of the settled rail only.
+     - medium
+     - The datasheet gives it in volts and as a share of both the 1.8 V setpoint and the settled rail.
+     - a read of the datasheet's Power-up section
+   * - DR-38
+     - The powerup and gating benches each run over their planned CPU and add about 1,300 to 1,600 CPU s to a CI run.
+     - medium
+     - not yet: end the gating bench's runs once clk_out has stopped, and the powerup pulse runs earlier
+     - the CI time recorded in the README
+   * - DR-39
+     - ``iref_ok`` is a port of ``pll_bias`` and ``pll_reg`` that the architecture's port list does not name. ``pll_core``'s ports are unchanged.
+     - low
+     - The port is named in the bias and regulator note's port tables and here.
+     - a read of the note's port tables
+   * - DR-40
+     - The bias and regulator note still said that the model takes rail_ok at 0.9 of the rail.
+     - low
+     - The line now gives the threshold's margin under the rail at slow instead (DR-34).
+     - a read of the note
+   * - DR-41
+     - The logic bench's gate check flags a code move only within two cycles after out_en falls, so a move while out_en stays high would pass. The present sequencer makes no such move.
+     - low
+     - not yet: flag any code move while out_en is high
+     - not yet: a test on a trace with a band change under a high out_en
