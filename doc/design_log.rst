@@ -468,10 +468,14 @@ Both variants raise the DC mismatch to 3.2 to 3.7 % (limit 4 %) and the mismatch
      - 10.73 %, 16.9 ps
      - 12.88 %, 25.4 ps
      - 6.28 %, 24.1 ps
+   * - 05: variant 04 with the follower's input split, two thirds on vctrl and one third on vc1 (feedback side 8 % wider), up source units 8/4 um
+     - 4.94 %, 15.4 ps
+     - 6.66 %, 23.4 ps
+     - 1.89 %, 33.8 ps
 
-Variant 04 meets pump_static_error at every corner (worst 25.4 ps at slow) and misses pump_pulsed_match (worst 12.9 % at slow, V_lo). The DC match stays at 1.08 to 1.65 % and the force levels settle in 54 to 70 ns. The hot leakage row was not run for it. Variant 03 failed its force run at tt and slow: its follower's tail hung on iref, and the tail's drain swung 0.2 V when vctrl was forced, which kicked iref and with it the 1.5 mA force current, so vc1 overshot to 0.585 V and drifted back over 150 ns. Variant 04 mirrors its tail from a local diode to remove that path.
+Variant 04 meets pump_static_error at every corner (worst 25.4 ps at slow) and misses pump_pulsed_match (worst 12.9 % at slow, V_lo). Variant 05 is the best by its worst corner, 6.66 % at slow (V_hi) and 33.8 ps at fast (V_mid), better than the third design in both rows but over both limits. Its input split and the wider feedback side were fitted on the pulse decks themselves, and its DC match (1.25 to 1.89 %), trim codes, force levels and leakage at the bench's temperatures pass at every corner. The DC match stays at 1.08 to 1.65 % and the force levels settle in 54 to 70 ns. The hot leakage row was not run for it. Variant 03 failed its force run at tt and slow: its follower's tail hung on iref, and the tail's drain swung 0.2 V when vctrl was forced, which kicked iref and with it the 1.5 mA force current, so vc1 overshot to 0.585 V and drifted back over 150 ns. Variant 04 mirrors its tail from a local diode to remove that path.
 
-*Analysis of the fifth candidate.* With the same switch type on both sides, the balance no longer runs from one end of the window to the other. With the product's follower it follows the dummy node's offset from vctrl instead (about +16 mV at V_lo and near zero at V_hi). The pulsed mismatch is another matter: at V_lo the pulsed down current reads 5 to 12 % under the up current in every variant, while the DC currents match within 2 %. A decomposition of the charge per cycle (0 V sources in series with each switch) found three terms besides the sources: the charge that psum and nsum exchange with vctrl at each hand-over, their capacitance (0.13 to 0.33 pF, largest for nsum at V_lo and slow) times the slope of vctrl during a one-sided pulse, and the current into the follower's input. During a down-only pulse at V_lo and tt the down array delivered 41.7 µA into nsum against 44.4 µA parked. The pulsed mismatch is therefore set by the switched nodes' capacitance and the follower, which both candidates and the product share, and not by the steering alone. The product keeps the third design, because no candidate met both rows and variant 04's pulsed mismatch at slow is worse than the third design's 9.8 %.
+*Analysis of the fifth candidate.* With the same switch type on both sides, the balance no longer runs from one end of the window to the other. With the product's follower it follows the dummy node's offset from vctrl instead (about +16 mV at V_lo and near zero at V_hi). The pulsed mismatch is another matter: at V_lo the pulsed down current reads 5 to 12 % under the up current in every variant, while the DC currents match within 2 %. A decomposition of the charge per cycle (0 V sources in series with each switch) found three terms besides the sources: the charge that psum and nsum exchange with vctrl at each hand-over, their capacitance (0.13 to 0.33 pF, largest for nsum at V_lo and slow) times the slope of vctrl during a one-sided pulse, and the current into the follower's input. During a down-only pulse at V_lo and tt the down array delivered 41.7 µA into nsum against 44.4 µA parked. The pulsed mismatch is therefore set by the switched nodes' capacitance and the follower, which both candidates and the product share, and not by the steering alone. With an ideal dummy node and mirrored gate edges the transmission gates' balance is flat over the window (-24, -12 and -11 ps at tt, against +73 to -52 ps for the product's switches in the same test), but it moves by 100 to 200 ps for 50 to 100 ps of skew between the on and off edges, so the drive pairs must be aligned. Every change that raised the pulsed up current at slow V_hi raised it at tt as well, and the two stayed about 11 % apart, so 5 % looks out of reach without more headroom for the up sources. The product keeps the third design. No candidate met both rows, and variant 05, the closest, adds about 0.2 mA in its follower and changes the load on vctrl, and it has not been through the hot leakage row, the loop, model and spur benches, a mismatch run or an independent review. In the kit's model one 60 um device against two 30 um devices in parallel gave an offset of 14 to 17 mV, so split devices need matched pieces on both sides.
 
 *Release check of 306bb10.* On a clean clone of 306bb10 with an empty HOME and a copy of shared beside it, ``signoff run signoff/ring.toml --release`` ended ``SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals``, and ``signoff run signoff/pll.toml --release`` ended ``SIGNOFF FAIL pll (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals``. The spec check passed 46 of its 48 items, and the two that failed are the pump rows: pump_pulsed_match 9.839 % at slow and pump_static_error 61.07 ps at fast. The planted faults were all caught (3 of 3). Both checks together took 2806 s beside other simulations on the machine.
 
