@@ -358,8 +358,12 @@ def vtoi_input(corner):
     for index, level in enumerate((V_MID, V_LO, V_HI)):
         control += [f"alter Vset dc={level}", "ac lin 1 1meg 1meg", f"wrdata vtoi_input_{index}.txt imag(i(Vset))"]
 
+    # Start the rail and the follower's gate near their levels: at slow the operating point failed in every
+    # retry once rail_ok's threshold was added to the regulator.
+    hint = ".nodeset v(vrail)=1.76 v(vgate_ref)=2.6"
+
     def body(options, _):
-        return "\n".join([text, f".option {options}" if options else "", ".control", *control, ".endc"])
+        return "\n".join([text, hint, f".option {options}" if options else "", ".control", *control, ".endc"])
 
     folder = corner.within("vtoi_input")
     spice.run_retried(folder, "vtoi_input", "* input capacitance of the V-to-I", body)
