@@ -34,7 +34,7 @@ HIGHEST_MARGIN = 1.1
 
 # Event runs
 START_NS = 3.0
-LEAD_PERIODS = 4
+PERIODS_BEFORE = 4
 QUIET_PERIODS = 3
 STOP_PERIODS = QUIET_PERIODS + 2.5
 # out_en falls just after a sampling edge of the gate's flop (a falling edge of clk_int). The gate
@@ -42,7 +42,7 @@ STOP_PERIODS = QUIET_PERIODS + 2.5
 EVENT_DELAY_NS = 0.02
 # After a band step the ring runs up to 1.75 times fast for about 2.5 ns (band 14 to 16 at slow)
 BAND_RECORD_NS = 3.0
-# The lead run's steps lie past its end
+# The phase run's steps lie past its end
 UNUSED_NS = 1000.0
 MATCH_LIMIT_S = 1e-12
 SIGNALS = ["clk_out", "clk_int"]
@@ -121,13 +121,13 @@ def lock_points(corner, pool):
 # Event runs
 
 class Plan:
-    """One ratio's runs: the lead run in the lock band with out_en high, and the two event runs, in
+    """One ratio's runs: the phase run in the lock band with out_en high, and the two event runs, in
     which out_en falls and the band steps to 16 on the same edge or two reference cycles later."""
 
     def __init__(self, ratio, band, vctrl, table):
         self.ratio, self.band, self.vctrl = ratio, band, vctrl
         self.period_ns = 1e9 / (ratio * REFERENCE_HZ)
-        self.lead_ns = START_NS + (LEAD_PERIODS + 2.5) * self.period_ns
+        self.phase_ns = START_NS + (PERIODS_BEFORE + 2.5) * self.period_ns
         self.event_ns = None
         self.attempt = 0
         hertz = [float(numpy.interp(vctrl, PROBE_LEVELS, table[code])) for code in (band, NEW_BAND)]
@@ -163,47 +163,47 @@ def simulate(corner, name, title, body, first=0):
     return spice.read_table(folder.folder / "waves.txt", SIGNALS), first + len(tried) - 1
 
 
-def lead_run(corner, plan):
+def phase_run(corner, plan):
     """The event runs up to the event, to place it against clk_int.
 
     The ring starts from its balanced operating point, so its phase at a given time is known only
     from a run that is the same deck up to that time. This run holds the event runs' sources with
     their steps past its end. Returns the falling edges of clk_int."""
-    name = f"lead_{plan.ratio}"
-    spice.say(BENCH, f"{name}: band {plan.band} at {plan.vctrl:.4f} V, {plan.lead_ns:.2f} ns at {plan.step_ps:.2f} ps")
+    name = f"phase_{plan.ratio}"
+    spice.say(BENCH, f"{name}: band {plan.band} at {plan.vctrl:.4f} V, {plan.phase_ns:.2f} ns at {plan.step_ps:.2f} ps")
     waves, plan.attempt = simulate(corner, name, f"* gating bench, N = {plan.ratio} in its lock band",
-                                   plan.body(UNUSED_NS, UNUSED_NS, plan.lead_ns))
+                                   plan.body(UNUSED_NS, UNUSED_NS, plan.phase_ns))
     falls = crossings(waves["time"], waves["clk_int"], corner.vdd / 2, "fall")
-    earliest = START_NS + (LEAD_PERIODS + 1) * plan.period_ns
+    earliest = START_NS + (PERIODS_BEFORE + 1) * plan.period_ns
     plan.event_ns = 1e9 * event_after(falls, earliest * 1e-9, EVENT_DELAY_NS * 1e-9)
-    if plan.event_ns > plan.lead_ns:
-        raise MeasureError(f"{name}: the event at {plan.event_ns:.3f} ns lies past the lead run")
+    if plan.event_ns > plan.phase_ns:
+        raise MeasureError(f"{name}: the event at {plan.event_ns:.3f} ns lies past the phase run")
     return falls
 
 
-def event_run(corner, plan, order, lead_falls):
+def event_run(corner, plan, order, phase_falls):
     """clk_out's periods against its mean before out_en falls, and clk_int's shortest period after
     the band step against the same mean."""
     name = f"{order}_{plan.ratio}"
     band_ns, stop_ns = plan.band_ns(order), plan.stop_ns(order)
     spice.say(BENCH, f"{name}: out_en falls at {plan.event_ns:.3f} ns, band {NEW_BAND} at {band_ns:.3f} ns, "
                      f"{stop_ns:.1f} ns at {plan.step_ps:.2f} ps")
-    # Start from the lead run's options and step, so that the deck stays the lead run's up to the
+    # Start from the phase run's options and step, so that the deck stays the phase run's up to the
     # event. A retry beyond them moves the phase, and the check below then fails the bench.
     waves, _ = simulate(corner, name, f"* gating bench, N = {plan.ratio}, band step {ORDERS[order]} reference "
                                       "cycles after out_en falls", plan.body(plan.event_ns, band_ns, stop_ns), plan.attempt)
     time, level = waves["time"], corner.vdd / 2
 
-    # check the phase against the lead run
-    offset = edge_offset(lead_falls, crossings(time, waves["clk_int"], level, "fall"), plan.event_ns * 1e-9)
+    # check the phase against the phase run
+    offset = edge_offset(phase_falls, crossings(time, waves["clk_int"], level, "fall"), plan.event_ns * 1e-9)
     if offset > MATCH_LIMIT_S:
-        raise MeasureError(f"{name}: clk_int moved by {offset * 1e12:.2f} ps from the lead run before the event")
+        raise MeasureError(f"{name}: clk_int moved by {offset * 1e12:.2f} ps from the phase run before the event")
 
     # measure the gate and the clock it holds off
     gate = gate_periods(time, waves["clk_out"], waves["clk_int"], level, START_NS * 1e-9, plan.event_ns * 1e-9,
-                        LEAD_PERIODS, QUIET_PERIODS)
+                        PERIODS_BEFORE, QUIET_PERIODS)
     clock = shortest_after(crossings(time, waves["clk_int"], level, "rise"), band_ns * 1e-9, gate.nominal)
-    spice.say(BENCH, f"{name}: clk_int within {offset * 1e12:.3f} ps of the lead run up to the event, "
+    spice.say(BENCH, f"{name}: clk_int within {offset * 1e12:.3f} ps of the phase run up to the event, "
                      f"{gate.before} periods of {gate.nominal * 1e12:.1f} ps before out_en falls, "
                      f"{gate.after} rising edges after, shortest {gate.shortest * 1e12:.1f} ps from "
                      f"{gate.when * 1e9:.3f} ns, last rise at {gate.last_edge * 1e9:.3f} ns, clk_int down to "
@@ -221,11 +221,11 @@ def main():
         plans = [Plan(ratio, *points[ratio], table) for ratio in RATIOS]
         for plan in plans:
             spice.say(BENCH, f"N {plan.ratio}: band {plan.band}, lock at {plan.vctrl:.4f} V")
-        leads = dict(zip(RATIOS, pool.map(lambda plan: lead_run(corner, plan), plans)))
+        phases = dict(zip(RATIOS, pool.map(lambda plan: phase_run(corner, plan), plans)))
 
         # start the controller's order first, since its runs are the longest
         runs = [(plan, order) for order in ORDERS for plan in plans]
-        found = pool.map(lambda run: event_run(corner, *run, leads[run[0].ratio]), runs)
+        found = pool.map(lambda run: event_run(corner, *run, phases[run[0].ratio]), runs)
         results = {(plan.ratio, order): result for (plan, order), result in zip(runs, found)}
 
     # report each ratio

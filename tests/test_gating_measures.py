@@ -200,7 +200,7 @@ def test_event_after_refuses_garbled_input(falls, earliest, delay):
         event_after(falls, earliest, delay)
 
 
-# lead run against an event run
+# phase run against an event run
 
 def test_edge_offset_is_the_largest_difference_up_to_until():
     print("edge_offset: 0.5 ps at most before until, 80 ps after it left out")

@@ -81,15 +81,15 @@ def event_after(falls, earliest, delay):
     return float(later[0] + delay)
 
 
-def edge_offset(lead, run, until):
-    """Largest difference between the edges of a lead run and of a run that must follow it exactly
+def edge_offset(reference, run, until):
+    """Largest difference between the edges of a phase run and of a run that must follow it exactly
     up to until. Both must hold the same number of edges there, at least one."""
     until = finite_number("until", until)
-    lead, run = edge_list("lead edges", lead), edge_list("run edges", run)
-    lead, run = lead[lead <= until], run[run <= until]
-    if lead.size == 0 or lead.size != run.size:
-        raise MeasureError(f"the runs hold {lead.size} and {run.size} edges up to {until:g} s")
-    return float(numpy.max(numpy.abs(run - lead)))
+    reference, run = edge_list("reference edges", reference), edge_list("run edges", run)
+    reference, run = reference[reference <= until], run[run <= until]
+    if reference.size == 0 or reference.size != run.size:
+        raise MeasureError(f"the runs hold {reference.size} and {run.size} edges up to {until:g} s")
+    return float(numpy.max(numpy.abs(run - reference)))
 
 
 def shortest_after(edges, after, nominal, least=3):

@@ -214,7 +214,7 @@ the decks below, two at a time.
    * - ``probe_350``, ``probe_575``, ``probe_800``
      - band 8, then band 24 after 2.5 ns, with vctrl held at V_lo, V_mid or V_hi
      - lock band and lock voltage
-   * - ``lead_24``, ``lead_32``
+   * - ``phase_24``, ``phase_32``
      - lock band with out_en high, up to 6.5 periods after the 3 ns start
      - phase of the event
    * - ``controller_24``, ``controller_32``
@@ -238,11 +238,11 @@ edge, so the gate passes one more pulse half a period later. Of all phases, this
 step on the same edge the most time to reach a pulse that the gate still passes. The deck holds no
 reference, and in lock the phase of the reference edge against clk_int depends on the divider's
 latency and the controller's clock-to-output delay. Note that the ring starts from its balanced
-operating point, so its phase at a given time is known only from a run of the same deck. The lead
+operating point, so its phase at a given time is known only from a run of the same deck. The phase
 run is that deck with its source steps past its end, and each event run must keep its clk_int edges
-within 1 ps of the lead run's up to the event, or the bench fails. The event runs therefore start
-from the options and step with which the lead run ran. An event run that has to be tried again
-after a time step too small no longer follows the lead run, and the bench then fails.
+within 1 ps of the phase run's up to the event, or the bench fails. The event runs therefore start
+from the options and step with which the phase run ran. An event run that has to be tried again
+after a time step too small no longer follows the phase run, and the bench then fails.
 
 The figure of a run is the shortest clk_out period, between rising edges at vdd/2, from the end of
 the start until clk_out stops, over the mean period before out_en falls. The mean of the run is
