@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy
 
+from .measure import crossings
+
 REFERENCE_HZ = 48e6
 V_LO, V_MID, V_HI = 0.35, 0.575, 0.80
 TRIM_CONSTANT = 185
@@ -627,24 +629,16 @@ def rail_ok_timing(time, rail, threshold, ok, start, level):
 
     # first rise of rail_ok, and the rail's crossing of the threshold before it
     after = time >= start
-    rises = [when for when in _rising_edges(time[after], ok[after], level)]
-    if not rises:
+    rises = crossings(time[after], ok[after], level, "rise")
+    if rises.size == 0:
         raise LoopError("rail_ok never rises after the start")
-    crossed = _rising_edges(time[after], rail[after], share * final)
-    if not crossed:
+    crossed = crossings(time[after], rail[after], share * final, "rise")
+    if crossed.size == 0:
         raise LoopError("the rail never reaches its threshold")
-    rise = rises[0] - crossed[0]
+    rise = float(rises[0] - crossed[0])
     if rise < -2e-9:
         raise LoopError(f"rail_ok rises {-rise * 1e9:.1f} ns before the rail reaches its threshold")
     return share, max(0.0, rise)
-
-
-def _rising_edges(time, value, level):
-    """Times at which value rises through level, interpolated between samples."""
-    below = value[:-1] < level
-    above = value[1:] >= level
-    index = numpy.nonzero(below & above)[0]
-    return [float(time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])) for i in index]
 
 
 def settle_delay(time, value, start, share):
