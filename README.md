@@ -16,7 +16,7 @@ The controller `pll_ctrl` (`rtl/`, SystemVerilog) starts the bias cell and the r
 
 The ring is drawn (`layout/pll_ring.py`), and every bench that holds it simulates its extraction. The ring, divider, supply, spur, model and loop figures below therefore come from the extracted ring with the other blocks as schematics with estimated wire loads. The detector, pump and regulator figures come from schematics alone, the logic figures from the controller's RTL and the flow figures from its routed layout. Model rows come from the C++ loop model with parameters that the same bench measured at that corner. Every figure in the table is from the CI run of 8384f33 (`.ci/run` on a clean clone with an empty HOME), which took 1573 s with no deck run twice. In that run `signoff run signoff/pll.toml` ended SIGNOFF OPEN, with 46 of its 48 spec items passed in 1242 s and all three planted faults caught in 302 s. The two open rows are pump_pulsed_match and pump_static_error. `signoff run signoff/ring.toml` ended SIGNOFF PASS, with no DRC error, an LVS match, its spec row met and its layout fault caught. The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`. A later CI run on a clean clone of 6350ba5, whose benches share their library but write the same decks, took 2298 s beside other simulations on the machine and ended with the same verdicts and the same pump figures. A fourth and a fifth pump design were measured and not taken (Design log, section "Fourth pump design: steering that does not follow vctrl"). On a clean clone of 306bb10, `signoff run signoff/ring.toml --release` ended SIGNOFF PASS and `signoff run signoff/pll.toml --release` ended SIGNOFF FAIL on the two pump rows alone.
 
-The power-up change that followed is not yet signed off by a green CI run. It gives rail_ok a threshold from a copy of the setpoint current (a new port `iref_ok` between `pll_bias` and `pll_reg`), adds the `powerup` bench with the rows rail_ok_supply_ramp, rail_ok_bias_restart and rail_ok_reg_restart, lowers out_en two reference cycles before the controller moves a code, with the `gating` bench and its row output_gate_period, and lets the loop model ramp vdd33. The CI run on a clean clone of dc19d30 took 3490 s beside other simulations and ended SIGNOFF FAIL for the PLL and SIGNOFF PASS for the ring. Every failed item came from one deck: the V-to-I input deck of the model and loop benches lost its operating point at slow in every retry, so the model and loop rows at slow had no value, and the planted fault pump_reference_mirror could not be judged because bandwidth_max had no value at slow. Commit 200cc50 starts that deck with the rail and the follower's gate near their levels, and the kept deck then converged at slow in a development run. `signoff sim signoff/pll.toml model --corner slow` on that commit then met every model row at slow with no retry (cold lock 10.73 µs, relock 1.812 µs, bandwidth 2.121 to 2.241 MHz, phase margin 58.22°, random jitter estimate 5.923 ps). In the failed CI run every other bench met its rows, the new rows among them, and the model bench's cold lock read 10.08 µs at tt and 9.58 µs at fast against 12 µs. `signoff sim signoff/pll.toml loop --corner slow` on the same commit met all 7 of its rows at slow. A whole CI run of 200cc50 has not been made.
+The power-up change that followed gives rail_ok a threshold from a copy of the setpoint current (a new port `iref_ok` between `pll_bias` and `pll_reg`), adds the `powerup` bench with the rows rail_ok_supply_ramp, rail_ok_bias_restart and rail_ok_reg_restart, lowers out_en two reference cycles before the controller moves a code, with the `gating` bench and its row output_gate_period, and lets the loop model ramp vdd33. A first CI run on a clean clone of dc19d30 failed, because the V-to-I input deck of the model and loop benches lost its operating point at slow in every retry. Commit 200cc50 starts that deck with the rail and the follower's gate near their levels. The CI run on a clean clone of d334d68 (empty HOME, a copy of shared beside it) then took 2281 s and ended SIGNOFF OPEN for the PLL, with 50 of its 52 spec items passed in 1596 s and all three planted faults caught in 649 s, and SIGNOFF PASS for the ring. The two open rows are still pump_pulsed_match and pump_static_error. In that run the model bench's cold lock was 10.08, 10.73 and 9.583 µs (tt, slow, fast) against 12 µs, rail_ok came 1004, 1449 and 675 ns after the enables, the powerup rows read 0.969, 0.983 and 0.956 for the ramp (limit 0.95), and the gating row read 0.9995, 0.9996 and 0.9995 (limit 0.95). The random jitter estimate at fast rose to 6.317 ps, which still meets 8 ps and misses the 6 ps stretch row, which gates nothing. The figures in the table above are still those of 8384f33.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
